@@ -1,0 +1,17 @@
+* zulu-finnet unseen points: ${model} at ${corner}, ${count} points, ${polarity} frame sign ${sign}
+.include ${model_card}
+.temp ${temperature}
+.options klu
+
+* DEVICES AT THEIR POINTS
+${devices}
+
+* ZERO-BIAS REFERENCES
+${references}
+
+.control
+${saves}
+op
+write op.raw
+.endc
+.end

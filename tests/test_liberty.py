@@ -1,0 +1,287 @@
+import dataclasses
+import os
+import re
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+from zulu_finnet.kit import Kit
+from zulu_finnet.liberty import (
+    Cell, FlipFlop, Latch, LibertyError, Pin, Statetable, Table, Timing, check_with_opensta,
+    check_with_yosys, interpolate, read_library, write_library)
+
+CASES = Path(__file__).resolve().parent / "cases" / "liberty"
+GENERATOR = "zulu-finnet liberty stage (zulu_finnet/liberty.py)"
+
+# MADE-UP TABLES
+# Every number below is invented for the tests and none comes from a shipped library.
+SLEWS = (4, 9, 18, 36, 72, 150, 300)
+LOADS = (0.6, 1.3, 2.6, 5.2, 10.4, 21, 42)
+WIDE_SLEWS = (3, 6, 12, 25, 50, 100, 200, 400, 600)
+WIDE_RELATED = (3, 7, 15, 30, 60, 120, 240, 480)
+
+
+def ramp(base, per_slew, per_load, slews=SLEWS, loads=LOADS):
+    return Table(slews, loads, [[base + per_slew * s + per_load * c for c in loads] for s in slews])
+
+
+def arc(rise_base, fall_base):
+    return {"cell_rise": ramp(rise_base, 0.09, 2.6), "rise_transition": ramp(6, 0.7, 4.1),
+            "cell_fall": ramp(fall_base, 0.08, 2.2), "fall_transition": ramp(5, 0.6, 3.3)}
+
+
+def constraints(base):
+    return {"rise_constraint": ramp(base, 0.2, -0.05, WIDE_SLEWS, WIDE_RELATED),
+            "fall_constraint": ramp(base + 3, 0.25, -0.04, WIDE_SLEWS, WIDE_RELATED)}
+
+
+def pulse(base):
+    return Table(SLEWS, (), [(base + 0.1 * s,) for s in SLEWS])
+
+
+def rise_only(tables):
+    return {name: tables[name] for name in ("cell_rise", "rise_transition")}
+
+
+def fall_only(tables):
+    return {name: tables[name] for name in ("cell_fall", "fall_transition")}
+
+
+FLOP = Cell("DFFHQNx1_ASAP7_75t_R", 0.31, [
+    Pin("QN", "output", function="IQN", max_capacitance=40,
+        timings=[Timing("CLK", "rising_edge", "non_unate", tables=arc(17, 15))]),
+    Pin("CLK", "input", clock=True, capacitance=0.45, rise_capacitance=0.45, fall_capacitance=0.44,
+        timings=[Timing("CLK", "min_pulse_width", when="D", tables={"rise_constraint": pulse(21)}),
+                 Timing("CLK", "min_pulse_width", when="!D", tables={"fall_constraint": pulse(19)})]),
+    Pin("D", "input", capacitance=0.5123456789,
+        timings=[Timing("CLK", "setup_rising", tables=constraints(8)),
+                 Timing("CLK", "hold_rising", tables=constraints(-2))]),
+], FlipFlop(clocked_on="CLK", next_state="D"))
+
+RESET_FLOP = Cell("DFFASRHQNx1_ASAP7_75t_R", 0.4, [
+    Pin("QN", "output", function="IQN", timings=[
+        Timing("CLK", "rising_edge", "non_unate", tables=arc(19, 17)),
+        Timing("RESETN", "preset", "negative_unate", tables=rise_only(arc(12, 12))),
+        Timing("SETN", "clear", "positive_unate", tables=fall_only(arc(11, 11)))]),
+    Pin("CLK", "input", clock=True, capacitance=0.46),
+    Pin("D", "input", capacitance=0.52, timings=[Timing("CLK", "setup_rising", tables=constraints(9))]),
+    Pin("RESETN", "input", capacitance=0.7,
+        timings=[Timing("CLK", "recovery_rising", tables=constraints(4))]),
+    Pin("SETN", "input", capacitance=1.1,
+        timings=[Timing("CLK", "recovery_rising", tables=constraints(5))]),
+], FlipFlop(clocked_on="CLK", next_state="D", clear="!RESETN", preset="!SETN",
+            clear_preset_var1="L", clear_preset_var2="H"))
+
+LATCH = Cell("DHLx1_ASAP7_75t_R", 0.22, [
+    Pin("Q", "output", function="IQ", timings=[
+        Timing("CLK", "rising_edge", "non_unate", tables=arc(16, 14)),
+        Timing("D", "combinational", "positive_unate", tables=arc(13, 12))]),
+    Pin("CLK", "input", clock=True, capacitance=0.45),
+    Pin("D", "input", capacitance=0.55, timings=[Timing("CLK", "setup_falling", tables=constraints(7)),
+                                                 Timing("CLK", "hold_falling", tables=constraints(-1))]),
+], Latch(enable="CLK", data_in="D"))
+
+GATE = Cell("ICGx3_ASAP7_75t_R", 0.3, [
+    Pin("IQ", "internal", internal_node="IQ"),
+    Pin("GCLK", "output", state_function="CLK & IQ", clock_gate="out", timings=[
+        Timing("CLK", "combinational_rise", "positive_unate", tables=rise_only(arc(10, 9))),
+        Timing("CLK", "combinational_fall", "positive_unate", tables=fall_only(arc(10, 9)))]),
+    Pin("CLK", "input", clock=True, clock_gate="clock", capacitance=2.1),
+    Pin("ENA", "input", clock_gate="enable", capacitance=0.42,
+        timings=[Timing("CLK", "setup_rising", tables=constraints(6))]),
+    Pin("SE", "input", clock_gate="test", capacitance=0.43),
+], Statetable(inputs=("CLK", "ENA", "SE"), internal="IQ",
+              rows=("L L L : - : L", "L L H : - : H", "L H L : - : H", "L H H : - : H", "H - - : - : N")),
+    clock_gating_integrated_cell="latch_posedge_precontrol")
+
+CELLS = [FLOP, RESET_FLOP, LATCH, GATE]
+
+# Hand-made 4x3 table whose corners all differ and whose surface is not a plane
+HAND = Table((10, 30, 70, 150), (1, 3, 9), ((12, 15, 24), (16, 20, 31), (23, 28, 41), (35, 42, 60)))
+
+
+# INTERPOLATION
+class InterpolateTest(unittest.TestCase):
+    def test_grid_points_are_exact(self):
+        for i, slew in enumerate(HAND.index_1):
+            for j, load in enumerate(HAND.index_2):
+                self.assertEqual(interpolate(HAND, slew, load), HAND.values[i][j])
+
+    def test_off_grid_in_both_axes(self):
+        # x = 50 lies halfway from 30 to 70, y = 2 halfway from 1 to 3: (16 + 23 + 20 + 28) / 4
+        self.assertAlmostEqual(interpolate(HAND, 50, 2), 21.75, places=12)
+
+    def test_last_interval_of_both_axes(self):
+        # dx = (90 - 70) / 80 = 1/4, dy = (7 - 3) / 6 = 2/3
+        # 3/4 * 1/3 * 28 + 1/4 * 1/3 * 42 + 1/4 * 2/3 * 60 + 3/4 * 2/3 * 41 = 7 + 3.5 + 10 + 20.5
+        self.assertAlmostEqual(interpolate(HAND, 90, 7), 41.0, places=12)
+
+    def test_extrapolates_past_both_ends(self):
+        # dx = (190 - 70) / 80 = 1.5, dy = (12 - 3) / 6 = 1.5 on the last interval
+        # 0.25 * 28 - 0.75 * 42 + 2.25 * 60 - 0.75 * 41 = 7 - 31.5 + 135 - 30.75
+        self.assertAlmostEqual(interpolate(HAND, 190, 12), 79.75, places=12)
+
+    def test_extrapolates_below_both_starts(self):
+        # dx = (0 - 10) / 20 = -0.5, dy = (0 - 1) / 2 = -0.5 on the first interval
+        # 2.25 * 12 - 0.75 * 16 + 0.25 * 20 - 0.75 * 15 = 27 - 12 + 5 - 11.25
+        self.assertAlmostEqual(interpolate(HAND, 0, 0), 8.75, places=12)
+
+    def test_agrees_with_opensta(self):
+        points = ((50, 2), (90, 7), (190, 12), (0.5, 0.3))
+        tables = dict(arc(17, 15), cell_rise=HAND)
+        cell = Cell("DFFHQNx1_ASAP7_75t_R", 0.31, [
+            Pin("QN", "output", function="IQN",
+                timings=[Timing("CLK", "rising_edge", "non_unate", tables=tables)]),
+            Pin("CLK", "input", clock=True, capacitance=0.45),
+            Pin("D", "input", capacitance=0.5),
+        ], FlipFlop(clocked_on="CLK", next_state="D"))
+
+        with tempfile.TemporaryDirectory() as folder:
+            path = write_library(Path(folder) / "one_arc.lib", Kit().header("tt"), "one_arc", [cell],
+                                 GENERATOR)
+            env = dict(os.environ, LIBERTY_FILES=str(path),
+                       TABLE_POINTS=" ".join(f"{slew} {load}" for slew, load in points))
+            result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(CASES / "one_arc.tcl")],
+                                    env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                                    timeout=120)
+        output = result.stdout + result.stderr
+        self.assertEqual(result.returncode, 0, output)
+        self.assertNotRegex(output, re.compile(r"^(warning|error)", re.I | re.M))
+
+        # OpenSTA reports cell_rise, rise_transition, cell_fall, fall_transition per point
+        reported = [float(v) for v in re.findall(r"^Table value = (\S+)", output, re.M)]
+        self.assertEqual(len(reported), 4 * len(points), output)
+        names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+        for k, (slew, load) in enumerate(points):
+            for n, name in enumerate(names):
+                with self.subTest(slew=slew, load=load, table=name):
+                    expected = interpolate(tables[name], slew, load)
+                    self.assertAlmostEqual(reported[4 * k + n], expected, delta=1e-4 * max(1, abs(expected)))
+        self.assertAlmostEqual(reported[0], 21.75, places=4)
+        self.assertAlmostEqual(reported[8], 79.75, places=4)
+
+
+# WRITE AND READ
+class WriteReadTest(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        cls.header = Kit().header("tt")
+        cls.path = write_library(Path(cls.folder.name) / "sample.lib", cls.header, "zulu_sample", CELLS,
+                                 GENERATOR)
+        cls.text = cls.path.read_text()
+        cls.library = read_library(cls.path)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def test_cells_read_back_equal(self):
+        self.assertEqual(self.library.cells, CELLS)
+
+    def test_header_reads_back_equal(self):
+        self.assertEqual(self.library.header("tt"), dataclasses.replace(self.header, library="zulu_sample"))
+        self.assertEqual(self.library.voltage_map, {"VDD": self.header.voltage, "VSS": 0.0})
+        self.assertEqual(self.library.attributes["delay_model"], "table_lookup")
+
+    def test_rebuild_is_byte_stable(self):
+        again = write_library(Path(self.folder.name) / "again.lib", self.header, "zulu_sample",
+                              self.library.cells, GENERATOR)
+        self.assertEqual(again.read_bytes(), self.path.read_bytes())
+
+    def test_first_line_says_generated(self):
+        first = self.text.splitlines()[0]
+        self.assertTrue(first.startswith("/*") and first.endswith("*/"))
+        self.assertIn(GENERATOR, first)
+        self.assertIn("ngspice", first)
+        self.assertIn("not edit", first)
+
+    def test_numbers_keep_six_digits(self):
+        self.assertEqual(self.library.cell("DFFHQNx1_ASAP7_75t_R").pin("D").capacitance, 0.512346)
+        self.assertIn("capacitance : 0.512346;", self.text)
+
+    def test_tables_keep_their_own_size(self):
+        setup = self.library.cell("DFFHQNx1_ASAP7_75t_R").pin("D").timings[0].tables["rise_constraint"]
+        self.assertEqual((len(setup.index_1), len(setup.index_2)), (9, 8))
+        self.assertEqual(len(setup.values), 9)
+
+    def test_no_driver_waveform(self):
+        self.assertNotIn("driver_waveform", self.text)
+
+    def test_opensta_reads_cleanly(self):
+        check_with_opensta([self.path])
+
+    def test_yosys_reads_cleanly(self):
+        check_with_yosys([self.path])
+
+    def test_unpaired_delay_table_is_refused(self):
+        cell = dataclasses.replace(FLOP, pins=[
+            Pin("QN", "output", function="IQN",
+                timings=[Timing("CLK", "rising_edge", tables={"cell_rise": ramp(17, 0.09, 2.6)})]),
+            Pin("CLK", "input", clock=True), Pin("D", "input")])
+        with self.assertRaises(LibertyError):
+            write_library(Path(self.folder.name) / "unpaired.lib", self.header, "unpaired", [cell], GENERATOR)
+
+
+# GARBLED AND MISSING FILES
+class GarbledTest(unittest.TestCase):
+    def test_control_file_reads_cleanly(self):
+        library = read_library(CASES / "small.lib")
+        self.assertEqual([cell.name for cell in library.cells], ["FLOP"])
+        check_with_opensta([CASES / "small.lib"])
+        check_with_yosys([CASES / "small.lib"])
+
+    def test_garbled_files_raise(self):
+        for name in ("unbalanced_braces", "short_row", "missing_index", "stray_token", "unknown_related_pin"):
+            with self.subTest(name=name), self.assertRaises(LibertyError):
+                read_library(CASES / f"{name}.lib")
+
+    def test_missing_file_raises(self):
+        missing = CASES / "no_such.lib"
+        for reader in (read_library, check_with_opensta, check_with_yosys):
+            with self.subTest(reader=reader.__name__), self.assertRaises(LibertyError):
+                reader(missing)
+
+    def test_opensta_warning_raises(self):
+        with self.assertRaisesRegex(LibertyError, "port CLK not found"):
+            check_with_opensta([CASES / "unknown_related_pin.lib"])
+
+    def test_tool_syntax_error_raises(self):
+        for check in (check_with_opensta, check_with_yosys):
+            with self.subTest(check=check.__name__), self.assertRaises(LibertyError):
+                check([CASES / "unbalanced_braces.lib"])
+
+
+# KIT LIBRARY
+class KitTest(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        kit = Kit()
+        cls.header = kit.header("tt")
+        cls.library = read_library(kit.seq_liberty("tt"))
+
+    def test_header_matches_kit_reader(self):
+        self.assertEqual(self.library.header("tt"), self.header)
+
+    def test_flop_clock_to_output_tables(self):
+        cell = self.library.cell("DFFHQNx1_ASAP7_75t_R")
+        self.assertEqual(cell.sequential.clocked_on, "CLK")
+        timing, = [t for t in cell.pin("QN").timings if t.timing_type == "rising_edge"]
+        self.assertEqual(timing.related_pin, "CLK")
+        self.assertEqual(set(timing.tables), {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
+        for name, table in timing.tables.items():
+            with self.subTest(table=name):
+                self.assertEqual((table.index_1, table.index_2), self.header.delay_index)
+                for row in table.values:
+                    self.assertEqual(list(row), sorted(row))
+
+    def test_flop_constraint_tables(self):
+        types = {t.timing_type: t for t in self.library.cell("DFFHQNx1_ASAP7_75t_R").pin("D").timings}
+        self.assertLessEqual({"setup_rising", "hold_rising"}, set(types))
+        table = types["setup_rising"].tables["rise_constraint"]
+        self.assertEqual((table.index_1, table.index_2), self.header.constraint_index)
+
+
+if __name__ == "__main__":
+    unittest.main()

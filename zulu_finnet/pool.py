@@ -1,0 +1,199 @@
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from joblib import Memory, Parallel, delayed
+
+from .paths import BUILD
+
+ERROR_PATTERN = re.compile(
+    r"\berror\b|\bfatal\b|aborted|timestep too small|singular matrix|no such command", re.I)
+NGSPICE = "ngspice"
+
+
+class SimulationError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Job:
+    deck: str
+    files: tuple = ()
+    outputs: tuple = ()
+    name: str = ""
+    osdi: tuple = ()
+
+
+class Plot:
+    """The vectors of one raw file, kept as one array so that results pickle quickly."""
+
+    def __init__(self, names, values):
+        self.names = list(names)
+        self.values = values
+        self._index = {name: i for i, name in enumerate(self.names)}
+
+    def __getitem__(self, name):
+        try:
+            return self.values[:, self._index[name.lower()]]
+        except KeyError:
+            raise SimulationError(f"no vector {name} in the plot") from None
+
+    def __contains__(self, name):
+        return name.lower() in self._index
+
+    def __len__(self):
+        return self.values.shape[0]
+
+    def __getstate__(self):
+        return {"names": self.names, "values": self.values}
+
+    def __setstate__(self, state):
+        self.__init__(state["names"], state["values"])
+
+
+@dataclass
+class Result:
+    key: str
+    plots: dict = field(default_factory=dict)
+    stdout: str = ""
+
+    def __getitem__(self, name):
+        return self.plots[name]
+
+
+def job_key(job):
+    """SHA-256 of the deck text and of the name and bytes of every file it loads."""
+    digest = hashlib.sha256()
+    digest.update(b"deck\0" + job.deck.encode() + b"\0")
+    for kind, paths in (("file", job.files), ("osdi", job.osdi)):
+        for path in paths:
+            path = Path(path)
+            data = path.read_bytes()
+            digest.update(f"{kind}\0{path.name}\0{len(data)}\0".encode())
+            digest.update(data)
+    for name in job.outputs:
+        digest.update(f"output\0{name}\0".encode())
+    return digest.hexdigest()
+
+
+def workers():
+    value = os.environ.get("ZULU_JOBS")
+    return int(value) if value else (os.cpu_count() or 1)
+
+
+# RAW FILES
+def read_raw(path):
+    """Vectors of an ngspice binary raw file with one plot, by lower-case name."""
+    data = Path(path).read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path}: not a binary raw file")
+    header = data[:marker].decode(errors="replace").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) >= 3 and parts[0].isdigit():
+                names.append(parts[1].lower())
+                continue
+            in_variables = False
+        if line.startswith("Variables:"):
+            in_variables = True
+            continue
+        if ":" in line:
+            key, value = line.split(":", 1)
+            fields[key.strip().lower()] = value.strip()
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError) as error:
+        raise SimulationError(f"{path}: garbled raw header") from error
+    if len(names) != count:
+        raise SimulationError(f"{path}: header lists {len(names)} of {count} variables")
+    complex_data = "complex" in fields.get("flags", "")
+    width = 2 if complex_data else 1
+    body = data[marker + len(b"Binary:\n"):]
+    expected = count * points * width * 8
+    if len(body) != expected:
+        raise SimulationError(f"{path}: {len(body)} data bytes where {expected} were expected (short run)")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count * width)
+    if complex_data:
+        values = values[:, 0::2] + 1j * values[:, 1::2]
+    if not np.all(np.isfinite(values)):
+        raise SimulationError(f"{path}: non-finite values")
+    return Plot(names, values)
+
+
+# ONE RUN
+def simulate(job, key=None):
+    key = key or job_key(job)
+    folder = BUILD / "run" / f"{key[:24]}-{os.getpid()}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    for path in (*job.files, *job.osdi):
+        target = folder / Path(path).name
+        if target.exists():
+            raise SimulationError(f"{job.name}: two loaded files named {target.name}")
+        target.symlink_to(Path(path).resolve())
+    init = ["set num_threads=1"] + [f"osdi {Path(path).name}" for path in job.osdi]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    (folder / "deck.sp").write_text(job.deck)
+    process = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    log = process.stdout + process.stderr
+    (folder / "ngspice.log").write_text(log)
+    if process.returncode != 0:
+        raise SimulationError(f"{job.name}: ngspice exit {process.returncode} in {folder}")
+    # The echoed title line is skipped, so that a deck titled with one of the words still runs.
+    bad = [line for line in log.splitlines()
+           if ERROR_PATTERN.search(line) and not line.startswith("Circuit:")]
+    if bad:
+        raise SimulationError(f"{job.name}: ngspice reported '{bad[0].strip()}' in {folder}")
+    result = Result(key=key, stdout=process.stdout)
+    for name in job.outputs:
+        path = folder / name
+        if not path.is_file():
+            raise SimulationError(f"{job.name}: no output {name} in {folder}")
+        result.plots[name] = read_raw(path)
+    shutil.rmtree(folder)
+    return result
+
+
+# POOL AND CACHE
+_memory = None
+
+
+def _cached():
+    global _memory
+    if _memory is None:
+        _memory = Memory(location=str(BUILD / "cache"), verbose=0)
+    return _memory.cache(_simulate_keyed, ignore=["job"])
+
+
+def _simulate_keyed(key, job):
+    return simulate(job, key)
+
+
+def run(deck, files=(), outputs=(), name="", osdi=()):
+    return run_all([Job(deck, tuple(files), tuple(outputs), name, tuple(osdi))])[0]
+
+
+def run_all(jobs, progress=None, group=1):
+    """Run every job through the cache in a pool; results keep the order of jobs."""
+    cached = _cached()
+    keys = [job_key(job) for job in jobs]
+    results = []
+    with Parallel(n_jobs=min(workers(), max(1, len(jobs))), return_as="generator") as parallel:
+        for index, result in enumerate(parallel(delayed(cached)(key, job) for key, job in zip(keys, jobs))):
+            results.append(result)
+            done = index + 1
+            if progress and (done % group == 0 or done == len(jobs)):
+                print(f"{progress} {done}/{len(jobs)}", flush=True)
+    return results

@@ -1,0 +1,141 @@
+import json
+from dataclasses import dataclass
+from string import Template
+
+import numpy as np
+
+from . import pool
+from .kit import FLAVOURS, Kit
+from .paths import BUILD, DECKS
+
+GRID = np.round(np.arange(17) * 0.05, 3)
+FREQUENCY = 1e6
+LENGTH = "20n"
+TERMINALS = ("g", "d", "s")
+POLARITIES = ("nmos", "pmos")
+
+
+@dataclass(frozen=True)
+class Device:
+    polarity: str
+    flavour: str
+
+    @property
+    def model(self):
+        return f"{self.polarity}_{FLAVOURS[self.flavour]}"
+
+    @property
+    def sign(self):
+        """Terminal voltages and outputs of pmos are negated into the n-type frame."""
+        return 1.0 if self.polarity == "nmos" else -1.0
+
+
+def _value(x):
+    return f"{x:.4f}".rstrip("0").rstrip(".") if x else "0"
+
+
+def deck(kit, device, corner, nfin):
+    header = kit.header(corner)
+    sign = device.sign
+    lines = []
+    charges = []
+    for i, vd in enumerate(GRID):
+        for j, vs in enumerate(GRID):
+            for excited in TERMINALS:
+                n = f"{i}_{j}_{excited}"
+                ac = {t: " ac 1" if t == excited else "" for t in TERMINALS}
+                lines.append(f"VG{n} g{n} g0 dc 0{ac['g']}")
+                lines.append(f"VD{n} d{n} 0 dc {_value(sign * vd)}{ac['d']}")
+                lines.append(f"VS{n} s{n} 0 dc {_value(sign * vs)}{ac['s']}")
+                lines.append(f"N{n} d{n} g{n} s{n} 0 {device.model} l={LENGTH} nfin={nfin}")
+            charges += [f"@n{i}_{j}_g[q{t}]" for t in TERMINALS]
+    steps = []
+    for k, vg in enumerate(GRID):
+        steps += [f"alter VG dc = {_value(sign * vg)}", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                  f"write ac_{k}.raw", "destroy all"]
+    template = Template((DECKS / "device_sweep.sp").read_text())
+    return template.substitute(
+        model=device.model, corner=corner, nfin=nfin, polarity=device.polarity, sign=int(sign),
+        model_card=kit.model_card(corner).name, temperature=_value(header.temperature),
+        devices="\n".join(lines), charges=" ".join(charges),
+        gate_stop=_value(sign * GRID[-1]), gate_step=_value(sign * (GRID[1] - GRID[0])),
+        ac_steps="\n".join(steps))
+
+
+def job(kit, device, corner, nfin):
+    return pool.Job(
+        deck=deck(kit, device, corner, nfin),
+        files=(kit.model_card(corner),),
+        osdi=(kit.osdi(),),
+        outputs=("dc.raw", *[f"ac_{k}.raw" for k in range(len(GRID))]),
+        name=f"sweep {device.model} {corner} nfin {nfin}")
+
+
+def parse(result, device):
+    """Id[g, d, s], C[i, j][g, d, s] and the model's own charges Q[i][g, d, s], in the n-type frame."""
+    sign = device.sign
+    n = len(GRID)
+    dc = result["dc.raw"]
+    if len(dc) != n:
+        raise pool.SimulationError("DC sweep has the wrong number of gate steps")
+    current = np.empty((n, n, n))
+    reported = np.empty((3, n, n, n))
+    capacitance = np.empty((3, 3, n, n, n))
+    for i in range(n):
+        for j in range(n):
+            current[:, i, j] = -sign * np.real(dc[f"i(vd{i}_{j}_g)"])
+            for t, terminal in enumerate(TERMINALS):
+                reported[t, :, i, j] = sign * np.real(dc[f"@n{i}_{j}_g[q{terminal}]"])
+    omega = 2 * np.pi * FREQUENCY
+    for k in range(n):
+        ac = result[f"ac_{k}.raw"]
+        for i in range(n):
+            for j in range(n):
+                for col, excited in enumerate(TERMINALS):
+                    for row, terminal in enumerate(TERMINALS):
+                        branch = ac[f"i(v{terminal}{i}_{j}_{excited})"][0]
+                        capacitance[row, col, k, i, j] = -np.imag(branch) / omega
+    return current, capacitance, reported
+
+
+def path(corner, device, nfin):
+    return BUILD / "sweep" / corner / f"{device.model}_nfin{nfin}.npz"
+
+
+def run(corner, devices, nfins, kit=None):
+    from .charges import integrate, agreement
+
+    kit = kit or Kit()
+    plan = [(device, nfin) for device in devices for nfin in nfins]
+    jobs = [job(kit, device, corner, nfin) for device, nfin in plan]
+    results = pool.run_all(jobs, progress=f"sweep {corner}")
+    summary = {}
+    for (device, nfin), result in zip(plan, results):
+        current, capacitance, reported = parse(result, device)
+        charge = integrate(capacitance)
+        target = path(corner, device, nfin)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        np.savez(target, grid=GRID, current=current, capacitance=capacitance,
+                 charge=charge, reported=reported, nfin=nfin, key=result.key)
+        summary[f"{device.model}_nfin{nfin}"] = agreement(charge, reported)
+    out = BUILD / "sweep" / corner / "charge_agreement.json"
+    out.write_text(json.dumps(summary, indent=1))
+    return summary
+
+
+def load(corner, device, nfin):
+    target = path(corner, device, nfin)
+    if not target.is_file():
+        raise FileNotFoundError(f"sweep file missing: {target}")
+    with np.load(target) as data:
+        needed = ("grid", "current", "capacitance", "charge")
+        for name in needed:
+            if name not in data:
+                raise ValueError(f"{target}: no {name}")
+        out = {name: data[name] for name in data.files}
+    n = len(GRID)
+    if out["current"].shape != (n, n, n) or out["charge"].shape != (3, n, n, n):
+        raise ValueError(f"{target}: arrays have the wrong shape")
+    if not all(np.all(np.isfinite(out[name])) for name in needed):
+        raise ValueError(f"{target}: non-finite values")
+    return out

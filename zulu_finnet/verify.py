@@ -1,0 +1,114 @@
+from string import Template
+
+import numpy as np
+
+from . import pool
+from .kit import Kit
+from .paths import DECKS
+from .sweep import GRID, LENGTH, Device, _value
+
+POINT_SEED = 7
+POINTS = 200
+NFINS = (1, 2, 3, 4)
+GRID_CLEARANCE = 0.005
+CURRENT_BOUND = 0.05
+CURRENT_FLOOR = 10e-9
+CHARGE_BOUND = 0.4e-18
+
+
+def unseen_points(count=POINTS, seed=POINT_SEED, nfins=NFINS, grid=GRID):
+    """Bias points (vg, vd, vs, nfin) in the n-type frame, none within 5 mV of a grid line.
+
+    The first half has Vd >= Vs and the second half Vd < Vs.
+    """
+    rng = np.random.default_rng(seed)
+    step = grid[1] - grid[0]
+    low, high = grid[0], grid[-1]
+    out = []
+    while len(out) < count:
+        v = rng.uniform(low, high, 3)
+        nearest = np.round((v - low) / step) * step + low
+        if np.any(np.abs(v - nearest) < GRID_CLEARANCE):
+            continue
+        vg, a, b = v
+        reverse = len(out) >= count // 2
+        vd, vs = (min(a, b), max(a, b)) if reverse else (max(a, b), min(a, b))
+        out.append((vg, vd, vs, float(rng.choice(nfins))))
+    return np.array(out)
+
+
+def deck(kit, device, corner, points):
+    sign = device.sign
+    lines = []
+    saves = []
+    for k, (vg, vd, vs, nfin) in enumerate(points):
+        lines += [f"VG{k} g{k} 0 dc {sign * vg:.6f}", f"VD{k} d{k} 0 dc {sign * vd:.6f}",
+                  f"VS{k} s{k} 0 dc {sign * vs:.6f}",
+                  f"N{k} d{k} g{k} s{k} 0 {device.model} l={LENGTH} nfin={int(nfin)}"]
+        saves.append(f"save i(vd{k}) @n{k}[qg] @n{k}[qd] @n{k}[qs]")
+    references = []
+    for nfin in sorted({int(n) for n in points[:, 3]}):
+        references.append(f"NZ{nfin} 0 0 0 0 {device.model} l={LENGTH} nfin={nfin}")
+        saves.append(f"save @nz{nfin}[qg] @nz{nfin}[qd] @nz{nfin}[qs]")
+    return Template((DECKS / "device_points.sp").read_text()).substitute(
+        model=device.model, corner=corner, count=len(points), polarity=device.polarity,
+        sign=int(sign), model_card=kit.model_card(corner).name,
+        temperature=_value(kit.header(corner).temperature), devices="\n".join(lines),
+        references="\n".join(references), saves="\n".join(saves))
+
+
+def job(kit, device, corner, points):
+    return pool.Job(deck=deck(kit, device, corner, points), files=(kit.model_card(corner),),
+                    osdi=(kit.osdi(),), outputs=("op.raw",),
+                    name=f"unseen points {device.model} {corner}")
+
+
+def parse(result, device, points):
+    """BSIM-CMG current into the drain and Qg, Qd, Qs less their zero-bias values, in the n-type frame."""
+    plot = result["op.raw"]
+    sign = device.sign
+    n = len(points)
+    current = np.array([-sign * plot[f"i(vd{k})"][0] for k in range(n)])
+    charges = np.empty((3, n))
+    for k, nfin in enumerate(points[:, 3]):
+        for t, terminal in enumerate("gds"):
+            value = plot[f"@n{k}[q{terminal}]"][0] - plot[f"@nz{int(nfin)}[q{terminal}]"][0]
+            charges[t, k] = sign * value
+    return current, charges
+
+
+def bsimcmg(corner, device, points, kit=None):
+    kit = kit or Kit()
+    result = pool.run_all([job(kit, device, corner, points)])[0]
+    return parse(result, device, points)
+
+
+def errors(network, vth, points, current, charges):
+    """Current error as a share of max(|I|, floor x NFIN) and charge errors in coulombs."""
+    vg, vd, vs, nfin = points.T
+    predicted, predicted_charges = network.evaluate(vg - vs, vd - vs, -vs, nfin, vth)
+    current_error = np.abs(predicted - current) / np.maximum(np.abs(current), CURRENT_FLOOR * nfin)
+    charge_error = np.abs(predicted_charges[:3] - charges)
+    return current_error, charge_error
+
+
+def summary(points, current_error, charge_error):
+    """Worst and 99th-percentile errors, the worst points, and the verdict against both bounds."""
+    nfin = points[:, 3]
+    per_fin = charge_error / nfin
+    worst_current = int(np.argmax(current_error))
+    worst_charge = np.unravel_index(int(np.argmax(per_fin)), per_fin.shape)
+    out = {
+        "points": int(len(points)),
+        "current_worst_pct": 100 * float(current_error[worst_current]),
+        "current_p99_pct": 100 * float(np.percentile(current_error, 99)),
+        "current_worst_point": [round(float(v), 4) for v in points[worst_current]],
+        "charge_worst_aC_per_fin": 1e18 * float(per_fin[worst_charge]),
+        "charge_p99_aC_per_fin": 1e18 * float(np.percentile(per_fin, 99)),
+        "charge_worst_terminal": "gds"[worst_charge[0]],
+        "charge_worst_point": [round(float(v), 4) for v in points[worst_charge[1]]],
+    }
+    out["current_meets"] = bool(np.all(current_error <= CURRENT_BOUND))
+    out["charge_meets"] = bool(np.all(per_fin <= CHARGE_BOUND))
+    out["released"] = out["current_meets"] and out["charge_meets"]
+    return out
