@@ -27,6 +27,8 @@ class Job:
     outputs: tuple = ()
     name: str = ""
     osdi: tuple = ()
+    keep: tuple = ()
+    retry: str = ""
 
 
 class Plot:
@@ -43,6 +45,19 @@ class Plot:
         except KeyError:
             raise SimulationError(f"no vector {name} in the plot") from None
 
+    def reduced(self, keep):
+        """A plot of the kept vectors only, with the lowest and highest node voltage of the others."""
+        kept = [name.lower() for name in keep]
+        plot = Plot(kept, np.stack([self[name] for name in kept], axis=1))
+        nodes = [i for i, name in enumerate(self.names)
+                 if name.startswith("v(") and "#" not in name]
+        values = self.values[:, nodes].real
+        low = np.unravel_index(np.argmin(values), values.shape)[1]
+        high = np.unravel_index(np.argmax(values), values.shape)[1]
+        plot.extremes = {"low": (float(values[:, low].min()), self.names[nodes[low]]),
+                         "high": (float(values[:, high].max()), self.names[nodes[high]])}
+        return plot
+
     def __contains__(self, name):
         return name.lower() in self._index
 
@@ -50,10 +65,12 @@ class Plot:
         return self.values.shape[0]
 
     def __getstate__(self):
-        return {"names": self.names, "values": self.values}
+        return {"names": self.names, "values": self.values, "extremes": getattr(self, "extremes", None)}
 
     def __setstate__(self, state):
         self.__init__(state["names"], state["values"])
+        if state.get("extremes") is not None:
+            self.extremes = state["extremes"]
 
 
 @dataclass
@@ -61,6 +78,7 @@ class Result:
     key: str
     plots: dict = field(default_factory=dict)
     stdout: str = ""
+    retried: bool = False
 
     def __getitem__(self, name):
         return self.plots[name]
@@ -78,6 +96,9 @@ def job_key(job):
             digest.update(data)
     for name in job.outputs:
         digest.update(f"output\0{name}\0".encode())
+    for name in job.keep:
+        digest.update(f"keep\0{name}\0".encode())
+    digest.update(b"retry\0" + job.retry.encode())
     return digest.hexdigest()
 
 
@@ -145,25 +166,39 @@ def simulate(job, key=None):
         target.symlink_to(Path(path).resolve())
     init = ["set num_threads=1"] + [f"osdi {Path(path).name}" for path in job.osdi]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    (folder / "deck.sp").write_text(job.deck)
+    try:
+        stdout = _ngspice(job, job.deck, folder)
+        retried = False
+    except SimulationError as error:
+        # A transient that stalls at a breakpoint is run once more with the job's own second deck.
+        if not job.retry or "too small" not in str(error).lower():
+            raise
+        stdout = _ngspice(job, job.retry, folder)
+        retried = True
+    result = Result(key=key, stdout=stdout, retried=retried)
+    for name in job.outputs:
+        path = folder / name
+        if not path.is_file():
+            raise SimulationError(f"{job.name}: no output {name} in {folder}")
+        plot = read_raw(path)
+        result.plots[name] = plot.reduced(job.keep) if job.keep else plot
+    shutil.rmtree(folder)
+    return result
+
+
+def _ngspice(job, deck, folder):
+    (folder / "deck.sp").write_text(deck)
     process = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     log = process.stdout + process.stderr
     (folder / "ngspice.log").write_text(log)
-    if process.returncode != 0:
-        raise SimulationError(f"{job.name}: ngspice exit {process.returncode} in {folder}")
     # The echoed title line is skipped, so that a deck titled with one of the words still runs.
     bad = [line for line in log.splitlines()
            if ERROR_PATTERN.search(line) and not line.startswith("Circuit:")]
     if bad:
         raise SimulationError(f"{job.name}: ngspice reported '{bad[0].strip()}' in {folder}")
-    result = Result(key=key, stdout=process.stdout)
-    for name in job.outputs:
-        path = folder / name
-        if not path.is_file():
-            raise SimulationError(f"{job.name}: no output {name} in {folder}")
-        result.plots[name] = read_raw(path)
-    shutil.rmtree(folder)
-    return result
+    if process.returncode != 0:
+        raise SimulationError(f"{job.name}: ngspice exit {process.returncode} in {folder}")
+    return process.stdout
 
 
 # POOL AND CACHE

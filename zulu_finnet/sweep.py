@@ -134,7 +134,10 @@ def load(corner, device, nfin):
                 raise ValueError(f"{target}: no {name}")
         out = {name: data[name] for name in data.files}
     n = len(GRID)
-    if out["current"].shape != (n, n, n) or out["charge"].shape != (3, n, n, n):
+    if out["grid"].shape != GRID.shape or not np.allclose(out["grid"], GRID):
+        raise ValueError(f"{target}: sweep grid differs from the project's grid")
+    if (out["current"].shape != (n, n, n) or out["charge"].shape != (3, n, n, n)
+            or out["capacitance"].shape != (3, 3, n, n, n)):
         raise ValueError(f"{target}: arrays have the wrong shape")
     if not all(np.all(np.isfinite(out[name])) for name in needed):
         raise ValueError(f"{target}: non-finite values")

@@ -70,3 +70,54 @@ def stage_b(x, t, mask, lam, layers, evaluations=LM_EVALUATIONS):
     solution = least_squares(residuals, mlp.flatten(layers), jac=jacobian, method="lm",
                              max_nfev=evaluations)
     return mlp.unflatten(solution.x), {"evaluations": int(solution.nfev), "status": int(solution.status)}
+
+
+# ONE NETWORK
+def fit(corner, polarity, flavours, lam, seed, loader=None):
+    """Stage A and stage B of one network, with their training and validation losses."""
+    from . import dataset
+    from .sweep import load
+
+    training, validation = dataset.assemble(corner, polarity, flavours, loader=loader or load)
+    scales = dataset.Scales.fit(training)
+    x, t = scales.standard_inputs(training), scales.standard_targets(training)
+    xv, tv = scales.standard_inputs(validation), scales.standard_targets(validation)
+    layers_a, history = stage_a(x, t, training.mask, lam, seed)
+    layers_b, info = stage_b(x, t, training.mask, lam, layers_a)
+    settings = {"lambda": lam, "seed": seed, "flavours": list(flavours), "split_seed": dataset.SPLIT_SEED,
+                "epochs": EPOCHS, "rate": RATE, "lm_evaluations": LM_EVALUATIONS}
+    losses = {
+        "stage_a": {"training": mse(layers_a, x, t, training.mask),
+                    "validation": mse(layers_a, xv, tv, validation.mask)},
+        "stage_b": {"training": mse(layers_b, x, t, training.mask),
+                    "validation": mse(layers_b, xv, tv, validation.mask), **info},
+        "rows": {"training": int(len(x)), "validation": int(len(xv))},
+        "history_a": history,
+    }
+
+    def network(layers):
+        return mlp.Network(polarity, corner, layers, scales.input_mean, scales.input_scale,
+                           scales.output_a, scales.output_b, training.conductance, training.thresholds,
+                           settings)
+
+    return network(layers_a), network(layers_b), losses
+
+
+def select(corner, polarity, flavours, lambdas=LAMBDAS, seeds=SEEDS, loader=None):
+    """Lambda and seed of the lowest stage A validation loss."""
+    from . import dataset
+    from .sweep import load
+
+    training, validation = dataset.assemble(corner, polarity, flavours, loader=loader or load)
+    scales = dataset.Scales.fit(training)
+    x, t = scales.standard_inputs(training), scales.standard_targets(training)
+    xv, tv = scales.standard_inputs(validation), scales.standard_targets(validation)
+    trials = []
+    for lam in lambdas:
+        for seed in seeds:
+            layers, _ = stage_a(x, t, training.mask, lam, seed)
+            trials.append({"lambda": lam, "seed": seed,
+                           "training": mse(layers, x, t, training.mask),
+                           "validation": mse(layers, xv, tv, validation.mask)})
+    best = min(trials, key=lambda trial: trial["validation"])
+    return best, trials

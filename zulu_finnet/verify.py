@@ -112,3 +112,22 @@ def summary(points, current_error, charge_error):
     out["charge_meets"] = bool(np.all(per_fin <= CHARGE_BOUND))
     out["released"] = out["current_meets"] and out["charge_meets"]
     return out
+
+
+def test_loss(network, vth, points, current, charges):
+    """MSE of the standardised network outputs at the unseen points, each point taken into its Vd >= Vs frame."""
+    from .dataset import conversion_targets
+
+    vg, vd, vs, nfin = points.T
+    swap = vd < vs
+    source = np.where(swap, vd, vs)
+    drain = np.where(swap, vs, vd)
+    frame_current = np.where(swap, -current, current)
+    frame_charges = np.stack([charges[0], np.where(swap, charges[2], charges[1]),
+                              np.where(swap, charges[1], charges[2])])
+    vds = drain - source
+    targets, mask = conversion_targets(frame_current, frame_charges, vds, nfin, network.conductance)
+    standard = np.where(mask, (np.nan_to_num(targets) - network.output_b) / network.output_a, 0.0)
+    inputs = np.stack([vg - source, vds, -source, nfin, np.full(len(points), vth)], axis=1)
+    y = network.raw(inputs)
+    return float(np.sum(((y - standard) * mask) ** 2) / np.count_nonzero(mask))

@@ -1,0 +1,207 @@
+import unittest
+
+import numpy as np
+
+from zulu_finnet import mlp, verify
+from zulu_finnet.sweep import GRID
+
+AC = 1e-18
+VTH = 0.25
+
+
+class StubNetwork:
+    """Returns fixed predictions and records the bias it was asked for."""
+
+    def __init__(self, current, charges):
+        self.current = np.asarray(current, float)
+        self.charges = np.asarray(charges, float)
+        self.calls = []
+
+    def evaluate(self, vgs, vds, vbs, nfin, vth):
+        self.calls.append((vgs, vds, vbs, nfin, vth))
+        return self.current, self.charges
+
+
+def network():
+    rng = np.random.default_rng(11)
+    layers = [(w, rng.normal(0, 0.3, b.shape)) for w, b in mlp.init(4)]
+    return mlp.Network("nmos", "tt", layers, np.array([0.3, 0.3, -0.3, 2.0, 0.25]),
+                       np.array([0.25, 0.25, 0.25, 1.0, 0.05]), np.array([0.5, 2e-18, 3e-18, 4e-18]),
+                       np.array([1.0, 1e-18, -2e-18, 5e-19]), 1e-4, {"R": VTH})
+
+
+def judged(points, current, predicted, charges=None, predicted_charges=None):
+    n = len(points)
+    charges = np.zeros((3, n)) if charges is None else np.asarray(charges, float)
+    if predicted_charges is None:
+        predicted_charges = np.vstack([charges, -charges.sum(axis=0)])
+    stub = StubNetwork(predicted, predicted_charges)
+    return verify.summary(np.asarray(points, float), *verify.errors(stub, VTH, np.asarray(points, float),
+                                                                     np.asarray(current, float), charges))
+
+
+class UnseenPoints(unittest.TestCase):
+    def setUp(self):
+        self.points = verify.unseen_points()
+
+    def test_count_and_halves(self):
+        self.assertEqual(self.points.shape, (200, 4))
+        vd, vs = self.points[:, 1], self.points[:, 2]
+        self.assertTrue(np.all(vd[:100] > vs[:100]))
+        self.assertTrue(np.all(vd[100:] < vs[100:]))
+
+    def test_clear_of_grid_lines(self):
+        voltages = self.points[:, :3]
+        distance = np.abs(voltages / 0.05 - np.round(voltages / 0.05)) * 0.05
+        self.assertGreaterEqual(distance.min(), 0.005 - 1e-12)
+        self.assertTrue(np.all((voltages > GRID[0]) & (voltages < GRID[-1])))
+
+    def test_fins(self):
+        self.assertEqual(sorted(set(self.points[:, 3])), [1.0, 2.0, 3.0, 4.0])
+
+    def test_seeded(self):
+        np.testing.assert_array_equal(verify.unseen_points(), self.points)
+        self.assertFalse(np.array_equal(verify.unseen_points(seed=8), self.points))
+
+    def test_other_count(self):
+        points = verify.unseen_points(count=10, seed=3)
+        self.assertEqual(len(points), 10)
+        self.assertTrue(np.all(points[5:, 1] < points[5:, 2]))
+
+
+class Errors(unittest.TestCase):
+    def test_by_hand(self):
+        points = np.array([[0.62, 0.73, 0.13, 1], [0.33, 0.22, 0.52, 2], [0.12, 0.43, 0.03, 3]])
+        current = np.array([1e-6, -1e-9, 2e-9])
+        predicted = np.array([1.03e-6, -2e-9, 3.49e-9])
+        charges = np.array([[1.0, 2.0, 3.0], [-0.5, -0.25, 0.0], [0.0, 0.1, 0.2]]) * AC
+        offsets = np.array([[0.1, 0.0, 0.0], [0.0, -0.3, 0.0], [0.0, 0.0, 0.6]]) * AC
+        predicted_charges = np.vstack([charges + offsets, np.zeros((1, 3))])
+        stub = StubNetwork(predicted, predicted_charges)
+        current_error, charge_error = verify.errors(stub, VTH, points, current, charges)
+
+        # 0.03e-6 / 1e-6; 1e-9 / (10 nA x 2); 1.49e-9 / (10 nA x 3)
+        np.testing.assert_allclose(current_error, [0.03, 0.05, 1.49e-9 / 3e-8], rtol=1e-9)
+        np.testing.assert_allclose(charge_error, np.abs(predicted_charges[:3] - charges), rtol=0, atol=1e-30)
+        self.assertAlmostEqual(charge_error[2, 2] / AC, 0.6, places=9)
+
+        vgs, vds, vbs, nfin, vth = stub.calls[0]
+        np.testing.assert_allclose(vgs, [0.49, -0.19, 0.09])
+        np.testing.assert_allclose(vds, [0.60, -0.30, 0.40])
+        np.testing.assert_allclose(vbs, [-0.13, -0.52, -0.03])
+        np.testing.assert_array_equal(nfin, [1, 2, 3])
+        self.assertEqual(vth, VTH)
+
+
+class CurrentBound(unittest.TestCase):
+    def test_share_of_current(self):
+        point = [[0.62, 0.73, 0.13, 1]]
+        self.assertTrue(judged(point, [1e-6], [1.0499e-6])["current_meets"])
+        self.assertFalse(judged(point, [1e-6], [1.0501e-6])["current_meets"])
+        self.assertFalse(judged(point, [1e-6], [0.9499e-6])["current_meets"])
+
+    def test_floor_scales_with_fins(self):
+        # floor 30 nA at NFIN = 3: 1.497 nA is 4.99%, 1.503 nA is 5.01%
+        point = [[0.12, 0.43, 0.03, 3]]
+        self.assertTrue(judged(point, [1e-9], [2.497e-9])["current_meets"])
+        self.assertFalse(judged(point, [1e-9], [2.503e-9])["current_meets"])
+
+    def test_floor_at_one_fin(self):
+        point = [[0.12, 0.43, 0.03, 1]]
+        self.assertTrue(judged(point, [0.0], [0.499e-9])["current_meets"])
+        self.assertFalse(judged(point, [0.0], [0.501e-9])["current_meets"])
+
+    def test_verdict_needs_both(self):
+        point = [[0.62, 0.73, 0.13, 1]]
+        result = judged(point, [1e-6], [1.0501e-6])
+        self.assertTrue(result["charge_meets"])
+        self.assertFalse(result["released"])
+        self.assertTrue(judged(point, [1e-6], [1.0499e-6])["released"])
+
+
+class ChargeBound(unittest.TestCase):
+    def verdict(self, error, terminal=1):
+        point = [[0.62, 0.73, 0.13, 2]]
+        charges = np.array([[0.5], [0.2], [0.1]]) * AC
+        predicted = np.vstack([charges, np.zeros((1, 1))])
+        predicted[terminal, 0] += error
+        return judged(point, [1e-6], [1e-6], charges, predicted)
+
+    def test_per_fin_limit(self):
+        # 0.798 aC over 2 fins is 0.399 aC per fin
+        for terminal in (0, 1, 2):
+            with self.subTest(terminal=terminal):
+                self.assertTrue(self.verdict(0.798 * AC, terminal)["charge_meets"])
+                self.assertFalse(self.verdict(0.802 * AC, terminal)["charge_meets"])
+                self.assertFalse(self.verdict(-0.802 * AC, terminal)["released"])
+
+    def test_body_charge_is_not_judged(self):
+        point = [[0.62, 0.73, 0.13, 2]]
+        charges = np.array([[0.5], [0.2], [0.1]]) * AC
+        predicted = np.vstack([charges, [[5 * AC]]])
+        self.assertTrue(judged(point, [1e-6], [1e-6], charges, predicted)["charge_meets"])
+
+
+class WorstPoint(unittest.TestCase):
+    POINTS = np.array([[0.62, 0.73, 0.13, 1], [0.33, 0.22, 0.52, 4], [0.12, 0.43, 0.03, 2]])
+
+    def test_current_worst_in_both_orders(self):
+        current = np.full(3, 1e-6)
+        for order in ([0, 1, 2], [2, 1, 0]):
+            with self.subTest(order=order):
+                points = self.POINTS[order]
+                predicted = current * (1 + np.array([0.02, 0.07, 0.01])[order])
+                result = judged(points, current, predicted)
+                self.assertAlmostEqual(result["current_worst_pct"], 7.0, places=6)
+                self.assertEqual(result["current_worst_point"], [0.33, 0.22, 0.52, 4.0])
+
+        predicted = current * (1 + np.array([0.07, 0.02, 0.01]))
+        self.assertEqual(judged(self.POINTS, current, predicted)["current_worst_point"], [0.62, 0.73, 0.13, 1.0])
+
+    def test_charge_worst_is_per_fin(self):
+        # 0.3 aC at 1 fin beats 0.8 aC at 4 fins and 0.5 aC at 2 fins
+        error = np.zeros((3, 3))
+        error[1, 0], error[2, 1], error[0, 2] = 0.3 * AC, 0.8 * AC, 0.5 * AC
+        for order in ([0, 1, 2], [2, 1, 0], [1, 2, 0]):
+            with self.subTest(order=order):
+                result = verify.summary(self.POINTS[order], np.zeros(3), error[:, order])
+                self.assertAlmostEqual(result["charge_worst_aC_per_fin"], 0.3, places=9)
+                self.assertEqual(result["charge_worst_terminal"], "d")
+                self.assertEqual(result["charge_worst_point"], [0.62, 0.73, 0.13, 1.0])
+
+    def test_charge_worst_terminal(self):
+        error = np.zeros((3, 3))
+        error[2, 2], error[0, 0] = 0.9 * AC, 0.4 * AC
+        result = verify.summary(self.POINTS, np.zeros(3), error)
+        self.assertEqual(result["charge_worst_terminal"], "s")
+        self.assertAlmostEqual(result["charge_worst_aC_per_fin"], 0.45, places=9)
+        self.assertEqual(result["charge_worst_point"], [0.12, 0.43, 0.03, 2.0])
+        self.assertFalse(result["charge_meets"])
+
+
+class TestLoss(unittest.TestCase):
+    def setUp(self):
+        self.network = network()
+        self.points = verify.unseen_points(count=20, seed=3)
+        vg, vd, vs, nfin = self.points.T
+        self.current, charges = self.network.evaluate(vg - vs, vd - vs, -vs, nfin, VTH)
+        self.charges = charges[:3]
+
+    def test_network_own_outputs_give_zero(self):
+        loss = verify.test_loss(self.network, VTH, self.points, self.current, self.charges)
+        self.assertLess(loss, 1e-18)
+
+    def test_gate_charge_offset(self):
+        # Qg / NFIN off by 0.3 a_g on every point, one of four outputs: 0.09 / 4
+        shifted = self.charges.copy()
+        shifted[0] += 0.3 * self.network.output_a[1] * self.points[:, 3]
+        loss = verify.test_loss(self.network, VTH, self.points, self.current, shifted)
+        self.assertAlmostEqual(loss, 0.0225, places=9)
+
+    def test_swapped_drain_and_source_charges_count(self):
+        swapped = self.charges[[0, 2, 1]]
+        self.assertGreater(verify.test_loss(self.network, VTH, self.points, self.current, swapped), 1e-3)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,45 @@
+import os
+
+# Single-threaded BLAS before numpy loads, so that a fit repeats to rounding.
+for _name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
+
+import argparse  # noqa: E402
+import sys  # noqa: E402
+
+from . import stages  # noqa: E402
+
+STAGES = {
+    "sweep": stages.sweep,
+    "select": stages.select,
+    "train": stages.train,
+    "freeze": stages.freeze,
+    "verify": stages.verify,
+    "veriloga": stages.veriloga,
+    "netlist": stages.netlists,
+    "characterise": stages.characterise,
+    "liberty": stages.liberty,
+    "compare": stages.compare,
+    "sample": stages.sample,
+    "pending": stages.pending,
+    "ci": stages.ci,
+    "all": stages.main_job,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="zulu-finnet")
+    parser.add_argument("stage", choices=sorted(STAGES))
+    parser.add_argument("--model", choices=("bsimcmg", "ann"), action="append",
+                        help="device model of the cell stages (default: both)")
+    parser.add_argument("--manifest", help="compare: judge exactly the arcs of this manifest")
+    args = parser.parse_args(argv)
+    try:
+        return STAGES[args.stage](args) or 0
+    except stages.StageFailure as failure:
+        print(f"zulu-finnet {args.stage}: {failure}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
