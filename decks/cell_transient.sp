@@ -1,7 +1,7 @@
 * zulu-finnet ${title}
 ${includes}
 .temp ${temperature}
-.options method=gear klu
+.options klu
 
 * CELL
 Xdut ${ports} ${cell}

@@ -164,6 +164,29 @@ class JudgeManifest(unittest.TestCase):
         self.assertEqual([name for name, _ in misses], [entry("cell_fall")])
         self.assertAlmostEqual(misses[0][1]["worst_ps"], 6.0, places=12)
 
+    def test_unmeasured_point_is_a_miss(self):
+        reference = case_loader()("bsimcmg", "tt", CELL)["arcs"][ARC]["tables"]["cell_rise"]
+        partly = [row[:] for row in reference]
+        partly[0][1] = float("nan")
+        failures = [{"slew": 5.0, "load": 2.88, "reason": "no falling crossing"}]
+
+        def load(model, corner, cell):
+            data = case_loader({("ann", "cell_rise"): partly})(model, corner, cell)
+            data["arcs"][ARC]["failures"] = failures
+            return data
+
+        misses = compare.judge_manifest([entry("cell_rise")], loader=load)
+        self.assertEqual(len(misses), 1)
+        self.assertEqual(misses[0][1]["not_measured"], 1)
+        self.assertEqual(misses[0][1]["reason"], "no falling crossing")
+        self.assertEqual(misses[0][1]["worst_ps"], 0.0)
+
+        nothing = [[float("nan")] * len(row) for row in reference]
+        misses = compare.judge_manifest([entry("cell_rise")],
+                                        loader=case_loader({("ann", "cell_rise"): nothing}))
+        self.assertEqual(misses[0][1]["not_measured"], 4)
+        self.assertNotIn("worst_ps", misses[0][1])
+
     def test_empty_manifest_fails(self):
         with self.assertRaises(ValueError):
             compare.judge_manifest([], loader=case_loader())

@@ -1,9 +1,11 @@
 import math
 import re
+import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
-from zulu_finnet import pool
+from zulu_finnet import netlist, pool
 from zulu_finnet.kit import CELL_SUFFIX, Kit, cut_subckt
 from zulu_finnet.netlist import (
     NetlistError, ann_netlist, bsimcmg_netlist, devices, fins, lengths, logical_lines, write)
@@ -17,6 +19,23 @@ RAIL_TOLERANCE = 0.05
 
 # Made-up thresholds, only written into the model cards.
 THRESHOLDS = {("nmos", "R"): 0.2461, ("pmos", "R"): 0.2318}
+
+_patches = []
+
+
+def setUpModule():
+    folder = Path(tempfile.mkdtemp(prefix="zulu-netlist-"))
+    _patches.extend([mock.patch.object(netlist, "BUILD", folder),
+                     mock.patch.object(pool, "BUILD", folder),
+                     mock.patch.object(pool, "_memory", None)])
+    for patch in _patches:
+        patch.start()
+
+
+def tearDownModule():
+    for patch in reversed(_patches):
+        patch.stop()
+
 
 ANN_INSTANCE = re.compile(
     r"NM\d+( \S+){4} ann_(nmos|pmos)_rvt nfin=[123]( \$X=\S+ \$Y=\S+)?")

@@ -89,6 +89,17 @@ class Check(unittest.TestCase):
         self.assertIn(FALL_ARC, problems[0])
         self.assertIn("cell_fall +6.00 ps", problems[0])
 
+    def test_listed_miss_without_its_measured_error_fails(self):
+        for key, reason in ((PMOS, "misses the current bound"), (PMOS, "current 7.4% (bound 5%), charge 0.52 aC"),
+                            (FALL_ARC, "cell_fall +6.01 ps (+6.0%)")):
+            with self.subTest(key=key, reason=reason):
+                problems = self.check({**ROWS, key: reason})
+                self.assertEqual(len(problems), 1)
+                self.assertIn("measured error", problems[0])
+
+    def test_listed_miss_with_more_words_passes(self):
+        self.assertEqual(self.check({**ROWS, PMOS: ROWS[PMOS] + "; not released"}), [])
+
     def test_listed_device_that_passes_fails(self):
         problems = self.check({**ROWS, NMOS: "current 6.1%"})
         self.assertEqual(len(problems), 1)

@@ -32,6 +32,10 @@ def points(sign, seed):
     high = rng.uniform(low + 0.05, 0.8)
     vd = np.concatenate([low[:half], high[half:]])
     vs = np.concatenate([high[:half], low[half:]])
+
+    # four points inside the window where the two frames are blended
+    vd[[0, 1]] = vs[[0, 1]] - np.array([0.003, 0.008])
+    vd[[half, half + 1]] = vs[[half, half + 1]] + np.array([0.002, 0.006])
     vg = rng.uniform(0.0, 0.8, POINTS)
     vb = rng.uniform(0.0, 0.8, POINTS)
     nfin = rng.integers(1, 5, POINTS).astype(float)
@@ -61,6 +65,7 @@ class Playback(unittest.TestCase):
         self.assertGreater(np.min(np.abs(expected_current)), 1e-9)
         self.assertGreater(np.median(np.abs(expected_charges)), 1e-19)
         self.assertEqual(np.count_nonzero(sign * (vd - vs) < 0), POINTS // 2)
+        self.assertEqual(np.count_nonzero(np.abs(vd - vs) < mlp.SWAP_WINDOW), 4)
 
         np.testing.assert_allclose(current, expected_current, rtol=1e-6, atol=1e-15)
         np.testing.assert_allclose(charges, expected_charges, rtol=1e-6, atol=1e-24)

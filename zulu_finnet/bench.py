@@ -41,7 +41,7 @@ def cell_model(kit, cell, corner, model):
         osdi = (kit.osdi(),)
     elif model == "ann":
         includes = (path,)
-        osdi = tuple(BUILD / "va" / f"{KINDS[polarity]}_{corner}.osdi" for polarity in ("nmos", "pmos"))
+        osdi = tuple(BUILD / "va" / f"zulu_{KINDS[polarity]}_{corner}.osdi" for polarity in ("nmos", "pmos"))
         for library in osdi:
             if not library.is_file():
                 raise FileNotFoundError(f"compiled model missing: {library}")
@@ -101,7 +101,7 @@ def transient_job(cm, title, sources, loads, stop, keep):
             includes="\n".join(f".include {Path(path).name}" for path in cm.includes),
             temperature=f"{cm.temperature:g}", ports=" ".join(cm.ports), cell=cm.cell,
             vdd=f"{cm.vdd:g}", sources="\n".join(lines), loads="\n".join(load_lines),
-            step=f"{STEP:g}", stop=f"{stop:.6g}", max_step=f"{max_step:g}")
+            step=f"{STEP:g}", stop=f"{stop:.15g}", max_step=f"{max_step:g}")
 
     return pool.Job(deck=deck(MAX_STEP), files=tuple(cm.includes), osdi=tuple(cm.osdi),
                     outputs=("tran.raw",), name=f"{cm.model} {cm.corner} {cm.cell} {title}",

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import bench, pool
+from . import bench, measure, pool
 from .kit import Kit
 from .paths import BUILD
 
@@ -40,6 +40,50 @@ def path(model, corner, cell):
     return BUILD / "char" / model / corner / f"{cell}.json"
 
 
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def delay_tables(cm, spec, slews, loads, keep_failures=False):
+    """Clock-to-output tables in ps. With keep_failures, a point that fails to simulate or to measure
+    is left as NaN in every table and named in the failures instead of stopping the run."""
+    grid = [(s, c) for s in slews for c in loads]
+    jobs = [bench.flop_delay_job(cm, s * PS, c * FF, spec.clock, spec.data, spec.output,
+                                 fixed={pin: level * cm.vdd for pin, level in spec.fixed.items()})
+            for s, c in grid]
+    arc = arc_name(spec.clock, spec.output, "rising_edge")
+    results = pool.run_all(jobs, progress=f"characterise {cm.model} {cm.corner} {cm.cell.split('_')[0]} {arc}",
+                           group=len(loads), keep_failures=keep_failures)
+    tables = {name: np.full((len(slews), len(loads)), np.nan) for name in DELAY_TABLES}
+    excursion = {"below_ground_v": 0.0, "below_node": "", "above_supply_v": 0.0, "above_node": ""}
+    retried = []
+    failures = []
+    seconds = [result.seconds for result in results if not isinstance(result, Exception)]
+    if seconds:
+        print(f"characterise {cm.model} {cm.corner} {cm.cell.split('_')[0]} {arc}: {len(seconds)} transients, "
+              f"{sum(seconds):.0f} s in ngspice", flush=True)
+    for (s, c), result in zip(grid, results):
+        try:
+            if isinstance(result, Exception):
+                raise result
+            figures = bench.flop_delay_measure(cm, result, s * PS, c * FF, spec.clock, spec.output,
+                                               spec.inverting)
+        except (pool.SimulationError, measure.MeasureError) as error:
+            if not keep_failures:
+                raise
+            failures.append({"slew": s, "load": c, "reason": str(error)})
+            continue
+        if result.retried:
+            retried.append([s, c])
+        i, j = slews.index(s), loads.index(c)
+        for name in DELAY_TABLES:
+            tables[name][i, j] = figures[name] / PS
+        for side, node in (("below_ground_v", "below_node"), ("above_supply_v", "above_node")):
+            if figures["excursion"][side] > excursion[side]:
+                excursion[side] = figures["excursion"][side]
+                excursion[node] = figures["excursion"][node]
+    return arc, tables, excursion, retried, failures
+
+
 def characterise(cell, corner, model, kit=None, slews=None, loads=None):
     kit = kit or Kit()
     spec = CELLS[cell]
@@ -49,25 +93,7 @@ def characterise(cell, corner, model, kit=None, slews=None, loads=None):
     cm = bench.cell_model(kit, cell, corner, model)
 
     # CLOCK TO OUTPUT TABLES
-    grid = [(s, c) for s in slews for c in loads]
-    jobs = [bench.flop_delay_job(cm, s * PS, c * FF, spec.clock, spec.data, spec.output,
-                                 fixed={pin: level * cm.vdd for pin, level in spec.fixed.items()})
-            for s, c in grid]
-    arc = arc_name(spec.clock, spec.output, "rising_edge")
-    results = pool.run_all(jobs, progress=f"characterise {model} {corner} {cell.split('_')[0]} {arc}",
-                           group=len(loads))
-    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-    tables = {name: np.empty((len(slews), len(loads))) for name in names}
-    excursion = {"below_ground_v": 0.0, "below_node": "", "above_supply_v": 0.0, "above_node": ""}
-    for (s, c), result in zip(grid, results):
-        figures = bench.flop_delay_measure(cm, result, s * PS, c * FF, spec.clock, spec.output, spec.inverting)
-        i, j = slews.index(s), loads.index(c)
-        for name in names:
-            tables[name][i, j] = figures[name] / PS
-        for side, node in (("below_ground_v", "below_node"), ("above_supply_v", "above_node")):
-            if figures["excursion"][side] > excursion[side]:
-                excursion[side] = figures["excursion"][side]
-                excursion[node] = figures["excursion"][node]
+    arc, tables, excursion, retried, _ = delay_tables(cm, spec, slews, loads)
 
     # PIN CAPACITANCE
     capacitance = {}
@@ -94,6 +120,7 @@ def characterise(cell, corner, model, kit=None, slews=None, loads=None):
                        "tables": {name: table.tolist() for name, table in tables.items()}}},
         "capacitance": capacitance,
         "excursion": excursion,
+        "retried": retried,
     }
     target = path(model, corner, cell)
     target.parent.mkdir(parents=True, exist_ok=True)

@@ -22,6 +22,7 @@ STAGES = {
     "compare": stages.compare,
     "sample": stages.sample,
     "pending": stages.pending,
+    "rounding": stages.rounding,
     "ci": stages.ci,
     "all": stages.main_job,
 }

@@ -90,7 +90,8 @@ def manifest_entries(result):
 
 
 def judge_manifest(entries, loader=characterise.load):
-    """Compare exactly the listed tables, with no leaving out: a listed table that misses is a failure."""
+    """Compare exactly the listed tables, with no leaving out: a listed table that misses is a failure,
+    and so is one with an entry that could not be simulated or measured."""
     if not entries:
         raise ValueError("the manifest lists no arc")
     misses = []
@@ -109,8 +110,20 @@ def judge_manifest(entries, loader=characterise.load):
             if arc not in data["arcs"] or table not in data["arcs"][arc]["tables"]:
                 raise ValueError(f"manifest entry '{entry}' was not characterised on {model}")
         grid = reference["arcs"][arc]
-        error = table_error(ann["arcs"][arc]["tables"][table], grid["tables"][table],
-                            grid["index_1"], grid["index_2"])
+        values = np.asarray(ann["arcs"][arc]["tables"][table], float)
+        missing = np.isnan(values)
+        if missing.any():
+            failures = ann["arcs"][arc].get("failures", [])
+            error = {"meets": False, "not_measured": int(missing.sum()),
+                     "reason": failures[0]["reason"] if failures else "no value"}
+            if not missing.all():
+                reference = np.asarray(grid["tables"][table], float)
+                filled = np.where(missing, reference, values)
+                measured = table_error(filled, reference, grid["index_1"], grid["index_2"])
+                error.update({key: measured[key] for key in ("worst_ps", "worst_pct", "index_1", "index_2")})
+            misses.append((entry, error))
+            continue
+        error = table_error(values, grid["tables"][table], grid["index_1"], grid["index_2"])
         if not error["meets"]:
             misses.append((entry, error))
     return misses

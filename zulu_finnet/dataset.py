@@ -142,7 +142,8 @@ class Scales:
     def fit(cls, training):
         mean = training.inputs.mean(axis=0)
         scale = training.inputs.std(axis=0)
-        scale[scale == 0] = 1.0
+        # A column that is constant to rounding (one flavour, say) is centred and left unscaled.
+        scale[scale <= 1e-9 * np.maximum(1.0, np.abs(mean))] = 1.0
         a = np.empty(4)
         b = np.empty(4)
         for k in range(4):

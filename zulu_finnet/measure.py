@@ -62,8 +62,11 @@ def charge(time, current, start, stop):
     """Integral of the current from start to stop, trapezoid rule on the solver's own points."""
     time = np.asarray(time, float)
     current = np.asarray(current, float)
-    if start < time[0] or stop > time[-1] or stop <= start:
+    # A window may end on the last point to rounding: the deck prints the stop time to 15 digits.
+    slack = 1e-9 * max(abs(time[0]), abs(time[-1]))
+    if start < time[0] - slack or stop > time[-1] + slack or stop <= start:
         raise MeasureError("integration window lies outside the waveform")
+    start, stop = max(start, time[0]), min(stop, time[-1])
     inside = (time > start) & (time < stop)
     t = np.concatenate([[start], time[inside], [stop]])
     i = np.concatenate([[np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]])

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 SIZES = (5, 10, 5, 4)
+SWAP_WINDOW = 0.01
 OUTPUTS = ("current", "gate", "sum", "difference")
 
 
@@ -16,6 +17,12 @@ def softplus_inverse(s):
     """log(exp(s) - 1), written so that it keeps its digits for small and large s."""
     s = np.asarray(s, dtype=float)
     return s + np.log(-np.expm1(-s))
+
+
+def swap_weight(vds, window=SWAP_WINDOW):
+    """Share of the forward frame: 1 above the window, 0 below it, a quintic smoothstep inside."""
+    share = np.clip((np.asarray(vds, float) + window) / (2 * window), 0.0, 1.0)
+    return share * share * share * (10.0 - 15.0 * share + 6.0 * share * share)
 
 
 # WEIGHTS
@@ -117,23 +124,29 @@ class Network:
         x = (np.asarray(inputs, float) - self.input_mean) / self.input_scale
         return forward(self.layers, x)[0]
 
-    def evaluate(self, vgs, vds, vbs, nfin, vth):
-        """Id and (Qg, Qd, Qs, Qb) in the n-type frame, with the drain and source swap for Vds < 0."""
-        vgs, vds, vbs, nfin, vth = np.broadcast_arrays(*(np.asarray(v, float) for v in (vgs, vds, vbs, nfin, vth)))
-        swap = vds < 0
-        vgs_s = np.where(swap, vgs - vds, vgs)
-        vbs_s = np.where(swap, vbs - vds, vbs)
-        vds_s = np.abs(vds)
-        y = self.raw(np.stack([vgs_s, vds_s, vbs_s, nfin, vth], axis=-1))
+    def frame(self, vgs, vds, vbs, nfin, vth):
+        """Id and (Qg, Qd, Qs) from the conversion functions, in the frame given, with no swap."""
+        y = self.raw(np.stack([vgs, vds, vbs, nfin, vth], axis=-1))
         z = self.output_a * y + self.output_b
-        current = nfin * vds_s * self.conductance * softplus(z[..., 0]) ** 2
-        gate = nfin * z[..., 1]
+        current = nfin * vds * self.conductance * softplus(z[..., 0]) ** 2
         total = nfin * z[..., 2]
-        difference = nfin * vds_s * z[..., 3]
-        drain = 0.5 * (total + difference)
-        source = 0.5 * (total - difference)
-        current = np.where(swap, -current, current)
-        drain, source = np.where(swap, source, drain), np.where(swap, drain, source)
+        difference = nfin * vds * z[..., 3]
+        return current, nfin * z[..., 1], 0.5 * (total + difference), 0.5 * (total - difference)
+
+    def evaluate(self, vgs, vds, vbs, nfin, vth):
+        """Id and (Qg, Qd, Qs, Qb) in the n-type frame, with the drain and source swap for Vds < 0.
+
+        The current takes the frame of its sign. The charges of both frames are blended over
+        |Vds| < SWAP_WINDOW, so that they keep a continuous first derivative through Vds = 0.
+        """
+        vgs, vds, vbs, nfin, vth = np.broadcast_arrays(*(np.asarray(v, float) for v in (vgs, vds, vbs, nfin, vth)))
+        current_f, gate_f, drain_f, source_f = self.frame(vgs, vds, vbs, nfin, vth)
+        current_r, gate_r, drain_r, source_r = self.frame(vgs - vds, -vds, vbs - vds, nfin, vth)
+        w = swap_weight(vds)
+        current = np.where(vds < 0, -current_r, current_f)
+        gate = w * gate_f + (1 - w) * gate_r
+        drain = w * drain_f + (1 - w) * source_r
+        source = w * source_f + (1 - w) * drain_r
         body = -(gate + drain + source)
         return current, np.stack([gate, drain, source, body])
 

@@ -81,9 +81,12 @@ def check(devices, compare_folder, manifest, path=PENDING):
     if not comparisons:
         problems.append(f"no comparison under {compare_folder}")
     required, forbidden = expected(devices, comparisons)
+    reasons = dict(rows)
     for key, measured in sorted(required.items()):
         if key not in keys:
             problems.append(f"{key} misses ({measured}) but is not on the pending list")
+        elif not reasons[key].startswith(measured):
+            problems.append(f"{key} must give its measured error: its reason should begin '{measured}'")
     for key in sorted(forbidden & keys):
         problems.append(f"{key} meets its bound and must leave the pending list")
 

@@ -3,7 +3,9 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from dataclasses import dataclass, field
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -79,6 +81,7 @@ class Result:
     plots: dict = field(default_factory=dict)
     stdout: str = ""
     retried: bool = False
+    seconds: float = 0.0
 
     def __getitem__(self, name):
         return self.plots[name]
@@ -166,6 +169,7 @@ def simulate(job, key=None):
         target.symlink_to(Path(path).resolve())
     init = ["set num_threads=1"] + [f"osdi {Path(path).name}" for path in job.osdi]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    began = time.perf_counter()
     try:
         stdout = _ngspice(job, job.deck, folder)
         retried = False
@@ -175,7 +179,7 @@ def simulate(job, key=None):
             raise
         stdout = _ngspice(job, job.retry, folder)
         retried = True
-    result = Result(key=key, stdout=stdout, retried=retried)
+    result = Result(key=key, stdout=stdout, retried=retried, seconds=time.perf_counter() - began)
     for name in job.outputs:
         path = folder / name
         if not path.is_file():
@@ -220,13 +224,25 @@ def run(deck, files=(), outputs=(), name="", osdi=()):
     return run_all([Job(deck, tuple(files), tuple(outputs), name, tuple(osdi))])[0]
 
 
-def run_all(jobs, progress=None, group=1):
-    """Run every job through the cache in a pool; results keep the order of jobs."""
+def _kept_failure(cached, key, job):
+    try:
+        return cached(key, job)
+    except SimulationError as error:
+        return error
+
+
+def run_all(jobs, progress=None, group=1, keep_failures=False):
+    """Run every job through the cache in a pool; results keep the order of jobs.
+
+    A failed job raises, or with keep_failures its SimulationError takes its place in the results.
+    Nothing is cached for a failed job either way.
+    """
     cached = _cached()
     keys = [job_key(job) for job in jobs]
+    call = delayed(partial(_kept_failure, cached)) if keep_failures else delayed(cached)
     results = []
     with Parallel(n_jobs=min(workers(), max(1, len(jobs))), return_as="generator") as parallel:
-        for index, result in enumerate(parallel(delayed(cached)(key, job) for key, job in zip(keys, jobs))):
+        for index, result in enumerate(parallel(call(key, job) for key, job in zip(keys, jobs))):
             results.append(result)
             done = index + 1
             if progress and (done % group == 0 or done == len(jobs)):

@@ -109,6 +109,9 @@ def run(corner, devices, nfins, kit=None):
     plan = [(device, nfin) for device in devices for nfin in nfins]
     jobs = [job(kit, device, corner, nfin) for device, nfin in plan]
     results = pool.run_all(jobs, progress=f"sweep {corner}")
+    seconds = [result.seconds for result in results]
+    print(f"sweep {corner}: {len(jobs)} decks, {min(seconds):.1f} to {max(seconds):.1f} s each in ngspice",
+          flush=True)
     summary = {}
     for (device, nfin), result in zip(plan, results):
         current, capacitance, reported = parse(result, device)

@@ -1,3 +1,5 @@
+import time
+
 import numpy as np
 from scipy.optimize import least_squares
 
@@ -73,22 +75,30 @@ def stage_b(x, t, mask, lam, layers, evaluations=LM_EVALUATIONS):
 
 
 # ONE NETWORK
-def fit(corner, polarity, flavours, lam, seed, loader=None):
-    """Stage A and stage B of one network, with their training and validation losses."""
+def fit(corner, polarity, flavours, lam, seed, loader=None, perturb=False):
+    """Stage A and stage B of one network, with their training and validation losses.
+
+    With perturb, every standardised training input is scaled by one unit in the last place.
+    """
     from . import dataset
     from .sweep import load
 
     training, validation = dataset.assemble(corner, polarity, flavours, loader=loader or load)
     scales = dataset.Scales.fit(training)
     x, t = scales.standard_inputs(training), scales.standard_targets(training)
+    if perturb:
+        x = x * (1.0 + 2.0 ** -52)
     xv, tv = scales.standard_inputs(validation), scales.standard_targets(validation)
+    began = time.perf_counter()
     layers_a, history = stage_a(x, t, training.mask, lam, seed)
+    middle = time.perf_counter()
     layers_b, info = stage_b(x, t, training.mask, lam, layers_a)
+    info["seconds"] = time.perf_counter() - middle
     settings = {"lambda": lam, "seed": seed, "flavours": list(flavours), "split_seed": dataset.SPLIT_SEED,
                 "epochs": EPOCHS, "rate": RATE, "lm_evaluations": LM_EVALUATIONS}
     losses = {
         "stage_a": {"training": mse(layers_a, x, t, training.mask),
-                    "validation": mse(layers_a, xv, tv, validation.mask)},
+                    "validation": mse(layers_a, xv, tv, validation.mask), "seconds": middle - began},
         "stage_b": {"training": mse(layers_b, x, t, training.mask),
                     "validation": mse(layers_b, xv, tv, validation.mask), **info},
         "rows": {"training": int(len(x)), "validation": int(len(xv))},

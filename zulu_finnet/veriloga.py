@@ -6,12 +6,13 @@ from string import Template
 import numpy as np
 
 from . import pool
+from .mlp import SWAP_WINDOW
 from .paths import DECKS
 
 OPENVAF = "openvaf"
 KINDS = {"nmos": "nfet", "pmos": "pfet"}
 SIGNS = {"nmos": 1.0, "pmos": -1.0}
-INPUTS = ("vgs_in", "vds_in", "vbs_in", "nfin", "vth")
+INPUTS = ("vgs", "vds", "vbs", "nfin", "vth")
 OUTPUT_COUNT = 4
 COLOUR_CODE = re.compile(r"\x1b\[[0-9;]*m")
 
@@ -30,6 +31,7 @@ module ${name}(d, g, s, b);
     // NETWORK CONSTANTS
     localparam real polarity = ${sign};
     localparam real conductance = ${conductance};
+    localparam real swap_window = ${window};
 ${constants}
 
     // OPERATING POINT
@@ -39,9 +41,10 @@ ${constants}
     (*desc="source charge", units="C"*) real qs;
     (*desc="body charge", units="C"*) real qb;
 
-    real vgs, vds, vbs, vgs_in, vds_in, vbs_in;
+    real vgs, vds, vbs, vgs_f, vds_f, vbs_f, vgs_r, vds_r, vbs_r, share, weight;
 ${variables}
-    real softplus, current, gate, total, difference, drain, source;
+    real softplus_f, current_f, gate_f, total_f, difference_f, drain_f, source_f;
+    real softplus_r, current_r, gate_r, total_r, difference_r, drain_r, source_r;
 
     analog begin
         // N-TYPE FRAME
@@ -49,40 +52,50 @@ ${variables}
         vds = polarity * V(d, s);
         vbs = polarity * V(b, s);
 
-        // DRAIN AND SOURCE SWAP
-        if (vds < 0.0) begin
-            vgs_in = vgs - vds;
-            vds_in = -vds;
-            vbs_in = vbs - vds;
-        end else begin
-            vgs_in = vgs;
-            vds_in = vds;
-            vbs_in = vbs;
-        end
+        // FORWARD AND SWAPPED FRAMES
+        vgs_f = vgs;
+        vds_f = vds;
+        vbs_f = vbs;
+        vgs_r = vgs - vds;
+        vds_r = -vds;
+        vbs_r = vbs - vds;
 
         // NETWORK
 ${network}
 
-        // CURRENT AND CHARGES
-        softplus = max(z0, 0.0) + ln(1.0 + exp(-abs(z0)));
-        current = nfin * vds_in * conductance * (softplus * softplus);
-        gate = nfin * z1;
-        total = nfin * z2;
-        difference = nfin * vds_in * z3;
-        drain = 0.5 * (total + difference);
-        source = 0.5 * (total - difference);
+        // CURRENT AND CHARGES OF EACH FRAME
+        softplus_f = max(f_z0, 0.0) + ln(1.0 + exp(-abs(f_z0)));
+        current_f = nfin * vds_f * conductance * (softplus_f * softplus_f);
+        gate_f = nfin * f_z1;
+        total_f = nfin * f_z2;
+        difference_f = nfin * vds_f * f_z3;
+        drain_f = 0.5 * (total_f + difference_f);
+        source_f = 0.5 * (total_f - difference_f);
+
+        softplus_r = max(r_z0, 0.0) + ln(1.0 + exp(-abs(r_z0)));
+        current_r = nfin * vds_r * conductance * (softplus_r * softplus_r);
+        gate_r = nfin * r_z1;
+        total_r = nfin * r_z2;
+        difference_r = nfin * vds_r * r_z3;
+        drain_r = 0.5 * (total_r + difference_r);
+        source_r = 0.5 * (total_r - difference_r);
+
+        // DRAIN AND SOURCE SWAP
+        // The current takes the frame of its sign. The charges of the two frames are blended over
+        // |Vds| < swap_window, so that they keep a continuous first derivative through Vds = 0 and the
+        // transient does not stall on a capacitance step there. A blended current, tried too, stopped
+        // the operating point of the flip-flops from converging.
+        share = min(max((vds + swap_window) / (2.0 * swap_window), 0.0), 1.0);
+        weight = share * share * share * (10.0 - 15.0 * share + 6.0 * share * share);
 
         // REAL POLARITY
-        if (vds < 0.0) begin
-            ids = -polarity * current;
-            qd = polarity * source;
-            qs = polarity * drain;
-        end else begin
-            ids = polarity * current;
-            qd = polarity * drain;
-            qs = polarity * source;
-        end
-        qg = polarity * gate;
+        if (vds < 0.0)
+            ids = -polarity * current_r;
+        else
+            ids = polarity * current_f;
+        qg = polarity * (weight * gate_f + (1.0 - weight) * gate_r);
+        qd = polarity * (weight * drain_f + (1.0 - weight) * source_r);
+        qs = polarity * (weight * source_f + (1.0 - weight) * drain_r);
         qb = -(qg + qd + qs);
 
         // CONTRIBUTIONS
@@ -133,27 +146,34 @@ def source_text(network):
         constants.append(f"localparam real output_a_{k} = {_real(network.output_a[k])};")
         constants.append(f"localparam real output_b_{k} = {_real(network.output_b[k])};")
 
-    # network body
-    variables = [f"real {', '.join(f'x{i}' for i in range(inputs))};"]
-    lines = [f"x{i} = ({source} - input_mean_{i}) / input_scale_{i};" for i, source in enumerate(INPUTS)]
-    previous = [f"x{i}" for i in range(inputs)]
-    for layer, (weights, _) in enumerate(network.layers, 1):
-        last = layer == len(network.layers)
-        names = [f"y{row}" if last else f"h{layer}_{row}" for row in range(weights.shape[0])]
-        variables.append(f"real {', '.join(names)};")
+    # NETWORK BODY, ONCE PER FRAME
+    variables = []
+    lines = []
+    for frame in ("f", "r"):
+        sources = (f"vgs_{frame}", f"vds_{frame}", f"vbs_{frame}", "nfin", "vth")
+        variables.append(f"real {', '.join(f'{frame}_x{i}' for i in range(inputs))};")
+        lines += [f"{frame}_x{i} = ({source} - input_mean_{i}) / input_scale_{i};"
+                  for i, source in enumerate(sources)]
+        previous = [f"{frame}_x{i}" for i in range(inputs)]
+        for layer, (weights, _) in enumerate(network.layers, 1):
+            last = layer == len(network.layers)
+            names = [f"{frame}_y{row}" if last else f"{frame}_h{layer}_{row}" for row in range(weights.shape[0])]
+            variables.append(f"real {', '.join(names)};")
+            lines.append("")
+            for row, target in enumerate(names):
+                terms = [f"w{layer}_{row}_{column} * {previous[column]}" for column in range(weights.shape[1])]
+                total = f"{' + '.join(terms)} + b{layer}_{row}"
+                lines.append(f"{target} = {total};" if last else f"{target} = tanh({total});")
+            previous = names
+        variables.append(f"real {', '.join(f'{frame}_z{k}' for k in range(OUTPUT_COUNT))};")
         lines.append("")
-        for row, target in enumerate(names):
-            terms = [f"w{layer}_{row}_{column} * {previous[column]}" for column in range(weights.shape[1])]
-            total = f"{' + '.join(terms)} + b{layer}_{row}"
-            lines.append(f"{target} = {total};" if last else f"{target} = tanh({total});")
-        previous = names
-    variables.append(f"real {', '.join(f'z{k}' for k in range(OUTPUT_COUNT))};")
-    lines.append("")
-    lines += [f"z{k} = output_a_{k} * y{k} + output_b_{k};" for k in range(OUTPUT_COUNT)]
+        lines += [f"{frame}_z{k} = output_a_{k} * {frame}_y{k} + output_b_{k};" for k in range(OUTPUT_COUNT)]
+        lines.append("")
 
     return MODULE.substitute(
         name=name, polarity=network.polarity, corner=network.corner,
         sign=_real(SIGNS[network.polarity]), conductance=_real(network.conductance),
+        window=_real(SWAP_WINDOW),
         constants="\n".join(f"    {line}" for line in constants),
         variables="\n".join(f"    {line}" for line in variables),
         network="\n".join(f"        {line}" if line else "" for line in lines))

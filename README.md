@@ -1,0 +1,69 @@
+# zulu-finnet
+
+zulu-finnet tests one claim: that a shallow neural network can stand in for the ASAP7 BSIM-CMG FinFET
+models without breaking the timing of flip-flops, latches and clock gates. We sweep the kit's devices in
+ngspice, fit a 5-10-5-4 network per polarity and corner, export it as Verilog-A, compile it with OpenVAF,
+characterise the same sequential cells on both device models, write Liberty for each and report the
+distance between them.
+
+Every number comes from our own ngspice runs on the kit installed here. The kit's Liberty is read for its
+header (units, thresholds, operating conditions) and its LEF for cell areas; no table is copied from it.
+
+## Set-up and use
+
+Two commands do all set-up on a fresh machine. Each makes the virtual environment `.venv` with numpy,
+scipy, pandas, joblib and matplotlib from PyPI on first use.
+
+| Command | Does |
+|---|---|
+| `make all` | the main job: sweeps, lambda and seed selection, fits, committed weights, unseen-point check, Verilog-A, netlists, characterisation on both models, comparison, Liberty and the committed sample |
+| `make test` | the tests: unit tests, the CI sample built afresh, and `signoff run` on both libraries |
+
+`.ci/run` installs what the machine lacks and calls `make test`.
+
+The machine must provide ngspice 45, OpenVAF, OpenSTA (`sta`), Yosys, the ASAP7 kit under `$PDK_ROOT` and
+the ASAP7 platform under `$FLOW_HOME`. The sign-off tool `signoff` is required as well. Only its last line
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failed item stands in `signoff/pending`.
+
+Each stage can be run alone with `.venv/bin/zulu-finnet STAGE` (or `.venv/bin/python -m zulu_finnet
+STAGE`) and writes under `build/`. Every ngspice run goes through one pool of workers (`ZULU_JOBS`, default
+all cores) with a cache keyed by the deck text and the bytes of every file it loads.
+
+| Stage | Reads | Writes |
+|---|---|---|
+| `sweep` | kit model cards | `build/sweep/`: Id and the 1 MHz capacitance matrix on the 17 x 17 x 17 grid, charges integrated from it |
+| `select` | sweeps | `weights/networks.toml`: lambda and seed of each network (main job only) |
+| `train` | sweeps, `weights/networks.toml` | `build/fit/`: stage A and stage B networks and their losses |
+| `freeze` | `build/fit/` | `weights/*.json`: the committed stage B weights (main job only) |
+| `verify` | `weights/`, `build/fit/` | unseen-point BSIM-CMG runs, `reports/devices.md` |
+| `veriloga` | `weights/` | `build/va/*.va`, `*.osdi`; released classes in `build/va/released/` |
+| `netlist` | kit netlist, `weights/` thresholds | `build/netlists/{bsimcmg,ann}/CORNER/CELL.sp` |
+| `characterise` | netlists, models | `build/char/`: delay and transition tables, pin capacitances |
+| `compare` | `build/char/` | `build/compare/`, `reports/cells.md`; with `--manifest FILE` the fault check |
+| `liberty` | characterisation, comparison | `build/lib/MODEL/CORNER/CELL.lib`, read by OpenSTA and Yosys |
+| `sample` | `build/lib/` | `lib/`: the committed Liberty sample and `lib/manifest.json` |
+| `pending` | build results | checks `signoff/pending` against them and prints it |
+| `rounding` | sweeps | `reports/rounding.md`: the fits retrained with inputs perturbed in the last bit |
+| `ci`, `all` | | the CI sample and the main job |
+
+## Results
+
+`reports/devices.md` gives the device check and `reports/cells.md` the cell comparison, each with the run
+that made it. `signoff/pending` lists every part of the design not built yet and every class or arc that
+misses its bound, with its measured error. `doc/design_review.rst` holds the design review.
+
+## CI
+
+The CI sample is the tt corner: nmos and pmos R-flavour sweeps at NFIN 1 to 3, one fit per network with
+the committed lambda and seed, the unseen-point check, and DFFHQNx1 CLK to QN with its pin capacitances on
+both models, then `signoff run` on `signoff/bsimcmg.toml` and `signoff/ann.toml` with its two faults.
+
+| Budget line | Measured | Run |
+|---|---|---|
+| Sweep deck, one device and NFIN (289 x 3 devices, 17 AC steps) | see below | see below |
+| Stage A, one network (2081 rows, 5000 epochs) | see below | see below |
+| Stage B, one network | see below | see below |
+| Delay table, DFFHQNx1 CLK to QN, 49 transients, BSIM-CMG | see below | see below |
+| Delay table, the same on the ANN models | see below | see below |
+| `signoff run`, both configurations with two faults | see below | see below |
+| Whole CI (`.ci/run`) on 2 cores | see below | see below |
