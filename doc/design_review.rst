@@ -89,12 +89,15 @@ its row in ``signoff/pending``.
      - Retraining on another CPU does not reproduce the weights, so the committed ANN sample may fail the
        1% rebuild check on a clean clone.
      - high
-     - Held. With the committed lambda and seed, scaling every standardised training input by one unit in
-       the last place moved the stage B weights and the unseen-point errors well beyond rounding (figures
-       in the closing section below). The stage B weights are therefore committed under ``weights/`` with
-       their generator, the ANN models and Liberty sample are built from them, and CI still retrains and
-       reports the fresh fit beside the committed one.
-     - ``reports/devices.md`` (committed and fresh fits); ``signoff run`` ``rebuilt`` on ``lib/``.
+     - Held in part. With the committed lambda and seed, scaling every standardised training input by one
+       unit in the last place moved the stage A weights by up to 0.046, far beyond rounding. Stage B
+       brought the two fits back within 0.0013 of each other, and the worst unseen-point errors agreed to
+       the printed digits, but nothing makes that certain: stage B stops on a count of evaluations. The
+       stage B weights are therefore committed under ``weights/`` with their generator, the ANN models and
+       the Liberty sample are built from them, and CI still retrains and reports the fresh fit beside the
+       committed one.
+     - ``reports/rounding.md``; ``reports/devices.md`` (committed and fresh fits); ``signoff run``
+       ``rebuilt`` on ``lib/``.
    * - R3
      - No minimum pulse width is characterised, so a clock or reset pulse too short to load the latch
        passes timing.
@@ -146,3 +149,13 @@ its row in ``signoff/pending``.
        ANN arcs of the committed manifest and counts a point that cannot be simulated or measured as a
        miss of its table, printed with its reason.
      - ``signoff run signoff/ann.toml`` (faults); ``tests/test_compare.py``.
+   * - A6
+     - The planted fault that exchanges the drain and source charge contributions is caught only
+       through transients that cannot run. In the main job's sign-off run, 28 of the 49 CLK to QN
+       transients stalled with "timestep too small"; at the 21 that ran, the worst entry moved by
+       -1.87 ps (-3.9%), inside the bound. The exchange gives the drain a self capacitance of the sign of
+       C_sd, so the stall is the fault's own effect, but no measured entry shows it.
+     - medium
+     - None yet. The fault stays as planted; the constraint arcs, whose bisection runs the cell closer to
+       its switching points, are expected to show it as a measured error.
+     - ``signoff run signoff/ann.toml`` (faults, ``charges_exchanged``).
