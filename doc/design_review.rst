@@ -156,6 +156,6 @@ its row in ``signoff/pending``.
        -1.87 ps (-3.9%), inside the bound. The exchange gives the drain a self capacitance of the sign of
        C_sd, so the stall is the fault's own effect, but no measured entry shows it.
      - medium
-     - None yet. The fault stays as planted; the constraint arcs, whose bisection runs the cell closer to
-       its switching points, are expected to show it as a measured error.
+     - None yet. The fault stays as planted, and its catch is judged again when the constraint arcs are
+       built.
      - ``signoff run signoff/ann.toml`` (faults, ``charges_exchanged``).

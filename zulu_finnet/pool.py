@@ -107,7 +107,7 @@ def job_key(job):
 
 def workers():
     value = os.environ.get("ZULU_JOBS")
-    return int(value) if value else (os.cpu_count() or 1)
+    return int(value) if value else len(os.sched_getaffinity(0))
 
 
 # RAW FILES
