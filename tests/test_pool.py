@@ -273,3 +273,28 @@ class Cache(PoolCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Extremes(unittest.TestCase):
+    def test_lowest_and_highest_node_by_name(self):
+        import numpy as np
+
+        names = ["time", "v(a)", "v(b)", "i(vsupply)", "v(n.xdut.nm0#t)"]
+        values = np.array([[0.0, 0.1, 0.7, -5.0, 9.0],
+                           [1.0, -0.2, 0.8, 5.0, -9.0],
+                           [2.0, 0.3, 0.6, 0.0, 0.0]])
+        plot = pool.Plot(names, values).reduced(["time", "v(a)"])
+        self.assertEqual(plot.names, ["time", "v(a)"])
+        self.assertEqual(plot.extremes["low"], (-0.2, "v(a)"))
+        self.assertEqual(plot.extremes["high"], (0.8, "v(b)"))
+
+        swapped = pool.Plot(["time", "v(b)", "v(a)"], values[:, [0, 2, 1]]).reduced(["time"])
+        self.assertEqual(swapped.extremes["low"], (-0.2, "v(a)"))
+        self.assertEqual(swapped.extremes["high"], (0.8, "v(b)"))
+
+    def test_missing_kept_vector_fails(self):
+        import numpy as np
+
+        plot = pool.Plot(["time", "v(a)"], np.zeros((2, 2)))
+        with self.assertRaises(pool.SimulationError):
+            plot.reduced(["time", "v(q)"])

@@ -85,6 +85,18 @@ def devices(run):
                          f"{s['current_p99_pct']:.1f}% | {_point(s['current_worst_point'])} | "
                          f"{s['charge_worst_aC_per_fin']:.3f} | {s['charge_p99_aC_per_fin']:.3f} | "
                          f"Q{s['charge_worst_terminal']} at {_point(s['charge_worst_point'])} | {released} |")
+    lines += ["", "## Drain and source exchange", "",
+              "The network is trained on Vd >= Vs and reaches Vd < Vs by exchanging drain and source. The "
+              "worst current error of the committed weights is given for each half of the unseen points. The "
+              "kit's own asymmetry is BSIM-CMG at each unseen point against BSIM-CMG at the same point with "
+              "Vd and Vs exchanged (current of opposite sign, Qd and Qs exchanged).", "",
+              "| Class | Current worst, Vd >= Vs | Current worst, Vd < Vs | Kit asymmetry, current | "
+              "Kit asymmetry, charge (aC/fin) |", "|---|---|---|---|---|"]
+    for name, entry in classes.items():
+        s = entry["committed"]
+        kit = entry["kit_asymmetry"]
+        lines.append(f"| {name} | {s['forward_current_worst_pct']:.1f}% | {s['reverse_current_worst_pct']:.1f}% | "
+                     f"{kit['current_worst_pct']:.3f}% | {kit['charge_worst_aC_per_fin']:.4f} |")
     _write("devices.md", lines)
 
 

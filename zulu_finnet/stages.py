@@ -123,12 +123,16 @@ def verify(args=None):
         points = verify_module.unseen_points()
         for device in plan.devices(polarity):
             current, charges = verify_module.bsimcmg(corner, device, points)
-            entry = {}
+            mirrored = verify_module.bsimcmg(corner, device, points[:, [0, 2, 1, 3]])
+            entry = {"kit_asymmetry": verify_module.asymmetry(points, (current, charges), mirrored)}
+            reverse = points[:, 1] < points[:, 2]
             for label, network in networks.items():
                 vth = network.thresholds[device.flavour]
                 current_error, charge_error = verify_module.errors(network, vth, points, current, charges)
                 entry[label] = verify_module.summary(points, current_error, charge_error)
                 entry[label]["test_loss"] = verify_module.test_loss(network, vth, points, current, charges)
+                for side, rows in (("forward", ~reverse), ("reverse", reverse)):
+                    entry[label][f"{side}_current_worst_pct"] = 100 * float(current_error[rows].max())
             classes[f"{device.model}_{corner}"] = entry
             print(f"verify {device.model} {corner} current {entry['committed']['current_worst_pct']:.1f}% "
                   f"charge {entry['committed']['charge_worst_aC_per_fin']:.2f} aC per fin", flush=True)

@@ -131,3 +131,15 @@ def test_loss(network, vth, points, current, charges):
     inputs = np.stack([vg - source, vds, -source, nfin, np.full(len(points), vth)], axis=1)
     y = network.raw(inputs)
     return float(np.sum(((y - standard) * mask) ** 2) / np.count_nonzero(mask))
+
+
+def asymmetry(points, measured, mirrored):
+    """How far the model itself is from Id(Vg, Vd, Vs) = -Id(Vg, Vs, Vd) with Qd and Qs exchanged."""
+    current, charges = measured
+    current_m, charges_m = mirrored
+    nfin = points[:, 3]
+    current_gap = np.abs(current + current_m) / np.maximum(np.abs(current), CURRENT_FLOOR * nfin)
+    charge_gap = np.max(np.abs(np.stack([charges[0] - charges_m[0], charges[1] - charges_m[2],
+                                         charges[2] - charges_m[1]])), axis=0) / nfin
+    return {"current_worst_pct": 100 * float(current_gap.max()),
+            "charge_worst_aC_per_fin": 1e18 * float(charge_gap.max())}

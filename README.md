@@ -26,8 +26,8 @@ the ASAP7 platform under `$FLOW_HOME`. The sign-off tool `signoff` is required a
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failed item stands in `signoff/pending`.
 
 Each stage can be run alone with `.venv/bin/zulu-finnet STAGE` (or `.venv/bin/python -m zulu_finnet
-STAGE`) and writes under `build/`. Every ngspice run goes through one pool of workers (`ZULU_JOBS`, default
-all cores) with a cache keyed by the deck text and the bytes of every file it loads.
+STAGE`) and writes under `build/`. Every ngspice run goes through one pool of workers (`ZULU_JOBS`, by default
+one for each core the process may use) with a cache keyed by the deck text and the bytes of every file it loads.
 
 | Stage | Reads | Writes |
 |---|---|---|
@@ -58,12 +58,18 @@ The CI sample is the tt corner: nmos and pmos R-flavour sweeps at NFIN 1 to 3, o
 the committed lambda and seed, the unseen-point check, and DFFHQNx1 CLK to QN with its pin capacitances on
 both models, then `signoff run` on `signoff/bsimcmg.toml` and `signoff/ann.toml` with its two faults.
 
-| Budget line | Measured | Run |
-|---|---|---|
-| Sweep deck, one device and NFIN (289 x 3 devices, 17 AC steps) | see below | see below |
-| Stage A, one network (2081 rows, 5000 epochs) | see below | see below |
-| Stage B, one network | see below | see below |
-| Delay table, DFFHQNx1 CLK to QN, 49 transients, BSIM-CMG | see below | see below |
-| Delay table, the same on the ANN models | see below | see below |
-| `signoff run`, both configurations with two faults | see below | see below |
-| Whole CI (`.ci/run`) on 2 cores | see below | see below |
+The figures below come from one run: `.ci/run` on a clean clone of commit 2ac53db, held to two cores
+with `taskset -c 0,1`, with an empty HOME and an empty cache, on 2026-12-19. The two `signoff run` lines
+were timed once more on the same clone right after it.
+
+| Budget line | Measured |
+|---|---|
+| Sweep deck, one device and NFIN (867 devices, DC sweep and 17 AC steps) | 5.5 to 6.1 s in ngspice; 6 decks in 22 s |
+| Stage A, one network (2081 rows, 5000 Adam epochs) | 5 s |
+| Stage B, one network (Levenberg-Marquardt, at most 400 evaluations) | 42 to 56 s |
+| Delay table, DFFHQNx1 CLK to QN, 49 transients, BSIM-CMG | 157 s in ngspice |
+| Delay table, the same on the ANN models | 94 s in ngspice |
+| All `zulu-finnet ci` stages | about 4.5 minutes (sweep 22 s, train 109 s, characterise 136 s) |
+| `signoff run signoff/bsimcmg.toml` | 7 s |
+| `signoff run signoff/ann.toml`, with its two faults | 139 s timed alone; inside the CI run its faults check reported 149 s |
+| Whole CI (`.ci/run`, with the virtual environment and unit tests) | 8 minutes 12 s |
