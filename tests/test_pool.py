@@ -264,15 +264,40 @@ class Cache(PoolCase):
         self.assertEqual(second.key, first.key)
         self.assertAlmostEqual(second["out.raw"]["v(middle)"][0], 0.75)
 
+    def test_kept_failure_takes_its_place_and_is_not_cached(self):
+        failing = pool.Job(SILENT_DECK, (DIVIDER,), ("out.raw",), "silent")
+        results = pool.run_all([divider_job(), failing], keep_failures=True)
+        self.assertAlmostEqual(results[0]["out.raw"]["v(middle)"][0], 0.75)
+        self.assertIsInstance(results[1], pool.SimulationError)
+        self.assertEqual(len(self.stored_results()), 1)
+
+        pool.run_all([failing], keep_failures=True)
+        self.assertEqual(self.run_count(), 3)
+
+    def test_stalled_transient_runs_its_second_deck_once(self):
+        stalled = PRINTED_ERROR_DECK.format(line="echo Timestep too small")
+        clean = DIVIDER_DECK.format(extra="")
+        job = pool.Job(stalled, (DIVIDER,), ("out.raw",), "stalled", retry=clean)
+        (result,) = pool.run_all([job])
+        self.assertTrue(result.retried)
+        self.assertEqual(self.run_count(), 2)
+
+        twice = pool.Job(stalled, (DIVIDER,), ("out.raw",), "stalled twice", retry=stalled)
+        with self.assertRaises(pool.SimulationError):
+            pool.run_all([twice])
+
+    def test_other_errors_do_not_retry(self):
+        job = pool.Job(PRINTED_ERROR_DECK.format(line="nosuchcommand"), (DIVIDER,), ("out.raw",), "bad",
+                       retry=DIVIDER_DECK.format(extra=""))
+        with self.assertRaises(pool.SimulationError):
+            pool.run_all([job])
+        self.assertEqual(self.run_count(), 1)
+
     def test_results_keep_job_order(self):
         jobs = [divider_job(), nmos_job(), divider_job("print v(middle)")]
         results = pool.run_all(jobs)
         self.assertEqual([result.key for result in results], [pool.job_key(job) for job in jobs])
         self.assertIn("i(vd)", results[1]["out.raw"])
-
-
-if __name__ == "__main__":
-    unittest.main()
 
 
 class Extremes(unittest.TestCase):
@@ -298,3 +323,7 @@ class Extremes(unittest.TestCase):
         plot = pool.Plot(["time", "v(a)"], np.zeros((2, 2)))
         with self.assertRaises(pool.SimulationError):
             plot.reduced(["time", "v(q)"])
+
+
+if __name__ == "__main__":
+    unittest.main()

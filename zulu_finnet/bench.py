@@ -131,8 +131,9 @@ def flop_delay_job(cm, slew, load, clock_pin="CLK", data_pin="D", output="QN", f
     sources = {pin: value for pin, value in (fixed or {}).items()}
     sources[clock_pin] = edges(clock, cm, slew, 0)
     sources[data_pin] = edges(data, cm, slew, 0)
+    keep = ("time", f"v({clock_pin})", f"v({data_pin})", f"v({output})")
     return transient_job(cm, f"{clock_pin} to {output} slew {slew / PS:g} ps load {load / FF:g} fF",
-                         sources, {output: load}, stop, keep=("time", f"v({clock_pin})", f"v({data_pin})", f"v({output})"))
+                         sources, {output: load}, stop, keep=keep)
 
 
 def flop_delay_measure(cm, result, slew, load, clock_pin="CLK", output="QN", inverting=True):
