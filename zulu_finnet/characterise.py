@@ -96,7 +96,6 @@ def characterise(cell, corner, model, kit=None, slews=None, loads=None):
     arc, tables, excursion, retried, _ = delay_tables(cm, spec, slews, loads)
 
     # PIN CAPACITANCE
-    capacitance = {}
     cap_jobs = []
     cap_plan = []
     for pin in spec.inputs:
@@ -107,11 +106,9 @@ def characterise(cell, corner, model, kit=None, slews=None, loads=None):
                 cap_jobs.append(bench.capacitance_job(cm, pin, rising, fixed))
                 cap_plan.append((pin, rising))
     cap_results = pool.run_all(cap_jobs, progress=f"characterise {model} {corner} {cell.split('_')[0]} capacitance")
-    for (pin, rising), result in zip(cap_plan, cap_results):
-        value = bench.capacitance_measure(cm, result, pin, rising) / FF
-        entry = capacitance.setdefault(pin, {"rise": 0.0, "fall": 0.0})
-        sense = "rise" if rising else "fall"
-        entry[sense] = max(entry[sense], value)
+    measured = [(pin, rising, bench.capacitance_measure(cm, result, pin, rising) / FF)
+                for (pin, rising), result in zip(cap_plan, cap_results)]
+    capacitance = largest_capacitance(measured)
 
     out = {
         "cell": cell, "corner": corner, "model": model,
@@ -128,6 +125,19 @@ def characterise(cell, corner, model, kit=None, slews=None, loads=None):
     return out
 
 
+def largest_capacitance(measured):
+    """Rise and fall capacitance of each pin: the largest over the states of the other inputs."""
+    out = {}
+    for pin, rising, value in measured:
+        entry = out.setdefault(pin, {})
+        sense = "rise" if rising else "fall"
+        entry[sense] = max(entry.get(sense, value), value)
+    for pin, entry in out.items():
+        if set(entry) != {"rise", "fall"}:
+            raise ValueError(f"pin {pin} lacks a rising or a falling capacitance")
+    return out
+
+
 def load(model, corner, cell):
     target = path(model, corner, cell)
     if not target.is_file():
@@ -141,21 +151,21 @@ def load(model, corner, cell):
     return data
 
 
-
 # LIBERTY CELL
 def liberty_cell(kit, cell, data, comparison=None):
     """The cell's Liberty view; with a comparison, only the edges that meet the bound are written."""
     from . import liberty
+    from .compare import EDGES
 
     spec = CELLS[cell]
     timings = []
     for name, arc in data["arcs"].items():
         tables = {}
-        for table, values in arc["tables"].items():
-            edge = "rise" if "rise" in table else "fall"
+        for edge, names in EDGES.items():
             if comparison is not None and not comparison["arcs"][name]["edges"][edge]:
                 continue
-            tables[table] = liberty.Table(arc["index_1"], arc["index_2"], values)
+            for table in names:
+                tables[table] = liberty.Table(arc["index_1"], arc["index_2"], arc["tables"][table])
         if tables:
             timings.append(liberty.Timing(related_pin=arc["related_pin"], timing_type=arc["timing_type"],
                                           timing_sense="non_unate", tables=tables))
@@ -165,7 +175,7 @@ def liberty_cell(kit, cell, data, comparison=None):
         pins.append(liberty.Pin(name=pin, direction="input", clock=pin == spec.clock,
                                 capacitance=max(cap["rise"], cap["fall"]),
                                 rise_capacitance=cap["rise"], fall_capacitance=cap["fall"]))
-    loads = kit.header(data["corner"]).delay_index[1]
+    loads = [load for arc in data["arcs"].values() for load in arc["index_2"]]
     pins.append(liberty.Pin(name=spec.output, direction="output", function=spec.function,
                             max_capacitance=max(loads), timings=timings))
     return liberty.Cell(name=cell, area=kit.area(cell), pins=pins,
