@@ -3,8 +3,9 @@ Design review
 
 The design review is kept as a table of failing cases. Each row gives the case, its severity, the fix in
 the design (or the reason there is none), and the test, run or pending row that covers it. Rows DR1 to
-DR9 come from the first review of the architecture, R1 to R3 from the second review of the plan, and
-A1 onwards from changes made while the first sample was built. A row whose part is not built yet names
+DR9 come from the first review of the architecture and DR10 to DR14 from its second round (the change
+of the device fit), R1 to R3 from the review of the plan, and A1 onwards from changes made while the
+samples were built. A row whose part is not built yet names
 its row in ``signoff/pending``.
 
 .. list-table::
@@ -50,9 +51,12 @@ its row in ``signoff/pending``.
      - On the Vd = Vs diagonal the current and Qd - Qs targets divide by zero and standardisation turns
        NaN.
      - high
-     - The 289 diagonal rows are masked for outputs 1 and 4 and kept for 2 and 3.
-     - ``tests/test_dataset.py`` (2312 and 2601 valid rows per device and NFIN; no non-finite target
-       where the mask is set).
+     - The 289 diagonal rows carry the Vds = 0 limits instead: the small-signal drain conductance g_ds0
+       for output 1 and the slope of Qd - Qs from the capacitance matrix for output 4. Where no limit is
+       given (an unseen point exactly at Vds = 0, say) the two outputs are masked.
+     - ``tests/test_dataset.py`` (2312 and 2601 valid rows without the limits, 2601 for all four with
+       them; no non-finite target where the mask is set); ``tests/test_sweep.py`` (g_ds0 against a
+       central difference of the DC current, nmos and pmos).
    * - DR6
      - A latch has no clock-to-output delay to push out near its closing edge.
      - high
@@ -76,6 +80,52 @@ its row in ``signoff/pending``.
      - The arc bound is checked directly at every table entry. The derivation from the cells is not
        recomputed yet.
      - ``reports/cells.md``; pending: ``zulu:plan:bound-derivation``, ``zulu:plan:off-grid-comparison``.
+   * - DR10
+     - With one network per class the flavour threshold is constant in every training set, so its
+       standardisation divides by a zero spread, and a fault that only exchanges the flavour values
+       moves nothing.
+     - high
+     - Held in part. A column constant to rounding is centred and left unscaled (A3), so a one-class set
+       gives finite inputs. The fixed statistics over the corner's three flavours need the L and SL
+       sweeps, and the label fault exchanges which sweeps train the R and SL networks; neither is built
+       yet.
+     - ``tests/test_dataset.py`` (one class, finite inputs); pending:
+       ``zulu:fault:flavour_labels_exchanged``, ``zulu:device:nmos_lvt_tt`` and the other L and SL rows.
+   * - DR11
+     - The models are built from committed weights, so a fault planted in dataset assembly or training
+       reaches no arc; a cache keyed on one function's source returns a stale fit after the training code
+       changes.
+     - high
+     - Each stage A and stage B fit is cached under the SHA-256 of its dataset bytes, its settings, the
+       source of every device module (sweep, charges, dataset, mlp, train, verify, veriloga) and the numpy
+       and scipy versions. The label fault's build that retrains R and SL at tt is not built yet.
+     - ``tests/test_train.py`` (a changed training module retrains, a changed dataset or lambda changes the
+       key); pending: ``zulu:fault:flavour_labels_exchanged``.
+   * - DR12
+     - With a fixed 3 x slew + 20 ps half-width a constraint point costs 11 to 15 runs, and selection over
+       18 classes x 24 candidates takes 8 to 15 core-hours.
+     - high
+     - The constraint search is not built yet (4 ps half-width, doubling up to eight times). Selection
+       runs the 24 candidates of each R network at tt as cached fits spread over the pool's workers; the
+       other classes are not fitted yet.
+     - The README's main-job times; pending: ``zulu:arc:DFFHQNx1_ASAP7_75t_R/tt/D/setup_rising``.
+   * - DR13
+     - Uniform unseen and selection draws put about one point at \|Vds\| above 0.75 V with gate drive 0.1
+       to 0.45 V, where a fit can be 20% off while meeting the bound elsewhere.
+     - medium
+     - Both draws are stratified: each \|Vds\| band (0 to 50, 50 to 200, 200 to 800 mV) by gate-drive band
+       (under 0.1, 0.1 to 0.45, above 0.45 V) holds at least 30 points, and one point in ten lies within
+       5 to 25 mV of two or three faces of the cube. The device report adds the worst error over every
+       grid point and the error by band.
+     - ``tests/test_verify.py`` (band counts, edge share, clearance); ``reports/devices.md`` (grid points,
+       bands).
+   * - DR14
+     - A byte-for-byte rebuild across a landing that also adds constraint arcs either fails or is
+       regenerated and checks nothing.
+     - medium
+     - Not built yet: the layout move is its own commit with a byte-identical sample, and the constraints
+       follow with a test that the groups already in the sample are unchanged.
+     - Pending: ``zulu:plan:layout``.
    * - R1
      - Where the correct output is no edge (ICGx3 ENA or SE falling setup, DFFASRHQNx1 removal), a 10%
        pushout rule finds the point where a nearly normal edge still escapes, so a runt GCLK pulse or a
@@ -138,9 +188,11 @@ its row in ``signoff/pending``.
        exactly zero, which the softplus conversion cannot invert. A tighter abstol made one sweep deck run
        for more than ten minutes.
      - medium
-     - The current target is held at 1 pA per fin from below. The device bound's floor is 10 nA per fin,
-       four decades above.
-     - ``tests/test_dataset.py``.
+     - The current target is held from below at 1 pA per fin x (1 - exp(-Vds / Vt)), with Vt from the
+       corner's temperature. A flat 1 pA floor made Id / Vds of the off rows grow as Vds fell and put a
+       bump into the target near Vds = 0. The device bound's floor is 10 nA per fin, four decades above.
+     - ``tests/test_dataset.py`` (a current just above and just below the floor; the diagonal held at
+       1 pA / Vt per fin).
    * - A5
      - A planted fault can break the ANN cell so that its transient fails or its output never crosses;
        a fault build that characterises would then crash, which is no catch.
@@ -159,3 +211,16 @@ its row in ``signoff/pending``.
      - None yet. The fault stays as planted, and its catch is judged again when the constraint arcs are
        built.
      - ``signoff run signoff/ann.toml`` (faults, ``charges_exchanged``).
+   * - A7
+     - The residual weight min(1, \|Id\| / (10 nA x NFIN)) is 0.1 on every diagonal row, where Id is zero,
+       although the strong-inversion diagonal sets Id / Vds of every point with small \|Vds\|.
+     - medium
+     - A diagonal row is weighted like its nearest near-zero row: its current is taken as g_ds0 x 5 mV.
+     - ``tests/test_dataset.py`` (weights within 0.1 and 1, limits just past each end).
+   * - A8
+     - A selection set that holds NFIN 4 would choose lambda and seed partly on the extrapolation that
+       the unseen points are meant to test.
+     - low
+     - The selection set is drawn like the unseen points with its own seed, but with NFIN 1 to 3 only.
+     - ``tests/test_verify.py`` (selection NFIN and no shared point).
+

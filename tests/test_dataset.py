@@ -7,20 +7,38 @@ from unittest import mock
 import numpy as np
 
 from zulu_finnet import dataset, mlp, sweep
-from zulu_finnet.sweep import GRID, Device
+from zulu_finnet.sweep import GRID, NEAR_OFFSETS, Device
 
 POINTS = len(GRID)
 FLAVOURS = ("R", "L")
 SHIFT = {"R": 0.1, "L": 0.0}
 SUBTHRESHOLD_SLOPE = 0.08
+TEMPERATURE = 25.0
+VT = dataset.thermal_voltage(TEMPERATURE)
+GATE_LEAKAGE = 9e-12
+NEAR_ROWS = POINTS * POINTS * len(NEAR_OFFSETS)
+GROUPS = 2601 + NEAR_ROWS
 
 
-def synthetic_current(flavour, nfin):
-    """Drain current on the grid; not proportional to NFIN, so that a wrong copy shows."""
-    vg, vd, vs = np.meshgrid(GRID, GRID, GRID, indexing="ij")
+def synthetic_current(flavour, nfin, vd=None, vs=None, vg=None):
+    """Drain current; not proportional to NFIN, so that a wrong copy shows."""
+    if vd is None:
+        vg, vd, vs = np.meshgrid(GRID, GRID, GRID, indexing="ij")
     vds = vd - vs
     gate = np.exp((vg - vs - SHIFT[flavour]) / SUBTHRESHOLD_SLOPE)
     return nfin * (1 + 0.05 * nfin) * 1e-8 * gate * (1 - np.exp(-vds / 0.03))
+
+
+def synthetic_conductance(flavour, nfin):
+    """dId / dVd of synthetic_current."""
+    vg, vd, vs = np.meshgrid(GRID, GRID, GRID, indexing="ij")
+    gate = np.exp((vg - vs - SHIFT[flavour]) / SUBTHRESHOLD_SLOPE)
+    return nfin * (1 + 0.05 * nfin) * 1e-8 * gate * np.exp(-(vd - vs) / 0.03) / 0.03
+
+
+def synthetic_near(flavour, nfin, leakage=0.0):
+    vg, vs, offset = np.meshgrid(GRID, GRID, np.array(NEAR_OFFSETS), indexing="ij")
+    return synthetic_current(flavour, nfin, vd=vs + offset, vs=vs, vg=vg) + leakage * nfin
 
 
 def synthetic_charge(flavour, nfin):
@@ -33,9 +51,26 @@ def synthetic_charge(flavour, nfin):
     return np.stack([gate, drain, source])
 
 
-def synthetic_loader(corner, device, nfin):
-    return {"current": synthetic_current(device.flavour, nfin),
-            "charge": synthetic_charge(device.flavour, nfin)}
+def synthetic_capacitance(flavour, nfin):
+    """dQi / dVj of synthetic_charge, constant over the grid."""
+    scale = nfin * (1 + 0.02 * nfin) * 1e-17
+    matrix = scale * np.array([[1.0, -0.3, -0.3], [-0.4, 0.25, -0.05], [-0.35, -0.05, 0.3]])
+    return np.broadcast_to(matrix[:, :, None, None, None], (3, 3) + (POINTS,) * 3).copy()
+
+
+def synthetic_loader(corner, device, nfin, leakage=0.0):
+    """A sweep whose diagonal carries a gate leakage current, as the kit's does at Vds = 0."""
+    current = synthetic_current(device.flavour, nfin)
+    diagonal = np.arange(POINTS)
+    current[:, diagonal, diagonal] += leakage * nfin
+    return {"current": current, "charge": synthetic_charge(device.flavour, nfin),
+            "capacitance": synthetic_capacitance(device.flavour, nfin),
+            "conductance": synthetic_conductance(device.flavour, nfin),
+            "near_current": synthetic_near(device.flavour, nfin, leakage)}
+
+
+def leaky_loader(corner, device, nfin):
+    return synthetic_loader(corner, device, nfin, GATE_LEAKAGE)
 
 
 class Threshold(unittest.TestCase):
@@ -83,11 +118,14 @@ class Targets(unittest.TestCase):
                 with self.subTest(flavour=flavour, nfin=nfin):
                     current = synthetic_current(flavour, nfin)[g, d, s]
                     charge = synthetic_charge(flavour, nfin)[:, g, d, s]
-                    targets, mask = dataset.conversion_targets(
-                        current, charge, vds, np.full(g.size, float(nfin)), 1e-3)
+                    fins = np.full(g.size, float(nfin))
+                    targets, mask = dataset.conversion_targets(current, charge, vds, fins, 1e-3, VT)
                     self.assertEqual(mask.sum(axis=0).tolist(), [2312, 2601, 2601, 2312])
-                    self.assertTrue(np.all(np.isfinite(targets[mask])))
                     self.assertTrue(np.all(np.isnan(targets[~mask])))
+                    limits = synthetic_conductance(flavour, nfin)[g, d, s], np.full(g.size, 3e-18)
+                    targets, mask = dataset.conversion_targets(current, charge, vds, fins, 1e-3, VT, *limits)
+                    self.assertEqual(mask.sum(axis=0).tolist(), [2601] * 4)
+                    self.assertTrue(np.all(np.isfinite(targets)))
 
     def test_round_trip_through_conversions(self):
         rng = np.random.default_rng(5)
@@ -101,9 +139,16 @@ class Targets(unittest.TestCase):
         total = nfin * z[:, 2]
         difference = nfin * vds * z[:, 3]
         charge = np.stack([nfin * z[:, 1], 0.5 * (total + difference), 0.5 * (total - difference)])
-        targets, mask = dataset.conversion_targets(current, charge, vds, nfin, conductance)
+        targets, mask = dataset.conversion_targets(current, charge, vds, nfin, conductance, VT)
         np.testing.assert_allclose(targets[mask], z[mask], rtol=1e-9, atol=1e-9)
         np.testing.assert_array_equal(mask[:5], [[False, True, True, False]] * 5)
+
+        # the Vds = 0 limits of Id / Vds and (Qd - Qs) / Vds
+        limit = nfin * conductance * mlp.softplus(z[:, 0]) ** 2
+        slope = nfin * z[:, 3]
+        targets, mask = dataset.conversion_targets(current, charge, vds, nfin, conductance, VT, limit, slope)
+        self.assertTrue(mask.all())
+        np.testing.assert_allclose(targets, z, rtol=1e-9, atol=1e-9)
 
     def test_round_trip_through_network(self):
         network = network_for_test()
@@ -111,16 +156,49 @@ class Targets(unittest.TestCase):
         vg, vd, vs = GRID[g], GRID[d], GRID[s]
         nfin = 1.0 + (g + d + s) % 4
         current, charges = network.evaluate(vg - vs, vd - vs, -vs, nfin, 0.25)
-        targets, mask = dataset.conversion_targets(current, charges[:3], vd - vs, nfin, network.conductance)
+        targets, mask = dataset.conversion_targets(current, charges[:3], vd - vs, nfin, network.conductance, VT)
         inputs = np.stack([vg - vs, vd - vs, -vs, nfin, np.full(g.size, 0.25)], axis=1)
         z = network.output_a * network.raw(inputs) + network.output_b
         np.testing.assert_allclose(targets[mask], z[mask], rtol=1e-9, atol=1e-9)
 
-    def test_current_below_resolution_is_held(self):
-        vds = np.array([0.1])
-        targets, _ = dataset.conversion_targets(np.array([0.0]), np.zeros((3, 1)), vds, np.array([2.0]), 1e-4)
-        # sqrt(1 pA / (0.1 V x 1e-4 S)) = 1e-3.5
-        self.assertAlmostEqual(targets[0, 0], float(mlp.softplus_inverse(10 ** -3.5)), places=12)
+    def test_thermal_voltage_by_hand(self):
+        # k T / q at 298.15 K: 1.380649e-23 x 298.15 / 1.602176634e-19 = 25.693 mV
+        self.assertAlmostEqual(dataset.thermal_voltage(25.0), 0.0256926, places=6)
+        self.assertAlmostEqual(dataset.thermal_voltage(100.0) / dataset.thermal_voltage(0.0), 373.15 / 273.15,
+                               places=12)
+
+    def test_current_floor_is_thermal(self):
+        # 1 pA x (1 - e^-1) at Vds = Vt, 1 pA at large Vds, 1 pA / Vt as Vds falls to zero
+        self.assertAlmostEqual(dataset.current_floor(VT, VT), 1e-12 * (1 - np.exp(-1)), places=25)
+        self.assertAlmostEqual(dataset.current_floor(0.8, VT), 1e-12, places=25)
+        self.assertAlmostEqual(dataset.current_floor(1e-6, VT) / 1e-6, 1e-12 / VT, delta=1e-12 / VT * 1e-4)
+
+    def test_current_just_above_floor_is_kept(self):
+        vds = np.array([0.005, 0.005])
+        floor = dataset.current_floor(0.005, VT)
+        current = np.array([1.001, 0.999]) * floor * 2
+        targets, _ = dataset.conversion_targets(current, np.zeros((3, 2)), vds, np.array([2.0, 2.0]), 1e-4, VT)
+        kept = float(mlp.softplus_inverse(np.sqrt(1.001 * floor / (0.005 * 1e-4))))
+        held = float(mlp.softplus_inverse(np.sqrt(floor / (0.005 * 1e-4))))
+        self.assertAlmostEqual(targets[0, 0], kept, places=12)
+        self.assertAlmostEqual(targets[1, 0], held, places=12)
+
+    def test_diagonal_conductance_held_at_floor_slope(self):
+        vds = np.zeros(2)
+        limit = np.array([1.001, 0.999]) * 1e-12 / VT * 3
+        targets, _ = dataset.conversion_targets(np.zeros(2), np.zeros((3, 2)), vds, np.array([3.0, 3.0]), 1e-4, VT,
+                                                limit, np.zeros(2))
+        kept = float(mlp.softplus_inverse(np.sqrt(1.001e-12 / VT / 1e-4)))
+        held = float(mlp.softplus_inverse(np.sqrt(1e-12 / VT / 1e-4)))
+        self.assertAlmostEqual(targets[0, 0], kept, places=12)
+        self.assertAlmostEqual(targets[1, 0], held, places=12)
+
+    def test_current_weight_limits(self):
+        # 10 nA per fin weighs 1; 1 nA per fin weighs 0.1; both are held beyond
+        nfin = np.full(6, 2.0)
+        current = np.array([20.02e-9, 19.98e-9, 2.002e-9, 1.998e-9, -19.98e-9, 0.0])
+        weights = dataset.current_weight(current, nfin)
+        np.testing.assert_allclose(weights, [1.0, 0.999, 0.1001, 0.1, 0.999, 0.1], rtol=1e-12)
 
 
 def network_for_test():
@@ -134,19 +212,30 @@ def network_for_test():
 class Assemble(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
-        cls.training, cls.validation = dataset.assemble("tt", "nmos", FLAVOURS, loader=synthetic_loader)
+        cls.training, cls.validation = dataset.assemble("tt", "nmos", FLAVOURS, loader=synthetic_loader,
+                                                        temperature=TEMPERATURE)
 
     def test_groups_are_split_whole(self):
         self.assertFalse(set(self.training.groups) & set(self.validation.groups))
 
     def test_one_copy_per_group(self):
         groups = np.sort(np.concatenate([self.training.groups, self.validation.groups]))
-        np.testing.assert_array_equal(groups, np.arange(len(FLAVOURS) * 2601))
+        np.testing.assert_array_equal(groups, np.arange(len(FLAVOURS) * GROUPS))
 
     def test_split_share(self):
-        # round(0.2 x 2601) = 520 validation groups per flavour
-        self.assertEqual(len(self.validation.groups), 2 * 520)
-        self.assertEqual(len(self.training.groups), 2 * 2081)
+        # 2601 grid and 1156 near-zero groups; round(0.2 x 3757) = 751 validation groups per flavour
+        self.assertEqual(len(self.validation.groups), 2 * 751)
+        self.assertEqual(len(self.training.groups), 2 * 3006)
+
+    def test_kinds_and_their_outputs(self):
+        rows = np.concatenate([self.training.kinds, self.validation.kinds])
+        self.assertEqual(sorted(np.unique(rows)), ["diagonal", "grid", "near"])
+        self.assertEqual(int(np.sum(rows == "diagonal")), 2 * 289)
+        self.assertEqual(int(np.sum(rows == "near")), 2 * NEAR_ROWS)
+        for part in (self.training, self.validation):
+            near = part.kinds == "near"
+            np.testing.assert_array_equal(part.mask[near], [[True, False, False, False]] * int(near.sum()))
+            self.assertTrue(part.mask[~near].all())
 
     def test_copies_spread_over_fins(self):
         nfin = np.concatenate([self.training.nfin, self.validation.nfin])
@@ -158,25 +247,75 @@ class Assemble(unittest.TestCase):
             self.assertTrue(np.all(np.isfinite(part.targets[part.mask])))
             self.assertTrue(np.all(np.isfinite(part.inputs)))
 
-    def test_rows_match_their_own_copy(self):
+    def test_grid_rows_match_their_own_copy(self):
         g, d, s = dataset.rows()
         for part in (self.training, self.validation):
-            flavour_index = part.groups // g.size
-            point = part.groups % g.size
-            self.assertEqual(part.flavours.tolist(), [FLAVOURS[k] for k in flavour_index])
+            grid = part.kinds != "near"
+            flavour_index = part.groups[grid] // GROUPS
+            point = part.groups[grid] % GROUPS
+            self.assertTrue(np.all(point < 2601))
+            flavours = part.flavours[grid]
+            nfin = part.nfin[grid]
+            self.assertEqual(flavours.tolist(), [FLAVOURS[k] for k in flavour_index])
             vg, vd, vs = GRID[g[point]], GRID[d[point]], GRID[s[point]]
-            expected_inputs = np.stack([vg - vs, vd - vs, -vs, part.nfin,
-                                        [part.thresholds[f] for f in part.flavours]], axis=1)
-            np.testing.assert_allclose(part.inputs, expected_inputs, rtol=0, atol=1e-15)
+            expected_inputs = np.stack([vg - vs, vd - vs, -vs, nfin, [part.thresholds[f] for f in flavours]], axis=1)
+            np.testing.assert_allclose(part.inputs[grid], expected_inputs, rtol=0, atol=1e-15)
             for flavour in FLAVOURS:
-                for nfin in (1, 2, 3):
-                    select = (part.flavours == flavour) & (part.nfin == nfin)
+                for fins in (1, 2, 3):
+                    select = (flavours == flavour) & (nfin == fins)
                     at = (g[point[select]], d[point[select]], s[point[select]])
+                    limits = (synthetic_conductance(flavour, fins)[at],
+                              np.full(select.sum(), fins * (1 + 0.02 * fins) * 1e-17 * 0.3))
                     targets, mask = dataset.conversion_targets(
-                        synthetic_current(flavour, nfin)[at], synthetic_charge(flavour, nfin)[:, *at],
-                        vd[select] - vs[select], part.nfin[select], part.conductance)
-                    np.testing.assert_array_equal(mask, part.mask[select])
-                    np.testing.assert_allclose(targets[mask], part.targets[select][mask], rtol=1e-12)
+                        synthetic_current(flavour, fins)[at], synthetic_charge(flavour, fins)[:, *at],
+                        vd[select] - vs[select], nfin[select], part.conductance, VT, *limits)
+                    np.testing.assert_array_equal(mask, part.mask[grid][select])
+                    np.testing.assert_allclose(targets[mask], part.targets[grid][select][mask], rtol=1e-12)
+
+    def test_diagonal_targets_by_hand(self):
+        # Vg 0.5, Vd = Vs = 0.1 V, flavour R: g_ds0 = 1e-8 (1 + 0.05 n) e^((0.5 - 0.1 - 0.1) / 0.08) / 0.03 per fin
+        part = self.training
+        rows = np.flatnonzero((part.kinds == "diagonal") & (part.flavours == "R")
+                              & np.isclose(part.inputs[:, 0], 0.4) & np.isclose(part.inputs[:, 2], -0.1))
+        self.assertEqual(len(rows), 1)
+        row = rows[0]
+        nfin = part.nfin[row]
+        conductance = 1e-8 * (1 + 0.05 * nfin) * np.exp(0.3 / 0.08) / 0.03
+        expected = mlp.softplus_inverse(np.sqrt(conductance / part.conductance))
+        self.assertAlmostEqual(part.targets[row, 0], float(expected), places=9)
+        # d(Qd - Qs) / dVd = (0.25 + 0.05) x 1e-17 (1 + 0.02 n) per fin
+        self.assertAlmostEqual(part.targets[row, 3] / (0.3e-17 * (1 + 0.02 * nfin)), 1.0, places=9)
+
+    def test_near_rows_by_hand(self):
+        # Vg 0.3, Vs 0.2, Vd 0.21 V, flavour L: Id = 1e-8 (1 + 0.05 n) n e^(0.1 / 0.08) (1 - e^(-1/3))
+        part = self.training
+        rows = np.flatnonzero((part.kinds == "near") & (part.flavours == "L") & np.isclose(part.inputs[:, 0], 0.1)
+                              & np.isclose(part.inputs[:, 1], 0.01) & np.isclose(part.inputs[:, 2], -0.2))
+        self.assertEqual(len(rows), 1)
+        row = rows[0]
+        nfin = part.nfin[row]
+        per_fin = 1e-8 * (1 + 0.05 * nfin) * np.exp(0.1 / 0.08) * (1 - np.exp(-1 / 3))
+        expected = mlp.softplus_inverse(np.sqrt(per_fin / (0.01 * part.conductance)))
+        self.assertAlmostEqual(part.targets[row, 0], float(expected), places=9)
+        self.assertAlmostEqual(part.weights[row, 0], min(1.0, per_fin / 10e-9), places=9)
+
+    def test_near_rows_subtract_the_diagonal_current(self):
+        leaky, _ = dataset.assemble("tt", "nmos", FLAVOURS, loader=leaky_loader, temperature=TEMPERATURE)
+        near = self.training.kinds == "near"
+        np.testing.assert_allclose(leaky.targets[near, 0], self.training.targets[near, 0], rtol=1e-9)
+        off = near & (self.training.inputs[:, 0] < -0.2)
+        self.assertGreater(off.sum(), 100)
+
+    def test_weights(self):
+        for part in (self.training, self.validation):
+            self.assertTrue(np.all((part.weights[:, 0] >= 0.1) & (part.weights[:, 0] <= 1.0)))
+            np.testing.assert_array_equal(part.weights[:, 1:], 1.0)
+            self.assertTrue(np.any(part.weights[:, 0] == 0.1) and np.any(part.weights[:, 0] == 1.0))
+
+    def test_one_class_gives_finite_inputs(self):
+        training, _ = dataset.assemble("tt", "nmos", ("R",), loader=synthetic_loader, temperature=TEMPERATURE)
+        scales = dataset.Scales.fit(training)
+        self.assertTrue(np.all(np.isfinite(scales.standard_inputs(training))))
 
     def test_thresholds_and_conductance(self):
         for flavour in FLAVOURS:
@@ -186,10 +325,10 @@ class Assemble(unittest.TestCase):
         self.assertAlmostEqual(self.training.conductance / 4.109226871569e-3, 1.0, places=11)
 
     def test_repeatable(self):
-        again, _ = dataset.assemble("tt", "nmos", FLAVOURS, loader=synthetic_loader)
+        again, _ = dataset.assemble("tt", "nmos", FLAVOURS, loader=synthetic_loader, temperature=TEMPERATURE)
         np.testing.assert_array_equal(again.groups, self.training.groups)
         np.testing.assert_array_equal(again.targets, self.training.targets)
-        other, _ = dataset.assemble("tt", "nmos", FLAVOURS, seed=1, loader=synthetic_loader)
+        other, _ = dataset.assemble("tt", "nmos", FLAVOURS, seed=1, loader=synthetic_loader, temperature=TEMPERATURE)
         self.assertFalse(np.array_equal(other.groups, self.training.groups))
 
     def test_scales(self):
@@ -212,7 +351,9 @@ class SweepLoad(unittest.TestCase):
         patcher.start()
         self.addCleanup(patcher.stop)
         self.arrays = {"grid": GRID, "current": synthetic_current("R", 1),
-                       "capacitance": np.zeros((3, 3) + (POINTS,) * 3), "charge": synthetic_charge("R", 1)}
+                       "capacitance": np.zeros((3, 3) + (POINTS,) * 3), "charge": synthetic_charge("R", 1),
+                       "conductance": synthetic_conductance("R", 1), "near_offsets": np.array(NEAR_OFFSETS),
+                       "near_current": synthetic_near("R", 1)}
 
     def write(self, **changes):
         arrays = {**self.arrays, **changes}
@@ -232,20 +373,28 @@ class SweepLoad(unittest.TestCase):
             self.load()
 
     def test_missing_array_fails(self):
-        self.write(charge=None)
+        for name in ("charge", "conductance", "near_current", "near_offsets"):
+            with self.subTest(name=name):
+                self.write(**{name: None})
+                with self.assertRaises(ValueError):
+                    self.load()
+
+    def test_other_near_offsets_fail(self):
+        self.write(near_offsets=np.array([0.005, 0.01, 0.02, 0.03]))
         with self.assertRaises(ValueError):
             self.load()
 
     def test_wrong_shape_fails(self):
         for name, shape in (("current", (POINTS, POINTS, POINTS - 1)), ("charge", (POINTS,) * 3),
-                            ("charge", (2,) + (POINTS,) * 3)):
+                            ("charge", (2,) + (POINTS,) * 3), ("conductance", (POINTS, POINTS)),
+                            ("near_current", (POINTS, POINTS, 3))):
             with self.subTest(name=name, shape=shape):
                 self.write(**{name: np.ones(shape)})
                 with self.assertRaises(ValueError):
                     self.load()
 
     def test_non_finite_fails(self):
-        for name in ("current", "charge", "capacitance"):
+        for name in ("current", "charge", "capacitance", "conductance", "near_current"):
             for bad in (np.nan, np.inf):
                 with self.subTest(name=name, bad=bad):
                     broken = self.arrays[name].copy()

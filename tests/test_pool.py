@@ -264,6 +264,21 @@ class Cache(PoolCase):
         self.assertEqual(second.key, first.key)
         self.assertAlmostEqual(second["out.raw"]["v(middle)"][0], 0.75)
 
+    def test_cached_runs_are_counted(self):
+        (first,) = pool.run_all([divider_job()])
+        self.assertFalse(first.cached)
+        self.assertRegex(pool.describe([first]), r"^1 runs, 0 from the cache, 1 run now in ")
+        second, third = pool.run_all([divider_job(), divider_job("print v(middle)")])
+        self.assertTrue(second.cached)
+        self.assertFalse(third.cached)
+        self.assertRegex(pool.describe([second, third]), r"^2 runs, 1 from the cache, 1 run now in ")
+        self.assertEqual(pool.describe([second]), "1 runs, 1 from the cache")
+
+    def test_failed_runs_are_counted(self):
+        failing = pool.Job(SILENT_DECK, (DIVIDER,), ("out.raw",), "silent")
+        results = pool.run_all([divider_job(), failing], keep_failures=True)
+        self.assertTrue(pool.describe(results).endswith(", 1 failed"))
+
     def test_kept_failure_takes_its_place_and_is_not_cached(self):
         failing = pool.Job(SILENT_DECK, (DIVIDER,), ("out.raw",), "silent")
         results = pool.run_all([divider_job(), failing], keep_failures=True)

@@ -57,10 +57,8 @@ def delay_tables(cm, spec, slews, loads, keep_failures=False):
     excursion = {"below_ground_v": 0.0, "below_node": "", "above_supply_v": 0.0, "above_node": ""}
     retried = []
     failures = []
-    seconds = [result.seconds for result in results if not isinstance(result, Exception)]
-    if seconds:
-        print(f"characterise {cm.model} {cm.corner} {cm.cell.split('_')[0]} {arc}: {len(seconds)} transients, "
-              f"{sum(seconds):.0f} s in ngspice", flush=True)
+    print(f"characterise {cm.model} {cm.corner} {cm.cell.split('_')[0]} {arc}: {pool.describe(results)}",
+          flush=True)
     for (s, c), result in zip(grid, results):
         try:
             if isinstance(result, Exception):

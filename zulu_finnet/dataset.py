@@ -4,16 +4,22 @@ import numpy as np
 
 from . import sweep
 from .mlp import softplus_inverse
-from .sweep import GRID, Device
+from .sweep import GRID, NEAR_OFFSETS, Device
 
 TRAIN_NFINS = (1, 2, 3)
 THRESHOLD_CURRENT = 1e-6
 THRESHOLD_VDS = 0.05
 SPLIT_SEED = 20261219
 VALIDATION_SHARE = 0.2
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+CELSIUS = 273.15
+WEIGHT_CURRENT = 10e-9
+WEIGHT_LEAST = 0.1
+KINDS = ("grid", "diagonal", "near")
 
-# Currents under 1 pA per fin lie inside ngspice's abstol of 1 pA, so their value is
-# not determined by the run; the current target is held at that level instead.
+# Currents under 1 pA per fin lie inside ngspice's abstol of 1 pA, so their value is not determined
+# by the run. The target is held at that level times (1 - exp(-Vds / Vt)), the form of the off-state
+# current, so that Id / Vds of the off rows stays finite and flat towards Vds = 0.
 CURRENT_RESOLUTION = 1e-12
 
 
@@ -22,11 +28,27 @@ class Dataset:
     inputs: np.ndarray
     targets: np.ndarray
     mask: np.ndarray
+    weights: np.ndarray
     groups: np.ndarray
     flavours: np.ndarray
     nfin: np.ndarray
+    kinds: np.ndarray
     conductance: float
     thresholds: dict
+
+
+def thermal_voltage(temperature):
+    return BOLTZMANN_OVER_CHARGE * (temperature + CELSIUS)
+
+
+def current_floor(vds, vt):
+    """The least per-fin current target at each Vds: 1 pA x (1 - exp(-Vds / Vt))."""
+    return CURRENT_RESOLUTION * -np.expm1(-np.asarray(vds, float) / vt)
+
+
+def current_weight(current, nfin):
+    """Weight of an out 1 residual, shaped like the current bound: min(1, |Id| / (10 nA x NFIN)), at least 0.1."""
+    return np.clip(np.abs(current) / (WEIGHT_CURRENT * nfin), WEIGHT_LEAST, 1.0)
 
 
 def threshold(current, grid=GRID, nfin=1):
@@ -52,26 +74,92 @@ def rows(grid=GRID):
     return g[keep], d[keep], s[keep]
 
 
-def conversion_targets(current, charge, vds, nfin, conductance):
-    """Network targets z (before standardisation) and their mask; the inverse of the conversion functions."""
+def conversion_targets(current, charge, vds, nfin, conductance, vt, drain_conductance=None, charge_slope=None):
+    """Network targets z (before standardisation) and their mask; the inverse of the conversion functions.
+
+    At Vds = 0, out 1 takes the drain conductance and out 4 the slope of Qd - Qs along Vds, where given
+    (per device, not per fin), and is masked otherwise.
+    """
     n = current.size
     targets = np.full((n, 4), np.nan)
     mask = np.ones((n, 4), bool)
-    off_diagonal = vds > 0
-    mask[:, 0] = mask[:, 3] = off_diagonal
-    per_fin = np.maximum(current[off_diagonal] / nfin[off_diagonal], CURRENT_RESOLUTION)
-    scaled = np.sqrt(per_fin / (vds[off_diagonal] * conductance))
-    targets[off_diagonal, 0] = softplus_inverse(scaled)
+    on = vds > 0
+    diagonal = vds == 0
+    per_fin = np.maximum(current[on] / nfin[on], current_floor(vds[on], vt))
+    slope = np.full(n, np.nan)
+    slope[on] = per_fin / vds[on]
+    difference = np.full(n, np.nan)
+    difference[on] = (charge[1] - charge[2])[on] / (nfin[on] * vds[on])
+    if drain_conductance is not None:
+        slope[diagonal] = np.maximum(drain_conductance[diagonal] / nfin[diagonal], CURRENT_RESOLUTION / vt)
+    if charge_slope is not None:
+        difference[diagonal] = charge_slope[diagonal] / nfin[diagonal]
+    mask[:, 0] = np.isfinite(slope) & (vds >= 0)
+    mask[:, 3] = np.isfinite(difference) & (vds >= 0)
+    targets[mask[:, 0], 0] = softplus_inverse(np.sqrt(slope[mask[:, 0]] / conductance))
     targets[:, 1] = charge[0] / nfin
     targets[:, 2] = (charge[1] + charge[2]) / nfin
-    targets[off_diagonal, 3] = (charge[1] - charge[2])[off_diagonal] / (nfin[off_diagonal] * vds[off_diagonal])
+    targets[mask[:, 3], 3] = difference[mask[:, 3]]
     return targets, mask
 
 
-def assemble(corner, polarity, flavours, nfins=TRAIN_NFINS, seed=SPLIT_SEED, loader=sweep.load):
-    """Training and validation rows of one network, split by group (flavour and bias point)."""
+def grid_rows(data, nfin, conductance, vt):
+    """Inputs, targets, mask and weights of the Vd >= Vs grid rows of one sweep, the diagonal with its limits."""
     g, d, s = rows()
     vg, vd, vs = GRID[g], GRID[d], GRID[s]
+    vds = vd - vs
+    fins = np.full(g.size, float(nfin))
+    current = data["current"][g, d, s]
+    capacitance = data["capacitance"]
+    drain_conductance = data["conductance"][g, d, s]
+    charge_slope = (capacitance[1, 1] - capacitance[2, 1])[g, d, s]
+    targets, mask = conversion_targets(current, data["charge"][:, g, d, s], vds, fins, conductance, vt,
+                                       drain_conductance, charge_slope)
+    # A diagonal row is weighted like the nearest near-zero row, whose current is g_ds0 x 5 mV.
+    scale = np.where(vds > 0, current, drain_conductance * NEAR_OFFSETS[0])
+    weights = np.ones((g.size, 4))
+    weights[:, 0] = current_weight(scale, fins)
+    inputs = np.stack([vg - vs, vds, -vs, fins], axis=1)
+    kinds = np.where(vds > 0, "grid", "diagonal")
+    return inputs, targets, mask, weights, kinds
+
+
+def near_rows(data, nfin, conductance, vt):
+    """Rows at Vd = Vs + 5, 10, 20 and 35 mV, out 1 only.
+
+    The target is Id less the diagonal current of the same Vg and Vs. The kit's gate and GIDL current at
+    Vds = 0 is not modelled, and over 5 mV it would otherwise appear as a large off-state conductance.
+    """
+    n = len(GRID)
+    g, s, k = np.meshgrid(np.arange(n), np.arange(n), np.arange(len(NEAR_OFFSETS)), indexing="ij")
+    g, s, k = g.ravel(), s.ravel(), k.ravel()
+    offsets = np.asarray(NEAR_OFFSETS)[k]
+    vg, vs = GRID[g], GRID[s]
+    fins = np.full(g.size, float(nfin))
+    measured = data["near_current"][g, s, k]
+    current = measured - data["current"][g, s, s]
+    targets, mask = conversion_targets(current, np.zeros((3, g.size)), offsets, fins, conductance, vt)
+    targets[:, 1:] = np.nan
+    mask[:, 1:] = False
+    weights = np.ones((g.size, 4))
+    weights[:, 0] = current_weight(measured, fins)
+    inputs = np.stack([vg - vs, offsets, -vs, fins], axis=1)
+    return inputs, targets, mask, weights, np.full(g.size, "near")
+
+
+def assemble(corner, polarity, flavours, nfins=TRAIN_NFINS, seed=SPLIT_SEED, loader=sweep.load,
+             temperature=None):
+    """Training and validation rows of one network, split by group (flavour and bias point).
+
+    A group is one grid point with Vd >= Vs or one near-zero point; it contributes one NFIN copy.
+    """
+    if temperature is None:
+        from .kit import Kit
+
+        temperature = Kit().header(corner).temperature
+    vt = thermal_voltage(temperature)
+    g, d, s = rows()
+    vd, vs = GRID[d], GRID[s]
     sweeps = {}
     thresholds = {}
     for flavour in flavours:
@@ -91,24 +179,21 @@ def assemble(corner, polarity, flavours, nfins=TRAIN_NFINS, seed=SPLIT_SEED, loa
     parts = []
     group_base = 0
     for flavour in flavours:
-        count = g.size
+        built = {nfin: [np.concatenate(pieces) for pieces in zip(
+                    grid_rows(sweeps[flavour, nfin], nfin, conductance, vt),
+                    near_rows(sweeps[flavour, nfin], nfin, conductance, vt))] for nfin in nfins}
+        count = len(built[nfins[0]][0])
         order = rng.permutation(count)
         validation = np.zeros(count, bool)
         validation[order[:int(round(VALIDATION_SHARE * count))]] = True
         copy = rng.choice(len(nfins), size=count)
-        for k, nfin in enumerate(nfins):
-            take = copy == k
-            data = sweeps[flavour, nfin]
-            current = data["current"][g, d, s][take]
-            charge = data["charge"][:, g, d, s][:, take]
-            vds = (vd - vs)[take]
-            fins = np.full(take.sum(), float(nfin))
-            targets, mask = conversion_targets(current, charge, vds, fins, conductance)
-            inputs = np.stack([(vg - vs)[take], vds, -vs[take], fins,
-                               np.full(take.sum(), thresholds[flavour])], axis=1)
-            parts.append(dict(inputs=inputs, targets=targets, mask=mask,
+        for index, nfin in enumerate(nfins):
+            take = copy == index
+            inputs, targets, mask, weights, kinds = (array[take] for array in built[nfin])
+            inputs = np.concatenate([inputs, np.full((take.sum(), 1), thresholds[flavour])], axis=1)
+            parts.append(dict(inputs=inputs, targets=targets, mask=mask, weights=weights,
                               groups=group_base + np.flatnonzero(take), validation=validation[take],
-                              flavours=np.full(take.sum(), flavour), nfin=fins))
+                              flavours=np.full(take.sum(), flavour), nfin=inputs[:, 3], kinds=kinds))
         group_base += count
     merged = {key: np.concatenate([part[key] for part in parts]) for key in parts[0]}
     order = np.argsort(merged["groups"], kind="stable")
@@ -116,19 +201,18 @@ def assemble(corner, polarity, flavours, nfins=TRAIN_NFINS, seed=SPLIT_SEED, loa
 
     def subset(select):
         return Dataset(merged["inputs"][select], merged["targets"][select], merged["mask"][select],
-                       merged["groups"][select], merged["flavours"][select], merged["nfin"][select],
-                       conductance, thresholds)
+                       merged["weights"][select], merged["groups"][select], merged["flavours"][select],
+                       merged["nfin"][select], merged["kinds"][select], conductance, thresholds)
 
     return subset(~merged["validation"]), subset(merged["validation"])
 
 
 def full_grid(corner, polarity, flavour, nfin, loader=sweep.load):
-    """Every Vd >= Vs row of one sweep, with targets, for the per-device mask counts and reports."""
+    """Every Vd >= Vs grid point of one sweep: (vg, vd, vs, nfin) rows, Id and (Qg, Qd, Qs)."""
     data = loader(corner, Device(polarity, flavour), nfin)
     g, d, s = rows()
-    vds = GRID[d] - GRID[s]
-    fins = np.full(g.size, float(nfin))
-    return data["current"][g, d, s], data["charge"][:, g, d, s], vds, fins
+    points = np.stack([GRID[g], GRID[d], GRID[s], np.full(g.size, float(nfin))], axis=1)
+    return points, data["current"][g, d, s], data["charge"][:, g, d, s]
 
 
 @dataclass

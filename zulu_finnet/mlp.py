@@ -177,11 +177,17 @@ class Network:
         path = Path(path)
         if not path.is_file():
             raise FileNotFoundError(f"network file missing: {path}")
-        data = json.loads(path.read_text())
+        try:
+            return cls.from_json(json.loads(path.read_text()))
+        except (KeyError, ValueError, TypeError) as error:
+            raise ValueError(f"{path}: {error}") from error
+
+    @classmethod
+    def from_json(cls, data):
         layers = [(np.array(layer["weights"], float), np.array(layer["biases"], float)) for layer in data["layers"]]
         sizes = tuple(data["sizes"])
         if sizes != (layers[0][0].shape[1],) + tuple(w.shape[0] for w, _ in layers):
-            raise ValueError(f"{path}: layer shapes do not match sizes {sizes}")
+            raise ValueError(f"layer shapes do not match sizes {sizes}")
         return cls(
             polarity=data["polarity"], corner=data["corner"], layers=layers,
             input_mean=np.array(data["input_mean"], float), input_scale=np.array(data["input_scale"], float),

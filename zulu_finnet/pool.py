@@ -82,6 +82,7 @@ class Result:
     stdout: str = ""
     retried: bool = False
     seconds: float = 0.0
+    cached: bool = False
 
     def __getitem__(self, name):
         return self.plots[name]
@@ -239,12 +240,28 @@ def run_all(jobs, progress=None, group=1, keep_failures=False):
     """
     cached = _cached()
     keys = [job_key(job) for job in jobs]
+    stored = [cached.check_call_in_cache(key, job) for key, job in zip(keys, jobs)]
     call = delayed(partial(_kept_failure, cached)) if keep_failures else delayed(cached)
     results = []
     with Parallel(n_jobs=min(workers(), max(1, len(jobs))), return_as="generator") as parallel:
         for index, result in enumerate(parallel(call(key, job) for key, job in zip(keys, jobs))):
+            if isinstance(result, Result):
+                result.cached = stored[index]
             results.append(result)
             done = index + 1
             if progress and (done % group == 0 or done == len(jobs)):
                 print(f"{progress} {done}/{len(jobs)}", flush=True)
     return results
+
+
+def describe(results):
+    """How many runs came from the cache, and the ngspice seconds of the ones that ran now."""
+    done = [result for result in results if isinstance(result, Result)]
+    fresh = [result.seconds for result in done if not result.cached]
+    failed = len(results) - len(done)
+    text = f"{len(results)} runs, {len(done) - len(fresh)} from the cache"
+    if fresh:
+        text += f", {len(fresh)} run now in {min(fresh):.1f} to {max(fresh):.1f} s each ({sum(fresh):.0f} s in ngspice)"
+    if failed:
+        text += f", {failed} failed"
+    return text

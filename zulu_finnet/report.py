@@ -49,10 +49,18 @@ def devices(run):
                          f"{figures['qg_worst_aC']:.4f} | {figures['qd_worst_aC']:.4f} | "
                          f"{figures['qs_worst_aC']:.4f} | {worst:.3f} |")
 
-    lines += ["", "## Losses", "",
-              "MSE on standardised targets. The nanosheet paper reports 0.01. The test loss is taken at the "
-              "unseen points, each in its Vd >= Vs frame. Overfitting is flagged when the training loss is "
-              "under half of both the validation and the test loss.", "",
+    lines += ["", "## Training", "",
+              "Each network is fitted on the grid rows with Vd >= Vs of NFIN 1 to 3 and on DC rows at Vd = Vs + "
+              "5, 10, 20 and 35 mV, split 80/20 by bias point with one NFIN copy per point. On the Vd = Vs "
+              "diagonal, out 1 takes the small-signal drain conductance and out 4 the slope of Qd - Qs from the "
+              "capacitance matrix. The near-zero rows train out 1 only, on Id less the diagonal current of the "
+              "same Vg and Vs. The current target is held from below at 1 pA per fin x (1 - exp(-Vds / Vt)). "
+              "Residuals of out 1 are weighted by min(1, |Id| / (10 nA x NFIN)), held at 0.1 or more.", ""]
+
+    lines += ["## Losses", "",
+              "MSE on standardised targets, unweighted. The nanosheet paper reports 0.01. The test loss is taken "
+              "at the unseen points, each in its Vd >= Vs frame. Overfitting is flagged when the training loss "
+              "is under half of both the validation and the test loss.", "",
               "| Network | Lambda | Seed | Stage | Training | Validation | Test | Overfitting |",
               "|---|---|---|---|---|---|---|---|"]
     for polarity, corner in plan.networks():
@@ -68,15 +76,40 @@ def devices(run):
             lines.append(f"| {name} | {settings['lambda']:g} | {settings['seed']} | {label} | {training:.3g} | "
                          f"{validation:.3g} | {test:.3g} | {flag} |")
 
+    selection = _read(ROOT / "weights" / "selection.json")
+    lines += ["", "## Selection of lambda and seed", "",
+              f"Every candidate is fitted through both stages and its stage B network is run at the "
+              f"{selection['selection_points']}-point selection set (seed {selection['selection_seed']}, drawn "
+              "like the unseen points but with NFIN 1 to 3 and its own seed). The candidate with the least worst "
+              "current error is kept. These figures come from the `select` stage of the run that made the "
+              "committed weights (its generator is named in `weights/selection.json`).", "",
+              "| Network | Lambda | Seed | Selection worst | Selection 99th pct | Validation MSE (stage B) | Kept |",
+              "|---|---|---|---|---|---|---|"]
+    chosen = {}
+    for polarity, corner in plan.networks():
+        name = plan.network_name(polarity, corner)
+        chosen[name] = _read(BUILD / "fit" / f"{name}.json")["settings"]
+    for name, entries in selection["candidates"].items():
+        for c in entries:
+            kept = "yes" if (c["lambda"], c["seed"]) == (chosen.get(name, {}).get("lambda"),
+                                                          chosen.get(name, {}).get("seed")) else ""
+            lines.append(f"| {name} | {c['lambda']:g} | {c['seed']} | {c['selection_worst_pct']:.2f}% | "
+                         f"{c['selection_p99_pct']:.2f}% | {c['validation']:.3g} | {kept} |")
+
     lines += ["", "## Unseen points", "",
-              "Each class is checked at 200 fresh BSIM-CMG operating points drawn with a fixed seed, none within "
-              "5 mV of a grid line, half with Vd < Vs, NFIN 1 to 4. The current error is a share of "
+              "Each class is checked at 500 fresh BSIM-CMG operating points drawn with a fixed seed (7), none "
+              "within 5 mV of a grid line, half with Vd < Vs, NFIN 1 to 4. The draw is stratified: each band of "
+              "|Vds| (0 to 50, 50 to 200, 200 to 800 mV) by gate drive (under 0.1, 0.1 to 0.45, above 0.45 V) "
+              "holds at least 30 points, and one point in ten lies within 5 to 25 mV of two or three faces of "
+              "the cube. The gate drive is Vg less the lower of Vd and Vs. The current error is a share of "
               "max(|I|, 10 nA x NFIN); the charge error is the worst of Qg, Qd and Qs per fin. The bounds are "
               "5% and 0.4 aC per fin. The committed weights are the ones exported and used in the cells; the "
-              "fresh fits are this run's retraining with the committed lambda and seed.", "",
+              "fresh fits are this run's retraining with the committed lambda and seed. The off-state figure "
+              "is the median of |I_ann - I_bsim| / |I_bsim| at gate drives under 0.1 V and currents over 1 pA "
+              "per fin; it is not bounded, and leakage power will read it.", "",
               "| Class | Network | Current worst | Current 99th pct | Worst current point | Charge worst (aC/fin) | "
-              "Charge 99th pct | Worst charge point | Released |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "Charge 99th pct | Worst charge point | Off-state median | Released |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for name, entry in classes.items():
         for label in ("committed", "fresh_stage_a", "fresh_stage_b"):
             s = entry[label]
@@ -84,7 +117,49 @@ def devices(run):
             lines.append(f"| {name} | {label.replace('_', ' ')} | {s['current_worst_pct']:.1f}% | "
                          f"{s['current_p99_pct']:.1f}% | {_point(s['current_worst_point'])} | "
                          f"{s['charge_worst_aC_per_fin']:.3f} | {s['charge_p99_aC_per_fin']:.3f} | "
-                         f"Q{s['charge_worst_terminal']} at {_point(s['charge_worst_point'])} | {released} |")
+                         f"Q{s['charge_worst_terminal']} at {_point(s['charge_worst_point'])} | "
+                         f"{s['off_state']['median_pct']:.1f}% ({s['off_state']['points']} points) | {released} |")
+
+    if any("first_recipe" in entry for entry in classes.values()):
+        lines += ["", "## Against the first recipe", "",
+                  "The first landed recipe (flat 1 pA floor, Vd = Vs rows masked for out 1 and out 4, no near-zero "
+                  "rows, unweighted residuals, selection by stage A validation loss) is kept in "
+                  "`weights/first_recipe/`, as frozen at commit a71398f, and run at the same unseen points.", "",
+                  "| Class | Recipe | Current worst | Current 99th pct | Charge worst (aC/fin) | Off-state median |",
+                  "|---|---|---|---|---|---|"]
+        for name, entry in classes.items():
+            if "first_recipe" not in entry:
+                continue
+            for label, title in (("first_recipe", "first"), ("committed", "current")):
+                s = entry[label]
+                lines.append(f"| {name} | {title} | {s['current_worst_pct']:.1f}% | {s['current_p99_pct']:.1f}% | "
+                             f"{s['charge_worst_aC_per_fin']:.3f} | {s['off_state']['median_pct']:.1f}% |")
+
+    lines += ["", "## Current error by band", "",
+              "Worst current error of the committed weights at the unseen points in each band, with the number "
+              "of points in brackets.", ""]
+    from .verify import DRIVE_BINS, REPORT_VDS_BINS
+    drive_titles = [f"drive under {DRIVE_BINS[0]:g} V", f"{DRIVE_BINS[0]:g} to {DRIVE_BINS[1]:g} V",
+                    f"above {DRIVE_BINS[1]:g} V"]
+    for name, entry in classes.items():
+        lines += [f"{name}:", "", "| \\|Vds\\| (mV) | " + " | ".join(drive_titles) + " |",
+                  "|---|" + "---|" * len(drive_titles)]
+        for row, cells in enumerate(entry["committed"]["bands"]):
+            low, high = 1000 * REPORT_VDS_BINS[row], 1000 * REPORT_VDS_BINS[row + 1]
+            text = [f"{c['worst_pct']:.1f}% ({c['points']})" if c["points"] else "none" for c in cells]
+            lines.append(f"| {low:g} to {high:g} | " + " | ".join(text) + " |")
+        lines.append("")
+
+    lines += ["## Grid points", "",
+              "The committed weights at every grid point with Vd >= Vs of the NFIN 1 to 3 sweeps, training and "
+              "validation rows alike, with the same error measures.", "",
+              "| Class | Points | Current worst | Worst current point | Charge worst (aC/fin) | Worst charge point |",
+              "|---|---|---|---|---|---|"]
+    for name, entry in classes.items():
+        s = entry["committed"]["grid"]
+        lines.append(f"| {name} | {s['points']} | {s['current_worst_pct']:.1f}% | {_point(s['current_worst_point'])} | "
+                     f"{s['charge_worst_aC_per_fin']:.3f} | {_point(s['charge_worst_point'])} |")
+
     lines += ["", "## Drain and source exchange", "",
               "The network is trained on Vd >= Vs and reaches Vd < Vs by exchanging drain and source. The "
               "worst current error of the committed weights is given for each half of the unseen points. The "

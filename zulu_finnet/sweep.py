@@ -13,6 +13,7 @@ FREQUENCY = 1e6
 LENGTH = "20n"
 TERMINALS = ("g", "d", "s")
 POLARITIES = ("nmos", "pmos")
+NEAR_OFFSETS = (0.005, 0.01, 0.02, 0.035)
 
 
 @dataclass(frozen=True)
@@ -62,6 +63,24 @@ def deck(kit, device, corner, nfin):
         ac_steps="\n".join(steps))
 
 
+def near_deck(kit, device, corner, nfin):
+    """DC rows at Vd = Vs + each near-zero offset, for every grid Vs, with the gate swept over the grid."""
+    sign = device.sign
+    lines = []
+    for j, vs in enumerate(GRID):
+        for k, offset in enumerate(NEAR_OFFSETS):
+            n = f"{j}_{k}"
+            lines.append(f"VD{n} d{n} 0 dc {_value(sign * (vs + offset))}")
+            lines.append(f"VS{n} s{n} 0 dc {_value(sign * vs)}")
+            lines.append(f"N{n} d{n} g0 s{n} 0 {device.model} l={LENGTH} nfin={nfin}")
+    template = Template((DECKS / "device_near_zero.sp").read_text())
+    return template.substitute(
+        model=device.model, corner=corner, nfin=nfin, polarity=device.polarity, sign=int(sign),
+        model_card=kit.model_card(corner).name, temperature=_value(kit.header(corner).temperature),
+        devices="\n".join(lines), gate_stop=_value(sign * GRID[-1]),
+        gate_step=_value(sign * (GRID[1] - GRID[0])))
+
+
 def job(kit, device, corner, nfin):
     return pool.Job(
         deck=deck(kit, device, corner, nfin),
@@ -71,8 +90,15 @@ def job(kit, device, corner, nfin):
         name=f"sweep {device.model} {corner} nfin {nfin}")
 
 
+def near_job(kit, device, corner, nfin):
+    return pool.Job(deck=near_deck(kit, device, corner, nfin), files=(kit.model_card(corner),),
+                    osdi=(kit.osdi(),), outputs=("dc.raw",),
+                    name=f"near-zero rows {device.model} {corner} nfin {nfin}")
+
+
 def parse(result, device):
-    """Id[g, d, s], C[i, j][g, d, s] and the model's own charges Q[i][g, d, s], in the n-type frame."""
+    """Id[g, d, s], C[i, j][g, d, s], the drain conductance G[g, d, s] and the model's own charges
+    Q[i][g, d, s], in the n-type frame."""
     sign = device.sign
     n = len(GRID)
     dc = result["dc.raw"]
@@ -81,6 +107,7 @@ def parse(result, device):
     current = np.empty((n, n, n))
     reported = np.empty((3, n, n, n))
     capacitance = np.empty((3, 3, n, n, n))
+    conductance = np.empty((n, n, n))
     for i in range(n):
         for j in range(n):
             current[:, i, j] = -sign * np.real(dc[f"i(vd{i}_{j}_g)"])
@@ -95,7 +122,22 @@ def parse(result, device):
                     for row, terminal in enumerate(TERMINALS):
                         branch = ac[f"i(v{terminal}{i}_{j}_{excited})"][0]
                         capacitance[row, col, k, i, j] = -np.imag(branch) / omega
-    return current, capacitance, reported
+                # The 1 V excitation is the same in both frames, so the conductance keeps its sign.
+                conductance[k, i, j] = -np.real(ac[f"i(vd{i}_{j}_d)"][0])
+    return current, capacitance, conductance, reported
+
+
+def parse_near(result, device):
+    """Id[g, s, offset] at Vd = Vs + offset, in the n-type frame."""
+    dc = result["dc.raw"]
+    n = len(GRID)
+    if len(dc) != n:
+        raise pool.SimulationError("near-zero sweep has the wrong number of gate steps")
+    current = np.empty((n, n, len(NEAR_OFFSETS)))
+    for j in range(n):
+        for k in range(len(NEAR_OFFSETS)):
+            current[:, j, k] = -device.sign * np.real(dc[f"i(vd{j}_{k})"])
+    return current
 
 
 def path(corner, device, nfin):
@@ -108,18 +150,18 @@ def run(corner, devices, nfins, kit=None):
     kit = kit or Kit()
     plan = [(device, nfin) for device in devices for nfin in nfins]
     jobs = [job(kit, device, corner, nfin) for device, nfin in plan]
+    jobs += [near_job(kit, device, corner, nfin) for device, nfin in plan]
     results = pool.run_all(jobs, progress=f"sweep {corner}")
-    seconds = [result.seconds for result in results]
-    print(f"sweep {corner}: {len(jobs)} decks, {min(seconds):.1f} to {max(seconds):.1f} s each in ngspice",
-          flush=True)
+    print(f"sweep {corner}: {pool.describe(results)}", flush=True)
     summary = {}
-    for (device, nfin), result in zip(plan, results):
-        current, capacitance, reported = parse(result, device)
+    for (device, nfin), result, near in zip(plan, results, results[len(plan):]):
+        current, capacitance, conductance, reported = parse(result, device)
         charge = integrate(capacitance)
         target = path(corner, device, nfin)
         target.parent.mkdir(parents=True, exist_ok=True)
-        np.savez(target, grid=GRID, current=current, capacitance=capacitance,
-                 charge=charge, reported=reported, nfin=nfin, key=result.key)
+        np.savez(target, grid=GRID, current=current, capacitance=capacitance, conductance=conductance,
+                 charge=charge, reported=reported, near_offsets=np.array(NEAR_OFFSETS),
+                 near_current=parse_near(near, device), nfin=nfin, key=result.key)
         summary[f"{device.model}_nfin{nfin}"] = agreement(charge, reported)
     out = BUILD / "sweep" / corner / "charge_agreement.json"
     out.write_text(json.dumps(summary, indent=1))
@@ -131,7 +173,7 @@ def load(corner, device, nfin):
     if not target.is_file():
         raise FileNotFoundError(f"sweep file missing: {target}")
     with np.load(target) as data:
-        needed = ("grid", "current", "capacitance", "charge")
+        needed = ("grid", "current", "capacitance", "conductance", "charge", "near_offsets", "near_current")
         for name in needed:
             if name not in data:
                 raise ValueError(f"{target}: no {name}")
@@ -139,8 +181,11 @@ def load(corner, device, nfin):
     n = len(GRID)
     if out["grid"].shape != GRID.shape or not np.allclose(out["grid"], GRID):
         raise ValueError(f"{target}: sweep grid differs from the project's grid")
+    if out["near_offsets"].shape != (len(NEAR_OFFSETS),) or not np.allclose(out["near_offsets"], NEAR_OFFSETS):
+        raise ValueError(f"{target}: near-zero offsets differ from the project's")
     if (out["current"].shape != (n, n, n) or out["charge"].shape != (3, n, n, n)
-            or out["capacitance"].shape != (3, 3, n, n, n)):
+            or out["capacitance"].shape != (3, 3, n, n, n) or out["conductance"].shape != (n, n, n)
+            or out["near_current"].shape != (n, n, len(NEAR_OFFSETS))):
         raise ValueError(f"{target}: arrays have the wrong shape")
     if not all(np.all(np.isfinite(out[name])) for name in needed):
         raise ValueError(f"{target}: non-finite values")

@@ -1,9 +1,16 @@
+import hashlib
+import json
 import time
+from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
+import scipy
+from joblib import Parallel, delayed, parallel_config
 from scipy.optimize import least_squares
 
 from . import mlp
+from .paths import BUILD, ROOT
 
 RATE = 0.02
 EPOCHS = 5000
@@ -12,7 +19,9 @@ BETA2 = 0.999
 EPSILON = 1e-8
 LM_EVALUATIONS = 400
 LAMBDAS = (1e-6, 1e-5, 1e-4)
-SEEDS = (1, 2, 3, 4)
+SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
+DEVICE_MODULES = ("sweep", "charges", "dataset", "mlp", "train", "verify", "veriloga")
+FIT_CACHE = BUILD / "cache" / "fits"
 
 
 def mse(layers, x, t, mask):
@@ -26,20 +35,21 @@ def loss(layers, x, t, mask, lam):
     return mse(layers, x, t, mask) + lam * weights
 
 
-def stage_a(x, t, mask, lam, seed, epochs=EPOCHS, rate=RATE):
-    """Full-batch Adam on MSE plus lambda times the sum of squared weights."""
+def stage_a(x, t, mask, lam, seed, epochs=EPOCHS, rate=RATE, weights=None):
+    """Full-batch Adam on the weighted MSE plus lambda times the sum of squared weights."""
     layers = mlp.init(seed)
     theta = mlp.flatten(layers)
     is_weight = mlp.weight_mask()
     first = np.zeros_like(theta)
     second = np.zeros_like(theta)
     count = np.count_nonzero(mask)
+    factor = mask if weights is None else mask * weights
     history = []
     for epoch in range(1, epochs + 1):
         layers = mlp.unflatten(theta)
         y, activations = mlp.forward(layers, x)
-        error = (y - t) * mask
-        grad = mlp.gradient(layers, activations, 2.0 * error / count)
+        error = (y - t) * factor
+        grad = mlp.gradient(layers, activations, 2.0 * error * factor / count)
         grad += 2.0 * lam * theta * is_weight
         first = BETA1 * first + (1 - BETA1) * grad
         second = BETA2 * second + (1 - BETA2) * grad * grad
@@ -50,21 +60,22 @@ def stage_a(x, t, mask, lam, seed, epochs=EPOCHS, rate=RATE):
     return mlp.unflatten(theta), history
 
 
-def stage_b(x, t, mask, lam, layers, evaluations=LM_EVALUATIONS):
+def stage_b(x, t, mask, lam, layers, evaluations=LM_EVALUATIONS, weights=None):
     """Levenberg-Marquardt from the stage A weights, with the weight decay as extra residuals."""
     is_weight = mlp.weight_mask()
     scale = 1.0 / np.sqrt(np.count_nonzero(mask))
     root = np.sqrt(lam)
     rows, outputs = np.nonzero(mask)
+    factor = scale * (np.ones(rows.size) if weights is None else weights[rows, outputs])
 
     def residuals(theta):
         y = mlp.forward(mlp.unflatten(theta), x)[0]
-        return np.concatenate([scale * (y - t)[rows, outputs], root * theta[is_weight]])
+        return np.concatenate([factor * (y - t)[rows, outputs], root * theta[is_weight]])
 
     def jacobian(theta):
         layers_now = mlp.unflatten(theta)
         _, activations = mlp.forward(layers_now, x)
-        data = scale * mlp.jacobian(layers_now, activations)[rows, outputs]
+        data = factor[:, None] * mlp.jacobian(layers_now, activations)[rows, outputs]
         decay = np.zeros((is_weight.sum(), theta.size))
         decay[np.arange(is_weight.sum()), np.flatnonzero(is_weight)] = root
         return np.vstack([data, decay])
@@ -75,27 +86,59 @@ def stage_b(x, t, mask, lam, layers, evaluations=LM_EVALUATIONS):
 
 
 # ONE NETWORK
-def fit(corner, polarity, flavours, lam, seed, loader=None, perturb=False):
+@dataclass
+class Problem:
+    """The training and validation rows of one network, and what it models."""
+    corner: str
+    polarity: str
+    flavours: tuple
+    temperature: float
+    training: object
+    validation: object
+    perturb: bool = False
+
+
+def problem(corner, polarity, flavours, loader=None, temperature=None, perturb=False):
+    from . import dataset
+    from .kit import Kit
+    from .sweep import load
+
+    if temperature is None:
+        temperature = Kit().header(corner).temperature
+    training, validation = dataset.assemble(corner, polarity, flavours, loader=loader or load,
+                                            temperature=temperature)
+    return Problem(corner, polarity, tuple(flavours), float(temperature), training, validation, perturb)
+
+
+def settings_of(lam, seed, temperature, perturb=False):
+    from . import dataset
+
+    out = {"lambda": lam, "seed": seed, "split_seed": dataset.SPLIT_SEED, "epochs": EPOCHS, "rate": RATE,
+           "lm_evaluations": LM_EVALUATIONS, "temperature": temperature}
+    if perturb:
+        out["perturb"] = True
+    return out
+
+
+def fit_problem(task, lam, seed):
     """Stage A and stage B of one network, with their training and validation losses.
 
     With perturb, every standardised training input is scaled by one unit in the last place.
     """
     from . import dataset
-    from .sweep import load
 
-    training, validation = dataset.assemble(corner, polarity, flavours, loader=loader or load)
+    training, validation = task.training, task.validation
     scales = dataset.Scales.fit(training)
     x, t = scales.standard_inputs(training), scales.standard_targets(training)
-    if perturb:
+    if task.perturb:
         x = x * (1.0 + 2.0 ** -52)
     xv, tv = scales.standard_inputs(validation), scales.standard_targets(validation)
     began = time.perf_counter()
-    layers_a, history = stage_a(x, t, training.mask, lam, seed)
+    layers_a, history = stage_a(x, t, training.mask, lam, seed, weights=training.weights)
     middle = time.perf_counter()
-    layers_b, info = stage_b(x, t, training.mask, lam, layers_a)
+    layers_b, info = stage_b(x, t, training.mask, lam, layers_a, weights=training.weights)
     info["seconds"] = time.perf_counter() - middle
-    settings = {"lambda": lam, "seed": seed, "flavours": list(flavours), "split_seed": dataset.SPLIT_SEED,
-                "epochs": EPOCHS, "rate": RATE, "lm_evaluations": LM_EVALUATIONS}
+    settings = {**settings_of(lam, seed, task.temperature, task.perturb), "flavours": list(task.flavours)}
     losses = {
         "stage_a": {"training": mse(layers_a, x, t, training.mask),
                     "validation": mse(layers_a, xv, tv, validation.mask), "seconds": middle - began},
@@ -106,28 +149,102 @@ def fit(corner, polarity, flavours, lam, seed, loader=None, perturb=False):
     }
 
     def network(layers):
-        return mlp.Network(polarity, corner, layers, scales.input_mean, scales.input_scale,
+        return mlp.Network(task.polarity, task.corner, layers, scales.input_mean, scales.input_scale,
                            scales.output_a, scales.output_b, training.conductance, training.thresholds,
                            settings)
 
     return network(layers_a), network(layers_b), losses
 
 
-def select(corner, polarity, flavours, lambdas=LAMBDAS, seeds=SEEDS, loader=None):
-    """Lambda and seed of the lowest stage A validation loss."""
-    from . import dataset
-    from .sweep import load
+# FIT CACHE
+def source_digest(modules=DEVICE_MODULES, folder=None):
+    """SHA-256 over the source of every module of the device code."""
+    folder = Path(folder) if folder else ROOT / "zulu_finnet"
+    digest = hashlib.sha256()
+    for name in modules:
+        data = (folder / f"{name}.py").read_bytes()
+        digest.update(f"{name}\0{len(data)}\0".encode() + data)
+    return digest.hexdigest()
 
-    training, validation = dataset.assemble(corner, polarity, flavours, loader=loader or load)
-    scales = dataset.Scales.fit(training)
-    x, t = scales.standard_inputs(training), scales.standard_targets(training)
-    xv, tv = scales.standard_inputs(validation), scales.standard_targets(validation)
-    trials = []
-    for lam in lambdas:
-        for seed in seeds:
-            layers, _ = stage_a(x, t, training.mask, lam, seed)
-            trials.append({"lambda": lam, "seed": seed,
-                           "training": mse(layers, x, t, training.mask),
-                           "validation": mse(layers, xv, tv, validation.mask)})
-    best = min(trials, key=lambda trial: trial["validation"])
-    return best, trials
+
+def fit_key(task, lam, seed, sources=None):
+    """Dataset bytes, settings, device sources and the numpy and scipy versions, hashed."""
+    digest = hashlib.sha256()
+    for part in (task.training, task.validation):
+        for name in ("inputs", "targets", "mask", "weights", "groups", "nfin"):
+            array = np.ascontiguousarray(getattr(part, name))
+            digest.update(f"{name}\0{array.dtype}\0{array.shape}\0".encode() + array.tobytes())
+        digest.update(json.dumps([part.conductance, part.thresholds], sort_keys=True).encode())
+    identity = {"corner": task.corner, "polarity": task.polarity, "flavours": list(task.flavours),
+                "settings": settings_of(lam, seed, task.temperature, task.perturb),
+                "numpy": np.__version__, "scipy": scipy.__version__}
+    digest.update(json.dumps(identity, sort_keys=True).encode())
+    digest.update((sources or source_digest()).encode())
+    return digest.hexdigest()
+
+
+def _stored(key):
+    target = FIT_CACHE / f"{key}.json"
+    if not target.is_file():
+        return None
+    data = json.loads(target.read_text())
+    return (mlp.Network.from_json(data["stage_a"]), mlp.Network.from_json(data["stage_b"]), data["losses"])
+
+
+def _fit_and_store(index, key, task, lam, seed):
+    stage_a_net, stage_b_net, losses = fit_problem(task, lam, seed)
+    FIT_CACHE.mkdir(parents=True, exist_ok=True)
+    partial_file = FIT_CACHE / f"{key}.partial"
+    partial_file.write_text(json.dumps({"stage_a": stage_a_net.to_json(), "stage_b": stage_b_net.to_json(),
+                                        "losses": losses}))
+    partial_file.replace(FIT_CACHE / f"{key}.json")
+    return index, (stage_a_net, stage_b_net, losses)
+
+
+def run_fits(tasks, label, workers=None):
+    """Fits of (name, problem, lambda, seed) tasks through the fit cache, spread over the pool's workers.
+
+    Results keep the order of the tasks. One progress line is printed per finished fit.
+    """
+    from .pool import workers as pool_workers
+
+    sources = source_digest()
+    keys = [fit_key(task, lam, seed, sources) for _, task, lam, seed in tasks]
+    results = [_stored(key) for key in keys]
+    todo = [i for i, result in enumerate(results) if result is None]
+    print(f"{label}: {len(tasks)} fits, {len(tasks) - len(todo)} from the cache", flush=True)
+    if not todo:
+        return results
+    count = min(workers or pool_workers(), len(todo))
+    calls = (delayed(_fit_and_store)(i, keys[i], *tasks[i][1:]) for i in todo)
+    with parallel_config(backend="loky", inner_max_num_threads=1):
+        done = 0
+        for index, result in Parallel(n_jobs=count, return_as="generator_unordered")(calls):
+            results[index] = result
+            done += 1
+            name, _, lam, seed = tasks[index]
+            losses = result[2]
+            print(f"{label} {name} lambda {lam:g} seed {seed}: stage B training {losses['stage_b']['training']:.3g}, "
+                  f"validation {losses['stage_b']['validation']:.3g}, "
+                  f"{losses['stage_a']['seconds'] + losses['stage_b']['seconds']:.0f} s ({done}/{len(todo)})",
+                  flush=True)
+    return results
+
+
+def fit(corner, polarity, flavours, lam, seed, loader=None, perturb=False, temperature=None):
+    """One network through the fit cache."""
+    task = problem(corner, polarity, flavours, loader, temperature, perturb)
+    return run_fits([(f"{polarity}_{corner}", task, lam, seed)], "fit", workers=1)[0]
+
+
+# SELECTION
+def choose(candidates):
+    """The candidate with the least selection-set worst current error; the first listed wins a tie."""
+    if not candidates:
+        raise ValueError("no candidate to choose from")
+    for candidate in candidates:
+        value = candidate.get("selection_worst_pct")
+        if not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise ValueError(f"candidate lambda {candidate.get('lambda')} seed {candidate.get('seed')} "
+                             "has no selection-set error")
+    return min(candidates, key=lambda candidate: candidate["selection_worst_pct"])

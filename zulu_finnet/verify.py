@@ -8,33 +8,109 @@ from .paths import DECKS
 from .sweep import GRID, LENGTH, Device, _value
 
 POINT_SEED = 7
-POINTS = 200
+POINTS = 500
+SELECTION_SEED = 11
+SELECTION_POINTS = 300
 NFINS = (1, 2, 3, 4)
+SELECTION_NFINS = (1, 2, 3)
 GRID_CLEARANCE = 0.005
 CURRENT_BOUND = 0.05
 CURRENT_FLOOR = 10e-9
 CHARGE_BOUND = 0.4e-18
+OFF_DRIVE = 0.1
+OFF_CURRENT = 1e-12
+
+# STRATIFIED DRAW
+DRAW_VDS_BINS = (0.0, 0.05, 0.2, 0.8)
+DRIVE_BINS = (0.1, 0.45)
+BIN_LEAST = 30
+EDGE_SHARE = 10
+EDGE_NEAR = (0.005, 0.025)
+REPORT_VDS_BINS = (0.0, 0.02, 0.05, 0.1, 0.2, 0.8)
+
+
+def gate_drive(points):
+    """Vg less the lower of Vd and Vs, the gate-source voltage of the frame the network sees."""
+    return points[:, 0] - np.minimum(points[:, 1], points[:, 2])
+
+
+def drive_bin(drive):
+    return np.digitize(drive, DRIVE_BINS)
+
+
+def vds_bin(vds, edges):
+    """Index of the |Vds| band of each point; the last band includes its upper edge."""
+    index = np.searchsorted(edges, np.abs(vds), side="right") - 1
+    return np.clip(index, 0, len(edges) - 2)
+
+
+def _draw_bin(triples):
+    triples = np.atleast_2d(triples)
+    vds = np.abs(triples[:, 1] - triples[:, 2])
+    drive = triples[:, 0] - np.minimum(triples[:, 1], triples[:, 2])
+    return vds_bin(vds, DRAW_VDS_BINS) * (len(DRIVE_BINS) + 1) + drive_bin(drive)
 
 
 def unseen_points(count=POINTS, seed=POINT_SEED, nfins=NFINS, grid=GRID):
     """Bias points (vg, vd, vs, nfin) in the n-type frame, none within 5 mV of a grid line.
 
-    The first half has Vd >= Vs and the second half Vd < Vs.
+    Every |Vds| band by gate-drive band holds at least 30 points, one point in ten lies within 5 to
+    25 mV of two or three faces of the cube, and half of the points have Vd < Vs.
     """
     rng = np.random.default_rng(seed)
     step = grid[1] - grid[0]
-    low, high = grid[0], grid[-1]
-    out = []
-    while len(out) < count:
-        v = rng.uniform(low, high, 3)
+    low, high = float(grid[0]), float(grid[-1])
+    bins = len(DRAW_VDS_BINS) - 1
+    cells = bins * (len(DRIVE_BINS) + 1)
+
+    def off_grid(v):
         nearest = np.round((v - low) / step) * step + low
-        if np.any(np.abs(v - nearest) < GRID_CLEARANCE):
-            continue
-        vg, a, b = v
-        reverse = len(out) >= count // 2
-        vd, vs = (min(a, b), max(a, b)) if reverse else (max(a, b), min(a, b))
-        out.append((vg, vd, vs, float(rng.choice(nfins))))
-    return np.array(out)
+        return bool(np.all(np.abs(v - nearest) >= GRID_CLEARANCE))
+
+    edges = count // EDGE_SHARE
+    triples = []
+
+    # EDGE AND CORNER POINTS
+    while len(triples) < edges:
+        v = rng.uniform(low, high, 3)
+        for axis in rng.choice(3, size=int(rng.choice((2, 3))), replace=False):
+            inset = rng.uniform(*EDGE_NEAR)
+            v[axis] = low + inset if rng.random() < 0.5 else high - inset
+        if off_grid(v):
+            triples.append(v)
+
+    # BAND QUOTAS
+    filled = np.bincount(_draw_bin(np.array(triples)), minlength=cells) if triples else np.zeros(cells, int)
+    needed = int(np.sum(np.maximum(BIN_LEAST - filled, 0)))
+    if len(triples) + needed > count:
+        raise ValueError(f"{count} points cannot hold {BIN_LEAST} in each of {cells} bands and {edges} edge points")
+    for cell in range(cells):
+        while filled[cell] < BIN_LEAST:
+            v = rng.uniform(low, high, 3)
+            if off_grid(v) and _draw_bin(v)[0] == cell:
+                triples.append(v)
+                filled[cell] += 1
+
+    # THE REST, UNIFORM
+    while len(triples) < count:
+        v = rng.uniform(low, high, 3)
+        if off_grid(v):
+            triples.append(v)
+
+    triples = np.array(triples)
+    reverse = np.zeros(count, bool)
+    reverse[rng.permutation(count)[:count // 2]] = True
+    upper = np.maximum(triples[:, 1], triples[:, 2])
+    lower = np.minimum(triples[:, 1], triples[:, 2])
+    vd = np.where(reverse, lower, upper)
+    vs = np.where(reverse, upper, lower)
+    nfin = rng.choice(np.asarray(nfins, float), size=count)
+    return np.stack([triples[:, 0], vd, vs, nfin], axis=1)
+
+
+def selection_points():
+    """The off-grid selection set: drawn as the unseen points, with its own seed and NFIN 1 to 3."""
+    return unseen_points(SELECTION_POINTS, SELECTION_SEED, SELECTION_NFINS)
 
 
 def deck(kit, device, corner, points):
@@ -114,9 +190,44 @@ def summary(points, current_error, charge_error):
     return out
 
 
+def off_state_median(network, vth, points, current):
+    """Median of |I_ann - I_bsim| / |I_bsim| where the gate drive is under 0.1 V and |I_bsim| is over 1 pA per fin."""
+    vg, vd, vs, nfin = points.T
+    off = (gate_drive(points) < OFF_DRIVE) & (np.abs(current) > OFF_CURRENT * nfin)
+    if not np.any(off):
+        raise ValueError("no off-state point above 1 pA per fin")
+    predicted, _ = network.evaluate(vg - vs, vd - vs, -vs, nfin, vth)
+    share = np.abs(predicted[off] - current[off]) / np.abs(current[off])
+    return {"median_pct": 100 * float(np.median(share)), "points": int(off.sum())}
+
+
+def bands(points, current_error):
+    """Worst current error and point count in each |Vds| band by gate-drive band."""
+    vds = points[:, 1] - points[:, 2]
+    rows = vds_bin(vds, REPORT_VDS_BINS)
+    columns = drive_bin(gate_drive(points))
+    table = []
+    for row in range(len(REPORT_VDS_BINS) - 1):
+        line = []
+        for column in range(len(DRIVE_BINS) + 1):
+            select = (rows == row) & (columns == column)
+            line.append({"points": int(select.sum()),
+                         "worst_pct": 100 * float(current_error[select].max()) if select.any() else None})
+        table.append(line)
+    return table
+
+
+def grid_worst(network, vth, points, current, charges):
+    """Worst current and charge errors over grid points, as for the unseen points."""
+    current_error, charge_error = errors(network, vth, points, current, charges)
+    out = summary(points, current_error, charge_error)
+    return {key: out[key] for key in ("points", "current_worst_pct", "current_worst_point",
+                                      "charge_worst_aC_per_fin", "charge_worst_point")}
+
+
 def test_loss(network, vth, points, current, charges):
     """MSE of the standardised network outputs at the unseen points, each point taken into its Vd >= Vs frame."""
-    from .dataset import conversion_targets
+    from .dataset import conversion_targets, thermal_voltage
 
     vg, vd, vs, nfin = points.T
     swap = vd < vs
@@ -126,7 +237,8 @@ def test_loss(network, vth, points, current, charges):
     frame_charges = np.stack([charges[0], np.where(swap, charges[2], charges[1]),
                               np.where(swap, charges[1], charges[2])])
     vds = drain - source
-    targets, mask = conversion_targets(frame_current, frame_charges, vds, nfin, network.conductance)
+    targets, mask = conversion_targets(frame_current, frame_charges, vds, nfin, network.conductance,
+                                       thermal_voltage(network.settings["temperature"]))
     standard = np.where(mask, (np.nan_to_num(targets) - network.output_b) / network.output_a, 0.0)
     inputs = np.stack([vg - source, vds, -source, nfin, np.full(len(points), vth)], axis=1)
     y = network.raw(inputs)
