@@ -28,11 +28,15 @@ the ASAP7 platform under `$FLOW_HOME`. The sign-off tool `signoff` is required a
 Each stage can be run alone with `.venv/bin/zulu-finnet STAGE` (or `.venv/bin/python -m zulu_finnet
 STAGE`) and writes under `build/`. Every ngspice run goes through one pool of workers (`ZULU_JOBS`, by default
 one for each core the process may use) with a cache keyed by the deck text and the bytes of every file it loads.
+The fits of `select`, `train` and `rounding` are spread over the same number of workers and cached under
+`build/cache/fits/`, keyed by the dataset bytes, the fit settings, the source of every device module
+(`sweep`, `charges`, `dataset`, `mlp`, `train`, `verify`, `veriloga`) and the numpy and scipy versions. A
+stage prints how many of its runs and fits came from the cache.
 
 | Stage | Reads | Writes |
 |---|---|---|
-| `sweep` | kit model cards | `build/sweep/`: Id and the 1 MHz capacitance matrix on the 17 x 17 x 17 grid, charges integrated from it |
-| `select` | sweeps | `weights/networks.toml`: lambda and seed of each network (main job only) |
+| `sweep` | kit model cards | `build/sweep/`: Id, the 1 MHz capacitance matrix and the drain conductance on the 17 x 17 x 17 grid, charges integrated from it, and Id at Vd = Vs + 5, 10, 20 and 35 mV |
+| `select` | sweeps | `weights/networks.toml` and `weights/selection.json`: 3 lambdas x 8 seeds per network, each fitted and run at the 300-point selection set; the least worst current error is kept (main job only) |
 | `train` | sweeps, `weights/networks.toml` | `build/fit/`: stage A and stage B networks and their losses |
 | `freeze` | `build/fit/` | `weights/*.json`: the committed stage B weights (main job only) |
 | `verify` | `weights/`, `build/fit/` | unseen-point BSIM-CMG runs, `reports/devices.md` |
