@@ -139,12 +139,13 @@ its row in ``signoff/pending``.
      - Retraining on another CPU does not reproduce the weights, so the committed ANN sample may fail the
        1% rebuild check on a clean clone.
      - high
-     - Held in part. With the committed lambda and seed, scaling every standardised training input by one
-       unit in the last place moved the stage A weights by up to 0.046, far beyond rounding. Stage B
-       brought the two fits back within 0.0013 of each other, and the worst unseen-point errors agreed to
-       the printed digits, but nothing makes that certain: stage B stops on a count of evaluations. The
-       stage B weights are therefore committed under ``weights/`` with their generator, the ANN models and
-       the Liberty sample are built from them, and CI still retrains and reports the fresh fit beside the
+     - Held. With the first recipe's lambda and seed, scaling every standardised training input by one
+       unit in the last place moved the stage A weights by up to 0.046, far beyond rounding, and stage B
+       brought the two fits back within 0.0013 of each other. With the current recipe the same test moved
+       the pmos stage B weights by 1.51 and its worst unseen-point current error from 6.19% to 7.04%
+       (``reports/rounding.md``): stage B stops on a count of evaluations and can end in another minimum.
+       The stage B weights are therefore committed under ``weights/`` with their generator, the ANN models
+       and the Liberty sample are built from them, and CI retrains and reports the fresh fit beside the
        committed one.
      - ``reports/rounding.md``; ``reports/devices.md`` (committed and fresh fits); ``signoff run``
        ``rebuilt`` on ``lib/``.
@@ -203,10 +204,13 @@ its row in ``signoff/pending``.
      - ``signoff run signoff/ann.toml`` (faults); ``tests/test_compare.py``.
    * - A6
      - The planted fault that exchanges the drain and source charge contributions is caught only
-       through transients that cannot run. In the main job's sign-off run, 28 of the 49 CLK to QN
+       through transients that cannot run. With the first recipe's weights, 28 of the 49 CLK to QN
        transients stalled with "timestep too small"; at the 21 that ran, the worst entry moved by
-       -1.87 ps (-3.9%), inside the bound. The exchange gives the drain a self capacitance of the sign of
-       C_sd, so the stall is the fault's own effect, but no measured entry shows it.
+       -1.87 ps (-3.9%), inside the bound. With the current weights (``signoff run signoff/ann.toml`` on
+       the main job's clone at commit 3be4871) only 2 of 49 stalled, and at the 47 that ran the worst
+       entry moved by -1.87 ps (-3.8%). The exchange gives the drain a self capacitance of the sign of
+       C_sd, so the stall is the fault's own effect, but no measured entry shows it, and the catch now
+       rests on two transients.
      - medium
      - None yet. The fault stays as planted, and its catch is judged again when the constraint arcs are
        built.

@@ -56,6 +56,18 @@ stage prints how many of its runs and fits came from the cache.
 that made it. `signoff/pending` lists every part of the design not built yet and every class or arc that
 misses its bound, with its measured error. `doc/design_review.rst` holds the design review.
 
+## Main job
+
+The main job was timed on a clean clone of commit efbbdf3 with an empty cache and eight workers, one for
+each core of the machine, on 2026-12-19. `make all` took 661 s, with the virtual environment made first.
+Selection was 537 s of it: 48 fits (2 networks x 3 lambdas x 8 seeds) of 45 to 150 s each, stage A and stage B together. That run ended
+at its last step, the pending check, because `signoff/pending` still gave the first recipe's device
+errors; the rows were brought up to date in commit 3be4871 together with the weights the run froze.
+
+A second `make all` on the same clone at commit 3be4871, whose device code and weights equal those of the
+first run, took 9.4 s, 1.4% of the first. Every sweep deck, fit and transient came from the cache, and
+each stage said so.
+
 ## CI
 
 The CI sample is the tt corner: nmos and pmos R-flavour sweeps at NFIN 1 to 3, one fit per network with
