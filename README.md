@@ -74,18 +74,18 @@ The CI sample is the tt corner: nmos and pmos R-flavour sweeps at NFIN 1 to 3, o
 the committed lambda and seed, the unseen-point check, and DFFHQNx1 CLK to QN with its pin capacitances on
 both models, then `signoff run` on `signoff/bsimcmg.toml` and `signoff/ann.toml` with its two faults.
 
-The figures below come from one run: `.ci/run` on a clean clone of commit 2ac53db, held to two cores
-with `taskset -c 0,1`, with an empty HOME and an empty cache, on 2026-12-19. The two `signoff run` lines
-were timed once more on the same clone right after it.
+The figures below come from one run: `.ci/run` on a clean clone of commit c145959, held to two cores
+with `taskset -c 0,1`, with an empty HOME and an empty cache, on 2026-12-19.
 
 | Budget line | Measured |
 |---|---|
-| Sweep deck, one device and NFIN (867 devices, DC sweep and 17 AC steps) | 5.5 to 6.1 s in ngspice; 6 decks in 22 s |
-| Stage A, one network (2081 rows, 5000 Adam epochs) | 5 s |
-| Stage B, one network (Levenberg-Marquardt, at most 400 evaluations) | 42 to 56 s |
-| Delay table, DFFHQNx1 CLK to QN, 49 transients, BSIM-CMG | 157 s in ngspice |
-| Delay table, the same on the ANN models | 94 s in ngspice |
-| All `zulu-finnet ci` stages | about 4.5 minutes (sweep 22 s, train 109 s, characterise 136 s) |
-| `signoff run signoff/bsimcmg.toml` | 7 s |
-| `signoff run signoff/ann.toml`, with its two faults | 139 s timed alone; inside the CI run its faults check reported 149 s |
-| Whole CI (`.ci/run`, with the virtual environment and unit tests) | 8 minutes 12 s |
+| Sweep deck, one device and NFIN (867 devices, DC sweep and 17 AC steps) | 6.1 s at most in ngspice |
+| Near-zero deck, one device and NFIN (68 devices, DC sweep) | about 0.1 s |
+| All 12 sweep decks | 23 s |
+| One fit, stage A and stage B (3006 training rows, 5000 Adam epochs, at most 400 Levenberg-Marquardt evaluations) | 39 s (nmos) and 61 s (pmos); the two in parallel took 62 s |
+| Unseen-point check, 500 points per class and the same with drain and source exchanged | 3 s |
+| Delay table, DFFHQNx1 CLK to QN, 49 transients, BSIM-CMG | 139 s in ngspice |
+| Delay table, the same on the ANN models | 132 s in ngspice |
+| All `zulu-finnet ci` stages | about 4 minutes (sweep 23 s, train 62 s, characterise 147 s) |
+| `signoff run signoff/ann.toml`, its faults check | 117 s |
+| Whole CI (`.ci/run`, with the virtual environment and unit tests) | 7 minutes 25 s |
