@@ -18,6 +18,7 @@ ci: $(VENV)/.installed
 signoff: $(VENV)/.installed
 	signoff run signoff/bsimcmg.toml
 	signoff run signoff/ann.toml
+	signoff run signoff/devices.toml
 	$(PY) -m zulu_finnet pending
 
 $(VENV)/.installed: pyproject.toml

@@ -1,6 +1,5 @@
 * zulu-finnet unseen points: ${model} at ${corner}, ${count} points, ${polarity} frame sign ${sign}
-.include ${model_card}
-.temp ${temperature}
+${setup}
 .options klu
 
 * DEVICES AT THEIR POINTS

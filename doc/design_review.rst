@@ -77,20 +77,27 @@ its row in ``signoff/pending``.
    * - DR9
      - The device bounds do not imply the arc bound.
      - medium
-     - The arc bound is checked directly at every table entry. The derivation from the cells is not
-       recomputed yet.
-     - ``reports/cells.md``; pending: ``zulu:plan:bound-derivation``, ``zulu:plan:off-grid-comparison``.
+     - The arc bound is checked directly at every table entry. The derivation is recomputed from the six
+       cells in the device report. For DFFHQNx1 CLK to QN one BSIM-CMG transient switched 8 signal nets
+       carrying 56 terminal fins (the design's estimate was 42), and the weakest drive, one R fin at ss
+       with \|Vgs\| = VDD and \|Vds\| = VDD / 2, is 13.8 uA (pmos), so charge errors of 0.4 aC per fin
+       that all add move the arc by 1.6 ps, inside its 2 ps. If every signal net of a cell switched,
+       the same sum would exceed 2 ps in all six cells (2.1 to 4.5 ps). The smallest signal nets are
+       diffusion nodes between stacked devices with about 0.016 fF of wire (junction capacitance not
+       counted), where the current bound's 0.25 aC per fin is about 2.3% of the node charge, not under
+       0.2%; nets that carry a gate stay at 0.08% to 0.10%.
+     - ``reports/devices.md`` (device bounds from the cells); ``tests/test_bounds.py``; pending:
+       ``zulu:plan:off-grid-comparison``.
    * - DR10
      - With one network per class the flavour threshold is constant in every training set, so its
        standardisation divides by a zero spread, and a fault that only exchanges the flavour values
        moves nothing.
      - high
-     - Held in part. A column constant to rounding is centred and left unscaled (A3), so a one-class set
-       gives finite inputs. The fixed statistics over the corner's three flavours need the L and SL
-       sweeps, and the label fault exchanges which sweeps train the R and SL networks; neither is built
-       yet.
-     - ``tests/test_dataset.py`` (one class, finite inputs); pending:
-       ``zulu:fault:flavour_labels_exchanged``, ``zulu:device:nmos_lvt_tt`` and the other L and SL rows.
+     - The fifth input is standardised with the mean and spread of the three flavours' thresholds at the
+       corner, and a corner whose thresholds have no spread stops the assembly. The label fault exchanges
+       which sweeps train the R and SL networks.
+     - ``tests/test_dataset.py`` (one class gives finite inputs, the statistics of three flavours, no
+       spread fails); ``signoff run signoff/ann.toml`` (fault ``flavour_labels_exchanged``).
    * - DR11
      - The models are built from committed weights, so a fault planted in dataset assembly or training
        reaches no arc; a cache keyed on one function's source returns a stale fit after the training code
@@ -98,16 +105,18 @@ its row in ``signoff/pending``.
      - high
      - Each stage A and stage B fit is cached under the SHA-256 of its dataset bytes, its settings, the
        source of every device module (sweep, charges, dataset, mlp, train, verify, veriloga) and the numpy
-       and scipy versions. The label fault's build that retrains R and SL at tt is not built yet.
+       and scipy versions. The label fault's build (``zulu-finnet refit``) retrains the R and SL classes
+       at tt with their committed lambda and seed and exports the Verilog-A and the ANN netlists from that
+       fresh fit.
      - ``tests/test_train.py`` (a changed training module retrains, a changed dataset or lambda changes the
-       key); pending: ``zulu:fault:flavour_labels_exchanged``.
+       key); ``signoff run signoff/ann.toml`` (fault ``flavour_labels_exchanged``).
    * - DR12
      - With a fixed 3 x slew + 20 ps half-width a constraint point costs 11 to 15 runs, and selection over
        18 classes x 24 candidates takes 8 to 15 core-hours.
      - high
-     - The constraint search is not built yet (4 ps half-width, doubling up to eight times). Selection
-       runs the 24 candidates of each R network at tt as cached fits spread over the pool's workers; the
-       other classes are not fitted yet.
+     - The constraint search is not built yet (4 ps half-width, doubling up to eight times). Lambda is
+       chosen on the R class at tt of each polarity and kept for the polarity's other classes, which try
+       eight seeds each: 176 fits, run as cached fits spread over the pool's workers.
      - The README's main-job times; pending: ``zulu:arc:DFFHQNx1_ASAP7_75t_R/tt/D/setup_rising``.
    * - DR13
      - Uniform unseen and selection draws put about one point at \|Vds\| above 0.75 V with gate drive 0.1

@@ -11,7 +11,7 @@ from zulu_finnet.sweep import GRID, NEAR_OFFSETS, Device
 
 POINTS = len(GRID)
 FLAVOURS = ("R", "L")
-SHIFT = {"R": 0.1, "L": 0.0}
+SHIFT = {"R": 0.1, "L": 0.0, "SL": -0.05}
 SUBTHRESHOLD_SLOPE = 0.08
 TEMPERATURE = 25.0
 VT = dataset.thermal_voltage(TEMPERATURE)
@@ -311,6 +311,24 @@ class Assemble(unittest.TestCase):
             self.assertTrue(np.all((part.weights[:, 0] >= 0.1) & (part.weights[:, 0] <= 1.0)))
             np.testing.assert_array_equal(part.weights[:, 1:], 1.0)
             self.assertTrue(np.any(part.weights[:, 0] == 0.1) and np.any(part.weights[:, 0] == 1.0))
+
+    def test_threshold_statistics_of_the_three_flavours(self):
+        values = [dataset.threshold(synthetic_current(flavour, 1)) for flavour in ("R", "L", "SL")]
+        # 1 uA = 1e-8 x 1.05 x e^((vg - shift) / 80 mV) x (1 - e^(-5/3)) at vg = shift + 0.08 ln(1e-6 / 8.5e-9)
+        hand = [shift + 0.08 * np.log(1e-6 / (1.05e-8 * (1 - np.exp(-5 / 3)))) for shift in (0.1, 0.0, -0.05)]
+        np.testing.assert_allclose(values, hand, atol=2e-3)
+        self.assertAlmostEqual(self.training.threshold_mean, float(np.mean(values)), places=12)
+        self.assertAlmostEqual(self.training.threshold_scale, float(np.std(values)), places=12)
+        scales = dataset.Scales.fit(self.training)
+        self.assertEqual((scales.input_mean[4], scales.input_scale[4]),
+                         (self.training.threshold_mean, self.training.threshold_scale))
+
+    def test_thresholds_without_spread_fail(self):
+        def same(corner, device, nfin):
+            return synthetic_loader(corner, Device(device.polarity, "R"), nfin)
+
+        with self.assertRaises(ValueError):
+            dataset.threshold_statistics("tt", "nmos", loader=same)
 
     def test_one_class_gives_finite_inputs(self):
         training, _ = dataset.assemble("tt", "nmos", ("R",), loader=synthetic_loader, temperature=TEMPERATURE)

@@ -1,10 +1,12 @@
 import re
+import tomllib
 import unittest
 from pathlib import Path
 
 from zulu_finnet.kit import Kit, KitError, cut_subckt, lef_area, read_header
 
-CASES = Path(__file__).resolve().parent / "cases" / "kit"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "kit"
 FLOP = "DFFHQNx1_ASAP7_75t_R"
 TRANSITIONS = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
 LOADS = (0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08)
@@ -119,3 +121,21 @@ class Cells(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SignoffCorners(unittest.TestCase):
+    """The sign-off configurations carry each corner's supply and temperature, which must be the kit's."""
+
+    def test_corners_agree_with_the_kit_headers(self):
+        kit = Kit()
+        configs = sorted((ROOT / "signoff").glob("*.toml"))
+        seen = 0
+        for config in configs:
+            for corner in tomllib.loads(config.read_text()).get("corner", []):
+                with self.subTest(config=config.name, corner=corner["name"]):
+                    header = kit.header(corner["name"])
+                    self.assertAlmostEqual(corner["vdd"], header.voltage, places=9)
+                    self.assertAlmostEqual(corner["temp"], header.temperature, places=9)
+                    self.assertEqual(corner.get("process", corner["name"]), corner["name"])
+                    seen += 1
+        self.assertGreaterEqual(seen, 5)

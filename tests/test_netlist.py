@@ -151,8 +151,8 @@ class KitCells(unittest.TestCase):
             text = self.ann[cell]
             cards = re.findall(r"^\.model .*$", text, re.M)
             self.assertEqual(cards, [
-                f".model ann_nmos_rvt zulu_nfet_{CORNER} vth={THRESHOLDS[('nmos', 'R')]!r}",
-                f".model ann_pmos_rvt zulu_pfet_{CORNER} vth={THRESHOLDS[('pmos', 'R')]!r}"], cell)
+                f".model ann_nmos_rvt zulu_nfet_rvt_{CORNER} vth={THRESHOLDS[('nmos', 'R')]!r}",
+                f".model ann_pmos_rvt zulu_pfet_rvt_{CORNER} vth={THRESHOLDS[('pmos', 'R')]!r}"], cell)
             instances = [" ".join(group) for group in elements(text, "n")]
             self.assertEqual(len(instances), len(fins(self.cut[cell])), cell)
             for line in instances:
@@ -195,8 +195,8 @@ class Refusals(unittest.TestCase):
         kit = CaseKit("inverter.sp")
         self.assertEqual(
             [line for line in ann_netlist(kit, "INVx1", "ss", THRESHOLDS).splitlines() if line[:1] in ".N"][:4],
-            [f".model ann_nmos_rvt zulu_nfet_ss vth={THRESHOLDS[('nmos', 'R')]!r}",
-             f".model ann_pmos_rvt zulu_pfet_ss vth={THRESHOLDS[('pmos', 'R')]!r}",
+            [f".model ann_nmos_rvt zulu_nfet_rvt_ss vth={THRESHOLDS[('nmos', 'R')]!r}",
+             f".model ann_pmos_rvt zulu_pfet_rvt_ss vth={THRESHOLDS[('pmos', 'R')]!r}",
              ".subckt PM_INVx1%A vss 4 3 1 2",
              ".ends"])
         text = bsimcmg_netlist(kit, "INVx1")

@@ -81,7 +81,7 @@ def tiny_dataset(rows, seed):
     return Dataset(inputs=inputs, targets=rng.normal(size=(rows, 4)), mask=np.ones((rows, 4), bool),
                    weights=np.ones((rows, 4)), groups=np.arange(rows), flavours=np.full(rows, "R"),
                    nfin=inputs[:, 3].copy(), kinds=np.zeros(rows, int), conductance=1e-4,
-                   thresholds={"R": 0.25})
+                   thresholds={"R": 0.25}, threshold_mean=0.22, threshold_scale=0.03)
 
 
 def tiny_problem():

@@ -4,7 +4,6 @@ from string import Template
 
 from . import measure, netlist, pool
 from .paths import BUILD, DECKS
-from .veriloga import KINDS
 
 PS = 1e-12
 FF = 1e-15
@@ -41,7 +40,11 @@ def cell_model(kit, cell, corner, model):
         osdi = (kit.osdi(),)
     elif model == "ann":
         includes = (path,)
-        osdi = tuple(BUILD / "va" / f"zulu_{KINDS[polarity]}_{corner}.osdi" for polarity in ("nmos", "pmos"))
+        modules = sorted({line.split()[2] for line in path.read_text().splitlines()
+                          if line.startswith(".model ann_") and len(line.split()) > 2})
+        if not modules:
+            raise ValueError(f"{path} names no ANN module")
+        osdi = tuple(BUILD / "va" / f"{module}.osdi" for module in modules)
         for library in osdi:
             if not library.is_file():
                 raise FileNotFoundError(f"compiled model missing: {library}")

@@ -7,7 +7,7 @@ for _name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 import argparse  # noqa: E402
 import sys  # noqa: E402
 
-from . import stages  # noqa: E402
+from . import plan, stages  # noqa: E402
 
 STAGES = {
     "sweep": stages.sweep,
@@ -16,6 +16,8 @@ STAGES = {
     "freeze": stages.freeze,
     "verify": stages.verify,
     "veriloga": stages.veriloga,
+    "device-bench": stages.device_bench,
+    "refit": stages.refit,
     "netlist": stages.netlists,
     "characterise": stages.characterise,
     "liberty": stages.liberty,
@@ -34,6 +36,8 @@ def main(argv=None):
     parser.add_argument("--model", choices=("bsimcmg", "ann"), action="append",
                         help="device model of the cell stages (default: both)")
     parser.add_argument("--manifest", help="compare: judge exactly the arcs of this manifest")
+    parser.add_argument("--corner", choices=plan.CORNERS, help="refit: the corner of the classes")
+    parser.add_argument("--flavour", choices=plan.FLAVOURS, action="append", help="refit: a flavour to retrain")
     args = parser.parse_args(argv)
     try:
         return STAGES[args.stage](args) or 0

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import sweep
+from .kit import FLAVOURS
 from .mlp import softplus_inverse
 from .sweep import GRID, NEAR_OFFSETS, Device
 
@@ -35,6 +36,8 @@ class Dataset:
     kinds: np.ndarray
     conductance: float
     thresholds: dict
+    threshold_mean: float
+    threshold_scale: float
 
 
 def thermal_voltage(temperature):
@@ -147,6 +150,15 @@ def near_rows(data, nfin, conductance, vt):
     return inputs, targets, mask, weights, np.full(g.size, "near")
 
 
+def threshold_statistics(corner, polarity, flavours=tuple(FLAVOURS), loader=sweep.load):
+    """Mean and standard deviation of the thresholds of the corner's flavours, for the fifth input."""
+    values = [threshold(loader(corner, Device(polarity, flavour), 1)["current"]) for flavour in flavours]
+    scale = float(np.std(values))
+    if not scale > 0:
+        raise ValueError(f"the {polarity} thresholds at {corner} have no spread: {values}")
+    return float(np.mean(values)), scale
+
+
 def assemble(corner, polarity, flavours, nfins=TRAIN_NFINS, seed=SPLIT_SEED, loader=sweep.load,
              temperature=None):
     """Training and validation rows of one network, split by group (flavour and bias point).
@@ -175,6 +187,7 @@ def assemble(corner, polarity, flavours, nfins=TRAIN_NFINS, seed=SPLIT_SEED, loa
         on = vds > 0
         conductance = max(conductance, float(np.max(current[on] / (nfin * vds[on]))))
 
+    threshold_mean, threshold_scale = threshold_statistics(corner, polarity, loader=loader)
     rng = np.random.default_rng(seed)
     parts = []
     group_base = 0
@@ -202,7 +215,8 @@ def assemble(corner, polarity, flavours, nfins=TRAIN_NFINS, seed=SPLIT_SEED, loa
     def subset(select):
         return Dataset(merged["inputs"][select], merged["targets"][select], merged["mask"][select],
                        merged["weights"][select], merged["groups"][select], merged["flavours"][select],
-                       merged["nfin"][select], merged["kinds"][select], conductance, thresholds)
+                       merged["nfin"][select], merged["kinds"][select], conductance, thresholds,
+                       threshold_mean, threshold_scale)
 
     return subset(~merged["validation"]), subset(merged["validation"])
 
@@ -226,8 +240,10 @@ class Scales:
     def fit(cls, training):
         mean = training.inputs.mean(axis=0)
         scale = training.inputs.std(axis=0)
-        # A column that is constant to rounding (one flavour, say) is centred and left unscaled.
+        # A column that is constant to rounding is centred and left unscaled.
         scale[scale <= 1e-9 * np.maximum(1.0, np.abs(mean))] = 1.0
+        # The threshold is constant within a class, so it takes the statistics of the corner's flavours.
+        mean[4], scale[4] = training.threshold_mean, training.threshold_scale
         a = np.empty(4)
         b = np.empty(4)
         for k in range(4):

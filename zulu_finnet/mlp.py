@@ -119,6 +119,13 @@ class Network:
     thresholds: dict
     settings: dict = field(default_factory=dict)
 
+    @property
+    def flavour(self):
+        """The flavour of a one-class network."""
+        if len(self.thresholds) != 1:
+            raise ValueError(f"the network holds {len(self.thresholds)} flavours, not one")
+        return next(iter(self.thresholds))
+
     def raw(self, inputs):
         """Network outputs y for rows of (Vgs, Vds, Vbs, NFIN, Vth) in the n-type frame."""
         x = (np.asarray(inputs, float) - self.input_mean) / self.input_scale

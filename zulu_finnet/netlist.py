@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from .kit import CORNERS, FLAVOURS
 from .paths import BUILD
-from .veriloga import KINDS
+from .veriloga import class_module
 
 LENGTH = 20e-9
 LENGTH_TEXT = "20n"
@@ -191,7 +191,7 @@ def ann_netlist(kit, cell, corner, thresholds):
             raise NetlistError(f"{cell} uses {polarity} {flavour} but no threshold was given for it")
         if not math.isfinite(threshold):
             raise NetlistError(f"threshold of {polarity} {flavour} is {threshold}")
-        module = f"zulu_{KINDS[polarity]}_{corner}"
+        module = class_module(polarity, flavour, corner)
         cards.append(f".model {ann_model(polarity, flavour)} {module} vth={float(threshold)!r}")
     return "\n".join(cards) + "\n" + body
 

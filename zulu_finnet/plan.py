@@ -1,20 +1,43 @@
-from .sweep import Device
+from dataclasses import dataclass
 
-CORNERS = ("tt",)
-POLARITIES = ("nmos", "pmos")
-FLAVOURS = ("R",)
+from .kit import CORNERS, FLAVOURS as KIT_FLAVOURS
+from .sweep import POLARITIES, Device
+
+FLAVOURS = tuple(KIT_FLAVOURS)
 TRAIN_NFINS = (1, 2, 3)
+SWEEP_NFINS = (1, 2, 3, 4)
+CELL_CORNERS = ("tt",)
 CELLS = ("DFFHQNx1_ASAP7_75t_R",)
 MODELS = ("bsimcmg", "ann")
 SAMPLE = (("tt", "DFFHQNx1_ASAP7_75t_R"),)
 
+# Lambda is chosen on this class of each polarity and kept for the polarity's other classes.
+LAMBDA_FLAVOUR = "R"
+LAMBDA_CORNER = "tt"
 
-def networks():
-    return [(polarity, corner) for corner in CORNERS for polarity in POLARITIES]
+
+@dataclass(frozen=True)
+class DeviceClass:
+    polarity: str
+    flavour: str
+    corner: str
+
+    @property
+    def device(self):
+        return Device(self.polarity, self.flavour)
+
+    @property
+    def name(self):
+        return f"{self.device.model}_{self.corner}"
+
+    @property
+    def chooses_lambda(self):
+        return self.flavour == LAMBDA_FLAVOUR and self.corner == LAMBDA_CORNER
 
 
-def network_name(polarity, corner):
-    return f"{polarity}_{corner}"
+def classes(corners=CORNERS):
+    return [DeviceClass(polarity, flavour, corner)
+            for corner in corners for polarity in POLARITIES for flavour in FLAVOURS]
 
 
 def devices(polarity):

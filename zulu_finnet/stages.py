@@ -1,17 +1,19 @@
 import json
+import os
 import shutil
 import subprocess
 import time
 import tomllib
 from datetime import date
+from pathlib import Path
 
 import numpy as np
 
-from . import bench
+from . import bench, bounds, gummel
 from . import characterise as characterise_module
 from . import compare as compare_module
 from . import liberty as liberty_module
-from . import netlist, pending as pending_module, plan, report, sweep as sweep_module, train as train_module
+from . import netlist, pending as pending_module, plan, pool, report, sweep as sweep_module, train as train_module
 from . import verify as verify_module, veriloga as veriloga_module
 from .kit import CELL_SUFFIX, Kit
 from .mlp import Network
@@ -23,6 +25,7 @@ SELECTION = WEIGHTS / "selection.json"
 FIRST_RECIPE = WEIGHTS / "first_recipe"
 SAMPLE = ROOT / "lib"
 MANIFEST = SAMPLE / "manifest.json"
+DEVICE_CONFIG = ROOT / "signoff" / "devices.toml"
 GENERATOR = "zulu-finnet"
 
 
@@ -54,7 +57,7 @@ def sweep(args=None):
     agreement = {}
     for corner in plan.CORNERS:
         devices = [device for polarity in plan.POLARITIES for device in plan.devices(polarity)]
-        agreement[corner] = sweep_module.run(corner, devices, plan.TRAIN_NFINS, kit)
+        agreement[corner] = sweep_module.run(corner, devices, plan.SWEEP_NFINS, kit)
     target = BUILD / "reports" / "charges.json"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(json.dumps(agreement, indent=1) + "\n")
@@ -64,48 +67,68 @@ def settings():
     if not SETTINGS.is_file():
         raise StageFailure(f"network settings missing: {SETTINGS.relative_to(ROOT)}")
     data = tomllib.loads(SETTINGS.read_text())
-    for polarity, corner in plan.networks():
-        name = plan.network_name(polarity, corner)
-        if name not in data or not {"lambda", "seed"} <= set(data[name]):
-            raise StageFailure(f"{SETTINGS.relative_to(ROOT)} has no lambda and seed for {name}")
+    for device_class in plan.classes():
+        entry = data.get(device_class.name, {})
+        if not {"lambda", "seed"} <= set(entry):
+            raise StageFailure(f"{SETTINGS.relative_to(ROOT)} has no lambda and seed for {device_class.name}")
     return data
 
 
+def problem(device_class):
+    return train_module.problem(device_class.corner, device_class.polarity, (device_class.flavour,))
+
+
+def selection_figures(device_class, network, points, reference):
+    current, charges = reference
+    current_error, _ = verify_module.errors(network, network.thresholds[device_class.flavour], points,
+                                            current, charges)
+    return {"selection_worst_pct": 100 * float(np.max(current_error)),
+            "selection_p99_pct": 100 * float(np.percentile(current_error, 99))}
+
+
 def select(args=None):
-    """Lambda and seed of each network by the worst current error of its stage B fit on the selection set."""
+    """Lambda and seed of each class by the worst current error of its stage B fit on the selection set.
+
+    Lambda is chosen on the R class at tt of each polarity and kept for that polarity's other classes;
+    every class tries every seed.
+    """
     points = verify_module.selection_points()
-    tasks = []
-    for polarity, corner in plan.networks():
-        name = plan.network_name(polarity, corner)
-        task = train_module.problem(corner, polarity, plan.FLAVOURS)
-        tasks += [(name, task, lam, seed) for lam in train_module.LAMBDAS for seed in train_module.SEEDS]
-    results = train_module.run_fits(tasks, "select")
-    references = {}
     candidates = {}
-    for (name, task, lam, seed), (_, network, losses) in zip(tasks, results):
-        worst = []
-        p99 = []
-        for device in plan.devices(task.polarity):
-            key = (device, task.corner)
-            if key not in references:
-                references[key] = verify_module.bsimcmg(task.corner, device, points)
-            current, charges = references[key]
-            current_error, _ = verify_module.errors(network, network.thresholds[device.flavour], points,
-                                                    current, charges)
-            worst.append(100 * float(current_error.max()))
-            p99.append(100 * float(np.percentile(current_error, 99)))
-        candidates.setdefault(name, []).append({
-            "lambda": lam, "seed": seed, "selection_worst_pct": float(np.max(worst)),
-            "selection_p99_pct": float(np.max(p99)),
-            "training": losses["stage_b"]["training"], "validation": losses["stage_b"]["validation"]})
+    chosen = {}
+
+    def run(device_classes, lambdas_of, label):
+        tasks = []
+        for device_class in device_classes:
+            task = problem(device_class)
+            tasks += [(device_class.name, task, lam, seed)
+                      for lam in lambdas_of(device_class) for seed in train_module.SEEDS]
+        results = train_module.run_fits(tasks, label)
+        by_name = {device_class.name: device_class for device_class in device_classes}
+        for (name, _, lam, seed), (_, network, losses) in zip(tasks, results):
+            device_class = by_name[name]
+            reference = verify_module.bsimcmg(device_class.corner, device_class.device, points)
+            candidates.setdefault(name, []).append({
+                "lambda": lam, "seed": seed, **selection_figures(device_class, network, points, reference),
+                "training": losses["stage_b"]["training"], "validation": losses["stage_b"]["validation"]})
+        for device_class in device_classes:
+            chosen[device_class.name] = train_module.choose(candidates[device_class.name])
+            best = chosen[device_class.name]
+            print(f"select {device_class.name} lambda {best['lambda']:g} seed {best['seed']} "
+                  f"selection worst {best['selection_worst_pct']:.2f}%", flush=True)
+
+    first = [device_class for device_class in plan.classes() if device_class.chooses_lambda]
+    run(first, lambda device_class: train_module.LAMBDAS, "select lambda")
+    lambdas = {device_class.polarity: chosen[device_class.name]["lambda"] for device_class in first}
+    others = [device_class for device_class in plan.classes() if not device_class.chooses_lambda]
+    run(others, lambda device_class: (lambdas[device_class.polarity],), "select seed")
+
     lines = ["# Generated by zulu-finnet select (zulu_finnet/stages.py): lambda and seed of the least worst",
              f"# current error of the stage B fit on the {len(points)}-point selection set "
-             f"(seed {verify_module.SELECTION_SEED}).", ""]
-    for name, entries in candidates.items():
-        best = train_module.choose(entries)
-        print(f"select {name} lambda {best['lambda']:g} seed {best['seed']} "
-              f"selection worst {best['selection_worst_pct']:.2f}%", flush=True)
-        lines += [f"[{name}]", f"lambda = {best['lambda']!r}", f"seed = {best['seed']}",
+             f"(seed {verify_module.SELECTION_SEED}). Lambda is chosen on the {plan.LAMBDA_FLAVOUR} class at "
+             f"{plan.LAMBDA_CORNER} of each polarity.", ""]
+    for device_class in plan.classes():
+        best = chosen[device_class.name]
+        lines += [f"[{device_class.name}]", f"lambda = {best['lambda']!r}", f"seed = {best['seed']}",
                   f"selection_worst_pct = {best['selection_worst_pct']:.4g}", ""]
     SETTINGS.parent.mkdir(parents=True, exist_ok=True)
     SETTINGS.write_text("\n".join(lines))
@@ -115,35 +138,35 @@ def select(args=None):
                                     indent=1) + "\n")
 
 
-def train(args=None):
+def fit_classes(device_classes, label, folder):
+    """Fits of the given classes with their committed lambda and seed, saved under folder."""
     chosen = settings()
-    tasks = []
-    for polarity, corner in plan.networks():
-        name = plan.network_name(polarity, corner)
-        task = train_module.problem(corner, polarity, plan.FLAVOURS)
-        tasks.append((name, task, chosen[name]["lambda"], chosen[name]["seed"]))
-    results = train_module.run_fits(tasks, "train")
-    folder = BUILD / "fit"
+    tasks = [(device_class.name, problem(device_class), chosen[device_class.name]["lambda"],
+              chosen[device_class.name]["seed"]) for device_class in device_classes]
+    results = train_module.run_fits(tasks, label)
+    folder.mkdir(parents=True, exist_ok=True)
     for (name, _, _, _), (stage_a, stage_b, losses) in zip(tasks, results):
         stage_a.save(folder / f"{name}.stage_a.json")
         stage_b.save(folder / f"{name}.json")
         (folder / f"{name}.losses.json").write_text(json.dumps(losses, indent=1) + "\n")
-        print(f"train {name} validation MSE stage A {losses['stage_a']['validation']:.3g}, "
+        print(f"{label} {name} validation MSE stage A {losses['stage_a']['validation']:.3g}, "
               f"stage B {losses['stage_b']['validation']:.3g}", flush=True)
 
 
+def train(args=None):
+    fit_classes(plan.classes(), "train", BUILD / "fit")
+
+
 def freeze(args=None):
-    for polarity, corner in plan.networks():
-        name = plan.network_name(polarity, corner)
-        network = Network.load(BUILD / "fit" / f"{name}.json")
-        network.save(WEIGHTS / f"{name}.json",
+    for device_class in plan.classes():
+        network = Network.load(BUILD / "fit" / f"{device_class.name}.json")
+        network.save(WEIGHTS / f"{device_class.name}.json",
                      generator="zulu-finnet freeze (zulu_finnet/stages.py) from the stage B fit of zulu-finnet train")
 
 
-def committed_network(polarity, corner):
-    target = WEIGHTS / f"{plan.network_name(polarity, corner)}.json"
+def committed_network(device_class):
     try:
-        return Network.load(target)
+        return Network.load(WEIGHTS / f"{device_class.name}.json")
     except FileNotFoundError as error:
         raise StageFailure(str(error)) from error
 
@@ -152,42 +175,84 @@ def verify(args=None):
     from .dataset import full_grid
 
     classes = {}
-    for polarity, corner in plan.networks():
-        name = plan.network_name(polarity, corner)
-        networks = {"committed": committed_network(polarity, corner),
+    points = verify_module.unseen_points()
+    for device_class in plan.classes():
+        name = device_class.name
+        device = device_class.device
+        corner = device_class.corner
+        networks = {"committed": committed_network(device_class),
                     "fresh_stage_a": Network.load(BUILD / "fit" / f"{name}.stage_a.json"),
                     "fresh_stage_b": Network.load(BUILD / "fit" / f"{name}.json")}
-        first = FIRST_RECIPE / f"{name}.json"
-        if first.is_file():
+        first = FIRST_RECIPE / f"{device_class.polarity}_{corner}.json"
+        if device_class.chooses_lambda and first.is_file():
             networks["first_recipe"] = Network.load(first)
-        points = verify_module.unseen_points()
-        for device in plan.devices(polarity):
-            current, charges = verify_module.bsimcmg(corner, device, points)
-            mirrored = verify_module.bsimcmg(corner, device, points[:, [0, 2, 1, 3]])
-            entry = {"kit_asymmetry": verify_module.asymmetry(points, (current, charges), mirrored)}
-            reverse = points[:, 1] < points[:, 2]
-            for label, network in networks.items():
-                vth = network.thresholds[device.flavour]
-                current_error, charge_error = verify_module.errors(network, vth, points, current, charges)
-                entry[label] = verify_module.summary(points, current_error, charge_error)
-                entry[label]["off_state"] = verify_module.off_state_median(network, vth, points, current)
-                if label != "first_recipe":
-                    entry[label]["test_loss"] = verify_module.test_loss(network, vth, points, current, charges)
-                for side, rows in (("forward", ~reverse), ("reverse", reverse)):
-                    entry[label][f"{side}_current_worst_pct"] = 100 * float(current_error[rows].max())
-                if label == "committed":
-                    entry[label]["bands"] = verify_module.bands(points, current_error)
-                    grid = [full_grid(corner, polarity, device.flavour, nfin) for nfin in plan.TRAIN_NFINS]
-                    entry[label]["grid"] = verify_module.grid_worst(
+        current, charges = verify_module.bsimcmg(corner, device, points)
+        mirrored = verify_module.bsimcmg(corner, device, points[:, [0, 2, 1, 3]])
+        entry = {"kit_asymmetry": verify_module.asymmetry(points, (current, charges), mirrored)}
+        reverse = points[:, 1] < points[:, 2]
+        for label, network in networks.items():
+            vth = network.thresholds[device.flavour]
+            current_error, charge_error = verify_module.errors(network, vth, points, current, charges)
+            entry[label] = verify_module.summary(points, current_error, charge_error)
+            entry[label]["off_state"] = verify_module.off_state_median(network, vth, points, current)
+            if label != "first_recipe":
+                entry[label]["test_loss"] = verify_module.test_loss(network, vth, points, current, charges)
+            for side, rows in (("forward", ~reverse), ("reverse", reverse)):
+                entry[label][f"{side}_current_worst_pct"] = 100 * float(current_error[rows].max())
+            if label == "committed":
+                entry[label]["bands"] = verify_module.bands(points, current_error)
+                entry[label]["input_weights"] = verify_module.input_weights(network)
+                for key, nfins in (("grid", plan.TRAIN_NFINS), ("grid_nfin4", (4,))):
+                    grid = [full_grid(corner, device_class.polarity, device.flavour, nfin) for nfin in nfins]
+                    entry[label][key] = verify_module.grid_worst(
                         network, vth, np.concatenate([g[0] for g in grid]), np.concatenate([g[1] for g in grid]),
                         np.concatenate([g[2] for g in grid], axis=1))
-            classes[f"{device.model}_{corner}"] = entry
-            print(f"verify {device.model} {corner} current {entry['committed']['current_worst_pct']:.1f}% "
-                  f"charge {entry['committed']['charge_worst_aC_per_fin']:.2f} aC per fin", flush=True)
+                entry["plots"] = device_plots(device_class, network, vth, points, current, current_error,
+                                              charge_error)
+                entry.update(exported_model_checks(device_class, network, vth))
+        classes[name] = entry
+        print(f"verify {name} current {entry['committed']['current_worst_pct']:.1f}% "
+              f"charge {entry['committed']['charge_worst_aC_per_fin']:.2f} aC per fin", flush=True)
     target = BUILD / "reports" / "devices.json"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(json.dumps(classes, indent=1) + "\n")
+    (BUILD / "reports" / "bounds.json").write_text(json.dumps(bounds.derivation(), indent=1) + "\n")
+    release(classes)
     report.devices(run_name("verify"))
+    failed = [f"{name} ({', '.join(entry['exported_failures'])})" for name, entry in classes.items()
+              if entry["exported_failures"]]
+    if failed:
+        raise StageFailure(f"exported models fail their checks: {'; '.join(failed)}")
+
+
+def exported_model_checks(device_class, network, vth):
+    """Playback of the compiled module against numpy, and the Gummel symmetry test through Vds = 0."""
+    osdi = BUILD / "va" / f"{veriloga_module.module_name(network)}.osdi"
+    rows = veriloga_module.playback_points(device_class.polarity, vth)
+    playback = veriloga_module.playback_check(network, osdi, rows)
+    symmetry = gummel.judge(gummel.run(network, osdi, vth))
+    failures = [f"playback {key} {value:.2g}" for key, value in playback.items()
+                if not value <= veriloga_module.PLAYBACK_TOLERANCE]
+    if not symmetry["passed"]:
+        failures.append("Gummel symmetry")
+    return {"playback": playback, "gummel": symmetry, "exported_failures": failures}
+
+
+def device_plots(device_class, network, vth, points, current, current_error, charge_error):
+    """Error histograms and the Id-Vg and Id-Vd overlays of one class, as PNG files under build/reports."""
+    from . import plots
+
+    folder = BUILD / "reports" / "devices"
+    folder.mkdir(parents=True, exist_ok=True)
+    above = np.abs(current) > verify_module.CURRENT_FLOOR * points[:, 3]
+    per_fin = 1e18 * np.max(charge_error, axis=0) / points[:, 3]
+    histogram = folder / f"{device_class.name}_errors.png"
+    plots.error_histograms(device_class.name, current_error[above], per_fin, histogram)
+    data = sweep_module.load(device_class.corner, device_class.device, 1)
+    gate_curves, drain_curves = plots.curves_from_sweep(network, vth, data, 1)
+    overlay = folder / f"{device_class.name}_overlay.png"
+    plots.overlays(device_class.name, gate_curves, drain_curves, overlay)
+    return [str(path.relative_to(BUILD)) for path in (histogram, overlay)]
 
 
 def device_status():
@@ -197,35 +262,122 @@ def device_status():
     return json.loads(target.read_text())
 
 
+def export_classes(networks, folder=BUILD / "va"):
+    """Verilog-A and OSDI of each network; returns the source paths by class name."""
+    sources = {}
+    for name, network in networks.items():
+        module = veriloga_module.module_name(network)
+        source = veriloga_module.export(network, folder / f"{module}.va")
+        veriloga_module.compile(source, folder / f"{module}.osdi")
+        sources[name] = source
+    return sources
+
+
 def veriloga(args=None):
-    status = device_status()
+    networks = {device_class.name: committed_network(device_class) for device_class in plan.classes()}
+    export_classes(networks)
+    print(f"veriloga: {len(networks)} modules compiled", flush=True)
+
+
+def release(status):
+    """Copies the Verilog-A of every class that meets both device bounds to build/va/released."""
     released = BUILD / "va" / "released"
     if released.exists():
         shutil.rmtree(released)
-    for polarity, corner in plan.networks():
-        network = committed_network(polarity, corner)
-        name = veriloga_module.module_name(network)
-        source = veriloga_module.export(network, BUILD / "va" / f"{name}.va")
-        veriloga_module.compile(source, BUILD / "va" / f"{name}.osdi")
-        for device in plan.devices(polarity):
-            if status[f"{device.model}_{corner}"]["committed"]["released"]:
-                released.mkdir(parents=True, exist_ok=True)
-                shutil.copy(source, released / source.name)
+    for device_class in plan.classes():
+        if status[device_class.name]["committed"]["released"]:
+            source = BUILD / "va" / f"{veriloga_module.module_name(committed_network(device_class))}.va"
+            released.mkdir(parents=True, exist_ok=True)
+            shutil.copy(source, released / source.name)
+
+
+def refit(args=None):
+    """Retrains the named classes with their committed lambda and seed, and exports the fresh fit.
+
+    The Verilog-A modules and the ANN netlists of the corner are remade from the fresh networks, so that
+    a fault planted in dataset assembly or training reaches the cells.
+    """
+    corner = getattr(args, "corner", None) or "tt"
+    flavours = tuple(getattr(args, "flavour", None) or plan.FLAVOURS)
+    device_classes = [c for c in plan.classes((corner,)) if c.flavour in flavours]
+    folder = BUILD / "refit"
+    fit_classes(device_classes, "refit", folder)
+    fresh = {c.name: Network.load(folder / f"{c.name}.json") for c in device_classes}
+    export_classes(fresh)
+    values = thresholds(corner)
+    for device_class in device_classes:
+        values[device_class.polarity, device_class.flavour] = fresh[device_class.name].thresholds[device_class.flavour]
+    kit = Kit()
+    for cell in plan.CELLS:
+        netlist.write(kit, cell, corner, "ann", values)
+
+
+def device_config(status):
+    """Text of signoff/devices.toml: the bench over the three corners and two rows per released class."""
+    kit = Kit()
+    lines = ["# Generated by zulu-finnet sample (zulu_finnet/stages.py) from the device check; do not edit.",
+             'include = "signoff/zulu.limits.toml"', ""]
+    for corner in plan.CORNERS:
+        header = kit.header(corner)
+        lines += ["[[corner]]", f'name = "{corner}"', f'process = "{corner}"', f"vdd = {header.voltage:g}",
+                  f"temp = {header.temperature:g}", ""]
+    lines += ["[models]",
+              'no_liberty = "the device bench holds each released device network to the device bounds at fresh '
+              'BSIM-CMG points"', "", "[[bench]]", 'name = "devices"',
+              'command = ".venv/bin/python -m zulu_finnet device-bench"', ""]
+    bounds_of = (("current_worst_pct", 100 * verify_module.CURRENT_BOUND, "%",
+                  "worst current error at the 500 unseen points, share of max(|I|, 10 nA x NFIN)"),
+                 ("charge_worst_aC_per_fin", 1e18 * verify_module.CHARGE_BOUND, "aC",
+                  "worst charge error of Qg, Qd and Qs at the 500 unseen points, per fin"))
+    for device_class in plan.classes():
+        if not status[device_class.name]["committed"]["released"]:
+            continue
+        for figure, bound, unit, about in bounds_of:
+            lines += ["[[spec]]", f'name = "{device_class.name}_{figure}"', f'figure = "devices.{device_class.name}_{figure}"',
+                      f"max = {bound:g}", f'unit = "{unit}"', f'about = "{about}"',
+                      f'corners = ["{device_class.corner}"]',
+                      f'reason = "the network of {device_class.name} models that corner only"', ""]
+    return "\n".join(lines)
+
+
+def device_bench(args=None):
+    """The sign-off device bench: the classes of one corner at the unseen points, run afresh on BSIM-CMG
+    through the sign-off tool's corner header, printed as "name = number" lines."""
+    corner = os.environ.get("SIGNOFF_CORNER")
+    header = os.environ.get("SIGNOFF_HEADER")
+    if corner not in plan.CORNERS or not header or not Path(header).is_file():
+        raise StageFailure(f"the device bench needs SIGNOFF_CORNER (one of {', '.join(plan.CORNERS)}) and "
+                           f"SIGNOFF_HEADER naming a file; got {corner!r} and {header!r}")
+    kit = Kit()
+    points = verify_module.unseen_points()
+    for device_class in plan.classes((corner,)):
+        network = committed_network(device_class)
+        # Run directly, not through the cache, so that the bench simulates every time it is asked.
+        result = pool.simulate(verify_module.job(kit, device_class.device, corner, points, header))
+        current, charges = verify_module.parse(result, device_class.device, points)
+        current_error, charge_error = verify_module.errors(
+            network, network.thresholds[device_class.flavour], points, current, charges)
+        figures = verify_module.summary(points, current_error, charge_error)
+        print(f"{device_class.name}_current_worst_pct = {figures['current_worst_pct']:.4f}")
+        print(f"{device_class.name}_charge_worst_aC_per_fin = {figures['charge_worst_aC_per_fin']:.4f}")
 
 
 # CELLS
-def thresholds(corner):
+def thresholds(corner, folder=WEIGHTS):
     out = {}
-    for polarity in plan.POLARITIES:
-        network = committed_network(polarity, corner)
-        for flavour, value in network.thresholds.items():
-            out[polarity, flavour] = value
+    for device_class in plan.classes((corner,)):
+        target = folder / f"{device_class.name}.json"
+        try:
+            network = Network.load(target)
+        except FileNotFoundError as error:
+            raise StageFailure(str(error)) from error
+        out[device_class.polarity, device_class.flavour] = network.thresholds[device_class.flavour]
     return out
 
 
 def netlists(args=None):
     kit = Kit()
-    for corner in plan.CORNERS:
+    for corner in plan.CELL_CORNERS:
         for cell in plan.CELLS:
             for model in _models(args):
                 netlist.write(kit, cell, corner, model, thresholds(corner) if model == "ann" else None)
@@ -233,7 +385,7 @@ def netlists(args=None):
 
 def characterise(args=None):
     kit = Kit()
-    for corner in plan.CORNERS:
+    for corner in plan.CELL_CORNERS:
         for cell in plan.CELLS:
             for model in _models(args):
                 characterise_module.characterise(cell, corner, model, kit)
@@ -242,10 +394,10 @@ def characterise(args=None):
 def compare(args=None):
     if args is not None and getattr(args, "manifest", None):
         return judge_manifest(args.manifest)
-    for corner in plan.CORNERS:
+    for corner in plan.CELL_CORNERS:
         for cell in plan.CELLS:
             compare_module.run(corner, cell)
-    entries = [entry for corner in plan.CORNERS for cell in plan.CELLS
+    entries = [entry for corner in plan.CELL_CORNERS for cell in plan.CELLS
                for entry in compare_module.manifest_entries(compare_module.load(corner, cell))]
     target = BUILD / "compare" / "manifest.json"
     target.write_text(json.dumps(entries, indent=1) + "\n")
@@ -296,7 +448,7 @@ def judge_manifest(path):
 
 def liberty(args=None):
     kit = Kit()
-    for corner in plan.CORNERS:
+    for corner in plan.CELL_CORNERS:
         header = kit.header(corner)
         for cell in plan.CELLS:
             for model in _models(args):
@@ -322,10 +474,15 @@ def sample(args=None):
             target.parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(source, target)
     shutil.copy(BUILD / "compare" / "manifest.json", MANIFEST)
+    DEVICE_CONFIG.write_text(device_config(device_status()))
 
 
 def pending(args=None):
-    problems = pending_module.check(device_status(), BUILD / "compare", MANIFEST)
+    status = device_status()
+    problems = pending_module.check(status, BUILD / "compare", MANIFEST)
+    if not DEVICE_CONFIG.is_file() or DEVICE_CONFIG.read_text() != device_config(status):
+        problems.append(f"{DEVICE_CONFIG.relative_to(ROOT)} does not hold exactly the released classes of the "
+                        "device check; run the main job and commit")
     print(pending_module.printed(), flush=True)
     if problems:
         raise StageFailure("; ".join(problems))
@@ -340,11 +497,11 @@ def _timed(stages, args):
 
 
 def ci(args=None):
-    _timed((sweep, train, verify, veriloga, netlists, characterise, compare, liberty, pending), args)
+    _timed((sweep, train, veriloga, verify, netlists, characterise, compare, liberty, pending), args)
 
 
 def main_job(args=None):
-    _timed((sweep, select, train, freeze, verify, veriloga, netlists, characterise, compare, liberty,
+    _timed((sweep, select, train, freeze, veriloga, verify, netlists, characterise, compare, liberty,
             sample, pending), args)
 
 
@@ -356,29 +513,31 @@ def rounding(args=None):
              f"Made by {run_name('rounding')}. Each network is trained twice with its committed lambda and "
              "seed, once as it is and once with every standardised training input multiplied by 1 + 2^-52, "
              "which stands in for the last-bit differences of another CPU's kernels. The errors are taken "
-             "at the unseen points of the device check.", "",
+             "at the unseen points of the device check. The study is run on the classes that choose lambda "
+             f"({plan.LAMBDA_FLAVOUR} at {plan.LAMBDA_CORNER}).", "",
              "| Network | Largest weight change, stage A | Largest weight change, stage B | "
              "Current worst, as is | Current worst, perturbed | Charge worst, as is (aC/fin) | "
              "Charge worst, perturbed (aC/fin) |",
              "|---|---|---|---|---|---|---|"]
-    for polarity, corner in plan.networks():
-        name = plan.network_name(polarity, corner)
-        entry = chosen[name]
-        runs = [train_module.fit(corner, polarity, plan.FLAVOURS, entry["lambda"], entry["seed"], perturb=perturb)
+    points = verify_module.unseen_points()
+    for device_class in plan.classes():
+        if not device_class.chooses_lambda:
+            continue
+        entry = chosen[device_class.name]
+        runs = [train_module.fit(device_class.corner, device_class.polarity, (device_class.flavour,),
+                                 entry["lambda"], entry["seed"], perturb=perturb)
                 for perturb in (False, True)]
-        points = verify_module.unseen_points()
+        current, charges = verify_module.bsimcmg(device_class.corner, device_class.device, points)
         figures = []
-        for device in plan.devices(polarity):
-            current, charges = verify_module.bsimcmg(corner, device, points)
-            for stage_a, stage_b, _ in runs:
-                current_error, charge_error = verify_module.errors(
-                    stage_b, stage_b.thresholds[device.flavour], points, current, charges)
-                figures.append(verify_module.summary(points, current_error, charge_error))
+        for stage_a, stage_b, _ in runs:
+            current_error, charge_error = verify_module.errors(
+                stage_b, stage_b.thresholds[device_class.flavour], points, current, charges)
+            figures.append(verify_module.summary(points, current_error, charge_error))
         change_a = max(abs(a - b) for a, b in zip(*(flatten(run[0]) for run in runs)))
         change_b = max(abs(a - b) for a, b in zip(*(flatten(run[1]) for run in runs)))
-        lines.append(f"| {name} | {change_a:.3g} | {change_b:.3g} | {figures[0]['current_worst_pct']:.2f}% | "
-                     f"{figures[1]['current_worst_pct']:.2f}% | {figures[0]['charge_worst_aC_per_fin']:.3f} | "
-                     f"{figures[1]['charge_worst_aC_per_fin']:.3f} |")
+        lines.append(f"| {device_class.name} | {change_a:.3g} | {change_b:.3g} | "
+                     f"{figures[0]['current_worst_pct']:.2f}% | {figures[1]['current_worst_pct']:.2f}% | "
+                     f"{figures[0]['charge_worst_aC_per_fin']:.3f} | {figures[1]['charge_worst_aC_per_fin']:.3f} |")
     (ROOT / "reports" / "rounding.md").write_text("\n".join(lines) + "\n")
 
 

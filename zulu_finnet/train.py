@@ -174,7 +174,8 @@ def fit_key(task, lam, seed, sources=None):
         for name in ("inputs", "targets", "mask", "weights", "groups", "nfin"):
             array = np.ascontiguousarray(getattr(part, name))
             digest.update(f"{name}\0{array.dtype}\0{array.shape}\0".encode() + array.tobytes())
-        digest.update(json.dumps([part.conductance, part.thresholds], sort_keys=True).encode())
+        digest.update(json.dumps([part.conductance, part.thresholds, part.threshold_mean, part.threshold_scale],
+                                 sort_keys=True).encode())
     identity = {"corner": task.corner, "polarity": task.polarity, "flavours": list(task.flavours),
                 "settings": settings_of(lam, seed, task.temperature, task.perturb),
                 "numpy": np.__version__, "scipy": scipy.__version__}

@@ -1,3 +1,4 @@
+from pathlib import Path
 from string import Template
 
 import numpy as np
@@ -113,7 +114,9 @@ def selection_points():
     return unseen_points(SELECTION_POINTS, SELECTION_SEED, SELECTION_NFINS)
 
 
-def deck(kit, device, corner, points):
+def deck(kit, device, corner, points, header=None):
+    """The operating points of one device class; with header, the models and temperature come from that
+    file (the sign-off tool's corner header) instead of the kit's model card."""
     sign = device.sign
     lines = []
     saves = []
@@ -126,15 +129,19 @@ def deck(kit, device, corner, points):
     for nfin in sorted({int(n) for n in points[:, 3]}):
         references.append(f"NZ{nfin} 0 0 0 0 {device.model} l={LENGTH} nfin={nfin}")
         saves.append(f"save @nz{nfin}[qg] @nz{nfin}[qd] @nz{nfin}[qs]")
+    if header is None:
+        setup = f".include {kit.model_card(corner).name}\n.temp {_value(kit.header(corner).temperature)}"
+    else:
+        setup = f".include {Path(header).name}"
     return Template((DECKS / "device_points.sp").read_text()).substitute(
         model=device.model, corner=corner, count=len(points), polarity=device.polarity,
-        sign=int(sign), model_card=kit.model_card(corner).name,
-        temperature=_value(kit.header(corner).temperature), devices="\n".join(lines),
+        sign=int(sign), setup=setup, devices="\n".join(lines),
         references="\n".join(references), saves="\n".join(saves))
 
 
-def job(kit, device, corner, points):
-    return pool.Job(deck=deck(kit, device, corner, points), files=(kit.model_card(corner),),
+def job(kit, device, corner, points, header=None):
+    files = (kit.model_card(corner),) if header is None else (Path(header),)
+    return pool.Job(deck=deck(kit, device, corner, points, header), files=files,
                     osdi=(kit.osdi(),), outputs=("op.raw",),
                     name=f"unseen points {device.model} {corner}")
 
@@ -223,6 +230,18 @@ def grid_worst(network, vth, points, current, charges):
     out = summary(points, current_error, charge_error)
     return {key: out[key] for key in ("points", "current_worst_pct", "current_worst_point",
                                       "charge_worst_aC_per_fin", "charge_worst_point")}
+
+
+def input_weights(network):
+    """Norm of the first-layer weights of each input, on the standardised input and per unit of the input.
+
+    The inputs are Vgs, Vds, Vbs (V), NFIN and the threshold (V).
+    """
+    weights = network.layers[0][0]
+    standard = np.linalg.norm(weights, axis=0)
+    names = ("vgs", "vds", "vbs", "nfin", "vth")
+    return {name: {"standardised": float(standard[k]), "per_unit": float(standard[k] / network.input_scale[k]),
+                   "share": float(standard[k] / standard.sum())} for k, name in enumerate(names)}
 
 
 def test_loss(network, vth, points, current, charges):
