@@ -237,3 +237,29 @@ its row in ``signoff/pending``.
      - The selection set is drawn like the unseen points with its own seed, but with NFIN 1 to 3 only.
      - ``tests/test_verify.py`` (selection NFIN and no shared point).
 
+   * - A9
+     - A device bench that reads its BSIM-CMG figures from the project's cache would repeat the verify
+       stage's numbers instead of simulating, so the sign-off row would judge nothing new.
+     - medium
+     - The bench builds its decks on the sign-off tool's corner header (``$SIGNOFF_HEADER``, which
+       includes the kit's model card and sets the temperature) and runs them outside the cache at every
+       call. It uses the unseen points and committed networks of the device report, so its figures
+       repeat the report's when the header and the kit card agree.
+     - ``signoff run signoff/devices.toml``.
+   * - A10
+     - At ngspice's default reltol of 1e-3 a DC sweep keeps a linearised Newton step, which gave a correct
+       export an odd-symmetry error of 6.2e-4 and a slope jump of 9e-5 in the Gummel test, so a sound
+       model would fail and a real kink could hide under the solver's error.
+     - medium
+     - The Gummel deck is solved to reltol 1e-9 and abstol 1e-18 A. Correct exports then measure 2e-14
+       or less, against bounds of 1e-6 (current at Vx = 0, odd error) and 1e-5 (slope jump), and the
+       planted reverse-branch faults 0.3 or more.
+     - ``tests/test_gummel.py`` (a slope jump at 0.98 and 1.02 of the bound, a factor of 2, a sign flip,
+       three faults planted in exported modules).
+   * - A11
+     - Counting every net that moves by half of VDD during the CLK to QN arc also counts the CLK and D
+       nets, which the testbench drives from ideal sources that absorb any charge error.
+     - low
+     - Input pins are left out of the switched nets; both QN edges are measured in one transient at the
+       smallest slew and load of the index, and the worse edge is used.
+     - ``tests/test_bounds.py`` (the half-VDD rule at 0.49 and 0.51 of VDD).

@@ -8,6 +8,7 @@ import numpy as np
 from . import bench, measure, netlist, pool
 from .kit import CELL_SUFFIX, Kit
 from .netlist import DEVICE_MODELS, NetlistError, logical_lines, read_device, spice_number
+from .paths import DECKS
 from .sweep import _value
 from .verify import CHARGE_BOUND, CURRENT_BOUND, CURRENT_FLOOR
 
@@ -27,26 +28,6 @@ FF = 1e-15
 AC = 1e-18
 UA = 1e-6
 
-DEVICE_DECK = Template("""\
-* zulu-finnet device bounds: ${what} at ${corner}
-.include ${model_card}
-.temp ${temperature}
-
-* ONE FIN OF EACH POLARITY
-VGN gn 0 dc ${gate}
-VDN dn 0 dc ${drain}
-NN dn gn 0 0 nmos_rvt l=${length} nfin=1
-VGP gp 0 dc -${gate}
-VDP dp 0 dc -${drain}
-NP dp gp 0 0 pmos_rvt l=${length} nfin=1
-
-.control
-save i(vdn) i(vdp) @nn[cgg] @np[cgg]
-op
-write op.raw
-.endc
-.end
-""")
 
 
 class BoundsError(Exception):
@@ -207,7 +188,7 @@ def cell_figures(text, cell, gate):
 # DEVICE OPERATING POINTS
 def device_job(kit, corner, what, gate, drain):
     header = kit.header(corner)
-    deck = DEVICE_DECK.substitute(
+    deck = Template((DECKS / "device_bounds.sp").read_text()).substitute(
         what=what, corner=corner, model_card=kit.model_card(corner).name,
         temperature=_value(header.temperature), gate=f"{gate:.6f}", drain=f"{drain:.6f}",
         length=netlist.LENGTH_TEXT)

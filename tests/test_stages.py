@@ -1,0 +1,49 @@
+import os
+import tomllib
+import unittest
+from unittest import mock
+
+from zulu_finnet import plan, stages
+
+
+def status(released):
+    return {device_class.name: {"committed": {"released": device_class.name in released}}
+            for device_class in plan.classes()}
+
+
+class DeviceConfig(unittest.TestCase):
+    def test_two_rows_per_released_class_at_its_corner(self):
+        config = tomllib.loads(stages.device_config(status({"pmos_lvt_ff", "nmos_rvt_ss"})))
+        rows = {row["name"]: row for row in config["spec"]}
+        self.assertEqual(sorted(rows), ["nmos_rvt_ss_charge_worst_aC_per_fin", "nmos_rvt_ss_current_worst_pct",
+                                        "pmos_lvt_ff_charge_worst_aC_per_fin", "pmos_lvt_ff_current_worst_pct"])
+        self.assertEqual(rows["pmos_lvt_ff_current_worst_pct"]["max"], 5)
+        self.assertEqual(rows["pmos_lvt_ff_charge_worst_aC_per_fin"]["max"], 0.4)
+        self.assertEqual(rows["nmos_rvt_ss_current_worst_pct"]["corners"], ["ss"])
+        self.assertEqual(rows["nmos_rvt_ss_current_worst_pct"]["figure"], "devices.nmos_rvt_ss_current_worst_pct")
+        self.assertEqual([corner["name"] for corner in config["corner"]], ["tt", "ss", "ff"])
+
+    def test_unreleased_classes_have_no_rows(self):
+        self.assertNotIn("spec", tomllib.loads(stages.device_config(status(set()))))
+
+    def test_missing_class_fails(self):
+        broken = status(set())
+        del broken["nmos_slvt_tt"]
+        with self.assertRaises(KeyError):
+            stages.device_config(broken)
+
+
+class DeviceBench(unittest.TestCase):
+    def test_needs_the_corner_and_header(self):
+        for environment in ({}, {"SIGNOFF_CORNER": "tt"}, {"SIGNOFF_CORNER": "typical", "SIGNOFF_HEADER": __file__},
+                            {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "/nonexistent/header.spice"}):
+            with self.subTest(environment=environment), mock.patch.dict(os.environ, environment, clear=False):
+                for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER"):
+                    if name not in environment:
+                        os.environ.pop(name, None)
+                with self.assertRaises(stages.StageFailure):
+                    stages.device_bench()
+
+
+if __name__ == "__main__":
+    unittest.main()
