@@ -151,8 +151,9 @@ its row in ``signoff/pending``.
      - Held. With the first recipe's lambda and seed, scaling every standardised training input by one
        unit in the last place moved the stage A weights by up to 0.046, far beyond rounding, and stage B
        brought the two fits back within 0.0013 of each other. With the current recipe the same test moved
-       the pmos stage B weights by 1.51 and its worst unseen-point current error from 6.19% to 7.04%
-       (``reports/rounding.md``): stage B stops on a count of evaluations and can end in another minimum.
+       the stage B weights of the R classes at tt by 2.9 (nmos) and 2.1 (pmos), and their worst
+       unseen-point current errors from 8.72% to 9.66% and from 5.73% to 7.11% (``reports/rounding.md``):
+       stage B stops on a count of evaluations and can end in another minimum.
        The stage B weights are therefore committed under ``weights/`` with their generator, the ANN models
        and the Liberty sample are built from them, and CI retrains and reports the fresh fit beside the
        committed one.
@@ -215,11 +216,12 @@ its row in ``signoff/pending``.
      - The planted fault that exchanges the drain and source charge contributions is caught only
        through transients that cannot run. With the first recipe's weights, 28 of the 49 CLK to QN
        transients stalled with "timestep too small"; at the 21 that ran, the worst entry moved by
-       -1.87 ps (-3.9%), inside the bound. With the current weights (``signoff run signoff/ann.toml`` on
-       the main job's clone at commit 3be4871) only 2 of 49 stalled, and at the 47 that ran the worst
-       entry moved by -1.87 ps (-3.8%). The exchange gives the drain a self capacitance of the sign of
-       C_sd, so the stall is the fault's own effect, but no measured entry shows it, and the catch now
-       rests on two transients.
+       -1.87 ps (-3.9%), inside the bound. With the R-at-tt networks of the second recipe only 2 of 49
+       stalled, and at the 47 that ran the worst entry moved by -1.87 ps (-3.8%). With the per-class
+       networks (``signoff run signoff/ann.toml`` on the main job's clone at commit c58d02b) 15 of 49
+       stalled, and at the 34 that ran the worst entry moved by -2.23 ps (-4.6%), still inside the bound.
+       The exchange gives the drain a self capacitance of the sign of C_sd, so the stall is the fault's
+       own effect, but no measured entry shows it.
      - medium
      - None yet. The fault stays as planted, and its catch is judged again when the constraint arcs are
        built.

@@ -2,9 +2,9 @@
 
 zulu-finnet tests one claim: that a shallow neural network can stand in for the ASAP7 BSIM-CMG FinFET
 models without breaking the timing of flip-flops, latches and clock gates. We sweep the kit's devices in
-ngspice, fit a 5-10-5-4 network per polarity and corner, export it as Verilog-A, compile it with OpenVAF,
-characterise the same sequential cells on both device models, write Liberty for each and report the
-distance between them.
+ngspice, fit a 5-10-5-4 network to each device class (nmos and pmos, R, L and SL flavours, tt, ss and ff),
+export it as Verilog-A, compile it with OpenVAF, characterise the same sequential cells on both device
+models, write Liberty for each and report the distance between them.
 
 Every number comes from our own ngspice runs on the kit installed here. The kit's Liberty is read for its
 header (units, thresholds, operating conditions) and its LEF for cell areas; no table is copied from it.
@@ -17,7 +17,7 @@ scipy, pandas, joblib and matplotlib from PyPI on first use.
 | Command | Does |
 |---|---|
 | `make all` | the main job: sweeps, lambda and seed selection, fits, committed weights, unseen-point check, Verilog-A, netlists, characterisation on both models, comparison, Liberty and the committed sample |
-| `make test` | the tests: unit tests, the CI sample built afresh, and `signoff run` on both libraries |
+| `make test` | the tests: unit tests, the CI sample built afresh, and `signoff run` on both libraries and on the device bench |
 
 `.ci/run` installs what the machine lacks and calls `make test`.
 
@@ -35,17 +35,19 @@ stage prints how many of its runs and fits came from the cache.
 
 | Stage | Reads | Writes |
 |---|---|---|
-| `sweep` | kit model cards | `build/sweep/`: Id, the 1 MHz capacitance matrix and the drain conductance on the 17 x 17 x 17 grid, charges integrated from it, and Id at Vd = Vs + 5, 10, 20 and 35 mV |
-| `select` | sweeps | `weights/networks.toml` and `weights/selection.json`: 3 lambdas x 8 seeds per network, each fitted and run at the 300-point selection set; the least worst current error is kept (main job only) |
-| `train` | sweeps, `weights/networks.toml` | `build/fit/`: stage A and stage B networks and their losses |
+| `sweep` | kit model cards | `build/sweep/`: for 6 devices at 3 corners and NFIN 1 to 4, Id, the 1 MHz capacitance matrix and the drain conductance on the 17 x 17 x 17 grid, charges integrated from it, and Id at Vd = Vs + 5, 10, 20 and 35 mV |
+| `select` | sweeps | `weights/networks.toml` and `weights/selection.json`: lambda (1e-6, 1e-5, 1e-4) and 8 seeds on the R class at tt of each polarity, then 8 seeds with that lambda on every other class; each candidate fitted and run at the 300-point selection set, the least worst current error kept (main job only) |
+| `train` | sweeps, `weights/networks.toml` | `build/fit/`: stage A and stage B networks of the 18 classes and their losses |
 | `freeze` | `build/fit/` | `weights/*.json`: the committed stage B weights (main job only) |
-| `verify` | `weights/`, `build/fit/` | unseen-point BSIM-CMG runs, `reports/devices.md` |
-| `veriloga` | `weights/` | `build/va/*.va`, `*.osdi`; released classes in `build/va/released/` |
+| `veriloga` | `weights/` | `build/va/*.va` and `*.osdi`, one module per class |
+| `verify` | `weights/`, `build/fit/`, `build/va/` | unseen-point BSIM-CMG runs, playback and Gummel symmetry of each compiled module, the bounds derived from the cells, plots under `build/reports/devices/`, `reports/devices.md`; released classes in `build/va/released/` |
+| `device-bench` | `weights/`, `$SIGNOFF_CORNER`, `$SIGNOFF_HEADER` | the bench of `signoff/devices.toml`: the classes of one corner at fresh BSIM-CMG points, printed as figures |
+| `refit` | sweeps, `weights/networks.toml` | the classes of `--corner` and `--flavour` retrained, with the Verilog-A and ANN netlists remade from that fresh fit (the build of the label fault) |
 | `netlist` | kit netlist, `weights/` thresholds | `build/netlists/{bsimcmg,ann}/CORNER/CELL.sp` |
 | `characterise` | netlists, models | `build/char/`: delay and transition tables, pin capacitances |
 | `compare` | `build/char/` | `build/compare/`, `reports/cells.md`; with `--manifest FILE` the fault check |
 | `liberty` | characterisation, comparison | `build/lib/MODEL/CORNER/CELL.lib`, read by OpenSTA and Yosys |
-| `sample` | `build/lib/` | `lib/`: the committed Liberty sample and `lib/manifest.json` |
+| `sample` | `build/lib/`, device check | `lib/`: the committed Liberty sample and `lib/manifest.json`; `signoff/devices.toml` with one row per released class and figure |
 | `pending` | build results | checks `signoff/pending` against them and prints it |
 | `rounding` | sweeps | `reports/rounding.md`: the fits retrained with inputs perturbed in the last bit |
 | `ci`, `all` | | the CI sample and the main job |
@@ -58,21 +60,26 @@ misses its bound, with its measured error. `doc/design_review.rst` holds the des
 
 ## Main job
 
-The main job was timed on a clean clone of commit efbbdf3 with an empty cache and eight workers, one for
-each core of the machine, on 2026-12-19. `make all` took 661 s, with the virtual environment made first.
-Selection was 537 s of it: 48 fits (2 networks x 3 lambdas x 8 seeds) of 45 to 150 s each, stage A and stage B together. That run ended
-at its last step, the pending check, because `signoff/pending` still gave the first recipe's device
-errors; the rows were brought up to date in commit 3be4871 together with the weights the run froze.
+The main job was timed on a clean clone of commit 43008c6 with an empty cache and eight workers, one for
+each core of the machine, on 2026-12-20. `make all` took 2484 s (41 minutes), with the virtual
+environment made first. Selection was 2205 s of it: 48 fits to choose lambda on the R classes at tt, then
+128 fits for the seeds of the other 16 classes, 176 in all, each 45 to 150 s of stage A and stage B
+together. The 144 sweep decks took 98 s. That run ended at its last step, the pending check, because
+`signoff/pending` did not yet list the 16 classes that miss their bounds; the rows were added in commit
+c58d02b together with the weights and settings the run froze.
 
-A second `make all` on the same clone at commit 3be4871, whose device code and weights equal those of the
-first run, took 9.4 s, 1.4% of the first. Every sweep deck, fit and transient came from the cache, and
-each stage said so.
+A second `make all` on the same clone at commit c58d02b, whose device code and weights equal those of the
+first run, took 83 s, 3.3% of the first. Every sweep deck, fit and transient came from the cache, and each
+stage said so. Most of the 83 s is the verify stage (41 s), which redraws its 36 plots, and the sweep
+stage (25 s), which reads its 144 results back from the cache and integrates the charges again.
 
 ## CI
 
-The CI sample is the tt corner: nmos and pmos R-flavour sweeps at NFIN 1 to 3, one fit per network with
-the committed lambda and seed, the unseen-point check, and DFFHQNx1 CLK to QN with its pin capacitances on
-both models, then `signoff run` on `signoff/bsimcmg.toml` and `signoff/ann.toml` with its two faults.
+The CI sample is the whole device kit and DFFHQNx1 at tt: sweeps of the 18 classes at NFIN 1 to 4, one
+fit per class with the committed lambda and seed, the Verilog-A modules with their playback and Gummel
+tests, the unseen-point check, and DFFHQNx1 CLK to QN with its pin capacitances on both models, then
+`signoff run` on `signoff/bsimcmg.toml`, on `signoff/ann.toml` with its three faults, and on the device
+bench `signoff/devices.toml` at tt, ss and ff.
 
 The figures below come from one run: `.ci/run` on a clean clone of commit c145959, held to two cores
 with `taskset -c 0,1`, with an empty HOME and an empty cache, on 2026-12-19.
