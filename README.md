@@ -81,18 +81,18 @@ tests, the unseen-point check, and DFFHQNx1 CLK to QN with its pin capacitances 
 `signoff run` on `signoff/bsimcmg.toml`, on `signoff/ann.toml` with its three faults, and on the device
 bench `signoff/devices.toml` at tt, ss and ff.
 
-The figures below come from one run: `.ci/run` on a clean clone of commit c145959, held to two cores
-with `taskset -c 0,1`, with an empty HOME and an empty cache, on 2026-12-19.
+The figures below come from one run: `.ci/run` on a clean clone of commit 8af56d0, held to two cores
+with `taskset -c 0,1`, with an empty HOME and an empty cache, on 2026-12-20.
 
 | Budget line | Measured |
 |---|---|
-| Sweep deck, one device and NFIN (867 devices, DC sweep and 17 AC steps) | 6.1 s at most in ngspice |
-| Near-zero deck, one device and NFIN (68 devices, DC sweep) | about 0.1 s |
-| All 12 sweep decks | 23 s |
-| One fit, stage A and stage B (3006 training rows, 5000 Adam epochs, at most 400 Levenberg-Marquardt evaluations) | 39 s (nmos) and 61 s (pmos); the two in parallel took 62 s |
-| Unseen-point check, 500 points per class and the same with drain and source exchanged | 3 s |
-| Delay table, DFFHQNx1 CLK to QN, 49 transients, BSIM-CMG | 139 s in ngspice |
-| Delay table, the same on the ANN models | 132 s in ngspice |
-| All `zulu-finnet ci` stages | about 4 minutes (sweep 23 s, train 62 s, characterise 147 s) |
-| `signoff run signoff/ann.toml`, its faults check | 117 s |
-| Whole CI (`.ci/run`, with the virtual environment and unit tests) | 7 minutes 25 s |
+| Sweep deck, one device and NFIN (867 devices, DC sweep and 17 AC steps) | 7.3 s at most in ngspice |
+| All 144 sweep and near-zero decks (6 devices, 3 corners, NFIN 1 to 4) | 276 s |
+| Fits, 18 classes with the committed lambda and seed, two at a time | 741 s; one fit 30 to 127 s |
+| Verilog-A export and OpenVAF, 18 modules | 11 s |
+| Verify: unseen points, playback and Gummel test of 18 modules, bounds from the cells, 36 plots | 60 s |
+| Delay table, DFFHQNx1 CLK to QN, 49 transients, BSIM-CMG | 179 s in ngspice |
+| Delay table, the same on the ANN models | 119 s in ngspice |
+| All `zulu-finnet ci` stages | about 21 minutes (sweep 276 s, train 741 s, characterise 163 s) |
+| `signoff run signoff/ann.toml`, its three faults | 502 s |
+| Whole CI (`.ci/run`, with the virtual environment, unit tests and the three `signoff run` lines) | 31 minutes 14 s |
