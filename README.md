@@ -95,4 +95,5 @@ with `taskset -c 0,1`, with an empty HOME and an empty cache, on 2026-12-20.
 | Delay table, the same on the ANN models | 119 s in ngspice |
 | All `zulu-finnet ci` stages | about 21 minutes (sweep 276 s, train 741 s, characterise 163 s) |
 | `signoff run signoff/ann.toml`, its three faults | 502 s |
+| `signoff run signoff/devices.toml`, the device bench at tt, ss and ff | 5 s for its spec rows |
 | Whole CI (`.ci/run`, with the virtual environment, unit tests and the three `signoff run` lines) | 31 minutes 14 s |
