@@ -461,7 +461,7 @@ def liberty(args=None):
                 target.parent.mkdir(parents=True, exist_ok=True)
                 library_name = f"zulu_finnet_{model}_{corner}_{cell.removesuffix(CELL_SUFFIX)}"
                 liberty_module.write_library(target, header, library_name, [built],
-                                             f"{GENERATOR} liberty (zulu_finnet/liberty.py)")
+                                             f"{GENERATOR} liberty")
                 liberty_module.check_with_opensta([target])
                 liberty_module.check_with_yosys([target])
 
