@@ -104,10 +104,9 @@ its row in ``signoff/pending``.
        changes.
      - high
      - Each stage A and stage B fit is cached under the SHA-256 of its dataset bytes, its settings, the
-       source of every device module (sweep, charges, dataset, mlp, train, verify, veriloga) and the numpy
-       and scipy versions. The label fault's build (``zulu-finnet refit``) retrains the R and SL classes
-       at tt with their committed lambda and seed and exports the Verilog-A and the ANN netlists from that
-       fresh fit.
+       source of every module of ``zulu_finnet/device/`` and the numpy and scipy versions. The label
+       fault's build (``zulu-finnet refit``) retrains the R and SL classes at tt with their committed
+       lambda and seed and exports the Verilog-A and the ANN netlists from that fresh fit.
      - ``tests/test_train.py`` (a changed training module retrains, a changed dataset or lambda changes the
        key); ``signoff run signoff/ann.toml`` (fault ``flavour_labels_exchanged``).
    * - DR12
@@ -132,9 +131,12 @@ its row in ``signoff/pending``.
      - A byte-for-byte rebuild across a landing that also adds constraint arcs either fails or is
        regenerated and checks nothing.
      - medium
-     - Not built yet: the layout move is its own commit with a byte-identical sample, and the constraints
-       follow with a test that the groups already in the sample are unchanged.
-     - Pending: ``zulu:plan:layout``.
+     - The layout move (``device/``, ``arcs/``, ``cells.py``, ``liberty/``) is its own commit, after
+       which the sample and ``lib/manifest.json`` rebuilt byte for byte from the main job's
+       characterisation cache; the Liberty header was first changed to name the generating stage rather
+       than a source file, which the move would have made untrue. The constraint arcs and the test that
+       the groups already in the sample are unchanged are not built yet.
+     - The move commit; pending: ``zulu:arc:DFFHQNx1_ASAP7_75t_R/tt/D/setup_rising``.
    * - R1
      - Where the correct output is no edge (ICGx3 ENA or SE falling setup, DFFASRHQNx1 removal), a 10%
        pushout rule finds the point where a nearly normal edge still escapes, so a runt GCLK pulse or a

@@ -4,6 +4,7 @@ from pathlib import Path
 from unittest import mock
 
 from zulu_finnet import bench, pool
+from zulu_finnet.arcs import pin_capacitance
 
 CASES = Path(__file__).resolve().parent / "cases" / "bench"
 THRESHOLDS = {
@@ -35,8 +36,8 @@ class Bench(unittest.TestCase):
             for rising in (True, False):
                 with self.subTest(pin=pin, rising=rising):
                     fixed = {other: 0.0 for other in ("CLK", "D") if other != pin}
-                    result = pool.run_all([bench.capacitance_job(cm, pin, rising, fixed)])[0]
-                    self.assertAlmostEqual(bench.capacitance_measure(cm, result, pin, rising), farads,
+                    result = pool.run_all([pin_capacitance.job(cm, pin, rising, fixed)])[0]
+                    self.assertAlmostEqual(pin_capacitance.measure_point(cm, result, pin, rising), farads,
                                            delta=0.005e-15)
 
     def test_input_ramp_has_the_table_slew(self):

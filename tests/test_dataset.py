@@ -6,8 +6,8 @@ from unittest import mock
 
 import numpy as np
 
-from zulu_finnet import dataset, mlp, sweep
-from zulu_finnet.sweep import GRID, NEAR_OFFSETS, Device
+from zulu_finnet.device import dataset, mlp, sweep
+from zulu_finnet.device.sweep import GRID, NEAR_OFFSETS, Device
 
 POINTS = len(GRID)
 FLAVOURS = ("R", "L")

@@ -7,7 +7,8 @@ from unittest import mock
 import numpy as np
 
 from tests.test_veriloga import network
-from zulu_finnet import gummel, pool, veriloga
+from zulu_finnet import pool
+from zulu_finnet.device import gummel, veriloga
 
 VTH = 0.3
 NFIN = 2

@@ -12,7 +12,7 @@ from zulu_finnet.liberty import (
     check_with_yosys, interpolate, read_library, write_library)
 
 CASES = Path(__file__).resolve().parent / "cases" / "liberty"
-GENERATOR = "zulu-finnet liberty stage (zulu_finnet/liberty.py)"
+GENERATOR = "zulu-finnet liberty stage"
 
 # MADE-UP TABLES
 # Every number below is invented for the tests and none comes from a shipped library.

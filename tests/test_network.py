@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from zulu_finnet import mlp, train
+from zulu_finnet.device import mlp, train
 
 STEP = 1e-6
 

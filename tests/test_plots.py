@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from tests.test_veriloga import network
-from zulu_finnet import plots
-from zulu_finnet.sweep import GRID
+from zulu_finnet.device import plots
+from zulu_finnet.device.sweep import GRID
 
 SIGNATURE = b"\x89PNG\r\n\x1a\n"
 

@@ -7,9 +7,10 @@ from unittest import mock
 
 import numpy as np
 
-from zulu_finnet import pool, sweep
+from zulu_finnet import pool
+from zulu_finnet.device import sweep
 from zulu_finnet.kit import Kit
-from zulu_finnet.sweep import GRID, Device
+from zulu_finnet.device.sweep import GRID, Device
 
 CASES = Path(__file__).resolve().parent / "cases" / "sweep"
 STEP = 0.001

@@ -9,8 +9,8 @@ from unittest import mock
 
 import numpy as np
 
-from zulu_finnet import mlp, train
-from zulu_finnet.dataset import Dataset
+from zulu_finnet.device import mlp, train
+from zulu_finnet.device.dataset import Dataset
 from zulu_finnet.paths import ROOT
 
 LAMBDA = 1e-5
@@ -139,7 +139,7 @@ class FitCache(unittest.TestCase):
         sources = self.folder / "sources"
         sources.mkdir()
         for name in train.DEVICE_MODULES:
-            shutil.copy(ROOT / "zulu_finnet" / f"{name}.py", sources / f"{name}.py")
+            shutil.copy(ROOT / "zulu_finnet" / "device" / f"{name}.py", sources / f"{name}.py")
         digest = functools.partial(train.source_digest, folder=sources)
 
         with mock.patch.object(train, "source_digest", digest):

@@ -2,8 +2,8 @@ import unittest
 
 import numpy as np
 
-from zulu_finnet import mlp, verify
-from zulu_finnet.sweep import GRID
+from zulu_finnet.device import mlp, verify
+from zulu_finnet.device.sweep import GRID
 
 AC = 1e-18
 VTH = 0.25

@@ -3,7 +3,8 @@ from unittest import mock
 
 import numpy as np
 
-from zulu_finnet import mlp, pool, veriloga
+from zulu_finnet import pool
+from zulu_finnet.device import mlp, veriloga
 from zulu_finnet.paths import BUILD
 
 FOLDER = BUILD / "test" / "veriloga"

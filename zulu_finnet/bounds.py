@@ -6,14 +6,15 @@ from string import Template
 import numpy as np
 
 from . import bench, measure, netlist, pool
-from .kit import CELL_SUFFIX, Kit
+from .arcs import clock_to_output
+from .cells import KIT_CELLS
+from .device.sweep import _value
+from .device.verify import CHARGE_BOUND, CURRENT_BOUND, CURRENT_FLOOR
+from .kit import Kit
 from .netlist import DEVICE_MODELS, NetlistError, logical_lines, read_device, spice_number
 from .paths import DECKS
-from .sweep import _value
-from .verify import CHARGE_BOUND, CURRENT_BOUND, CURRENT_FLOOR
 
-CELLS = tuple(f"{name}{CELL_SUFFIX}" for name in (
-    "DFFHQNx1", "SDFHx2", "DHLx1", "DLLx2", "ICGx3", "DFFASRHQNx1"))
+CELLS = KIT_CELLS
 SUPPLIES = ("vdd", "vss")
 WINDOW = 500e-12  # longest characterised window
 ARC_CELL = "DFFHQNx1_ASAP7_75t_R"
@@ -260,7 +261,7 @@ def arc_slew_load(kit, corner=ARC_CORNER):
 
 
 def arc_job(cm, nets, slew, load):
-    job = bench.flop_delay_job(cm, slew, load)
+    job = clock_to_output.job(cm, slew, load)
     keep = ["time", "v(CLK)", "v(QN)"]
     for net in nets:
         keep += [vector(node, cm.ports) for node in net.nodes]
@@ -298,7 +299,7 @@ def arc_edges(cm, result, nets, slew, load):
     clock = plot["v(CLK)"].real
     output = plot["v(QN)"].real
     vdd = cm.vdd
-    _, _, second, third, _ = bench.flop_delay_schedule(cm, slew, load)
+    _, _, second, third, _ = clock_to_output.schedule(cm, slew, load)
 
     # The input pins are left out, since their ideal sources supply any charge error and the delay never sees it.
     waveforms = {net.name: [plot[vector(node, cm.ports)].real for node in net.nodes]

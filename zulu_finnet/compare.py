@@ -3,11 +3,11 @@ import json
 import numpy as np
 
 from . import characterise
+from .arcs import arc_name, edges as arc_edges
 from .paths import BUILD
 
 BOUND_SHARE = 0.05
 BOUND_PS = 2.0
-EDGES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
 
 def allowed(reference):
@@ -53,8 +53,8 @@ def compare_cell(corner, cell, loader=characterise.load):
         for table, values in arc["tables"].items():
             tables[table] = table_error(other["tables"][table], values, arc["index_1"], arc["index_2"])
         edges = {edge: all(tables[t]["meets"] for t in names if t in tables)
-                 for edge, names in EDGES.items() if any(t in tables for t in names)}
-        out["arcs"][name] = {"tables": tables, "edges": edges}
+                 for edge, names in arc_edges(arc).items() if any(t in tables for t in names)}
+        out["arcs"][name] = {"procedure": arc["procedure"], "tables": tables, "edges": edges}
     return out
 
 
@@ -85,7 +85,7 @@ def manifest_entries(result):
         for edge, kept in arc["edges"].items():
             if kept:
                 entries += [f"{result['cell']}/{result['corner']}/{name}/{table}"
-                            for table in EDGES[edge] if table in arc["tables"]]
+                            for table in arc_edges(arc)[edge] if table in arc["tables"]]
     return sorted(entries)
 
 
@@ -101,7 +101,7 @@ def judge_manifest(entries, loader=characterise.load):
         if len(parts) != 6:
             raise ValueError(f"manifest entry '{entry}' is not CELL/CORNER/RELATED/PIN/TYPE/TABLE")
         cell, corner, related, pin, timing_type, table = parts
-        arc = characterise.arc_name(related, pin, timing_type)
+        arc = arc_name(related, pin, timing_type)
         key = (cell, corner)
         if key not in results:
             results[key] = (loader("ann", corner, cell), loader("bsimcmg", corner, cell))

@@ -7,6 +7,8 @@ from types import MappingProxyType
 
 KITS = ("asap7",)
 CORNERS = ("tt", "ss", "ff")
+POLARITIES = ("nmos", "pmos")
+MODELS = ("bsimcmg", "ann")
 FLAVOURS = {"R": "rvt", "L": "lvt", "SL": "slvt"}
 LIBERTY_FLAVOURS = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
 CELL_SUFFIX = "_ASAP7_75t_R"

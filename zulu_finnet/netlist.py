@@ -2,14 +2,12 @@ import math
 import re
 from dataclasses import dataclass
 
-from .kit import CORNERS, FLAVOURS
+from .device.veriloga import class_module
+from .kit import CORNERS, FLAVOURS, MODELS, POLARITIES
 from .paths import BUILD
-from .veriloga import class_module
 
 LENGTH = 20e-9
 LENGTH_TEXT = "20n"
-MODELS = ("bsimcmg", "ann")
-POLARITIES = ("nmos", "pmos")
 DEVICE_MODELS = {f"{polarity}_{name}": (polarity, flavour)
                  for polarity in POLARITIES for flavour, name in FLAVOURS.items()}
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,

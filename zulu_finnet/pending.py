@@ -2,7 +2,7 @@ import fnmatch
 import json
 import re
 
-from .compare import EDGES
+from .arcs import edges as arc_edges
 from .paths import ROOT
 
 PENDING = ROOT / "signoff" / "pending"
@@ -68,7 +68,7 @@ def expected(devices, comparisons):
                     tables = data["tables"]
                     required[key] = ", ".join(
                         f"{table} {tables[table]['worst_ps']:+.2f} ps ({tables[table]['worst_pct']:+.1f}%)"
-                        for table in EDGES[edge] if table in tables and not tables[table]["meets"])
+                        for table in arc_edges(data)[edge] if table in tables and not tables[table]["meets"])
     return required, forbidden
 
 

@@ -1,15 +1,15 @@
 from dataclasses import dataclass
 
-from .kit import CORNERS, FLAVOURS as KIT_FLAVOURS
-from .sweep import POLARITIES, Device
+from .cells import CELLS as CELL_TABLE
+from .device.sweep import Device
+from .kit import CORNERS, FLAVOURS as KIT_FLAVOURS, MODELS, POLARITIES
 
 FLAVOURS = tuple(KIT_FLAVOURS)
 TRAIN_NFINS = (1, 2, 3)
 SWEEP_NFINS = (1, 2, 3, 4)
 CELL_CORNERS = ("tt",)
-CELLS = ("DFFHQNx1_ASAP7_75t_R",)
-MODELS = ("bsimcmg", "ann")
-SAMPLE = (("tt", "DFFHQNx1_ASAP7_75t_R"),)
+CELLS = tuple(CELL_TABLE)
+SAMPLE = tuple((corner, name) for name, spec in CELL_TABLE.items() for corner in spec.sample_corners)
 
 # Lambda is chosen on this class of each polarity and kept for the polarity's other classes.
 LAMBDA_FLAVOUR = "R"

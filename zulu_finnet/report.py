@@ -25,7 +25,7 @@ def _point(values):
 
 # DEVICES
 def devices(run):
-    from .verify import DRIVE_BINS, REPORT_VDS_BINS
+    from .device.verify import DRIVE_BINS, REPORT_VDS_BINS
 
     charges = _read(BUILD / "reports" / "charges.json")
     classes = _read(BUILD / "reports" / "devices.json")
@@ -198,8 +198,8 @@ def devices(run):
             lines.append(f"| {model}_{corner} | {swing:.2f} | {worst['g']:.4f} | {worst['d']:.4f} | "
                          f"{worst['s']:.4f} | {share:.3f} |")
 
-    from .gummel import CURRENT_TOLERANCE, GATE, SLOPE_TOLERANCE
-    from .veriloga import PLAYBACK_POINTS, PLAYBACK_TOLERANCE
+    from .device.gummel import CURRENT_TOLERANCE, GATE, SLOPE_TOLERANCE
+    from .device.veriloga import PLAYBACK_POINTS, PLAYBACK_TOLERANCE
 
     lines += ["", "## Exported models", "",
               f"Each class's Verilog-A module, compiled with OpenVAF, is run in ngspice at {PLAYBACK_POINTS} "

@@ -9,14 +9,18 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, bounds, gummel
+from . import bench, bounds
 from . import characterise as characterise_module
 from . import compare as compare_module
 from . import liberty as liberty_module
-from . import netlist, pending as pending_module, plan, pool, report, sweep as sweep_module, train as train_module
-from . import verify as verify_module, veriloga as veriloga_module
+from . import netlist, pending as pending_module, plan, pool, report
+from .arcs import PROCEDURES
+from .cells import CELLS
+from .device import gummel, sweep as sweep_module, train as train_module
+from .device import verify as verify_module, veriloga as veriloga_module
+from .device.mlp import Network
 from .kit import CELL_SUFFIX, Kit
-from .mlp import Network
+from .liberty.builder import liberty_cell
 from .paths import BUILD, ROOT
 
 WEIGHTS = ROOT / "weights"
@@ -172,7 +176,7 @@ def committed_network(device_class):
 
 
 def verify(args=None):
-    from .dataset import full_grid
+    from .device.dataset import full_grid
 
     classes = {}
     points = verify_module.unseen_points()
@@ -240,7 +244,7 @@ def exported_model_checks(device_class, network, vth):
 
 def device_plots(device_class, network, vth, points, current, current_error, charge_error):
     """Error histograms and the Id-Vg and Id-Vd overlays of one class, as PNG files under build/reports."""
-    from . import plots
+    from .device import plots
 
     folder = BUILD / "reports" / "devices"
     folder.mkdir(parents=True, exist_ok=True)
@@ -418,14 +422,12 @@ def judge_manifest(path):
             return characterise_module.load(model, corner, cell)
         if (corner, cell) not in fresh:
             reference = characterise_module.load("bsimcmg", corner, cell)
-            spec = characterise_module.CELLS[cell]
+            spec = CELLS[cell]
             cm = bench.cell_model(kit, cell, corner, "ann")
             arcs = {}
             for name, arc in reference["arcs"].items():
-                _, tables, _, _, failures = characterise_module.delay_tables(
-                    cm, spec, tuple(arc["index_1"]), tuple(arc["index_2"]), keep_failures=True)
-                arcs[name] = {"tables": {key: value.tolist() for key, value in tables.items()},
-                              "failures": failures}
+                tables, failures = PROCEDURES[arc["procedure"]].remeasure(cm, spec, arc)
+                arcs[name] = {"procedure": arc["procedure"], "tables": tables, "failures": failures}
             fresh[corner, cell] = {"arcs": arcs}
         return fresh[corner, cell]
 
@@ -456,7 +458,7 @@ def liberty(args=None):
                 keep = None
                 if model == "ann":
                     keep = compare_module.load(corner, cell)
-                built = characterise_module.liberty_cell(kit, cell, data, keep)
+                built = liberty_cell(kit, cell, data, keep)
                 target = BUILD / "lib" / model / corner / f"{cell}.lib"
                 target.parent.mkdir(parents=True, exist_ok=True)
                 library_name = f"zulu_finnet_{model}_{corner}_{cell.removesuffix(CELL_SUFFIX)}"
@@ -542,6 +544,6 @@ def rounding(args=None):
 
 
 def flatten(network):
-    from .mlp import flatten as flat
+    from .device.mlp import flatten as flat
 
     return flat(network.layers)

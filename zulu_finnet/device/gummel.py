@@ -3,8 +3,9 @@ from string import Template
 
 import numpy as np
 
-from . import pool, veriloga
-from .paths import DECKS
+from .. import pool
+from ..paths import DECKS
+from . import veriloga
 
 GATE = (0.2, 0.4, 0.6, 0.8)
 STEP = 0.001

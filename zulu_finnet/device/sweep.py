@@ -4,15 +4,14 @@ from string import Template
 
 import numpy as np
 
-from . import pool
-from .kit import FLAVOURS, Kit
-from .paths import BUILD, DECKS
+from .. import pool
+from ..kit import FLAVOURS, Kit
+from ..paths import BUILD, DECKS
 
 GRID = np.round(np.arange(17) * 0.05, 3)
 FREQUENCY = 1e6
 LENGTH = "20n"
 TERMINALS = ("g", "d", "s")
-POLARITIES = ("nmos", "pmos")
 NEAR_OFFSETS = (0.005, 0.01, 0.02, 0.035)
 
 

@@ -5,10 +5,10 @@ from string import Template
 
 import numpy as np
 
-from . import pool
-from .kit import FLAVOURS
+from .. import pool
+from ..kit import FLAVOURS
+from ..paths import DECKS
 from .mlp import SWAP_WINDOW
-from .paths import DECKS
 
 OPENVAF = "openvaf"
 KINDS = {"nmos": "nfet", "pmos": "pfet"}

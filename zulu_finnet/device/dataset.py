@@ -2,8 +2,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from ..kit import FLAVOURS
 from . import sweep
-from .kit import FLAVOURS
 from .mlp import softplus_inverse
 from .sweep import GRID, NEAR_OFFSETS, Device
 
@@ -166,7 +166,7 @@ def assemble(corner, polarity, flavours, nfins=TRAIN_NFINS, seed=SPLIT_SEED, loa
     A group is one grid point with Vd >= Vs or one near-zero point; it contributes one NFIN copy.
     """
     if temperature is None:
-        from .kit import Kit
+        from ..kit import Kit
 
         temperature = Kit().header(corner).temperature
     vt = thermal_voltage(temperature)

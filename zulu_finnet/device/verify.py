@@ -3,10 +3,10 @@ from string import Template
 
 import numpy as np
 
-from . import pool
-from .kit import Kit
-from .paths import DECKS
-from .sweep import GRID, LENGTH, Device, _value
+from .. import pool
+from ..kit import Kit
+from ..paths import DECKS
+from .sweep import GRID, LENGTH, _value
 
 POINT_SEED = 7
 POINTS = 500

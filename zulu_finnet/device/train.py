@@ -9,8 +9,8 @@ import scipy
 from joblib import Parallel, delayed, parallel_config
 from scipy.optimize import least_squares
 
+from ..paths import BUILD
 from . import mlp
-from .paths import BUILD, ROOT
 
 RATE = 0.02
 EPOCHS = 5000
@@ -20,7 +20,7 @@ EPSILON = 1e-8
 LM_EVALUATIONS = 400
 LAMBDAS = (1e-6, 1e-5, 1e-4)
 SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
-DEVICE_MODULES = ("sweep", "charges", "dataset", "mlp", "train", "verify", "veriloga")
+DEVICE_MODULES = tuple(sorted(path.stem for path in Path(__file__).resolve().parent.glob("*.py")))
 FIT_CACHE = BUILD / "cache" / "fits"
 
 
@@ -100,7 +100,7 @@ class Problem:
 
 def problem(corner, polarity, flavours, loader=None, temperature=None, perturb=False):
     from . import dataset
-    from .kit import Kit
+    from ..kit import Kit
     from .sweep import load
 
     if temperature is None:
@@ -159,7 +159,7 @@ def fit_problem(task, lam, seed):
 # FIT CACHE
 def source_digest(modules=DEVICE_MODULES, folder=None):
     """SHA-256 over the source of every module of the device code."""
-    folder = Path(folder) if folder else ROOT / "zulu_finnet"
+    folder = Path(folder) if folder else Path(__file__).resolve().parent
     digest = hashlib.sha256()
     for name in modules:
         data = (folder / f"{name}.py").read_bytes()
@@ -207,7 +207,7 @@ def run_fits(tasks, label, workers=None):
 
     Results keep the order of the tasks. One progress line is printed per finished fit.
     """
-    from .pool import workers as pool_workers
+    from ..pool import workers as pool_workers
 
     sources = source_digest()
     keys = [fit_key(task, lam, seed, sources) for _, task, lam, seed in tasks]

@@ -1,0 +1,134 @@
+import numpy as np
+
+from .. import bench, measure, pool
+from ..bench import FF, PS
+from ..liberty.model import DELAY_TABLES, EDGES
+from .naming import arc_name
+
+KIND = "clock_to_output"
+TIMING_TYPE = "rising_edge"
+TABLES = DELAY_TABLES
+
+
+# TESTBENCH
+def phase(cm, slew, load):
+    """Half clock period: the ramp, and time for the output to cross and settle into its load."""
+    ramp = max(bench.ramp_time(cm, slew, True), bench.ramp_time(cm, slew, False))
+    return 200 * PS + 1.25 * ramp + 12 * PS / FF * load
+
+
+def schedule(cm, slew, load):
+    """Clock edges: one to load 0, one to load 1 (QN falls), one to load 0 again (QN rises)."""
+    half = phase(cm, slew, load)
+    first = bench.START
+    second = first + 2 * half
+    third = second + 2 * half
+    clock = [first, first + half, second, second + half, third]
+    data = [first + 1.5 * half, second + 1.5 * half]
+    return clock, data, second, third, third + 2 * half
+
+
+def job(cm, slew, load, clock_pin="CLK", data_pin="D", output="QN", fixed=None):
+    clock, data, _, _, stop = schedule(cm, slew, load)
+    sources = {pin: value for pin, value in (fixed or {}).items()}
+    sources[clock_pin] = bench.edges(clock, cm, slew, 0)
+    sources[data_pin] = bench.edges(data, cm, slew, 0)
+    keep = ("time", f"v({clock_pin})", f"v({data_pin})", f"v({output})")
+    return bench.transient_job(cm, f"{clock_pin} to {output} slew {slew / PS:g} ps load {load / FF:g} fF",
+                         sources, {output: load}, stop, keep=keep)
+
+
+def measure_point(cm, result, slew, load, clock_pin="CLK", output="QN", inverting=True):
+    """cell_rise, cell_fall, rise_transition and fall_transition in seconds, and the node excursion."""
+    plot = result["tran.raw"]
+    time, clock, out = plot["time"], plot[f"v({clock_pin})"], plot[f"v({output})"]
+    _, _, second, third, _ = schedule(cm, slew, load)
+    half = phase(cm, slew, load)
+    vdd = cm.vdd
+    th = cm.thresholds
+    figures = {}
+    for edge_start, rising_output, name in ((second, not inverting, "fall" if inverting else "rise"),
+                                            (third, inverting, "rise" if inverting else "fall")):
+        if not measure.settled(time, out, vdd, not rising_output, edge_start):
+            raise measure.MeasureError(f"{output} is not at its starting rail before the clock edge")
+        value, clock_time = measure.delay(
+            time, clock, out, vdd, True, rising_output, edge_start,
+            th["input_threshold_pct_rise"] / 100,
+            th[f"output_threshold_pct_{'rise' if rising_output else 'fall'}"] / 100)
+        sense = "rise" if rising_output else "fall"
+        slope = measure.transition(
+            time, out, vdd, rising_output, clock_time,
+            th[f"slew_lower_threshold_pct_{sense}"] / 100, th[f"slew_upper_threshold_pct_{sense}"] / 100,
+            th["slew_derate_from_library"])
+        if not measure.settled(time, out, vdd, rising_output, edge_start + 2 * half - PS):
+            raise measure.MeasureError(f"{output} does not settle at its new rail")
+        figures[f"cell_{name}"] = value
+        figures[f"{name}_transition"] = slope
+    figures["excursion"] = _excursion(plot, vdd)
+    return figures
+
+
+def _excursion(plot, vdd):
+    low, low_node = plot.extremes["low"]
+    high, high_node = plot.extremes["high"]
+    return {"below_ground_v": max(0.0, -low), "below_node": low_node,
+            "above_supply_v": max(0.0, high - vdd), "above_node": high_node}
+
+
+
+# TABLES
+def tables(cm, spec, slews, loads, keep_failures=False):
+    """Clock-to-output tables in ps. With keep_failures, a point that fails to simulate or to measure
+    is left as NaN in every table and named in the failures instead of stopping the run."""
+    grid = [(s, c) for s in slews for c in loads]
+    jobs = [job(cm, s * PS, c * FF, spec.clock, spec.data, spec.output,
+                                 fixed={pin: level * cm.vdd for pin, level in spec.fixed.items()})
+            for s, c in grid]
+    arc = arc_name(spec.clock, spec.output, "rising_edge")
+    results = pool.run_all(jobs, progress=f"characterise {cm.model} {cm.corner} {cm.cell.split('_')[0]} {arc}",
+                           group=len(loads), keep_failures=keep_failures)
+    tables = {name: np.full((len(slews), len(loads)), np.nan) for name in TABLES}
+    excursion = {"below_ground_v": 0.0, "below_node": "", "above_supply_v": 0.0, "above_node": ""}
+    retried = []
+    failures = []
+    print(f"characterise {cm.model} {cm.corner} {cm.cell.split('_')[0]} {arc}: {pool.describe(results)}",
+          flush=True)
+    for (s, c), result in zip(grid, results):
+        try:
+            if isinstance(result, Exception):
+                raise result
+            figures = measure_point(cm, result, s * PS, c * FF, spec.clock, spec.output,
+                                               spec.inverting)
+        except (pool.SimulationError, measure.MeasureError) as error:
+            if not keep_failures:
+                raise
+            failures.append({"slew": s, "load": c, "reason": str(error)})
+            continue
+        if result.retried:
+            retried.append([s, c])
+        i, j = slews.index(s), loads.index(c)
+        for name in TABLES:
+            tables[name][i, j] = figures[name] / PS
+        for side, node in (("below_ground_v", "below_node"), ("above_supply_v", "above_node")):
+            if figures["excursion"][side] > excursion[side]:
+                excursion[side] = figures["excursion"][side]
+                excursion[node] = figures["excursion"][node]
+    return arc, tables, excursion, retried, failures
+
+
+def characterise(cm, spec, header):
+    """The clock-to-output arc of a flip-flop over the header's delay index."""
+    slews = tuple(header.delay_index[0])
+    loads = tuple(header.delay_index[1])
+    arc, tables_ps, excursion, retried, _ = tables(cm, spec, slews, loads)
+    return {"arcs": {arc: {"related_pin": spec.clock, "pin": spec.output, "timing_type": TIMING_TYPE,
+                           "index_1": list(slews), "index_2": list(loads),
+                           "tables": {key: table.tolist() for key, table in tables_ps.items()},
+                           "procedure": KIND}},
+            "excursion": excursion, "retried": retried}
+
+
+def remeasure(cm, spec, arc):
+    """The tables of one characterised arc, simulated afresh on the same index; failed points are kept."""
+    _, tables_ps, _, _, failures = tables(cm, spec, tuple(arc["index_1"]), tuple(arc["index_2"]), keep_failures=True)
+    return {key: value.tolist() for key, value in tables_ps.items()}, failures

@@ -1,0 +1,2 @@
+def arc_name(related, pin, timing_type):
+    return f"{related}/{pin}/{timing_type}"

@@ -29,9 +29,17 @@ Each stage can be run alone with `.venv/bin/zulu-finnet STAGE` (or `.venv/bin/py
 STAGE`) and writes under `build/`. Every ngspice run goes through one pool of workers (`ZULU_JOBS`, by default
 one for each core the process may use) with a cache keyed by the deck text and the bytes of every file it loads.
 The fits of `select`, `train` and `rounding` are spread over the same number of workers and cached under
-`build/cache/fits/`, keyed by the dataset bytes, the fit settings, the source of every device module
-(`sweep`, `charges`, `dataset`, `mlp`, `train`, `verify`, `veriloga`) and the numpy and scipy versions. A
-stage prints how many of its runs and fits came from the cache.
+`build/cache/fits/`, keyed by the dataset bytes, the fit settings, the source of every module of
+`zulu_finnet/device/` and the numpy and scipy versions. A stage prints how many of its runs and fits came
+from the cache.
+
+The package is arranged by stage. `zulu_finnet/device/` holds the device method (sweeps, charges, datasets,
+the network, training, the unseen-point check, the Verilog-A export, the Gummel test and the plots).
+`zulu_finnet/cells.py` is the one table of the characterised cells, against which the plan and the
+`signoff` cell lists are checked. `zulu_finnet/arcs/` holds one procedure per measurement kind (clock to
+output and pin capacitance so far), each with its testbench job, its measure and its table names;
+`characterise`, `compare` and the fault check loop over that registry. `zulu_finnet/liberty/` is split
+into the model, the writer, the reader, interpolation, the tool checks and the cell builder.
 
 | Stage | Reads | Writes |
 |---|---|---|
