@@ -9,6 +9,7 @@ from zulu_finnet.paths import BUILD
 
 FOLDER = BUILD / "test" / "veriloga"
 POINTS = 20
+THRESHOLDS = (0.25, 0.3, 0.35)
 
 
 def network(polarity, seed):
@@ -25,25 +26,6 @@ def network(polarity, seed):
         conductance=1.2e-4, thresholds={"R": 0.3})
 
 
-def points(sign, seed):
-    """Rows of (vg, vd, vs, vb, nfin, vth); the first half has Vd < Vs in the n-type frame."""
-    rng = np.random.default_rng(seed)
-    half = POINTS // 2
-    low = rng.uniform(0.0, 0.7, POINTS)
-    high = rng.uniform(low + 0.05, 0.8)
-    vd = np.concatenate([low[:half], high[half:]])
-    vs = np.concatenate([high[:half], low[half:]])
-
-    # four points inside the window where the two frames are blended
-    vd[[0, 1]] = vs[[0, 1]] - np.array([0.003, 0.008])
-    vd[[half, half + 1]] = vs[[half, half + 1]] + np.array([0.002, 0.006])
-    vg = rng.uniform(0.0, 0.8, POINTS)
-    vb = rng.uniform(0.0, 0.8, POINTS)
-    nfin = rng.integers(1, 5, POINTS).astype(float)
-    vth = rng.choice([0.25, 0.3, 0.35], POINTS)
-    return np.column_stack([sign * vg, sign * vd, sign * vs, sign * vb, nfin, vth])
-
-
 class Playback(unittest.TestCase):
     def check(self, polarity, seed):
         net = network(polarity, seed)
@@ -53,7 +35,7 @@ class Playback(unittest.TestCase):
         osdi = veriloga.compile(va, FOLDER / f"{name}.osdi")
 
         sign = veriloga.SIGNS[polarity]
-        rows = points(sign, seed)
+        rows = veriloga.playback_points(polarity, THRESHOLDS, POINTS, seed)
         current, charges = veriloga.playback(net, osdi, rows)
 
         vg, vd, vs, vb, nfin, vth = rows.T
@@ -70,6 +52,15 @@ class Playback(unittest.TestCase):
 
         np.testing.assert_allclose(current, expected_current, rtol=1e-6, atol=1e-15)
         np.testing.assert_allclose(charges, expected_charges, rtol=1e-6, atol=1e-24)
+
+        # the product's own comparison agrees, and sees a network that is not the compiled one
+        gaps = veriloga.playback_check(net, osdi, rows)
+        self.assertLessEqual(max(gaps.values()), veriloga.PLAYBACK_TOLERANCE)
+        other = network(polarity, seed)
+        other.output_a = other.output_a * np.array([1.02, 1.02, 1.0, 1.0])
+        gaps = veriloga.playback_check(other, osdi, rows)
+        self.assertGreater(gaps["current"], 1e-3)
+        self.assertGreater(gaps["charge"], 1e-3)
 
     def test_nmos(self):
         self.check("nmos", 11)
@@ -97,7 +88,8 @@ class Failures(unittest.TestCase):
 
     def test_missing_library(self):
         with self.assertRaises(FileNotFoundError):
-            veriloga.playback(network("nmos", 5), FOLDER / "absent.osdi", points(1.0, 5))
+            veriloga.playback(network("nmos", 5), FOLDER / "absent.osdi",
+                              veriloga.playback_points("nmos", THRESHOLDS, POINTS, 5))
 
     def test_unknown_module(self):
         net = network("nmos", 6)
@@ -105,7 +97,7 @@ class Failures(unittest.TestCase):
         osdi = veriloga.compile(va, FOLDER / "renamed.osdi")
         net.corner = "ff"
         with self.assertRaises(pool.SimulationError):
-            veriloga.playback(net, osdi, points(1.0, 6))
+            veriloga.playback(net, osdi, veriloga.playback_points("nmos", THRESHOLDS, POINTS, 6))
 
 
 if __name__ == "__main__":

@@ -48,12 +48,12 @@ def cell_model(kit, cell, corner, model):
                 raise FileNotFoundError(f"compiled model missing: {library}")
     else:
         raise ValueError(f"unknown device model {model}")
-    ports = _ports(path.read_text(), cell)
+    ports = subckt_ports(path.read_text(), cell)
     return CellModel(cell, corner, model, path, includes, osdi, ports, header.voltage,
                      header.temperature, dict(header.thresholds))
 
 
-def _ports(text, cell):
+def subckt_ports(text, cell):
     for line in text.splitlines():
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:

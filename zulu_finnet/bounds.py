@@ -229,20 +229,15 @@ def drive_current(result):
 
 
 # CLOCK TO OUTPUT SWITCHING
-def _ports(text, cell):
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-            return tuple(words[2:])
-    raise BoundsError(f"no .subckt {cell} in the netlist")
-
-
 def arc_model(kit, folder, cell=ARC_CELL, corner=ARC_CORNER):
     """The cell on BSIM-CMG with its netlist written into `folder`, so that the stage's own file is left alone."""
     header = kit.header(corner)
     target = Path(folder) / f"{cell}.sp"
     target.write_text(netlist.bsimcmg_netlist(kit, cell))
-    ports = _ports(target.read_text(), cell)
+    try:
+        ports = bench.subckt_ports(target.read_text(), cell)
+    except ValueError as error:
+        raise BoundsError(str(error)) from error
     return bench.CellModel(cell, corner, "bsimcmg", target, (kit.model_card(corner), target), (kit.osdi(),),
                            ports, header.voltage, header.temperature, dict(header.thresholds))
 

@@ -266,7 +266,7 @@ PLAYBACK_TOLERANCE = 1e-6
 
 def playback_points(polarity, vth, count=PLAYBACK_POINTS, seed=PLAYBACK_SEED):
     """Rows of (vg, vd, vs, vb, nfin, vth) in real voltages; half with Vd < Vs in the n-type frame and
-    four inside the window where the two frames are blended."""
+    four inside the window where the two frames are blended. With several thresholds, each row takes one."""
     rng = np.random.default_rng(seed)
     half = count // 2
     low = rng.uniform(0.0, 0.7, count)
@@ -278,8 +278,9 @@ def playback_points(polarity, vth, count=PLAYBACK_POINTS, seed=PLAYBACK_SEED):
     vg = rng.uniform(0.0, 0.8, count)
     vb = rng.uniform(0.0, 0.8, count)
     nfin = rng.integers(1, 5, count).astype(float)
+    thresholds = rng.choice(np.atleast_1d(np.asarray(vth, float)), count)
     sign = SIGNS[polarity]
-    return np.column_stack([sign * vg, sign * vd, sign * vs, sign * vb, nfin, np.full(count, vth)])
+    return np.column_stack([sign * vg, sign * vd, sign * vs, sign * vb, nfin, thresholds])
 
 
 def playback_check(network, osdi_path, rows):
