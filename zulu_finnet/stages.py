@@ -108,9 +108,11 @@ def select(args=None):
                       for lam in lambdas_of(device_class) for seed in train_module.SEEDS]
         results = train_module.run_fits(tasks, label)
         by_name = {device_class.name: device_class for device_class in device_classes}
+        references = {device_class.name: verify_module.bsimcmg(device_class.corner, device_class.device, points)
+                      for device_class in device_classes}
         for (name, _, lam, seed), (_, network, losses) in zip(tasks, results):
             device_class = by_name[name]
-            reference = verify_module.bsimcmg(device_class.corner, device_class.device, points)
+            reference = references[name]
             candidates.setdefault(name, []).append({
                 "lambda": lam, "seed": seed, **selection_figures(device_class, network, points, reference),
                 "training": losses["stage_b"]["training"], "validation": losses["stage_b"]["validation"]})

@@ -16,7 +16,6 @@ BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 CELSIUS = 273.15
 WEIGHT_CURRENT = 10e-9
 WEIGHT_LEAST = 0.1
-KINDS = ("grid", "diagonal", "near")
 
 # Currents under 1 pA per fin lie inside ngspice's abstol of 1 pA, so their value is not determined
 # by the run. The target is held at that level times (1 - exp(-Vds / Vt)), the form of the off-state

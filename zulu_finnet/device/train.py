@@ -235,7 +235,8 @@ def run_fits(tasks, label, workers=None):
 def fit(corner, polarity, flavours, lam, seed, loader=None, perturb=False, temperature=None):
     """One network through the fit cache."""
     task = problem(corner, polarity, flavours, loader, temperature, perturb)
-    return run_fits([(f"{polarity}_{corner}", task, lam, seed)], "fit", workers=1)[0]
+    name = f"{polarity}_{'_'.join(flavours)}_{corner}"
+    return run_fits([(name, task, lam, seed)], "fit", workers=1)[0]
 
 
 # SELECTION
