@@ -267,3 +267,12 @@ its row in ``signoff/pending``.
      - Input pins are left out of the switched nets; both QN edges are measured in one transient at the
        smallest slew and load of the index, and the worse edge is used.
      - ``tests/test_bounds.py`` (the half-VDD rule at 0.49 and 0.51 of VDD).
+   * - A12
+     - A class is released on its 500 unseen points alone, and a grid corner can still miss: nmos_slvt_ss
+       meets 3.6% at the unseen points and is released, while its worst grid point (Vg 0.2 V, Vd 0.8 V,
+       Vs 0, NFIN 3) is 5.1% and 5.3% at NFIN 4. This is the case of DR13 on a class that passed.
+     - medium
+     - None yet. The design releases on the unseen points only, and a grid figure that gates the release
+       is a change of the specification that has not been made. The grid worst of every class stands in
+       the device report beside its release, so the gap is visible.
+     - ``reports/devices.md`` (grid points).
