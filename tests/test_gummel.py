@@ -160,6 +160,14 @@ class Judge(unittest.TestCase):
         self.assertEqual(verdict["current_at_zero_vgs"], 0.6)
         self.assertFalse(verdict["passed"])
 
+    def test_worst_gate_in_both_orders(self):
+        result = synthetic(kink=1.0, offset=2 * gummel.CURRENT_TOLERANCE)
+        backwards = {**result, "gate": result["gate"][::-1], "current": result["current"][::-1]}
+        for case in (result, backwards):
+            verdict = gummel.judge(case)
+            self.assertEqual((verdict["slope_jump_vgs"], verdict["current_at_zero_vgs"]), (0.6, 0.6))
+            self.assertAlmostEqual(verdict["slope_jump"], 0.5, places=6)
+
     def test_figures_per_gate(self):
         rows = gummel.figures(synthetic(kink=1.0))
         self.assertEqual([row["vgs"] for row in rows], list(gummel.GATE))
