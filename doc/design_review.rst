@@ -276,3 +276,50 @@ its row in ``signoff/pending``.
        is a change of the specification that has not been made. The grid worst of every class stands in
        the device report beside its release, so the gap is visible.
      - ``reports/devices.md`` (grid points).
+   * - A13
+     - A constraint bench that loads the state with edges of the table's slew runs 5 to 6 ns at 320 ps
+       slews with a 1 ps step, 5 to 7 s a run, and puts the SDFHx2 tables past the main job's time.
+     - medium
+     - Only the judged clock edge and the constrained pin's judged edge carry the table's slews. The
+       state-loading clock edge and, for hold, the pin's return to the captured level are 10 ps ramps
+       that settle 150 ps before the judged edge. The settled delay is taken with the pin two ramps and
+       200 ps away from the clock edge.
+     - ``tests/test_setup_hold.py`` (offsets between input thresholds, both orders of the hold
+       edges); ``tests/test_setup_spice.py`` (a bisection of a deck of its own with the state loaded
+       long before, within 0.5 ps).
+   * - A14
+     - The CI sample's constraint index is cut to 3 x 3 (5, 40 and 320 ps), while the committed sample
+       is compared byte for byte with what CI builds; a sample written from the full 7 x 7 tables would
+       fail that comparison, and one rebuilt from a separate CI run would not be the main job's.
+     - high
+     - The full search runs the CI index first, wave by wave exactly as CI does, and the rest after;
+       the sample stage builds the CI scope again from the pool cache into ``build/sample``. Arc rows of
+       the pending list are the full library's: on the cut index an arc that misses must have its row,
+       and no row is retired or has its figures checked there.
+     - ``tests/test_setup_hold.py`` (the CI index is the first phase); ``signoff run`` (``rebuilt``)
+       on CI's own build.
+   * - A15
+     - The fault command simulated every manifest arc of a faulty build; with the constraint tables that
+       is about 300 ANN runs a fault, about 3 minutes on 2 cores each, in a CI already near 40 minutes.
+     - medium
+     - Arcs are judged in the registry's order, clock to output first, and the command stops after the
+       first arc that misses, printing the entries it did not simulate. ``compare --manifest M
+       --every-arc`` simulates them all; the re-judging of the faults on the constraint arcs in the
+       README was made that way.
+     - ``tests/test_compare.py`` (the order, and the entries left after a miss).
+   * - A16
+     - Off the grid, the ANN table interpolated against a direct BSIM-CMG run also measures the index
+       itself: a coarse index fails an exact model.
+     - medium
+     - The BSIM-CMG table is interpolated at the same points and its own error is reported beside the
+       ANN's, so an index that needs points shows as such. The off-grid check is not run on the CI
+       sample's cut constraint index, which is not the library's; the main job runs it on every table.
+     - ``tests/test_offgrid.py``; the cell report (index's own off-grid error).
+   * - A17
+     - SDFHx2's SE changes the stored value only where D and SI differ; measured in one such state, the
+       other could be the tighter.
+     - medium
+     - SE setup and hold are searched in both states (D = 1, SI = 0 and D = 0, SI = 1) and each entry is
+       the larger. D is measured with SE = 0, SI = 0 and SI with SE = 1, D = 0 only, under ``when`` on
+       SE; the other side level of the unselected input is not measured.
+     - ``tests/test_setup_hold.py`` (the larger state in both orders).

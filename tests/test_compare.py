@@ -156,11 +156,11 @@ class CompareCell(unittest.TestCase):
 class JudgeManifest(unittest.TestCase):
     def test_passing_entries(self):
         entries = [entry("cell_rise"), entry("rise_transition")]
-        self.assertEqual(compare.judge_manifest(entries, loader=case_loader()), [])
+        self.assertEqual(compare.judge_manifest(entries, loader=case_loader()), ([], []))
 
     def test_listed_table_that_misses(self):
         entries = [entry("cell_rise"), entry("cell_fall")]
-        misses = compare.judge_manifest(entries, loader=case_loader())
+        misses, _ = compare.judge_manifest(entries, loader=case_loader())
         self.assertEqual([name for name, _ in misses], [entry("cell_fall")])
         self.assertAlmostEqual(misses[0][1]["worst_ps"], 6.0, places=12)
 
@@ -175,17 +175,40 @@ class JudgeManifest(unittest.TestCase):
             data["arcs"][ARC]["failures"] = failures
             return data
 
-        misses = compare.judge_manifest([entry("cell_rise")], loader=load)
+        misses, _ = compare.judge_manifest([entry("cell_rise")], loader=load)
         self.assertEqual(len(misses), 1)
         self.assertEqual(misses[0][1]["not_measured"], 1)
         self.assertEqual(misses[0][1]["reason"], "no falling crossing")
         self.assertEqual(misses[0][1]["worst_ps"], 0.0)
 
         nothing = [[float("nan")] * len(row) for row in reference]
-        misses = compare.judge_manifest([entry("cell_rise")],
-                                        loader=case_loader({("ann", "cell_rise"): nothing}))
+        misses, _ = compare.judge_manifest([entry("cell_rise")],
+                                           loader=case_loader({("ann", "cell_rise"): nothing}))
         self.assertEqual(misses[0][1]["not_measured"], 4)
         self.assertNotIn("worst_ps", misses[0][1])
+
+    def test_clock_to_output_first_and_stop_after_a_miss(self):
+        data = {model: json.loads((CASES / f"{model}.json").read_text()) for model in ("ann", "bsimcmg")}
+        for model in data:
+            setup = copy.deepcopy(data[model]["arcs"][ARC])
+            setup.update({"procedure": "setup_hold", "pin": "D", "timing_type": "setup_rising"})
+            setup["tables"] = {"rise_constraint": setup["tables"]["cell_rise"]}
+            data[model]["arcs"]["CLK/D/setup_rising"] = setup
+        asked = []
+
+        def load(model, corner, cell):
+            asked.append(model)
+            return copy.deepcopy(data[model])
+
+        setup_entry = f"{CELL}/tt/CLK/D/setup_rising/rise_constraint"
+        # the setup entry sorts first by name, but clock to output is judged first and misses (cell_fall)
+        misses, unjudged = compare.judge_manifest([setup_entry, entry("cell_fall")], load, stop_at_first_miss=True)
+        self.assertEqual([name for name, _ in misses], [entry("cell_fall")])
+        self.assertEqual(unjudged, [setup_entry])
+        misses, unjudged = compare.judge_manifest([setup_entry, entry("cell_fall")], load)
+        self.assertEqual((len(misses), unjudged), (1, []))
+        misses, unjudged = compare.judge_manifest([setup_entry, entry("cell_rise")], load, stop_at_first_miss=True)
+        self.assertEqual((misses, unjudged), ([], []))
 
     def test_empty_manifest_fails(self):
         with self.assertRaises(ValueError):

@@ -25,7 +25,9 @@ class Patches(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             copy = Path(folder) / "copy"
             shutil.copytree(ROOT / "zulu_finnet", copy / "zulu_finnet")
-            for path in sorted(FAULTS.glob("*.patch")):
+            shutil.copytree(ROOT / "weights", copy / "weights")
+            # Faults drawn at review and not caught yet stand in review/ and on the pending list.
+            for path in sorted(FAULTS.glob("*.patch")) + sorted((FAULTS / "review").glob("*.patch")):
                 with self.subTest(patch=path.name):
                     self.assertTrue(path.read_text().startswith("Deliberate test bug:"))
                     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(path)], cwd=copy,
@@ -37,3 +39,11 @@ class Patches(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ReviewFaults(unittest.TestCase):
+    def test_each_review_fault_stands_on_the_pending_list(self):
+        keys = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line.strip()]
+        for path in sorted((FAULTS / "review").glob("*.patch")):
+            with self.subTest(patch=path.name):
+                self.assertIn(f"zulu:fault:{path.stem}", keys)

@@ -285,3 +285,117 @@ class KitTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+# THE COMMITTED SAMPLE
+class SampleKeepsItsGroups(unittest.TestCase):
+    """The committed sample as it stood before the constraint arcs came in (a copy in tests/cases) against the
+    sample now: the header, the templates, each pin's own attributes and every timing group it held are
+    unchanged; new groups may be added (design review DR14)."""
+
+    BEFORE = CASES / "before_constraints"
+    SAMPLE = Path(__file__).resolve().parents[1] / "lib"
+
+    def compare(self, before, now):
+        self.assertEqual(before.attributes, now.attributes)
+        self.assertEqual(before.templates, now.templates)
+        self.assertEqual(before.operating_conditions, now.operating_conditions)
+        for cell in before.cells:
+            current = now.cell(cell.name)
+            self.assertEqual((cell.area, cell.sequential), (current.area, current.sequential))
+            for pin in cell.pins:
+                fresh = current.pin(pin.name)
+                for name in ("direction", "function", "clock", "capacitance", "rise_capacitance",
+                             "fall_capacitance", "max_capacitance"):
+                    self.assertEqual(getattr(pin, name), getattr(fresh, name), f"{pin.name} {name}")
+                for timing in pin.timings:
+                    self.assertIn(timing, fresh.timings, f"{pin.name} lost a timing group from {timing.related_pin}")
+
+    def test_both_models(self):
+        for model in ("bsimcmg", "ann"):
+            with self.subTest(model=model):
+                before = read_library(self.BEFORE / f"{model}_tt_DFFHQNx1_ASAP7_75t_R.lib")
+                now = read_library(self.SAMPLE / model / "tt" / "DFFHQNx1_ASAP7_75t_R.lib")
+                self.compare(before, now)
+
+    def test_a_changed_group_is_found(self):
+        before = read_library(self.BEFORE / "ann_tt_DFFHQNx1_ASAP7_75t_R.lib")
+        changed = read_library(self.BEFORE / "ann_tt_DFFHQNx1_ASAP7_75t_R.lib")
+        timing = changed.cell("DFFHQNx1_ASAP7_75t_R").pin("QN").timings[0]
+        table = timing.tables["cell_rise"]
+        values = [list(row) for row in table.values]
+        values[3][4] += 0.001
+        timing.tables["cell_rise"] = Table(table.index_1, table.index_2, values)
+        with self.assertRaises(AssertionError):
+            self.compare(before, changed)
+
+
+# ONE-FLOP DESIGN
+class OneFlop(unittest.TestCase):
+    """OpenSTA's setup and hold at flop/D against the library's tables interpolated by hand at 30 ps on D
+    and 60 ps on CLK, off the grid on both axes, on made-up tables whose corners all differ."""
+
+    INDEX = (5.0, 40.0, 320.0)
+    # At (30, 60): rows 5 and 40 at 25/35, columns 40 and 320 at 20/280.
+    VALUES = {"setup_rising": ([[10.0, 4.0, -12.0], [18.0, 10.0, -5.0], [43.0, 32.0, 10.0]],
+                               [[3.0, -8.0, -47.0], [10.0, -1.0, -41.0], [43.0, 31.0, -14.0]]),
+              "hold_rising": ([[-4.0, 1.0, 16.0], [-10.0, -5.0, 10.0], [-28.0, -21.0, -5.0]],
+                              [[12.0, 22.0, 56.0], [6.0, 16.0, 51.0], [-9.0, 1.0, 44.0]])}
+
+    def cell(self, kinds=("setup_rising", "hold_rising"), shift=0.0):
+        timings = []
+        for kind in kinds:
+            rise, fall = self.VALUES[kind]
+            timings.append(Timing("CLK", kind, tables={
+                "rise_constraint": Table(self.INDEX, self.INDEX, [[v + shift for v in row] for row in rise]),
+                "fall_constraint": Table(self.INDEX, self.INDEX, fall)}))
+        return Cell("DFFHQNx1_ASAP7_75t_R", 0.31, [
+            Pin("QN", "output", function="IQN", max_capacitance=40,
+                timings=[Timing("CLK", "rising_edge", "non_unate", tables=arc(17, 15))]),
+            Pin("CLK", "input", clock=True, capacitance=0.45),
+            Pin("D", "input", capacitance=0.5, timings=timings),
+        ], FlipFlop(clocked_on="CLK", next_state="D"))
+
+    def run_check(self, written, told):
+        from zulu_finnet import stages
+
+        with tempfile.TemporaryDirectory() as folder:
+            target = write_library(Path(folder) / "DFFHQNx1_ASAP7_75t_R.lib", Kit().header("tt"), "one_flop_case",
+                                   [written], GENERATOR)
+            stages.one_flop(told, target)
+            import json
+            return json.loads(target.with_suffix(".one_flop.json").read_text())
+
+    def test_hand_interpolation(self):
+        found = self.run_check(self.cell(), self.cell())
+        # setup rise: at CLK 40, 4 + 5/7 * 6 = 8.2857; at CLK 320, -12 + 5/7 * 7 = -7; then
+        # 8.2857 + 1/14 * (-15.2857) = 7.1939
+        self.assertAlmostEqual(found["setup rise"], 4 + 30 / 7 - (1 / 14) * (12 + 4 + 30 / 7 - 5), delta=1e-3)
+        # hold fall: at CLK 40, 22 - 5/7 * 6 = 17.7143; at CLK 320, 56 - 5/7 * 5 = 52.4286
+        self.assertAlmostEqual(found["hold fall"], 17.7143 + (52.4286 - 17.7143) / 14, delta=1e-3)
+        # with the axes exchanged the hold fall would be 6 + 10 * 5/7 - ... (about 11.9): far from this
+        self.assertGreater(found["hold fall"], 19.0)
+
+    def test_table_that_differs_just_past_the_limit_fails(self):
+        from zulu_finnet.stages import StageFailure
+
+        self.assertIn("setup rise", self.run_check(self.cell(shift=0.0005), self.cell()))
+        with self.assertRaises(StageFailure):
+            self.run_check(self.cell(shift=0.002), self.cell())
+
+    def test_missing_hold_is_seen(self):
+        from zulu_finnet.stages import StageFailure
+
+        found = self.run_check(self.cell(kinds=("setup_rising",)), self.cell(kinds=("setup_rising",)))
+        self.assertIsNone(found["hold rise"])
+        with self.assertRaises(StageFailure):
+            self.run_check(self.cell(kinds=("setup_rising",)), self.cell())
+
+    def test_missing_design_fails(self):
+        from zulu_finnet.liberty.tools import one_flop_checks
+
+        with tempfile.TemporaryDirectory() as folder:
+            target = write_library(Path(folder) / "flop.lib", Kit().header("tt"), "one_flop_case", [self.cell()],
+                                   GENERATOR)
+            with self.assertRaises(LibertyError):
+                one_flop_checks(target, Path(folder) / "absent.v", 30, 60)

@@ -71,7 +71,8 @@ class Check(unittest.TestCase):
 
     def check(self, rows, status=None):
         self.list.write_text("".join(f"{key} {reason}\n" for key, reason in rows.items()))
-        return pending.check(status or devices(), self.compare, self.manifest, path=self.list)
+        return pending.check(status or devices(), self.compare, self.manifest, self.compare / "manifest.json",
+                             path=self.list)
 
     def test_consistent_list_passes(self):
         self.assertEqual(self.check(ROWS), [])
@@ -151,7 +152,7 @@ class Check(unittest.TestCase):
     def test_garbled_list_fails(self):
         self.list.write_text(f"{PMOS}\n")
         with self.assertRaises(pending.PendingError):
-            pending.check(devices(), self.compare, self.manifest, path=self.list)
+            pending.check(devices(), self.compare, self.manifest, self.compare / "manifest.json", path=self.list)
 
 
 if __name__ == "__main__":

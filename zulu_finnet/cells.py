@@ -4,6 +4,19 @@ from .kit import CELL_SUFFIX
 
 
 @dataclass(frozen=True)
+class Constraint:
+    """A pin with setup and hold to the clock: its Liberty `when`, and the levels of the other data inputs
+    it is measured at. With more than one state, each entry is the worst over them."""
+    pin: str
+    when: str = None
+    states: tuple = ({},)
+
+    def __post_init__(self):
+        # Held as sorted (pin, level) pairs, so that a constraint can key a table of results.
+        object.__setattr__(self, "states", tuple(tuple(sorted(dict(state).items())) for state in self.states))
+
+
+@dataclass(frozen=True)
 class CellSpec:
     """A rising-edge flip-flop with one data input and an inverting output, and how it is characterised."""
     name: str
@@ -19,6 +32,7 @@ class CellSpec:
     sample_corners: tuple = ()
     configurations: tuple = ()
     fixed: dict = field(default_factory=dict)
+    constraints: tuple = ()
 
 
 # The six cells of the design; a cell enters the table below when its procedures are built.
@@ -29,6 +43,18 @@ KIT_CELLS = tuple(f"{name}{CELL_SUFFIX}" for name in
 CELLS = {
     f"DFFHQNx1{CELL_SUFFIX}": CellSpec(
         name=f"DFFHQNx1{CELL_SUFFIX}", group="ff", clock="CLK", data="D", output="QN", inverting=True,
-        inputs=("CLK", "D"), next_state="D", function="IQN", procedures=("clock_to_output", "pin_capacitance"),
-        sample_corners=("tt",), configurations=("bsimcmg", "ann")),
+        inputs=("CLK", "D"), next_state="D", function="IQN",
+        procedures=("clock_to_output", "pin_capacitance", "setup_hold"),
+        sample_corners=("tt",), configurations=("bsimcmg", "ann", "bsimcmg_release", "ann_release"),
+        constraints=(Constraint("D"),)),
+    # The scan flop: D is constrained while SE selects it and SI while SE selects SI. SE matters only where
+    # D and SI differ, so its entries are the worst of the two such states.
+    f"SDFHx2{CELL_SUFFIX}": CellSpec(
+        name=f"SDFHx2{CELL_SUFFIX}", group="ff", clock="CLK", data="D", output="QN", inverting=True,
+        inputs=("CLK", "SE", "D", "SI"), next_state="(SE & SI) | (!SE & D)", function="IQN",
+        procedures=("clock_to_output", "pin_capacitance", "setup_hold"),
+        configurations=("bsimcmg_release", "ann_release"), fixed={"SE": 0, "SI": 0},
+        constraints=(Constraint("D", when="!SE", states=({"SE": 0, "SI": 0},)),
+                     Constraint("SI", when="SE", states=({"SE": 1, "D": 0},)),
+                     Constraint("SE", states=({"D": 1, "SI": 0}, {"D": 0, "SI": 1})))),
 }

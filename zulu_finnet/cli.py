@@ -36,6 +36,10 @@ def main(argv=None):
     parser.add_argument("--model", choices=("bsimcmg", "ann"), action="append",
                         help="device model of the cell stages (default: both)")
     parser.add_argument("--manifest", help="compare: judge exactly the arcs of this manifest")
+    parser.add_argument("--every-arc", action="store_true",
+                        help="compare --manifest: simulate every arc, not only up to the first that misses")
+    parser.add_argument("--scope", choices=("full", "ci"),
+                        help="cell stages: the full constraint index, or the CI sample's cut one (default: full)")
     parser.add_argument("--corner", choices=plan.CORNERS, help="refit: the corner of the classes")
     parser.add_argument("--flavour", choices=plan.FLAVOURS, action="append", help="refit: a flavour to retrain")
     args = parser.parse_args(argv)

@@ -47,6 +47,24 @@ def arc_key(cell, corner, arc, edge):
     return f"zulu:arc:{cell}/{corner}/{arc}/{edge}"
 
 
+def table_miss(table):
+    """The measured figures of a table that misses: on the grid, off it, and points not measured."""
+    parts = []
+    on_grid = table.get("meets_on_grid", table["meets"])
+    if not on_grid:
+        if "worst_ps" in table:
+            parts.append(f"{table['worst_ps']:+.2f} ps ({table['worst_pct']:+.1f}%)")
+        if "not_measured" in table:
+            parts.append(f"not measured at {table['not_measured']} points")
+    found = table.get("offgrid")
+    if found is not None and not found["meets"]:
+        if "worst_ps" in found:
+            parts.append(f"off the grid {found['worst_ps']:+.2f} ps ({found['worst_pct']:+.1f}%)")
+        else:
+            parts.append(f"off the grid not measured at {found['not_measured']} points")
+    return " and ".join(parts)
+
+
 def expected(devices, comparisons):
     """Rows the build requires and rows it forbids, from the device check and the arc comparison."""
     required, forbidden = {}, set()
@@ -67,30 +85,38 @@ def expected(devices, comparisons):
                 else:
                     tables = data["tables"]
                     required[key] = ", ".join(
-                        f"{table} {tables[table]['worst_ps']:+.2f} ps ({tables[table]['worst_pct']:+.1f}%)"
+                        f"{table} {table_miss(tables[table])}"
                         for table in arc_edges(data)[edge] if table in tables and not tables[table]["meets"])
     return required, forbidden
 
 
-def check(devices, compare_folder, manifest, path=PENDING):
-    """Problems that fail CI: a missing or stale row, an accuracy gate on the list, a stale manifest."""
+def check(devices, compare_folder, manifest, built, path=PENDING):
+    """Problems that fail CI: a missing or stale row, an accuracy gate on the list, a stale manifest.
+
+    The rows of arcs are the full library's. A comparison on the CI sample's cut constraint index finds the
+    same entries at its points as the full one, and no more: there an arc that misses must have its row,
+    but a row is neither retired nor checked for its figures, which are the full table's."""
     rows = read(path)
     keys = {key for key, _ in rows}
     problems = [f"accuracy check {key} stands on the pending list" for key in accuracy_rows(rows)]
     comparisons = [json.loads(file.read_text()) for file in sorted(compare_folder.glob("*/*.json"))]
     if not comparisons:
         problems.append(f"no comparison under {compare_folder}")
+    scopes = {result.get("scope", "full") for result in comparisons}
+    if len(scopes) > 1:
+        problems.append(f"comparisons of more than one index scope under {compare_folder}")
+    cut = "ci" in scopes
     required, forbidden = expected(devices, comparisons)
     reasons = dict(rows)
     for key, measured in sorted(required.items()):
         if key not in keys:
             problems.append(f"{key} misses ({measured}) but is not on the pending list")
-        elif not reasons[key].startswith(measured):
+        elif not reasons[key].startswith(measured) and not (cut and key.startswith("zulu:arc:")):
             problems.append(f"{key} must give its measured error: its reason should begin '{measured}'")
     for key in sorted(forbidden & keys):
-        problems.append(f"{key} meets its bound and must leave the pending list")
+        if not (cut and key.startswith("zulu:arc:")):
+            problems.append(f"{key} meets its bound and must leave the pending list")
 
-    built = compare_folder / "manifest.json"
     if not built.is_file():
         problems.append(f"built manifest missing: {built}")
     elif not manifest.is_file():

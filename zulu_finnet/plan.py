@@ -8,6 +8,8 @@ FLAVOURS = tuple(KIT_FLAVOURS)
 TRAIN_NFINS = (1, 2, 3)
 SWEEP_NFINS = (1, 2, 3, 4)
 CELL_CORNERS = ("tt",)
+# The CI sample's constraint tables: these positions of the kit's 7-point slew index on both axes.
+CI_CONSTRAINT_POSITIONS = (0, 3, 6)
 CELLS = tuple(CELL_TABLE)
 SAMPLE = tuple((corner, name) for name, spec in CELL_TABLE.items() for corner in spec.sample_corners)
 

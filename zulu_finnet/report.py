@@ -239,27 +239,89 @@ def cells(run):
         "",
         f"Made by {run}, from the characterisation of the same build folder.",
         "",
-        "Each ANN table entry is compared with the BSIM-CMG entry at the same slew and load. The bound is "
+        "Each ANN table entry is compared with the BSIM-CMG entry at the same index point. The bound is "
         "max(5%, 2 ps) per entry. The worst entry is the one that uses most of its bound; its error is "
-        "ANN less BSIM-CMG. An edge (delay and transition) of the ANN library is written only when both of "
-        "its tables meet the bound.",
+        "ANN less BSIM-CMG. Off the grid, the ANN table is interpolated bilinearly, as OpenSTA does, at 10 "
+        "points per table (each in its own grid cell, off the grid on both axes, one in the last cell) and "
+        "compared with direct BSIM-CMG runs there; the index's own error is the BSIM-CMG table interpolated "
+        "against the same runs. An edge of the ANN library (delay and transition, or one constraint table) "
+        "is written only when its tables meet the bound on the grid and off it.",
         "",
-        "| Cell | Corner | Arc | Table | Worst error (ps) | Worst error (%) | At slew (ps), load (fF) | "
-        "Share of bound | Largest abs (ps) | Meets |",
+        "Constraint points are (constrained pin slew, clock slew) in ps; delay points are (clock slew in ps, "
+        "load in fF). Setup and hold use the 10% pushout criterion with a 0.72 fF load.",
+        "",
+        "## Worst ANN error per arc type",
+        "",
+        "| Cell | Corner | Arc type | Worst on the grid (ps) | (%) | At | Table | Worst off the grid (ps) | (%) | At |",
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
+    details = ["", "## Every table", "",
+               "| Cell | Corner | Arc | Table | Worst error (ps) | Worst error (%) | At | Share of bound | "
+               "Largest abs (ps) | Off grid (ps) | Off grid (%) | Index's own off-grid error (ps) | Meets |",
+               "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    runs = ["", "## Search runs per constraint point", "",
+            "Each entry costs one run with the input settled and the runs of its bracket search (two ends, any "
+            "doublings, bisection below 0.25 ps).", "",
+            "| Cell | Corner | Model | Arc | Table | Points | Mean runs | Most runs |", "|---|---|---|---|---|---|---|---|"]
+    for corner in plan.CELL_CORNERS:
+        for cell in plan.CELLS:
+            try:
+                result = compare.load(corner, cell)
+            except FileNotFoundError:
+                continue
+            short = cell.split("_")[0]
+            worst = {}
+            for arc, data in result["arcs"].items():
+                timing_type = arc.split("/")[2].split("(")[0]
+                for table, e in data["tables"].items():
+                    kind = timing_type if "constraint" in table else \
+                        f"{timing_type} {'transition' if 'transition' in table else 'delay'}"
+                    entry = worst.setdefault(kind, {"grid": None, "off": None})
+                    if "bound_used" in e and (entry["grid"] is None or e["bound_used"] > entry["grid"][0]["bound_used"]):
+                        entry["grid"] = (e, arc, table)
+                    off = e.get("offgrid")
+                    if off and "bound_used" in off and (entry["off"] is None or
+                                                        off["bound_used"] > entry["off"][0]["bound_used"]):
+                        entry["off"] = (off, arc, table)
+                    grid_text = (f"{e['worst_ps']:+.2f} | {e['worst_pct']:+.1f} | {e['index_1']:g}, {e['index_2']:g} | "
+                                 f"{e['bound_used']:.2f} | {e['largest_abs_ps']:.2f}") if "worst_ps" in e else \
+                        f"not measured at {e.get('not_measured')} points | | | |"
+                    off_text = (f"{off['worst_ps']:+.2f} | {off['worst_pct']:+.1f} | {off['index_error_worst_ps']:+.2f}"
+                                if off and "worst_ps" in off else
+                                ("not measured | |" if off else "not run | |"))
+                    details.append(f"| {short} | {corner} | {arc} | {table} | {grid_text} | {off_text} | "
+                                   f"{'yes' if e['meets'] else 'no'} |")
+            for kind, entry in worst.items():
+                cells_text = []
+                if entry["grid"]:
+                    e, arc, table = entry["grid"]
+                    cells_text.append(f"{e['worst_ps']:+.2f} | {e['worst_pct']:+.1f} | {e['index_1']:g}, "
+                                      f"{e['index_2']:g} | {arc} {table}")
+                else:
+                    cells_text.append("not measured | | |")
+                if entry["off"]:
+                    off, arc, table = entry["off"]
+                    cells_text.append(f"{off['worst_ps']:+.2f} | {off['worst_pct']:+.1f} | "
+                                      f"{off['point'][0]:.3g}, {off['point'][1]:.3g} ({table})")
+                else:
+                    cells_text.append("not run | |")
+                lines.append(f"| {short} | {corner} | {kind} | {' | '.join(cells_text)} |")
+            for model in ("bsimcmg", "ann"):
+                data = characterise.load(model, corner, cell)
+                for arc, values in data["arcs"].items():
+                    for table, states in values.get("runs", {}).items():
+                        counts = [n for grid in states.values() for row in grid for n in row if n]
+                        if counts:
+                            runs.append(f"| {short} | {corner} | {model} | {arc} | {table} | {len(counts)} | "
+                                        f"{sum(counts) / len(counts):.1f} | {max(counts)} |")
+    lines += details + runs
     excursions = []
     capacitances = []
     for corner in plan.CELL_CORNERS:
         for cell in plan.CELLS:
-            result = compare.load(corner, cell)
+            if not compare.path(corner, cell).is_file():
+                continue
             short = cell.split("_")[0]
-            for arc, data in result["arcs"].items():
-                for table, e in data["tables"].items():
-                    lines.append(f"| {short} | {corner} | {arc} | {table} | {e['worst_ps']:+.2f} | "
-                                 f"{e['worst_pct']:+.1f} | {e['index_1']:g}, {e['index_2']:g} | "
-                                 f"{e['bound_used']:.2f} | {e['largest_abs_ps']:.2f} | "
-                                 f"{'yes' if e['meets'] else 'no'} |")
             reference = characterise.load("bsimcmg", corner, cell)
             ann = characterise.load("ann", corner, cell)
             for pin, values in reference["capacitance"].items():

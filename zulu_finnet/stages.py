@@ -13,7 +13,7 @@ from . import bench, bounds
 from . import characterise as characterise_module
 from . import compare as compare_module
 from . import liberty as liberty_module
-from . import netlist, pending as pending_module, plan, pool, report
+from . import netlist, offgrid as offgrid_module, pending as pending_module, plan, pool, report
 from .arcs import PROCEDURES
 from .cells import CELLS
 from .device import gummel, sweep as sweep_module, train as train_module
@@ -389,29 +389,72 @@ def netlists(args=None):
                 netlist.write(kit, cell, corner, model, thresholds(corner) if model == "ann" else None)
 
 
-def characterise(args=None):
+def _scope(args):
+    return getattr(args, "scope", None) or "full"
+
+
+def _cells(scope):
+    """(corner, cell) of a scope: every cell of the plan in the full one, the CI sample in the CI one."""
+    if scope == "ci":
+        return list(plan.SAMPLE)
+    return [(corner, cell) for corner in plan.CELL_CORNERS for cell in plan.CELLS]
+
+
+def characterise(args=None, folder=BUILD):
     kit = Kit()
-    for corner in plan.CELL_CORNERS:
-        for cell in plan.CELLS:
-            for model in _models(args):
-                characterise_module.characterise(cell, corner, model, kit)
+    scope = _scope(args)
+    for corner, cell in _cells(scope):
+        for model in _models(args):
+            characterise_module.characterise(cell, corner, model, kit, scope, folder)
 
 
-def compare(args=None):
+def compare(args=None, folder=BUILD):
+    """Every ANN table against BSIM-CMG on the grid and off it, the manifest of the CI sample's written
+    tables, and the cell report."""
     if args is not None and getattr(args, "manifest", None):
-        return judge_manifest(args.manifest)
-    for corner in plan.CELL_CORNERS:
-        for cell in plan.CELLS:
-            compare_module.run(corner, cell)
-    entries = [entry for corner in plan.CELL_CORNERS for cell in plan.CELLS
-               for entry in compare_module.manifest_entries(compare_module.load(corner, cell))]
-    target = BUILD / "compare" / "manifest.json"
+        return judge_manifest(args.manifest, getattr(args, "every_arc", False))
+    kit = Kit()
+    scope = _scope(args)
+    for corner, cell in _cells(scope):
+        header = kit.header(corner)
+        full_index = {"clock_to_output": tuple(map(tuple, header.delay_index)),
+                      "setup_hold": tuple(map(tuple, header.constraint_index))}
+        ann = characterise_module.load("ann", corner, cell, folder)
+        reference = characterise_module.load("bsimcmg", corner, cell, folder)
+        cm = bench.cell_model(kit, cell, corner, "bsimcmg")
+        found = offgrid_module.run_cell(cm, CELLS[cell], ann, reference, full_index)
+        offgrid_module.write(found, corner, cell, folder)
+        compare_module.run(corner, cell, folder, offgrid_module.tables_of(found))
+    entries = [entry for corner, cell in plan.SAMPLE
+               for entry in compare_module.manifest_entries(compare_module.load(corner, cell, folder))]
+    target = folder / "compare" / "manifest.json"
     target.write_text(json.dumps(entries, indent=1) + "\n")
-    report.cells(run_name("compare"))
+    if folder == BUILD:
+        report.cells(run_name("compare"))
 
 
-def judge_manifest(path):
-    """The fault check: the ANN arcs of the committed manifest, simulated afresh, against BSIM-CMG."""
+class _FreshArcs(dict):
+    """The ANN arcs of one cell, each simulated afresh from the BSIM-CMG arc when first asked for."""
+
+    def __init__(self, cm, spec, reference):
+        super().__init__()
+        self.cm, self.spec, self.reference = cm, spec, reference
+
+    def __contains__(self, name):
+        return name in self.reference["arcs"]
+
+    def __missing__(self, name):
+        arc = self.reference["arcs"][name]
+        tables, failures = PROCEDURES[arc["procedure"]].remeasure(self.cm, self.spec, arc)
+        self[name] = {"procedure": arc["procedure"], "tables": tables, "failures": failures}
+        return self[name]
+
+
+def judge_manifest(path, every_arc=False):
+    """The fault check: the ANN arcs of the committed manifest, simulated afresh, against BSIM-CMG.
+
+    Arcs are simulated in the registry's order, clock to output first, and the check stops after the first
+    arc that misses, since the verdict is then known; every_arc simulates and prints them all."""
     source = ROOT / path
     if not source.is_file():
         raise StageFailure(f"manifest missing: {path}")
@@ -420,21 +463,16 @@ def judge_manifest(path):
     fresh = {}
 
     def loader(model, corner, cell):
+        reference = characterise_module.load("bsimcmg", corner, cell)
         if model == "bsimcmg":
-            return characterise_module.load(model, corner, cell)
+            return reference
         if (corner, cell) not in fresh:
-            reference = characterise_module.load("bsimcmg", corner, cell)
-            spec = CELLS[cell]
             cm = bench.cell_model(kit, cell, corner, "ann")
-            arcs = {}
-            for name, arc in reference["arcs"].items():
-                tables, failures = PROCEDURES[arc["procedure"]].remeasure(cm, spec, arc)
-                arcs[name] = {"procedure": arc["procedure"], "tables": tables, "failures": failures}
-            fresh[corner, cell] = {"arcs": arcs}
+            fresh[corner, cell] = {"arcs": _FreshArcs(cm, CELLS[cell], reference)}
         return fresh[corner, cell]
 
     try:
-        misses = compare_module.judge_manifest(entries, loader)
+        misses, unjudged = compare_module.judge_manifest(entries, loader, stop_at_first_miss=not every_arc)
     except (ValueError, FileNotFoundError) as error:
         raise StageFailure(str(error)) from error
     for entry, error in misses:
@@ -445,45 +483,99 @@ def judge_manifest(path):
         if "not_measured" in error:
             parts.append(f"not measured at {error['not_measured']} points: {error['reason']}")
         print(f"arc beyond bound: {entry} {'; '.join(parts)}", flush=True)
+    for entry in unjudged:
+        print(f"not simulated, an earlier arc already misses: {entry}", flush=True)
     if misses:
-        raise StageFailure(f"{len(misses)} of {len(entries)} manifest tables miss the bound")
+        raise StageFailure(f"{len(misses)} of {len(entries)} manifest tables miss the bound"
+                           + (f" ({len(unjudged)} not simulated)" if unjudged else ""))
     print(f"all {len(entries)} manifest tables meet the bound", flush=True)
 
 
-def liberty(args=None):
+def liberty(args=None, folder=BUILD):
     kit = Kit()
-    for corner in plan.CELL_CORNERS:
+    for corner, cell in _cells(_scope(args)):
         header = kit.header(corner)
-        for cell in plan.CELLS:
-            for model in _models(args):
-                data = characterise_module.load(model, corner, cell)
-                keep = None
-                if model == "ann":
-                    keep = compare_module.load(corner, cell)
-                built = liberty_cell(kit, cell, data, keep)
-                target = BUILD / "lib" / model / corner / f"{cell}.lib"
-                target.parent.mkdir(parents=True, exist_ok=True)
-                library_name = f"zulu_finnet_{model}_{corner}_{cell.removesuffix(CELL_SUFFIX)}"
-                liberty_module.write_library(target, header, library_name, [built],
-                                             f"{GENERATOR} liberty")
-                liberty_module.check_with_opensta([target])
-                liberty_module.check_with_yosys([target])
+        for model in _models(args):
+            data = characterise_module.load(model, corner, cell, folder)
+            keep = None
+            if model == "ann":
+                keep = compare_module.load(corner, cell, folder)
+            built = liberty_cell(kit, cell, data, keep)
+            target = folder / "lib" / model / corner / f"{cell}.lib"
+            target.parent.mkdir(parents=True, exist_ok=True)
+            library_name = f"zulu_finnet_{model}_{corner}_{cell.removesuffix(CELL_SUFFIX)}"
+            liberty_module.write_library(target, header, library_name, [built], f"{GENERATOR} liberty")
+            liberty_module.check_with_opensta([target])
+            liberty_module.check_with_yosys([target])
+            if any(constraint.pin == "D" for constraint in CELLS[cell].constraints):
+                one_flop(built, target)
+
+
+# Both off the constraint grid, so OpenSTA interpolates on both axes.
+ONE_FLOP_SLEWS = (30.0, 60.0)
+
+
+def one_flop(built, target):
+    """OpenSTA on a one-flop design: D is a checked endpoint wherever the library holds its setup and hold,
+    each at the library's table interpolated at the slews set (30 ps on D, 60 ps on CLK)."""
+    from .liberty import interpolate
+    from .liberty.tools import one_flop_checks, one_flop_design
+
+    spec = CELLS[built.name]
+    design = target.with_suffix(".one_flop.v")
+    design.write_text(one_flop_design(built.name, spec.inputs, spec.clock, "D", spec.output))
+    found = one_flop_checks(target, design, *ONE_FLOP_SLEWS)
+    expected = {}
+    for timing in built.pin("D").timings:
+        check = timing.timing_type.split("_")[0]
+        for table_name, table in timing.tables.items():
+            edge = table_name.split("_")[0]
+            if (check, edge) in expected:
+                raise StageFailure(f"{target.name}: D holds more than one {check} {edge} table")
+            expected[check, edge] = interpolate(table, *ONE_FLOP_SLEWS)
+    rows = {}
+    for key, value in sorted(found.items()):
+        want = expected.get(key)
+        if (value is None) != (want is None) or (value is not None and abs(value - want) > 1e-3):
+            raise StageFailure(f"{target.name}: OpenSTA's library {key[0]} time for a {key[1]} D is {value}, the "
+                               f"library's table gives {want}")
+        rows[f"{key[0]} {key[1]}"] = value
+    target.with_suffix(".one_flop.json").write_text(json.dumps(rows, indent=1) + "\n")
 
 
 def sample(args=None):
+    """The CI sample, built as CI builds it (its cut constraint index) from the main job's cache, into
+    build/sample; its Liberty files and manifest are the committed ones."""
+    ci_args = _ci_args(args)
+    folder = BUILD / "sample"
+    characterise(ci_args, folder)
+    compare(ci_args, folder)
+    liberty(ci_args, folder)
     for corner, cell in plan.SAMPLE:
         for model in plan.MODELS:
-            source = BUILD / "lib" / model / corner / f"{cell}.lib"
+            source = folder / "lib" / model / corner / f"{cell}.lib"
             target = SAMPLE / model / corner / f"{cell}.lib"
             target.parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(source, target)
-    shutil.copy(BUILD / "compare" / "manifest.json", MANIFEST)
+    shutil.copy(folder / "compare" / "manifest.json", MANIFEST)
     DEVICE_CONFIG.write_text(device_config(device_status()))
+
+
+def _ci_args(args):
+    import argparse
+
+    values = dict(vars(args)) if args is not None else {}
+    values["scope"] = "ci"
+    return argparse.Namespace(**values)
 
 
 def pending(args=None):
     status = device_status()
-    problems = pending_module.check(status, BUILD / "compare", MANIFEST)
+    # The main job's manifest is its CI sample's; CI's is its own build's.
+    built = BUILD / "sample" / "compare" / "manifest.json"
+    if not built.is_file():
+        built = BUILD / "compare" / "manifest.json"
+    problems = pending_module.check(status, BUILD / "compare", MANIFEST, built)
     if not DEVICE_CONFIG.is_file() or DEVICE_CONFIG.read_text() != device_config(status):
         problems.append(f"{DEVICE_CONFIG.relative_to(ROOT)} does not hold exactly the released classes of the "
                         "device check; run the main job and commit")
@@ -501,7 +593,7 @@ def _timed(stages, args):
 
 
 def ci(args=None):
-    _timed((sweep, train, veriloga, verify, netlists, characterise, compare, liberty, pending), args)
+    _timed((sweep, train, veriloga, verify, netlists, characterise, compare, liberty, pending), _ci_args(args))
 
 
 def main_job(args=None):

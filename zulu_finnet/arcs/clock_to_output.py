@@ -116,7 +116,7 @@ def tables(cm, spec, slews, loads, keep_failures=False):
     return arc, tables, excursion, retried, failures
 
 
-def characterise(cm, spec, header):
+def characterise(cm, spec, header, scope="full", reference=None):
     """The clock-to-output arc of a flip-flop over the header's delay index."""
     slews = tuple(header.delay_index[0])
     loads = tuple(header.delay_index[1])
@@ -132,3 +132,26 @@ def remeasure(cm, spec, arc):
     """The tables of one characterised arc, simulated afresh on the same index; failed points are kept."""
     _, tables_ps, _, _, failures = tables(cm, spec, tuple(arc["index_1"]), tuple(arc["index_2"]), keep_failures=True)
     return {key: value.tolist() for key, value in tables_ps.items()}, failures
+
+
+def direct(cm, spec, arc, points):
+    """The arc's tables at off-grid (slew, load) points in ps; a failed point is NaN. Returns
+    (tables, failures)."""
+    jobs = [job(cm, s * PS, c * FF, spec.clock, spec.data, spec.output,
+                fixed={pin: level * cm.vdd for pin, level in spec.fixed.items()}) for s, c in points]
+    results = pool.run_all(jobs, keep_failures=True)
+    out = {name: [] for name in TABLES}
+    failures = []
+    for (s, c), result in zip(points, results):
+        try:
+            if isinstance(result, Exception):
+                raise result
+            figures = measure_point(cm, result, s * PS, c * FF, spec.clock, spec.output, spec.inverting)
+        except (pool.SimulationError, measure.MeasureError) as error:
+            failures.append({"point": [s, c], "reason": str(error)})
+            for name in TABLES:
+                out[name].append(float("nan"))
+            continue
+        for name in TABLES:
+            out[name].append(figures[name] / PS)
+    return out, failures

@@ -41,7 +41,7 @@ def largest_capacitance(measured):
     return out
 
 
-def characterise(cm, spec, header):
+def characterise(cm, spec, header, scope="full", reference=None):
     """Rise and fall capacitance of every input, the largest over the static states of the other inputs."""
     jobs = []
     plan = []

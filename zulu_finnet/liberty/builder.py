@@ -6,7 +6,7 @@ from .model import Cell, FlipFlop, Pin, Table, Timing
 def liberty_cell(kit, cell, data, comparison=None):
     """The cell's Liberty view; with a comparison, only the edges that meet the bound are written."""
     spec = CELLS[cell]
-    timings = []
+    timings = {}
     for name, arc in data["arcs"].items():
         tables = {}
         for edge, names in PROCEDURES[arc["procedure"]].EDGES.items():
@@ -15,16 +15,19 @@ def liberty_cell(kit, cell, data, comparison=None):
             for table in names:
                 tables[table] = Table(arc["index_1"], arc["index_2"], arc["tables"][table])
         if tables:
-            timings.append(Timing(related_pin=arc["related_pin"], timing_type=arc["timing_type"],
-                                  timing_sense="non_unate", tables=tables))
+            # Delay arcs are non_unate (the clock edge sets either output edge); constraints have no sense.
+            sense = "non_unate" if arc["pin"] == spec.output else None
+            timings.setdefault(arc["pin"], []).append(
+                Timing(related_pin=arc["related_pin"], timing_type=arc["timing_type"], timing_sense=sense,
+                       when=arc.get("when"), tables=tables))
     pins = []
     for pin in spec.inputs:
         cap = data["capacitance"][pin]
         pins.append(Pin(name=pin, direction="input", clock=pin == spec.clock,
                         capacitance=max(cap["rise"], cap["fall"]),
-                        rise_capacitance=cap["rise"], fall_capacitance=cap["fall"]))
-    loads = [load for arc in data["arcs"].values() for load in arc["index_2"]]
+                        rise_capacitance=cap["rise"], fall_capacitance=cap["fall"], timings=timings.get(pin, [])))
+    loads = [load for arc in data["arcs"].values() if arc["pin"] == spec.output for load in arc["index_2"]]
     pins.append(Pin(name=spec.output, direction="output", function=spec.function,
-                    max_capacitance=max(loads), timings=timings))
+                    max_capacitance=max(loads), timings=timings.get(spec.output, [])))
     return Cell(name=cell, area=kit.area(cell), pins=pins,
                 sequential=FlipFlop(clocked_on=spec.clock, next_state=spec.next_state))

@@ -50,3 +50,45 @@ def check_with_yosys(paths):
     files = _paths(paths)
     script = "; ".join(f'read_liberty -lib "{p}"' for p in files)
     return _run(["yosys", "-Q", "-p", script], dict(os.environ), "Yosys")
+
+
+# ONE-FLOP DESIGN
+ONE_FLOP_SCRIPT = ROOT / "tcl" / "one_flop.tcl"
+CHECK_LINE = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+-?\d+(?:\.\d+)?\s+library (setup|hold) time\s*$")
+
+
+def one_flop_design(cell, inputs, clock, data, output):
+    """Verilog of module one_flop: one instance of the cell, each pin on a port of its own name in lower case."""
+    ports = [pin.lower() for pin in (*inputs, output)]
+    lines = [f"module one_flop ({', '.join(ports)});"]
+    lines += [f"  input {pin.lower()};" for pin in inputs]
+    lines += [f"  output {output.lower()};",
+              f"  {cell} flop ({', '.join(f'.{pin}({pin.lower()})' for pin in (*inputs, output))});",
+              "endmodule"]
+    if clock.lower() != "clk" or data.lower() != "d":
+        raise LibertyError("the one-flop script names its clock clk and its data d")
+    return "\n".join(lines) + "\n"
+
+
+def one_flop_checks(path, design, d_slew, clock_slew):
+    """OpenSTA's library setup and hold time at flop/D for a rising and a falling D, in the library's time
+    unit: {("setup" or "hold", "rise" or "fall"): value, or None where OpenSTA finds no path}. A report
+    that has neither its check line nor 'No paths found' fails."""
+    file = _paths(path)[0]
+    env = dict(os.environ, LIBERTY_FILE=str(file), DESIGN=str(design), D_SLEW=f"{d_slew:g}",
+               CLK_SLEW=f"{clock_slew:g}")
+    output = _run(["sta", "-no_init", "-no_splash", "-exit", str(ONE_FLOP_SCRIPT)], env, "OpenSTA")
+    sections = re.split(r"^=== (max|min) (rise|fall)\s*$", output, flags=re.M)
+    found = {}
+    for kind, edge, text in zip(sections[1::3], sections[2::3], sections[3::3]):
+        check = "setup" if kind == "max" else "hold"
+        values = [float(m.group(1)) for m in map(CHECK_LINE.match, text.splitlines()) if m and m.group(2) == check]
+        if len(values) > 1:
+            raise LibertyError(f"OpenSTA reports {len(values)} library {check} times for a {edge} D in {file.name}")
+        if not values and "No paths found" not in text:
+            raise LibertyError(f"OpenSTA's {check} report for a {edge} D in {file.name} has no check line")
+        # The delay column subtracts a setup time from the capturing edge and adds a hold time to it.
+        found[check, edge] = (-values[0] if check == "setup" else values[0]) if values else None
+    if len(found) != 4:
+        raise LibertyError(f"OpenSTA's one-flop report of {file.name} has {len(found)} of 4 sections")
+    return found

@@ -1,0 +1,91 @@
+import math
+import unittest
+
+import numpy as np
+
+from zulu_finnet import offgrid
+
+# Made-up index and tables; every corner differs.
+INDEX_1 = [10.0, 30.0, 70.0, 150.0]
+INDEX_2 = [1.0, 3.0, 9.0]
+TABLE = [[12.0, 15.0, 21.0], [16.0, 20.0, 28.0], [23.0, 28.0, 41.0], [42.0, 60.0, 90.0]]
+
+
+class Points(unittest.TestCase):
+    def test_seven_point_grid(self):
+        index = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+        loads = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
+        at = offgrid.points(index, loads)
+        self.assertEqual(len(at), 10)
+        cells = set()
+        for x, y in at:
+            self.assertNotIn(x, index)
+            self.assertNotIn(y, loads)
+            i = np.searchsorted(index, x) - 1
+            j = np.searchsorted(loads, y) - 1
+            cells.add((i, j))
+        self.assertEqual(len(cells), 10)
+        self.assertIn((5, 5), cells)
+        self.assertIn((math.sqrt(160 * 320), math.sqrt(23.04 * 46.08)), at)
+
+    def test_fixed_draw(self):
+        self.assertEqual(offgrid.points(INDEX_1, INDEX_2), offgrid.points(INDEX_1, INDEX_2))
+
+    def test_small_grid_gives_one_point_per_cell(self):
+        self.assertEqual(len(offgrid.points(INDEX_1, INDEX_2)), 6)
+
+    def test_middle_of_a_signed_axis(self):
+        self.assertEqual(offgrid.middle([-10.0, 30.0], 0), 10.0)
+
+    def test_one_point_axis_fails(self):
+        with self.assertRaises(ValueError):
+            offgrid.points([5.0], INDEX_2)
+
+
+class Judge(unittest.TestCase):
+    def test_hand_interpolation(self):
+        # x = 50 halfway from 30 to 70, y = 6 halfway from 3 to 9: (20 + 28 + 28 + 41) / 4 = 29.25
+        result = offgrid.judge(TABLE, TABLE, INDEX_1, INDEX_2, [(50.0, 6.0)], [29.25])
+        self.assertAlmostEqual(result["ann_ps"][0], 29.25, places=12)
+        self.assertAlmostEqual(result["worst_ps"], 0.0, places=12)
+        self.assertTrue(result["meets"])
+
+    def test_last_interval(self):
+        # dx = (130 - 70) / 80 = 3/4, dy = (7 - 3) / 6 = 2/3:
+        # 1/4 * 1/3 * 28 + 3/4 * 1/3 * 60 + 3/4 * 2/3 * 90 + 1/4 * 2/3 * 41
+        expected = 28 / 12 + 60 / 4 + 90 / 2 + 41 / 6
+        result = offgrid.judge(TABLE, TABLE, INDEX_1, INDEX_2, [(130.0, 7.0)], [expected])
+        self.assertAlmostEqual(result["ann_ps"][0], expected, places=12)
+
+    def test_just_past_the_bound(self):
+        # at 29.25 ps the bound is 2 ps; at 100 ps it is 5 ps
+        for shift, meets in ((2.0, True), (2.01, False), (-2.01, False)):
+            with self.subTest(shift=shift):
+                result = offgrid.judge(TABLE, TABLE, INDEX_1, INDEX_2, [(50.0, 6.0)], [29.25 - shift])
+                self.assertEqual(result["meets"], meets)
+
+    def test_worst_point_in_both_orders(self):
+        at = [(50.0, 6.0), (20.0, 2.0)]
+        at_second = offgrid.judge(TABLE, TABLE, INDEX_1, INDEX_2, at, [29.25 - 1.0, 15.75 - 1.5])
+        self.assertEqual(at_second["point"], [20.0, 2.0])
+        at_first = offgrid.judge(TABLE, TABLE, INDEX_1, INDEX_2, at, [29.25 - 1.5, 15.75 - 1.0])
+        self.assertEqual(at_first["point"], [50.0, 6.0])
+
+    def test_index_error_is_reported_apart(self):
+        ann = [[value + 1.0 for value in row] for row in TABLE]
+        result = offgrid.judge(ann, TABLE, INDEX_1, INDEX_2, [(50.0, 6.0)], [29.25])
+        self.assertAlmostEqual(result["worst_ps"], 1.0, places=12)
+        self.assertAlmostEqual(result["index_error_worst_ps"], 0.0, places=12)
+
+    def test_missing_direct_value_fails(self):
+        result = offgrid.judge(TABLE, TABLE, INDEX_1, INDEX_2, [(50.0, 6.0), (20.0, 2.0)], [29.25, math.nan])
+        self.assertFalse(result["meets"])
+        self.assertEqual(result["not_measured"], 1)
+
+    def test_wrong_count_fails(self):
+        with self.assertRaises(ValueError):
+            offgrid.judge(TABLE, TABLE, INDEX_1, INDEX_2, [(50.0, 6.0)], [29.25, 1.0])
+
+
+if __name__ == "__main__":
+    unittest.main()

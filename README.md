@@ -19,6 +19,10 @@ scipy, pandas, joblib and matplotlib from PyPI on first use.
 | `make all` | the main job: sweeps, lambda and seed selection, fits, committed weights, unseen-point check, Verilog-A, netlists, characterisation on both models, comparison, Liberty and the committed sample |
 | `make test` | the tests: unit tests, the CI sample built afresh, and `signoff run` on both libraries and on the device bench |
 
+The release configurations `signoff/bsimcmg_release.toml` and `signoff/ann_release.toml` judge the whole
+library that `make all` writes under `build/lib/` (DFFHQNx1 and SDFHx2 at tt so far); CI does not build that
+library and does not run them.
+
 `.ci/run` installs what the machine lacks and calls `make test`.
 
 The machine must provide ngspice 45, OpenVAF, OpenSTA (`sta`), Yosys, the ASAP7 kit under `$PDK_ROOT` and
@@ -37,8 +41,9 @@ The package is arranged by stage. `zulu_finnet/device/` holds the device method 
 the network, training, the unseen-point check, the Verilog-A export, the Gummel test and the plots).
 `zulu_finnet/cells.py` is the one table of the characterised cells, against which the plan and the
 `signoff` cell lists are checked. `zulu_finnet/arcs/` holds one procedure per measurement kind (clock to
-output and pin capacitance so far), each with its testbench job, its measure and its table names;
-`characterise`, `compare` and the fault check loop over that registry. `zulu_finnet/liberty/` is split
+output, pin capacitance, and setup and hold with its bracket search in `arcs/search.py`), each with its
+testbench job, its measure, its table names and its off-grid runs; `characterise`, `compare` and the fault
+check loop over that registry. `zulu_finnet/liberty/` is split
 into the model, the writer, the reader, interpolation, the tool checks and the cell builder.
 
 | Stage | Reads | Writes |
@@ -52,10 +57,10 @@ into the model, the writer, the reader, interpolation, the tool checks and the c
 | `device-bench` | `weights/`, `$SIGNOFF_CORNER`, `$SIGNOFF_HEADER` | the bench of `signoff/devices.toml`: the classes of one corner at fresh BSIM-CMG points, printed as figures |
 | `refit` | sweeps, `weights/networks.toml` | the classes of `--corner` and `--flavour` retrained, with the Verilog-A and ANN netlists remade from that fresh fit (the build of the label fault) |
 | `netlist` | kit netlist, `weights/` thresholds | `build/netlists/{bsimcmg,ann}/CORNER/CELL.sp` |
-| `characterise` | netlists, models | `build/char/`: delay and transition tables, pin capacitances |
-| `compare` | `build/char/` | `build/compare/`, `reports/cells.md`; with `--manifest FILE` the fault check |
-| `liberty` | characterisation, comparison | `build/lib/MODEL/CORNER/CELL.lib`, read by OpenSTA and Yosys |
-| `sample` | `build/lib/`, device check | `lib/`: the committed Liberty sample and `lib/manifest.json`; `signoff/devices.toml` with one row per released class and figure |
+| `characterise` | netlists, models | `build/char/`: delay and transition tables, pin capacitances, setup and hold tables (BSIM-CMG searched from neighbouring points, the ANN from the BSIM-CMG entries) with the runs of each point |
+| `compare` | `build/char/` | `build/offgrid/` (direct BSIM-CMG runs at 10 off-grid points per table), `build/compare/`, `reports/cells.md`; with `--manifest FILE` the fault check, which stops after the first arc that misses unless `--every-arc` is given |
+| `liberty` | characterisation, comparison | `build/lib/MODEL/CORNER/CELL.lib`, read by OpenSTA and Yosys; for a cell with setup and hold on D, OpenSTA on a one-flop design (`tcl/one_flop.tcl`) must check D with the library's interpolated setup and hold |
+| `sample` | the pool cache, device check | the CI sample built again as CI builds it (its cut constraint index) into `build/sample/`; from it `lib/`, the committed Liberty sample, and `lib/manifest.json`; `signoff/devices.toml` with one row per released class and figure |
 | `pending` | build results | checks `signoff/pending` against them and prints it |
 | `rounding` | sweeps | `reports/rounding.md`: the fits retrained with inputs perturbed in the last bit |
 | `ci`, `all` | | the CI sample and the main job |
