@@ -40,6 +40,14 @@ class Bench(unittest.TestCase):
                     self.assertAlmostEqual(pin_capacitance.measure_point(cm, result, pin, rising), farads,
                                            delta=0.005e-15)
 
+    def test_capacitance_job_retries_with_the_sparse_solver(self):
+        job = pin_capacitance.job(capacitor_cell(), "D", True, {"CLK": 0.0})
+        self.assertIn("\n.options klu\n", job.deck)
+        self.assertEqual(job.retry, job.deck.replace("\n.options klu\n", "\n.options\n"))
+        other = bench.transient_job(capacitor_cell(), "t", {"D": 0.0}, {}, 1e-10, ("time",))
+        self.assertIn("\n.options klu\n", other.retry)
+        self.assertNotEqual(other.retry, other.deck)
+
     def test_input_ramp_has_the_table_slew(self):
         cm = capacitor_cell()
         points = bench.edges([100e-12], cm, 40e-12, 0)

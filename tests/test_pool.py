@@ -301,6 +301,12 @@ class Cache(PoolCase):
         with self.assertRaises(pool.SimulationError):
             pool.run_all([twice])
 
+    def test_singular_matrix_runs_its_second_deck_once(self):
+        singular = PRINTED_ERROR_DECK.format(line="echo Warning: singular matrix: check node x")
+        job = pool.Job(singular, (DIVIDER,), ("out.raw",), "singular", retry=DIVIDER_DECK.format(extra=""))
+        (result,) = pool.run_all([job])
+        self.assertTrue(result.retried)
+
     def test_other_errors_do_not_retry(self):
         job = pool.Job(PRINTED_ERROR_DECK.format(line="nosuchcommand"), (DIVIDER,), ("out.raw",), "bad",
                        retry=DIVIDER_DECK.format(extra=""))

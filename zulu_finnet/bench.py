@@ -86,7 +86,10 @@ def edges(events, cm, slew, initial):
     return points
 
 
-def transient_job(cm, title, sources, loads, stop, keep):
+def transient_job(cm, title, sources, loads, stop, keep, retry_solver=False):
+    """A transient of the cell. Its second deck, run once if the first stalls or meets a singular matrix,
+    takes a smaller step, or with retry_solver the same step with ngspice's own sparse solver in place
+    of KLU."""
     lines = []
     for pin, value in sources.items():
         if isinstance(value, (int, float)):
@@ -104,6 +107,11 @@ def transient_job(cm, title, sources, loads, stop, keep):
             vdd=f"{cm.vdd:g}", sources="\n".join(lines), loads="\n".join(load_lines),
             step=f"{STEP:g}", stop=f"{stop:.15g}", max_step=f"{max_step:g}")
 
+    retry = deck(RETRY_STEP)
+    if retry_solver:
+        retry = deck(MAX_STEP).replace("\n.options klu\n", "\n.options\n", 1)
+        if retry == deck(MAX_STEP):
+            raise ValueError("the cell deck template sets no KLU solver to replace")
     return pool.Job(deck=deck(MAX_STEP), files=tuple(cm.includes), osdi=tuple(cm.osdi),
                     outputs=("tran.raw",), name=f"{cm.model} {cm.corner} {cm.cell} {title}",
-                    keep=tuple(keep), retry=deck(RETRY_STEP))
+                    keep=tuple(keep), retry=retry)

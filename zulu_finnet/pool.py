@@ -16,6 +16,8 @@ from .paths import BUILD
 ERROR_PATTERN = re.compile(
     r"\berror\b|\bfatal\b|aborted|timestep too small|singular matrix|no such command", re.I)
 NGSPICE = "ngspice"
+# Errors after which a job's second deck, where it has one, is run once.
+RETRIED = ("too small", "singular matrix")
 
 
 class SimulationError(Exception):
@@ -175,8 +177,9 @@ def simulate(job, key=None):
         stdout = _ngspice(job, job.deck, folder)
         retried = False
     except SimulationError as error:
-        # A transient that stalls at a breakpoint is run once more with the job's own second deck.
-        if not job.retry or "too small" not in str(error).lower():
+        # A transient that stalls at a breakpoint, or whose matrix the solver finds singular, is run once
+        # more with the job's own second deck.
+        if not job.retry or not any(text in str(error).lower() for text in RETRIED):
             raise
         stdout = _ngspice(job, job.retry, folder)
         retried = True

@@ -12,8 +12,10 @@ def job(cm, pin, rising, fixed):
     sources[pin] = bench.edges([bench.START], cm, SLEW, 0 if rising else 1)
     stop = bench.START + bench.ramp_time(cm, SLEW, rising) + SETTLE
     state = " ".join(f"{name}={value / cm.vdd:.0f}" for name, value in fixed.items())
+    # KLU finds the matrix of SDFHx2 singular at some static states with its output unloaded; ngspice's own
+    # sparse solver is the second deck.
     return bench.transient_job(cm, f"{pin} capacitance {'rise' if rising else 'fall'} {state}", sources, {},
-                               stop, keep=("time", f"v({pin})", f"i(v{pin})"))
+                               stop, keep=("time", f"v({pin})", f"i(v{pin})"), retry_solver=True)
 
 
 def measure_point(cm, result, pin, rising):
