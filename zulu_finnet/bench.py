@@ -86,10 +86,10 @@ def edges(events, cm, slew, initial):
     return points
 
 
-def transient_job(cm, title, sources, loads, stop, keep, retry_solver=False):
+def transient_job(cm, title, sources, loads, stop, keep, retry_solver=False, shunt=None):
     """A transient of the cell. Its second deck, run once if the first stalls or meets a singular matrix,
     takes a smaller step, or with retry_solver the same step with ngspice's own sparse solver in place
-    of KLU."""
+    of KLU. `shunt` (ohms) ties every node to ground through that resistance (ngspice's rshunt)."""
     lines = []
     for pin, value in sources.items():
         if isinstance(value, (int, float)):
@@ -107,9 +107,19 @@ def transient_job(cm, title, sources, loads, stop, keep, retry_solver=False):
             vdd=f"{cm.vdd:g}", sources="\n".join(lines), loads="\n".join(load_lines),
             step=f"{STEP:g}", stop=f"{stop:.15g}", max_step=f"{max_step:g}")
 
+    if shunt is not None:
+        plain = deck
+
+        def deck(max_step):
+            text = plain(max_step)
+            shunted = text.replace("\n.options klu\n", f"\n.options klu rshunt={shunt:g}\n", 1)
+            if shunted == text:
+                raise ValueError("the cell deck template has no options line to add the shunt to")
+            return shunted
+
     retry = deck(RETRY_STEP)
     if retry_solver:
-        retry = deck(MAX_STEP).replace("\n.options klu\n", "\n.options\n", 1)
+        retry = deck(MAX_STEP).replace("\n.options klu", "\n.options", 1)
         if retry == deck(MAX_STEP):
             raise ValueError("the cell deck template sets no KLU solver to replace")
     return pool.Job(deck=deck(MAX_STEP), files=tuple(cm.includes), osdi=tuple(cm.osdi),

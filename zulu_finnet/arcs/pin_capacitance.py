@@ -4,6 +4,7 @@ from ..bench import FF, PS
 KIND = "pin_capacitance"
 SLEW = 20 * PS
 SETTLE = 300 * PS
+SHUNT = 1e12
 
 
 # TESTBENCH
@@ -12,10 +13,13 @@ def job(cm, pin, rising, fixed):
     sources[pin] = bench.edges([bench.START], cm, SLEW, 0 if rising else 1)
     stop = bench.START + bench.ramp_time(cm, SLEW, rising) + SETTLE
     state = " ".join(f"{name}={value / cm.vdd:.0f}" for name, value in fixed.items())
-    # KLU finds the matrix of SDFHx2 singular at some static states with its output unloaded; ngspice's own
+    # With its output unloaded and CLK high, SDFHx2 has no operating point that ngspice finds: KLU calls the
+    # matrix singular at some states, and at others gmin and source stepping fail and the transient
+    # operating point crawls for minutes. A 1 TOhm shunt at every node removes both; it carries 0.7 pA,
+    # under 3e-22 C over the 375 ps window, against about 3e-16 C drawn through the pin. ngspice's own
     # sparse solver is the second deck.
     return bench.transient_job(cm, f"{pin} capacitance {'rise' if rising else 'fall'} {state}", sources, {},
-                               stop, keep=("time", f"v({pin})", f"i(v{pin})"), retry_solver=True)
+                               stop, keep=("time", f"v({pin})", f"i(v{pin})"), retry_solver=True, shunt=SHUNT)
 
 
 def measure_point(cm, result, pin, rising):
