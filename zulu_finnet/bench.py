@@ -86,10 +86,11 @@ def edges(events, cm, slew, initial):
     return points
 
 
-def transient_job(cm, title, sources, loads, stop, keep, retry_solver=False, shunt=None):
+def transient_job(cm, title, sources, loads, stop, keep, retry_solver=False, optran=None):
     """A transient of the cell. Its second deck, run once if the first stalls or meets a singular matrix,
     takes a smaller step, or with retry_solver the same step with ngspice's own sparse solver in place
-    of KLU. `shunt` (ohms) ties every node to ground through that resistance (ngspice's rshunt)."""
+    of KLU. `optran` replaces ngspice's settings of the transient run that finds the operating point where
+    iteration, gmin and source stepping fail (its `optran` command)."""
     lines = []
     for pin, value in sources.items():
         if isinstance(value, (int, float)):
@@ -107,15 +108,15 @@ def transient_job(cm, title, sources, loads, stop, keep, retry_solver=False, shu
             vdd=f"{cm.vdd:g}", sources="\n".join(lines), loads="\n".join(load_lines),
             step=f"{STEP:g}", stop=f"{stop:.15g}", max_step=f"{max_step:g}")
 
-    if shunt is not None:
+    if optran is not None:
         plain = deck
 
         def deck(max_step):
             text = plain(max_step)
-            shunted = text.replace("\n.options klu\n", f"\n.options klu rshunt={shunt:g}\n", 1)
-            if shunted == text:
-                raise ValueError("the cell deck template has no options line to add the shunt to")
-            return shunted
+            changed = text.replace("\n.control\n", f"\n.control\noptran {optran}\n", 1)
+            if changed == text:
+                raise ValueError("the cell deck template has no control section for optran")
+            return changed
 
     retry = deck(RETRY_STEP)
     if retry_solver:

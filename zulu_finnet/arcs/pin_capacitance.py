@@ -4,7 +4,8 @@ from ..bench import FF, PS
 KIND = "pin_capacitance"
 SLEW = 20 * PS
 SETTLE = 300 * PS
-SHUNT = 1e12
+# ngspice's optran: iteration, gmin and source stepping on, then 10 ps steps over 1 ns, no supply ramp.
+OPERATING_POINT_SEARCH = "1 1 1 10p 1n 0"
 
 
 # TESTBENCH
@@ -13,13 +14,13 @@ def job(cm, pin, rising, fixed):
     sources[pin] = bench.edges([bench.START], cm, SLEW, 0 if rising else 1)
     stop = bench.START + bench.ramp_time(cm, SLEW, rising) + SETTLE
     state = " ".join(f"{name}={value / cm.vdd:.0f}" for name, value in fixed.items())
-    # With its output unloaded and CLK high, SDFHx2 has no operating point that ngspice finds: KLU calls the
-    # matrix singular at some states, and at others gmin and source stepping fail and the transient
-    # operating point crawls for minutes. A 1 TOhm shunt at every node removes both; it carries 0.7 pA,
-    # under 3e-22 C over the 375 ps window, against about 3e-16 C drawn through the pin. ngspice's own
-    # sparse solver is the second deck.
+    # With its output unloaded and CLK high, iteration, gmin and source stepping find no operating point of
+    # SDFHx2 at some static states, and ngspice's own transient search for one (100 ns steps over 10 us)
+    # then crawls for minutes; 10 ps steps over 1 ns find it in seconds. At some states KLU calls the
+    # matrix singular, and ngspice's own sparse solver is the second deck.
     return bench.transient_job(cm, f"{pin} capacitance {'rise' if rising else 'fall'} {state}", sources, {},
-                               stop, keep=("time", f"v({pin})", f"i(v{pin})"), retry_solver=True, shunt=SHUNT)
+                               stop, keep=("time", f"v({pin})", f"i(v{pin})"), retry_solver=True,
+                               optran=OPERATING_POINT_SEARCH)
 
 
 def measure_point(cm, result, pin, rising):
