@@ -40,11 +40,11 @@ class Bench(unittest.TestCase):
                     self.assertAlmostEqual(pin_capacitance.measure_point(cm, result, pin, rising), farads,
                                            delta=0.005e-15)
 
-    def test_capacitance_job_retries_with_the_sparse_solver(self):
+    def test_capacitance_job_retries_with_a_shunt(self):
         job = pin_capacitance.job(capacitor_cell(), "D", True, {"CLK": 0.0})
         self.assertIn("\n.options klu\n", job.deck)
         self.assertIn("\n.control\noptran 1 1 1 10p 1n 0\n", job.deck)
-        self.assertEqual(job.retry, job.deck.replace("\n.options klu\n", "\n.options\n"))
+        self.assertEqual(job.retry, job.deck.replace("\n.options klu\n", "\n.options klu rshunt=1e+12\n"))
         other = bench.transient_job(capacitor_cell(), "t", {"D": 0.0}, {}, 1e-10, ("time",))
         self.assertIn("\n.options klu\n", other.retry)
         self.assertNotEqual(other.retry, other.deck)

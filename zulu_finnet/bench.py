@@ -86,11 +86,11 @@ def edges(events, cm, slew, initial):
     return points
 
 
-def transient_job(cm, title, sources, loads, stop, keep, retry_solver=False, optran=None):
+def transient_job(cm, title, sources, loads, stop, keep, optran=None, retry_shunt=None):
     """A transient of the cell. Its second deck, run once if the first stalls or meets a singular matrix,
-    takes a smaller step, or with retry_solver the same step with ngspice's own sparse solver in place
-    of KLU. `optran` replaces ngspice's settings of the transient run that finds the operating point where
-    iteration, gmin and source stepping fail (its `optran` command)."""
+    takes a smaller step, or with retry_shunt the same step with every node tied to ground through that
+    many ohms (ngspice's rshunt). `optran` replaces ngspice's settings of the transient run that finds the
+    operating point where iteration, gmin and source stepping fail (its `optran` command)."""
     lines = []
     for pin, value in sources.items():
         if isinstance(value, (int, float)):
@@ -119,10 +119,10 @@ def transient_job(cm, title, sources, loads, stop, keep, retry_solver=False, opt
             return changed
 
     retry = deck(RETRY_STEP)
-    if retry_solver:
-        retry = deck(MAX_STEP).replace("\n.options klu", "\n.options", 1)
+    if retry_shunt is not None:
+        retry = deck(MAX_STEP).replace("\n.options klu\n", f"\n.options klu rshunt={retry_shunt:g}\n", 1)
         if retry == deck(MAX_STEP):
-            raise ValueError("the cell deck template sets no KLU solver to replace")
+            raise ValueError("the cell deck template has no options line for the shunt")
     return pool.Job(deck=deck(MAX_STEP), files=tuple(cm.includes), osdi=tuple(cm.osdi),
                     outputs=("tran.raw",), name=f"{cm.model} {cm.corner} {cm.cell} {title}",
                     keep=tuple(keep), retry=retry)

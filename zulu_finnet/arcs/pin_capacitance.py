@@ -6,6 +6,7 @@ SLEW = 20 * PS
 SETTLE = 300 * PS
 # ngspice's optran: iteration, gmin and source stepping on, then 10 ps steps over 1 ns, no supply ramp.
 OPERATING_POINT_SEARCH = "1 1 1 10p 1n 0"
+RETRY_SHUNT = 1e12
 
 
 # TESTBENCH
@@ -14,13 +15,14 @@ def job(cm, pin, rising, fixed):
     sources[pin] = bench.edges([bench.START], cm, SLEW, 0 if rising else 1)
     stop = bench.START + bench.ramp_time(cm, SLEW, rising) + SETTLE
     state = " ".join(f"{name}={value / cm.vdd:.0f}" for name, value in fixed.items())
-    # With its output unloaded and CLK high, iteration, gmin and source stepping find no operating point of
-    # SDFHx2 at some static states, and ngspice's own transient search for one (100 ns steps over 10 us)
-    # then crawls for minutes; 10 ps steps over 1 ns find it in seconds. At some states KLU calls the
-    # matrix singular, and ngspice's own sparse solver is the second deck.
+    # With its output unloaded, iteration, gmin and source stepping find no operating point of SDFHx2 at some
+    # static states, and ngspice's own transient search for one (100 ns steps over 10 us) then crawls for
+    # minutes; 10 ps steps over 1 ns end in seconds. At some states what they find stalls the transient, or
+    # KLU calls the matrix singular; the second deck ties every node to ground through 1 TOhm, which
+    # carries under 1 pA and under 3e-22 C over the window, against about 3e-16 C through the pin.
     return bench.transient_job(cm, f"{pin} capacitance {'rise' if rising else 'fall'} {state}", sources, {},
-                               stop, keep=("time", f"v({pin})", f"i(v{pin})"), retry_solver=True,
-                               optran=OPERATING_POINT_SEARCH)
+                               stop, keep=("time", f"v({pin})", f"i(v{pin})"), optran=OPERATING_POINT_SEARCH,
+                               retry_shunt=RETRY_SHUNT)
 
 
 def measure_point(cm, result, pin, rising):
