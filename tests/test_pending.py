@@ -111,6 +111,23 @@ class Check(unittest.TestCase):
         self.assertEqual(len(problems), 1)
         self.assertIn(RISE_ARC, problems[0])
 
+    def cut_index(self):
+        target = self.compare / "tt" / f"{CELL}.json"
+        result = json.loads(target.read_text())
+        result["scope"] = "ci"
+        target.write_text(json.dumps(result))
+
+    def test_cut_index_neither_retires_rows_nor_reads_their_figures(self):
+        self.cut_index()
+        self.assertEqual(self.check({**ROWS, RISE_ARC: "cell_rise +2.50 ps on the full index"}), [])
+        self.assertEqual(self.check({**ROWS, FALL_ARC: "cell_fall +7.10 ps (+7.1%) on the full index"}), [])
+
+    def test_cut_index_miss_still_needs_its_row(self):
+        self.cut_index()
+        problems = self.check({PMOS: ROWS[PMOS]})
+        self.assertEqual(len(problems), 1)
+        self.assertIn(FALL_ARC, problems[0])
+
     def test_accuracy_key_on_list_fails(self):
         for key in ("ann:arcs", "bsimcmg:reference", "zulu:gate:current"):
             with self.subTest(key=key):

@@ -40,6 +40,7 @@ def main(argv=None):
                         help="compare --manifest: simulate every arc, not only up to the first that misses")
     parser.add_argument("--scope", choices=("full", "ci"),
                         help="cell stages: the full constraint index, or the CI sample's cut one (default: full)")
+    parser.add_argument("--cell", action="append", help="cell stages: only this cell of the scope")
     parser.add_argument("--corner", choices=plan.CORNERS, help="refit: the corner of the classes")
     parser.add_argument("--flavour", choices=plan.FLAVOURS, action="append", help="refit: a flavour to retrain")
     args = parser.parse_args(argv)

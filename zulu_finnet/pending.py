@@ -102,19 +102,21 @@ def check(devices, compare_folder, manifest, built, path=PENDING):
     comparisons = [json.loads(file.read_text()) for file in sorted(compare_folder.glob("*/*.json"))]
     if not comparisons:
         problems.append(f"no comparison under {compare_folder}")
-    scopes = {result.get("scope", "full") for result in comparisons}
-    if len(scopes) > 1:
-        problems.append(f"comparisons of more than one index scope under {compare_folder}")
-    cut = "ci" in scopes
+    cut = {f"zulu:arc:{result['cell']}/{result['corner']}/" for result in comparisons
+           if result.get("scope", "full") == "ci"}
+
+    def on_cut_index(key):
+        return any(key.startswith(prefix) for prefix in cut)
+
     required, forbidden = expected(devices, comparisons)
     reasons = dict(rows)
     for key, measured in sorted(required.items()):
         if key not in keys:
             problems.append(f"{key} misses ({measured}) but is not on the pending list")
-        elif not reasons[key].startswith(measured) and not (cut and key.startswith("zulu:arc:")):
+        elif not reasons[key].startswith(measured) and not on_cut_index(key):
             problems.append(f"{key} must give its measured error: its reason should begin '{measured}'")
     for key in sorted(forbidden & keys):
-        if not (cut and key.startswith("zulu:arc:")):
+        if not on_cut_index(key):
             problems.append(f"{key} meets its bound and must leave the pending list")
 
     if not built.is_file():

@@ -393,8 +393,15 @@ def _scope(args):
     return getattr(args, "scope", None) or "full"
 
 
-def _cells(scope):
-    """(corner, cell) of a scope: every cell of the plan in the full one, the CI sample in the CI one."""
+def _cells(scope, args=None):
+    """(corner, cell) of a scope: every cell of the plan in the full one, the CI sample in the CI one; --cell
+    names cells of the plan in place of either."""
+    chosen = getattr(args, "cell", None)
+    if chosen:
+        unknown = sorted(set(chosen) - set(plan.CELLS))
+        if unknown:
+            raise StageFailure(f"no cell {', '.join(unknown)} in the plan")
+        return [(corner, cell) for corner in plan.CELL_CORNERS for cell in plan.CELLS if cell in chosen]
     if scope == "ci":
         return list(plan.SAMPLE)
     return [(corner, cell) for corner in plan.CELL_CORNERS for cell in plan.CELLS]
@@ -403,7 +410,7 @@ def _cells(scope):
 def characterise(args=None, folder=BUILD):
     kit = Kit()
     scope = _scope(args)
-    for corner, cell in _cells(scope):
+    for corner, cell in _cells(scope, args):
         for model in _models(args):
             characterise_module.characterise(cell, corner, model, kit, scope, folder)
 
@@ -415,7 +422,7 @@ def compare(args=None, folder=BUILD):
         return judge_manifest(args.manifest, getattr(args, "every_arc", False))
     kit = Kit()
     scope = _scope(args)
-    for corner, cell in _cells(scope):
+    for corner, cell in _cells(scope, args):
         header = kit.header(corner)
         full_index = {"clock_to_output": tuple(map(tuple, header.delay_index)),
                       "setup_hold": tuple(map(tuple, header.constraint_index))}
@@ -493,7 +500,7 @@ def judge_manifest(path, every_arc=False):
 
 def liberty(args=None, folder=BUILD):
     kit = Kit()
-    for corner, cell in _cells(_scope(args)):
+    for corner, cell in _cells(_scope(args), args):
         header = kit.header(corner)
         for model in _models(args):
             data = characterise_module.load(model, corner, cell, folder)
