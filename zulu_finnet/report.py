@@ -263,13 +263,18 @@ def cells(run):
             "Each entry costs one run with the input settled and the runs of its bracket search (two ends, any "
             "doublings, bisection below 0.25 ps).", "",
             "| Cell | Corner | Model | Arc | Table | Points | Mean runs | Most runs |", "|---|---|---|---|---|---|---|---|"]
+    absent = []
+    scopes = []
     for corner in plan.CELL_CORNERS:
         for cell in plan.CELLS:
             try:
                 result = compare.load(corner, cell)
             except FileNotFoundError:
+                absent.append(f"{cell.split('_')[0]} at {corner}")
                 continue
             short = cell.split("_")[0]
+            if result.get("scope") == "ci":
+                scopes.append(f"{short} at {corner}")
             worst = {}
             for arc, data in result["arcs"].items():
                 timing_type = arc.split("/")[2].split("(")[0]
@@ -314,6 +319,11 @@ def cells(run):
                         if counts:
                             runs.append(f"| {short} | {corner} | {model} | {arc} | {table} | {len(counts)} | "
                                         f"{sum(counts) / len(counts):.1f} | {max(counts)} |")
+    if absent:
+        lines += ["", f"Not compared in this build folder: {', '.join(absent)}."]
+    if scopes:
+        lines += ["", f"Characterised on the CI sample's cut constraint index (5, 40 and 320 ps on both axes), where "
+                      f"the off-grid check is not run: {', '.join(scopes)}."]
     lines += details + runs
     excursions = []
     capacitances = []

@@ -71,6 +71,35 @@ into the model, the writer, the reader, interpolation, the tool checks and the c
 that made it. `signoff/pending` lists every part of the design not built yet and every class or arc that
 misses its bound, with its measured error. `doc/design_review.rst` holds the design review.
 
+## Setup and hold
+
+Setup and hold follow the 10% pushout criterion of the architecture: the constraint is the offset between
+the constrained pin's edge and the clock edge, both at the input threshold, at which the clock-to-output
+delay is 10% above its value with the input settled (two ramps of the slower input and 200 ps away), and
+the output still reaches and holds its new rail. The bench loads the state with a sharp (10 ps) clock edge
+150 ps before the judged one; only the judged clock edge and the pin's judged edge carry the table's slews.
+The output load is the smallest of the delay index, 0.72 fF.
+
+Each entry is a bracket search (`zulu_finnet/arcs/search.py`): 4 ps either side of an estimate, the
+half-width doubled up to eight times (to 1024 ps) until one end passes and the other fails, then bisection
+until the bracket is under 0.25 ps; the passing end is the entry. A point whose bracket never holds the
+crossing fails and is never clamped. On BSIM-CMG the estimate is the neighbouring point (the first point
+of a table starts from 3 x the larger slew + 20 ps), and points are searched in waves so that a point's
+neighbours are done before it; the ANN searches start from the BSIM-CMG entry at the same point. The
+runs per point of every table are in the characterisation and in `reports/cells.md`. With the bracket
+under 0.25 ps a point costs 8 runs when the first bracket holds (two ends and six bisections), one more
+than the architecture's estimate of five bisection steps.
+
+SDFHx2's D is constrained under `when : "!SE"` (measured with SE = 0, SI = 0) and SI under
+`when : "SE"` (SE = 1, D = 0); SE has no `when` and each of its entries is the larger of the two states in
+which it changes the stored value (D = 1, SI = 0 and D = 0, SI = 1).
+
+The constraint tables are checked four ways: ANN against BSIM-CMG at every entry and at 10 off-grid
+points per table; one entry (rising setup at 10 ps slews on BSIM-CMG) against a bisection of a deck of
+its own measured with ngspice's `.meas` (`tests/test_setup_spice.py`); OpenSTA's library setup and hold
+time on a one-flop design against the written table interpolated at 30 ps on D and 60 ps on CLK (the
+`liberty` stage, for both models); and `signoff`, which tries each setup and hold at one grid point.
+
 ## Main job
 
 The main job was timed on a clean clone of commit 43008c6 with an empty cache and eight workers, one for
