@@ -323,3 +323,24 @@ its row in ``signoff/pending``.
        the larger. D is measured with SE = 0, SI = 0 and SI with SE = 1, D = 0 only, under ``when`` on
        SE; the other side level of the unselected input is not measured.
      - ``tests/test_setup_hold.py`` (the larger state in both orders).
+   * - A18
+     - With its output unloaded, SDFHx2's pin capacitance benches have no operating point that ngspice
+       finds at some static states: gmin and source stepping fail, and ngspice's own transient search
+       (100 ns steps over 10 us) crawls for many minutes; at other states KLU calls the matrix singular
+       or the transient stalls. No run counts limit that search.
+     - high
+     - The capacitance decks set the search to 10 ps steps over 1 ns (``optran 1 1 1 10p 1n 0``), which
+       ends in seconds and leaves DFFHQNx1's capacitances bit for bit as they were. A deck that still
+       stalls or meets a singular matrix runs once more with every node shunted by 1 TOhm, which carries
+       under 3e-22 C over the window against about 3e-16 C through the pin. The delay and constraint
+       benches keep ngspice's default search; a run of theirs that crawled would hold the main job.
+     - ``tests/test_bench.py`` (the capacitance decks and their second deck); ``tests/test_pool.py``
+       (a singular matrix runs the second deck once).
+   * - A19
+     - An SDFHx2 transient costs about 15 Newton iterations a time point (49461 for 3374 points in a
+       2 ns constraint bench, 29 s), ten times a DFFHQNx1 run; its 7 x 7 constraint tables, 16 cases on
+       two models, are several hours of the main job on eight cores.
+     - medium
+     - None in the method yet. This session characterises SDFHx2's constraints on the CI index (3 x 3)
+       only, and the full tables stand in ``signoff/pending``.
+     - ``signoff/pending`` (zulu:plan:sdfhx2-full-constraint-index).

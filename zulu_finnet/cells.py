@@ -33,6 +33,9 @@ class CellSpec:
     configurations: tuple = ()
     fixed: dict = field(default_factory=dict)
     constraints: tuple = ()
+    # Ohms from every node to ground in the second deck of the constraint benches, for a cell whose
+    # benches can stall or meet a singular matrix at their operating point; None keeps the smaller step.
+    constraint_retry_shunt: float = None
 
 
 # The six cells of the design; a cell enters the table below when its procedures are built.
@@ -54,6 +57,8 @@ CELLS = {
         inputs=("CLK", "SE", "D", "SI"), next_state="(SE & SI) | (!SE & D)", function="IQN",
         procedures=("clock_to_output", "pin_capacitance", "setup_hold"),
         configurations=("bsimcmg_release", "ann_release"), fixed={"SE": 0, "SI": 0},
+        # KLU meets a singular matrix at node n_qn_7 in some of its constraint benches (design review A18).
+        constraint_retry_shunt=1e12,
         constraints=(Constraint("D", when="!SE", states=({"SE": 0, "SI": 0},)),
                      Constraint("SI", when="SE", states=({"SE": 1, "D": 0},)),
                      Constraint("SE", states=({"D": 1, "SI": 0}, {"D": 0, "SI": 1})))),
