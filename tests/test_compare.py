@@ -205,8 +205,10 @@ class JudgeManifest(unittest.TestCase):
         misses, unjudged = compare.judge_manifest([setup_entry, entry("cell_fall")], load, stop_at_first_miss=True)
         self.assertEqual([name for name, _ in misses], [entry("cell_fall")])
         self.assertEqual(unjudged, [setup_entry])
-        misses, unjudged = compare.judge_manifest([setup_entry, entry("cell_fall")], load)
+        judged = []
+        misses, unjudged = compare.judge_manifest([setup_entry, entry("cell_fall")], load, judged=judged)
         self.assertEqual((len(misses), unjudged), (1, []))
+        self.assertEqual([name for name, _ in judged], [entry("cell_fall"), setup_entry])
         misses, unjudged = compare.judge_manifest([setup_entry, entry("cell_rise")], load, stop_at_first_miss=True)
         self.assertEqual((misses, unjudged), ([], []))
 

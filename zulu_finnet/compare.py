@@ -119,13 +119,14 @@ def manifest_entries(result):
     return sorted(entries)
 
 
-def judge_manifest(entries, loader=characterise.load, stop_at_first_miss=False):
+def judge_manifest(entries, loader=characterise.load, stop_at_first_miss=False, judged=None):
     """Compare exactly the listed tables, with no leaving out: a listed table that misses is a failure,
     and so is one with an entry that could not be simulated or measured.
 
     Arcs are judged in the order of the procedure registry (clock to output first), each arc's tables
     together. With stop_at_first_miss the arcs after the first that misses are not judged, and are
-    returned as such. Returns (misses, entries not judged)."""
+    returned as such. Returns (misses, entries not judged); `judged`, a list, receives (entry, error) of
+    every table judged."""
     if not entries:
         raise ValueError("the manifest lists no arc")
     parsed = []
@@ -158,6 +159,8 @@ def judge_manifest(entries, loader=characterise.load, stop_at_first_miss=False):
         grid = references[cell, corner]["arcs"][arc]
         error = measured_error(ann["arcs"][arc]["tables"][table], grid["tables"][table], grid["index_1"],
                                grid["index_2"], ann["arcs"][arc].get("failures", []))
+        if judged is not None:
+            judged.append((entry, error))
         if not error["meets"]:
             misses.append((entry, error))
     return misses, []

@@ -478,10 +478,17 @@ def judge_manifest(path, every_arc=False):
             fresh[corner, cell] = {"arcs": _FreshArcs(cm, CELLS[cell], reference)}
         return fresh[corner, cell]
 
+    judged = []
     try:
-        misses, unjudged = compare_module.judge_manifest(entries, loader, stop_at_first_miss=not every_arc)
+        misses, unjudged = compare_module.judge_manifest(entries, loader, stop_at_first_miss=not every_arc,
+                                                         judged=judged)
     except (ValueError, FileNotFoundError) as error:
         raise StageFailure(str(error)) from error
+    if every_arc:
+        for entry, error in judged:
+            if "worst_ps" in error:
+                print(f"judged: {entry} worst {error['worst_ps']:+.2f} ps ({error['worst_pct']:+.1f}%) at "
+                      f"{error['index_1']:g}, {error['index_2']:g}, {error['bound_used']:.2f} of the bound", flush=True)
     for entry, error in misses:
         parts = []
         if "worst_ps" in error:
