@@ -225,8 +225,12 @@ its row in ``signoff/pending``.
        The exchange gives the drain a self capacitance of the sign of C_sd, so the stall is the fault's
        own effect, but no measured entry shows it.
      - medium
-     - None yet. The fault stays as planted, and its catch is judged again when the constraint arcs are
-       built.
+     - Judged again on the constraint arcs of the CI index (``compare --manifest lib/manifest.json
+       --every-arc`` on a patched copy at e260619): CLK to QN still stalls at 15 of 49 points, and D's
+       hold_rising fall_constraint now misses at a measured entry, +2.50 ps (+5.7%) at 320 ps on both
+       slews, 1.15 of the bound, where the run did not stall. Setup rise meets; hold rise and setup
+       fall miss with 4 and 5 points unmeasured. The fault command stops after CLK to QN, so CI's catch
+       is still the stalls.
      - ``signoff run signoff/ann.toml`` (faults, ``charges_exchanged``).
    * - A7
      - The residual weight min(1, \|Id\| / (10 nA x NFIN)) is 0.1 on every diagonal row, where Id is zero,

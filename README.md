@@ -119,23 +119,45 @@ stage (25 s), which reads its 144 results back from the cache and integrates the
 
 The CI sample is the whole device kit and DFFHQNx1 at tt: sweeps of the 18 classes at NFIN 1 to 4, one
 fit per class with the committed lambda and seed, the Verilog-A modules with their playback and Gummel
-tests, the unseen-point check, and DFFHQNx1 CLK to QN with its pin capacitances on both models, then
-`signoff run` on `signoff/bsimcmg.toml`, on `signoff/ann.toml` with its three faults, and on the device
-bench `signoff/devices.toml` at tt, ss and ff.
+tests, the unseen-point check, and DFFHQNx1 CLK to QN, its pin capacitances and D setup and hold on both
+models, with the off-grid check of CLK to QN and the one-flop OpenSTA check, then `signoff run` on
+`signoff/bsimcmg.toml`, on `signoff/ann.toml` with its three faults, and on the device bench
+`signoff/devices.toml` at tt, ss and ff.
 
-The figures below come from one run: `.ci/run` on a clean clone of commit 8af56d0, held to two cores
-with `taskset -c 0,1`, with an empty HOME and an empty cache, on 2026-12-20.
+CI builds the setup and hold tables on a cut index, slews of 5, 40 and 320 ps on both axes (3 x 3), and
+the main job on the kit's full 7 x 7. The reason is the budget: at the measured 8 to 10 runs a point, the
+full tables on both models and the faults that re-simulate them would add about 35 minutes, taking CI past
+its 40-minute target and near the 60-minute limit. The full search runs the CI index first exactly as CI
+does, and the sample stage builds the CI index again from the cache, so the committed sample is what CI
+builds. The off-grid check is not run on the cut index, which is not the library's; the main job runs it
+on every table.
+
+The figures below come from one run: `.ci/run` on a clean clone of commit 33dec25, held to two cores
+with `taskset -c 0,1`, with an empty HOME and an empty cache, on 2026-12-20, while another job used the
+other six cores of the machine.
 
 | Budget line | Measured |
 |---|---|
-| Sweep deck, one device and NFIN (867 devices, DC sweep and 17 AC steps) | 7.3 s at most in ngspice |
-| All 144 sweep and near-zero decks (6 devices, 3 corners, NFIN 1 to 4) | 276 s |
-| Fits, 18 classes with the committed lambda and seed, two at a time | 741 s; one fit 30 to 127 s |
-| Verilog-A export and OpenVAF, 18 modules | 11 s |
+| All 144 sweep and near-zero decks (6 devices, 3 corners, NFIN 1 to 4) | 307 s |
+| Fits, 18 classes with the committed lambda and seed, two at a time | 763 s |
+| Verilog-A export and OpenVAF, 18 modules | 13 s |
 | Verify: unseen points, playback and Gummel test of 18 modules, bounds from the cells, 36 plots | 60 s |
-| Delay table, DFFHQNx1 CLK to QN, 49 transients, BSIM-CMG | 179 s in ngspice |
-| Delay table, the same on the ANN models | 119 s in ngspice |
-| All `zulu-finnet ci` stages | about 21 minutes (sweep 276 s, train 741 s, characterise 163 s) |
-| `signoff run signoff/ann.toml`, its three faults | 502 s |
-| `signoff run signoff/devices.toml`, the device bench at tt, ss and ff | 5 s for its spec rows |
-| Whole CI (`.ci/run`, with the virtual environment, unit tests and the three `signoff run` lines) | 31 minutes 14 s |
+| Delay table, DFFHQNx1 CLK to QN, 49 transients, BSIM-CMG / ANN | 164 s / 123 s in ngspice |
+| Settled delays of the constraint searches, 36 a model, BSIM-CMG / ANN | 60 s / 55 s in ngspice |
+| Characterise stage in all (CLK to QN, capacitances, setup and hold, both models) | 597 s (163 s at 8af56d0, before setup and hold) |
+| Compare stage (with 10 off-grid BSIM-CMG runs of CLK to QN) | 23 s |
+| `signoff run signoff/ann.toml`, its three faults | 483 s |
+| Whole CI (`.ci/run`, with the virtual environment, unit tests and the three `signoff run` lines) | 2425 s (40 minutes 25 s) |
+
+Runs per constraint point on the CI index, with the settled run: 8 to 15 on BSIM-CMG (the neighbours on
+a 3 x 3 grid are far apart), 8 or 9 on the ANN, which starts from the BSIM-CMG entry. On the full 7 x 7
+index of the main job they average 8.6 to 10.0 on BSIM-CMG and 8.1 to 8.4 on the ANN.
+
+The fault command judges the manifest's arcs clock to output first and stops after the first arc that
+misses. All three CI faults miss at CLK to QN, so the constraint arcs are not simulated in them. Judged
+on every arc (`compare --manifest lib/manifest.json --every-arc` on patched copies at commit e260619),
+the drain and source charge exchange also moves D's hold fall_constraint by +2.50 ps (+5.7%) at 320 ps
+slews, 1.15 of the bound, at a point that ran. The two faults drawn at review (a sign flip of the largest
+Vbs input weight of the nmos R network at tt, and the pmos body voltage not negated in the export) move no
+table beyond its bound and stand in `signoff/pending` with their figures; they are not CI faults, since
+each would simulate every arc (about 3 minutes each on two cores).
