@@ -125,9 +125,10 @@ models, with the off-grid check of CLK to QN and the one-flop OpenSTA check, the
 `signoff/devices.toml` at tt, ss and ff.
 
 CI builds the setup and hold tables on a cut index, slews of 5, 40 and 320 ps on both axes (3 x 3), and
-the main job on the kit's full 7 x 7. The reason is the budget: at the measured 8 to 10 runs a point, the
-full tables on both models and the faults that re-simulate them would add about 35 minutes, taking CI past
-its 40-minute target and near the 60-minute limit. The full search runs the CI index first exactly as CI
+the main job on the kit's full 7 x 7. The reason is the budget: in the run below the characterise stage
+took 434 s more than before setup and hold came in, for the 9 points of the CI index on both models.
+Scaled to the 49 points of the full index that is about 39 minutes, which would take CI to about 73
+minutes, past the 60-minute limit as well as the 40-minute target. The full search runs the CI index first exactly as CI
 does, and the sample stage builds the CI index again from the cache, so the committed sample is what CI
 builds. The off-grid check is not run on the cut index, which is not the library's; the main job runs it
 on every table.
