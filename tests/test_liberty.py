@@ -332,7 +332,7 @@ class SampleKeepsItsGroups(unittest.TestCase):
 
 # ONE-FLOP DESIGN
 class OneFlop(unittest.TestCase):
-    """OpenSTA's setup and hold at flop/D against the library's tables interpolated by hand at 30 ps on D
+    """OpenSTA's setup and hold at flop/D against a hand calculation of the library's tables at 30 ps on D
     and 60 ps on CLK, off the grid on both axes, on made-up tables whose corners all differ."""
 
     INDEX = (5.0, 40.0, 320.0)

@@ -230,6 +230,17 @@ def devices(run):
 
 
 # CELLS
+def worse(current, candidate):
+    """Of two (result, arc, table), the one whose result uses more of its bound; a result without a
+    measured worst entry (None, or points not measured) is not taken."""
+    result = candidate[0]
+    if not result or "bound_used" not in result:
+        return current
+    if current is None or result["bound_used"] > current[0]["bound_used"]:
+        return candidate
+    return current
+
+
 def cells(run):
     from . import characterise, compare
 
@@ -282,12 +293,9 @@ def cells(run):
                     kind = timing_type if "constraint" in table else \
                         f"{timing_type} {'transition' if 'transition' in table else 'delay'}"
                     entry = worst.setdefault(kind, {"grid": None, "off": None})
-                    if "bound_used" in e and (entry["grid"] is None or e["bound_used"] > entry["grid"][0]["bound_used"]):
-                        entry["grid"] = (e, arc, table)
                     off = e.get("offgrid")
-                    if off and "bound_used" in off and (entry["off"] is None or
-                                                        off["bound_used"] > entry["off"][0]["bound_used"]):
-                        entry["off"] = (off, arc, table)
+                    entry["grid"] = worse(entry["grid"], (e, arc, table))
+                    entry["off"] = worse(entry["off"], (off, arc, table))
                     grid_text = (f"{e['worst_ps']:+.2f} | {e['worst_pct']:+.1f} | {e['index_1']:g}, {e['index_2']:g} | "
                                  f"{e['bound_used']:.2f} | {e['largest_abs_ps']:.2f}") if "worst_ps" in e else \
                         f"not measured at {e.get('not_measured')} points | | | |"
