@@ -467,15 +467,16 @@ def judge_manifest(path, every_arc=False):
         raise StageFailure(f"manifest missing: {path}")
     entries = json.loads(source.read_text())
     kit = Kit()
-    fresh = {}
+    references, fresh = {}, {}
 
     def loader(model, corner, cell):
-        reference = characterise_module.load("bsimcmg", corner, cell)
+        if (corner, cell) not in references:
+            references[corner, cell] = characterise_module.load("bsimcmg", corner, cell)
         if model == "bsimcmg":
-            return reference
+            return references[corner, cell]
         if (corner, cell) not in fresh:
             cm = bench.cell_model(kit, cell, corner, "ann")
-            fresh[corner, cell] = {"arcs": _FreshArcs(cm, CELLS[cell], reference)}
+            fresh[corner, cell] = {"arcs": _FreshArcs(cm, CELLS[cell], references[corner, cell])}
         return fresh[corner, cell]
 
     judged = []
