@@ -126,29 +126,29 @@ models, with the off-grid check of CLK to QN and the one-flop OpenSTA check, the
 
 CI builds the setup and hold tables on a cut index, slews of 5, 40 and 320 ps on both axes (3 x 3), and
 the main job on the kit's full 7 x 7. The reason is the budget: in the run below the characterise stage
-took 434 s more than before setup and hold came in, for the 9 points of the CI index on both models.
-Scaled to the 49 points of the full index that is about 39 minutes, which would take CI to about 73
-minutes, past the 60-minute limit as well as the 40-minute target. The full search runs the CI index first exactly as CI
+took 382 s more than before setup and hold came in (545 s against 163 s at 8af56d0), for the 9 points of
+the CI index on both models. Scaled to the 49 points of the full index that is about 35 minutes, which
+would take CI to about 66 minutes, past the 60-minute limit as well as the 40-minute target. The full search runs the CI index first exactly as CI
 does, and the sample stage builds the CI index again from the cache, so the committed sample is what CI
 builds. The off-grid check is not run on the cut index, which is not the library's; the main job runs it
 on every table.
 
-The figures below come from one run: `.ci/run` on a clean clone of commit 33dec25, held to two cores
+The figures below come from one run: `.ci/run` on a clean clone of commit fac36c8, held to two cores
 with `taskset -c 0,1`, with an empty HOME and an empty cache, on 2026-12-20, while another job used the
-other six cores of the machine.
+other six cores of the machine. An earlier run at 33dec25 under the same load took 2425 s.
 
 | Budget line | Measured |
 |---|---|
-| All 144 sweep and near-zero decks (6 devices, 3 corners, NFIN 1 to 4) | 307 s |
-| Fits, 18 classes with the committed lambda and seed, two at a time | 763 s |
-| Verilog-A export and OpenVAF, 18 modules | 13 s |
-| Verify: unseen points, playback and Gummel test of 18 modules, bounds from the cells, 36 plots | 60 s |
-| Delay table, DFFHQNx1 CLK to QN, 49 transients, BSIM-CMG / ANN | 164 s / 123 s in ngspice |
-| Settled delays of the constraint searches, 36 a model, BSIM-CMG / ANN | 60 s / 55 s in ngspice |
-| Characterise stage in all (CLK to QN, capacitances, setup and hold, both models) | 597 s (163 s at 8af56d0, before setup and hold) |
-| Compare stage (with 10 off-grid BSIM-CMG runs of CLK to QN) | 23 s |
-| `signoff run signoff/ann.toml`, its three faults | 483 s |
-| Whole CI (`.ci/run`, with the virtual environment, unit tests and the three `signoff run` lines) | 2425 s (40 minutes 25 s) |
+| All 144 sweep and near-zero decks (6 devices, 3 corners, NFIN 1 to 4) | 256 s |
+| Fits, 18 classes with the committed lambda and seed, two at a time | 684 s |
+| Verilog-A export and OpenVAF, 18 modules | 11 s |
+| Verify: unseen points, playback and Gummel test of 18 modules, bounds from the cells, 36 plots | 58 s |
+| Delay table, DFFHQNx1 CLK to QN, 49 transients, BSIM-CMG / ANN | 153 s / 108 s in ngspice |
+| Settled delays of the constraint searches, 36 a model, BSIM-CMG / ANN | 65 s / 47 s in ngspice |
+| Characterise stage in all (CLK to QN, capacitances, setup and hold, both models) | 545 s (163 s at 8af56d0, before setup and hold) |
+| Compare stage (with 10 off-grid BSIM-CMG runs of CLK to QN) | 16 s |
+| `signoff run signoff/ann.toml`, its three faults | 423 s |
+| Whole CI (`.ci/run`, with the virtual environment, unit tests and the three `signoff run` lines) | 2149 s (35 minutes 49 s) |
 
 Runs per constraint point on the CI index, with the settled run: 8 to 15 on BSIM-CMG (the neighbours on
 a 3 x 3 grid are far apart), 8 or 9 on the ANN, which starts from the BSIM-CMG entry. On the full 7 x 7
