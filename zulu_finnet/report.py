@@ -288,10 +288,10 @@ def cells(run):
                 scopes.append(f"{short} at {corner}")
             worst = {}
             for arc, data in result["arcs"].items():
-                timing_type = arc.split("/")[2].split("(")[0]
+                _, pin, timing_type = arc.split("/")
                 for table, e in data["tables"].items():
-                    kind = timing_type if "constraint" in table else \
-                        f"{timing_type} {'transition' if 'transition' in table else 'delay'}"
+                    kind = f"{pin} {timing_type}" if "constraint" in table else \
+                        f"{timing_type.split('(')[0]} {'transition' if 'transition' in table else 'delay'}"
                     entry = worst.setdefault(kind, {"grid": None, "off": None})
                     off = e.get("offgrid")
                     entry["grid"] = worse(entry["grid"], (e, arc, table))
