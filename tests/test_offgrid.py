@@ -77,6 +77,15 @@ class Judge(unittest.TestCase):
         self.assertAlmostEqual(result["worst_ps"], 1.0, places=12)
         self.assertAlmostEqual(result["index_error_worst_ps"], 0.0, places=12)
 
+    def test_index_error_worst_point_in_both_orders(self):
+        # the ANN equals the BSIM-CMG table; the direct runs sit 1.0 and 1.5 ps below the interpolation
+        at = [(50.0, 6.0), (20.0, 2.0)]
+        second = offgrid.judge(TABLE, TABLE, INDEX_1, INDEX_2, at, [29.25 - 1.0, 15.75 - 1.5])
+        self.assertAlmostEqual(second["index_error_worst_ps"], 1.5, places=12)
+        first = offgrid.judge(TABLE, TABLE, INDEX_1, INDEX_2, at, [29.25 - 1.5, 15.75 - 1.0])
+        self.assertAlmostEqual(first["index_error_worst_ps"], 1.5, places=12)
+        self.assertAlmostEqual(first["index_bound_used"], 0.75, places=12)
+
     def test_missing_direct_value_fails(self):
         result = offgrid.judge(TABLE, TABLE, INDEX_1, INDEX_2, [(50.0, 6.0), (20.0, 2.0)], [29.25, math.nan])
         self.assertFalse(result["meets"])
