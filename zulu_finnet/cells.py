@@ -18,7 +18,9 @@ class Constraint:
 
 @dataclass(frozen=True)
 class CellSpec:
-    """A rising-edge flip-flop with one data input and an inverting output, and how it is characterised."""
+    """A sequential cell with one clock and one output, and how it is characterised: a rising-edge flip-flop
+    (group ff, next_state its Liberty next_state) or a latch (group latch, next_state its data_in and
+    `enable` its Liberty enable, CLK while transparent high or !CLK while transparent low)."""
     name: str
     group: str
     clock: str
@@ -36,6 +38,35 @@ class CellSpec:
     # Ohms from every node to ground in the second deck of the constraint benches, for a cell whose
     # benches can stall or meet a singular matrix at their operating point; None keeps the smaller step.
     constraint_retry_shunt: float = None
+    enable: str = None
+
+    def __post_init__(self):
+        if self.group not in ("ff", "latch"):
+            raise ValueError(f"{self.name}: unknown sequential group {self.group}")
+        if (self.group == "latch") != (self.enable is not None):
+            raise ValueError(f"{self.name}: a latch and only a latch has an enable")
+        if self.enable is not None and self.enable not in (self.clock, f"!{self.clock}"):
+            raise ValueError(f"{self.name}: the enable {self.enable} is not the clock or its inverse")
+
+    @property
+    def opening_rising(self):
+        """Whether the clock edge that moves the output (a flop's active edge, a latch's opening) rises."""
+        return self.group == "ff" or self.enable == self.clock
+
+    @property
+    def closing_rising(self):
+        """Whether the clock edge that setup and hold are taken to (a flop's active edge, a latch's closing)
+        rises."""
+        return self.group == "ff" or self.enable != self.clock
+
+    @property
+    def clock_timing_type(self):
+        return "rising_edge" if self.opening_rising else "falling_edge"
+
+    @property
+    def constraint_types(self):
+        sense = "rising" if self.closing_rising else "falling"
+        return (f"setup_{sense}", f"hold_{sense}")
 
 
 # The six cells of the design; a cell enters the table below when its procedures are built.
@@ -62,4 +93,18 @@ CELLS = {
         constraints=(Constraint("D", when="!SE", states=({"SE": 0, "SI": 0},)),
                      Constraint("SI", when="SE", states=({"SE": 1, "D": 0},)),
                      Constraint("SE", states=({"D": 1, "SI": 0}, {"D": 0, "SI": 1})))),
+    # The latches: Q follows D while the latch is transparent, CLK high for DHLx1 and low for DLLx2. Setup and
+    # hold are taken to the closing edge by the latch criteria (design review DR6).
+    f"DHLx1{CELL_SUFFIX}": CellSpec(
+        name=f"DHLx1{CELL_SUFFIX}", group="latch", clock="CLK", data="D", output="Q", inverting=False,
+        inputs=("CLK", "D"), next_state="D", function="IQ", enable="CLK",
+        procedures=("clock_to_output", "d_to_q", "pin_capacitance", "setup_hold"),
+        sample_corners=("tt",), configurations=("bsimcmg", "ann", "bsimcmg_release", "ann_release"),
+        constraints=(Constraint("D"),)),
+    f"DLLx2{CELL_SUFFIX}": CellSpec(
+        name=f"DLLx2{CELL_SUFFIX}", group="latch", clock="CLK", data="D", output="Q", inverting=False,
+        inputs=("CLK", "D"), next_state="D", function="IQ", enable="!CLK",
+        procedures=("clock_to_output", "d_to_q", "pin_capacitance", "setup_hold"),
+        configurations=("bsimcmg_release", "ann_release"),
+        constraints=(Constraint("D"),)),
 }

@@ -425,6 +425,7 @@ def compare(args=None, folder=BUILD):
     for corner, cell in _cells(scope, args):
         header = kit.header(corner)
         full_index = {"clock_to_output": tuple(map(tuple, header.delay_index)),
+                      "d_to_q": tuple(map(tuple, header.delay_index)),
                       "setup_hold": tuple(map(tuple, header.constraint_index))}
         ann = characterise_module.load("ann", corner, cell, folder)
         reference = characterise_module.load("bsimcmg", corner, cell, folder)

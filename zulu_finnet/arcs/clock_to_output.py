@@ -6,7 +6,6 @@ from ..liberty.model import DELAY_TABLES, EDGES
 from .naming import arc_name
 
 KIND = "clock_to_output"
-TIMING_TYPE = "rising_edge"
 TABLES = DELAY_TABLES
 
 
@@ -18,7 +17,9 @@ def phase(cm, slew, load):
 
 
 def schedule(cm, slew, load):
-    """Clock edges: one to load 0, one to load 1 (QN falls), one to load 0 again (QN rises)."""
+    """Clock edges, starting from the clock's idle level: an active edge that loads 0, one that loads 1 (a
+    flop's QN falls, a latch's Q rises as it opens), and one that loads 0 again. The data input moves
+    half a phase after each clock edge that closes a latch or ends a flop's clock pulse."""
     half = phase(cm, slew, load)
     first = bench.START
     second = first + 2 * half
@@ -28,17 +29,22 @@ def schedule(cm, slew, load):
     return clock, data, second, third, third + 2 * half
 
 
-def job(cm, slew, load, clock_pin="CLK", data_pin="D", output="QN", fixed=None):
+def job(cm, slew, load, clock_pin="CLK", data_pin="D", output="QN", fixed=None, clock_rising=True, latch=False):
+    """The bench; `clock_rising` False makes the active edges fall. A latch starts transparent, in place of
+    the first active edge, so that its operating point holds no undetermined stored level."""
     clock, data, _, _, stop = schedule(cm, slew, load)
     sources = {pin: value for pin, value in (fixed or {}).items()}
-    sources[clock_pin] = bench.edges(clock, cm, slew, 0)
+    if latch:
+        sources[clock_pin] = bench.edges(clock[1:], cm, slew, 1 if clock_rising else 0)
+    else:
+        sources[clock_pin] = bench.edges(clock, cm, slew, 0 if clock_rising else 1)
     sources[data_pin] = bench.edges(data, cm, slew, 0)
     keep = ("time", f"v({clock_pin})", f"v({data_pin})", f"v({output})")
     return bench.transient_job(cm, f"{clock_pin} to {output} slew {slew / PS:g} ps load {load / FF:g} fF",
                          sources, {output: load}, stop, keep=keep)
 
 
-def measure_point(cm, result, slew, load, clock_pin="CLK", output="QN", inverting=True):
+def measure_point(cm, result, slew, load, clock_pin="CLK", output="QN", inverting=True, clock_rising=True):
     """cell_rise, cell_fall, rise_transition and fall_transition in seconds, and the node excursion."""
     plot = result["tran.raw"]
     time, clock, out = plot["time"], plot[f"v({clock_pin})"], plot[f"v({output})"]
@@ -52,8 +58,8 @@ def measure_point(cm, result, slew, load, clock_pin="CLK", output="QN", invertin
         if not measure.settled(time, out, vdd, not rising_output, edge_start):
             raise measure.MeasureError(f"{output} is not at its starting rail before the clock edge")
         value, clock_time = measure.delay(
-            time, clock, out, vdd, True, rising_output, edge_start,
-            th["input_threshold_pct_rise"] / 100,
+            time, clock, out, vdd, clock_rising, rising_output, edge_start,
+            th[f"input_threshold_pct_{'rise' if clock_rising else 'fall'}"] / 100,
             th[f"output_threshold_pct_{'rise' if rising_output else 'fall'}"] / 100)
         sense = "rise" if rising_output else "fall"
         slope = measure.transition(
@@ -82,9 +88,10 @@ def tables(cm, spec, slews, loads, keep_failures=False):
     is left as NaN in every table and named in the failures instead of stopping the run."""
     grid = [(s, c) for s in slews for c in loads]
     jobs = [job(cm, s * PS, c * FF, spec.clock, spec.data, spec.output,
-                                 fixed={pin: level * cm.vdd for pin, level in spec.fixed.items()})
+                fixed={pin: level * cm.vdd for pin, level in spec.fixed.items()}, clock_rising=spec.opening_rising,
+                latch=spec.group == "latch")
             for s, c in grid]
-    arc = arc_name(spec.clock, spec.output, "rising_edge")
+    arc = arc_name(spec.clock, spec.output, spec.clock_timing_type)
     results = pool.run_all(jobs, progress=f"characterise {cm.model} {cm.corner} {cm.cell.split('_')[0]} {arc}",
                            group=len(loads), keep_failures=keep_failures)
     tables = {name: np.full((len(slews), len(loads)), np.nan) for name in TABLES}
@@ -97,8 +104,8 @@ def tables(cm, spec, slews, loads, keep_failures=False):
         try:
             if isinstance(result, Exception):
                 raise result
-            figures = measure_point(cm, result, s * PS, c * FF, spec.clock, spec.output,
-                                               spec.inverting)
+            figures = measure_point(cm, result, s * PS, c * FF, spec.clock, spec.output, spec.inverting,
+                                    spec.opening_rising)
         except (pool.SimulationError, measure.MeasureError) as error:
             if not keep_failures:
                 raise
@@ -117,11 +124,12 @@ def tables(cm, spec, slews, loads, keep_failures=False):
 
 
 def characterise(cm, spec, header, scope="full", reference=None):
-    """The clock-to-output arc of a flip-flop over the header's delay index."""
+    """The clock-to-output arc over the header's delay index: a flop's active edge, or a latch's opening
+    edge with the data input changed while the latch was closed."""
     slews = tuple(header.delay_index[0])
     loads = tuple(header.delay_index[1])
     arc, tables_ps, excursion, retried, _ = tables(cm, spec, slews, loads)
-    return {"arcs": {arc: {"related_pin": spec.clock, "pin": spec.output, "timing_type": TIMING_TYPE,
+    return {"arcs": {arc: {"related_pin": spec.clock, "pin": spec.output, "timing_type": spec.clock_timing_type,
                            "index_1": list(slews), "index_2": list(loads),
                            "tables": {key: table.tolist() for key, table in tables_ps.items()},
                            "procedure": KIND}},
@@ -138,7 +146,9 @@ def direct(cm, spec, arc, points):
     """The arc's tables at off-grid (slew, load) points in ps; a failed point is NaN. Returns
     (tables, failures)."""
     jobs = [job(cm, s * PS, c * FF, spec.clock, spec.data, spec.output,
-                fixed={pin: level * cm.vdd for pin, level in spec.fixed.items()}) for s, c in points]
+                fixed={pin: level * cm.vdd for pin, level in spec.fixed.items()}, clock_rising=spec.opening_rising,
+                latch=spec.group == "latch")
+            for s, c in points]
     results = pool.run_all(jobs, keep_failures=True)
     out = {name: [] for name in TABLES}
     failures = []
@@ -146,7 +156,8 @@ def direct(cm, spec, arc, points):
         try:
             if isinstance(result, Exception):
                 raise result
-            figures = measure_point(cm, result, s * PS, c * FF, spec.clock, spec.output, spec.inverting)
+            figures = measure_point(cm, result, s * PS, c * FF, spec.clock, spec.output, spec.inverting,
+                                    spec.opening_rising)
         except (pool.SimulationError, measure.MeasureError) as error:
             failures.append({"point": [s, c], "reason": str(error)})
             for name in TABLES:

@@ -1,9 +1,14 @@
-"""Setup and hold of a rising-edge flip-flop by the 10% pushout criterion.
+"""Setup and hold of a rising-edge flip-flop, and of a latch to its closing edge.
 
-The constraint is the offset between the constrained pin's edge and the clock edge (both at the input
-threshold) at which the clock-to-output delay is 10% above its value with the input settled, and the
-output still reaches its new rail. A larger setup or hold always passes, so each entry is the least
-passing offset of a bracket search (search.py)."""
+Each entry is an offset between the constrained pin's edge and the clock edge, both at the input threshold.
+A larger setup or hold always passes, so each entry is the least passing offset of a bracket search
+(search.py). The criteria (Characterisation in the architecture; design review DR6 for the latches):
+
+- Flip-flop: the clock-to-output delay is no more than 10% above its value with the input settled, and the
+  output still reaches its new rail.
+- Latch setup: the D to Q delay, measured from D, is no more than 10% above its value with D in the middle
+  of the transparent phase, and Q keeps the new level after the latch closes.
+- Latch hold: a change of D after the closing edge moves Q by less than 10% of VDD."""
 import numpy as np
 
 from .. import bench, measure, pool
@@ -16,8 +21,9 @@ from .search import SearchError, bracket_search, run_searches
 KIND = "setup_hold"
 TABLES = CONSTRAINT_TABLES
 EDGES = {"rise": ("rise_constraint",), "fall": ("fall_constraint",)}
-KINDS = ("setup_rising", "hold_rising")
 PUSHOUT = 0.10
+# A latch's hold: the largest move of Q, as a share of VDD, that a change of D after closing may cause.
+DISTURBANCE = 0.10
 FIRST_SLEW_FACTOR = 3
 FIRST_MARGIN = 20 * PS
 # The state-loading edges are sharp and short; only the judged edges carry the table's slews.
@@ -55,7 +61,7 @@ def cases(spec):
     out = []
     for constraint in spec.constraints:
         for state in constraint.states:
-            for timing_type in KINDS:
+            for timing_type in spec.constraint_types:
                 for rising in (True, False):
                     out.append((constraint, state, timing_type, rising))
     return out
@@ -76,7 +82,7 @@ def state_label(state):
 
 def levels(spec, case):
     """The constrained pin's level before its measured edge, the level it moves to, and the output's
-    level before and after the clock edge that is judged."""
+    level before and after the clock edge that is judged. A latch's hold keeps the output's level."""
     constraint, state, timing_type, rising = case
     side = dict(state)
     before, after = (0, 1) if rising else (1, 0)
@@ -85,9 +91,15 @@ def levels(spec, case):
         stored = evaluate(spec.next_state, {**side, constraint.pin: pin_level})
         return int(stored != spec.inverting)
 
+    setup = timing_type.startswith("setup")
+    if spec.group == "latch":
+        # Setup: Q follows the pin's move before the latch closes. Hold: Q keeps the level the pin had.
+        if output(before) == output(after):
+            raise ValueError(f"{spec.name} {constraint.pin} in state {state_label(state)} does not change the output")
+        return before, after, output(before), output(after) if setup else output(before)
     # Setup: the clock captures the new level. Hold: it captures the old one, and the pin moves after.
-    captured = after if timing_type == "setup_rising" else before
-    held = before if timing_type == "setup_rising" else after
+    captured = after if setup else before
+    held = before if setup else after
     if output(captured) == output(held):
         raise ValueError(f"{spec.name} {constraint.pin} in state {state_label(state)} does not change the output")
     return before, after, output(held), output(captured)
@@ -111,17 +123,21 @@ def ramps(cm, events, initial):
     return points
 
 
-def schedule(cm, case, offset, data_slew, clock_slew, load):
+def schedule(cm, case, offset, data_slew, clock_slew, load, spec=None):
     """Clock and constrained-pin edges as (start, slew), the judged clock edge's start, and the stop time.
 
-    A first clock edge with a sharp ramp loads the state that the judged edge changes. For setup the pin
-    moves once, `offset` before the judged edge; for hold it moves sharply to the captured level after the
-    first edge and back `offset` after the judged edge. Offsets are taken between input thresholds."""
+    Flip-flop (spec None or group ff): a first clock edge with a sharp ramp loads the state that the judged
+    edge changes. For setup the pin moves once, `offset` before the judged edge; for hold it moves sharply
+    to the captured level after the first edge and back `offset` after the judged edge. A latch is
+    transparent from the start and the judged edge closes it; the pin moves once, `offset` before (setup) or after
+    (hold) the judged edge. Offsets are taken between input thresholds."""
+    if spec is not None and spec.group == "latch":
+        return latch_schedule(cm, case, offset, data_slew, clock_slew, load, spec)
     _, _, timing_type, rising = case
     first = bench.START
     data_threshold = threshold_time(cm, data_slew, rising)
     clock_threshold = threshold_time(cm, clock_slew, True)
-    if timing_type == "setup_rising":
+    if timing_type.startswith("setup"):
         judged = max(first + 2 * PREP_PHASE, first + PREP_PHASE + offset + data_threshold - clock_threshold)
         data = [(judged + clock_threshold - offset - data_threshold, data_slew)]
     else:
@@ -135,14 +151,36 @@ def schedule(cm, case, offset, data_slew, clock_slew, load):
     return clock, data, judged, stop
 
 
+def latch_schedule(cm, case, offset, data_slew, clock_slew, load, spec):
+    """The latch's schedule (see schedule): the latch is transparent from the start, so that its operating
+    point holds no undetermined stored level, and the pin, at its level before the measured edge, moves
+    at least PREP_PHASE after the start."""
+    _, _, timing_type, rising = case
+    first = bench.START
+    data_threshold = threshold_time(cm, data_slew, rising)
+    clock_threshold = threshold_time(cm, clock_slew, spec.closing_rising)
+    sign = 1 if timing_type.startswith("setup") else -1
+    judged = max(first + 2 * PREP_PHASE, first + PREP_PHASE + sign * offset + data_threshold - clock_threshold)
+    data = [(judged + clock_threshold - sign * offset - data_threshold, data_slew)]
+    clock = [(judged, clock_slew)]
+    stop = (judged + bench.ramp_time(cm, clock_slew, spec.closing_rising) + max(0.0, offset)
+            + bench.ramp_time(cm, data_slew, rising) + SETTLE + SETTLE_PER_LOAD * load)
+    return clock, data, judged, stop
+
+
 def job(cm, spec, case, offset, data_slew, clock_slew, load):
     constraint, state, timing_type, rising = case
     before, after, _, _ = levels(spec, case)
-    clock, data, _, stop = schedule(cm, case, offset, data_slew, clock_slew, load)
+    clock, data, _, stop = schedule(cm, case, offset, data_slew, clock_slew, load, spec)
     sources = {pin: level * cm.vdd for pin, level in state}
-    sources[spec.clock] = ramps(cm, clock, 0)
-    # For hold the pin starts at the level it returns to.
-    sources[constraint.pin] = ramps(cm, data, before if timing_type == "setup_rising" else after)
+    # A flop's clock starts low; a latch's at its transparent level.
+    if spec.group == "latch":
+        sources[spec.clock] = ramps(cm, clock, 1 if spec.opening_rising else 0)
+    else:
+        sources[spec.clock] = ramps(cm, clock, 0)
+    # A flop's hold pin starts at the level it returns to; every other pin at its level before its edge.
+    starts_after = spec.group == "ff" and not timing_type.startswith("setup")
+    sources[constraint.pin] = ramps(cm, data, after if starts_after else before)
     keep = ("time", f"v({spec.clock})", f"v({constraint.pin})", f"v({spec.output})")
     title = (f"{constraint.pin} {timing_type} {'rise' if rising else 'fall'} {state_label(state)} offset "
              f"{offset / PS:+.4f} ps slews {data_slew / PS:g} {clock_slew / PS:g} ps")
@@ -157,7 +195,7 @@ def clock_delay(cm, spec, case, result, offset, data_slew, clock_slew, load):
     plot = result["tran.raw"]
     time, clock, out = plot["time"], plot[f"v({spec.clock})"], plot[f"v({spec.output})"]
     _, _, old, new = levels(spec, case)
-    _, _, judged, stop = schedule(cm, case, offset, data_slew, clock_slew, load)
+    _, _, judged, stop = schedule(cm, case, offset, data_slew, clock_slew, load, spec)
     th = cm.thresholds
     if not measure.settled(time, out, cm.vdd, bool(old), judged):
         raise measure.MeasureError(f"{spec.output} is not at its starting rail before the judged clock edge")
@@ -175,8 +213,75 @@ def clock_delay(cm, spec, case, result, offset, data_slew, clock_slew, load):
 def passes(delay, reference):
     """The pushout criterion: the output arrived, no more than 10% after its delay with a settled input."""
     if reference is None or not np.isfinite(reference) or reference <= 0:
-        raise ValueError(f"no settled clock-to-output delay to judge against ({reference})")
+        raise ValueError(f"no settled delay to judge against ({reference})")
     return delay is not None and delay <= (1 + PUSHOUT) * reference
+
+
+def latch_data_delay(cm, spec, case, result, offset, data_slew, clock_slew, load):
+    """A latch setup bench: the delay from the pin's edge to the output's, or None when the output does not
+    follow it or does not keep the new level after the latch closes."""
+    plot = result["tran.raw"]
+    constraint, _, _, rising = case
+    time, data, out = plot["time"], plot[f"v({constraint.pin})"], plot[f"v({spec.output})"]
+    _, _, old, new = levels(spec, case)
+    _, moves, _, stop = schedule(cm, case, offset, data_slew, clock_slew, load, spec)
+    th = cm.thresholds
+    if not measure.settled(time, out, cm.vdd, bool(old), moves[0][0]):
+        raise measure.MeasureError(f"{spec.output} is not at its starting rail before {constraint.pin} moves")
+    sense, out_sense = ("rise" if rising else "fall"), ("rise" if new else "fall")
+    try:
+        value, _ = measure.delay(time, data, out, cm.vdd, rising, bool(new), moves[0][0],
+                                 th[f"input_threshold_pct_{sense}"] / 100,
+                                 th[f"output_threshold_pct_{out_sense}"] / 100)
+    except measure.MeasureError:
+        return None
+    if not measure.settled(time, out, cm.vdd, bool(new), stop - PS):
+        return None
+    return value
+
+
+def latch_disturbance(cm, spec, case, result, offset, data_slew, clock_slew, load):
+    """A latch hold bench: the largest distance of the output from its held rail, in volts, from the first
+    of the closing edge and the pin's move to the end."""
+    plot = result["tran.raw"]
+    time, out = np.asarray(plot["time"]), np.asarray(plot[f"v({spec.output})"])
+    _, _, held, _ = levels(spec, case)
+    _, moves, judged, _ = schedule(cm, case, offset, data_slew, clock_slew, load, spec)
+    start = min(judged, moves[0][0])
+    if not measure.settled(time, out, cm.vdd, bool(held), start):
+        raise measure.MeasureError(f"{spec.output} is not at its held rail before the latch closes")
+    return disturbance(time, out, held * cm.vdd, start)
+
+
+def disturbance(time, voltage, rail, start):
+    """Largest |voltage - rail| from `start` on, with the waveform's value at `start` itself."""
+    time = np.asarray(time, float)
+    voltage = np.asarray(voltage, float)
+    if time.size < 2 or start > time[-1]:
+        raise measure.MeasureError("the waveform ends before the window to judge")
+    window = np.concatenate([[np.interp(start, time, voltage)], voltage[time > start]])
+    return float(np.max(np.abs(window - rail)))
+
+
+def holds(moved, vdd):
+    """The latch hold criterion: Q moved by less than 10% of VDD."""
+    if moved is None or not np.isfinite(moved) or moved < 0:
+        raise ValueError(f"no output disturbance to judge ({moved})")
+    return moved < DISTURBANCE * vdd
+
+
+def needs_reference(spec, case):
+    """Whether the criterion of a case compares with a settled delay (all but a latch's hold)."""
+    return spec.group == "ff" or case[2].startswith("setup")
+
+
+def judge(cm, spec, case, result, offset, data_slew, clock_slew, load, reference):
+    """Whether one bench passes its case's criterion; a bench that can't be judged raises MeasureError."""
+    if spec.group == "ff":
+        return passes(clock_delay(cm, spec, case, result, offset, data_slew, clock_slew, load), reference)
+    if case[2].startswith("setup"):
+        return passes(latch_data_delay(cm, spec, case, result, offset, data_slew, clock_slew, load), reference)
+    return holds(latch_disturbance(cm, spec, case, result, offset, data_slew, clock_slew, load), cm.vdd)
 
 
 def settled_offset(cm, data_slew, clock_slew, load):
@@ -217,26 +322,8 @@ def search_cases(cm, spec, case_list, slews, load, phases, start=None, label="")
     failures = []
     points = [point for phase in phases for point in phase]
 
-    # The settled delay of every case and point, in one batch.
-    reference_jobs = [(case, point) for case in case_list for point in points]
-    jobs = [job(cm, spec, case, settled_offset(cm, rows[point[0]] * PS, columns[point[1]] * PS, load),
-                rows[point[0]] * PS, columns[point[1]] * PS, load) for case, point in reference_jobs]
-    results = pool.run_all(jobs, progress=f"{label} settled delays", group=max(1, len(jobs) // 4),
-                           keep_failures=True)
-    print(f"{label} settled delays: {pool.describe(results)}", flush=True)
-    reference = {}
-    for (case, point), result in zip(reference_jobs, results):
-        data_slew, clock_slew = rows[point[0]] * PS, columns[point[1]] * PS
-        offset = settled_offset(cm, data_slew, clock_slew, load)
-        try:
-            if isinstance(result, Exception):
-                raise result
-            delay = clock_delay(cm, spec, case, result, offset, data_slew, clock_slew, load)
-            if delay is None:
-                raise measure.MeasureError("the output does not change with the input settled")
-            reference[case, point] = delay
-        except (pool.SimulationError, measure.MeasureError) as error:
-            failures.append({"case": case, "point": point, "reason": f"settled delay: {error}"})
+    reference, failed = references(cm, spec, case_list, rows, columns, points, load, label)
+    failures += failed
 
     def evaluate(batch):
         batch_jobs = []
@@ -249,8 +336,8 @@ def search_cases(cm, spec, case_list, slews, load, phases, start=None, label="")
             try:
                 if isinstance(result, Exception):
                     raise result
-                delay = clock_delay(cm, spec, case, result, offset, data_slew, clock_slew, load)
-                outcomes.append(passes(delay, reference[case, point]))
+                outcomes.append(judge(cm, spec, case, result, offset, data_slew, clock_slew, load,
+                                      reference[case, point]))
             except (pool.SimulationError, measure.MeasureError) as error:
                 outcomes.append(error)
         return outcomes
@@ -284,6 +371,56 @@ def search_cases(cm, spec, case_list, slews, load, phases, start=None, label="")
             done += len(wave)
             print(f"{label} {done}/{len(points)} points", flush=True)
     return values, runs, failures
+
+
+def references(cm, spec, case_list, rows, columns, points, load, label):
+    """The settled delay that each case's criterion compares with, by (case, point), in one batch: a flop's
+    clock-to-output delay with the input settled, a latch's D to Q delay with D in the middle of the
+    transparent phase (the d_to_q bench at the constrained slew and the constraint load), and None for a
+    latch's hold, which needs none. Returns (references, failures); a failed point has no reference."""
+    from . import d_to_q
+
+    reference, failures = {}, []
+    keyed = {}
+    for case in case_list:
+        for point in points:
+            data_slew, clock_slew = rows[point[0]] * PS, columns[point[1]] * PS
+            if not needs_reference(spec, case):
+                reference[case, point] = None
+            elif spec.group == "ff":
+                keyed[case, point] = job(cm, spec, case, settled_offset(cm, data_slew, clock_slew, load), data_slew,
+                                         clock_slew, load)
+            else:
+                keyed[case, point] = d_to_q.job(cm, spec, data_slew, load)
+    # Points of a latch share one D to Q bench per constrained slew.
+    decks = {}
+    for key, one in keyed.items():
+        decks.setdefault(one.deck, one)
+    unique = list(decks.values())
+    results = pool.run_all(unique, progress=f"{label} settled delays", group=max(1, len(unique) // 4),
+                           keep_failures=True)
+    print(f"{label} settled delays: {pool.describe(results)}", flush=True)
+    by_deck = {one.deck: result for one, result in zip(unique, results)}
+    for (case, point), one in keyed.items():
+        data_slew, clock_slew = rows[point[0]] * PS, columns[point[1]] * PS
+        result = by_deck[one.deck]
+        try:
+            if isinstance(result, Exception):
+                raise result
+            if spec.group == "ff":
+                delay = clock_delay(cm, spec, case, result, settled_offset(cm, data_slew, clock_slew, load),
+                                    data_slew, clock_slew, load)
+            else:
+                rising = case[3]
+                output_rising = rising != spec.inverting
+                figures = d_to_q.measure_point(cm, spec, result, data_slew, load)
+                delay = figures["cell_rise" if output_rising else "cell_fall"]
+            if delay is None:
+                raise measure.MeasureError("the output does not change with the input settled")
+            reference[case, point] = delay
+        except (pool.SimulationError, measure.MeasureError) as error:
+            failures.append({"case": case, "point": point, "reason": f"settled delay: {error}"})
+    return reference, failures
 
 
 def scoped_phases(size, scope, ci_positions):

@@ -1,6 +1,6 @@
 from ..arcs import PROCEDURES
 from ..cells import CELLS
-from .model import Cell, FlipFlop, Pin, Table, Timing
+from .model import Cell, FlipFlop, Latch, Pin, Table, Timing
 
 
 def liberty_cell(kit, cell, data, comparison=None):
@@ -15,8 +15,13 @@ def liberty_cell(kit, cell, data, comparison=None):
             for table in names:
                 tables[table] = Table(arc["index_1"], arc["index_2"], arc["tables"][table])
         if tables:
-            # Delay arcs are non_unate (the clock edge sets either output edge); constraints have no sense.
-            sense = "non_unate" if arc["pin"] == spec.output else None
+            # A clock edge sets either output edge (non_unate); a latch's Q follows D (positive_unate, negative
+            # for an inverting output); constraints have no sense.
+            sense = None
+            if arc["timing_type"] == "combinational":
+                sense = "negative_unate" if spec.inverting else "positive_unate"
+            elif arc["pin"] == spec.output:
+                sense = "non_unate"
             timings.setdefault(arc["pin"], []).append(
                 Timing(related_pin=arc["related_pin"], timing_type=arc["timing_type"], timing_sense=sense,
                        when=arc.get("when"), tables=tables))
@@ -29,5 +34,8 @@ def liberty_cell(kit, cell, data, comparison=None):
     loads = [load for arc in data["arcs"].values() if arc["pin"] == spec.output for load in arc["index_2"]]
     pins.append(Pin(name=spec.output, direction="output", function=spec.function,
                     max_capacitance=max(loads), timings=timings.get(spec.output, [])))
-    return Cell(name=cell, area=kit.area(cell), pins=pins,
-                sequential=FlipFlop(clocked_on=spec.clock, next_state=spec.next_state))
+    if spec.group == "latch":
+        sequential = Latch(enable=spec.enable, data_in=spec.next_state)
+    else:
+        sequential = FlipFlop(clocked_on=spec.clock, next_state=spec.next_state)
+    return Cell(name=cell, area=kit.area(cell), pins=pins, sequential=sequential)
