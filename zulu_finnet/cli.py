@@ -21,6 +21,7 @@ STAGES = {
     "netlist": stages.netlists,
     "characterise": stages.characterise,
     "liberty": stages.liberty,
+    "borrow": stages.borrow,
     "compare": stages.compare,
     "sample": stages.sample,
     "pending": stages.pending,

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, bounds
+from . import bench, borrow as borrow_module, bounds
 from . import characterise as characterise_module
 from . import compare as compare_module
 from . import liberty as liberty_module
@@ -438,7 +438,8 @@ def compare(args=None, folder=BUILD):
     target = folder / "compare" / "manifest.json"
     target.write_text(json.dumps(entries, indent=1) + "\n")
     if folder == BUILD:
-        report.cells(run_name("compare"))
+        (folder / "compare" / "run.txt").write_text(run_name("compare") + "\n")
+        report.cells()
 
 
 class _FreshArcs(dict):
@@ -559,6 +560,24 @@ def one_flop(built, target):
     target.with_suffix(".one_flop.json").write_text(json.dumps(rows, indent=1) + "\n")
 
 
+def borrow(args=None):
+    """The time-borrowing path, timed by OpenSTA with the ANN libraries and simulated by ngspice on the
+    BSIM-CMG netlists; an accuracy gate, so a path delay outside the bound fails."""
+    try:
+        result = borrow_module.run(Kit(), run=run_name("borrow"))
+    except (borrow_module.PathError, FileNotFoundError, ValueError, liberty_module.LibertyError) as error:
+        raise StageFailure(f"borrowing path: {error}") from error
+    for edge, row in result["edges"].items():
+        print(f"borrowing path, {edge} at capture/D: OpenSTA {row['sta_ps']:.2f} ps, ngspice {row['spice_ps']:.2f} ps "
+              f"({row['error_pct']:+.1f}%, bound {100 * borrow_module.BOUND:g}%); borrowed {row['sta_borrowed_ps']:.2f} "
+              f"and {row['spice_borrowed_ps']:.2f} ps", flush=True)
+    report.cells()
+    missed = [edge for edge, row in result["edges"].items() if not row["meets"]]
+    if missed:
+        raise StageFailure(f"the borrowing path misses the {100 * borrow_module.BOUND:g}% bound for the "
+                           f"{' and '.join(missed)} edge at capture/D")
+
+
 def sample(args=None):
     """The CI sample, built as CI builds it (its cut constraint index) from the main job's cache, into
     build/sample; its Liberty files and manifest are the committed ones."""
@@ -609,11 +628,11 @@ def _timed(stages, args):
 
 
 def ci(args=None):
-    _timed((sweep, train, veriloga, verify, netlists, characterise, compare, liberty, pending), _ci_args(args))
+    _timed((sweep, train, veriloga, verify, netlists, characterise, compare, liberty, borrow, pending), _ci_args(args))
 
 
 def main_job(args=None):
-    _timed((sweep, select, train, freeze, veriloga, verify, netlists, characterise, compare, liberty,
+    _timed((sweep, select, train, freeze, veriloga, verify, netlists, characterise, compare, liberty, borrow,
             sample, pending), args)
 
 

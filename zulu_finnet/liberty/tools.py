@@ -55,6 +55,8 @@ def check_with_yosys(paths):
 # ONE-FLOP DESIGN
 ONE_FLOP_SCRIPT = ROOT / "tcl" / "one_flop.tcl"
 CHECK_LINE = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+-?\d+(?:\.\d+)?\s+library (setup|hold) time\s*$")
+# A latch's setup is printed once, in its time borrowing information, as the setup that limits borrowing.
+BORROW_LINE = re.compile(r"^\s*library setup time\s+(-?\d+(?:\.\d+)?)\s*$")
 
 
 def one_flop_design(cell, inputs, clock, data, output):
@@ -83,11 +85,14 @@ def one_flop_checks(path, design, d_slew, clock_slew):
     for kind, edge, text in zip(sections[1::3], sections[2::3], sections[3::3]):
         check = "setup" if kind == "max" else "hold"
         values = [float(m.group(1)) for m in map(CHECK_LINE.match, text.splitlines()) if m and m.group(2) == check]
+        if check == "setup" and not values:
+            values = [float(m.group(1)) for m in map(BORROW_LINE.match, text.splitlines()) if m]
         if len(values) > 1:
             raise LibertyError(f"OpenSTA reports {len(values)} library {check} times for a {edge} D in {file.name}")
         if not values and "No paths found" not in text:
             raise LibertyError(f"OpenSTA's {check} report for a {edge} D in {file.name} has no check line")
-        # The delay column subtracts a setup time from the capturing edge and adds a hold time to it.
+        # The delay column subtracts a setup time from the capturing edge and adds a hold time to it; the
+        # borrowing information adds the negated setup time to the pulse width.
         found[check, edge] = (-values[0] if check == "setup" else values[0]) if values else None
     if len(found) != 4:
         raise LibertyError(f"OpenSTA's one-flop report of {file.name} has {len(found)} of 4 sections")

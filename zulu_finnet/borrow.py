@@ -1,0 +1,343 @@
+"""The time-borrowing path: OpenSTA with the ANN libraries against ngspice on the BSIM-CMG netlists.
+
+A DFFHQNx1 (launch) drives the D of a DHLx1 (borrow), whose Q drives a second DFFHQNx1 (capture). The
+latch's clock opens 20 ps after the flops' clock edge, before the launched data reaches it, so the latch
+passes the data while transparent and borrows the difference. Both tools time the same cells, wire loads,
+clock waveforms and slews; the path delay is the arrival at capture/D after the launching clock edge."""
+import json
+import os
+import re
+import subprocess
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from . import bench, measure, netlist, pool
+from .kit import CELL_SUFFIX
+from .liberty import interpolate, read_library
+from .paths import BUILD, DECKS, ROOT
+
+DESIGN = DECKS / "borrow_path.v"
+SCRIPT = ROOT / "tcl" / "borrow_path.tcl"
+TOOL_TIMEOUT = 300
+BOUND = 0.10
+# Arrivals and stage delays agree with the sum of the Liberty entries to OpenSTA's printed digits.
+SUM_TOLERANCE_PS = 0.01
+
+# PATH SETTINGS (ps and fF)
+PERIOD = 500.0
+LATCH_OPEN = 20.0
+LATCH_CLOSE = 220.0
+CLOCK_SLEW = 30.0
+DIN_SLEW = 30.0
+WIRE_Q1N = 3.0
+WIRE_LQ = 2.0
+LOAD_DOUT = 1.0
+FIRST_EDGE = 100.0
+
+FLOP = f"DFFHQNx1{CELL_SUFFIX}"
+LATCH = f"DHLx1{CELL_SUFFIX}"
+INSTANCES = {"launch": (FLOP, {"CLK": "clk", "D": "din", "QN": "q1n"}),
+             "borrow": (LATCH, {"CLK": "lclk", "D": "q1n", "Q": "lq"}),
+             "capture": (FLOP, {"CLK": "clk", "D": "lq", "QN": "dout"})}
+# The first judged clock edge launches a rising D into the flop, so its QN and the latch's Q fall; the
+# second launches a falling D.
+JUDGED = {"fall": 1, "rise": 2}
+
+
+class PathError(Exception):
+    pass
+
+
+# NGSPICE
+def settings():
+    return {"period_ps": PERIOD, "latch_open_ps": LATCH_OPEN, "latch_close_ps": LATCH_CLOSE,
+            "clock_slew_ps": CLOCK_SLEW, "din_slew_ps": DIN_SLEW, "wire_q1n_ff": WIRE_Q1N, "wire_lq_ff": WIRE_LQ,
+            "load_dout_ff": LOAD_DOUT}
+
+
+def edge_time(cycle):
+    """Threshold crossing of the flops' clock edge of a cycle, in seconds."""
+    return (FIRST_EDGE + cycle * PERIOD) * bench.PS
+
+
+def waveforms(cm):
+    """PWL corners of clk, lclk and din. The latch starts transparent and each edge is placed by its
+    threshold crossing; din moves half a period before the edge that captures it."""
+    def ramp(slew, rising):
+        return bench.ramp_time(cm, slew * bench.PS, rising)
+
+    def threshold(slew, rising):
+        sense = "rise" if rising else "fall"
+        return ramp(slew, rising) * cm.thresholds[f"input_threshold_pct_{sense}"] / 100
+
+    def pin(events, initial):
+        level = initial
+        points = [(0.0, level * cm.vdd)]
+        for at, slew in events:
+            rising = level == 0
+            start = at - threshold(slew, rising)
+            points += [(start, level * cm.vdd), (start + ramp(slew, rising), (1 - level) * cm.vdd)]
+            level = 1 - level
+        return points
+
+    cycles = range(max(JUDGED.values()) + 1)
+    clk = pin([(edge_time(k) + offset * bench.PS, CLOCK_SLEW) for k in cycles for offset in (0, PERIOD / 2)], 0)
+    lclk = pin([(edge_time(0) + LATCH_CLOSE * bench.PS, CLOCK_SLEW)]
+               + [(edge_time(k) + offset * bench.PS, CLOCK_SLEW) for k in cycles[1:]
+                  for offset in (LATCH_OPEN, LATCH_CLOSE)], 1)
+    din = pin([(edge_time(k) - PERIOD / 2 * bench.PS, DIN_SLEW) for k in sorted(JUDGED.values())], 0)
+    return {"clk": clk, "lclk": lclk, "din": din}
+
+
+def stop_time():
+    return edge_time(max(JUDGED.values())) + PERIOD / 2 * bench.PS
+
+
+def instance_lines(cells):
+    """X lines of the three instances; `cells` gives each cell's CellModel for its port order."""
+    lines = []
+    for name, (cell, nets) in INSTANCES.items():
+        ports = cells[cell].ports
+        unknown = set(nets) - set(ports)
+        if unknown:
+            raise PathError(f"{cell} has no pin {', '.join(sorted(unknown))}")
+        lines.append(f"X{name} " + " ".join(nets.get(port, port) for port in ports) + f" {cell}")
+    return lines
+
+
+def job(cells):
+    """The path's transient on the cells' netlists, as a pool job."""
+    cm = cells[FLOP]
+    includes = list(dict.fromkeys(path for cell in (FLOP, LATCH) for path in cells[cell].includes))
+    osdi = tuple(dict.fromkeys(path for cell in (FLOP, LATCH) for path in cells[cell].osdi))
+    template = Template((DECKS / "borrow_path.sp").read_text())
+    pins = waveforms(cm)
+
+    def deck(max_step):
+        return template.substitute(
+            title=f"borrowing path, {cm.model} at {cm.corner}",
+            includes="\n".join(f".include {Path(path).name}" for path in includes),
+            temperature=f"{cm.temperature:g}", instances="\n".join(instance_lines(cells)), vdd=f"{cm.vdd:g}",
+            clk=bench.pwl(pins["clk"]), lclk=bench.pwl(pins["lclk"]), din=bench.pwl(pins["din"]),
+            wire_q1n=f"{WIRE_Q1N * bench.FF:g}", wire_lq=f"{WIRE_LQ * bench.FF:g}",
+            load_dout=f"{LOAD_DOUT * bench.FF:g}", step=f"{bench.STEP:g}", stop=f"{stop_time():.15g}",
+            max_step=f"{max_step:g}")
+
+    return pool.Job(deck=deck(bench.MAX_STEP), files=tuple(includes), osdi=osdi, outputs=("tran.raw",),
+                    name=f"{cm.model} {cm.corner} borrowing path",
+                    keep=("time", "v(clk)", "v(lclk)", "v(din)", "v(q1n)", "v(lq)"), retry=deck(bench.RETRY_STEP))
+
+
+def spice_figures(cm, result):
+    """Per edge at capture/D, in ps: the path delay from the launching clock edge, the launch and latch
+    stage delays, and the time the data reached borrow/D after the latch opened (the borrowed time)."""
+    plot = result["tran.raw"]
+    time = plot["time"]
+    half = 0.5 * cm.vdd
+    out = {}
+    for edge, cycle in JUDGED.items():
+        rising = edge == "rise"
+        before = edge_time(cycle) - PERIOD / 4 * bench.PS
+        clock = measure.crossing(time, plot["v(clk)"], half, True, before)
+        opens = measure.crossing(time, plot["v(lclk)"], half, True, before)
+        data = measure.crossing(time, plot["v(q1n)"], half, rising, clock)
+        arrival = measure.crossing(time, plot["v(lq)"], half, rising, data)
+        closes = measure.crossing(time, plot["v(lclk)"], half, False, opens)
+        if not opens < data < closes:
+            raise PathError(f"the {edge} data reaches borrow/D at {data / bench.PS:.1f} ps, outside the latch's "
+                            f"transparent phase ({opens / bench.PS:.1f} to {closes / bench.PS:.1f} ps)")
+        if not measure.settled(time, plot["v(lq)"], cm.vdd, rising, closes):
+            raise PathError(f"lq does not settle at its new rail before the latch closes ({edge})")
+        out[edge] = {"path_ps": (arrival - clock) / bench.PS, "launch_ps": (data - clock) / bench.PS,
+                     "latch_ps": (arrival - data) / bench.PS, "borrowed_ps": (data - opens) / bench.PS}
+    return out
+
+
+# OPENSTA
+def run_sta(libraries, sdf_out=None, sdf_in=None):
+    """OpenSTA's report of the path; a warning, an error or a non-zero exit fails."""
+    paths = [Path(path).resolve() for path in libraries]
+    for path in paths:
+        if not path.is_file():
+            raise PathError(f"no Liberty file {path}")
+    env = dict(os.environ, LIBERTY_FILES="\n".join(str(path) for path in paths), DESIGN=str(DESIGN),
+               PERIOD=f"{PERIOD:g}", LATCH_OPEN=f"{LATCH_OPEN:g}", LATCH_CLOSE=f"{LATCH_CLOSE:g}",
+               CLOCK_SLEW=f"{CLOCK_SLEW:g}", DIN_SLEW=f"{DIN_SLEW:g}", WIRE_Q1N=f"{WIRE_Q1N:g}",
+               WIRE_LQ=f"{WIRE_LQ:g}", LOAD_DOUT=f"{LOAD_DOUT:g}")
+    for name, value in (("SDF_OUT", sdf_out), ("SDF_IN", sdf_in)):
+        env.pop(name, None)
+        if value is not None:
+            env[name] = str(Path(value).resolve())
+    try:
+        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], env=env,
+                                stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=TOOL_TIMEOUT)
+    except FileNotFoundError:
+        raise PathError("OpenSTA (sta) is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise PathError(f"OpenSTA did not finish in {TOOL_TIMEOUT} s") from None
+    output = result.stdout + result.stderr
+    complaints = [line for line in output.splitlines() if re.match(r"\W*(warning|error)s?\b", line, re.I)]
+    if result.returncode != 0 or complaints:
+        shown = "\n".join(complaints or output.splitlines()[-20:])
+        raise PathError(f"OpenSTA complained (exit status {result.returncode}):\n{shown}")
+    return output
+
+
+NUMBER = r"-?\d+(?:\.\d+)?"
+PIN_LINE = re.compile(rf"^\s*(?:({NUMBER})\s+)?({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+([\^v])\s+(\S+)\s+\((\S+)\)\s*$")
+VALUE_LINE = re.compile(rf"^\s*(?:{NUMBER}\s+)*?({NUMBER})\s+({NUMBER})\s+(time given to startpoint|"
+                        r"time borrowed from endpoint)\s*$")
+ARRIVAL_LINE = re.compile(rf"^\s*({NUMBER})\s+data arrival time\s*$")
+
+
+def parse_report(text):
+    """{(section, edge): {"pins": {pin: {cap, slew, delay, time, sense}}, "arrival", "borrowed"}} from the
+    script's report; a missing section, a section without its arrival, or one that holds a line of the
+    path that can't be read fails."""
+    sections = re.split(r"^=== (path|borrow) (rise|fall)\s*$", text, flags=re.M)
+    found = {}
+    for kind, edge, body in zip(sections[1::3], sections[2::3], sections[3::3]):
+        if "No paths found" in body:
+            raise PathError(f"OpenSTA finds no {kind} path for a {edge} edge")
+        pins, arrival, borrowed = {}, None, None
+        lines = iter(body.splitlines())
+        for line in lines:
+            match = ARRIVAL_LINE.match(line)
+            if match:
+                arrival = float(match.group(1))
+                break
+            if not line.strip() or line.startswith(("Startpoint", "Endpoint", "Path ", "-")) or "Description" in line:
+                continue
+            match = PIN_LINE.match(line)
+            if match:
+                cap, slew, delay, at, sense, pin, _ = match.groups()
+                pins[pin] = {"cap": float(cap) if cap else None, "slew": float(slew), "delay": float(delay),
+                             "time": float(at), "sense": "rise" if sense == "^" else "fall"}
+                continue
+            value = VALUE_LINE.match(line)
+            if value and value.group(3) == "time given to startpoint":
+                borrowed = float(value.group(1))
+                continue
+            if re.match(rf"^\s*(?:{NUMBER}\s+)*{NUMBER}\s+{NUMBER}\s+(clock \S+ \((rise|fall) edge\)|"
+                        r"clock network delay \(ideal\))\s*$", line):
+                continue
+            raise PathError(f"cannot read this line of OpenSTA's {kind} {edge} report: {line!r}")
+        for line in lines:
+            value = VALUE_LINE.match(line)
+            if value and value.group(3) == "time borrowed from endpoint":
+                borrowed = float(value.group(1))
+        if arrival is None:
+            raise PathError(f"OpenSTA's {kind} {edge} report has no data arrival time")
+        if kind == "path" and borrowed is None:
+            raise PathError(f"OpenSTA's {edge} path does not start at the latch with time given to it")
+        found[kind, edge] = {"pins": pins, "arrival": arrival, "borrowed": borrowed}
+    if len(found) != 4:
+        raise PathError(f"OpenSTA's report holds {len(found)} of 4 sections")
+    return found
+
+
+# LIBERTY SUM
+def _table(cells, cell, pin, related, timing_type, name):
+    timings = [timing for timing in cells[cell].pin(pin).timings
+               if timing.related_pin == related and timing.timing_type == timing_type]
+    if len(timings) != 1 or name not in timings[0].tables:
+        raise PathError(f"{cell} has no single {related} to {pin} {timing_type} {name} table")
+    return timings[0].tables[name]
+
+
+def liberty_sum(libraries, report, edge):
+    """The arrival at capture/D of one edge, summed from the Liberty tables at the slews and loads that
+    OpenSTA reports: the launch flop's CLK to QN at the clock slew and q1n's load, then the latch's D to Q
+    at borrow/D's slew and lq's load. Returns {launch, latch, arrival, launch_slew} in ps."""
+    cells = {}
+    for path in libraries:
+        for cell in read_library(path).cells:
+            cells[cell.name] = cell
+    if FLOP not in cells or LATCH not in cells:
+        raise PathError("the libraries lack the flop or the latch of the path")
+    launch = report["borrow", edge]["pins"]
+    latch = report["path", edge]["pins"]
+    try:
+        q1n, borrow_d, lq = launch["launch/QN"], latch["borrow/D"], latch["borrow/Q"]
+    except KeyError as missing:
+        raise PathError(f"OpenSTA's {edge} report lacks pin {missing}") from None
+    if q1n["cap"] is None or lq["cap"] is None:
+        raise PathError(f"OpenSTA's {edge} report gives no load on q1n or lq")
+    # The latch is non-inverting; the flop's QN moves the same way as borrow/D.
+    sense = q1n["sense"]
+    launch_delay = interpolate(_table(cells, FLOP, "QN", "CLK", "rising_edge", f"cell_{sense}"),
+                               CLOCK_SLEW, q1n["cap"])
+    launch_slew = interpolate(_table(cells, FLOP, "QN", "CLK", "rising_edge", f"{sense}_transition"),
+                              CLOCK_SLEW, q1n["cap"])
+    latch_delay = interpolate(_table(cells, LATCH, "Q", "D", "combinational", f"cell_{lq['sense']}"),
+                              borrow_d["slew"], lq["cap"])
+    return {"launch": launch_delay, "launch_slew": launch_slew, "latch": latch_delay,
+            "arrival": launch_delay + latch_delay}
+
+
+def check_sum(libraries, report):
+    """OpenSTA's stage delays, slew and arrival against the Liberty sum of each edge."""
+    rows = {}
+    for edge in JUDGED:
+        summed = liberty_sum(libraries, report, edge)
+        reported = {"launch": report["borrow", edge]["pins"]["launch/QN"]["delay"],
+                    "launch_slew": report["borrow", edge]["pins"]["launch/QN"]["slew"],
+                    "latch": report["path", edge]["pins"]["borrow/Q"]["delay"],
+                    "arrival": report["path", edge]["arrival"]}
+        for name, value in reported.items():
+            if abs(value - summed[name]) > SUM_TOLERANCE_PS:
+                raise PathError(f"OpenSTA's {edge} {name} is {value:.4f} ps, the Liberty tables give "
+                                f"{summed[name]:.4f} ps")
+        rows[edge] = {"sta": reported, "liberty": summed}
+    return rows
+
+
+# PATH CHECK
+def judge(sta, spice, bound=BOUND):
+    """Per edge: OpenSTA's and ngspice's path delay and borrowed time, and whether the path delays agree
+    within `bound` of ngspice's."""
+    out = {}
+    for edge in JUDGED:
+        sta_path = sta["path", edge]["arrival"]
+        spice_path = spice[edge]["path_ps"]
+        if not (np.isfinite(sta_path) and np.isfinite(spice_path) and spice_path > 0):
+            raise PathError(f"no path delay to judge for the {edge} edge")
+        error = (sta_path - spice_path) / spice_path
+        out[edge] = {"sta_ps": sta_path, "spice_ps": spice_path, "error_pct": 100 * error,
+                     "sta_borrowed_ps": sta["borrow", edge]["borrowed"], "spice_borrowed_ps": spice[edge]["borrowed_ps"],
+                     "spice_launch_ps": spice[edge]["launch_ps"], "spice_latch_ps": spice[edge]["latch_ps"],
+                     "meets": bool(abs(error) <= bound)}
+    return out
+
+
+def run(kit, corner="tt", folder=BUILD, sta_model="ann", spice_model="bsimcmg", run=""):
+    """The whole check: ngspice on the path, OpenSTA with the libraries of `sta_model`, the SDF written and
+    read back with the same arrivals, and the Liberty sum. Writes folder/path/borrow.json; returns it."""
+    libraries = [folder / "lib" / sta_model / corner / f"{cell}.lib" for cell in (FLOP, LATCH)]
+    cells = {}
+    for cell in (FLOP, LATCH):
+        netlist_path = netlist.path(cell, corner, spice_model)
+        if not netlist_path.is_file():
+            raise PathError(f"netlist missing: {netlist_path}")
+        cells[cell] = bench.cell_model(kit, cell, corner, spice_model)
+    result = pool.run_all([job(cells)])[0]
+    spice = spice_figures(cells[FLOP], result)
+
+    target = folder / "path"
+    target.mkdir(parents=True, exist_ok=True)
+    sdf = target / "borrow_path.sdf"
+    text = run_sta(libraries, sdf_out=sdf)
+    (target / "borrow_path.sta.txt").write_text(text)
+    sta = parse_report(text)
+    again = parse_report(run_sta(libraries, sdf_in=sdf))
+    for key, section in sta.items():
+        if abs(again[key]["arrival"] - section["arrival"]) > SUM_TOLERANCE_PS:
+            raise PathError(f"with the SDF read back, the {key[0]} {key[1]} arrival is {again[key]['arrival']} ps, "
+                            f"not {section['arrival']} ps")
+    summed = check_sum(libraries, sta)
+    out = {"run": run, "corner": corner, "sta_model": sta_model, "spice_model": spice_model, "settings": settings(),
+           "edges": judge(sta, spice), "liberty_sum": summed, "sdf": "written and read back with no warning"}
+    (target / "borrow.json").write_text(json.dumps(out, indent=1) + "\n")
+    return out
