@@ -60,9 +60,16 @@ its row in ``signoff/pending``.
    * - DR6
      - A latch has no clock-to-output delay to push out near its closing edge.
      - high
-     - Not built yet: latch setup uses the D to Q delay measured from D, hold a Q disturbance under 10% of
-       VDD.
-     - Pending: ``zulu:cell:DHLx1_ASAP7_75t_R``, ``zulu:cell:DLLx2_ASAP7_75t_R``.
+     - Latch setup is the least offset before the closing edge at which the D to Q delay, measured from
+       D, is no more than 10% above its value with D in the middle of the transparent phase and Q keeps
+       the new level. Hold is the least offset after the closing edge at which the change of D moves Q
+       by less than 10% of VDD, from the first of the closing edge and the move of D to the end. The
+       window holds the closing edge's own coupling into Q: with D moved 400 ps after closing, Q moves by
+       less than 2% of VDD on BSIM-CMG at 5 and 320 ps slews, both latches and both edges.
+     - ``tests/test_latch.py`` (each criterion just inside and just past its limit);
+       ``tests/test_latch_spice.py`` (one setup and one hold entry of DHLx1 against a bisection of a deck
+       of its own); ``tests/test_latch_coupling.py`` (the closing edge's coupling); the latch constraint
+       runs of DHLx1 and DLLx2 at tt on both models (cell report).
    * - DR7
      - Yosys maps nothing with a one-cell sequential library.
      - high
@@ -348,3 +355,42 @@ its row in ``signoff/pending``.
      - None in the method yet. This session characterises SDFHx2's constraints on the CI index (3 x 3)
        only, and the full tables stand in ``signoff/pending``.
      - ``signoff/pending`` (zulu:plan:sdfhx2-full-constraint-index).
+   * - A20
+     - A latch bench that starts with the latch closed has an undetermined stored level at its operating
+       point. DLLx2 on the ANN models, with CLK high and D high at time zero, ran one 0.8 ns constraint
+       transient for over 13 minutes before it was stopped; no run count limits ngspice's own search.
+     - high
+     - Every latch bench starts with the latch transparent, so D sets the stored level at the operating
+       point. CLK to Q drops the first opening edge of the flop's schedule and the constraint benches
+       have no opening edge; the data input moves at least 150 ps after the start.
+     - The latch runs of the main job (no run stalled); ``tests/test_latch.py`` (schedules).
+   * - A21
+     - The latch setup criterion needs the D to Q delay with D in the middle of the transparent phase, at
+       the constrained slew and the constraint bench's load. Taken from the constraint bench at a large
+       offset, D would sit 150 ps after the start and not in the middle.
+     - low
+     - The reference is the D to Q bench itself (D centred in its transparent phase) at the constrained
+       slew and the 0.72 fF constraint load, one run per slew shared by every clock slew. In that bench a
+       falling D follows a rising one, and its delay came out 0.2 ps (0.7%) below that of a deck of our
+       own that starts with D high (26.92 against 27.12 ps at 10 ps), so the falling setup's allowance
+       there is about 9.3% of the own deck's delay. Not changed: the reference is the Liberty D to Q
+       entry itself.
+     - ``tests/test_latch.py`` (D centred in each phase); ``tests/test_latch_spice.py`` (the reference
+       from a deck of its own).
+   * - A22
+     - With one clock, a flop's data reaches a latch that opens on the same edge 50 to 75 ps later, so a
+       latch transparent high never borrows unless the period is shorter than the flop's delay. The
+       pin loads alone (about 0.55 fF) lie below the smallest index load, where OpenSTA extrapolates.
+     - medium
+     - The latch has a clock of its own (lclk, the same period, opening 20 ps after the flops' edge and
+       closing at 220 ps), as a two-phase design would. Wires of 3 fF (q1n) and 2 fF (lq) are added in
+       both tools, so every load lies inside the index and off its points. The path delay is the
+       arrival at capture/D after the launching edge, for either edge.
+     - The ``borrow`` stage (CI and the main job); ``tests/test_borrow.py``.
+   * - A23
+     - OpenSTA prints a latch's setup only in its time borrowing information (as the negated setup that
+       limits borrowing), so the one-flop check found no setup line for DHLx1.
+     - low
+     - The one-flop check reads that line for a latch, negated as the flop's delay column is; its
+       figure equals the library's table interpolated at 30 and 60 ps within 1e-3 ps.
+     - The ``liberty`` stage on DHLx1 and DLLx2.

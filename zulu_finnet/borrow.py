@@ -22,8 +22,8 @@ DESIGN = DECKS / "borrow_path.v"
 SCRIPT = ROOT / "tcl" / "borrow_path.tcl"
 TOOL_TIMEOUT = 300
 BOUND = 0.10
-# Arrivals and stage delays agree with the sum of the Liberty entries to OpenSTA's printed digits.
-SUM_TOLERANCE_PS = 0.01
+# Delays, slews (ps) and loads (fF) agree with the Liberty entries to OpenSTA's printed digits.
+SUM_TOLERANCE = 0.01
 
 # PATH SETTINGS (ps and fF)
 PERIOD = 500.0
@@ -36,6 +36,7 @@ WIRE_LQ = 2.0
 LOAD_DOUT = 1.0
 FIRST_EDGE = 100.0
 
+SUPPLIES = ("VDD", "VSS")
 FLOP = f"DFFHQNx1{CELL_SUFFIX}"
 LATCH = f"DHLx1{CELL_SUFFIX}"
 INSTANCES = {"launch": (FLOP, {"CLK": "clk", "D": "din", "QN": "q1n"}),
@@ -103,6 +104,9 @@ def instance_lines(cells):
         unknown = set(nets) - set(ports)
         if unknown:
             raise PathError(f"{cell} has no pin {', '.join(sorted(unknown))}")
+        unmapped = set(ports) - set(nets) - set(SUPPLIES)
+        if unmapped:
+            raise PathError(f"{cell} pin {', '.join(sorted(unmapped))} has no net on the path")
         lines.append(f"X{name} " + " ".join(nets.get(port, port) for port in ports) + f" {cell}")
     return lines
 
@@ -135,16 +139,24 @@ def spice_figures(cm, result):
     stage delays, and the time the data reached borrow/D after the latch opened (the borrowed time)."""
     plot = result["tran.raw"]
     time = plot["time"]
-    half = 0.5 * cm.vdd
+    th = cm.thresholds
+    # q1n and lq are each an output and an input, so their thresholds must be one level.
+    for sense in ("rise", "fall"):
+        if th[f"input_threshold_pct_{sense}"] != th[f"output_threshold_pct_{sense}"]:
+            raise PathError(f"the library's input and output {sense} thresholds differ")
+
+    def level(rising):
+        return th[f"input_threshold_pct_{'rise' if rising else 'fall'}"] / 100 * cm.vdd
+
     out = {}
     for edge, cycle in JUDGED.items():
         rising = edge == "rise"
         before = edge_time(cycle) - PERIOD / 4 * bench.PS
-        clock = measure.crossing(time, plot["v(clk)"], half, True, before)
-        opens = measure.crossing(time, plot["v(lclk)"], half, True, before)
-        data = measure.crossing(time, plot["v(q1n)"], half, rising, clock)
-        arrival = measure.crossing(time, plot["v(lq)"], half, rising, data)
-        closes = measure.crossing(time, plot["v(lclk)"], half, False, opens)
+        clock = measure.crossing(time, plot["v(clk)"], level(True), True, before)
+        opens = measure.crossing(time, plot["v(lclk)"], level(True), True, before)
+        data = measure.crossing(time, plot["v(q1n)"], level(rising), rising, clock)
+        arrival = measure.crossing(time, plot["v(lq)"], level(rising), rising, data)
+        closes = measure.crossing(time, plot["v(lclk)"], level(False), False, opens)
         if not opens < data < closes:
             raise PathError(f"the {edge} data reaches borrow/D at {data / bench.PS:.1f} ps, outside the latch's "
                             f"transparent phase ({opens / bench.PS:.1f} to {closes / bench.PS:.1f} ps)")
@@ -230,8 +242,9 @@ def parse_report(text):
                 borrowed = float(value.group(1))
         if arrival is None:
             raise PathError(f"OpenSTA's {kind} {edge} report has no data arrival time")
-        if kind == "path" and borrowed is None:
-            raise PathError(f"OpenSTA's {edge} path does not start at the latch with time given to it")
+        if borrowed is None:
+            expected = "time given to startpoint" if kind == "path" else "time borrowed from endpoint"
+            raise PathError(f"OpenSTA's {kind} {edge} report has no '{expected}' line")
         found[kind, edge] = {"pins": pins, "arrival": arrival, "borrowed": borrowed}
     if len(found) != 4:
         raise PathError(f"OpenSTA's report holds {len(found)} of 4 sections")
@@ -239,6 +252,16 @@ def parse_report(text):
 
 
 # LIBERTY SUM
+def _cells(libraries):
+    cells = {}
+    for path in libraries:
+        for cell in read_library(path).cells:
+            cells[cell.name] = cell
+    if FLOP not in cells or LATCH not in cells:
+        raise PathError("the libraries lack the flop or the latch of the path")
+    return cells
+
+
 def _table(cells, cell, pin, related, timing_type, name):
     timings = [timing for timing in cells[cell].pin(pin).timings
                if timing.related_pin == related and timing.timing_type == timing_type]
@@ -247,25 +270,26 @@ def _table(cells, cell, pin, related, timing_type, name):
     return timings[0].tables[name]
 
 
+def _pins(report, edge):
+    launch = report["borrow", edge]["pins"]
+    latch = report["path", edge]["pins"]
+    try:
+        pins = {"q1n": launch["launch/QN"], "launch borrow/D": launch["borrow/D"], "borrow/D": latch["borrow/D"],
+                "lq": latch["borrow/Q"]}
+    except KeyError as missing:
+        raise PathError(f"OpenSTA's {edge} report lacks pin {missing}") from None
+    if pins["q1n"]["cap"] is None or pins["lq"]["cap"] is None:
+        raise PathError(f"OpenSTA's {edge} report gives no load on q1n or lq")
+    return pins
+
+
 def liberty_sum(libraries, report, edge):
     """The arrival at capture/D of one edge, summed from the Liberty tables at the slews and loads that
     OpenSTA reports: the launch flop's CLK to QN at the clock slew and q1n's load, then the latch's D to Q
     at borrow/D's slew and lq's load. Returns {launch, latch, arrival, launch_slew} in ps."""
-    cells = {}
-    for path in libraries:
-        for cell in read_library(path).cells:
-            cells[cell.name] = cell
-    if FLOP not in cells or LATCH not in cells:
-        raise PathError("the libraries lack the flop or the latch of the path")
-    launch = report["borrow", edge]["pins"]
-    latch = report["path", edge]["pins"]
-    try:
-        q1n, borrow_d, lq = launch["launch/QN"], latch["borrow/D"], latch["borrow/Q"]
-    except KeyError as missing:
-        raise PathError(f"OpenSTA's {edge} report lacks pin {missing}") from None
-    if q1n["cap"] is None or lq["cap"] is None:
-        raise PathError(f"OpenSTA's {edge} report gives no load on q1n or lq")
-    # The latch is non-inverting; the flop's QN moves the same way as borrow/D.
+    cells = _cells(libraries)
+    pins = _pins(report, edge)
+    q1n, borrow_d, lq = pins["q1n"], pins["borrow/D"], pins["lq"]
     sense = q1n["sense"]
     launch_delay = interpolate(_table(cells, FLOP, "QN", "CLK", "rising_edge", f"cell_{sense}"),
                                CLOCK_SLEW, q1n["cap"])
@@ -278,18 +302,29 @@ def liberty_sum(libraries, report, edge):
 
 
 def check_sum(libraries, report):
-    """OpenSTA's stage delays, slew and arrival against the Liberty sum of each edge."""
+    """OpenSTA's stage delays, launch slew and arrival against the Liberty sum of each edge; then the slew
+    at borrow/D in both reports against the launch slew, and each net's load against its wire and the
+    pin capacitance of its edge at the pin it drives."""
+    cells = _cells(libraries)
     rows = {}
     for edge in JUDGED:
         summed = liberty_sum(libraries, report, edge)
-        reported = {"launch": report["borrow", edge]["pins"]["launch/QN"]["delay"],
-                    "launch_slew": report["borrow", edge]["pins"]["launch/QN"]["slew"],
-                    "latch": report["path", edge]["pins"]["borrow/Q"]["delay"],
-                    "arrival": report["path", edge]["arrival"]}
+        pins = _pins(report, edge)
+        reported = {"launch": pins["q1n"]["delay"], "launch_slew": pins["q1n"]["slew"],
+                    "latch": pins["lq"]["delay"], "arrival": report["path", edge]["arrival"]}
         for name, value in reported.items():
-            if abs(value - summed[name]) > SUM_TOLERANCE_PS:
+            if abs(value - summed[name]) > SUM_TOLERANCE:
                 raise PathError(f"OpenSTA's {edge} {name} is {value:.4f} ps, the Liberty tables give "
                                 f"{summed[name]:.4f} ps")
+        for name in ("launch borrow/D", "borrow/D"):
+            if abs(pins[name]["slew"] - summed["launch_slew"]) > SUM_TOLERANCE:
+                raise PathError(f"OpenSTA's {edge} slew at {name} is {pins[name]['slew']:.4f} ps, the launch "
+                                f"flop's table gives {summed['launch_slew']:.4f} ps")
+        for net, wire, cell in (("q1n", WIRE_Q1N, LATCH), ("lq", WIRE_LQ, FLOP)):
+            capacitance = getattr(cells[cell].pin("D"), f"{pins[net]['sense']}_capacitance")
+            if capacitance is None or abs(pins[net]["cap"] - (wire + capacitance)) > SUM_TOLERANCE:
+                raise PathError(f"OpenSTA's {edge} load on {net} is {pins[net]['cap']:.4f} fF, not the {wire:g} fF "
+                                f"wire and {cell} D's {capacitance} fF")
         rows[edge] = {"sta": reported, "liberty": summed}
     return rows
 
@@ -333,7 +368,7 @@ def run(kit, corner="tt", folder=BUILD, sta_model="ann", spice_model="bsimcmg", 
     sta = parse_report(text)
     again = parse_report(run_sta(libraries, sdf_in=sdf))
     for key, section in sta.items():
-        if abs(again[key]["arrival"] - section["arrival"]) > SUM_TOLERANCE_PS:
+        if abs(again[key]["arrival"] - section["arrival"]) > SUM_TOLERANCE:
             raise PathError(f"with the SDF read back, the {key[0]} {key[1]} arrival is {again[key]['arrival']} ps, "
                             f"not {section['arrival']} ps")
     summed = check_sum(libraries, sta)

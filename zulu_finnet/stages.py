@@ -565,7 +565,8 @@ def borrow(args=None):
     BSIM-CMG netlists; an accuracy gate, so a path delay outside the bound fails."""
     try:
         result = borrow_module.run(Kit(), run=run_name("borrow"))
-    except (borrow_module.PathError, FileNotFoundError, ValueError, liberty_module.LibertyError) as error:
+    except (borrow_module.PathError, bench.measure.MeasureError, pool.SimulationError, FileNotFoundError, ValueError,
+            liberty_module.LibertyError) as error:
         raise StageFailure(f"borrowing path: {error}") from error
     for edge, row in result["edges"].items():
         print(f"borrowing path, {edge} at capture/D: OpenSTA {row['sta_ps']:.2f} ps, ngspice {row['spice_ps']:.2f} ps "

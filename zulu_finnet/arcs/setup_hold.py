@@ -146,7 +146,9 @@ def schedule(cm, case, offset, data_slew, clock_slew, load, spec=None):
                      first + 2 * PREP_PHASE + prep_ramp - offset + data_threshold - clock_threshold)
         data = [(first + PREP_PHASE, PREP_SLEW), (judged + clock_threshold + offset - data_threshold, data_slew)]
     clock = [(first, PREP_SLEW), (first + PREP_PHASE, PREP_SLEW), (judged, clock_slew)]
-    stop = (judged + bench.ramp_time(cm, clock_slew, True) + max(0.0, offset)
+    # The pin moves after the judged edge for a hold, and for a negative setup.
+    late = max(0.0, offset if not timing_type.startswith("setup") else -offset)
+    stop = (judged + bench.ramp_time(cm, clock_slew, True) + late
             + bench.ramp_time(cm, data_slew, rising) + SETTLE + SETTLE_PER_LOAD * load)
     return clock, data, judged, stop
 
@@ -163,7 +165,7 @@ def latch_schedule(cm, case, offset, data_slew, clock_slew, load, spec):
     judged = max(first + 2 * PREP_PHASE, first + PREP_PHASE + sign * offset + data_threshold - clock_threshold)
     data = [(judged + clock_threshold - sign * offset - data_threshold, data_slew)]
     clock = [(judged, clock_slew)]
-    stop = (judged + bench.ramp_time(cm, clock_slew, spec.closing_rising) + max(0.0, offset)
+    stop = (judged + bench.ramp_time(cm, clock_slew, spec.closing_rising) + max(0.0, -sign * offset)
             + bench.ramp_time(cm, data_slew, rising) + SETTLE + SETTLE_PER_LOAD * load)
     return clock, data, judged, stop
 

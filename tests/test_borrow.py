@@ -1,0 +1,575 @@
+"""The time-borrowing path: OpenSTA's report read back, the Liberty sum of its stages checked against it on the
+committed run of tests/cases/borrow and on copies with tables or slews changed, the 10% judgement, the ngspice
+figures on hand-placed straight-line waveforms, the stimuli and the instance lines."""
+import math
+import re
+import tempfile
+import unittest
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+
+from zulu_finnet import borrow, measure
+from zulu_finnet.bench import PS
+from zulu_finnet.borrow import PathError
+from zulu_finnet.liberty import interpolate, read_library
+
+CASES = Path(__file__).resolve().parent / "cases" / "borrow"
+REPORT = (CASES / "report.txt").read_text()
+FLOP_LIBRARY = CASES / f"{borrow.FLOP}.lib"
+LATCH_LIBRARY = CASES / f"{borrow.LATCH}.lib"
+LIBRARIES = (FLOP_LIBRARY, LATCH_LIBRARY)
+SECTIONS = ("path rise", "borrow rise", "path fall", "borrow fall")
+
+VDD = 0.7
+THRESHOLDS = {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
+              "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
+              "slew_lower_threshold_pct_rise": 10.0, "slew_lower_threshold_pct_fall": 10.0,
+              "slew_upper_threshold_pct_rise": 90.0, "slew_upper_threshold_pct_fall": 90.0,
+              "slew_derate_from_library": 1.0}
+CELL = SimpleNamespace(vdd=VDD, thresholds=THRESHOLDS)
+
+
+# REPORT EDITS
+def edit_section(text, header, change):
+    """`text` with `change` applied to the body of the section headed '=== `header`'."""
+    head = f"=== {header}\n"
+    start = text.index(head) + len(head)
+    end = text.find("\n=== ", start)
+    end = len(text) if end < 0 else end + 1
+    return text[:start] + change(text[start:end]) + text[end:]
+
+
+def replaced(old, new):
+    def change(body):
+        if old not in body:
+            raise AssertionError(f"{old!r} is not in the section")
+        return body.replace(old, new, 1)
+    return change
+
+
+def without(phrase):
+    def change(body):
+        if phrase not in body:
+            raise AssertionError(f"{phrase!r} is not in the section")
+        return "".join(line for line in body.splitlines(True) if phrase not in line)
+    return change
+
+
+# LIBRARY EDITS
+def timing_group(lines, timing_type):
+    """Line range of the only timing group of `timing_type`."""
+    marks = [i for i, line in enumerate(lines) if line.strip() == f"timing_type : {timing_type};"]
+    if len(marks) != 1:
+        raise AssertionError(f"{len(marks)} timing groups of type {timing_type}")
+    start = max(i for i in range(marks[0]) if lines[i].strip() == "timing () {")
+    depth = 0
+    for end in range(start, len(lines)):
+        depth += lines[end].count("{") - lines[end].count("}")
+        if depth == 0:
+            return range(start, end + 1)
+    raise AssertionError("unclosed timing group")
+
+
+def scale_table(text, timing_type, name, factor):
+    lines = text.splitlines(True)
+    group = timing_group(lines, timing_type)
+    head = [i for i in group if lines[i].strip() == f"{name} (ramp_delay) {{"]
+    if len(head) != 1:
+        raise AssertionError(f"no single {name} table in the {timing_type} group")
+    i = head[0]
+    while not lines[i].strip().startswith("values ("):
+        i += 1
+    i += 1
+    while lines[i].strip() != ");":
+        row = re.search(r'"([^"]*)"', lines[i])
+        values = ", ".join(f"{factor * float(value):.10g}" for value in row.group(1).split(","))
+        lines[i] = lines[i][:row.start(1)] + values + lines[i][row.end(1):]
+        i += 1
+    return "".join(lines)
+
+
+def swap_tables(text, timing_type, first, second):
+    lines = text.splitlines(True)
+    names = {f"{first} (": f"{second} (", f"{second} (": f"{first} ("}
+    pattern = re.compile("|".join(re.escape(name) for name in names))
+    for i in timing_group(lines, timing_type):
+        lines[i] = pattern.sub(lambda match: names[match.group(0)], lines[i])
+    return "".join(lines)
+
+
+# REPORT PARSING
+class ParseReport(unittest.TestCase):
+    def setUp(self):
+        self.report = borrow.parse_report(REPORT)
+
+    def test_four_sections(self):
+        self.assertEqual(set(self.report), {("path", "rise"), ("path", "fall"), ("borrow", "rise"),
+                                            ("borrow", "fall")})
+
+    def test_arrivals(self):
+        self.assertEqual(self.report["path", "rise"]["arrival"], 112.5464)
+        self.assertEqual(self.report["path", "fall"]["arrival"], 114.9194)
+        self.assertEqual(self.report["borrow", "rise"]["arrival"], 72.7232)
+        self.assertEqual(self.report["borrow", "fall"]["arrival"], 72.8442)
+
+    def test_borrowed_times_from_both_sections(self):
+        for edge, borrowed in (("rise", 52.7232), ("fall", 52.8442)):
+            with self.subTest(edge=edge):
+                self.assertEqual(self.report["path", edge]["borrowed"], borrowed)
+                self.assertEqual(self.report["borrow", edge]["borrowed"], borrowed)
+
+    def test_pins_before_the_arrival(self):
+        for edge in ("rise", "fall"):
+            with self.subTest(edge=edge):
+                self.assertEqual(set(self.report["path", edge]["pins"]), {"borrow/D", "borrow/Q", "capture/D"})
+                self.assertEqual(set(self.report["borrow", edge]["pins"]), {"launch/CLK", "launch/QN", "borrow/D"})
+
+    def test_launch_output(self):
+        expected = {"rise": {"cap": 3.5537, "slew": 44.0592, "delay": 72.7232, "time": 72.7232, "sense": "rise"},
+                    "fall": {"cap": 3.5489, "slew": 40.8958, "delay": 72.8442, "time": 72.8442, "sense": "fall"}}
+        for edge, pin in expected.items():
+            with self.subTest(edge=edge):
+                self.assertEqual(self.report["borrow", edge]["pins"]["launch/QN"], pin)
+
+    def test_latch_pins(self):
+        expected = {"rise": ({"cap": None, "slew": 44.0592, "delay": 0.0, "time": 72.7232, "sense": "rise"},
+                             {"cap": 2.5623, "slew": 28.7071, "delay": 39.8231, "time": 112.5464, "sense": "rise"}),
+                    "fall": ({"cap": None, "slew": 40.8958, "delay": 0.0, "time": 72.8442, "sense": "fall"},
+                             {"cap": 2.5578, "slew": 24.3272, "delay": 42.0752, "time": 114.9194, "sense": "fall"})}
+        for edge, (d, q) in expected.items():
+            with self.subTest(edge=edge):
+                self.assertEqual(self.report["path", edge]["pins"]["borrow/D"], d)
+                self.assertEqual(self.report["path", edge]["pins"]["borrow/Q"], q)
+
+    def test_launch_clock_has_no_load(self):
+        self.assertEqual(self.report["borrow", "rise"]["pins"]["launch/CLK"],
+                         {"cap": None, "slew": 30.0, "delay": 0.0, "time": 0.0, "sense": "rise"})
+
+    def test_missing_section_fails(self):
+        for header in SECTIONS:
+            with self.subTest(header=header), self.assertRaisesRegex(PathError, "3 of 4 sections"):
+                borrow.parse_report(edit_section(REPORT, header, lambda body: "")
+                                    .replace(f"=== {header}\n", ""))
+
+    def test_no_paths_found_fails(self):
+        for header in SECTIONS:
+            with self.subTest(header=header), self.assertRaisesRegex(PathError, "finds no"):
+                borrow.parse_report(edit_section(REPORT, header, lambda body: "No paths found.\n\n"))
+
+    def test_section_without_arrival_fails(self):
+        for header in SECTIONS:
+            with self.subTest(header=header), self.assertRaises(PathError):
+                borrow.parse_report(edit_section(REPORT, header, without("data arrival time")))
+
+    def test_truncated_section_fails(self):
+        # the section stops after its last pin line, before the arrival
+        cut = {"path rise": "112.5464 ^ capture/D (DFFHQNx1_ASAP7_75t_R)\n",
+               "borrow fall": "72.8442 v borrow/D (DHLx1_ASAP7_75t_R)\n"}
+        for header, last in cut.items():
+            with self.subTest(header=header), self.assertRaisesRegex(PathError, "no data arrival time"):
+                borrow.parse_report(edit_section(REPORT, header, lambda body: body[:body.index(last) + len(last)]))
+
+    def test_unreadable_path_line_fails(self):
+        lines = ("   2.5623   28.7071   39.8231  112.5464 ? borrow/Q (DHLx1_ASAP7_75t_R)\n",
+                 "            44.0592   72.7232 ^ borrow/D (DHLx1_ASAP7_75t_R)\n",
+                 "   2.5623   28.7071   39.8231  112.5464 ^ borrow/Q\n",
+                 "                      12.0000   84.7232   wire delay\n")
+        anchors = {"path rise": "   2.5623   28.7071   39.8231  112.5464 ^ borrow/Q",
+                   "borrow fall": "   3.5489   40.8958   72.8442   72.8442 v launch/QN"}
+        for header, anchor in anchors.items():
+            for line in lines:
+                with self.subTest(header=header, line=line), self.assertRaises(PathError):
+                    borrow.parse_report(edit_section(REPORT, header, replaced(anchor, line + anchor)))
+
+    def test_path_without_time_given_fails(self):
+        for header in ("path rise", "path fall"):
+            with self.subTest(header=header), self.assertRaisesRegex(PathError, "time given"):
+                borrow.parse_report(edit_section(REPORT, header, without("time given to startpoint")))
+
+
+# LIBERTY SUM
+class LibertySum(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(self.enterContext(tempfile.TemporaryDirectory()))
+        self.report = borrow.parse_report(REPORT)
+
+    def copy(self, source, text=None):
+        path = self.folder / source.name
+        path.write_text(source.read_text() if text is None else text)
+        return path
+
+    def test_sum_agrees_with_the_report(self):
+        for edge in ("rise", "fall"):
+            with self.subTest(edge=edge):
+                summed = borrow.liberty_sum(LIBRARIES, self.report, edge)
+                qn = self.report["borrow", edge]["pins"]["launch/QN"]
+                self.assertAlmostEqual(summed["launch"], qn["delay"], delta=0.01)
+                self.assertAlmostEqual(summed["launch_slew"], qn["slew"], delta=0.01)
+                self.assertAlmostEqual(summed["latch"], self.report["path", edge]["pins"]["borrow/Q"]["delay"],
+                                       delta=0.01)
+                self.assertAlmostEqual(summed["arrival"], self.report["path", edge]["arrival"], delta=0.01)
+                self.assertEqual(summed["arrival"], summed["launch"] + summed["latch"])
+
+    def test_check_sum_passes_the_committed_run(self):
+        rows = borrow.check_sum(LIBRARIES, self.report)
+        self.assertEqual(set(rows), {"rise", "fall"})
+        self.assertEqual(rows["rise"]["sta"], {"launch": 72.7232, "launch_slew": 44.0592, "latch": 39.8231,
+                                               "arrival": 112.5464})
+        self.assertEqual(rows["fall"]["sta"], {"launch": 72.8442, "launch_slew": 40.8958, "latch": 42.0752,
+                                               "arrival": 114.9194})
+
+    def test_unchanged_copies_pass(self):
+        borrow.check_sum([self.copy(FLOP_LIBRARY), self.copy(LATCH_LIBRARY)], self.report)
+
+    def test_latch_cell_rise_doubled_fails(self):
+        latch = self.copy(LATCH_LIBRARY, scale_table(LATCH_LIBRARY.read_text(), "combinational", "cell_rise", 2))
+        table = [timing for timing in read_library(latch).cells[0].pin("Q").timings
+                 if timing.related_pin == "D"][0].tables["cell_rise"]
+        self.assertEqual(table.values[0][0], 2 * 22.2476)
+        with self.assertRaisesRegex(PathError, "rise latch"):
+            borrow.check_sum([FLOP_LIBRARY, latch], self.report)
+
+    def test_latch_rise_and_fall_exchanged_fails(self):
+        latch = self.copy(LATCH_LIBRARY, swap_tables(LATCH_LIBRARY.read_text(), "combinational", "cell_rise",
+                                                     "cell_fall"))
+        with self.assertRaisesRegex(PathError, "latch"):
+            borrow.check_sum([FLOP_LIBRARY, latch], self.report)
+
+    def test_flop_transitions_exchanged_fails(self):
+        flop = self.copy(FLOP_LIBRARY, swap_tables(FLOP_LIBRARY.read_text(), "rising_edge", "rise_transition",
+                                                   "fall_transition"))
+        # the delays are untouched, so only the launch slew can catch it
+        for edge in ("rise", "fall"):
+            summed = borrow.liberty_sum([flop, LATCH_LIBRARY], self.report, edge)
+            self.assertAlmostEqual(summed["launch"], self.report["borrow", edge]["pins"]["launch/QN"]["delay"],
+                                   delta=0.01)
+        with self.assertRaisesRegex(PathError, "launch_slew"):
+            borrow.check_sum([flop, LATCH_LIBRARY], self.report)
+
+    def test_changed_latch_input_slew_fails(self):
+        old = {"rise": "44.0592    0.0000   72.7232 ^ borrow/D", "fall": "40.8958    0.0000   72.8442 v borrow/D"}
+        for edge, line in old.items():
+            with self.subTest(edge=edge), self.assertRaisesRegex(PathError, f"{edge} latch"):
+                text = edit_section(REPORT, f"path {edge}", replaced(line, "48.0000" + line[7:]))
+                borrow.check_sum(LIBRARIES, borrow.parse_report(text))
+
+    def test_changed_borrow_section_slew_fails(self):
+        # borrow/D of the launch path must carry the slew the latch is timed at
+        old = {"rise": "44.0592    0.0000   72.7232 ^ borrow/D", "fall": "40.8958    0.0000   72.8442 v borrow/D"}
+        for edge, line in old.items():
+            text = edit_section(REPORT, f"borrow {edge}", replaced(line, "48.0000" + line[7:]))
+            with self.assertRaises(PathError, msg=f"{edge} edge"):
+                borrow.check_sum(LIBRARIES, borrow.parse_report(text))
+
+    def test_latch_timed_off_the_launch_slew_fails(self):
+        # borrow/D at 48 ps with the latch delay and arrival restated from the tables at 48 ps, while the
+        # flop gives q1n a 44.06 ps slew
+        table = [timing for timing in read_library(LATCH_LIBRARY).cells[0].pin("Q").timings
+                 if timing.related_pin == "D"][0].tables["cell_rise"]
+        delay = round(interpolate(table, 48.0, 2.5623), 4)
+        arrival = 72.7232 + delay
+        self.assertGreater(abs(delay - 39.8231), 0.5)
+        text = REPORT
+        for old, new in (("44.0592    0.0000   72.7232 ^ borrow/D", "48.0000    0.0000   72.7232 ^ borrow/D"),
+                         ("39.8231  112.5464 ^ borrow/Q", f"{delay:.4f}  {arrival:.4f} ^ borrow/Q"),
+                         ("112.5464   data arrival time", f"{arrival:.4f}   data arrival time")):
+            text = edit_section(text, "path rise", replaced(old, new))
+        report = borrow.parse_report(text)
+        self.assertEqual(report["path", "rise"]["pins"]["borrow/D"]["slew"], 48.0)
+        self.assertEqual(report["path", "rise"]["arrival"], round(arrival, 4))
+        with self.assertRaises(PathError):
+            borrow.check_sum(LIBRARIES, report)
+
+    def test_missing_latch_fails(self):
+        for libraries in ([FLOP_LIBRARY], [FLOP_LIBRARY, FLOP_LIBRARY], [LATCH_LIBRARY]):
+            with (self.subTest(libraries=[path.name for path in libraries]),
+                  self.assertRaisesRegex(PathError, "lack the flop or the latch")):
+                borrow.check_sum(libraries, self.report)
+
+
+# JUDGEMENT
+def sta_report(rise, fall):
+    report = {}
+    for edge, arrival in (("rise", rise), ("fall", fall)):
+        report["path", edge] = {"pins": {}, "arrival": arrival, "borrowed": 50.0}
+        report["borrow", edge] = {"pins": {}, "arrival": 70.0, "borrowed": 50.0}
+    return report
+
+
+def spice(rise, fall):
+    return {edge: {"path_ps": path, "launch_ps": 60.0, "latch_ps": path - 60.0, "borrowed_ps": 40.0}
+            for edge, path in (("rise", rise), ("fall", fall))}
+
+
+class Judge(unittest.TestCase):
+    def test_ten_percent_above_meets(self):
+        out = borrow.judge(sta_report(110.0, 88.0), spice(100.0, 80.0))
+        self.assertTrue(out["rise"]["meets"])
+        self.assertTrue(out["fall"]["meets"])
+        self.assertAlmostEqual(out["rise"]["error_pct"], 10.0, places=9)
+        self.assertAlmostEqual(out["fall"]["error_pct"], 10.0, places=9)
+
+    def test_just_past_ten_percent_above_misses(self):
+        out = borrow.judge(sta_report(110.001, 88.0008), spice(100.0, 80.0))
+        self.assertFalse(out["rise"]["meets"])
+        self.assertFalse(out["fall"]["meets"])
+
+    def test_ten_percent_below_meets(self):
+        out = borrow.judge(sta_report(90.0, 72.0), spice(100.0, 80.0))
+        self.assertTrue(out["rise"]["meets"])
+        self.assertTrue(out["fall"]["meets"])
+        self.assertAlmostEqual(out["rise"]["error_pct"], -10.0, places=9)
+
+    def test_just_past_ten_percent_below_misses(self):
+        out = borrow.judge(sta_report(89.999, 71.9992), spice(100.0, 80.0))
+        self.assertFalse(out["rise"]["meets"])
+        self.assertFalse(out["fall"]["meets"])
+
+    def test_each_edge_is_judged_alone(self):
+        out = borrow.judge(sta_report(110.0, 88.0008), spice(100.0, 80.0))
+        self.assertTrue(out["rise"]["meets"])
+        self.assertFalse(out["fall"]["meets"])
+
+    def test_figures_are_carried(self):
+        out = borrow.judge(sta_report(105.0, 84.0), spice(100.0, 80.0))
+        self.assertEqual(out["rise"], {"sta_ps": 105.0, "spice_ps": 100.0, "error_pct": 5.0, "sta_borrowed_ps": 50.0,
+                                       "spice_borrowed_ps": 40.0, "spice_launch_ps": 60.0, "spice_latch_ps": 40.0,
+                                       "meets": True})
+
+    def test_no_spice_delay_fails(self):
+        for delay in (math.nan, 0.0, -5.0, math.inf):
+            for edge in ("rise", "fall"):
+                figures = spice(100.0, 80.0)
+                figures[edge]["path_ps"] = delay
+                with self.subTest(delay=delay, edge=edge), self.assertRaises(PathError):
+                    borrow.judge(sta_report(100.0, 80.0), figures)
+
+    def test_no_sta_arrival_fails(self):
+        with self.assertRaises(PathError):
+            borrow.judge(sta_report(math.nan, 80.0), spice(100.0, 80.0))
+
+
+# NGSPICE FIGURES
+# Clock edges of the two judged cycles at 600 and 1100 ps; the latch opens at 620 and 1120 ps and closes
+# at 820 and 1320 ps. Each edge is a straight ramp (start, duration) in ps whose 50% point is halfway.
+CLK_EDGES = [(90, 20), (340, 20), (590, 20), (840, 20), (1090, 20), (1340, 20)]
+LCLK_EDGES = [(308, 24), (608, 24), (808, 24), (1108, 24), (1308, 24)]
+Q1N_EDGES = [(629.5, 16), (1133.25, 16)]
+LQ_EDGES = [(658.625, 12), (1165.75, 12)]
+STOP_PS = 1400.0
+
+
+def corners(edges, initial):
+    level = initial
+    points = [(0.0, level * VDD)]
+    for start, duration in edges:
+        points += [(start, level * VDD), (start + duration, (1 - level) * VDD)]
+        level = 1 - level
+    return points + [(STOP_PS, level * VDD)]
+
+
+def fake_result(q1n=Q1N_EDGES, lq=LQ_EDGES):
+    pins = {"clk": corners(CLK_EDGES, 0), "lclk": corners(LCLK_EDGES, 1), "din": corners([(330, 40), (830, 40)], 0),
+            "q1n": corners(q1n, 1), "lq": corners(lq, 1)}
+    time_ps = np.unique([t for points in pins.values() for t, _ in points])
+    plot = {"time": time_ps * PS}
+    for name, points in pins.items():
+        t, v = zip(*points)
+        plot[f"v({name})"] = np.interp(time_ps, t, v)
+    return {"tran.raw": plot}
+
+
+def halfway(edge):
+    start, duration = edge
+    return start + duration / 2
+
+
+class SpiceFigures(unittest.TestCase):
+    def test_clock_edges_fall_on_the_judged_cycles(self):
+        self.assertAlmostEqual(borrow.edge_time(1) / PS, halfway(CLK_EDGES[2]), delta=1e-9)
+        self.assertAlmostEqual(borrow.edge_time(2) / PS, halfway(CLK_EDGES[4]), delta=1e-9)
+        self.assertAlmostEqual(halfway(LCLK_EDGES[1]) - halfway(CLK_EDGES[2]), borrow.LATCH_OPEN, delta=1e-9)
+        self.assertAlmostEqual(halfway(LCLK_EDGES[2]) - halfway(CLK_EDGES[2]), borrow.LATCH_CLOSE, delta=1e-9)
+
+    def test_figures_of_both_edges(self):
+        out = borrow.spice_figures(CELL, fake_result())
+        self.assertEqual(set(out), {"rise", "fall"})
+        # q1n and lq fall after cycle 1 and rise after cycle 2
+        for edge, k in (("fall", 0), ("rise", 1)):
+            clock = halfway(CLK_EDGES[2 + 2 * k])
+            opens = halfway(LCLK_EDGES[1 + 2 * k])
+            data = halfway(Q1N_EDGES[k])
+            arrival = halfway(LQ_EDGES[k])
+            with self.subTest(edge=edge):
+                self.assertAlmostEqual(out[edge]["path_ps"], arrival - clock, delta=1e-6)
+                self.assertAlmostEqual(out[edge]["launch_ps"], data - clock, delta=1e-6)
+                self.assertAlmostEqual(out[edge]["latch_ps"], arrival - data, delta=1e-6)
+                self.assertAlmostEqual(out[edge]["borrowed_ps"], data - opens, delta=1e-6)
+
+    def test_figures_in_numbers(self):
+        out = borrow.spice_figures(CELL, fake_result())
+        # fall: 664.625 - 600, 637.5 - 600, 664.625 - 637.5, 637.5 - 620
+        expected = {"fall": (64.625, 37.5, 27.125, 17.5), "rise": (71.75, 41.25, 30.5, 21.25)}
+        for edge, figures in expected.items():
+            got = tuple(out[edge][name] for name in ("path_ps", "launch_ps", "latch_ps", "borrowed_ps"))
+            np.testing.assert_allclose(got, figures, rtol=0, atol=1e-6)
+
+    def test_data_before_the_latch_opens_fails(self):
+        # q1n falls through 608 ps, lq follows when the latch opens
+        with self.assertRaisesRegex(PathError, "outside"):
+            borrow.spice_figures(CELL, fake_result(q1n=[(600, 16), Q1N_EDGES[1]], lq=[(630, 12), LQ_EDGES[1]]))
+        with self.assertRaisesRegex(PathError, "outside"):
+            borrow.spice_figures(CELL, fake_result(q1n=[Q1N_EDGES[0], (1100, 16)], lq=[LQ_EDGES[0], (1130, 12)]))
+
+    def test_data_after_the_latch_closes_fails(self):
+        # q1n falls through 830 ps, after the latch closed at 820 ps
+        with self.assertRaisesRegex(PathError, "outside"):
+            borrow.spice_figures(CELL, fake_result(q1n=[(822, 16), Q1N_EDGES[1]], lq=[(839, 12), LQ_EDGES[1]]))
+        with self.assertRaisesRegex(PathError, "outside"):
+            borrow.spice_figures(CELL, fake_result(q1n=[Q1N_EDGES[0], (1322, 16)], lq=[LQ_EDGES[0], (1338, 12)]))
+
+    def test_lq_not_settled_when_the_latch_closes_fails(self):
+        # lq crosses 50% at 790 ps but is still at 0.28 V when the latch closes at 820 ps
+        result = fake_result(lq=[(640, 300), LQ_EDGES[1]])
+        plot = result["tran.raw"]
+        self.assertAlmostEqual(measure.level_at(plot["time"], plot["v(lq)"], 820 * PS), 0.28, places=9)
+        with self.assertRaisesRegex(PathError, "settle"):
+            borrow.spice_figures(CELL, result)
+        with self.assertRaisesRegex(PathError, "settle"):
+            borrow.spice_figures(CELL, fake_result(lq=[LQ_EDGES[0], (1150, 300)]))
+
+    def test_nan_in_a_waveform_fails(self):
+        for name in ("time", "v(clk)", "v(lclk)", "v(q1n)", "v(lq)"):
+            result = fake_result()
+            result["tran.raw"][name][len(result["tran.raw"][name]) // 2] = math.nan
+            with self.subTest(name=name), self.assertRaises((measure.MeasureError, PathError)):
+                borrow.spice_figures(CELL, result)
+
+
+# STIMULI
+def crossings(points, level):
+    """(time, rising) of every crossing of `level` by the PWL corners, each by linear interpolation."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if min(v0, v1) < level <= max(v0, v1) and v0 != v1:
+            found.append((float(np.interp(level, sorted((v0, v1)), (t0, t1) if v0 < v1 else (t1, t0))), v1 > v0))
+    return found
+
+
+def times(points, level, rising):
+    return [t for t, sense in crossings(points, level) if sense == rising]
+
+
+class Waveforms(unittest.TestCase):
+    def setUp(self):
+        self.pins = borrow.waveforms(CELL)
+
+    def assertTimes(self, got, expected_ps):
+        np.testing.assert_allclose(np.array(got) / PS, expected_ps, rtol=0, atol=1e-6)
+
+    def test_corners_move_forward_in_time(self):
+        for name, points in self.pins.items():
+            with self.subTest(name=name):
+                t = [time for time, _ in points]
+                self.assertEqual(t[0], 0.0)
+                self.assertTrue(all(b > a for a, b in zip(t, t[1:])), t)
+
+    def test_levels_are_the_rails(self):
+        for name, points in self.pins.items():
+            with self.subTest(name=name):
+                self.assertLessEqual({v for _, v in points}, {0.0, VDD})
+
+    def test_clock_edges_at_edge_time(self):
+        clk = self.pins["clk"]
+        rising = times(clk, VDD / 2, True)
+        for k in (1, 2):
+            with self.subTest(cycle=k):
+                at = borrow.edge_time(k)
+                t, v = zip(*clk)
+                self.assertAlmostEqual(float(np.interp(at, t, v)), VDD / 2, places=12)
+                self.assertLess(float(np.interp(at - 1 * PS, t, v)), VDD / 2)
+                self.assertGreater(float(np.interp(at + 1 * PS, t, v)), VDD / 2)
+        self.assertTimes(rising, [borrow.edge_time(k) / PS for k in (0, 1, 2)])
+
+    def test_clock_is_low_half_a_period(self):
+        falling = times(self.pins["clk"], VDD / 2, False)
+        self.assertTimes(falling, [borrow.edge_time(k) / PS + borrow.PERIOD / 2 for k in (0, 1, 2)])
+
+    def test_latch_opens_and_closes(self):
+        lclk = self.pins["lclk"]
+        self.assertEqual(lclk[0][1], VDD)
+        opens = times(lclk, VDD / 2, True)
+        closes = times(lclk, VDD / 2, False)
+        self.assertTimes(opens, [borrow.edge_time(k) / PS + borrow.LATCH_OPEN for k in (1, 2)])
+        self.assertTimes(closes, [borrow.edge_time(k) / PS + borrow.LATCH_CLOSE for k in (0, 1, 2)])
+        for k in (1, 2):
+            t, v = zip(*lclk)
+            for offset in (borrow.LATCH_OPEN, borrow.LATCH_CLOSE):
+                self.assertAlmostEqual(float(np.interp(borrow.edge_time(k) + offset * PS, t, v)), VDD / 2, places=12)
+
+    def test_data_moves_half_a_period_before_its_edge(self):
+        din = self.pins["din"]
+        self.assertEqual(din[0][1], 0.0)
+        rising = times(din, VDD / 2, True)
+        falling = times(din, VDD / 2, False)
+        # a rising D captured at cycle 1 makes QN fall; a falling D at cycle 2 makes it rise
+        self.assertEqual(borrow.JUDGED, {"fall": 1, "rise": 2})
+        self.assertTimes(rising, [borrow.edge_time(1) / PS - borrow.PERIOD / 2])
+        self.assertTimes(falling, [borrow.edge_time(2) / PS - borrow.PERIOD / 2])
+
+    def test_slews(self):
+        # 10% to 90% of every ramp takes the clock or data slew
+        for name, slew in (("clk", borrow.CLOCK_SLEW), ("lclk", borrow.CLOCK_SLEW), ("din", borrow.DIN_SLEW)):
+            points = self.pins[name]
+            low, high = crossings(points, 0.1 * VDD), crossings(points, 0.9 * VDD)
+            with self.subTest(name=name):
+                self.assertEqual(len(low), len(high))
+                for (t_low, rising), (t_high, _) in zip(low, high):
+                    self.assertAlmostEqual(abs(t_high - t_low) / PS, slew, delta=1e-6)
+
+    def test_stop_time_follows_the_last_edge(self):
+        self.assertAlmostEqual(borrow.stop_time() / PS, borrow.edge_time(2) / PS + borrow.PERIOD / 2, delta=1e-6)
+        self.assertGreater(borrow.stop_time(), borrow.edge_time(2) + borrow.LATCH_CLOSE * PS)
+
+
+# INSTANCES
+FLOP_PORTS = ("VSS", "VDD", "CLK", "D", "QN")
+LATCH_PORTS = ("VSS", "VDD", "CLK", "D", "Q")
+
+
+class InstanceLines(unittest.TestCase):
+    def test_pins_map_to_nets(self):
+        cells = {borrow.FLOP: SimpleNamespace(ports=FLOP_PORTS), borrow.LATCH: SimpleNamespace(ports=LATCH_PORTS)}
+        self.assertEqual(borrow.instance_lines(cells),
+                         ["Xlaunch VSS VDD clk din q1n DFFHQNx1_ASAP7_75t_R",
+                          "Xborrow VSS VDD lclk q1n lq DHLx1_ASAP7_75t_R",
+                          "Xcapture VSS VDD clk lq dout DFFHQNx1_ASAP7_75t_R"])
+
+    def test_port_order_follows_the_cell(self):
+        cells = {borrow.FLOP: SimpleNamespace(ports=("QN", "D", "CLK", "VDD", "VSS")),
+                 borrow.LATCH: SimpleNamespace(ports=LATCH_PORTS)}
+        self.assertEqual(borrow.instance_lines(cells)[0], "Xlaunch q1n din clk VDD VSS DFFHQNx1_ASAP7_75t_R")
+
+    def test_missing_pin_fails(self):
+        for flop, latch in ((("VSS", "VDD", "CLK", "D", "Q"), LATCH_PORTS), (FLOP_PORTS, FLOP_PORTS),
+                            (("VSS", "VDD", "D", "QN"), LATCH_PORTS)):
+            cells = {borrow.FLOP: SimpleNamespace(ports=flop), borrow.LATCH: SimpleNamespace(ports=latch)}
+            with self.subTest(flop=flop, latch=latch), self.assertRaises(PathError):
+                borrow.instance_lines(cells)
+
+
+# OPENSTA
+class RunSta(unittest.TestCase):
+    def test_missing_library_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(PathError, "no Liberty file"):
+                borrow.run_sta([FLOP_LIBRARY, Path(folder) / LATCH_LIBRARY.name])
+
+    def test_opensta_reproduces_the_report(self):
+        self.assertEqual(borrow.parse_report(borrow.run_sta(LIBRARIES)), borrow.parse_report(REPORT))
+
+
+if __name__ == "__main__":
+    unittest.main()

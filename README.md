@@ -20,8 +20,8 @@ scipy, pandas, joblib and matplotlib from PyPI on first use.
 | `make test` | the tests: unit tests, the CI sample built afresh, and `signoff run` on both libraries and on the device bench |
 
 The release configurations `signoff/bsimcmg_release.toml` and `signoff/ann_release.toml` judge the whole
-library that `make all` writes under `build/lib/` (DFFHQNx1 and SDFHx2 at tt so far); CI does not build that
-library and does not run them.
+library that `make all` writes under `build/lib/` (DFFHQNx1, SDFHx2, DHLx1 and DLLx2 at tt so far); CI does
+not build that library and does not run them.
 
 `.ci/run` installs what the machine lacks and calls `make test`.
 
@@ -41,9 +41,9 @@ The package is arranged by stage. `zulu_finnet/device/` holds the device method 
 the network, training, the unseen-point check, the Verilog-A export, the Gummel test and the plots).
 `zulu_finnet/cells.py` is the one table of the characterised cells, against which the plan and the
 `signoff` cell lists are checked. `zulu_finnet/arcs/` holds one procedure per measurement kind (clock to
-output, pin capacitance, and setup and hold with its bracket search in `arcs/search.py`), each with its
-testbench job, its measure, its table names and its off-grid runs; `characterise`, `compare` and the fault
-check loop over that registry. `zulu_finnet/liberty/` is split
+output, a latch's D to Q, pin capacitance, and setup and hold with its bracket search in `arcs/search.py`),
+each with its testbench job, its measure, its table names and its off-grid runs; `characterise`, `compare`
+and the fault check loop over that registry. `zulu_finnet/borrow.py` is the time-borrowing path check. `zulu_finnet/liberty/` is split
 into the model, the writer, the reader, interpolation, the tool checks and the cell builder.
 
 | Stage | Reads | Writes |
@@ -59,7 +59,8 @@ into the model, the writer, the reader, interpolation, the tool checks and the c
 | `netlist` | kit netlist, `weights/` thresholds | `build/netlists/{bsimcmg,ann}/CORNER/CELL.sp` |
 | `characterise` | netlists, models | `build/char/`: delay and transition tables, pin capacitances, setup and hold tables (BSIM-CMG searched from neighbouring points, the ANN from the BSIM-CMG entries) with the runs of each point |
 | `compare` | `build/char/` | `build/offgrid/` (direct BSIM-CMG runs at 10 off-grid points per table), `build/compare/`, `reports/cells.md`; with `--manifest FILE` the fault check, which stops after the first arc that misses unless `--every-arc` is given |
-| `liberty` | characterisation, comparison | `build/lib/MODEL/CORNER/CELL.lib`, read by OpenSTA and Yosys; for a cell with setup and hold on D, OpenSTA on a one-flop design (`tcl/one_flop.tcl`) must check D with the library's interpolated setup and hold |
+| `liberty` | characterisation, comparison | `build/lib/MODEL/CORNER/CELL.lib`, read by OpenSTA and Yosys; for a cell with setup and hold on D, OpenSTA on a one-cell design (`tcl/one_flop.tcl`) must check D with the library's interpolated setup and hold |
+| `borrow` | `build/lib/ann/`, BSIM-CMG netlists | `build/path/`: the flop to latch to flop path (`decks/borrow_path.v`) timed by OpenSTA (`tcl/borrow_path.tcl`) with the ANN libraries and simulated by ngspice (`decks/borrow_path.sp`) on BSIM-CMG, its SDF written and read back; fails when a path delay misses 10% |
 | `sample` | the pool cache, device check | the CI sample built again as CI builds it (its cut constraint index) into `build/sample/`; from it `lib/`, the committed Liberty sample, and `lib/manifest.json`; `signoff/devices.toml` with one row per released class and figure |
 | `pending` | build results | checks `signoff/pending` against them and prints it |
 | `rounding` | sweeps | `reports/rounding.md`: the fits retrained with inputs perturbed in the last bit |
@@ -106,6 +107,37 @@ points per table; one entry (rising setup at 10 ps slews on BSIM-CMG) against a 
 its own measured with ngspice's `.meas` (`tests/test_setup_spice.py`); OpenSTA's library setup and hold
 time on a one-flop design against the written table interpolated at 30 ps on D and 60 ps on CLK (the
 `liberty` stage, for both models); and `signoff`, which tries each setup and hold at one grid point.
+
+## Latches and time borrowing
+
+DHLx1 is transparent while CLK is high and DLLx2 while CLK is low. Each has a `latch (IQ, IQN)` group with
+`enable : "CLK"` or `"!CLK"` and `data_in : "D"`, and Q's function is `IQ`. Its arcs are D to Q
+(`combinational`, `positive_unate`), CLK to Q from the opening edge (`rising_edge` or `falling_edge`), and
+D setup and hold to the closing edge (`setup_falling` and `hold_falling` for DHLx1, `setup_rising` and
+`hold_rising` for DLLx2).
+
+Every latch bench starts with the latch transparent, so that its operating point has no undetermined
+stored level (review A20). D to Q is measured with D centred in a transparent phase, once rising and once
+falling, and the clock's edges are sharp. CLK to Q uses the flop's bench with D changed while the latch is
+closed. Setup is the least offset before the closing edge at which the D to Q delay, measured from D, is no
+more than 10% above its value with D centred in the transparent phase (the D to Q bench at the
+constrained slew and the 0.72 fF constraint load), and Q keeps the new level. Hold is the least offset
+after the closing edge at which the change of D moves Q by less than 10% of VDD. The search is the one of
+the flip-flops.
+
+The time-borrowing path is a DFFHQNx1 (`launch`) whose QN drives the D of a DHLx1 (`borrow`), whose Q drives
+the D of a second DFFHQNx1 (`capture`). The flops' clock has a 500 ps period. The latch has its own clock
+of the same period, which opens it 20 ps after the flops' edge and closes it at 220 ps, so the launched
+data (about 72 ps after the edge) reaches the latch while it is transparent and borrows about 52 ps. Both
+clocks have 30 ps slews, and wires of 3 fF on q1n and 2 fF on lq keep every load inside the index and off
+its points. OpenSTA times the path with the ANN libraries; ngspice simulates the same three netlists on
+BSIM-CMG with the same waveforms. The path delay is the arrival at capture/D after the launching edge,
+for a rising and a falling D, and the two tools must agree within 10% of ngspice's (an accuracy gate,
+run in CI). The borrowed time is reported beside it: OpenSTA's time borrowed from the latch against
+ngspice's time from the latch opening to the data reaching borrow/D. The stage also checks that each
+stage delay, the launch slew and the arrival that OpenSTA reports are the sum of the Liberty entries at the
+slews and loads it reports, and that the SDF OpenSTA writes reads back with no warning and the same
+arrivals. No cell on the path is from outside our libraries.
 
 ## Main job
 
