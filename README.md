@@ -193,6 +193,12 @@ Runs per constraint point on the CI index, with the settled run: 8 to 15 on BSIM
 a 3 x 3 grid are far apart), 8 or 9 on the ANN, which starts from the BSIM-CMG entry. On the full 7 x 7
 index of the main job they average 8.6 to 10.0 on BSIM-CMG and 8.1 to 8.4 on the ANN.
 
+The fourth CI fault, `delay_from_ramp_start`, takes the latch's D to Q delay from the start of the D ramp
+rather than its threshold crossing, on both device models alike. The ANN and BSIM-CMG tables then still
+agree, so the comparison cannot see it; its command is the `borrow` stage, where OpenSTA's path delay came
+out 23.6% and 26.9% above ngspice's (140.48 against 113.61 ps falling, 140.08 against 110.36 ps rising) in
+`signoff run signoff/ann.toml --only faults` on a build of commit 7a4fbd2.
+
 The fault command judges the manifest's arcs clock to output first and stops after the first arc that
 misses. All three CI faults miss at CLK to QN, so the constraint arcs are not simulated in them. Judged
 on every arc (`compare --manifest lib/manifest.json --every-arc` on patched copies at commit e260619),
