@@ -367,7 +367,7 @@ def search_cases(cm, spec, case_list, slews, load, phases, start=None, label="")
             found, failed = run_searches(searches, evaluate)
             for (case, point), (offset, count) in found.items():
                 values[case][point] = offset
-                runs[case][point] = count + 1
+                runs[case][point] = count + int(needs_reference(spec, case))
             for (case, point), reason in failed.items():
                 failures.append({"case": case, "point": point, "reason": reason})
             done += len(wave)
