@@ -394,3 +394,14 @@ its row in ``signoff/pending``.
      - The one-flop check reads that line for a latch, negated as the flop's delay column is; its
        figure equals the library's table interpolated at 30 and 60 ps within 1e-3 ps.
      - The ``liberty`` stage on DHLx1 and DLLx2.
+   * - A24
+     - The latch setup criterion has two parts, the 10% pushout of the D to Q delay and Q keeping the new
+       level after closing. At DHLx1's falling D with 10 ps slews the second decides: our own deck in
+       ``tests/test_latch_spice.py`` finds 13.06 ps with both parts and 12.62 ps with the delay part
+       alone, so that entry does not exercise the delay part.
+     - low
+     - None in the method: a latch that closes on a half-passed D must fail whatever its delay. The delay
+       part is covered by the unit tests of the pushout just inside and just past 10%; no SPICE entry
+       where it decides has been found and compared yet.
+     - ``tests/test_latch.py`` (the pushout limit); ``tests/test_latch_spice.py`` (both parts at one
+       entry, and that the level part decides it).

@@ -124,6 +124,20 @@ class HandBisection(unittest.TestCase):
         hand = self.bisect(passes)
         self.assertLess(abs(product - hand), TOLERANCE, f"product {product / PS:.2f} ps, hand {hand / PS:.2f} ps")
 
+    def test_the_level_part_decides_this_entry(self):
+        # Here Q falls back before the pushout reaches 10%, so the entry above does not exercise the delay part.
+        reference, _ = self.hand_delay(MIDDLE)
+
+        def delay_only(offset):
+            delay, _ = self.hand_delay(offset)
+            return delay is not None and delay <= PUSHOUT * reference
+
+        def both(offset):
+            delay, final = self.hand_delay(offset)
+            return delay is not None and delay <= PUSHOUT * reference and final <= NEAR_RAIL
+
+        self.assertLess(self.bisect(delay_only), self.bisect(both) - 0.2 * PS)
+
     def test_mid_transparent_delay(self):
         result = pool.run_all([d_to_q.job(self.cm, self.spec, SLEW * PS, self.load)])[0]
         product = d_to_q.measure_point(self.cm, self.spec, result, SLEW * PS, self.load)["cell_fall"]
