@@ -129,8 +129,8 @@ def schedule(cm, case, offset, data_slew, clock_slew, load, spec=None):
     Flip-flop (spec None or group ff): a first clock edge with a sharp ramp loads the state that the judged
     edge changes. For setup the pin moves once, `offset` before the judged edge; for hold it moves sharply
     to the captured level after the first edge and back `offset` after the judged edge. A latch is
-    transparent from the start and the judged edge closes it; the pin moves once, `offset` before (setup) or after
-    (hold) the judged edge. Offsets are taken between input thresholds."""
+    transparent from the start and the judged edge closes it; the pin moves once, `offset` before (setup)
+    or after (hold) the judged edge. Offsets are taken between input thresholds."""
     if spec is not None and spec.group == "latch":
         return latch_schedule(cm, case, offset, data_slew, clock_slew, load, spec)
     _, _, timing_type, rising = case

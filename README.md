@@ -156,12 +156,14 @@ stage (25 s), which reads its 144 results back from the cache and integrates the
 
 ## CI
 
-The CI sample is the whole device kit and DFFHQNx1 at tt: sweeps of the 18 classes at NFIN 1 to 4, one
-fit per class with the committed lambda and seed, the Verilog-A modules with their playback and Gummel
-tests, the unseen-point check, and DFFHQNx1 CLK to QN, its pin capacitances and D setup and hold on both
-models, with the off-grid check of CLK to QN and the one-flop OpenSTA check, then `signoff run` on
-`signoff/bsimcmg.toml`, on `signoff/ann.toml` with its three faults, and on the device bench
-`signoff/devices.toml` at tt, ss and ff.
+The CI sample is the whole device kit and DFFHQNx1 and DHLx1 at tt: sweeps of the 18 classes at NFIN 1 to
+4, one fit per class with the committed lambda and seed, the Verilog-A modules with their playback and
+Gummel tests, the unseen-point check, and on both models DFFHQNx1 CLK to QN, DHLx1 CLK to Q and D to Q,
+the pin capacitances and D setup and hold of both cells, with the off-grid check of the delay tables and
+the one-cell OpenSTA check. Then the `borrow` stage times the borrowing path (an accuracy gate), and
+`signoff run` runs on `signoff/bsimcmg.toml`, on `signoff/ann.toml` with its four faults, and on the
+device bench `signoff/devices.toml` at tt, ss and ff. DLLx2 is in the main job only: it adds no arc type
+that DHLx1 does not already bring to CI.
 
 CI builds the setup and hold tables on a cut index, slews of 5, 40 and 320 ps on both axes (3 x 3), and
 the main job on the kit's full 7 x 7. The reason is the budget: in the run below the characterise stage
