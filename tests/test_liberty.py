@@ -399,3 +399,41 @@ class OneFlop(unittest.TestCase):
                                    GENERATOR)
             with self.assertRaises(LibertyError):
                 one_flop_checks(target, Path(folder) / "absent.v", 30, 60)
+
+
+
+class OneLatch(OneFlop):
+    """The same check on DHLx1, whose setup OpenSTA prints only in its time borrowing information: the same
+    tables as setup_falling and hold_falling, with the latch's own arcs and group."""
+
+    def cell(self, kinds=("setup_rising", "hold_rising"), shift=0.0):
+        timings = []
+        for kind in kinds:
+            rise, fall = self.VALUES[kind]
+            timings.append(Timing("CLK", kind.replace("rising", "falling"), tables={
+                "rise_constraint": Table(self.INDEX, self.INDEX, [[v + shift for v in row] for row in rise]),
+                "fall_constraint": Table(self.INDEX, self.INDEX, fall)}))
+        return Cell("DHLx1_ASAP7_75t_R", 0.29, [
+            Pin("Q", "output", function="IQ", max_capacitance=40,
+                timings=[Timing("CLK", "rising_edge", "non_unate", tables=arc(17, 15)),
+                         Timing("D", "combinational", "positive_unate", tables=arc(12, 11))]),
+            Pin("CLK", "input", clock=True, capacitance=0.45),
+            Pin("D", "input", capacitance=0.5, timings=timings),
+        ], Latch(enable="CLK", data_in="D"))
+
+    def run_check(self, written, told):
+        from zulu_finnet import stages
+
+        with tempfile.TemporaryDirectory() as folder:
+            target = write_library(Path(folder) / "DHLx1_ASAP7_75t_R.lib", Kit().header("tt"), "one_latch_case",
+                                   [written], GENERATOR)
+            stages.one_flop(told, target)
+            import json
+            return json.loads(target.with_suffix(".one_flop.json").read_text())
+
+    def test_setup_comes_from_the_borrowing_information(self):
+        from zulu_finnet.liberty.tools import BORROW_LINE, CHECK_LINE
+
+        self.assertIsNotNone(BORROW_LINE.match("library setup time                      7.3648"))
+        self.assertIsNone(CHECK_LINE.match("library setup time                      7.3648"))
+        self.assertIsNone(BORROW_LINE.match("library setup time   7.3648  12.0"))
