@@ -393,7 +393,8 @@ its row in ``signoff/pending``.
      - low
      - The one-flop check reads that line for a latch, negated as the flop's delay column is; its
        figure equals the library's table interpolated at 30 and 60 ps within 1e-3 ps.
-     - The ``liberty`` stage on DHLx1 and DLLx2.
+     - The ``liberty`` stage on DHLx1 and DLLx2; ``tests/test_liberty.py`` (``OneLatch``: hand
+       interpolation, a table just past the limit, a missing hold).
    * - A24
      - The latch setup criterion has two parts, the 10% pushout of the D to Q delay and Q keeping the new
        level after closing. At DHLx1's falling D with 10 ps slews the second decides: our own deck in

@@ -72,12 +72,14 @@ into the model, the writer, the reader, interpolation, the tool checks and the c
 that made it. `signoff/pending` lists every part of the design not built yet and every class or arc that
 misses its bound, with its measured error. `doc/design_review.rst` holds the design review.
 
-The committed `reports/cells.md` was written by `zulu-finnet compare` at commit 54aeaf5, in a build folder
-where the stages of the main job after `select` and `freeze` had been run one at a time on this session's
-commits: DFFHQNx1 on the full index, and SDFHx2 on the CI index only (`characterise --scope ci --cell
-SDFHx2_ASAP7_75t_R`, 3256 s on six workers; its 7 x 7 tables stand in `signoff/pending`). `make all` was
-not run whole on these commits. On that folder `signoff run signoff/bsimcmg_release.toml` and `signoff
-run signoff/ann_release.toml` each ended in SIGNOFF PASS, with 38 arc items of both cells each.
+The committed `reports/cells.md` was written by `zulu-finnet compare` and `zulu-finnet borrow` at commit
+b22085f, in a build folder where the stages of the main job after `select` and `freeze` had been run one
+at a time: `characterise` of DFFHQNx1, DHLx1 and DLLx2 on the full index, SDFHx2 on the CI index only
+(`characterise --scope ci --cell SDFHx2_ASAP7_75t_R`; its 7 x 7 tables stand in `signoff/pending`), then
+`compare`, `liberty`, `borrow` and `sample`. `make all` was not run whole on these commits. Every latch
+table meets the bound on the grid and off it; the worst latch constraint entry uses 0.80 of its bound off
+the grid (DHLx1 D setup fall, +1.60 ps at 226 ps slews). The borrowing path agrees within 2.0%, and the
+borrowed time within 0.33 ps.
 
 ## Setup and hold
 
