@@ -79,7 +79,8 @@ at a time: `characterise` of DFFHQNx1, DHLx1 and DLLx2 on the full index, SDFHx2
 `compare`, `liberty`, `borrow` and `sample`. `make all` was not run whole on these commits. Every latch
 table meets the bound on the grid and off it; the worst latch constraint entry uses 0.80 of its bound off
 the grid (DHLx1 D setup fall, +1.60 ps at 226 ps slews). The borrowing path agrees within 2.0%, and the
-borrowed time within 0.33 ps.
+borrowed time within 0.33 ps. On that folder `signoff run signoff/bsimcmg_release.toml` and `signoff run
+signoff/ann_release.toml` each ended in SIGNOFF PASS, with 82 arc items of the four cells each.
 
 ## Setup and hold
 
