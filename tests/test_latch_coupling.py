@@ -2,17 +2,14 @@
 into Q is inside its 10% of VDD. With D moved 400 ps after closing, that coupling is all that is left: it
 must use a small share of the bound at the fastest and the slowest slews, for both latches and both
 edges of D, on BSIM-CMG."""
-import os
-import tempfile
 import unittest
-from pathlib import Path
-from unittest import mock
 
 from zulu_finnet import bench, netlist, pool
 from zulu_finnet.arcs import setup_hold
 from zulu_finnet.bench import PS
 from zulu_finnet.cells import CELLS
-from zulu_finnet.kit import Kit
+
+from tests.scratch import ScratchBuild
 
 LATCHES = ("DHLx1_ASAP7_75t_R", "DLLx2_ASAP7_75t_R")
 OFFSET = 400 * PS
@@ -21,25 +18,12 @@ SLEWS = (5.0, 320.0)
 SHARE = 0.02
 
 
-class ClosingEdgeCoupling(unittest.TestCase):
+class ClosingEdgeCoupling(ScratchBuild):
     @classmethod
     def setUpClass(cls):
-        cls.folder = tempfile.TemporaryDirectory()
-        build = Path(cls.folder.name) / "build"
-        cls.patches = [mock.patch.object(pool, "BUILD", build), mock.patch.object(pool, "_memory", None),
-                       mock.patch.object(netlist, "BUILD", build),
-                       mock.patch.dict(os.environ, {"ZULU_JOBS": "2"})]
-        for patch in cls.patches:
-            patch.start()
-        cls.kit = Kit()
+        super().setUpClass()
         for cell in LATCHES:
             netlist.write(cls.kit, cell, "tt", "bsimcmg")
-
-    @classmethod
-    def tearDownClass(cls):
-        for patch in reversed(cls.patches):
-            patch.stop()
-        cls.folder.cleanup()
 
     def test_coupling_uses_little_of_the_hold_bound(self):
         load = setup_hold.load_of(self.kit.header("tt"))

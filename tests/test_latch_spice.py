@@ -1,19 +1,17 @@
 """Two constraint entries of DHLx1 from the product against bisections of decks of its own, measured with
 ngspice's .meas: the hold by Q's largest excursion after the latch closes, the setup by the D to Q delay
 against its value with D in the middle of the transparent phase, and by Q's final level."""
-import os
 import re
-import tempfile
 import unittest
 from pathlib import Path
 from string import Template
-from unittest import mock
 
 from zulu_finnet import bench, netlist, pool
 from zulu_finnet.arcs import d_to_q, setup_hold
 from zulu_finnet.bench import FF, PS
 from zulu_finnet.cells import CELLS
-from zulu_finnet.kit import Kit
+
+from tests.scratch import ScratchBuild
 
 CASES = Path(__file__).resolve().parent / "cases" / "latch"
 CELL = "DHLx1_ASAP7_75t_R"
@@ -32,27 +30,14 @@ NEAR_RAIL = 0.1 * VDD
 TOLERANCE = 0.5 * PS
 
 
-class HandBisection(unittest.TestCase):
+class HandBisection(ScratchBuild):
     @classmethod
     def setUpClass(cls):
-        cls.folder = tempfile.TemporaryDirectory()
-        build = Path(cls.folder.name) / "build"
-        cls.patches = [mock.patch.object(pool, "BUILD", build), mock.patch.object(pool, "_memory", None),
-                       mock.patch.object(netlist, "BUILD", build),
-                       mock.patch.dict(os.environ, {"ZULU_JOBS": "2"})]
-        for patch in cls.patches:
-            patch.start()
-        cls.kit = Kit()
+        super().setUpClass()
         netlist.write(cls.kit, CELL, "tt", "bsimcmg")
         cls.cm = bench.cell_model(cls.kit, CELL, "tt", "bsimcmg")
         cls.spec = CELLS[CELL]
         cls.load = setup_hold.load_of(cls.kit.header("tt"))
-
-    @classmethod
-    def tearDownClass(cls):
-        for patch in reversed(cls.patches):
-            patch.stop()
-        cls.folder.cleanup()
 
     # HAND DECKS
     def simulate(self, deck, offset, d_start):

@@ -360,7 +360,7 @@ class OneFlop(unittest.TestCase):
         from zulu_finnet import stages
 
         with tempfile.TemporaryDirectory() as folder:
-            target = write_library(Path(folder) / "DFFHQNx1_ASAP7_75t_R.lib", Kit().header("tt"), "one_flop_case",
+            target = write_library(Path(folder) / f"{written.name}.lib", Kit().header("tt"), "one_cell_case",
                                    [written], GENERATOR)
             stages.one_flop(told, target)
             import json
@@ -420,16 +420,6 @@ class OneLatch(OneFlop):
             Pin("CLK", "input", clock=True, capacitance=0.45),
             Pin("D", "input", capacitance=0.5, timings=timings),
         ], Latch(enable="CLK", data_in="D"))
-
-    def run_check(self, written, told):
-        from zulu_finnet import stages
-
-        with tempfile.TemporaryDirectory() as folder:
-            target = write_library(Path(folder) / "DHLx1_ASAP7_75t_R.lib", Kit().header("tt"), "one_latch_case",
-                                   [written], GENERATOR)
-            stages.one_flop(told, target)
-            import json
-            return json.loads(target.with_suffix(".one_flop.json").read_text())
 
     def test_setup_comes_from_the_borrowing_information(self):
         from zulu_finnet.liberty.tools import BORROW_LINE, CHECK_LINE

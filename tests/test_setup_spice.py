@@ -3,19 +3,17 @@
 signoff checks a constraint only at one point and 30% short of it, so this is the project's own check of
 the figure: close enough to catch a factor of 2 or an exchanged edge (rise and fall setup of DFFHQNx1
 differ by about 8 ps at 10 ps slews)."""
-import os
 import re
-import tempfile
 import unittest
 from pathlib import Path
 from string import Template
-from unittest import mock
 
 from zulu_finnet import bench, netlist, pool
 from zulu_finnet.arcs import setup_hold
 from zulu_finnet.bench import FF, PS
 from zulu_finnet.cells import CELLS
-from zulu_finnet.kit import Kit
+
+from tests.scratch import ScratchBuild
 
 CASES = Path(__file__).resolve().parent / "cases" / "setup_hold"
 CELL = "DFFHQNx1_ASAP7_75t_R"
@@ -24,25 +22,12 @@ RAMP = 12.5e-12
 SLEW = 10.0
 
 
-class HandBisection(unittest.TestCase):
+class HandBisection(ScratchBuild):
     @classmethod
     def setUpClass(cls):
-        cls.folder = tempfile.TemporaryDirectory()
-        build = Path(cls.folder.name) / "build"
-        cls.patches = [mock.patch.object(pool, "BUILD", build), mock.patch.object(pool, "_memory", None),
-                       mock.patch.object(netlist, "BUILD", build),
-                       mock.patch.dict(os.environ, {"ZULU_JOBS": "2"})]
-        for patch in cls.patches:
-            patch.start()
-        cls.kit = Kit()
+        super().setUpClass()
         netlist.write(cls.kit, CELL, "tt", "bsimcmg")
         cls.cm = bench.cell_model(cls.kit, CELL, "tt", "bsimcmg")
-
-    @classmethod
-    def tearDownClass(cls):
-        for patch in reversed(cls.patches):
-            patch.stop()
-        cls.folder.cleanup()
 
     def hand_run(self, offset):
         """Delay from the judged CLK rise to QN's fall and QN's final level, by the deck's .meas."""
