@@ -165,8 +165,8 @@ Gummel tests, the unseen-point check, and on both models DFFHQNx1 CLK to QN, DHL
 the pin capacitances and D setup and hold of both cells, with the off-grid check of the delay tables and
 the one-cell OpenSTA check. Then the `borrow` stage times the borrowing path (an accuracy gate), and
 `signoff run` runs on `signoff/bsimcmg.toml`, on `signoff/ann.toml` with its four faults, and on the
-device bench `signoff/devices.toml` at tt, ss and ff. DLLx2 is in the main job only: it adds no arc type
-that DHLx1 does not already bring to CI.
+device bench `signoff/devices.toml` at tt, ss and ff. DLLx2 is in the main job only: the CI sample takes
+one latch, the one on the borrowing path, and DLLx2 is its mirror.
 
 CI builds the setup and hold tables on a cut index, slews of 5, 40 and 320 ps on both axes (3 x 3), and
 the main job on the kit's full 7 x 7. The reason is the budget: in the run below the characterise stage
