@@ -282,6 +282,16 @@ class LibertySum(unittest.TestCase):
         with self.assertRaises(PathError):
             borrow.check_sum(LIBRARIES, report)
 
+    def test_load_off_the_pin_capacitance_fails(self):
+        # the capture flop's D capacitance is not on any delay path, so only the load check can see it
+        for sense, edge in (("rise", "rise"), ("fall", "fall")):
+            text = FLOP_LIBRARY.read_text()
+            old = {"rise": "rise_capacitance : 0.5623;", "fall": "fall_capacitance : 0.557847;"}[sense]
+            self.assertEqual(text.count(old), 1)
+            flop = self.copy(FLOP_LIBRARY, text.replace(old, old.replace(" : 0.5", " : 0.6")))
+            with self.subTest(sense=sense), self.assertRaisesRegex(PathError, f"{edge} load on lq"):
+                borrow.check_sum([flop, LATCH_LIBRARY], self.report)
+
     def test_missing_latch_fails(self):
         for libraries in ([FLOP_LIBRARY], [FLOP_LIBRARY, FLOP_LIBRARY], [LATCH_LIBRARY]):
             with (self.subTest(libraries=[path.name for path in libraries]),
@@ -558,6 +568,11 @@ class InstanceLines(unittest.TestCase):
             cells = {borrow.FLOP: SimpleNamespace(ports=flop), borrow.LATCH: SimpleNamespace(ports=latch)}
             with self.subTest(flop=flop, latch=latch), self.assertRaises(PathError):
                 borrow.instance_lines(cells)
+
+    def test_unmapped_port_fails(self):
+        cells = {borrow.FLOP: SimpleNamespace(ports=FLOP_PORTS + ("SE",)), borrow.LATCH: SimpleNamespace(ports=LATCH_PORTS)}
+        with self.assertRaisesRegex(PathError, "SE has no net"):
+            borrow.instance_lines(cells)
 
 
 # OPENSTA
