@@ -169,34 +169,39 @@ device bench `signoff/devices.toml` at tt, ss and ff. DLLx2 is in the main job o
 one latch, the one on the borrowing path, and DLLx2 is its mirror.
 
 CI builds the setup and hold tables on a cut index, slews of 5, 40 and 320 ps on both axes (3 x 3), and
-the main job on the kit's full 7 x 7. The reason is the budget: in the run below the characterise stage
+the main job on the kit's full 7 x 7. The reason is the budget: in the run at fac36c8 the characterise stage
 took 382 s more than before setup and hold came in (545 s against 163 s at 8af56d0), for the 9 points of
 the CI index on both models. Scaled to the 49 points of the full index that is about 35 minutes, which
-would take CI to about 66 minutes, past the 60-minute limit as well as the 40-minute target. The full search runs the CI index first exactly as CI
-does, and the sample stage builds the CI index again from the cache, so the committed sample is what CI
-builds. The off-grid check is not run on the cut index, which is not the library's; the main job runs it
-on every table.
+would take CI past the 60-minute limit as well as the 40-minute target. The full search runs the CI index
+first exactly as CI does, and the sample stage builds the CI index again from the cache, so the committed
+sample is what CI builds. The off-grid check is not run on the cut index, which is not the library's; the
+main job runs it on every table.
 
-The figures below come from one run: `.ci/run` on a clean clone of commit fac36c8, held to two cores
-with `taskset -c 0,1`, with an empty HOME and an empty cache, on 2026-12-20, while another job used the
-other six cores of the machine. An earlier run at 33dec25 under the same load took 2425 s.
+DHLx1 joined the CI sample because the measured budget allows it: the whole CI run below, with DHLx1 and
+the borrowing path, took 22 minutes.
+
+The figures below come from one run: `.ci/run` on a clean clone of commit 98af988, held to two cores
+with `taskset -c 0,1`, with an empty HOME and an empty cache, on 2026-12-20, while the other six cores
+of the machine were idle.
 
 | Budget line | Measured |
 |---|---|
-| All 144 sweep and near-zero decks (6 devices, 3 corners, NFIN 1 to 4) | 256 s |
-| Fits, 18 classes with the committed lambda and seed, two at a time | 684 s |
-| Verilog-A export and OpenVAF, 18 modules | 11 s |
-| Verify: unseen points, playback and Gummel test of 18 modules, bounds from the cells, 36 plots | 58 s |
-| Delay table, DFFHQNx1 CLK to QN, 49 transients, BSIM-CMG / ANN | 153 s / 108 s in ngspice |
-| Settled delays of the constraint searches, 36 a model, BSIM-CMG / ANN | 65 s / 47 s in ngspice |
-| Characterise stage in all (CLK to QN, capacitances, setup and hold, both models) | 545 s (163 s at 8af56d0, before setup and hold) |
-| Compare stage (with 10 off-grid BSIM-CMG runs of CLK to QN) | 16 s |
-| `signoff run signoff/ann.toml`, its three faults | 423 s |
-| Whole CI (`.ci/run`, with the virtual environment, unit tests and the three `signoff run` lines) | 2149 s (35 minutes 49 s) |
+| All 144 sweep and near-zero decks (6 devices, 3 corners, NFIN 1 to 4) | 137 s |
+| Fits, 18 classes with the committed lambda and seed, two at a time | 415 s |
+| Verilog-A export and OpenVAF, 18 modules | 7 s |
+| Verify: unseen points, playback and Gummel test of 18 modules, bounds from the cells, 36 plots | 27 s |
+| Delay table, DFFHQNx1 CLK to QN, 49 transients, BSIM-CMG / ANN | 62 s / 36 s in ngspice |
+| Delay table, DHLx1 CLK to Q, 49 transients, BSIM-CMG / ANN | 45 s / 24 s in ngspice |
+| Characterise stage in all (both cells, every procedure, both models) | 344 s |
+| Compare stage (with 10 off-grid BSIM-CMG runs of each delay arc) | 16 s |
+| `borrow` stage (one ngspice run of the path, three OpenSTA runs) | 3 s |
+| `signoff run signoff/ann.toml`, its four faults | 252 s |
+| Whole CI (`.ci/run`, with the virtual environment, 465 unit tests and the three `signoff run` lines) | 1315 s (21 minutes 55 s) |
 
-Runs per constraint point on the CI index, with the settled run: 8 to 15 on BSIM-CMG (the neighbours on
-a 3 x 3 grid are far apart), 8 or 9 on the ANN, which starts from the BSIM-CMG entry. On the full 7 x 7
-index of the main job they average 8.6 to 10.0 on BSIM-CMG and 8.1 to 8.4 on the ANN.
+Runs per constraint point of DFFHQNx1 on the CI index, with the settled run: 8 to 15 on BSIM-CMG (the
+neighbours on a 3 x 3 grid are far apart), 8 or 9 on the ANN, which starts from the BSIM-CMG entry. On the
+full 7 x 7 index of the main job they average 8.6 to 10.0 on BSIM-CMG and 8.1 to 8.4 on the ANN for
+DFFHQNx1, and 7.6 to 9.9 and 7.1 to 8.2 for the latches, whose hold needs no settled run.
 
 The fourth CI fault, `delay_from_ramp_start`, takes the latch's D to Q delay from the start of the D ramp
 rather than its threshold crossing, on both device models alike. The ANN and BSIM-CMG tables then still
