@@ -71,7 +71,9 @@ def measure_point(cm, spec, result, slew, load):
 def run_points(cm, spec, points, progress=None):
     """Tables' figures in ps at (slew, load) points, NaN where a point failed; returns (figures, failures)."""
     jobs = [job(cm, spec, s * PS, c * FF) for s, c in points]
-    results = pool.run_all(jobs, progress=progress, keep_failures=True)
+    results = pool.run_all(jobs, progress=progress, group=max(1, len(jobs) // 7), keep_failures=True)
+    if progress:
+        print(f"{progress}: {pool.describe(results)}", flush=True)
     out = {name: [] for name in TABLES}
     failures = []
     for (s, c), result in zip(points, results):
