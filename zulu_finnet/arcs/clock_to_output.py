@@ -4,6 +4,7 @@ from .. import bench, measure, pool
 from ..bench import FF, PS
 from ..liberty.model import DELAY_TABLES, EDGES
 from .naming import arc_name
+from .points import figures_at
 
 KIND = "clock_to_output"
 TABLES = DELAY_TABLES
@@ -149,20 +150,9 @@ def direct(cm, spec, arc, points):
                 fixed={pin: level * cm.vdd for pin, level in spec.fixed.items()}, clock_rising=spec.opening_rising,
                 latch=spec.group == "latch")
             for s, c in points]
-    results = pool.run_all(jobs, keep_failures=True)
-    out = {name: [] for name in TABLES}
-    failures = []
-    for (s, c), result in zip(points, results):
-        try:
-            if isinstance(result, Exception):
-                raise result
-            figures = measure_point(cm, result, s * PS, c * FF, spec.clock, spec.output, spec.inverting,
-                                    spec.opening_rising)
-        except (pool.SimulationError, measure.MeasureError) as error:
-            failures.append({"point": [s, c], "reason": str(error)})
-            for name in TABLES:
-                out[name].append(float("nan"))
-            continue
-        for name in TABLES:
-            out[name].append(figures[name] / PS)
-    return out, failures
+
+    def measured(point, result):
+        return measure_point(cm, result, point[0] * PS, point[1] * FF, spec.clock, spec.output, spec.inverting,
+                             spec.opening_rising)
+
+    return figures_at(points, pool.run_all(jobs, keep_failures=True), measured, TABLES)

@@ -11,6 +11,7 @@ from ..bench import FF, PS
 from ..liberty.model import DELAY_TABLES, EDGES
 from .clock_to_output import phase
 from .naming import arc_name
+from .points import figures_at
 
 KIND = "d_to_q"
 TIMING_TYPE = "combinational"
@@ -74,19 +75,11 @@ def run_points(cm, spec, points, progress=None):
     results = pool.run_all(jobs, progress=progress, group=max(1, len(jobs) // 7), keep_failures=True)
     if progress:
         print(f"{progress}: {pool.describe(results)}", flush=True)
-    out = {name: [] for name in TABLES}
-    failures = []
-    for (s, c), result in zip(points, results):
-        try:
-            if isinstance(result, Exception):
-                raise result
-            figures = measure_point(cm, spec, result, s * PS, c * FF)
-        except (pool.SimulationError, measure.MeasureError) as error:
-            failures.append({"point": [s, c], "reason": str(error)})
-            figures = {name: float("nan") for name in TABLES}
-        for name in TABLES:
-            out[name].append(figures[name] / PS)
-    return out, failures
+
+    def measured(point, result):
+        return measure_point(cm, spec, result, point[0] * PS, point[1] * FF)
+
+    return figures_at(points, results, measured, TABLES)
 
 
 def tables(cm, spec, slews, loads):
