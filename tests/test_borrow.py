@@ -282,6 +282,18 @@ class LibertySum(unittest.TestCase):
         with self.assertRaises(PathError):
             borrow.check_sum(LIBRARIES, report)
 
+    def test_arrival_just_inside_and_just_past_the_tolerance(self):
+        # the summed rise arrival is 112.54655 ps against 112.5464 printed, 0.00015 ps apart
+        line = "                               112.5464   data arrival time"
+        for printed, passes in (("112.5555", True), ("112.5577", False)):
+            text = edit_section(REPORT, "path rise", replaced(line, line.replace("112.5464", printed)))
+            with self.subTest(printed=printed):
+                if passes:
+                    borrow.check_sum(LIBRARIES, borrow.parse_report(text))
+                else:
+                    with self.assertRaisesRegex(PathError, "rise arrival"):
+                        borrow.check_sum(LIBRARIES, borrow.parse_report(text))
+
     def test_load_off_the_pin_capacitance_fails(self):
         # the capture flop's D capacitance is not on any delay path, so only the load check can see it
         for sense, edge in (("rise", "rise"), ("fall", "fall")):
