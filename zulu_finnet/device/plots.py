@@ -12,6 +12,10 @@ CHARGE_BOUND_AC = 1e18 * CHARGE_BOUND
 BINS = 40
 FIGURE_SIZE = (10.0, 4.0)
 RESOLUTION = 110
+SMALL_SIZE = (8.0, 4.5)
+SMALL_RESOLUTION = 72
+# Errors above 1.5 times the bound are drawn in the last bin.
+SHARE_AXIS = 1.5
 
 
 def _values(name, values):
@@ -81,6 +85,47 @@ def error_histograms(flavour, current_error, charge_error_aC, target):
     right.legend(fontsize="small")
 
     return _save(figure, target)
+
+
+def flavour_histograms(flavour, panels, target, generator):
+    """One figure for a flavour: a panel per polarity (rows) and corner (columns), each with the current
+    and charge errors of that class as shares of their bounds, written as a small PNG to target.
+
+    panels maps (polarity, corner) to (current_error, charge_error_aC): the current error as a share of
+    max(|I|, 10 nA x NFIN) at every point, and the worst of Qg, Qd and Qs error in aC per fin. generator
+    is written into the PNG's metadata. Returns the path written.
+    """
+    if not panels:
+        raise ValueError(f"no classes for flavour {flavour}")
+    polarities = sorted({polarity for polarity, _ in panels})
+    corners = list(dict.fromkeys(corner for _, corner in panels))
+    figure = Figure(figsize=SMALL_SIZE)
+    FigureCanvasAgg(figure)
+    figure.suptitle(f"{flavour} flavour: error over bound at the unseen points", fontsize="medium")
+    axes = np.atleast_2d(figure.subplots(len(polarities), len(corners), sharex=True))
+    edges = np.linspace(0.0, SHARE_AXIS, BINS + 1)
+    for (polarity, corner), (current_error, charge_error) in panels.items():
+        current = _values(f"{polarity} {corner} current error", current_error).ravel() / CURRENT_BOUND
+        charge = _values(f"{polarity} {corner} charge error", charge_error).ravel() / CHARGE_BOUND_AC
+        if current.size != charge.size:
+            raise ValueError(f"{polarity} {corner}: {current.size} current and {charge.size} charge errors")
+        panel = axes[polarities.index(polarity), corners.index(corner)]
+        panel.hist(np.clip(current, 0.0, SHARE_AXIS), bins=edges, color="tab:blue", alpha=0.6, label="current")
+        panel.hist(np.clip(charge, 0.0, SHARE_AXIS), bins=edges, color="tab:green", alpha=0.6, label="charge")
+        panel.axvline(1.0, color="tab:red", linestyle="--")
+        panel.set_title(f"{polarity} {corner}: worst {100 * CURRENT_BOUND * current.max():.2f}%, "
+                        f"{CHARGE_BOUND_AC * charge.max():.3f} aC", fontsize="small")
+        panel.tick_params(labelsize="x-small")
+    for panel in axes[-1]:
+        panel.set_xlabel("error / bound", fontsize="small")
+    for panel in axes[:, 0]:
+        panel.set_ylabel("points", fontsize="small")
+    axes[0, 0].legend(fontsize="x-small")
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    figure.tight_layout()
+    figure.savefig(target, format="png", dpi=SMALL_RESOLUTION, metadata={"Software": generator})
+    return target
 
 
 # CURVE OVERLAYS

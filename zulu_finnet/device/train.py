@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import scipy
 from joblib import Parallel, delayed, parallel_config
+from scipy.linalg import qr
 from scipy.optimize import least_squares
 
 from ..paths import BUILD
@@ -17,8 +18,11 @@ EPOCHS = 5000
 BETA1 = 0.9
 BETA2 = 0.999
 EPSILON = 1e-8
-LM_EVALUATIONS = 400
-LAMBDAS = (1e-6, 1e-5, 1e-4)
+SHARE_LEAST = 0.01
+SHARE_DIAGONAL_VDS = 0.005
+SHARE_DIFFERENCE_VDS = 0.05
+LM_EVALUATIONS = 300
+LAMBDAS = (1e-7, 1e-6, 1e-5)
 SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
 DEVICE_MODULES = tuple(sorted(path.stem for path in Path(__file__).resolve().parent.glob("*.py")))
 FIT_CACHE = BUILD / "cache" / "fits"
@@ -60,29 +64,133 @@ def stage_a(x, t, mask, lam, seed, epochs=EPOCHS, rate=RATE, weights=None):
     return mlp.unflatten(theta), history
 
 
-def stage_b(x, t, mask, lam, layers, evaluations=LM_EVALUATIONS, weights=None):
-    """Levenberg-Marquardt from the stage A weights, with the weight decay as extra residuals."""
+# BOUND SHARES
+@dataclass
+class Shares:
+    """Each valid training entry's error as a share of its device bound, from the standardised outputs.
+
+    Out 1 gives factor x ((softplus(a y + b) / softplus(a t + b))^2 - 1), the relative current error
+    scaled like the current bound; outs 2 to 4 give factor x (y - t), a charge error per fin over the
+    charge bound.
+    """
+    rows: np.ndarray
+    outputs: np.ndarray
+    targets: np.ndarray
+    factors: np.ndarray
+    current_a: float
+    current_b: float
+    target_softplus: np.ndarray
+
+    def __post_init__(self):
+        self.current = self.outputs == 0
+
+    def __call__(self, y):
+        out = self.factors * (y - self.targets)
+        z = self.current_a * y[self.current] + self.current_b
+        ratio = mlp.softplus(z) / self.target_softplus[self.current]
+        out[self.current] = self.factors[self.current] * (ratio * ratio - 1.0)
+        return out
+
+    def derivative(self, y):
+        """d share / d y of each entry."""
+        out = self.factors.copy()
+        z = self.current_a * y[self.current] + self.current_b
+        sigmoid = 0.5 * (1.0 + np.tanh(0.5 * z))
+        out[self.current] *= (2.0 * self.current_a * mlp.softplus(z) * sigmoid
+                              / self.target_softplus[self.current] ** 2)
+        return out
+
+
+def bound_shares(data, scales):
+    """The Shares of a dataset's valid entries, with the scale factors of its network."""
+    from .verify import CHARGE_BOUND, CURRENT_BOUND, CURRENT_FLOOR
+
+    t = scales.standard_targets(data)
+    rows, outputs = np.nonzero(data.mask)
+    if not rows.size:
+        raise ValueError("the dataset holds no valid target")
+    if not np.all(np.isfinite(data.targets[rows, outputs])):
+        raise ValueError("a valid target is not finite")
+    vds = data.inputs[rows, 1]
+    if not np.all(vds >= 0):
+        raise ValueError("a training row has Vd < Vs")
+    if not (data.conductance > 0 and np.all(scales.output_a > 0)):
+        raise ValueError("the conductance and the output scales must be positive")
+    a, b = scales.output_a, scales.output_b
+    targets = t[rows, outputs]
+    target_softplus = np.full(rows.size, np.nan)
+    current = outputs == 0
+    target_softplus[current] = mlp.softplus(a[0] * targets[current] + b[0])
+    factors = a[outputs] / CHARGE_BOUND
+    factors[outputs == 3] *= np.maximum(vds[outputs == 3], SHARE_DIFFERENCE_VDS) / 2
+    per_fin = np.maximum(vds[current], SHARE_DIAGONAL_VDS) * data.conductance * target_softplus[current] ** 2
+    factors[current] = np.clip(per_fin / CURRENT_FLOOR, SHARE_LEAST, 1.0) / CURRENT_BOUND
+    return Shares(rows, outputs, targets, factors, float(a[0]), float(b[0]), target_softplus)
+
+
+def share_figures(shares, layers, x):
+    """Root mean square and worst |share| of the current entries and of the charge entries."""
+    y = mlp.forward(layers, x)[0][shares.rows, shares.outputs]
+    share = np.abs(shares(y))
+    out = {}
+    for name, select in (("current", shares.current), ("charge", ~shares.current)):
+        if select.any():
+            out[f"{name}_rms"] = float(np.sqrt(np.mean(share[select] ** 2)))
+            out[f"{name}_worst"] = float(share[select].max())
+    return out
+
+
+def share_problem(x, shares, lam):
+    """Residuals and analytic Jacobian of stage B: every share over the square root of their count, then
+    the weight decay as extra residuals."""
     is_weight = mlp.weight_mask()
-    scale = 1.0 / np.sqrt(np.count_nonzero(mask))
+    scale = 1.0 / np.sqrt(shares.rows.size)
     root = np.sqrt(lam)
-    rows, outputs = np.nonzero(mask)
-    factor = scale * (np.ones(rows.size) if weights is None else weights[rows, outputs])
+    decay = np.zeros((is_weight.sum(), is_weight.size))
+    decay[np.arange(is_weight.sum()), np.flatnonzero(is_weight)] = root
 
     def residuals(theta):
-        y = mlp.forward(mlp.unflatten(theta), x)[0]
-        return np.concatenate([factor * (y - t)[rows, outputs], root * theta[is_weight]])
+        y = mlp.forward(mlp.unflatten(theta), x)[0][shares.rows, shares.outputs]
+        return np.concatenate([scale * shares(y), root * theta[is_weight]])
 
     def jacobian(theta):
         layers_now = mlp.unflatten(theta)
-        _, activations = mlp.forward(layers_now, x)
-        data = factor[:, None] * mlp.jacobian(layers_now, activations)[rows, outputs]
-        decay = np.zeros((is_weight.sum(), theta.size))
-        decay[np.arange(is_weight.sum()), np.flatnonzero(is_weight)] = root
+        y, activations = mlp.forward(layers_now, x)
+        slope = scale * shares.derivative(y[shares.rows, shares.outputs])
+        data = slope[:, None] * mlp.jacobian(layers_now, activations)[shares.rows, shares.outputs]
         return np.vstack([data, decay])
 
-    solution = least_squares(residuals, mlp.flatten(layers), jac=jacobian, method="lm",
+    return residuals, jacobian
+
+
+def reduced(residuals, jacobian):
+    """The problem as the triangle of a QR factorisation of [J r] at each point.
+
+    MINPACK factors the whole Jacobian with unblocked Householder steps at every iteration, which took
+    85% of a fit. The triangle, from LAPACK's blocked QR, has the same residual norm, gradient, normal
+    matrix and predicted reduction, so Levenberg-Marquardt takes the same steps on it.
+    """
+    cache = {}
+
+    def triangle(theta):
+        key = theta.tobytes()
+        if key not in cache:
+            cache.clear()
+            augmented = np.column_stack([jacobian(theta), residuals(theta)])
+            cache[key] = qr(augmented, mode="r", overwrite_a=True, check_finite=False)[0][:augmented.shape[1]]
+        return cache[key]
+
+    return (lambda theta: triangle(theta)[:, -1].copy()), (lambda theta: triangle(theta)[:, :-1].copy())
+
+
+def stage_b(x, shares, lam, layers, evaluations=LM_EVALUATIONS):
+    """Levenberg-Marquardt from the stage A weights on the bound shares."""
+    residuals, jacobian = share_problem(x, shares, lam)
+    small_residuals, small_jacobian = reduced(residuals, jacobian)
+    solution = least_squares(small_residuals, mlp.flatten(layers), jac=small_jacobian, method="lm",
                              max_nfev=evaluations)
-    return mlp.unflatten(solution.x), {"evaluations": int(solution.nfev), "status": int(solution.status)}
+    return mlp.unflatten(solution.x), {"evaluations": int(solution.nfev), "status": int(solution.status),
+                                       "cost": float(np.sum(residuals(solution.x) ** 2))}
 
 
 # ONE NETWORK
@@ -114,7 +222,7 @@ def settings_of(lam, seed, temperature, perturb=False):
     from . import dataset
 
     out = {"lambda": lam, "seed": seed, "split_seed": dataset.SPLIT_SEED, "epochs": EPOCHS, "rate": RATE,
-           "lm_evaluations": LM_EVALUATIONS, "temperature": temperature}
+           "lm_evaluations": LM_EVALUATIONS, "stage_b": "bound shares", "temperature": temperature}
     if perturb:
         out["perturb"] = True
     return out
@@ -136,14 +244,19 @@ def fit_problem(task, lam, seed):
     began = time.perf_counter()
     layers_a, history = stage_a(x, t, training.mask, lam, seed, weights=training.weights)
     middle = time.perf_counter()
-    layers_b, info = stage_b(x, t, training.mask, lam, layers_a, weights=training.weights)
+    shares = bound_shares(training, scales)
+    layers_b, info = stage_b(x, shares, lam, layers_a)
     info["seconds"] = time.perf_counter() - middle
+    validation_shares = bound_shares(validation, scales)
     settings = {**settings_of(lam, seed, task.temperature, task.perturb), "flavours": list(task.flavours)}
     losses = {
         "stage_a": {"training": mse(layers_a, x, t, training.mask),
                     "validation": mse(layers_a, xv, tv, validation.mask), "seconds": middle - began},
         "stage_b": {"training": mse(layers_b, x, t, training.mask),
                     "validation": mse(layers_b, xv, tv, validation.mask), **info},
+        "shares": {stage: {"training": share_figures(shares, layers, x),
+                           "validation": share_figures(validation_shares, layers, xv)}
+                   for stage, layers in (("stage_a", layers_a), ("stage_b", layers_b))},
         "rows": {"training": int(len(x)), "validation": int(len(xv))},
         "history_a": history,
     }

@@ -14,6 +14,7 @@ SELECTION_SEED = 11
 SELECTION_POINTS = 300
 NFINS = (1, 2, 3, 4)
 SELECTION_NFINS = (1, 2, 3)
+BENCH_SEED = 13
 GRID_CLEARANCE = 0.005
 CURRENT_BOUND = 0.05
 CURRENT_FLOOR = 10e-9
@@ -112,6 +113,11 @@ def unseen_points(count=POINTS, seed=POINT_SEED, nfins=NFINS, grid=GRID):
 def selection_points():
     """The off-grid selection set: drawn as the unseen points, with its own seed and NFIN 1 to 3."""
     return unseen_points(SELECTION_POINTS, SELECTION_SEED, SELECTION_NFINS)
+
+
+def bench_points():
+    """The sign-off device bench's own draw: drawn as the unseen points, with its own seed."""
+    return unseen_points(POINTS, BENCH_SEED, NFINS)
 
 
 def deck(kit, device, corner, points, header=None):
