@@ -3,8 +3,9 @@ Design review
 
 The design review is kept as a table of failing cases. Each row gives the case, its severity, the fix in
 the design (or the reason there is none), and the test, run or pending row that covers it. Rows DR1 to
-DR9 come from the first review of the architecture and DR10 to DR14 from its second round (the change
-of the device fit), R1 to R3 from the review of the plan, and A1 onwards from changes made while the
+DR9 come from the first review of the architecture, DR10 to DR14 from its second round (the change
+of the device fit) and DR15 to DR19 from its third round (the fit objective, the clock gate, mapping
+and the netlist changes), R1 to R3 from the review of the plan, and A1 onwards from changes made while the
 samples were built. A row whose part is not built yet names
 its row in ``signoff/pending``.
 
@@ -144,6 +145,50 @@ its row in ``signoff/pending``.
        than a source file, which the move would have made untrue. The constraint arcs and the test that
        the groups already in the sample are unchanged are not built yet.
      - The move commit; pending: ``zulu:arc:DFFHQNx1_ASAP7_75t_R/tt/D/setup_rising``.
+   * - DR15
+     - A merged library written into ``build/lib/<model>/<corner>/`` is matched by the ``lib`` and
+       ``[[rebuilt]]`` globs of every ``signoff`` configuration, so ``signoff`` finds each cell twice and
+       refuses to run.
+     - high
+     - Held for the plan: merged libraries go to ``build/merged/<model>/<corner>/``, with a test that no
+       cell appears twice under any configuration's globs. Not built yet.
+     - Pending: ``zulu:plan:merged-libraries``.
+   * - DR16
+     - OpenSTA reads a ``min_pulse_width`` group with ``constraint_high`` and ``constraint_low`` without a
+       warning and checks it nowhere, and one value at the smallest slew understates the width at 320 ps
+       many times over.
+     - medium
+     - Held for the plan: pulse widths are ``timing_type : min_pulse_width`` arcs with
+       ``rise_constraint`` and ``fall_constraint`` tables over the slew index, with an OpenSTA test of a
+       pulse just under and just over the written width. Not built yet.
+     - Pending: the ``zulu:arc:*/CLK/min_pulse_width/*`` rows and the SETN and RESETN rows of
+       DFFASRHQNx1.
+   * - DR17
+     - A merged library without ICGx3 or DLLx2 makes Yosys fall back without a message (enable
+       multiplexers, a latch transparent low mapped to DHLx1 behind an inverter), and it still exits 0.
+     - medium
+     - Held for the plan: the mapping check reads Yosys's ``stat`` counts, fails unless every expected
+       cell appears with its count and nothing is left unmapped, and names each part left out for a
+       missing cell. Not built yet.
+     - Pending: ``zulu:plan:yosys-mapping``.
+   * - DR18
+     - The loaded CI run took 1.76 times the idle one, so an admission limit of 35 idle minutes is about
+       61 loaded, past the 60-minute limit; stage B on bound shares runs every fit to its 300 evaluations.
+     - medium
+     - A cell or corner joins the CI sample only while the idle CI time stays under 30 minutes. Both
+       times are measured again after each change to the sample or the fit and written in the README.
+       Stage B is reduced by a QR factorisation of [J r] before MINPACK sees it (A25), which keeps the
+       18 CI fits near their earlier cost.
+     - The CI section of ``README.md`` (idle and loaded runs of the same commit).
+   * - DR19
+     - The main job was stated at 10 core-hours, but SDFHx2's full constraint tables alone are about 6
+       core-hours a corner with the netlist fix, and the whole job about 29 core-hours at three corners.
+     - medium
+     - The README gives the stage times of the last run of the main job's stages and says which stages
+       were run and which were not. SDFHx2's full tables, the resistor floor and a whole ``make all`` are
+       not built yet, and neither is any cell at ss, so no ss cell has been measured.
+     - The Main job section of ``README.md``; pending: ``zulu:plan:sdfhx2-full-constraint-index``,
+       ``zulu:corner:ss``.
    * - R1
      - Where the correct output is no edge (ICGx3 ENA or SE falling setup, DFFASRHQNx1 removal), a 10%
        pushout rule finds the point where a nearly normal edge still escapes, so a runt GCLK pulse or a
@@ -406,3 +451,15 @@ its row in ``signoff/pending``.
        where it decides has been found and compared yet.
      - ``tests/test_latch.py`` (the pushout limit); ``tests/test_latch_spice.py`` (both parts at one
        entry, and that the level part decides it).
+   * - A25
+     - Stage B on bound shares took 96 s of a 104 s fit on one core, 85% of it inside MINPACK, which
+       factors the whole 9390 x 139 Jacobian with unblocked Householder steps at every iteration. The
+       18 CI fits on two cores would have taken about 15 minutes and CI past its 30 idle minutes.
+     - medium
+     - Before MINPACK sees it, the problem is replaced by the triangle of LAPACK's blocked QR
+       factorisation of [J r] at each point. The triangle has the same residual norm, gradient, normal
+       matrix and predicted reduction, so Levenberg-Marquardt takes the same steps; the fit of
+       nmos_rvt_tt then took 66 s and gave the same unseen-point errors. A problem with fewer residuals
+       than parameters still fails, as plain Levenberg-Marquardt does.
+     - ``tests/test_train.py`` (the reduced and the plain problem end at the same weights to 1e-7 after
+       25 evaluations; the analytic Jacobian against finite differences).

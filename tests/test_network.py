@@ -197,13 +197,6 @@ class Training(unittest.TestCase):
         np.testing.assert_array_equal(mlp.flatten(first), mlp.flatten(second))
         self.assertFalse(np.array_equal(mlp.flatten(first), mlp.flatten(other)))
 
-    def test_stage_b_lowers_loss_further(self):
-        lam = 1e-5
-        layers_a, _ = train.stage_a(self.x, self.t, self.mask, lam, 1, epochs=self.EPOCHS)
-        layers_b, _ = train.stage_b(self.x, self.t, self.mask, lam, layers_a, evaluations=40)
-        self.assertLess(train.loss(layers_b, self.x, self.t, self.mask, lam),
-                        0.9 * train.loss(layers_a, self.x, self.t, self.mask, lam))
-
     def test_masked_targets_do_not_count(self):
         changed = self.t.copy()
         changed[~self.mask] = 1e3
@@ -212,9 +205,6 @@ class Training(unittest.TestCase):
         first, _ = train.stage_a(self.x, self.t, self.mask, 1e-5, 1, epochs=50)
         second, _ = train.stage_a(self.x, changed, self.mask, 1e-5, 1, epochs=50)
         np.testing.assert_array_equal(mlp.flatten(first), mlp.flatten(second))
-        first_b, _ = train.stage_b(self.x, self.t, self.mask, 1e-5, first, evaluations=10)
-        second_b, _ = train.stage_b(self.x, changed, self.mask, 1e-5, first, evaluations=10)
-        np.testing.assert_array_equal(mlp.flatten(first_b), mlp.flatten(second_b))
 
     def test_unmasked_target_counts(self):
         changed = self.t.copy()

@@ -66,6 +66,35 @@ class ErrorHistograms(PlotCase):
             plots.error_histograms("nmos_rvt_tt", self.current, np.zeros((2, 4, 5)), self.folder / "shape.png")
 
 
+class FlavourHistograms(PlotCase):
+    def setUp(self):
+        super().setUp()
+        rng = np.random.default_rng(6)
+        self.panels = {(polarity, corner): (rng.uniform(0.0, 0.03, 50), rng.uniform(0.0, 0.3, 50))
+                       for polarity in ("nmos", "pmos") for corner in ("tt", "ss", "ff")}
+
+    def test_png_written_with_its_generator(self):
+        target = self.folder / "reports" / "errors_R.png"
+        path = plots.flavour_histograms("R", self.panels, target, "zulu-finnet verify")
+        self.assertEqual(path, target)
+        self.assertPng(target)
+        self.assertIn(b"Software\x00zulu-finnet verify", target.read_bytes())
+
+    def test_no_class_raises(self):
+        with self.assertRaises(ValueError):
+            plots.flavour_histograms("R", {}, self.folder / "none.png", "test")
+
+    def test_garbled_panel_raises(self):
+        current, charge = self.panels["nmos", "tt"]
+        bad_current = current.copy()
+        bad_current[4] = np.inf
+        for name, panel in (("lengths differ", (current, charge[:-1])), ("not finite", (bad_current, charge)),
+                            ("empty", (current[:0], charge[:0]))):
+            with self.subTest(name), self.assertRaises(ValueError):
+                plots.flavour_histograms("R", {**self.panels, ("nmos", "tt"): panel}, self.folder / "bad.png", "test")
+        self.assertFalse((self.folder / "bad.png").exists())
+
+
 # CURVE OVERLAYS
 class Overlays(PlotCase):
     def setUp(self):

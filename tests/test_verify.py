@@ -120,6 +120,16 @@ class UnseenPoints(unittest.TestCase):
         gap = np.abs(self.selection[:, None, :3] - self.points[None, :, :3]).max(axis=2)
         self.assertGreater(gap.min(), 0.0)
 
+    def test_bench_draws_its_own_points(self):
+        bench = verify.bench_points()
+        self.assertNotIn(verify.BENCH_SEED, (verify.POINT_SEED, verify.SELECTION_SEED))
+        self.assertEqual(bench.shape, (500, 4))
+        self.assertEqual(sorted(set(bench[:, 3])), [1.0, 2.0, 3.0, 4.0])
+        for name, other in (("unseen", self.points), ("selection", self.selection)):
+            with self.subTest(other=name):
+                gap = np.abs(bench[:, None, :3] - other[None, :, :3]).max(axis=2)
+                self.assertGreater(gap.min(), 0.0)
+
 
 def biased(vds, drive, nfin=1, low=0.3):
     """One point (vg, vd, vs, nfin) at the given Vds and gate drive; Vd < Vs for negative Vds."""

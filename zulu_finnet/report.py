@@ -1,6 +1,7 @@
 import json
 
 from . import plan
+from .device import train
 from .paths import BUILD, ROOT
 
 REPORTS = ROOT / "reports"
@@ -75,16 +76,25 @@ def devices(run):
               "diagonal, out 1 takes the small-signal drain conductance and out 4 the slope of Qd - Qs from the "
               "capacitance matrix. The near-zero rows train out 1 only, on Id less the diagonal current of the "
               "same Vg and Vs. The current target is held from below at 1 pA per fin x (1 - exp(-Vds / Vt)), "
-              "with Vt at the corner's temperature. Residuals of out 1 are weighted by min(1, |Id| / (10 nA x "
-              "NFIN)), held at 0.1 or more. The fifth input, the class's threshold, is standardised with the "
-              "mean and spread of the three flavours' thresholds at the corner.", ""]
+              "with Vt at the corner's temperature. The fifth input, the class's threshold, is standardised with "
+              "the mean and spread of the three flavours' thresholds at the corner.", "",
+              f"Stage A is the nanosheet paper's training: Adam on the standardised outputs for {train.EPOCHS} "
+              f"epochs at a learning rate of {train.RATE:g}, with the residuals of out 1 weighted by min(1, |Id| / "
+              "(10 nA x NFIN)), held at 0.1 or more. Stage B starts from the stage A weights and runs "
+              f"Levenberg-Marquardt for {train.LM_EVALUATIONS} evaluations on each entry's error as a share of its "
+              "device bound: the relative current error x max(0.01, min(1, |Id| / (10 nA x NFIN))) / 5%, with the "
+              "diagonal rows' current taken at 5 mV; the per-fin error of Qg and of Qd + Qs over 0.4 aC; and the "
+              "per-fin error of Qd - Qs at max(Vds, 50 mV), halved, over 0.4 aC. Stage B is exported.", ""]
 
     lines += ["## Losses", "",
               "MSE on standardised targets, unweighted. The nanosheet paper reports 0.01. The test loss is taken "
               "at the unseen points, each in its Vd >= Vs frame. Overfitting is flagged when the training loss "
-              "is under half of both the validation and the test loss.", "",
-              "| Class | Lambda | Seed | Stage | Training | Validation | Test | Overfitting |",
-              "|---|---|---|---|---|---|---|---|"]
+              "is under half of both the validation and the test loss. The last two columns give the worst "
+              "share of its bound over the validation rows, for the current and for the charge entries; stage "
+              "B minimises these shares on the training rows.", "",
+              "| Class | Lambda | Seed | Stage | Training | Validation | Test | Overfitting | "
+              "Worst current share | Worst charge share |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for name, entry in classes.items():
         losses = _read(BUILD / "fit" / f"{name}.losses.json")
         settings = _read(BUILD / "fit" / f"{name}.json")["settings"]
@@ -93,17 +103,20 @@ def devices(run):
             training = losses[stage]["training"]
             validation = losses[stage]["validation"]
             flag = "yes" if training < 0.5 * validation and training < 0.5 * test else "no"
+            shares = losses["shares"][stage]["validation"]
             lines.append(f"| {name} | {settings['lambda']:g} | {settings['seed']} | {label} | {training:.3g} | "
-                         f"{validation:.3g} | {test:.3g} | {flag} |")
+                         f"{validation:.3g} | {test:.3g} | {flag} | {shares['current_worst']:.2f} | "
+                         f"{shares['charge_worst']:.2f} |")
 
     lines += ["", "## Selection of lambda and seed", "",
               f"Every candidate is fitted through both stages and its stage B network is run at the "
               f"{selection['selection_points']}-point selection set (seed {selection['selection_seed']}, drawn "
               "like the unseen points but with NFIN 1 to 3 and its own seed) on BSIM-CMG runs of its own class. "
-              "The candidate with the least worst current error is kept. Lambda is chosen over 1e-6, 1e-5 and "
-              "1e-4 on the R class at tt of each polarity and kept for the polarity's other classes, which try "
-              "eight seeds each. These figures come from the `select` stage of the run that made the committed "
-              "weights (`weights/selection.json`).", "",
+              "The candidate with the least worst current error is kept. Lambda is chosen over "
+              f"{', '.join(f'{lam:g}' for lam in train.LAMBDAS[:-1])} and {train.LAMBDAS[-1]:g} on the R class at "
+              "tt of each polarity and kept for the polarity's other classes, which try eight seeds each. These "
+              "figures come from the `select` stage of the run that made the committed weights "
+              "(`weights/selection.json`).", "",
               "| Class | Lambda | Seed | Selection worst | Selection 99th pct | Validation MSE (stage B) | Kept |",
               "|---|---|---|---|---|---|---|"]
     for name, entries in selection["candidates"].items():
@@ -115,21 +128,34 @@ def devices(run):
             lines.append(f"| {name} | {c['lambda']:g} | {c['seed']} | {c['selection_worst_pct']:.2f}% | "
                          f"{c['selection_p99_pct']:.2f}% | {c['validation']:.3g} | {kept} |")
 
-    if any("first_recipe" in entry for entry in classes.values()):
-        lines += ["", "## Against the first recipe", "",
-                  "The first landed recipe (flat 1 pA floor, Vd = Vs rows masked for out 1 and out 4, no near-zero "
-                  "rows, unweighted residuals, selection by stage A validation loss, one network per polarity) "
-                  "is kept in `weights/first_recipe/`, as frozen at commit a71398f, and run at the same unseen "
-                  "points.", "",
-                  "| Class | Recipe | Current worst | Current 99th pct | Charge worst (aC/fin) | Off-state median |",
-                  "|---|---|---|---|---|---|"]
-        for name, entry in classes.items():
-            if "first_recipe" not in entry:
+    recipes = (("first_recipe", "first landed"), ("standardised_stage_b", "stage B on standardised outputs"),
+               ("committed", "stage B on bound shares"))
+    lines += ["", "## Against the earlier recipes", "",
+              "The same unseen points, run with the weights of two earlier recipes. The first landed recipe (flat "
+              "1 pA floor, Vd = Vs rows masked for out 1 and out 4, no near-zero rows, unweighted residuals, "
+              "selection by stage A validation loss, one network per polarity) is kept in "
+              "`weights/first_recipe/`, as frozen at commit a71398f, for the R classes at tt. The recipe of "
+              "release 1, whose stage B minimised the mean squared error of the standardised outputs, is kept "
+              "in `weights/standardised_stage_b/`, as frozen at commit c58d02b, for every class.", "",
+              "| Class | Recipe | Current worst | Current 99th pct | Charge worst (aC/fin) | Off-state median | "
+              "Released |", "|---|---|---|---|---|---|---|"]
+    for name, entry in classes.items():
+        for label, title in recipes:
+            if label not in entry:
                 continue
-            for label, title in (("first_recipe", "first"), ("committed", "current")):
-                s = entry[label]
-                lines.append(f"| {name} | {title} | {s['current_worst_pct']:.1f}% | {s['current_p99_pct']:.1f}% | "
-                             f"{s['charge_worst_aC_per_fin']:.3f} | {s['off_state']['median_pct']:.1f}% |")
+            s = entry[label]
+            lines.append(f"| {name} | {title} | {s['current_worst_pct']:.2f}% | {s['current_p99_pct']:.2f}% | "
+                         f"{s['charge_worst_aC_per_fin']:.3f} | {s['off_state']['median_pct']:.1f}% | "
+                         f"{'yes' if s['released'] else 'no'} |")
+
+    lines += ["", "## Error histograms", "",
+              "The current and charge errors of the committed weights at the unseen points, each as a share of its "
+              "bound (5% of max(|I|, 10 nA x NFIN), 0.4 aC per fin), one figure per flavour with a panel per "
+              "polarity and corner. Errors above 1.5 times the bound fall in the last bin. The figures are "
+              "written by `zulu-finnet verify` (`zulu_finnet/device/plots.py`).", ""]
+    for flavour in plan.FLAVOURS:
+        lines += [f"![{flavour} flavour](devices/errors_{flavour}.png)", ""]
+    lines.pop()
 
     drive_titles = [f"drive under {DRIVE_BINS[0]:g} V", f"{DRIVE_BINS[0]:g} to {DRIVE_BINS[1]:g} V",
                     f"above {DRIVE_BINS[1]:g} V"]

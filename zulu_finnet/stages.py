@@ -27,6 +27,8 @@ WEIGHTS = ROOT / "weights"
 SETTINGS = WEIGHTS / "networks.toml"
 SELECTION = WEIGHTS / "selection.json"
 FIRST_RECIPE = WEIGHTS / "first_recipe"
+STANDARDISED_STAGE_B = WEIGHTS / "standardised_stage_b"
+HISTOGRAMS = ROOT / "reports" / "devices"
 SAMPLE = ROOT / "lib"
 MANIFEST = SAMPLE / "manifest.json"
 DEVICE_CONFIG = ROOT / "signoff" / "devices.toml"
@@ -181,6 +183,7 @@ def verify(args=None):
     from .device.dataset import full_grid
 
     classes = {}
+    panels = {}
     points = verify_module.unseen_points()
     for device_class in plan.classes():
         name = device_class.name
@@ -192,6 +195,9 @@ def verify(args=None):
         first = FIRST_RECIPE / f"{device_class.polarity}_{corner}.json"
         if device_class.chooses_lambda and first.is_file():
             networks["first_recipe"] = Network.load(first)
+        standardised = STANDARDISED_STAGE_B / f"{name}.json"
+        if standardised.is_file():
+            networks["standardised_stage_b"] = Network.load(standardised)
         current, charges = verify_module.bsimcmg(corner, device, points)
         mirrored = verify_module.bsimcmg(corner, device, points[:, [0, 2, 1, 3]])
         entry = {"kit_asymmetry": verify_module.asymmetry(points, (current, charges), mirrored)}
@@ -201,7 +207,7 @@ def verify(args=None):
             current_error, charge_error = verify_module.errors(network, vth, points, current, charges)
             entry[label] = verify_module.summary(points, current_error, charge_error)
             entry[label]["off_state"] = verify_module.off_state_median(network, vth, points, current)
-            if label != "first_recipe":
+            if label.startswith("fresh") or label == "committed":
                 entry[label]["test_loss"] = verify_module.test_loss(network, vth, points, current, charges)
             for side, rows in (("forward", ~reverse), ("reverse", reverse)):
                 entry[label][f"{side}_current_worst_pct"] = 100 * float(current_error[rows].max())
@@ -215,6 +221,8 @@ def verify(args=None):
                         np.concatenate([g[2] for g in grid], axis=1))
                 entry["plots"] = device_plots(device_class, network, vth, points, current, current_error,
                                               charge_error)
+                panels.setdefault(device.flavour, {})[device_class.polarity, corner] = (
+                    current_error, 1e18 * np.max(charge_error, axis=0) / points[:, 3])
                 entry.update(exported_model_checks(device_class, network, vth))
         classes[name] = entry
         print(f"verify {name} current {entry['committed']['current_worst_pct']:.1f}% "
@@ -223,12 +231,22 @@ def verify(args=None):
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(json.dumps(classes, indent=1) + "\n")
     (BUILD / "reports" / "bounds.json").write_text(json.dumps(bounds.derivation(), indent=1) + "\n")
+    flavour_histograms(panels)
     release(classes)
     report.devices(run_name("verify"))
     failed = [f"{name} ({', '.join(entry['exported_failures'])})" for name, entry in classes.items()
               if entry["exported_failures"]]
     if failed:
         raise StageFailure(f"exported models fail their checks: {'; '.join(failed)}")
+
+
+def flavour_histograms(panels):
+    """The committed error histograms, one small PNG per flavour under reports/devices."""
+    from .device import plots
+
+    for flavour, by_class in panels.items():
+        plots.flavour_histograms(flavour, by_class, HISTOGRAMS / f"errors_{flavour}.png",
+                                 "zulu-finnet verify (zulu_finnet/device/plots.py)")
 
 
 def exported_model_checks(device_class, network, vth):
@@ -331,10 +349,11 @@ def device_config(status):
               'no_liberty = "the device bench holds each released device network to the device bounds at fresh '
               'BSIM-CMG points"', "", "[[bench]]", 'name = "devices"',
               'command = ".venv/bin/python -m zulu_finnet device-bench"', ""]
+    draw = f"the bench's {verify_module.POINTS} points (seed {verify_module.BENCH_SEED})"
     bounds_of = (("current_worst_pct", 100 * verify_module.CURRENT_BOUND, "%",
-                  "worst current error at the 500 unseen points, share of max(|I|, 10 nA x NFIN)"),
+                  f"worst current error at {draw}, share of max(|I|, 10 nA x NFIN)"),
                  ("charge_worst_aC_per_fin", 1e18 * verify_module.CHARGE_BOUND, "aC",
-                  "worst charge error of Qg, Qd and Qs at the 500 unseen points, per fin"))
+                  f"worst charge error of Qg, Qd and Qs at {draw}, per fin"))
     for device_class in plan.classes():
         if not status[device_class.name]["committed"]["released"]:
             continue
@@ -347,15 +366,15 @@ def device_config(status):
 
 
 def device_bench(args=None):
-    """The sign-off device bench: the classes of one corner at the unseen points, run afresh on BSIM-CMG
-    through the sign-off tool's corner header, printed as "name = number" lines."""
+    """The sign-off device bench: the classes of one corner at the bench's own draw of points, run afresh
+    on BSIM-CMG through the sign-off tool's corner header, printed as "name = number" lines."""
     corner = os.environ.get("SIGNOFF_CORNER")
     header = os.environ.get("SIGNOFF_HEADER")
     if corner not in plan.CORNERS or not header or not Path(header).is_file():
         raise StageFailure(f"the device bench needs SIGNOFF_CORNER (one of {', '.join(plan.CORNERS)}) and "
                            f"SIGNOFF_HEADER naming a file; got {corner!r} and {header!r}")
     kit = Kit()
-    points = verify_module.unseen_points()
+    points = verify_module.bench_points()
     for device_class in plan.classes((corner,)):
         network = committed_network(device_class)
         # Run directly, not through the cache, so that the bench simulates every time it is asked.
