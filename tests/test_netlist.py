@@ -70,6 +70,14 @@ def kept_lines(text):
     return lines
 
 
+def floored(text):
+    """The kit's text with every resistor under the floor raised to it, line by line."""
+    lines = []
+    for group in logical_lines(text):
+        lines.extend(netlist.floored_resistor(group)[0] if group[0][:1].lower() == "r" else group)
+    return "\n".join(lines)
+
+
 def subckt_line(text, cell):
     match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s[^\n]*", text, re.M)
     if not match:
@@ -116,7 +124,7 @@ class KitCells(unittest.TestCase):
                     self.assertEqual(len(elements(text, letter)), len(elements(kit, letter)),
                                      f"{cell} {model} {letter}")
                 self.assertEqual(parasitic_blocks(text), parasitic_blocks(kit), f"{cell} {model}")
-                self.assertEqual(kept_lines(text), kept_lines(kit), f"{cell} {model}")
+                self.assertEqual(kept_lines(text), kept_lines(floored(kit)), f"{cell} {model}")
             self.assertGreater(len(elements(kit, "r")), 0, cell)
             self.assertGreater(len(elements(kit, "c")), 0, cell)
             self.assertGreater(len(parasitic_blocks(kit)), 0, cell)
@@ -202,6 +210,39 @@ class Refusals(unittest.TestCase):
         text = bsimcmg_netlist(kit, "INVx1")
         self.assertIn("NM0 Y N_M0_g VSS VSS nmos_rvt l=20n nfin=3 $X=0.071 $Y=0.027\n", text)
         self.assertIn("NM1 Y N_M1_g VDD VDD pmos_rvt l=20n nfin=3 $X=0.071 $Y=0.162\n", text)
+
+
+class ResistorFloor(unittest.TestCase):
+    def resistors(self, text):
+        return {group[0].split()[0]: group for group in elements(text, "r")}
+
+    def test_only_resistors_under_the_floor_are_raised(self):
+        kit = CaseKit("small_resistors.sp")
+        for text in (bsimcmg_netlist(kit, "INVx1"), ann_netlist(kit, "INVx1", "tt", THRESHOLDS)):
+            found = self.resistors(text)
+            self.assertEqual(found["r1"], ["r1 1 2 1e-3 $l=2e-09 $X=0.054 $Y=0.216", "+ $X2=0.056 $Y2=0.216"])
+            self.assertEqual(found["r2"], ["r2 2 3 1 $w=2.1e-08 $l=4.3e-08 $layer=Gate_1"])
+            self.assertEqual(found["r3"], ["r3 2 4 0.001 $w=2.1e-08"])
+            self.assertEqual(found["r4"], ["r4 3  4   1e-3 $w=2.1e-08"])
+            self.assertEqual(found["r5"], ["r5 1 4 1e-3"])
+        self.assertEqual(netlist.raised_resistors(kit.cut_cell("INVx1")), 3)
+
+    def test_garbled_resistor_fails(self):
+        for line in ("r1 1 2 abc", "r1 1 2 0", "r1 1 2 -1e-5", "r1 1 2"):
+            with self.subTest(line=line), self.assertRaises(NetlistError):
+                netlist.floored_resistor([line])
+
+    def test_kit_cells_raise_their_small_resistors(self):
+        kit = Kit()
+        for cell in CELLS:
+            cut = kit.cut_cell(cell)
+            small = [group[0].split()[0] for group in elements(cut, "r")
+                     if netlist.spice_number(group[0].split()[3]) < 1e-3]
+            self.assertGreater(len(small), 0, cell)
+            self.assertEqual(netlist.raised_resistors(cut), len(small), cell)
+            text = bsimcmg_netlist(kit, cell)
+            for group in elements(text, "r"):
+                self.assertGreaterEqual(netlist.spice_number(group[0].split()[3]), 1e-3, f"{cell} {group[0]}")
 
 
 # NGSPICE

@@ -38,10 +38,12 @@ def devices(run):
         "",
         f"Made by {run}, from the sweeps and fits of the same build folder.",
         "",
-        f"Every device class (polarity, flavour and corner) has its own 5-10-5-4 network. Of the "
-        f"{len(classes)} classes, {len(released)} meet both device bounds at the unseen points and are "
-        f"released{': ' + ', '.join(released) if released else ''}. The others stand in `signoff/pending` "
-        "with their measured errors and are still used for the cell study.",
+        "Every device class (polarity, flavour and corner) has its own 5-10-5-4 network. "
+        + (f"All {len(classes)} classes meet both device bounds at the unseen points and are released."
+           if len(released) == len(classes) else
+           f"Of the {len(classes)} classes, {len(released)} meet both device bounds at the unseen points and are "
+           f"released{': ' + ', '.join(released) if released else ''}. The others stand in `signoff/pending` "
+           "with their measured errors and are still used for the cell study."),
         "",
         "## Unseen points",
         "",
@@ -90,8 +92,9 @@ def devices(run):
               "MSE on standardised targets, unweighted. The nanosheet paper reports 0.01. The test loss is taken "
               "at the unseen points, each in its Vd >= Vs frame. Overfitting is flagged when the training loss "
               "is under half of both the validation and the test loss. The last two columns give the worst "
-              "share of its bound over the validation rows, for the current and for the charge entries; stage "
-              "B minimises these shares on the training rows.", "",
+              "share of its bound over the validation rows, for the current and for the charge entries. Stage "
+              "B minimises these shares on the training rows, not the standardised MSE, so its MSE can lie "
+              "above stage A's and above the paper's figure.", "",
               "| Class | Lambda | Seed | Stage | Training | Validation | Test | Overfitting | "
               "Worst current share | Worst charge share |",
               "|---|---|---|---|---|---|---|---|---|---|"]
@@ -267,6 +270,17 @@ def worse(current, candidate):
     return current
 
 
+def _raised_resistors():
+    """A paragraph with the number of resistors the netlist writer raised in each cell of the plan."""
+    from .kit import Kit
+    from .netlist import RESISTOR_FLOOR, raised_resistors
+
+    kit = Kit()
+    counts = [f"{cell.split('_')[0]} {raised_resistors(kit.cut_cell(cell))}" for cell in plan.CELLS]
+    return [f"Both netlists of a cell raise every resistor of the kit's extraction under {1e3 * RESISTOR_FLOOR:g} "
+            f"mOhm to {1e3 * RESISTOR_FLOOR:g} mOhm. The resistors raised in each cell: {', '.join(counts)}.", ""]
+
+
 def cells():
     """reports/cells.md from the build folder's comparison, characterisation and borrowing path, each
     named by the run that made it."""
@@ -295,6 +309,7 @@ def cells():
         "to output delay, a latch's setup by the 10% pushout of its D to Q delay and its hold by a change of "
         "D moving Q by less than 10% of VDD.",
         "",
+        *_raised_resistors(),
         "## Worst ANN error per arc type",
         "",
         "| Cell | Corner | Arc type | Worst on the grid (ps) | (%) | At | Table | Worst off the grid (ps) | (%) | At |",

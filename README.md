@@ -49,12 +49,12 @@ into the model, the writer, the reader, interpolation, the tool checks and the c
 | Stage | Reads | Writes |
 |---|---|---|
 | `sweep` | kit model cards | `build/sweep/`: for 6 devices at 3 corners and NFIN 1 to 4, Id, the 1 MHz capacitance matrix and the drain conductance on the 17 x 17 x 17 grid, charges integrated from it, and Id at Vd = Vs + 5, 10, 20 and 35 mV |
-| `select` | sweeps | `weights/networks.toml` and `weights/selection.json`: lambda (1e-6, 1e-5, 1e-4) and 8 seeds on the R class at tt of each polarity, then 8 seeds with that lambda on every other class; each candidate fitted and run at the 300-point selection set, the least worst current error kept (main job only) |
+| `select` | sweeps | `weights/networks.toml` and `weights/selection.json`: lambda (1e-7, 1e-6, 1e-5) and 8 seeds on the R class at tt of each polarity, then 8 seeds with that lambda on every other class; each candidate fitted and run at the 300-point selection set, the least worst current error kept (main job only) |
 | `train` | sweeps, `weights/networks.toml` | `build/fit/`: stage A and stage B networks of the 18 classes and their losses |
 | `freeze` | `build/fit/` | `weights/*.json`: the committed stage B weights (main job only) |
 | `veriloga` | `weights/` | `build/va/*.va` and `*.osdi`, one module per class |
-| `verify` | `weights/`, `build/fit/`, `build/va/` | unseen-point BSIM-CMG runs, playback and Gummel symmetry of each compiled module, the bounds derived from the cells, plots under `build/reports/devices/`, `reports/devices.md`; released classes in `build/va/released/` |
-| `device-bench` | `weights/`, `$SIGNOFF_CORNER`, `$SIGNOFF_HEADER` | the bench of `signoff/devices.toml`: the classes of one corner at fresh BSIM-CMG points, printed as figures |
+| `verify` | `weights/`, `build/fit/`, `build/va/` | unseen-point BSIM-CMG runs, playback and Gummel symmetry of each compiled module, the bounds derived from the cells, plots of each class under `build/reports/devices/`, `reports/devices.md` and its error histograms `reports/devices/errors_*.png`; released classes in `build/va/released/` |
+| `device-bench` | `weights/`, `$SIGNOFF_CORNER`, `$SIGNOFF_HEADER` | the bench of `signoff/devices.toml`: the classes of one corner at 500 fresh BSIM-CMG points of its own draw (seed 13, not the unseen points' 7 or the selection set's 11), printed as figures |
 | `refit` | sweeps, `weights/networks.toml` | the classes of `--corner` and `--flavour` retrained, with the Verilog-A and ANN netlists remade from that fresh fit (the build of the label fault) |
 | `netlist` | kit netlist, `weights/` thresholds | `build/netlists/{bsimcmg,ann}/CORNER/CELL.sp` |
 | `characterise` | netlists, models | `build/char/`: delay and transition tables, pin capacitances, setup and hold tables (BSIM-CMG searched from neighbouring points, the ANN from the BSIM-CMG entries) with the runs of each point |
@@ -81,6 +81,46 @@ table meets the bound on the grid and off it; the worst latch constraint entry u
 the grid (DHLx1 D setup fall, +1.60 ps at 226 ps slews). The borrowing path agrees within 2.0%, and the
 borrowed time within 0.33 ps. On that folder `signoff run signoff/bsimcmg_release.toml` and `signoff run
 signoff/ann_release.toml` each ended in SIGNOFF PASS, with 82 arc items of the four cells each.
+
+## Device fit
+
+Each device class (polarity, flavour and corner) has its own 5-10-5-4 network with tanh hidden layers and
+a linear output layer, fitted in two stages. Stage A is the nanosheet paper's training (section 4): Adam on
+the four standardised outputs, full batch, learning rate 0.02, 5000 epochs, with lambda times the sum of
+squared weights. Stage B starts from the stage A weights and runs Levenberg-Marquardt
+(`scipy.optimize.least_squares(method="lm")`, an analytic Jacobian, 300 function evaluations) on each
+training entry's error as a share of its device bound:
+
+| Output | Share of the bound |
+|---|---|
+| out 1 (current) | (Id / Id_target - 1) x max(0.01, min(1, \|Id_target\| / (10 nA x NFIN))) / 5%, with the diagonal rows' Id_target taken at 5 mV |
+| out 2, out 3 | per-fin error of Qg and of Qd + Qs, over 0.4 aC |
+| out 4 | per-fin error of Qd - Qs at max(Vds, 50 mV), halved, over 0.4 aC |
+
+Every share is divided by the square root of their count, and the weight decay enters as sqrt(lambda)
+times each weight, so the cost is the mean squared share plus lambda times the sum of squared weights, as
+in stage A. A 6% current error above the 10 nA per fin floor is a share of 1.2, and the same error at a
+tenth of the floor 0.12. The least weight of 0.01 keeps the leakage rows from drifting. Stage B is
+exported.
+
+MINPACK factors the whole Jacobian (9270 shares and 120 decay rows by 139 parameters for nmos_rvt_tt)
+with unblocked Householder steps at every iteration, which took 85% of stage B (96 s of a 104 s fit on
+one core). Stage B therefore passes MINPACK the triangle of LAPACK's QR factorisation of [J r] at each
+point. The triangle has the same residual norm, gradient, normal matrix and predicted reduction, so the
+iterates are those of the plain problem (to 1e-7 after 25 evaluations in `tests/test_train.py`), and the
+same fit took 66 s with the same unseen-point errors.
+
+Lambda is chosen over 1e-7, 1e-6 and 1e-5 with eight seeds on the R class at tt of each polarity and kept
+for the polarity's other classes, which try eight seeds each; the candidate with the least worst current
+error at the 300-point selection set is kept. The run at 12299a1 chose 1e-6 for both polarities.
+
+The main job's `verify` at 1196901 (`reports/devices.md`) found every one of the 18 classes within both
+bounds at the 500 unseen points: worst current errors of 0.43% to 0.98% and worst charge errors of 0.038
+to 0.142 aC per fin, against 3.26% to 11.36% and 0.133 to 0.341 aC per fin for the standardised stage B
+of release 1 at the same points. Over every grid point of NFIN 1 to 3, and of NFIN 4, which no fit has
+seen, the worst current error is 1.8% and the worst charge error 0.158 aC per fin. The off-state median
+(gate drive under 0.1 V, not bounded) is lower than release 1's in every class, from 0.2% to 32.7%. All 18
+classes are released and stand in `signoff/devices.toml`, whose bench runs them at its own draw of points.
 
 ## Setup and hold
 
