@@ -31,9 +31,11 @@ its row in ``signoff/pending``.
    * - DR2
      - A setup bracket of 3 x slew misses constraints of 40 to 60 ps at 5 ps slews (ICGx3 ENA setup).
      - high
-     - Not built yet: the search starts from an estimate with a half-width of 3 x slew + 20 ps, doubles up
-       to six times and fails after that.
-     - Pending: ``zulu:arc:DFFHQNx1_ASAP7_75t_R/tt/D/setup_rising``, ``zulu:cell:ICGx3_ASAP7_75t_R``.
+     - The search starts from an estimate (the neighbouring point, or the BSIM-CMG entry for the ANN)
+       with a half-width of 4 ps, doubles up to eight times (to 1024 ps) and fails after that, as DR12
+       sets; a point whose bracket never holds the crossing is never clamped. ICGx3 is not built yet.
+     - ``tests/test_setup_hold.py`` (a crossing inside the first bracket, below and above it, just inside
+       and just past the eighth doubling); pending: ``zulu:cell:ICGx3_ASAP7_75t_R``.
    * - DR3
      - CI as first planned needs about 110 minutes on 2 cores.
      - high
@@ -121,10 +123,11 @@ its row in ``signoff/pending``.
      - With a fixed 3 x slew + 20 ps half-width a constraint point costs 11 to 15 runs, and selection over
        18 classes x 24 candidates takes 8 to 15 core-hours.
      - high
-     - The constraint search is not built yet (4 ps half-width, doubling up to eight times). Lambda is
-       chosen on the R class at tt of each polarity and kept for the polarity's other classes, which try
-       eight seeds each: 176 fits, run as cached fits spread over the pool's workers.
-     - The README's main-job times; pending: ``zulu:arc:DFFHQNx1_ASAP7_75t_R/tt/D/setup_rising``.
+     - The constraint search starts at a 4 ps half-width and doubles up to eight times; its runs per point
+       are in the cell report. Lambda is chosen on the R class at tt of each polarity and kept for the
+       polarity's other classes, which try eight seeds each: 176 fits, run as cached fits spread over the
+       pool's workers.
+     - The README's main-job times; ``reports/cells.md`` (runs per constraint point).
    * - DR13
      - Uniform unseen and selection draws put about one point at \|Vds\| above 0.75 V with gate drive 0.1
        to 0.45 V, where a fit can be 20% off while meeting the bound elsewhere.
@@ -142,9 +145,13 @@ its row in ``signoff/pending``.
      - The layout move (``device/``, ``arcs/``, ``cells.py``, ``liberty/``) is its own commit, after
        which the sample and ``lib/manifest.json`` rebuilt byte for byte from the main job's
        characterisation cache; the Liberty header was first changed to name the generating stage rather
-       than a source file, which the move would have made untrue. The constraint arcs and the test that
-       the groups already in the sample are unchanged are not built yet.
-     - The move commit; pending: ``zulu:arc:DFFHQNx1_ASAP7_75t_R/tt/D/setup_rising``.
+       than a source file, which the move would have made untrue. The constraint arcs came in a later
+       commit with a test that the groups the sample held before them are unchanged. That test compares
+       with a copy of the sample without its constraint groups, which is cut again when the device models
+       or the netlists change: stage B on bound shares changed every ANN entry, and the resistor floor
+       moved BSIM-CMG entries by up to 0.01 ps and one setup entry by one bisection step (0.25 ps).
+     - The move commit; ``tests/test_liberty.py`` (``SampleKeepsItsGroups``, with a changed entry that
+       must be found).
    * - DR15
      - A merged library written into ``build/lib/<model>/<corner>/`` is matched by the ``lib`` and
        ``[[rebuilt]]`` globs of every ``signoff`` configuration, so ``signoff`` finds each cell twice and
@@ -463,3 +470,19 @@ its row in ``signoff/pending``.
        than parameters still fails, as plain Levenberg-Marquardt does.
      - ``tests/test_train.py`` (the reduced and the plain problem end at the same weights to 1e-7 after
        25 evaluations; the analytic Jacobian against finite differences).
+   * - A26
+     - With the networks of stage B on bound shares, every ANN CLK to QN transient of DFFHQNx1 stopped
+       with "timestep too small" within the first 0.13 ps, while nothing in the circuit moved. One
+       device decided it: the clock inverter's pmos (M12), on with Vds near zero and its drain on VDD.
+       The kit's extraction holds 10 uOhm resistors (three in DFFHQNx1, two of them on the net that M12
+       drives). Their conductance of 1e5 S turns the last bit of a node voltage into about 1e-11 A,
+       above ngspice's current tolerance of 1 pA, so Newton stalls or not by chance: swapping single
+       devices or the blend window between the two networks made the run pass and fail in no order, and
+       one pmos network of the standardised recipe (pmos_rvt_ss) failed the same way in M12's place.
+     - high
+     - The netlist writer raises every resistor under 1 mOhm to 1 mOhm, in both models, as the
+       architecture's cell netlists section sets. All 49 ANN transients of the table then ran. The
+       BSIM-CMG delays and transitions of one deck moved by under 1e-5 ps.
+     - ``tests/test_netlist.py`` (a 10 uOhm and a 1 Ohm resistor, 1 mOhm and just under it, garbled
+       values); ``tests/test_resistor_floor_spice.py`` (one DFFHQNx1 deck on BSIM-CMG both ways, within
+       0.01 ps).

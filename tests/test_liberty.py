@@ -289,9 +289,11 @@ if __name__ == "__main__":
 
 # THE COMMITTED SAMPLE
 class SampleKeepsItsGroups(unittest.TestCase):
-    """The committed sample as it stood before the constraint arcs came in (a copy in tests/cases) against the
-    sample now: the header, the templates, each pin's own attributes and every timing group it held are
-    unchanged; new groups may be added (design review DR14)."""
+    """The committed sample without its constraint groups (a copy in tests/cases) against the sample now: the
+    header, the templates, each pin's own attributes and every timing group it held are unchanged; new
+    groups may be added (design review DR14). The copy is cut from the sample that the device models and
+    netlists of the day write, so it is cut again when either changes; it was last cut when stage B moved
+    to bound shares and the resistor floor came in."""
 
     BEFORE = CASES / "before_constraints"
     SAMPLE = Path(__file__).resolve().parents[1] / "lib"

@@ -257,8 +257,7 @@ class BsimcmgOperatingPoint(unittest.TestCase):
         ports = subckt_line(path.read_text(), cell)[2:]
         self.assertEqual(sorted(ports), sorted(nodes))
 
-        # Select KLU, because the extracted networks hold 10 uOhm resistors that
-        # make the default Sparse 1.3 solver fail at the operating point.
+        # KLU, as in every testbench of the project.
         deck = "\n".join([
             f"* zulu-finnet netlist check: {cell} on BSIM-CMG at {CORNER}, CLK and D held low",
             f".include {kit.model_card(CORNER).name}",
