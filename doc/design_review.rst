@@ -184,9 +184,12 @@ its row in ``signoff/pending``.
      - medium
      - A cell or corner joins the CI sample only while the idle CI time stays under 30 minutes. Both
        times are measured again after each change to the sample or the fit and written in the README.
-       Stage B is reduced by a QR factorisation of [J r] before MINPACK sees it (A25), which keeps the
-       18 CI fits near their earlier cost.
-     - The CI section of ``README.md`` (idle and loaded runs of the same commit).
+       Stage B is reduced by a QR factorisation of [J r] before MINPACK sees it (A25). After the change
+       CI took 2356 s idle and 2360 s under load, on a machine that then ran the same decks about twice
+       as slowly as at the earlier figures; run side by side there, the commit before the change took
+       2565 s and the change 2394 s, so the 18 fits cost less than before. The idle figure is over 30
+       minutes, so nothing joins the CI sample.
+     - The CI section of ``README.md`` (an idle and a loaded run, and the side-by-side runs).
    * - DR19
      - The main job was stated at 10 core-hours, but SDFHx2's full constraint tables alone are about 6
        core-hours a corner with the netlist fix, and the whole job about 29 core-hours at three corners.
@@ -211,10 +214,12 @@ its row in ``signoff/pending``.
      - high
      - Held. With the first recipe's lambda and seed, scaling every standardised training input by one
        unit in the last place moved the stage A weights by up to 0.046, far beyond rounding, and stage B
-       brought the two fits back within 0.0013 of each other. With the current recipe the same test moved
-       the stage B weights of the R classes at tt by 2.9 (nmos) and 2.1 (pmos), and their worst
-       unseen-point current errors from 8.72% to 9.66% and from 5.73% to 7.11% (``reports/rounding.md``):
-       stage B stops on a count of evaluations and can end in another minimum.
+       brought the two fits back within 0.0013 of each other. With the standardised stage B the same
+       test moved the stage B weights of the R classes at tt by 2.9 (nmos) and 2.1 (pmos), and their
+       worst unseen-point current errors from 8.72% to 9.66% and from 5.73% to 7.11%. With stage B on
+       bound shares it moved them by 3.4 and 3.6, and the errors from 0.47% to 0.88% and from 0.69% to
+       1.34% (``reports/rounding.md``): stage B stops on a count of evaluations and can end in another
+       minimum, which now still lies well inside the bound.
        The stage B weights are therefore committed under ``weights/`` with their generator, the ANN models
        and the Liberty sample are built from them, and CI retrains and reports the fresh fit beside the
        committed one.

@@ -73,14 +73,14 @@ that made it. `signoff/pending` lists every part of the design not built yet and
 misses its bound, with its measured error. `doc/design_review.rst` holds the design review.
 
 The committed `reports/cells.md` was written by `zulu-finnet compare` and `zulu-finnet borrow` at commit
-b22085f, in a build folder where the stages of the main job after `select` and `freeze` had been run one
-at a time: `characterise` of DFFHQNx1, DHLx1 and DLLx2 on the full index, SDFHx2 on the CI index only
-(`characterise --scope ci --cell SDFHx2_ASAP7_75t_R`; its 7 x 7 tables stand in `signoff/pending`), then
-`compare`, `liberty`, `borrow` and `sample`. `make all` was not run whole on these commits. Every latch
-table meets the bound on the grid and off it; the worst latch constraint entry uses 0.80 of its bound off
-the grid (DHLx1 D setup fall, +1.60 ps at 226 ps slews). The borrowing path agrees within 2.0%, and the
-borrowed time within 0.33 ps. On that folder `signoff run signoff/bsimcmg_release.toml` and `signoff run
-signoff/ann_release.toml` each ended in SIGNOFF PASS, with 82 arc items of the four cells each.
+4d05bcc, in a build folder where the stages of the main job had been run one at a time (see Main job):
+`characterise` of DFFHQNx1, DHLx1 and DLLx2 on the full index, SDFHx2 on the CI index only (its 7 x 7
+tables stand in `signoff/pending`), then `compare`, `liberty`, `borrow` and `sample`. Every table of the
+four cells meets the bound on the grid, and every table of the three cells on the full index meets it off
+the grid. On the grid the worst ANN delay error is 0.15 ps and the worst transition error 0.60 ps; the
+constraint entries differ by at most one step of the search's 0.25 ps resolution. Off the grid the worst
+error is 1.09 ps (DFFHQNx1 D hold fall at 226 ps slews), where the BSIM-CMG table's own interpolation is
+off by about as much. The borrowing path agrees within 1.7%, and the borrowed time within 0.32 ps.
 
 ## Device fit
 
@@ -120,7 +120,9 @@ to 0.142 aC per fin, against 3.26% to 11.36% and 0.133 to 0.341 aC per fin for t
 of release 1 at the same points. Over every grid point of NFIN 1 to 3, and of NFIN 4, which no fit has
 seen, the worst current error is 1.8% and the worst charge error 0.158 aC per fin. The off-state median
 (gate drive under 0.1 V, not bounded) is lower than release 1's in every class, from 0.2% to 32.7%. All 18
-classes are released and stand in `signoff/devices.toml`, whose bench runs them at its own draw of points.
+classes are released and stand in `signoff/devices.toml`, whose bench runs them at its own draw of 500
+points (seed 13): in the `signoff run signoff/devices.toml` of the loaded CI run at ff3412c the worst
+current errors were 0.34% to 1.06% and the worst charge errors 0.038 to 0.100 aC per fin.
 
 ## Setup and hold
 
@@ -184,18 +186,35 @@ arrivals. No cell on the path is from outside our libraries.
 
 ## Main job
 
-The main job was timed on a clean clone of commit 43008c6 with an empty cache and eight workers, one for
-each core of the machine, on 2026-12-20. `make all` took 2484 s (41 minutes), with the virtual
-environment made first. Selection was 2205 s of it: 48 fits to choose lambda on the R classes at tt, then
-128 fits for the seeds of the other 16 classes, 176 in all, each 45 to 150 s of stage A and stage B
-together. The 144 sweep decks took 98 s. That run ended at its last step, the pending check, because
-`signoff/pending` did not yet list the 16 classes that miss their bounds; the rows were added in commit
-c58d02b together with the weights and settings the run froze.
+`make all` has not been run whole since the cell stages came in, because SDFHx2's 7 x 7 constraint tables
+(`zulu:plan:sdfhx2-full-constraint-index`) are still too costly for it. The stages of the main job were run
+one at a time on a clean clone with an empty cache and eight workers, one for each core of the machine, on
+2026-12-20. The device stages ran at commit 12299a1, `verify` at 1196901 once the frozen weights were
+committed, and the cell stages at 4d05bcc, which adds the resistor floor to the netlist writer.
 
-A second `make all` on the same clone at commit c58d02b, whose device code and weights equal those of the
-first run, took 83 s, 3.3% of the first. Every sweep deck, fit and transient came from the cache, and each
-stage said so. Most of the 83 s is the verify stage (41 s), which redraws its 36 plots, and the sweep
-stage (25 s), which reads its 144 results back from the cache and integrates the charges again.
+| Stage | First run | Rerun, nothing changed |
+|---|---|---|
+| Virtual environment | 54 s | |
+| `sweep` (144 decks) | 115 s | 32 s |
+| `select` (176 fits) | 1883 s | 4 s |
+| `train` (18 fits, from the cache of `select`) | 3 s | 2 s |
+| `freeze` | 2 s | 1 s |
+| `veriloga` (18 modules) | 10 s | 10 s |
+| `verify` (at 1196901, with the frozen weights committed) | 74 s | 50 s |
+| `netlist` | 6 s | |
+| `characterise` DFFHQNx1, DHLx1 and DLLx2 on the full index | 1170 s | |
+| `characterise` SDFHx2 on the CI index | 487 s | |
+| `compare` (the three cells, then SDFHx2) | 156 s and 15 s | |
+| `liberty` | 4 s | |
+| `borrow` | 6 s | |
+| `sample` | 26 s | |
+
+Selection fitted 48 candidates to choose lambda on the R classes at tt and then 128 for the seeds of the
+other 16 classes, each 67 to 139 s of stage A and stage B together with eight fits at a time; a unit-test
+run shared the cores during part of it. The rerun of the device stages took 99 s against 2087 s, 4.7% of
+the first, with every sweep deck and fit from the cache. Most of it is `verify` (50 s), which reads its
+ngspice results back from the cache and redraws its plots, and `sweep` (32 s), which integrates the
+charges again. The cell stages were not rerun unchanged.
 
 ## CI
 
@@ -204,7 +223,7 @@ The CI sample is the whole device kit and DFFHQNx1 and DHLx1 at tt: sweeps of th
 Gummel tests, the unseen-point check, and on both models DFFHQNx1 CLK to QN, DHLx1 CLK to Q and D to Q,
 the pin capacitances and D setup and hold of both cells, with the off-grid check of the delay tables and
 the one-cell OpenSTA check. Then the `borrow` stage times the borrowing path (an accuracy gate), and
-`signoff run` runs on `signoff/bsimcmg.toml`, on `signoff/ann.toml` with its four faults, and on the
+`signoff run` runs on `signoff/bsimcmg.toml`, on `signoff/ann.toml` with its five faults, and on the
 device bench `signoff/devices.toml` at tt, ss and ff. DLLx2 is in the main job only: the CI sample takes
 one latch, the one on the borrowing path, and DLLx2 is its mirror.
 
@@ -217,43 +236,70 @@ first exactly as CI does, and the sample stage builds the CI index again from th
 sample is what CI builds. The off-grid check is not run on the cut index, which is not the library's; the
 main job runs it on every table.
 
-DHLx1 joined the CI sample because the measured budget allows it: the whole CI run below, with DHLx1 and
-the borrowing path, took 22 minutes.
+DHLx1 joined the CI sample when the whole CI run, with DHLx1 and the borrowing path, took 22 minutes
+(1315 s at 98af988).
 
-The figures below come from one run: `.ci/run` on a clean clone of commit 98af988, held to two cores
-with `taskset -c 0,1`, with an empty HOME and an empty cache, on 2026-12-20, while the other six cores
-of the machine were idle.
+The figures below come from one run: `.ci/run` on a clean clone of commit b987460, held to two cores with
+`taskset -c 0,1`, with an empty HOME and an empty cache, on 2026-12-20, while the other six cores of the
+machine were idle. The run under load was of commit ff3412c, whose code is the same but whose
+`signoff/ann.toml` had four faults: on cores 0 and 1, while the other six cores ran the fault judgements
+and sweep decks of other build folders, it took 2360 s (39 minutes 20 s), of which its four faults took
+403 s, the fits 520 s and the characterise stage 852 s.
 
 | Budget line | Measured |
 |---|---|
-| All 144 sweep and near-zero decks (6 devices, 3 corners, NFIN 1 to 4) | 137 s |
-| Fits, 18 classes with the committed lambda and seed, two at a time | 415 s |
-| Verilog-A export and OpenVAF, 18 modules | 7 s |
-| Verify: unseen points, playback and Gummel test of 18 modules, bounds from the cells, 36 plots | 27 s |
-| Delay table, DFFHQNx1 CLK to QN, 49 transients, BSIM-CMG / ANN | 62 s / 36 s in ngspice |
-| Delay table, DHLx1 CLK to Q, 49 transients, BSIM-CMG / ANN | 45 s / 24 s in ngspice |
-| Characterise stage in all (both cells, every procedure, both models) | 344 s |
-| Compare stage (with 10 off-grid BSIM-CMG runs of each delay arc) | 16 s |
-| `borrow` stage (one ngspice run of the path, three OpenSTA runs) | 3 s |
-| `signoff run signoff/ann.toml`, its four faults | 252 s |
-| Whole CI (`.ci/run`, with the virtual environment, 465 unit tests and the three `signoff run` lines) | 1315 s (21 minutes 55 s) |
+| 493 unit tests | 145 s |
+| All 144 sweep and near-zero decks (6 devices, 3 corners, NFIN 1 to 4) | 305 s |
+| Fits, 18 classes with the committed lambda and seed, two at a time, 54 to 62 s each | 526 s |
+| Verilog-A export and OpenVAF, 18 modules | 10 s |
+| Verify: unseen points, playback and Gummel test of 18 modules, bounds from the cells, 36 plots and 3 histograms | 59 s |
+| Delay table, DFFHQNx1 CLK to QN, 49 transients, BSIM-CMG / ANN | 116 s / 86 s in ngspice |
+| Delay table, DHLx1 CLK to Q, 49 transients, BSIM-CMG / ANN | 71 s / 43 s in ngspice |
+| Characterise stage in all (both cells, every procedure, both models) | 649 s |
+| Compare stage (with 10 off-grid BSIM-CMG runs of each delay arc) | 28 s |
+| `borrow` stage (one ngspice run of the path, three OpenSTA runs) | 4 s |
+| `signoff run signoff/ann.toml`, its five faults | 555 s |
+| Whole CI (`.ci/run`, with the virtual environment and the three `signoff run` lines) | 2356 s (39 minutes 16 s) |
+
+The idle run is over the 30 minutes that admit a cell or corner to the CI sample, and the loaded run, with
+one fault fewer, took as long as the idle one. The machine itself ran slower than at the run at 98af988:
+the same decks took about twice as long, the sweep stage 305 s against 137 s and the characterise stage,
+whose work changed only by the resistor floor, 649 s against 344 s. Run side by side on the same machine
+afterwards, each held to two cores of its own (2 and 3, 4 and 5) with an empty HOME and an empty cache
+while the other four cores were idle, CI took 2565 s at cd5c7b9, the last commit before stage B on bound
+shares, and 2394 s at b987460. Of these, the fits took 664 s and 540 s (400 evaluations of the
+standardised stage B against 300 of the reduced problem), the characterise stage 785 s and 745 s, and the
+faults of `signoff/ann.toml` 544 s for four and 551 s for five. No cell or corner joins the CI sample on
+these figures.
 
 Runs per constraint point of DFFHQNx1 on the CI index, with the settled run: 8 to 15 on BSIM-CMG (the
 neighbours on a 3 x 3 grid are far apart), 8 or 9 on the ANN, which starts from the BSIM-CMG entry. On the
 full 7 x 7 index of the main job they average 8.6 to 10.0 on BSIM-CMG and 8.1 to 8.4 on the ANN for
 DFFHQNx1, and 7.6 to 9.9 and 7.1 to 8.2 for the latches, whose hold needs no settled run.
 
-The fourth CI fault, `delay_from_ramp_start`, takes the latch's D to Q delay from the start of the D ramp
-rather than its threshold crossing, on both device models alike. The ANN and BSIM-CMG tables then still
-agree, so the comparison cannot see it; its command is the `borrow` stage, where OpenSTA's path delay came
-out 23.6% and 26.9% above ngspice's (140.48 against 113.61 ps falling, 140.08 against 110.36 ps rising) in
-`signoff run signoff/ann.toml --only faults` on a build of commit 7a4fbd2.
+The CI fault `delay_from_ramp_start` takes the latch's D to Q delay from the start of the D ramp rather
+than its threshold crossing, on both device models alike. The ANN and BSIM-CMG tables then still agree,
+so the comparison cannot see it; its command is the `borrow` stage, where OpenSTA's path delay came out
+23.5% and 26.5% above ngspice's (140.34 against 113.61 ps falling, 139.58 against 110.36 ps rising) in the
+`signoff run signoff/ann.toml` of the loaded CI run at ff3412c below.
 
 The fault command judges the manifest's arcs clock to output first and stops after the first arc that
-misses. All three CI faults miss at CLK to QN, so the constraint arcs are not simulated in them. Judged
-on every arc (`compare --manifest lib/manifest.json --every-arc` on patched copies at commit e260619),
-the drain and source charge exchange also moves D's hold fall_constraint by +2.50 ps (+5.7%) at 320 ps
-slews, 1.15 of the bound, at a point that ran. The two faults drawn at review (a sign flip of the largest
-Vbs input weight of the nmos R network at tt, and the pmos body voltage not negated in the export) move no
-table beyond its bound and stand in `signoff/pending` with their figures; they are not CI faults, since
-each would simulate every arc (about 3 minutes each on two cores).
+misses. The device faults were judged on every arc (`compare --manifest lib/manifest.json --every-arc`)
+on a CI build of commit ff3412c, with the networks of stage B on bound shares:
+
+| Fault | Where | Worst figure | Caught |
+|---|---|---|---|
+| `nfin_scaled` | CI | DFFHQNx1 CLK to QN cell_fall +156.52 ps (+324.8%) at 5 ps, 0.72 fF; all 20 tables miss | yes |
+| `charges_exchanged` | CI | 29 of 49 DFFHQNx1 CLK to QN transients stop; DHLx1 D setup fall -3.50 ps (1.75 of the bound) at 5, 320 ps; 17 of 20 tables miss | yes |
+| `flavour_labels_exchanged` | CI | DFFHQNx1 CLK to QN cell_fall -51.54 ps (-52.6%) at 320 ps, 0.72 fF; all 20 tables miss | yes |
+| `pmos_card_nmos_threshold` | CI | DHLx1 D setup rise -4.50 ps (2.13 of the bound) at 40, 320 ps; CLK to QN within the bound (0.94 of it); 7 of 20 tables miss | yes |
+| `vbs_weight_sign` | review | every table within its bound, the worst at 0.12 of it as in the clean build | no |
+| `pmos_body_not_negated` | review | the same | no |
+| `blend_window_subtracted` | review | the same | no |
+
+The pmos card fault gives every pmos model card the nmos threshold of its flavour. It survived the review
+of the standardised stage B, whose one-class networks weighted the threshold input by about 1e-4; the
+networks of stage B on bound shares weight it by about 1.3 (the norm of its first-layer column for
+pmos_rvt_tt), so the fault now moves the pmos current and is a CI fault. Its command simulates the clock
+to output and D to Q arcs, which meet, before the constraint arcs that miss. The three faults that are not
+caught stand in `signoff/pending` with their figures.
