@@ -51,10 +51,11 @@ def fall_only(tables):
 FLOP = Cell("DFFHQNx1_ASAP7_75t_R", 0.31, [
     Pin("QN", "output", function="IQN", max_capacitance=40,
         timings=[Timing("CLK", "rising_edge", "non_unate", tables=arc(17, 15))]),
-    Pin("CLK", "input", clock=True, capacitance=0.45, rise_capacitance=0.45, fall_capacitance=0.44,
+    Pin("CLK", "input", max_transition=320, clock=True, capacitance=0.45, rise_capacitance=0.45,
+        fall_capacitance=0.44,
         timings=[Timing("CLK", "min_pulse_width", when="D", tables={"rise_constraint": pulse(21)}),
                  Timing("CLK", "min_pulse_width", when="!D", tables={"fall_constraint": pulse(19)})]),
-    Pin("D", "input", capacitance=0.5123456789,
+    Pin("D", "input", max_transition=160, capacitance=0.5123456789,
         timings=[Timing("CLK", "setup_rising", tables=constraints(8)),
                  Timing("CLK", "hold_rising", tables=constraints(-2))]),
 ], FlipFlop(clocked_on="CLK", next_state="D"))
@@ -64,11 +65,12 @@ RESET_FLOP = Cell("DFFASRHQNx1_ASAP7_75t_R", 0.4, [
         Timing("CLK", "rising_edge", "non_unate", tables=arc(19, 17)),
         Timing("RESETN", "preset", "negative_unate", tables=rise_only(arc(12, 12))),
         Timing("SETN", "clear", "positive_unate", tables=fall_only(arc(11, 11)))]),
-    Pin("CLK", "input", clock=True, capacitance=0.46),
-    Pin("D", "input", capacitance=0.52, timings=[Timing("CLK", "setup_rising", tables=constraints(9))]),
-    Pin("RESETN", "input", capacitance=0.7,
+    Pin("CLK", "input", max_transition=320, clock=True, capacitance=0.46),
+    Pin("D", "input", max_transition=320, capacitance=0.52,
+        timings=[Timing("CLK", "setup_rising", tables=constraints(9))]),
+    Pin("RESETN", "input", max_transition=320, capacitance=0.7,
         timings=[Timing("CLK", "recovery_rising", tables=constraints(4))]),
-    Pin("SETN", "input", capacitance=1.1,
+    Pin("SETN", "input", max_transition=320, capacitance=1.1,
         timings=[Timing("CLK", "recovery_rising", tables=constraints(5))]),
 ], FlipFlop(clocked_on="CLK", next_state="D", clear="!RESETN", preset="!SETN",
             clear_preset_var1="L", clear_preset_var2="H"))
@@ -77,9 +79,10 @@ LATCH = Cell("DHLx1_ASAP7_75t_R", 0.22, [
     Pin("Q", "output", function="IQ", timings=[
         Timing("CLK", "rising_edge", "non_unate", tables=arc(16, 14)),
         Timing("D", "combinational", "positive_unate", tables=arc(13, 12))]),
-    Pin("CLK", "input", clock=True, capacitance=0.45),
-    Pin("D", "input", capacitance=0.55, timings=[Timing("CLK", "setup_falling", tables=constraints(7)),
-                                                 Timing("CLK", "hold_falling", tables=constraints(-1))]),
+    Pin("CLK", "input", max_transition=320, clock=True, capacitance=0.45),
+    Pin("D", "input", max_transition=240, capacitance=0.55,
+        timings=[Timing("CLK", "setup_falling", tables=constraints(7)),
+                 Timing("CLK", "hold_falling", tables=constraints(-1))]),
 ], Latch(enable="CLK", data_in="D"))
 
 GATE = Cell("ICGx3_ASAP7_75t_R", 0.3, [
@@ -87,10 +90,10 @@ GATE = Cell("ICGx3_ASAP7_75t_R", 0.3, [
     Pin("GCLK", "output", state_function="CLK & IQ", clock_gate="out", timings=[
         Timing("CLK", "combinational_rise", "positive_unate", tables=rise_only(arc(10, 9))),
         Timing("CLK", "combinational_fall", "positive_unate", tables=fall_only(arc(10, 9)))]),
-    Pin("CLK", "input", clock=True, clock_gate="clock", capacitance=2.1),
-    Pin("ENA", "input", clock_gate="enable", capacitance=0.42,
+    Pin("CLK", "input", max_transition=320, clock=True, clock_gate="clock", capacitance=2.1),
+    Pin("ENA", "input", max_transition=320, clock_gate="enable", capacitance=0.42,
         timings=[Timing("CLK", "setup_rising", tables=constraints(6))]),
-    Pin("SE", "input", clock_gate="test", capacitance=0.43),
+    Pin("SE", "input", max_transition=320, clock_gate="test", capacitance=0.43),
 ], Statetable(inputs=("CLK", "ENA", "SE"), internal="IQ",
               rows=("L L L : - : L", "L L H : - : H", "L H L : - : H", "L H H : - : H", "H - - : - : N")),
     clock_gating_integrated_cell="latch_posedge_precontrol")
@@ -133,8 +136,8 @@ class InterpolateTest(unittest.TestCase):
         cell = Cell("DFFHQNx1_ASAP7_75t_R", 0.31, [
             Pin("QN", "output", function="IQN",
                 timings=[Timing("CLK", "rising_edge", "non_unate", tables=tables)]),
-            Pin("CLK", "input", clock=True, capacitance=0.45),
-            Pin("D", "input", capacitance=0.5),
+            Pin("CLK", "input", max_transition=320, clock=True, capacitance=0.45),
+            Pin("D", "input", max_transition=320, capacitance=0.5),
         ], FlipFlop(clocked_on="CLK", next_state="D"))
 
         with tempfile.TemporaryDirectory() as folder:
@@ -219,7 +222,7 @@ class WriteReadTest(unittest.TestCase):
         cell = dataclasses.replace(FLOP, pins=[
             Pin("QN", "output", function="IQN",
                 timings=[Timing("CLK", "rising_edge", tables={"cell_rise": ramp(17, 0.09, 2.6)})]),
-            Pin("CLK", "input", clock=True), Pin("D", "input")])
+            Pin("CLK", "input", max_transition=320, clock=True), Pin("D", "input", max_transition=320)])
         with self.assertRaises(LibertyError):
             write_library(Path(self.folder.name) / "unpaired.lib", self.header, "unpaired", [cell], GENERATOR)
 
@@ -354,8 +357,8 @@ class OneFlop(unittest.TestCase):
         return Cell("DFFHQNx1_ASAP7_75t_R", 0.31, [
             Pin("QN", "output", function="IQN", max_capacitance=40,
                 timings=[Timing("CLK", "rising_edge", "non_unate", tables=arc(17, 15))]),
-            Pin("CLK", "input", clock=True, capacitance=0.45),
-            Pin("D", "input", capacitance=0.5, timings=timings),
+            Pin("CLK", "input", max_transition=320, clock=True, capacitance=0.45),
+            Pin("D", "input", max_transition=320, capacitance=0.5, timings=timings),
         ], FlipFlop(clocked_on="CLK", next_state="D"))
 
     def run_check(self, written, told):
@@ -419,8 +422,8 @@ class OneLatch(OneFlop):
             Pin("Q", "output", function="IQ", max_capacitance=40,
                 timings=[Timing("CLK", "rising_edge", "non_unate", tables=arc(17, 15)),
                          Timing("D", "combinational", "positive_unate", tables=arc(12, 11))]),
-            Pin("CLK", "input", clock=True, capacitance=0.45),
-            Pin("D", "input", capacitance=0.5, timings=timings),
+            Pin("CLK", "input", max_transition=320, clock=True, capacitance=0.45),
+            Pin("D", "input", max_transition=320, capacitance=0.5, timings=timings),
         ], Latch(enable="CLK", data_in="D"))
 
     def test_setup_comes_from_the_borrowing_information(self):

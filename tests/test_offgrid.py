@@ -11,22 +11,49 @@ INDEX_2 = [1.0, 3.0, 9.0]
 TABLE = [[12.0, 15.0, 21.0], [16.0, 20.0, 28.0], [23.0, 28.0, 41.0], [42.0, 60.0, 90.0]]
 
 
+SLEWS = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+LOADS = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
+
+
+def shares(index, value):
+    """Which interval of `index` holds `value`, and how far through it."""
+    k = int(np.searchsorted(index, value)) - 1
+    return k, (value - index[k]) / (index[k + 1] - index[k])
+
+
 class Points(unittest.TestCase):
     def test_seven_point_grid(self):
-        index = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
-        loads = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
-        at = offgrid.points(index, loads)
+        at = offgrid.points(SLEWS, LOADS)
         self.assertEqual(len(at), 10)
         cells = set()
         for x, y in at:
-            self.assertNotIn(x, index)
-            self.assertNotIn(y, loads)
-            i = np.searchsorted(index, x) - 1
-            j = np.searchsorted(loads, y) - 1
+            (i, a), (j, b) = shares(SLEWS, x), shares(LOADS, y)
+            for share in (a, b):
+                self.assertGreaterEqual(share, 0.2)
+                self.assertLessEqual(share, 0.8)
             cells.add((i, j))
         self.assertEqual(len(cells), 10)
         self.assertIn((5, 5), cells)
-        self.assertIn((math.sqrt(160 * 320), math.sqrt(23.04 * 46.08)), at)
+
+    def test_last_interval_of_each_axis_for_every_seed(self):
+        for seed in range(20):
+            at = offgrid.points(SLEWS, LOADS, seed=seed)
+            self.assertIn(5, [shares(SLEWS, x)[0] for x, _ in at], f"seed {seed}")
+            self.assertIn(5, [shares(LOADS, y)[0] for _, y in at], f"seed {seed}")
+
+    def test_two_seeds_give_disjoint_points(self):
+        first, second = offgrid.points(SLEWS, LOADS, seed=3), offgrid.points(SLEWS, LOADS, seed=4)
+        self.assertFalse(set(first) & set(second))
+        # Not even one coordinate repeats, so no point sits where the other draw's does on either axis.
+        self.assertFalse({x for x, _ in first} & {x for x, _ in second})
+        self.assertFalse({y for _, y in first} & {y for _, y in second})
+
+    def test_no_point_at_a_cell_centre(self):
+        # The draw it replaces put every point at the geometric centre of its cell.
+        for x, y in offgrid.points(SLEWS, LOADS):
+            k, _ = shares(SLEWS, x)
+            m, _ = shares(LOADS, y)
+            self.assertNotEqual((x, y), (math.sqrt(SLEWS[k] * SLEWS[k + 1]), math.sqrt(LOADS[m] * LOADS[m + 1])))
 
     def test_fixed_draw(self):
         self.assertEqual(offgrid.points(INDEX_1, INDEX_2), offgrid.points(INDEX_1, INDEX_2))
@@ -34,12 +61,21 @@ class Points(unittest.TestCase):
     def test_small_grid_gives_one_point_per_cell(self):
         self.assertEqual(len(offgrid.points(INDEX_1, INDEX_2)), 6)
 
-    def test_middle_of_a_signed_axis(self):
-        self.assertEqual(offgrid.middle([-10.0, 30.0], 0), 10.0)
+    def test_share_limits(self):
+        self.assertEqual(offgrid.inside([-10.0, 30.0], 0, 0.5), 10.0)
+        self.assertEqual(offgrid.inside([10.0, 30.0], 0, 0.2), 14.0)
+        self.assertEqual(offgrid.inside([10.0, 30.0], 0, 0.8), 26.0)
+        for share in (0.2 - 1e-9, 0.8 + 1e-9):
+            with self.assertRaises(ValueError):
+                offgrid.inside([10.0, 30.0], 0, share)
 
     def test_one_point_axis_fails(self):
         with self.assertRaises(ValueError):
             offgrid.points([5.0], INDEX_2)
+
+    def test_falling_index_fails(self):
+        with self.assertRaises(ValueError):
+            offgrid.points([5.0, 20.0, 10.0], INDEX_2)
 
 
 class Judge(unittest.TestCase):

@@ -13,23 +13,37 @@ COUNT = 10
 SEED = 3
 
 
-def middle(index, k):
-    """A point strictly inside interval k of an index: its geometric middle where both ends are positive
-    (the kit's axes are doubling series), else its arithmetic middle."""
+# Each coordinate lies between these shares of its interval, so that no point is within a fifth of an
+# interval of a grid line, and no two draws put a point at the same place.
+SHARE_RANGE = (0.2, 0.8)
+
+
+def inside(index, k, share):
+    """The point at `share` of the way through interval k of an index, on a linear scale (OpenSTA
+    interpolates linearly); share must lie in SHARE_RANGE."""
+    if not SHARE_RANGE[0] <= share <= SHARE_RANGE[1]:
+        raise ValueError(f"share {share} of an interval is outside {SHARE_RANGE}")
     low, high = index[k], index[k + 1]
-    return float(np.sqrt(low * high)) if low > 0 and high > 0 else 0.5 * (low + high)
+    return float(low + share * (high - low))
 
 
 def points(index_1, index_2, count=COUNT, seed=SEED):
     """`count` points, each in a different grid cell and off the grid on both axes, one of them in the
-    last cell; the other cells are drawn with a fixed seed. A grid with fewer cells gives one point each."""
+    last cell (the last interval of both axes); the other cells, and each point's place in its cell (a
+    share of 20% to 80% of the interval on each axis), are drawn with the seed. A grid with fewer cells
+    gives one point each."""
     if len(index_1) < 2 or len(index_2) < 2:
         raise ValueError("an off-grid point needs two index points on each axis")
+    for index in (index_1, index_2):
+        if any(b <= a for a, b in zip(index, index[1:])):
+            raise ValueError(f"index {list(index)} does not rise")
+    rng = np.random.default_rng(seed)
     cells = [(i, j) for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)]
     last = cells[-1]
-    others = [cells[k] for k in np.random.default_rng(seed).permutation(len(cells)) if cells[k] != last]
+    others = [cells[k] for k in rng.permutation(len(cells)) if cells[k] != last]
     chosen = sorted([last] + others[:count - 1])
-    return [(middle(index_1, i), middle(index_2, j)) for i, j in chosen]
+    shares = rng.uniform(*SHARE_RANGE, size=(len(chosen), 2))
+    return [(inside(index_1, i, a), inside(index_2, j, b)) for (i, j), (a, b) in zip(chosen, shares)]
 
 
 def judge(ann, reference, index_1, index_2, at, direct):

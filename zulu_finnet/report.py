@@ -281,6 +281,25 @@ def _raised_resistors():
             f"mOhm to {1e3 * RESISTOR_FLOOR:g} mOhm. The resistors raised in each cell: {', '.join(counts)}.", ""]
 
 
+def _second_deck_lines(rows, recorded):
+    """The constraint entries of which some run took its job's second deck (a smaller step, or SDFHx2's
+    shunted deck), from the characterisations that record them."""
+    from .cells import CELLS
+
+    shunted = [f"{name.split('_')[0]} ({spec.constraint_retry_shunt:g} Ohm)" for name, spec in CELLS.items()
+               if spec.constraint_retry_shunt is not None]
+    lines = ["", "## Constraint entries from the second deck", "",
+             "A transient that stalls or meets a singular matrix is run once more with its job's second deck: "
+             "a smaller step, or, for the constraint benches of "
+             f"{', '.join(shunted) or 'no cell'}, the same step with every node tied to ground through that "
+             "resistance. "
+             f"Characterisations that record these runs: {', '.join(sorted(recorded)) or 'none'}."]
+    if not rows:
+        return lines + ["", "No run of their constraint entries took the second deck."]
+    return lines + ["", "| Cell | Corner | Model | Arc | Table | State | At | Runs on the second deck |",
+                    "|---|---|---|---|---|---|---|---|", *rows]
+
+
 def cells():
     """reports/cells.md from the build folder's comparison, characterisation and borrowing path, each
     named by the run that made it."""
@@ -326,6 +345,7 @@ def cells():
             "| Cell | Corner | Model | Arc | Table | Points | Mean runs | Most runs |", "|---|---|---|---|---|---|---|---|"]
     absent = []
     scopes = []
+    second, recorded = [], set()
     for corner in plan.CELL_CORNERS:
         for cell in plan.CELLS:
             try:
@@ -372,6 +392,12 @@ def cells():
             for model in ("bsimcmg", "ann"):
                 data = characterise.load(model, corner, cell)
                 for arc, values in data["arcs"].items():
+                    for entry in values.get("second_deck", []):
+                        second.append(f"| {short} | {corner} | {model} | {arc} | {entry['table']} | "
+                                      f"{entry['state']} | {entry['data_slew']:g}, {entry['clock_slew']:g} | "
+                                      f"{entry['runs']} |")
+                    if "second_deck" in values:
+                        recorded.add(short)
                     for table, states in values.get("runs", {}).items():
                         counts = [n for grid in states.values() for row in grid for n in row if n]
                         if counts:
@@ -382,7 +408,7 @@ def cells():
     if scopes:
         lines += ["", f"Characterised on the CI sample's cut constraint index (5, 40 and 320 ps on both axes), where "
                       f"the off-grid check is not run: {', '.join(scopes)}."]
-    lines += _borrow_lines() + details + runs
+    lines += _borrow_lines() + details + runs + _second_deck_lines(second, recorded)
     excursions = []
     capacitances = []
     for corner in plan.CELL_CORNERS:

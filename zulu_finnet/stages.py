@@ -545,6 +545,7 @@ def liberty(args=None, folder=BUILD):
             liberty_module.check_with_yosys([target])
             if any(constraint.pin == "D" for constraint in CELLS[cell].constraints):
                 one_flop(built, target)
+            slew_limits(built, target)
 
 
 # Both off the constraint grid, so OpenSTA interpolates on both axes.
@@ -577,6 +578,33 @@ def one_flop(built, target):
                                f"library's table gives {want}")
         rows[f"{key[0]} {key[1]}"] = value
     target.with_suffix(".one_flop.json").write_text(json.dumps(rows, indent=1) + "\n")
+
+
+# The slew set just past a pin's max_transition, in the library's time unit (ps).
+PAST_LIMIT = 1.0
+
+
+def slew_limits(built, target):
+    """OpenSTA on a one-cell design: with every input at its max_transition no pin is a max slew violator,
+    and with any one input 1 ps past it that pin, and only that pin, is reported with its own limit."""
+    from .liberty.tools import one_cell_design, slew_violations
+
+    spec = CELLS[built.name]
+    design = target.with_suffix(".one_cell.v")
+    design.write_text(one_cell_design(built.name, spec.inputs, spec.output))
+    limits = {pin: built.pin(pin).max_transition for pin in spec.inputs}
+    rows = {}
+    for moved in (None, *spec.inputs):
+        slews = {pin.lower(): limit + (PAST_LIMIT if pin == moved else 0.0) for pin, limit in limits.items()}
+        found = slew_violations(target, design, spec.clock.lower(), slews)
+        want = {} if moved is None else {f"flop/{moved}": (limits[moved], limits[moved] + PAST_LIMIT)}
+        case = "every input at its max_transition" if moved is None else \
+            f"{moved} {PAST_LIMIT:g} ps past its max_transition"
+        if set(found) != set(want) or any(abs(found[pin][k] - want[pin][k]) > 1e-3 for pin in want for k in (0, 1)):
+            raise StageFailure(f"{target.name}: with {case} OpenSTA reports the max slew violators {found}, where "
+                               f"{want} was expected")
+        rows[case] = {pin: list(values) for pin, values in found.items()}
+    target.with_suffix(".slew_limit.json").write_text(json.dumps(rows, indent=1) + "\n")
 
 
 def borrow(args=None):

@@ -313,18 +313,24 @@ def neighbour_estimate(known, i, j, rows, columns):
     return None
 
 
-def search_cases(cm, spec, case_list, slews, load, phases, start=None, label=""):
+def search_cases(cm, spec, case_list, slews, load, phases, start=None, label="", second=None):
     """Every case at every grid point of `phases` (lists of (i, j): constrained slew slews[0][i] or
     slews[i], related slew slews[1][j] or slews[j], in ps), phase by phase and
     wave by wave, each point warm-started from a neighbour of its own phase or an earlier one, or from
-    `start[case][i, j]` when given. Returns per case {(i, j): seconds}, runs and failures."""
+    `start[case][i, j]` when given. Returns per case {(i, j): seconds}, runs and failures; with `second`
+    a dict, it also counts there, per case and point, the runs that took the job's second deck (a smaller
+    step, or the shunted deck of a cell with constraint_retry_shunt)."""
     rows, columns = (slews, slews) if not isinstance(slews[0], (list, tuple)) else slews
     values = {case: {} for case in case_list}
     runs = {case: {} for case in case_list}
     failures = []
     points = [point for phase in phases for point in phase]
+    if second is None:
+        second = {}
+    for case in case_list:
+        second.setdefault(case, {})
 
-    reference, failed = references(cm, spec, case_list, rows, columns, points, load, label)
+    reference, failed = references(cm, spec, case_list, rows, columns, points, load, label, second)
     failures += failed
 
     def evaluate(batch):
@@ -338,6 +344,8 @@ def search_cases(cm, spec, case_list, slews, load, phases, start=None, label="")
             try:
                 if isinstance(result, Exception):
                     raise result
+                if result.retried:
+                    second[case][point] = second[case].get(point, 0) + 1
                 outcomes.append(judge(cm, spec, case, result, offset, data_slew, clock_slew, load,
                                       reference[case, point]))
             except (pool.SimulationError, measure.MeasureError) as error:
@@ -375,11 +383,12 @@ def search_cases(cm, spec, case_list, slews, load, phases, start=None, label="")
     return values, runs, failures
 
 
-def references(cm, spec, case_list, rows, columns, points, load, label):
+def references(cm, spec, case_list, rows, columns, points, load, label, second=None):
     """The settled delay that each case's criterion compares with, by (case, point), in one batch: a flop's
     clock-to-output delay with the input settled, a latch's D to Q delay with D in the middle of the
     transparent phase (the d_to_q bench at the constrained slew and the constraint load), and None for a
-    latch's hold, which needs none. Returns (references, failures); a failed point has no reference."""
+    latch's hold, which needs none. Returns (references, failures); a failed point has no reference. A
+    reference run that took its second deck is counted in `second[case][point]`."""
     from . import d_to_q
 
     reference, failures = {}, []
@@ -409,6 +418,8 @@ def references(cm, spec, case_list, rows, columns, points, load, label):
         try:
             if isinstance(result, Exception):
                 raise result
+            if second is not None and result.retried:
+                second.setdefault(case, {})[point] = second[case].get(point, 0) + 1
             if spec.group == "ff":
                 delay = clock_delay(cm, spec, case, result, settled_offset(cm, data_slew, clock_slew, load),
                                     data_slew, clock_slew, load)
@@ -438,10 +449,12 @@ def scoped_phases(size, scope, ci_positions):
     return tuple(range(size)), [subset, rest]
 
 
-def arcs_from(spec, case_list, slews, positions, values, runs, failures, keep_failures):
+def arcs_from(spec, case_list, slews, positions, values, runs, failures, keep_failures, second=None):
     """Constraint arcs in ps on the index `positions` of `slews`: each table the worst (largest) entry over
     the side states of its pin, NaN where a state's point failed, with the per-state tables, the runs per
-    point and the failed points. Without keep_failures a failed point raises SearchError."""
+    point, the failed points and, under "second_deck", every entry of which some run took the job's second
+    deck (counts from `second`, as search_cases gives them). Without keep_failures a failed point raises
+    SearchError."""
     if failures and not keep_failures:
         first = failures[0]
         i, j = first["point"]
@@ -455,13 +468,17 @@ def arcs_from(spec, case_list, slews, positions, values, runs, failures, keep_fa
         arc = arcs.setdefault(case_arc(spec, case), {
             "related_pin": spec.clock, "pin": constraint.pin, "timing_type": timing_type,
             "index_1": index, "index_2": index, "tables": {}, "states": {}, "runs": {}, "failures": [],
-            "procedure": KIND})
+            "second_deck": [], "procedure": KIND})
         if constraint.when:
             arc["when"] = constraint.when
         grid = [[values[case].get((i, j), np.nan) / PS for j in positions] for i in positions]
         count = [[runs[case].get((i, j), 0) for j in positions] for i in positions]
         arc["states"].setdefault(case_table(case), {})[state_label(state)] = grid
         arc["runs"].setdefault(case_table(case), {})[state_label(state)] = count
+        for (i, j), taken in sorted((second or {}).get(case, {}).items()):
+            if taken and i in positions and j in positions:
+                arc["second_deck"].append({"table": case_table(case), "state": state_label(state),
+                                           "data_slew": slews[i], "clock_slew": slews[j], "runs": taken})
     for failure in failures:
         i, j = failure["point"]
         arcs[case_arc(spec, failure["case"])]["failures"].append({
@@ -501,8 +518,10 @@ def characterise(cm, spec, header, scope="full", reference=None):
         if tuple(header.constraint_index[1]) != slews:
             raise ValueError("the constraint index has different constrained and related slews")
         positions, phases = scoped_phases(len(slews), scope, CI_CONSTRAINT_POSITIONS)
-        values, runs, failures = search_cases(cm, spec, case_list, slews, load_of(header), phases, label=label)
-        return {"arcs": arcs_from(spec, case_list, slews, positions, values, runs, failures, False)}
+        second = {}
+        values, runs, failures = search_cases(cm, spec, case_list, slews, load_of(header), phases, label=label,
+                                              second=second)
+        return {"arcs": arcs_from(spec, case_list, slews, positions, values, runs, failures, False, second)}
     return {"arcs": fresh_arcs(cm, spec, case_list, reference["arcs"], header, label)}
 
 
@@ -516,9 +535,11 @@ def fresh_arcs(cm, spec, case_list, reference_arcs, header, label):
     slews = indexes.pop()
     positions = tuple(range(len(slews)))
     start = starts(spec, case_list, {"arcs": reference_arcs})
+    second = {}
     values, runs, failures = search_cases(cm, spec, case_list, slews, load_of(header),
-                                          [[(i, j) for i in positions for j in positions]], start, label=label)
-    return arcs_from(spec, case_list, slews, positions, values, runs, failures, True)
+                                          [[(i, j) for i in positions for j in positions]], start, label=label,
+                                          second=second)
+    return arcs_from(spec, case_list, slews, positions, values, runs, failures, True, second)
 
 
 def remeasure(cm, spec, arc):

@@ -1,6 +1,21 @@
 from ..arcs import PROCEDURES
 from ..cells import CELLS
-from .model import Cell, FlipFlop, Latch, Pin, Table, Timing
+from .model import Cell, FlipFlop, Latch, LibertyError, Pin, Table, Timing
+
+
+def largest_slews(data):
+    """{input pin: the largest slew it was characterised at}: the input slew axis (index_1) of the delay
+    arcs it drives, the constrained slew axis (index_1) of its setup and hold and the related slew axis
+    (index_2) of the constraints it clocks."""
+    found = {}
+    for arc in data["arcs"].values():
+        if arc["procedure"] == "setup_hold":
+            axes = ((arc["pin"], arc["index_1"]), (arc["related_pin"], arc["index_2"]))
+        else:
+            axes = ((arc["related_pin"], arc["index_1"]),)
+        for pin, index in axes:
+            found[pin] = max(found.get(pin, float("-inf")), max(index))
+    return found
 
 
 def liberty_cell(kit, cell, data, comparison=None):
@@ -26,9 +41,12 @@ def liberty_cell(kit, cell, data, comparison=None):
                 Timing(related_pin=arc["related_pin"], timing_type=arc["timing_type"], timing_sense=sense,
                        when=arc.get("when"), tables=tables))
     pins = []
+    slews = largest_slews(data)
     for pin in spec.inputs:
         cap = data["capacitance"][pin]
-        pins.append(Pin(name=pin, direction="input", clock=pin == spec.clock,
+        if pin not in slews:
+            raise LibertyError(f"{cell}: no arc was characterised with a slew on input {pin}")
+        pins.append(Pin(name=pin, direction="input", clock=pin == spec.clock, max_transition=slews[pin],
                         capacitance=max(cap["rise"], cap["fall"]),
                         rise_capacitance=cap["rise"], fall_capacitance=cap["fall"], timings=timings.get(pin, [])))
     loads = [load for arc in data["arcs"].values() if arc["pin"] == spec.output for load in arc["index_2"]]

@@ -88,14 +88,18 @@ class Pin:
     rise_capacitance: float = None
     fall_capacitance: float = None
     max_capacitance: float = None
+    # The largest slew the pin was characterised at (input pins).
+    max_transition: float = None
     timings: list = field(default_factory=list)
     state_function: str = None
     internal_node: str = None
     clock_gate: str = None  # clock, enable, test or out
 
     def __post_init__(self):
-        for name in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
+        for name in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance", "max_transition"):
             setattr(self, name, _rounded(getattr(self, name)))
+        if self.max_transition is not None and not self.max_transition > 0:
+            raise LibertyError(f"pin {self.name} has max_transition {self.max_transition}")
         if self.direction not in ("input", "output", "inout", "internal"):
             raise LibertyError(f"pin {self.name} has direction {self.direction}")
         if self.clock_gate is not None and self.clock_gate not in CLOCK_GATE_ROLES:

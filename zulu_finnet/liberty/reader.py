@@ -253,7 +253,7 @@ def _pin(group, templates, context):
     context = f"{context} pin {name}"
     attributes = group.attributes
     known = {"direction", "function", "clock", "capacitance", "rise_capacitance",
-             "fall_capacitance", "max_capacitance", "state_function", "internal_node",
+             "fall_capacitance", "max_capacitance", "max_transition", "state_function", "internal_node",
              "related_power_pin", "related_ground_pin", "timing"}
     known |= {f"clock_gate_{role}_pin" for role in CLOCK_GATE_ROLES}
     _check_names(group, known, context)
@@ -263,7 +263,8 @@ def _pin(group, templates, context):
     if len(roles) > 1:
         raise LibertyError(f"{context}: more than one clock gate role")
     numbers = {key: _float(attributes, key, context) for key in (
-        "capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance") if key in attributes}
+        "capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance", "max_transition")
+        if key in attributes}
     return _build(Pin, context, name=name, direction=attributes["direction"],
                   function=attributes.get("function"), clock=attributes.get("clock") == "true",
                   timings=[_timing(g, templates, context) for g in group.groups if g.kind == "timing"],

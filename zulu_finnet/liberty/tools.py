@@ -59,17 +59,25 @@ CHECK_LINE = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+-?\d+(?:\.\d+)?\s+library (set
 BORROW_LINE = re.compile(r"^\s*library setup time\s+(-?\d+(?:\.\d+)?)\s*$")
 
 
-def one_flop_design(cell, inputs, clock, data, output):
-    """Verilog of module one_flop: one instance of the cell, each pin on a port of its own name in lower case."""
+def one_cell_design(cell, inputs, output, module="one_cell"):
+    """Verilog of a module with one instance, named flop, of the cell, each pin on a port of its own name in
+    lower case."""
     ports = [pin.lower() for pin in (*inputs, output)]
-    lines = [f"module one_flop ({', '.join(ports)});"]
+    if len(set(ports)) != len(ports):
+        raise LibertyError(f"{cell}: two pins share a port name in lower case")
+    lines = [f"module {module} ({', '.join(ports)});"]
     lines += [f"  input {pin.lower()};" for pin in inputs]
     lines += [f"  output {output.lower()};",
               f"  {cell} flop ({', '.join(f'.{pin}({pin.lower()})' for pin in (*inputs, output))});",
               "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+def one_flop_design(cell, inputs, clock, data, output):
+    """Verilog of module one_flop: one instance of the cell, each pin on a port of its own name in lower case."""
     if clock.lower() != "clk" or data.lower() != "d":
         raise LibertyError("the one-flop script names its clock clk and its data d")
-    return "\n".join(lines) + "\n"
+    return one_cell_design(cell, inputs, output, "one_flop")
 
 
 def one_flop_checks(path, design, d_slew, clock_slew):
@@ -96,4 +104,43 @@ def one_flop_checks(path, design, d_slew, clock_slew):
         found[check, edge] = (-values[0] if check == "setup" else values[0]) if values else None
     if len(found) != 4:
         raise LibertyError(f"OpenSTA's one-flop report of {file.name} has {len(found)} of 4 sections")
+    return found
+
+
+# SLEW LIMITS
+SLEW_SCRIPT = ROOT / "tcl" / "slew_limit.tcl"
+NUMBER = r"(-?\d+(?:\.\d+)?)"
+VIOLATOR_LINE = re.compile(rf"^(\S+)\s+{NUMBER}\s+{NUMBER}\s+{NUMBER} \(VIOLATED\)$")
+REPORT_FRAME = re.compile(r"^(max slew|Pin\s+Limit\s+Slew\s+Slack|-+)$")
+
+
+def slew_violations(path, design, clock, slews):
+    """OpenSTA's max slew violators on a one-cell design (module one_cell) with each input port at its
+    transition in `slews` ({port: slew in the library's time unit}) and the clock propagated from port
+    `clock`: {pin: (limit, slew)}. A report without its markers or with a line it cannot read fails."""
+    file = _paths(path)[0]
+    for port, slew in slews.items():
+        if not re.fullmatch(r"[a-z_][a-z0-9_]*", port) or not slew > 0:
+            raise LibertyError(f"cannot set a transition of {slew} on port {port!r}")
+    if clock not in slews:
+        raise LibertyError(f"the clock port {clock} has no transition")
+    env = dict(os.environ, LIBERTY_FILE=str(file), DESIGN=str(design), CLOCK=clock,
+               SLEWS=" ".join(f"{port} {slew:.6g}" for port, slew in slews.items()))
+    output = _run(["sta", "-no_init", "-no_splash", "-exit", str(SLEW_SCRIPT)], env, "OpenSTA")
+    lines = output.splitlines()
+    if lines.count("=== max slew violators") != 1 or lines.count("=== end") != 1:
+        raise LibertyError(f"OpenSTA's max slew report of {file.name} lacks its markers")
+    body = lines[lines.index("=== max slew violators") + 1:lines.index("=== end")]
+    found = {}
+    for line in body:
+        line = line.strip()
+        if not line or REPORT_FRAME.match(line):
+            continue
+        match = VIOLATOR_LINE.match(line)
+        if not match:
+            raise LibertyError(f"OpenSTA's max slew report of {file.name} has a line not read: {line!r}")
+        pin, limit, slew, slack = match.group(1), *map(float, match.groups()[1:])
+        if pin in found or abs(limit - slew - slack) > 1e-3:
+            raise LibertyError(f"OpenSTA's max slew report of {file.name} is not consistent at {pin}: {line!r}")
+        found[pin] = (limit, slew)
     return found
