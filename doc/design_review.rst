@@ -194,11 +194,12 @@ its row in ``signoff/pending``.
      - The main job was stated at 10 core-hours, but SDFHx2's full constraint tables alone are about 6
        core-hours a corner with the netlist fix, and the whole job about 29 core-hours at three corners.
      - medium
-     - The README gives the stage times of the last run of the main job's stages and says which stages
-       were run and which were not. SDFHx2's full tables, the resistor floor and a whole ``make all`` are
-       not built yet, and neither is any cell at ss, so no ss cell has been measured.
-     - The Main job section of ``README.md``; pending: ``zulu:plan:sdfhx2-full-constraint-index``,
-       ``zulu:corner:ss``.
+     - ``make all`` was run whole at ab6be80 (6942 s on eight workers with an empty cache), and the README
+       restates the budget from its stage times: SDFHx2's constraints about 44.5 minutes (5.9
+       worker-hours) a corner, the cell stages 83 minutes a corner, the device stages 31 minutes once,
+       about 4.7 hours at three corners before ICGx3, DFFASRHQNx1 and the pulse widths. No cell at ss has
+       been measured yet, so the ss line is an assumption.
+     - The Main job section of ``README.md``; pending: ``zulu:corner:ss``.
    * - R1
      - Where the correct output is no edge (ICGx3 ENA or SE falling setup, DFFASRHQNx1 removal), a 10%
        pushout rule finds the point where a nearly normal edge still escapes, so a runt GCLK pulse or a
@@ -401,17 +402,23 @@ its row in ``signoff/pending``.
        ends in seconds and leaves DFFHQNx1's capacitances bit for bit as they were. A deck that still
        stalls or meets a singular matrix runs once more with every node shunted by 1 TOhm, which carries
        under 3e-22 C over the window against about 3e-16 C through the pin. The delay and constraint
-       benches keep ngspice's default search; a run of theirs that crawled would hold the main job.
+       benches keep ngspice's default search; a run of theirs that crawled would hold the main job. The
+       characterisation records every constraint entry of which a run took its second deck; in the whole
+       ``make all`` at ab6be80, with the resistor floor, none did, on any cell or model.
      - ``tests/test_bench.py`` (the capacitance decks and their second deck); ``tests/test_pool.py``
-       (a singular matrix runs the second deck once).
+       (a singular matrix runs the second deck once); ``tests/test_setup_hold.py`` (SecondDeck: second
+       deck runs counted per entry, in the search and the settled run); ``reports/cells.md``.
    * - A19
      - An SDFHx2 transient costs about 15 Newton iterations a time point (49461 for 3374 points in a
        2 ns constraint bench, 29 s), ten times a DFFHQNx1 run; its 7 x 7 constraint tables, 16 cases on
        two models, are several hours of the main job on eight cores.
      - medium
-     - None in the method yet. This session characterises SDFHx2's constraints on the CI index (3 x 3)
-       only, and the full tables stand in ``signoff/pending``.
-     - ``signoff/pending`` (zulu:plan:sdfhx2-full-constraint-index).
+     - The resistor floor of the netlist writer (row A26): one of SDFHx2's four 10 uOhm resistors, in
+       the PMOS half of the scan mux, caused the iterations. With the floor, the full 7 x 7 tables ran in
+       the whole ``make all`` at ab6be80 in about 30 minutes on BSIM-CMG and 14.5 on the ANN on eight
+       workers, 8.7 to 10.1 runs a point on BSIM-CMG and 8.1 to 8.3 on the ANN, and every table met the
+       bound on the grid and off it.
+     - The Main job section of ``README.md``; ``reports/cells.md`` (runs per point, off-grid figures).
    * - A20
      - A latch bench that starts with the latch closed has an undetermined stored level at its operating
        point. DLLx2 on the ANN models, with CLK high and D high at time zero, ran one 0.8 ns constraint
@@ -491,3 +498,31 @@ its row in ``signoff/pending``.
      - ``tests/test_netlist.py`` (a 10 uOhm and a 1 Ohm resistor, 1 mOhm and just under it, garbled
        values); ``tests/test_resistor_floor_spice.py`` (one DFFHQNx1 deck on BSIM-CMG both ways, within
        0.01 ps).
+   * - A27
+     - The off-grid check put every point at the geometric centre of its grid cell whatever the seed, so
+       the seed chose only which cells were judged and a point repeated wherever two draws chose the same
+       cell (4 of 12 in a 12-point draw run outside the project); no draw judged a table elsewhere in a
+       cell.
+     - medium
+     - Each point lies at a share of 20% to 80% of its interval on both axes, drawn with the seed on a
+       linear scale (OpenSTA interpolates linearly), and one point stays in the last interval of both
+       axes. Two seeds give disjoint points, and no point is within a fifth of an interval of a grid
+       line.
+     - ``tests/test_offgrid.py`` (shares within 20% to 80%, the last interval of each axis for 20 seeds,
+       seeds 3 and 4 disjoint on both coordinates, a share just past each end refused).
+   * - A28
+     - Our Liberty had no ``max_transition`` on its input pins and no ``default_max_transition``: with the
+       OpenROAD gcd design synthesised on our DFFHQNx1 (a run outside the project), OpenSTA checked no
+       slew limit on D or CLK, so a slew above the characterised 320 ps would be extrapolated from the
+       tables' last interval with no report.
+     - medium
+     - Every input pin holds ``max_transition``, the largest slew it was characterised at (the input
+       axis of the delay arcs it drives and the constrained or related axis of its setup and hold), and
+       every library's header holds ``default_max_transition``, the largest of these. The ``liberty``
+       stage times a one-cell design in OpenSTA with every input at its limit, which must give no max
+       slew violator, and with each input in turn 1 ps past it, which must give that pin alone, at the
+       library's limit.
+     - ``tests/test_liberty.py`` (SlewLimits: the default as the largest limit in both orders, a pin
+       without a limit refused, OpenSTA's report at and 1 ps past each limit, a check told 1 ps more or
+       less than the library holds fails, garbled reports fail); the ``liberty`` stage on every library
+       written.

@@ -5,6 +5,7 @@ import subprocess
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 from zulu_finnet.kit import Kit
 from zulu_finnet.liberty import (
@@ -296,7 +297,8 @@ class SampleKeepsItsGroups(unittest.TestCase):
     header, the templates, each pin's own attributes and every timing group it held are unchanged; new
     groups may be added (design review DR14). The copy is cut from the sample that the device models and
     netlists of the day write, so it is cut again when either changes; it was last cut when stage B moved
-    to bound shares and the resistor floor came in."""
+    to bound shares and the resistor floor came in, and its pins' max_transition and the header's
+    default_max_transition were added to the copy when the writer began to write them."""
 
     BEFORE = CASES / "before_constraints"
     SAMPLE = Path(__file__).resolve().parents[1] / "lib"
@@ -311,7 +313,7 @@ class SampleKeepsItsGroups(unittest.TestCase):
             for pin in cell.pins:
                 fresh = current.pin(pin.name)
                 for name in ("direction", "function", "clock", "capacitance", "rise_capacitance",
-                             "fall_capacitance", "max_capacitance"):
+                             "fall_capacitance", "max_capacitance", "max_transition"):
                     self.assertEqual(getattr(pin, name), getattr(fresh, name), f"{pin.name} {name}")
                 for timing in pin.timings:
                     self.assertIn(timing, fresh.timings, f"{pin.name} lost a timing group from {timing.related_pin}")
@@ -322,6 +324,21 @@ class SampleKeepsItsGroups(unittest.TestCase):
                 before = read_library(self.BEFORE / f"{model}_tt_DFFHQNx1_ASAP7_75t_R.lib")
                 now = read_library(self.SAMPLE / model / "tt" / "DFFHQNx1_ASAP7_75t_R.lib")
                 self.compare(before, now)
+
+    def test_every_input_limit_is_the_kits_last_slew(self):
+        # Every arc of the sample is on the kit's own 7-point slew axis, so each input's limit and the
+        # header's default are its last point.
+        header = Kit().header("tt")
+        last = max(header.delay_index[0][-1], header.constraint_index[0][-1], header.constraint_index[1][-1])
+        self.assertEqual(last, 320.0)
+        for path in sorted(self.SAMPLE.glob("*/tt/*.lib")):
+            library = read_library(path)
+            with self.subTest(library=path.name):
+                self.assertEqual(float(library.attributes["default_max_transition"]), last)
+                for cell in library.cells:
+                    for pin in cell.pins:
+                        if pin.direction == "input":
+                            self.assertEqual(pin.max_transition, last, f"{cell.name} {pin.name}")
 
     def test_a_changed_group_is_found(self):
         before = read_library(self.BEFORE / "ann_tt_DFFHQNx1_ASAP7_75t_R.lib")
@@ -432,3 +449,126 @@ class OneLatch(OneFlop):
         self.assertIsNotNone(BORROW_LINE.match("library setup time                      7.3648"))
         self.assertIsNone(CHECK_LINE.match("library setup time                      7.3648"))
         self.assertIsNone(BORROW_LINE.match("library setup time   7.3648  12.0"))
+
+
+class SlewLimits(unittest.TestCase):
+    """max_transition on every input pin and default_max_transition in the header: written, read back, and
+    checked by OpenSTA on a one-cell design, where a slew just past a pin's limit must be a violation."""
+
+    def cell(self, clock_limit=320.0, data_limit=160.0):
+        return Cell("DFFHQNx1_ASAP7_75t_R", 0.31, [
+            Pin("QN", "output", function="IQN", max_capacitance=40,
+                timings=[Timing("CLK", "rising_edge", "non_unate", tables=arc(17, 15))]),
+            Pin("CLK", "input", max_transition=clock_limit, clock=True, capacitance=0.45),
+            Pin("D", "input", max_transition=data_limit, capacitance=0.5,
+                timings=[Timing("CLK", "setup_rising", tables=constraints(8))]),
+        ], FlipFlop(clocked_on="CLK", next_state="D"))
+
+    def written(self, folder, cells):
+        return write_library(Path(folder) / "limits.lib", Kit().header("tt"), "limits_case", cells, GENERATOR)
+
+    def test_default_is_the_largest_pin_limit_in_both_orders(self):
+        from zulu_finnet.liberty.writer import default_max_transition
+
+        self.assertEqual(default_max_transition([self.cell(320.0, 160.0)]), 320.0)
+        self.assertEqual(default_max_transition([self.cell(160.0, 320.0)]), 320.0)
+        self.assertEqual(default_max_transition([self.cell(160.0, 80.0), self.cell(40.0, 240.0)]), 240.0)
+
+    def test_written_and_read_back(self):
+        with tempfile.TemporaryDirectory() as folder:
+            library = read_library(self.written(folder, [self.cell(320.0, 160.0)]))
+        self.assertEqual(library.attributes["default_max_transition"], "320")
+        cell = library.cell("DFFHQNx1_ASAP7_75t_R")
+        self.assertEqual((cell.pin("CLK").max_transition, cell.pin("D").max_transition), (320.0, 160.0))
+        self.assertIsNone(cell.pin("QN").max_transition)
+
+    def test_input_without_a_limit_is_refused(self):
+        cell = self.cell()
+        cell.pin("D").max_transition = None
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(LibertyError):
+            self.written(folder, [cell])
+
+    def test_limit_not_above_zero_is_refused(self):
+        with self.assertRaises(LibertyError):
+            Pin("D", "input", max_transition=0.0)
+
+    def test_largest_characterised_slews(self):
+        from zulu_finnet.liberty.builder import largest_slews
+
+        data = {"arcs": {
+            "CLK/QN/rising_edge": {"procedure": "clock_to_output", "pin": "QN", "related_pin": "CLK",
+                                   "index_1": [5.0, 80.0, 300.0], "index_2": [0.72, 46.08]},
+            "CLK/D/setup_rising": {"procedure": "setup_hold", "pin": "D", "related_pin": "CLK",
+                                   "index_1": [5.0, 160.0, 250.0], "index_2": [5.0, 40.0, 320.0]},
+            "D/Q/combinational": {"procedure": "d_to_q", "pin": "Q", "related_pin": "D",
+                                  "index_1": [5.0, 200.0], "index_2": [0.72, 46.08]}}}
+        # CLK: 300 from its delay arc, 320 from the constraint's related axis; D: 250 constrained, 200 delay.
+        self.assertEqual(largest_slews(data), {"CLK": 320.0, "D": 250.0})
+        data["arcs"]["CLK/D/setup_rising"]["index_2"] = [5.0, 40.0, 290.0]
+        data["arcs"]["D/Q/combinational"]["index_1"] = [5.0, 260.0]
+        self.assertEqual(largest_slews(data), {"CLK": 300.0, "D": 260.0})
+
+    def test_input_with_no_characterised_slew_fails(self):
+        from zulu_finnet.liberty.builder import liberty_cell
+
+        data = {"capacitance": {"CLK": {"rise": 0.4, "fall": 0.4}, "D": {"rise": 0.5, "fall": 0.5}},
+                "arcs": {"CLK/QN/rising_edge": {
+                    "procedure": "clock_to_output", "pin": "QN", "related_pin": "CLK", "timing_type": "rising_edge",
+                    "index_1": [5.0, 320.0], "index_2": [0.72, 46.08],
+                    "tables": {name: [[1.0, 2.0], [3.0, 4.0]] for name in
+                               ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}}}}
+        kit = mock.Mock()
+        kit.area.return_value = 0.3
+        with self.assertRaises(LibertyError):
+            liberty_cell(kit, "DFFHQNx1_ASAP7_75t_R", data)
+        data["arcs"]["CLK/D/setup_rising"] = {
+            "procedure": "setup_hold", "pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
+            "index_1": [5.0, 160.0], "index_2": [5.0, 320.0],
+            "tables": {name: [[1.0, 2.0], [3.0, 4.0]] for name in ("rise_constraint", "fall_constraint")}}
+        built = liberty_cell(kit, "DFFHQNx1_ASAP7_75t_R", data)
+        self.assertEqual((built.pin("CLK").max_transition, built.pin("D").max_transition), (320.0, 160.0))
+
+    def run_check(self, written, told):
+        from zulu_finnet import stages
+
+        with tempfile.TemporaryDirectory() as folder:
+            target = self.written(folder, [written])
+            stages.slew_limits(told, target)
+            import json
+            return json.loads(target.with_suffix(".slew_limit.json").read_text())
+
+    def test_opensta_reports_one_ps_past_each_limit(self):
+        found = self.run_check(self.cell(320.0, 160.0), self.cell(320.0, 160.0))
+        self.assertEqual(found["every input at its max_transition"], {})
+        self.assertEqual(found["D 1 ps past its max_transition"], {"flop/D": [160.0, 161.0]})
+        self.assertEqual(found["CLK 1 ps past its max_transition"], {"flop/CLK": [320.0, 321.0]})
+
+    def test_a_limit_the_library_does_not_hold_fails(self):
+        from zulu_finnet.stages import StageFailure
+
+        # The library holds D at 160 ps; a check that expects 161 ps sees no violation at 161 ps.
+        with self.assertRaises(StageFailure):
+            self.run_check(self.cell(320.0, 160.0), self.cell(320.0, 161.0))
+        # ... and one that expects 159 ps sees a violation with every input at its limit.
+        with self.assertRaises(StageFailure):
+            self.run_check(self.cell(320.0, 160.0), self.cell(320.0, 159.0))
+
+    def test_garbled_report_fails(self):
+        from zulu_finnet.liberty import tools
+
+        with tempfile.TemporaryDirectory() as folder:
+            target = self.written(folder, [self.cell()])
+            design = Path(folder) / "one_cell.v"
+            design.write_text(tools.one_cell_design("DFFHQNx1_ASAP7_75t_R", ("CLK", "D"), "QN"))
+            slews = {"clk": 320.0, "d": 161.0}
+            self.assertEqual(tools.slew_violations(target, design, "clk", slews), {"flop/D": (160.0, 161.0)})
+            for output in ("=== max slew violators\nflop/D  160.0000  161.0000  -1.0000 VIOLATED\n=== end\n",
+                           "=== max slew violators\nflop/D  160.0000  161.0000  -1.0000 (VIOLATED)\n",
+                           "=== max slew violators\nflop/D  160.0000  161.0000  +1.0000 (VIOLATED)\n=== end\n"):
+                with self.subTest(output=output), mock.patch.object(tools, "_run", return_value=output):
+                    with self.assertRaises(LibertyError):
+                        tools.slew_violations(target, design, "clk", slews)
+            with self.assertRaises(LibertyError):
+                tools.slew_violations(target, Path(folder) / "absent.v", "clk", slews)
+            with self.assertRaises(LibertyError):
+                tools.slew_violations(target, design, "clk", {"d": 100.0})

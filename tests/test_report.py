@@ -20,3 +20,17 @@ class Worse(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SecondDeckLines(unittest.TestCase):
+    def test_rows_and_the_shunted_cells(self):
+        lines = report._second_deck_lines(["| SDFHx2 | tt | bsimcmg | CLK/D/setup_rising(!SE) | rise_constraint | "
+                                           "SE=0 SI=0 | 5, 40 | 2 |"], {"SDFHx2"})
+        text = "\n".join(lines)
+        self.assertIn("SDFHx2 (1e+12 Ohm)", text)
+        self.assertIn("| 5, 40 | 2 |", text)
+
+    def test_none_taken_is_said(self):
+        text = "\n".join(report._second_deck_lines([], {"DFFHQNx1"}))
+        self.assertIn("No run of their constraint entries took the second deck.", text)
+        self.assertIn("record these runs: DFFHQNx1.", text)

@@ -239,5 +239,55 @@ class WorstOverStates(unittest.TestCase):
                                  [{"case": cases[0], "point": (0, 0), "reason": "bracket"}], False)
 
 
+class SecondDeck(unittest.TestCase):
+    """Entries of which a run took its job's second deck are counted per case and point and recorded."""
+
+    def test_counted_in_the_search_and_the_reference(self):
+        from unittest import mock
+
+        from zulu_finnet import pool
+
+        case = [c for c in setup_hold.cases(DFF) if c[2] == "setup_rising" and c[3]][0]
+        crossing = 30 * PS
+        # Runs at offsets above 40 ps take the second deck; so does the reference run at point (0, 1).
+        decks = []
+
+        def fake_job(cm, spec, one, offset, data_slew, clock_slew, load):
+            decks.append(offset)
+            return offset
+
+        def fake_run_all(jobs, keep_failures=False, **_):
+            return [pool.Result(key="k", retried=offset > 40 * PS) for offset in jobs]
+
+        def fake_references(cm, spec, case_list, rows, columns, points, load, label, second=None):
+            second.setdefault(case, {})[(0, 1)] = 1
+            return {(case, point): 50 * PS for point in points}, []
+
+        second = {}
+        with mock.patch.object(setup_hold, "job", fake_job), mock.patch.object(pool, "run_all", fake_run_all), \
+                mock.patch.object(setup_hold, "references", fake_references), \
+                mock.patch.object(setup_hold, "judge",
+                                  lambda cm, spec, c, result, offset, *rest: offset >= crossing):
+            values, runs, failures = setup_hold.search_cases(
+                CM, DFF, [case], (5.0, 40.0), 0.72 * FF, [[(0, 0), (0, 1)]],
+                start={case: {(0, 0): 30 * PS, (0, 1): 50 * PS}}, second=second)
+        self.assertFalse(failures)
+        # (0, 0) starts at 30 ps: its ends are 26 and 34 ps, and bisection stays under 40 ps.
+        self.assertNotIn((0, 0), second[case])
+        # (0, 1) starts at 50 ps: its ends 46 and 54 ps pass, and so does 42 ps, its first doubling; every
+        # later offset is under 40 ps.
+        tried_above = sum(1 for offset in decks if offset > 40 * PS)
+        self.assertEqual(tried_above, 3)
+        self.assertEqual(second[case][(0, 1)], 1 + tried_above)
+        arcs = setup_hold.arcs_from(DFF, [case], (5.0, 40.0), (0, 1), values, runs, failures, False, second)
+        recorded = arcs["CLK/D/setup_rising"]["second_deck"]
+        self.assertEqual([(e["data_slew"], e["clock_slew"]) for e in recorded], [(5.0, 40.0)])
+        self.assertEqual(recorded[0]["runs"], 1 + tried_above)
+
+    def test_none_recorded_is_an_empty_list(self):
+        arcs, _ = WorstOverStates().arcs((10, -3), (12, -5))
+        self.assertEqual(arcs["CLK/SE/setup_rising"]["second_deck"], [])
+
+
 if __name__ == "__main__":
     unittest.main()

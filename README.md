@@ -21,7 +21,8 @@ scipy, pandas, joblib and matplotlib from PyPI on first use.
 
 The release configurations `signoff/bsimcmg_release.toml` and `signoff/ann_release.toml` judge the whole
 library that `make all` writes under `build/lib/` (DFFHQNx1, SDFHx2, DHLx1 and DLLx2 at tt so far); CI does
-not build that library and does not run them.
+not build that library and does not run them. On the build folder of the whole `make all` at ab6be80 both
+ended in SIGNOFF PASS (see Main job).
 
 `.ci/run` installs what the machine lacks and calls `make test`.
 
@@ -58,8 +59,8 @@ into the model, the writer, the reader, interpolation, the tool checks and the c
 | `refit` | sweeps, `weights/networks.toml` | the classes of `--corner` and `--flavour` retrained, with the Verilog-A and ANN netlists remade from that fresh fit (the build of the label fault) |
 | `netlist` | kit netlist, `weights/` thresholds | `build/netlists/{bsimcmg,ann}/CORNER/CELL.sp` |
 | `characterise` | netlists, models | `build/char/`: delay and transition tables, pin capacitances, setup and hold tables (BSIM-CMG searched from neighbouring points, the ANN from the BSIM-CMG entries) with the runs of each point |
-| `compare` | `build/char/` | `build/offgrid/` (direct BSIM-CMG runs at 10 off-grid points per table), `build/compare/`, `reports/cells.md`; with `--manifest FILE` the fault check, which stops after the first arc that misses unless `--every-arc` is given |
-| `liberty` | characterisation, comparison | `build/lib/MODEL/CORNER/CELL.lib`, read by OpenSTA and Yosys; for a cell with setup and hold on D, OpenSTA on a one-cell design (`tcl/one_flop.tcl`) must check D with the library's interpolated setup and hold |
+| `compare` | `build/char/` | `build/offgrid/` (direct BSIM-CMG runs at 10 off-grid points per table, each in a grid cell of its own at 20% to 80% of its interval on both axes, drawn with seed 3, one in the last interval of both axes), `build/compare/`, `reports/cells.md`; with `--manifest FILE` the fault check, which stops after the first arc that misses unless `--every-arc` is given |
+| `liberty` | characterisation, comparison | `build/lib/MODEL/CORNER/CELL.lib`, read by OpenSTA and Yosys; for a cell with setup and hold on D, OpenSTA on a one-cell design (`tcl/one_flop.tcl`) must check D with the library's interpolated setup and hold; on every cell OpenSTA's max slew check (`tcl/slew_limit.tcl`) must report each input 1 ps past its `max_transition`, and none at it |
 | `borrow` | `build/lib/ann/`, BSIM-CMG netlists | `build/path/`: the flop to latch to flop path (`decks/borrow_path.v`) timed by OpenSTA (`tcl/borrow_path.tcl`) with the ANN libraries and simulated by ngspice (`decks/borrow_path.sp`) on BSIM-CMG, its SDF written and read back; fails when a path delay misses 10% |
 | `sample` | the pool cache, device check | the CI sample built again as CI builds it (its cut constraint index) into `build/sample/`; from it `lib/`, the committed Liberty sample, and `lib/manifest.json`; `signoff/devices.toml` with one row per released class and figure |
 | `pending` | build results | checks `signoff/pending` against them and prints it |
@@ -72,15 +73,15 @@ into the model, the writer, the reader, interpolation, the tool checks and the c
 that made it. `signoff/pending` lists every part of the design not built yet and every class or arc that
 misses its bound, with its measured error. `doc/design_review.rst` holds the design review.
 
-The committed `reports/cells.md` was written by `zulu-finnet compare` and `zulu-finnet borrow` at commit
-4d05bcc, in a build folder where the stages of the main job had been run one at a time (see Main job):
-`characterise` of DFFHQNx1, DHLx1 and DLLx2 on the full index, SDFHx2 on the CI index only (its 7 x 7
-tables stand in `signoff/pending`), then `compare`, `liberty`, `borrow` and `sample`. Every table of the
-four cells meets the bound on the grid, and every table of the three cells on the full index meets it off
-the grid. On the grid the worst ANN delay error is 0.15 ps and the worst transition error 0.60 ps; the
-constraint entries differ by at most one step of the search's 0.25 ps resolution. Off the grid the worst
-error is 1.09 ps (DFFHQNx1 D hold fall at 226 ps slews), where the BSIM-CMG table's own interpolation is
-off by about as much. The borrowing path agrees within 1.7%, and the borrowed time within 0.32 ps.
+The committed `reports/cells.md` was written by the whole `make all` at commit ab6be80 (see Main job),
+with all four cells at tt on the full 7 x 7 constraint index, SDFHx2 included. Every table of the four
+cells meets the bound on the grid and off it, so the ANN libraries hold every arc. On the grid the worst
+ANN delay error is 0.15 ps and the worst transition error 0.60 ps; the constraint entries differ by at
+most one step of the search's 0.25 ps resolution. Off the grid the worst delay error is -0.89 ps
+(DFFHQNx1 cell_rise at 213 ps and 1.22 fF) and the worst constraint error +1.82 ps (SDFHx2 SE hold rise at
+255 and 258 ps, 0.91 of the bound), where the BSIM-CMG table's own interpolation is off by as much, so the
+error is the index's, not the network's (`zulu:plan:index-refinement`). The borrowing path agrees within
+1.7%, and the borrowed time within 0.32 ps.
 
 ## Device fit
 
@@ -153,6 +154,19 @@ its own measured with ngspice's `.meas` (`tests/test_setup_spice.py`); OpenSTA's
 time on a one-flop design against the written table interpolated at 30 ps on D and 60 ps on CLK (the
 `liberty` stage, for both models); and `signoff`, which tries each setup and hold at one grid point.
 
+## Slew limits
+
+Every input pin of our Liberty holds `max_transition`, the largest slew it was characterised at: the
+input slew axis of the delay arcs it drives and the constrained or related slew axis of the setup and
+hold it takes part in (320 ps on every pin at tt, the last point of the kit's index). The header of every
+library we write holds `default_max_transition`, the largest of its pins' limits, which OpenSTA applies to
+every pin without a limit of its own, the outputs among them. A slew above the limit would otherwise be
+extrapolated from the last interval of a table with no report. The `liberty` stage checks each library
+in OpenSTA on a one-cell design (`tcl/slew_limit.tcl`, the clock propagated from its port): with every
+input at its limit no pin is a max slew violator, and with each input in turn 1 ps past its limit that
+pin, and only that pin, is reported with the library's limit. The results are in
+`build/lib/MODEL/CORNER/CELL.slew_limit.json`.
+
 ## Latches and time borrowing
 
 DHLx1 is transparent while CLK is high and DLLx2 while CLK is low. Each has a `latch (IQ, IQN)` group with
@@ -186,35 +200,57 @@ arrivals. No cell on the path is from outside our libraries.
 
 ## Main job
 
-`make all` has not been run whole since the cell stages came in, because SDFHx2's 7 x 7 constraint tables
-(`zulu:plan:sdfhx2-full-constraint-index`) are still too costly for it. The stages of the main job were run
-one at a time on a clean clone with an empty cache and eight workers, one for each core of the machine, on
-2026-12-20. The device stages ran at commit 12299a1, `verify` at 1196901 once the frozen weights were
-committed, and the cell stages at 4d05bcc, which adds the resistor floor to the netlist writer.
+`make all` was run whole on a clean clone of commit ab6be80 on 2026-12-21, with an empty cache, an empty
+HOME and eight workers, one for each core of the machine: 6942 s (1 hour 55 minutes 42 s), 721 core-minutes
+of user time, and every stage passed. It was then run again in the same clone with nothing changed: 274 s,
+and its Liberty sample, manifest, device configuration and reports came out byte for byte as the first
+run's. The commits after ab6be80 change only tests, documents and the files that run wrote (the Liberty
+sample under `lib/`, `reports/cells.md` and the run line of `reports/devices.md`), and `signoff/pending`.
+On that build folder, after the second run, `signoff run signoff/bsimcmg_release.toml` and
+`signoff run signoff/ann_release.toml` both ended in SIGNOFF PASS, each with its 82 arc items, 16 Liberty
+items and 4 logic items passed.
 
-| Stage | First run | Rerun, nothing changed |
+| Stage | First run | Second run, nothing changed |
 |---|---|---|
-| Virtual environment | 54 s | |
-| `sweep` (144 decks) | 115 s | 32 s |
-| `select` (176 fits) | 1883 s | 4 s |
-| `train` (18 fits, from the cache of `select`) | 3 s | 2 s |
-| `freeze` | 2 s | 1 s |
-| `veriloga` (18 modules) | 10 s | 10 s |
-| `verify` (at 1196901, with the frozen weights committed) | 74 s | 50 s |
-| `netlist` | 6 s | |
-| `characterise` DFFHQNx1, DHLx1 and DLLx2 on the full index | 1170 s | |
-| `characterise` SDFHx2 on the CI index | 487 s | |
-| `compare` (the three cells, then SDFHx2) | 156 s and 15 s | |
-| `liberty` | 4 s | |
-| `borrow` | 6 s | |
-| `sample` | 26 s | |
+| Virtual environment (pip from PyPI, empty HOME) | 51 s | 0 s |
+| `sweep` (144 decks) | 94 s | 29 s |
+| `select` (176 fits) | 1694 s | 2 s |
+| `train` (18 fits, from the cache of `select`) | 1 s | 1 s |
+| `freeze` | 0 s | 0 s |
+| `veriloga` (18 modules) | 8 s | 7 s |
+| `verify` | 70 s | 39 s |
+| `netlist` | 5 s | 2 s |
+| `characterise` (DFFHQNx1, SDFHx2, DHLx1 and DLLx2 at tt, both models, full 7 x 7 constraint index) | 4374 s | 142 s |
+| `compare` (with the off-grid BSIM-CMG runs of every table) | 609 s | 20 s |
+| `liberty` | 4 s | 4 s |
+| `borrow` | 5 s | 2 s |
+| `sample` | 27 s | 24 s |
+| `pending` | 0 s | 0 s |
+| Whole `make all` | 6942 s | 274 s |
 
-Selection fitted 48 candidates to choose lambda on the R classes at tt and then 128 for the seeds of the
-other 16 classes, each 67 to 139 s of stage A and stage B together with eight fits at a time; a unit-test
-run shared the cores during part of it. The rerun of the device stages took 99 s against 2087 s, 4.7% of
-the first, with every sweep deck and fit from the cache. Most of it is `verify` (50 s), which reads its
-ngspice results back from the cache and redraws its plots, and `sweep` (32 s), which integrates the
-charges again. The cell stages were not rerun unchanged.
+The virtual environment's line is the whole less the stages. In the second run every ngspice deck and fit
+came from the cache; the time left is the charges integrated again by `sweep`, the plots of `verify`, the
+OpenSTA and Yosys checks, and reading the cached results back.
+
+SDFHx2's 7 x 7 setup and hold tables (D, SI and SE, setup and hold, rise and fall: 16 cases on each model)
+took about 30 minutes on BSIM-CMG and about 14.5 minutes on the ANN, on the eight workers, within the
+`characterise` stage. The stage prints no time per procedure, so these come from its progress lines, read
+every 20 s during the run: the BSIM-CMG settled runs had begun by 02:56:34 and its last wave ended by
+03:25:53; the ANN's settled runs began between 03:26:33 and 03:26:53, and the next cell began by 03:41:14.
+That is about 44.5 minutes a corner, 5.9 worker-hours (wall time times the eight workers; the run's user
+time, 12 core-hours for the whole job against 15 worker-hours, shows that the workers were not always
+busy). Its BSIM-CMG points took 8.7 to 10.1 runs on
+average (at most 15), and its ANN points 8.1 to 8.3 (at most 9), with the settled run. No run of any
+constraint entry took its second deck (`reports/cells.md`), so the 1 TOhm shunt that SDFHx2's second deck
+carries was never used; the resistor floor removed the stalls (review A18 and A19).
+
+The budget, restated from these lines for the three-corner main job: the device stages, once, about 31
+minutes on eight workers (4 worker-hours, most of it the 176 fits of `select`); the cell stages at one corner
+83 minutes (`characterise` and `compare`, about 11 worker-hours, of which SDFHx2's constraints are 5.9 and
+DFFHQNx1, DHLx1 and DLLx2 with every other arc of SDFHx2 about 3.8, the rest the off-grid searches). At
+three corners that is about 4.7 hours on eight workers if ss and ff cost what tt does, before ICGx3,
+DFFASRHQNx1 (about 1.2 core-hours each a corner by the architecture's estimate) and the pulse widths; no ss
+cell has been measured, and an ss transient may take longer.
 
 ## CI
 
