@@ -494,10 +494,12 @@ its row in ``signoff/pending``.
      - high
      - The netlist writer raises every resistor under 1 mOhm to 1 mOhm, in both models, as the
        architecture's cell netlists section sets. All 49 ANN transients of the table then ran. The
-       BSIM-CMG delays and transitions of one deck moved by under 1e-5 ps.
+       BSIM-CMG delays and transitions of one DFFHQNx1 deck moved by under 1e-5 ps; those of one SDFHx2
+       deck (10 ps slew, 5.76 fF, SE and SI low) by at most 0.0016 ps for the delays and 0.0071 ps for
+       the transitions, in a run of ``tests/test_resistor_floor_spice.py`` on 2026-12-21.
      - ``tests/test_netlist.py`` (a 10 uOhm and a 1 Ohm resistor, 1 mOhm and just under it, garbled
-       values); ``tests/test_resistor_floor_spice.py`` (one DFFHQNx1 deck on BSIM-CMG both ways, within
-       0.01 ps).
+       values); ``tests/test_resistor_floor_spice.py`` (one DFFHQNx1 and one SDFHx2 deck on BSIM-CMG both
+       ways, within 0.01 ps).
    * - A27
      - The off-grid check put every point at the geometric centre of its grid cell whatever the seed, so
        the seed chose only which cells were judged and a point repeated wherever two draws chose the same
