@@ -34,3 +34,8 @@ class SecondDeckLines(unittest.TestCase):
         text = "\n".join(report._second_deck_lines([], {"DFFHQNx1"}))
         self.assertIn("No run of their constraint entries took the second deck.", text)
         self.assertIn("record these runs: DFFHQNx1.", text)
+
+    def test_nothing_recorded_is_not_said_to_be_none(self):
+        text = "\n".join(report._second_deck_lines([], set()))
+        self.assertNotIn("No run of their constraint entries took the second deck.", text)
+        self.assertIn("is not known here", text)

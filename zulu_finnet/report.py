@@ -294,6 +294,9 @@ def _second_deck_lines(rows, recorded):
              f"{', '.join(shunted) or 'no cell'}, the same step with every node tied to ground through that "
              "resistance. "
              f"Characterisations that record these runs: {', '.join(sorted(recorded)) or 'none'}."]
+    if not recorded:
+        return lines + ["", "No characterisation in this build folder records them, so whether any run took "
+                            "the second deck is not known here."]
     if not rows:
         return lines + ["", "No run of their constraint entries took the second deck."]
     return lines + ["", "| Cell | Corner | Model | Arc | Table | State | At | Runs on the second deck |",
