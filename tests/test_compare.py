@@ -105,6 +105,30 @@ class TableError(unittest.TestCase):
                 compare.table_error(self.REFERENCE, ann, SLEWS, LOADS)
 
 
+class PulseTableError(unittest.TestCase):
+    """A table over slew alone (a pulse width) is one column with an empty index_2."""
+    REFERENCE = [[30.0], [40.0], [300.0]]
+    INDEX = [5.0, 40.0, 320.0]
+
+    def test_worst_in_both_orders(self):
+        first = compare.table_error([[32.5], [40.0], [310.0]], self.REFERENCE, self.INDEX, [])
+        self.assertEqual((first["index_1"], first["index_2"]), (5.0, None))
+        self.assertAlmostEqual(first["bound_used"], 1.25, places=12)
+        self.assertFalse(first["meets"])
+        second = compare.table_error([[31.0], [40.0], [316.0]], self.REFERENCE, self.INDEX, [])
+        self.assertEqual(second["index_1"], 320.0)
+        self.assertAlmostEqual(second["bound_used"], 16.0 / 15.0, places=12)
+
+    def test_just_inside_the_bound(self):
+        error = compare.table_error([[32.0], [40.0], [315.0]], self.REFERENCE, self.INDEX, [])
+        self.assertTrue(error["meets"])
+        self.assertAlmostEqual(error["bound_used"], 1.0, places=12)
+
+    def test_two_columns_on_a_slew_index_fail(self):
+        with self.assertRaises(ValueError):
+            compare.table_error([[30.0, 30.0]] * 3, [[30.0, 30.0]] * 3, self.INDEX, [])
+
+
 class CompareCell(unittest.TestCase):
     def test_case_cell(self):
         result = compare.compare_cell("tt", CELL, loader=case_loader())

@@ -1,10 +1,13 @@
+import copy
 import dataclasses
+import json
 import os
 import re
 import subprocess
 import tempfile
 import unittest
 from pathlib import Path
+from types import SimpleNamespace
 from unittest import mock
 
 from zulu_finnet.kit import Kit
@@ -572,3 +575,481 @@ class SlewLimits(unittest.TestCase):
                 tools.slew_violations(target, Path(folder) / "absent.v", "clk", slews)
             with self.assertRaises(LibertyError):
                 tools.slew_violations(target, design, "clk", {"d": 100.0})
+
+
+# CLOCK GATE AND PULSE WIDTHS
+# Stand-ins for the procedures that are not yet registered; a registered one is used as it is.
+CONSTRAINT_EDGES = {"rise": ("rise_constraint",), "fall": ("fall_constraint",)}
+STAND_INS = {"gated_clock": SimpleNamespace(EDGES={"rise": ("cell_rise", "rise_transition"),
+                                                   "fall": ("cell_fall", "fall_transition")}),
+             "clock_gate_enable": SimpleNamespace(EDGES=CONSTRAINT_EDGES),
+             "min_pulse_width": SimpleNamespace(EDGES=CONSTRAINT_EDGES)}
+ICG = "ICGx3_ASAP7_75t_R"
+
+
+def procedures():
+    from zulu_finnet.arcs import PROCEDURES
+
+    return mock.patch.dict(PROCEDURES, {kind: stand_in for kind, stand_in in STAND_INS.items()
+                                        if kind not in PROCEDURES})
+
+
+def icg_data():
+    return json.loads((CASES / "icg_characterisation.json").read_text())
+
+
+def built_cell(cell, data, comparison=None):
+    from zulu_finnet.liberty.builder import liberty_cell
+
+    kit = mock.Mock()
+    kit.area.return_value = 0.29
+    with procedures():
+        return liberty_cell(kit, cell, data, comparison)
+
+
+def written(folder, cells, name="case"):
+    return write_library(Path(folder) / f"{cells[0].name}.lib", Kit().header("tt"), f"{name}_case", cells,
+                         GENERATOR)
+
+
+def shifted(cell, pin_name, timing_type, table_name, shift):
+    """A copy of the cell with one table moved by `shift` ps everywhere."""
+    cell = copy.deepcopy(cell)
+    for timing in cell.pin(pin_name).timings:
+        if timing.timing_type == timing_type:
+            table = timing.tables[table_name]
+            timing.tables[table_name] = Table(table.index_1, table.index_2,
+                                              [[v + shift for v in row] for row in table.values])
+    return cell
+
+
+class ClockGateCell(unittest.TestCase):
+    """ICGx3 built from made-up characterisation data: its statetable, clock gate roles and arcs, written and
+    read back, and read by OpenSTA and Yosys."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        cls.built = built_cell(ICG, icg_data())
+        cls.path = written(cls.folder.name, [cls.built])
+        cls.text = cls.path.read_text()
+        cls.cell = read_library(cls.path).cell(ICG)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def test_statetable_rows_follow_the_spec(self):
+        from zulu_finnet.cells import CELLS as SPECS
+        from zulu_finnet.liberty.builder import statetable_rows
+
+        spec = SPECS[ICG]
+        self.assertEqual(statetable_rows(spec), ("L L L : - : L", "L L H : - : H", "L H L : - : H",
+                                                 "L H H : - : H", "H - - : - : N"))
+        self.assertEqual(statetable_rows(dataclasses.replace(spec, next_state="ENA & !SE")),
+                         ("L L L : - : L", "L L H : - : L", "L H L : - : H", "L H H : - : L", "H - - : - : N"))
+        with self.assertRaises(LibertyError):
+            statetable_rows(dataclasses.replace(spec, next_state="ENA | TE"))
+
+    def test_reads_back_equal(self):
+        self.assertEqual(self.cell, self.built)
+
+    def test_statetable_and_roles_read_back(self):
+        cell = self.cell
+        self.assertEqual(cell.sequential, Statetable(
+            inputs=("CLK", "ENA", "SE"), internal="IQ",
+            rows=("L L L : - : L", "L L H : - : H", "L H L : - : H", "L H H : - : H", "H - - : - : N")))
+        self.assertEqual(cell.clock_gating_integrated_cell, "latch_posedge_precontrol")
+        self.assertEqual({pin.name: pin.clock_gate for pin in cell.pins},
+                         {"CLK": "clock", "ENA": "enable", "SE": "test", "GCLK": "out", "IQ": None})
+        self.assertEqual({pin.name: pin.clock for pin in cell.pins},
+                         {"CLK": True, "ENA": False, "SE": False, "GCLK": False, "IQ": False})
+        gclk, state = cell.pin("GCLK"), cell.pin("IQ")
+        self.assertEqual((gclk.state_function, gclk.function), ("CLK & IQ", None))
+        self.assertEqual((state.direction, state.internal_node, state.timings), ("internal", "IQ", []))
+        self.assertIn('state_function : "CLK & IQ";', self.text)
+        self.assertIn("clock_gate_enable_pin : true;", self.text)
+
+    def test_arcs(self):
+        cell = self.cell
+        timing, = cell.pin("GCLK").timings
+        self.assertEqual((timing.related_pin, timing.timing_type, timing.timing_sense),
+                         ("CLK", "combinational", "positive_unate"))
+        self.assertEqual(set(timing.tables), {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
+        for pin, other in (("ENA", "SE"), ("SE", "ENA")):
+            with self.subTest(pin=pin):
+                found = {(t.timing_type, t.when, t.timing_sense, t.related_pin) for t in cell.pin(pin).timings}
+                self.assertEqual(found, {("setup_rising", f"!{other}", None, "CLK"),
+                                         ("hold_rising", f"!{other}", None, "CLK")})
+        self.assertEqual(cell.pin("GCLK").max_capacitance, 46.08)
+
+    def test_opensta_and_yosys_read_cleanly(self):
+        check_with_opensta([self.path])
+        check_with_yosys([self.path])
+
+    def test_a_gate_needs_one_test_pin(self):
+        from zulu_finnet.cells import CELLS as SPECS
+        from zulu_finnet.liberty.builder import clock_gate_roles
+
+        spec = SPECS[ICG]
+        self.assertEqual(clock_gate_roles(spec), {"CLK": "clock", "ENA": "enable", "SE": "test", "GCLK": "out"})
+        for inputs in (("CLK", "ENA"), ("CLK", "ENA", "SE", "TE")):
+            with self.subTest(inputs=inputs), self.assertRaises(LibertyError):
+                clock_gate_roles(dataclasses.replace(spec, inputs=inputs))
+
+
+class PulseArcs(unittest.TestCase):
+    """min_pulse_width arcs: a timing group on the pin with 1-D tables, and the comparison's filter."""
+
+    NAME = "CLK/CLK/min_pulse_width"
+
+    def comparison(self, data, **edges):
+        found = {"arcs": {name: {"edges": {"rise": True, "fall": True}} for name in data["arcs"]}}
+        found["arcs"][self.NAME]["edges"].update(edges)
+        return found
+
+    def test_written_as_a_timing_group_with_1d_tables(self):
+        built = built_cell(ICG, icg_data())
+        timing, = built.pin("CLK").timings
+        self.assertEqual((timing.related_pin, timing.timing_type, timing.timing_sense, timing.when),
+                         ("CLK", "min_pulse_width", None, None))
+        self.assertEqual(timing.tables["rise_constraint"],
+                         Table((5, 20, 80, 320), (), ((31,), (38,), (75,), (290,))))
+        with tempfile.TemporaryDirectory() as folder:
+            path = written(folder, [built])
+            text = path.read_text()
+            read, = read_library(path).cell(ICG).pin("CLK").timings
+        self.assertEqual(read, timing)
+        self.assertEqual(read.tables["fall_constraint"].dimensions, 1)
+        clock = text[text.index("pin (CLK)"):text.index("pin (ENA)")]
+        self.assertIn("timing_type : min_pulse_width;", clock)
+        self.assertIn('rise_constraint (ramp_pulse) {\n          index_1 ("5, 20, 80, 320");\n'
+                      '          values ("31, 38, 75, 290");', clock)
+        self.assertNotRegex(text, r"min_pulse_width\s*\(|constraint_high|constraint_low")
+
+    def test_comparison_filter_applies(self):
+        data = icg_data()
+        built = built_cell(ICG, data, self.comparison(data, fall=False))
+        timing, = built.pin("CLK").timings
+        self.assertEqual(set(timing.tables), {"rise_constraint"})
+        built = built_cell(ICG, data, self.comparison(data, rise=False))
+        self.assertEqual(set(built.pin("CLK").timings[0].tables), {"fall_constraint"})
+        built = built_cell(ICG, data, self.comparison(data, rise=False, fall=False))
+        self.assertEqual(built.pin("CLK").timings, [])
+
+    def test_one_sense_of_a_latch(self):
+        data = icg_data()
+        del data["arcs"][self.NAME]["tables"]["fall_constraint"]
+        comparison = {"arcs": {name: {"edges": {"rise": True, "fall": True}} for name in data["arcs"]}}
+        del comparison["arcs"][self.NAME]["edges"]["fall"]
+        for given in (None, comparison):
+            with self.subTest(comparison=given is not None):
+                timing, = built_cell(ICG, data, given).pin("CLK").timings
+                self.assertEqual(set(timing.tables), {"rise_constraint"})
+
+    def test_an_edge_with_part_of_its_tables_is_refused(self):
+        data = icg_data()
+        del data["arcs"]["CLK/GCLK/combinational"]["tables"]["rise_transition"]
+        with self.assertRaises(LibertyError):
+            built_cell(ICG, data)
+        data = icg_data()
+        data["arcs"][self.NAME]["tables"] = {}
+        with self.assertRaises(LibertyError):
+            built_cell(ICG, data)
+
+
+class SlewLimitsPerPin(unittest.TestCase):
+    """max_transition from every slew axis: a delay arc's input slew on its related pin, both axes of a
+    clock gate's constraints, and a pulse width's slew on its own pin."""
+
+    def data(self, delay=320.0, related=300.0, pulse=280.0, enable=250.0, test=240.0):
+        return {"arcs": {
+            "CLK/GCLK/combinational": {"procedure": "gated_clock", "pin": "GCLK", "related_pin": "CLK",
+                                       "index_1": [5.0, delay], "index_2": [0.72, 46.08],
+                                       "tables": {"cell_rise": [], "rise_transition": []}},
+            "CLK/ENA/setup_rising(!SE)": {"procedure": "clock_gate_enable", "pin": "ENA", "related_pin": "CLK",
+                                          "index_1": [5.0, enable], "index_2": [5.0, related],
+                                          "tables": {"rise_constraint": []}},
+            "CLK/SE/hold_rising(!ENA)": {"procedure": "clock_gate_enable", "pin": "SE", "related_pin": "CLK",
+                                         "index_1": [5.0, test], "index_2": [5.0, 40.0],
+                                         "tables": {"fall_constraint": []}},
+            "CLK/CLK/min_pulse_width": {"procedure": "min_pulse_width", "pin": "CLK", "related_pin": "CLK",
+                                        "index_1": [5.0, pulse], "index_2": [],
+                                        "tables": {"rise_constraint": []}}}}
+
+    def test_each_axis_sets_the_limit_in_turn(self):
+        from zulu_finnet.liberty.builder import largest_slews
+
+        self.assertEqual(largest_slews(self.data()), {"CLK": 320.0, "ENA": 250.0, "SE": 240.0})
+        self.assertEqual(largest_slews(self.data(delay=280.0, related=320.0, pulse=300.0))["CLK"], 320.0)
+        self.assertEqual(largest_slews(self.data(delay=280.0, related=300.0, pulse=320.0))["CLK"], 320.0)
+        self.assertEqual(largest_slews(self.data(enable=240.0, test=250.0)),
+                         {"CLK": 320.0, "ENA": 240.0, "SE": 250.0})
+
+    def test_written_per_pin(self):
+        data = icg_data()
+        data["arcs"]["CLK/ENA/setup_rising(!SE)"]["index_1"] = [5.0, 40.0, 160.0]
+        data["arcs"]["CLK/ENA/hold_rising(!SE)"]["index_1"] = [5.0, 40.0, 200.0]
+        data["arcs"]["CLK/CLK/min_pulse_width"]["index_1"] = [5.0, 20.0, 80.0, 400.0]
+        built = built_cell(ICG, data)
+        self.assertEqual({pin.name: pin.max_transition for pin in built.pins},
+                         {"CLK": 400.0, "ENA": 200.0, "SE": 320.0, "GCLK": None, "IQ": None})
+
+    def test_an_unknown_procedure_is_refused(self):
+        from zulu_finnet.liberty.builder import largest_slews
+
+        data = self.data()
+        data["arcs"]["CLK/CLK/min_pulse_width"]["procedure"] = "recovery_removal"
+        with self.assertRaises(LibertyError):
+            largest_slews(data)
+
+
+class ClockGateCheck(unittest.TestCase):
+    """OpenSTA's clock gating setup and hold at ENA and SE against a hand calculation of the made-up tables at
+    30 ps on the pin and 60 ps on CLK: off the grid (5, 40, 320 ps) on both axes, CLK in the last interval."""
+
+    def run_check(self, written_cell, told):
+        from zulu_finnet import stages
+
+        with tempfile.TemporaryDirectory() as folder:
+            target = written(folder, [written_cell], "clock_gate")
+            stages.clock_gate_check(told, target)
+            return json.loads(target.with_suffix(".clock_gate.json").read_text())
+
+    def test_hand_interpolation(self):
+        built = built_cell(ICG, icg_data())
+        for pin in ("ENA", "SE"):
+            for timing in built.pin(pin).timings:
+                for table in timing.tables.values():
+                    corners = [table.values[i][j] for i in (0, -1) for j in (0, -1)]
+                    self.assertEqual(len(set(corners)), 4, f"{pin} {timing.timing_type}")
+        found = self.run_check(built, built)
+        self.assertEqual((found["ENA"]["levels"], found["SE"]["levels"]), ({"se": 0}, {"ena": 0}))
+        # ENA setup rise: at CLK 40, 33 + 5/7 * 3; at CLK 320, 18 + 5/7 * 2; then 1/14 of the way between
+        self.assertAlmostEqual(found["ENA"]["setup rise"], 35.142857 + (19.428571 - 35.142857) / 14, delta=1e-3)
+        # ENA hold fall: at CLK 40, 13 - 5/7 * 3; at CLK 320, 30 - 5/7 * 4
+        self.assertAlmostEqual(found["ENA"]["hold fall"], 10.857143 + (27.142857 - 10.857143) / 14, delta=1e-3)
+        # with the axes exchanged the hold fall would be about 7.1
+        self.assertGreater(found["ENA"]["hold fall"], 11.0)
+        self.assertAlmostEqual(found["SE"]["setup fall"], 31 + 5 / 7 * 2 + (14 + 5 / 7 * 3 - 31 - 5 / 7 * 2) / 14,
+                               delta=1e-3)
+
+    def test_table_that_differs_just_past_the_limit_fails(self):
+        from zulu_finnet.stages import StageFailure
+
+        built = built_cell(ICG, icg_data())
+        for pin, kind, table in (("ENA", "setup_rising", "rise_constraint"), ("ENA", "hold_rising", "fall_constraint"),
+                                 ("SE", "setup_rising", "fall_constraint")):
+            with self.subTest(pin=pin, kind=kind, table=table):
+                self.run_check(shifted(built, pin, kind, table, 0.0005), built)
+                with self.assertRaises(StageFailure):
+                    self.run_check(shifted(built, pin, kind, table, 0.002), built)
+
+    def test_no_check_at_the_enable_fails(self):
+        from zulu_finnet.stages import StageFailure
+
+        built = built_cell(ICG, icg_data())
+        bare = copy.deepcopy(built)
+        bare.pin("ENA").timings = []
+        with self.assertRaises(StageFailure):
+            self.run_check(bare, built)
+        with self.assertRaisesRegex(StageFailure, "checks no setup or hold"):
+            self.run_check(bare, bare)
+        held = copy.deepcopy(built)
+        for timing in held.pin("ENA").timings:
+            timing.when = "SE"
+        with self.assertRaisesRegex(StageFailure, "checks no setup or hold"):
+            self.run_check(built, held)
+
+    def test_missing_hold_is_seen(self):
+        from zulu_finnet.stages import StageFailure
+
+        built = built_cell(ICG, icg_data())
+        setup_only = copy.deepcopy(built)
+        setup_only.pin("ENA").timings = [t for t in built.pin("ENA").timings if t.timing_type == "setup_rising"]
+        found = self.run_check(setup_only, setup_only)
+        self.assertIsNone(found["ENA"]["hold rise"])
+        with self.assertRaises(StageFailure):
+            self.run_check(setup_only, built)
+
+    def test_case_levels(self):
+        from zulu_finnet.liberty.tools import case_levels
+
+        self.assertEqual(case_levels("!SE"), {"se": 0})
+        self.assertEqual(case_levels("ENA & !SE"), {"ena": 1, "se": 0})
+        self.assertEqual(case_levels(None), {})
+        for when in ("SE | ENA", "!(SE)", "SE & !SE"):
+            with self.subTest(when=when), self.assertRaises(LibertyError):
+                case_levels(when)
+
+    def test_garbled_report_fails(self):
+        from zulu_finnet.liberty import tools
+
+        section = """Startpoint: ena (input port clocked by clk)
+Endpoint: flop (rising clock gating-check end-point clocked by clk)
+Path Group: clk
+Path Type: {kind}
+
+    Delay      Time   Description
+-------------------------------------------------------------
+   0.0000    0.0000   clock clk (rise edge)
+   0.0000    0.0000 {mark} ena (in)
+   0.0000    0.0000 {mark} flop/ENA (ICGx3_ASAP7_75t_R)
+             0.0000   data arrival time
+{time:9.4f} {time:9.4f}   clock clk (rise edge)
+          {time:9.4f} ^ flop/CLK (ICGx3_ASAP7_75t_R)
+{delay:9.4f} {required:9.4f}   library {check} time
+           {required:9.4f}   slack (MET)
+"""
+
+        def report(skip=None, **changes):
+            parts = []
+            for kind, edge in (("max", "rise"), ("max", "fall"), ("min", "rise"), ("min", "fall")):
+                if (kind, edge) == skip:
+                    continue
+                time, delay = (1000.0, -16.5) if kind == "max" else (0.0, 2.25)
+                text = section.format(kind=kind, mark="^" if edge == "rise" else "v", time=time, delay=delay,
+                                      required=time + delay, check="setup" if kind == "max" else "hold")
+                for old, new in changes.items():
+                    text = text.replace(old.replace("_", " "), new)
+                parts.append(f"=== {kind} {edge}\n{text}")
+            return "\n".join(parts) + "\n=== end\n"
+
+        with tempfile.TemporaryDirectory() as folder:
+            path = written(folder, [built_cell(ICG, icg_data())])
+            design = Path(folder) / "one_cell.v"
+            design.write_text(tools.one_cell_design(ICG, ("CLK", "ENA", "SE"), "GCLK"))
+            with mock.patch.object(tools, "_run", return_value=report()):
+                self.assertEqual(tools.clock_gate_checks(path, design, "ENA", 30, 60),
+                                 {("setup", "rise"): 16.5, ("setup", "fall"): 16.5, ("hold", "rise"): 2.25,
+                                  ("hold", "fall"): 2.25})
+            garbled = {"a section left out": report(skip=("min", "fall")),
+                       "no end marker": report().replace("=== end\n", ""),
+                       "a line not read": report(**{"0.0000   data arrival time": "data arrival time"}),
+                       "an ordinary endpoint": report(**{"clock gating-check end-point": "flip-flop"}),
+                       "another startpoint": report(**{"Startpoint: ena": "Startpoint: se"}),
+                       "no check line": report(library_setup_time="library setup"),
+                       "the wrong edge": report(**{"v flop/ENA": "^ flop/ENA"}),
+                       "the wrong path type": report(**{"Path Type: min": "Path Type: max"})}
+            for case, output in garbled.items():
+                with self.subTest(case=case), mock.patch.object(tools, "_run", return_value=output):
+                    with self.assertRaises(LibertyError):
+                        tools.clock_gate_checks(path, design, "ENA", 30, 60)
+            with self.assertRaises(LibertyError):
+                tools.clock_gate_checks(path, Path(folder) / "absent.v", "ENA", 30, 60)
+
+
+class PulseWidthCheck(unittest.TestCase):
+    """OpenSTA's minimum pulse width check with pulses 0.5 ps under and over the written width at 60 ps
+    (between grid points) and 200 ps (the last interval) on made-up tables."""
+
+    # At 60 ps, 2/3 of the way from 20 to 80 ps; at 200 ps, half way from 80 to 320 ps.
+    WIDTHS = {("high", 60): 38 + 2 / 3 * 37, ("high", 200): 75 + 215 / 2,
+              ("low", 60): 33 + 2 / 3 * 33, ("low", 200): 66 + 204 / 2}
+
+    def flop(self, senses=("rise_constraint", "fall_constraint"), shift=0.0):
+        index = (5.0, 40.0, 320.0)
+        values = {"rise_constraint": [(30.0 + shift,), (47.0 + shift,), (300.0 + shift,)],
+                  "fall_constraint": [(25.0,), (41.0,), (280.0,)]}
+        return Cell("DFFHQNx1_ASAP7_75t_R", 0.31, [
+            Pin("QN", "output", function="IQN", max_capacitance=40,
+                timings=[Timing("CLK", "rising_edge", "non_unate", tables=arc(17, 15))]),
+            Pin("CLK", "input", max_transition=320, clock=True, capacitance=0.45, timings=[
+                Timing("CLK", "min_pulse_width", tables={name: Table(index, (), values[name]) for name in senses})]),
+            Pin("D", "input", max_transition=320, capacitance=0.5,
+                timings=[Timing("CLK", "setup_rising", tables=constraints(8))]),
+        ], FlipFlop(clocked_on="CLK", next_state="D"))
+
+    def run_check(self, written_cell, told):
+        from zulu_finnet import stages
+
+        with tempfile.TemporaryDirectory() as folder:
+            target = written(folder, [written_cell], "pulse_width")
+            stages.pulse_width_check(told, target)
+            return json.loads(target.with_suffix(".pulse_width.json").read_text())
+
+    def test_clock_gate_just_under_and_over(self):
+        built = built_cell(ICG, icg_data())
+        found = self.run_check(built, built)
+        self.assertEqual(len(found), 4)
+        for (sense, slew), width in self.WIDTHS.items():
+            with self.subTest(sense=sense, slew=slew):
+                case = found[f"CLK {sense} pulse at {slew} ps"]
+                self.assertAlmostEqual(case["width"], width, places=9)
+                self.assertAlmostEqual(case["under"]["required"], width, delta=1e-3)
+                self.assertAlmostEqual(case["under"]["actual"], width - 0.5, delta=1e-3)
+                self.assertAlmostEqual(case["over"]["actual"], width + 0.5, delta=1e-3)
+                self.assertEqual((case["under"]["violated"], case["over"]["violated"]), (True, False))
+
+    def test_flop_both_senses(self):
+        found = self.run_check(self.flop(), self.flop())
+        # high at 60 ps: 47 + 20/280 * 253; low at 200 ps: 41 + 160/280 * 239
+        self.assertAlmostEqual(found["CLK high pulse at 60 ps"]["width"], 47 + 253 / 14, places=9)
+        self.assertAlmostEqual(found["CLK low pulse at 200 ps"]["under"]["required"], 41 + 239 * 4 / 7, delta=1e-3)
+        self.assertEqual(len(found), 4)
+
+    def test_table_that_differs_just_past_the_limit_fails(self):
+        from zulu_finnet.stages import StageFailure
+
+        self.run_check(self.flop(shift=0.0005), self.flop())
+        for shift in (0.002, -0.002, 0.6, -0.6):
+            with self.subTest(shift=shift), self.assertRaises(StageFailure):
+                self.run_check(self.flop(shift=shift), self.flop())
+
+    def test_a_sense_the_library_lacks_fails(self):
+        from zulu_finnet.stages import StageFailure
+
+        found = self.run_check(self.flop(senses=("rise_constraint",)), self.flop(senses=("rise_constraint",)))
+        self.assertEqual(sorted(found), ["CLK high pulse at 200 ps", "CLK high pulse at 60 ps"])
+        with self.assertRaises(StageFailure):
+            self.run_check(self.flop(senses=("rise_constraint",)), self.flop())
+        with self.assertRaisesRegex(StageFailure, "no min_pulse_width table"):
+            self.run_check(self.flop(senses=()), self.flop(senses=()))
+
+    def test_clock_passing_through_the_gate_is_not_checked(self):
+        from zulu_finnet.liberty import tools
+
+        with tempfile.TemporaryDirectory() as folder:
+            path = written(folder, [built_cell(ICG, icg_data())])
+            design = Path(folder) / "one_cell.v"
+            design.write_text(tools.one_cell_design(ICG, ("CLK", "ENA", "SE"), "GCLK"))
+            least, violators = tools.pulse_width_violations(path, design, "CLK", 60, "high", 40, ("GCLK",))
+            self.assertEqual((set(least), set(violators)), ({("flop/CLK", "high")}, {("flop/CLK", "high")}))
+            with self.assertRaisesRegex(LibertyError, "checks no pulse width"):
+                tools.pulse_width_violations(path, design, "CLK", 60, "high", 40)
+
+    def test_garbled_report_fails(self):
+        from zulu_finnet.liberty import tools
+
+        frame = ("                                      Required    Actual\n"
+                 "Pin                                      Width     Width     Slack\n"
+                 "------------------------------------------------------------------\n")
+        under = "flop/CLK (high)                        62.6667   62.1667   -0.5000 (VIOLATED)\n"
+
+        def report(least, violators):
+            return f"=== least slack\n{least}\n=== violators\n{violators}\n=== end\n"
+
+        with tempfile.TemporaryDirectory() as folder:
+            path = written(folder, [self.flop()])
+            design = Path(folder) / "one_cell.v"
+            design.write_text(tools.one_cell_design("DFFHQNx1_ASAP7_75t_R", ("CLK", "D"), "QN"))
+            with mock.patch.object(tools, "_run", return_value=report(frame + under, frame + under)):
+                self.assertEqual(tools.pulse_width_violations(path, design, "CLK", 60, "high", 62.1667),
+                                 ({("flop/CLK", "high"): (62.6667, 62.1667)},) * 2)
+            garbled = {"no end marker": report(frame + under, frame + under).replace("=== end\n", ""),
+                       "markers out of order": "=== violators\n=== least slack\n=== end\n",
+                       "no check": report("", ""),
+                       "a line not read": report(frame + under.replace("(high)", "[high]"), ""),
+                       "slack not actual less required": report(frame + under.replace("-0.5000", "-0.4000"), ""),
+                       "a violation with positive slack": report(
+                           frame + under.replace("62.1667   -0.5000", "63.1667    0.5000"), ""),
+                       "a line twice": report(frame + under + under, "")}
+            for case, output in garbled.items():
+                with self.subTest(case=case), mock.patch.object(tools, "_run", return_value=output):
+                    with self.assertRaises(LibertyError):
+                        tools.pulse_width_violations(path, design, "CLK", 60, "high", 62.1667)
+            for sense, width in (("middle", 50.0), ("high", 0.0), ("high", 1000.0)):
+                with self.subTest(sense=sense, width=width), self.assertRaises(LibertyError):
+                    tools.pulse_width_violations(path, design, "CLK", 60, sense, width)
+            with self.assertRaises(LibertyError):
+                tools.pulse_width_violations(path, Path(folder) / "absent.v", "CLK", 60, "high", 50)

@@ -134,3 +134,57 @@ class Judge(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+# A made-up pulse-width table over slew alone; every entry differs.
+PULSE_INDEX = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+PULSE_TABLE = [[30.0], [31.0], [33.0], [44.0], [85.0], [170.0], [335.0]]
+
+
+class PointsAlongSlew(unittest.TestCase):
+    def test_one_point_per_interval_off_the_grid(self):
+        at = offgrid.points(PULSE_INDEX, [])
+        self.assertEqual(len(at), len(PULSE_INDEX) - 1)
+        self.assertEqual([y for _, y in at], [None] * len(at))
+        intervals = []
+        for x, _ in at:
+            k, share = shares(PULSE_INDEX, x)
+            self.assertGreaterEqual(share, 0.2)
+            self.assertLessEqual(share, 0.8)
+            intervals.append(k)
+        self.assertEqual(intervals, list(range(len(PULSE_INDEX) - 1)))
+
+    def test_last_interval_with_fewer_points_for_every_seed(self):
+        for seed in range(20):
+            at = offgrid.points_along(PULSE_INDEX, count=2, seed=seed)
+            self.assertEqual(len(at), 2)
+            self.assertIn(5, [shares(PULSE_INDEX, x)[0] for x, _ in at], f"seed {seed}")
+
+    def test_two_seeds_give_disjoint_points(self):
+        first, second = offgrid.points_along(PULSE_INDEX, seed=3), offgrid.points_along(PULSE_INDEX, seed=4)
+        self.assertFalse({x for x, _ in first} & {x for x, _ in second})
+
+    def test_short_or_falling_index_fails(self):
+        with self.assertRaises(ValueError):
+            offgrid.points([5.0], [])
+        with self.assertRaises(ValueError):
+            offgrid.points([5.0, 20.0, 10.0], [])
+
+    def test_judge_interpolates_along_slew(self):
+        # At 60 ps, half way from 40 to 80 ps, the ANN table (BSIM-CMG + 1 ps at 40 and + 3 ps at 80 ps) gives
+        # 44 + 1 + 0.5 * (85 + 3 - 44 - 1) = 66.5 ps against a direct 64 ps. The bound there is 5% of 64 ps,
+        # 3.2 ps, so +2.5 ps meets it and uses 0.78 of it.
+        ann = [row[:] for row in PULSE_TABLE]
+        ann[3][0] += 1.0
+        ann[4][0] += 3.0
+        found = offgrid.judge(ann, PULSE_TABLE, PULSE_INDEX, [], [(60.0, None)], [64.0])
+        self.assertAlmostEqual(found["ann_ps"][0], 66.5)
+        self.assertAlmostEqual(found["bsimcmg_interpolated_ps"][0], 64.5)
+        self.assertAlmostEqual(found["worst_ps"], 2.5)
+        self.assertAlmostEqual(found["bound_used"], 2.5 / 3.2)
+        self.assertTrue(found["meets"])
+        # In the last interval, 3/4 of the way from 160 to 320 ps: BSIM-CMG 170 + 0.75 * 165 = 293.75 ps.
+        found = offgrid.judge(PULSE_TABLE, PULSE_TABLE, PULSE_INDEX, [], [(280.0, None)], [279.0])
+        self.assertAlmostEqual(found["ann_ps"][0], 293.75)
+        self.assertAlmostEqual(found["worst_ps"], 14.75)
+        self.assertFalse(found["meets"])

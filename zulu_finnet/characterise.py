@@ -34,6 +34,11 @@ def characterise(cell, corner, model, kit=None, scope="full", folder=BUILD):
     return out
 
 
+def shape(arc):
+    """Rows and columns of an arc's tables: a table over index_1 alone (a pulse width) is one column."""
+    return len(arc["index_1"]), max(len(arc["index_2"]), 1)
+
+
 def load(model, corner, cell, folder=BUILD):
     """A characterisation; a table of the wrong shape fails, and so does a NaN entry that no recorded
     failure accounts for."""
@@ -44,7 +49,7 @@ def load(model, corner, cell, folder=BUILD):
     for arc in data["arcs"].values():
         for name, table in arc["tables"].items():
             values = np.asarray(table, float)
-            if values.shape != (len(arc["index_1"]), len(arc["index_2"])):
+            if values.shape != shape(arc):
                 raise ValueError(f"{target}: table {name} is garbled")
             if np.isinf(values).any() or (np.isnan(values).any() and not arc.get("failures")):
                 raise ValueError(f"{target}: table {name} is garbled")

@@ -20,9 +20,11 @@ def table_error(ann, reference, index_1, index_2):
     """The entry that uses most of its bound, with its error in ps and %, and whether every entry meets it."""
     ann = np.asarray(ann, float)
     reference = np.asarray(reference, float)
-    if ann.shape != reference.shape or ann.shape != (len(index_1), len(index_2)):
+    # A table over index_1 alone (a pulse width) is one column.
+    columns = max(len(index_2), 1)
+    if ann.shape != reference.shape or ann.shape != (len(index_1), columns):
         raise ValueError(f"tables of shape {ann.shape} and {reference.shape} on a "
-                         f"{len(index_1)} x {len(index_2)} grid")
+                         f"{len(index_1)} x {columns} grid")
     if not (np.all(np.isfinite(ann)) and np.all(np.isfinite(reference))):
         raise ValueError("a table holds a non-finite entry")
     difference = ann - reference
@@ -33,7 +35,7 @@ def table_error(ann, reference, index_1, index_2):
         "worst_pct": float(100 * difference[i, j] / reference[i, j]) if reference[i, j] else float("inf"),
         "bound_used": float(used[i, j]),
         "index_1": float(index_1[i]),
-        "index_2": float(index_2[j]),
+        "index_2": float(index_2[j]) if len(index_2) else None,
         "largest_abs_ps": float(np.max(np.abs(difference))),
         "meets": bool(np.all(used <= 1.0)),
     }

@@ -32,6 +32,8 @@ def points(index_1, index_2, count=COUNT, seed=SEED):
     last cell (the last interval of both axes); the other cells, and each point's place in its cell (a
     share of 20% to 80% of the interval on each axis), are drawn with the seed. A grid with fewer cells
     gives one point each."""
+    if len(index_2) == 0:
+        return points_along(index_1, count, seed)
     if len(index_1) < 2 or len(index_2) < 2:
         raise ValueError("an off-grid point needs two index points on each axis")
     for index in (index_1, index_2):
@@ -46,14 +48,30 @@ def points(index_1, index_2, count=COUNT, seed=SEED):
     return [(inside(index_1, i, a), inside(index_2, j, b)) for (i, j), (a, b) in zip(chosen, shares)]
 
 
+def points_along(index_1, count=COUNT, seed=SEED):
+    """Points of a table over index_1 alone (a pulse width), as (x, None): one in each of `count` intervals,
+    the last interval always among them and the others drawn with the seed, each at a share of 20% to 80%
+    of its interval. An index with fewer intervals gives one point each."""
+    if len(index_1) < 2:
+        raise ValueError("an off-grid point needs two index points")
+    if any(b <= a for a, b in zip(index_1, index_1[1:])):
+        raise ValueError(f"index {list(index_1)} does not rise")
+    rng = np.random.default_rng(seed)
+    last = len(index_1) - 2
+    others = [k for k in rng.permutation(last + 1) if k != last]
+    chosen = sorted([last] + others[:count - 1])
+    shares = rng.uniform(*SHARE_RANGE, size=len(chosen))
+    return [(inside(index_1, k, share), None) for k, share in zip(chosen, shares)]
+
+
 def judge(ann, reference, index_1, index_2, at, direct):
     """One table at the off-grid points: the ANN table (and, for the index's own error, the BSIM-CMG
     table) interpolated there against the direct BSIM-CMG values. A point without a direct value fails."""
     direct = np.asarray(direct, float)
     if direct.shape != (len(at),):
         raise ValueError(f"{direct.shape[0] if direct.ndim else 0} direct values for {len(at)} points")
-    ann_at = np.array([interpolate(Table(index_1, index_2, ann), x, y) for x, y in at])
-    grid_at = np.array([interpolate(Table(index_1, index_2, reference), x, y) for x, y in at])
+    ann_at = np.array([interpolate(Table(index_1, index_2, ann), x, y or 0.0) for x, y in at])
+    grid_at = np.array([interpolate(Table(index_1, index_2, reference), x, y or 0.0) for x, y in at])
     out = {"points": [list(point) for point in at], "ann_ps": ann_at.tolist(), "bsimcmg_ps": direct.tolist(),
            "bsimcmg_interpolated_ps": grid_at.tolist()}
     if not np.all(np.isfinite(direct)) or not np.all(np.isfinite(ann_at)):

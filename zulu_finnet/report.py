@@ -303,6 +303,48 @@ def _second_deck_lines(rows, recorded):
                     "|---|---|---|---|---|---|---|---|", *rows]
 
 
+def _pulse_lines():
+    """Every characterised minimum pulse width on both models, by slew."""
+    from . import characterise
+
+    rows, indexes = [], set()
+    for corner in plan.CELL_CORNERS:
+        for cell in plan.CELLS:
+            try:
+                found = {model: characterise.load(model, corner, cell) for model in ("bsimcmg", "ann")}
+            except FileNotFoundError:
+                continue
+            for name, arc in found["bsimcmg"]["arcs"].items():
+                if arc["procedure"] != "min_pulse_width":
+                    continue
+                indexes.add(tuple(arc["index_1"]))
+                for table in ("rise_constraint", "fall_constraint"):
+                    if table not in arc["tables"]:
+                        continue
+                    for model, data in found.items():
+                        values = [row[0] for row in data["arcs"][name]["tables"][table]]
+                        text = " | ".join("failed" if value != value else f"{value:.2f}" for value in values)
+                        rows.append(f"| {cell.split('_')[0]} | {corner} | {arc['pin']} | "
+                                    f"{'high' if table == 'rise_constraint' else 'low'} | {model} | {text} |")
+    if not rows:
+        return ["", "## Minimum pulse widths", "", "No pulse width is characterised in this build folder."]
+    if len(indexes) != 1:
+        raise ValueError("the pulse widths of the build folder are on different slew indexes")
+    index = indexes.pop()
+    return ["", "## Minimum pulse widths", "",
+            "The least width of one pulse, between its input-threshold crossings, at which the cell still takes "
+            "its new state and its output delay is no more than 10% above its value with a wide pulse, with the "
+            "smallest load of the delay index; the worst over the states measured. Widths in ps by the pulse's "
+            "slew in ps.", "",
+            "| Cell | Corner | Pin | Pulse | Model | " + " | ".join(f"{slew:g}" for slew in index) + " |",
+            "|---|---|---|---|---|" + "---|" * len(index), *rows]
+
+
+def _at(first, second, digits="g"):
+    """An index point: (slew, load), (constrained slew, clock slew), or a pulse width's slew alone."""
+    return f"{first:{digits}}" if second is None else f"{first:{digits}}, {second:{digits}}"
+
+
 def cells():
     """reports/cells.md from the build folder's comparison, characterisation and borrowing path, each
     named by the run that made it."""
@@ -329,7 +371,11 @@ def cells():
         "Constraint points are (constrained pin slew, clock slew) in ps; delay points are (input slew in ps, "
         "load in fF). Setup and hold are taken with a 0.72 fF load: a flop's by the 10% pushout of its clock "
         "to output delay, a latch's setup by the 10% pushout of its D to Q delay and its hold by a change of "
-        "D moving Q by less than 10% of VDD.",
+        "D moving Q by less than 10% of VDD. The clock gate's setup for an enabling edge of ENA or SE is the "
+        "10% pushout of its CLK to GCLK delay; for a disabling edge it is the least offset at which GCLK "
+        "moves by less than 10% of VDD over the whole following high phase and IQ holds 0 when CLK starts to "
+        "fall; its hold is the least offset after the CLK rise at which the change neither cuts the GCLK "
+        "pulse nor moves GCLK by 10% of VDD, and IQ holds the captured level when CLK starts to fall.",
         "",
         *_raised_resistors(),
         "## Worst ANN error per arc type",
@@ -369,7 +415,7 @@ def cells():
                     off = e.get("offgrid")
                     entry["grid"] = worse(entry["grid"], (e, arc, table))
                     entry["off"] = worse(entry["off"], (off, arc, table))
-                    grid_text = (f"{e['worst_ps']:+.2f} | {e['worst_pct']:+.1f} | {e['index_1']:g}, {e['index_2']:g} | "
+                    grid_text = (f"{e['worst_ps']:+.2f} | {e['worst_pct']:+.1f} | {_at(e['index_1'], e['index_2'])} | "
                                  f"{e['bound_used']:.2f} | {e['largest_abs_ps']:.2f}") if "worst_ps" in e else \
                         f"not measured at {e.get('not_measured')} points | | | |"
                     off_text = (f"{off['worst_ps']:+.2f} | {off['worst_pct']:+.1f} | {off['index_error_worst_ps']:+.2f}"
@@ -381,14 +427,14 @@ def cells():
                 cells_text = []
                 if entry["grid"]:
                     e, arc, table = entry["grid"]
-                    cells_text.append(f"{e['worst_ps']:+.2f} | {e['worst_pct']:+.1f} | {e['index_1']:g}, "
-                                      f"{e['index_2']:g} | {arc} {table}")
+                    cells_text.append(f"{e['worst_ps']:+.2f} | {e['worst_pct']:+.1f} | "
+                                      f"{_at(e['index_1'], e['index_2'])} | {arc} {table}")
                 else:
                     cells_text.append("not measured | | |")
                 if entry["off"]:
                     off, arc, table = entry["off"]
                     cells_text.append(f"{off['worst_ps']:+.2f} | {off['worst_pct']:+.1f} | "
-                                      f"{off['point'][0]:.3g}, {off['point'][1]:.3g} ({table})")
+                                      f"{_at(*off['point'], digits='.3g')} ({table})")
                 else:
                     cells_text.append("not run | |")
                 lines.append(f"| {short} | {corner} | {kind} | {' | '.join(cells_text)} |")
@@ -426,9 +472,13 @@ def cells():
                     capacitances.append(f"| {short} | {corner} | {pin} | {sense} | {values[sense]:.4f} | "
                                         f"{ann['capacitance'][pin][sense]:.4f} |")
             for model, data in (("bsimcmg", reference), ("ann", ann)):
-                e = data["excursion"]
+                e = data.get("excursion")
+                if e is None:
+                    excursions.append(f"| {short} | {corner} | {model} | not recorded by its procedures | |")
+                    continue
                 excursions.append(f"| {short} | {corner} | {model} | {e['below_ground_v'] * 1000:.0f} "
                                   f"({e['below_node']}) | {e['above_supply_v'] * 1000:.0f} ({e['above_node']}) |")
+    lines += _pulse_lines()
     lines += ["", "## Pin capacitance", "",
               "Charge drawn through the pin over a 20 ps ramp and 300 ps of settling, over the swing, the "
               "largest over the static states of the other inputs. Not gated; listed for comparison.", "",

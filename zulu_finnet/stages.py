@@ -443,9 +443,11 @@ def compare(args=None, folder=BUILD):
     scope = _scope(args)
     for corner, cell in _cells(scope, args):
         header = kit.header(corner)
-        full_index = {"clock_to_output": tuple(map(tuple, header.delay_index)),
-                      "d_to_q": tuple(map(tuple, header.delay_index)),
-                      "setup_hold": tuple(map(tuple, header.constraint_index))}
+        delay_index = tuple(map(tuple, header.delay_index))
+        constraint_index = tuple(map(tuple, header.constraint_index))
+        full_index = {"clock_to_output": delay_index, "d_to_q": delay_index, "gated_clock": delay_index,
+                      "setup_hold": constraint_index, "clock_gate_enable": constraint_index,
+                      "min_pulse_width": (constraint_index[0], ())}
         ann = characterise_module.load("ann", corner, cell, folder)
         reference = characterise_module.load("bsimcmg", corner, cell, folder)
         cm = bench.cell_model(kit, cell, corner, "bsimcmg")
@@ -545,6 +547,13 @@ def liberty(args=None, folder=BUILD):
             liberty_module.check_with_yosys([target])
             if any(constraint.pin == "D" for constraint in CELLS[cell].constraints):
                 one_flop(built, target)
+            if CELLS[cell].group == "clock_gate":
+                clock_gate_check(built, target)
+            # An ANN library holds only the pulse widths that meet the bound; the others are on the pending list.
+            if any(timing.timing_type == "min_pulse_width" for pin in built.pins for timing in pin.timings):
+                pulse_width_check(built, target)
+            elif CELLS[cell].pulses and model == "bsimcmg":
+                raise StageFailure(f"{target.name}: the cell's pulse widths are not in its library")
             slew_limits(built, target)
 
 
@@ -605,6 +614,98 @@ def slew_limits(built, target):
                                f"{want} was expected")
         rows[case] = {pin: list(values) for pin, values in found.items()}
     target.with_suffix(".slew_limit.json").write_text(json.dumps(rows, indent=1) + "\n")
+
+
+def clock_gate_check(built, target):
+    """OpenSTA on a one-cell design of a clock gate: the setup and hold of a rising and a falling enable (and
+    test) pin, with the pins of its `when` held by case analysis, are checked at a clock gating-check
+    end-point with the library's tables interpolated at the slews set (30 ps on the pin, 60 ps on CLK). The
+    enable pin must hold a check that OpenSTA times."""
+    from .liberty import LibertyError, interpolate
+    from .liberty.tools import case_levels, clock_gate_checks, one_cell_design
+
+    spec = CELLS[built.name]
+    design = target.with_suffix(".one_cell.v")
+    design.write_text(one_cell_design(built.name, spec.inputs, spec.output))
+    rows = {}
+    for pin in built.pins:
+        if pin.clock_gate not in ("enable", "test"):
+            continue
+
+        # written tables
+        expected, whens = {}, set()
+        for timing in pin.timings:
+            if timing.timing_type not in ("setup_rising", "hold_rising"):
+                raise StageFailure(f"{target.name}: the clock gate's {pin.name} holds a {timing.timing_type} arc")
+            whens.add(timing.when)
+            check = timing.timing_type.split("_")[0]
+            for table_name, table in timing.tables.items():
+                expected[check, table_name.split("_")[0]] = interpolate(table, *ONE_FLOP_SLEWS)
+        if len(whens) > 1:
+            raise StageFailure(f"{target.name}: the checks at {pin.name} hold different conditions {sorted(whens)}")
+
+        # OpenSTA
+        try:
+            levels = case_levels(whens.pop() if whens else None)
+            found = clock_gate_checks(target, design, pin.name, *ONE_FLOP_SLEWS, levels)
+        except LibertyError as error:
+            raise StageFailure(f"{target.name}: {error}") from error
+        if pin.clock_gate == "enable" and all(value is None for value in found.values()):
+            raise StageFailure(f"{target.name}: OpenSTA checks no setup or hold at the clock gate's enable "
+                               f"flop/{pin.name}")
+        for key, value in sorted(found.items()):
+            want = expected.get(key)
+            if (value is None) != (want is None) or (value is not None and abs(value - want) > 1e-3):
+                raise StageFailure(f"{target.name}: OpenSTA's clock gating {key[0]} time for a {key[1]} {pin.name} "
+                                   f"is {value}, the library's table gives {want}")
+        rows[pin.name] = {"levels": levels}
+        rows[pin.name].update({f"{check} {edge}": value for (check, edge), value in sorted(found.items())})
+    if not any(built.pin(name).clock_gate == "enable" for name in rows):
+        raise StageFailure(f"{target.name}: the cell has no clock gate enable pin to check")
+    target.with_suffix(".clock_gate.json").write_text(json.dumps(rows, indent=1) + "\n")
+
+
+def pulse_width_check(built, target):
+    """OpenSTA on a one-cell design whose pulsed pin is a clock with a 60 ps and a 200 ps transition: for every
+    written min_pulse_width table, a pulse 0.5 ps under the table's width at that slew is the one violation
+    reported, a pulse 0.5 ps over it is none, and OpenSTA's required width is the table's."""
+    from .liberty import LibertyError, interpolate
+    from .liberty.tools import PULSE_MARGIN, PULSE_SLEWS, one_cell_design, pulse_width_violations
+
+    spec = CELLS[built.name]
+    design = target.with_suffix(".one_cell.v")
+    design.write_text(one_cell_design(built.name, spec.inputs, spec.output))
+    rows = {}
+    for pin in built.pins:
+        for timing in pin.timings:
+            if timing.timing_type != "min_pulse_width":
+                continue
+            passes_to = [other.name for other in built.pins for arc in other.timings
+                         if arc.related_pin == pin.name and arc.timing_type.startswith("combinational")]
+            for table_name, table in sorted(timing.tables.items()):
+                sense = {"rise_constraint": "high", "fall_constraint": "low"}[table_name]
+                key = (f"flop/{pin.name}", sense)
+                for slew in PULSE_SLEWS:
+                    width = interpolate(table, slew)
+                    case = {"width": width}
+                    for label, pulse in (("under", width - PULSE_MARGIN), ("over", width + PULSE_MARGIN)):
+                        try:
+                            least, violators = pulse_width_violations(target, design, pin.name, slew, sense, pulse,
+                                                                      passes_to)
+                        except LibertyError as error:
+                            raise StageFailure(f"{target.name}: {error}") from error
+                        want = {key} if label == "under" else set()
+                        if set(least) != {key} or set(violators) != want or abs(least[key][0] - width) > 1e-3 \
+                                or abs(least[key][1] - pulse) > 1e-3 or any(violators[k] != least[k] for k in want):
+                            raise StageFailure(f"{target.name}: with a {sense} pulse of {pulse:.4f} ps on {pin.name} "
+                                               f"at {slew:g} ps OpenSTA reports the check {least} and the violators "
+                                               f"{violators}, where the library's width is {width:.4f} ps")
+                        case[label] = {"required": least[key][0], "actual": least[key][1],
+                                       "violated": bool(violators)}
+                    rows[f"{pin.name} {sense} pulse at {slew:g} ps"] = case
+    if not rows:
+        raise StageFailure(f"{target.name}: the cell holds no min_pulse_width table to check")
+    target.with_suffix(".pulse_width.json").write_text(json.dumps(rows, indent=1) + "\n")
 
 
 def borrow(args=None):

@@ -144,3 +144,156 @@ def slew_violations(path, design, clock, slews):
             raise LibertyError(f"OpenSTA's max slew report of {file.name} is not consistent at {pin}: {line!r}")
         found[pin] = (limit, slew)
     return found
+
+
+# CLOCK GATE
+CLOCK_GATE_SCRIPT = ROOT / "tcl" / "clock_gate.tcl"
+GATING_END = "rising clock gating-check end-point clocked by clk"
+PATH_HEAD = re.compile(r"^(Startpoint|Endpoint): (\S+) \((.*)\)$")
+PATH_FRAME = re.compile(r"^(Path Group: \S+|Path Type: (max|min)|Delay\s+Time\s+Description|-+)$")
+PATH_STEP = re.compile(rf"^(?:{NUMBER}\s+)?{NUMBER}\s+(?:([\^v])\s+)?(\S.*)$")
+
+
+def _pin_and_port(pin):
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", pin):
+        raise LibertyError(f"cannot pass the pin {pin!r} to OpenSTA")
+    return pin, pin.lower()
+
+
+def _gating_section(text, pin, kind, edge, source):
+    """The check value of one report_checks section, or None for 'No paths found'."""
+    check = "setup" if kind == "max" else "hold"
+    heads, values, arrivals = {}, [], []
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    if lines == ["No paths found."]:
+        return None
+    for line in lines:
+        head = PATH_HEAD.match(line)
+        step = PATH_STEP.match(line)
+        if head:
+            heads[head.group(1)] = head.group(2, 3)
+        elif PATH_FRAME.match(line):
+            if line.startswith("Path Type") and line.split()[-1] != kind:
+                raise LibertyError(f"OpenSTA's {check} report at flop/{pin} in {source} is of path type {line}")
+        elif step:
+            delay, _, mark, description = step.groups()
+            if description == f"library {check} time":
+                if delay is None:
+                    raise LibertyError(f"OpenSTA's {check} line at flop/{pin} in {source} has no delay: {line!r}")
+                values.append(float(delay))
+            elif description.startswith(f"flop/{pin} (") and delay is not None:
+                arrivals.append(mark)
+        else:
+            raise LibertyError(f"OpenSTA's {check} report at flop/{pin} in {source} has a line not read: {line!r}")
+    port = pin.lower()
+    if heads.get("Startpoint", ("",))[0] != port or heads.get("Endpoint") != ("flop", GATING_END):
+        raise LibertyError(f"OpenSTA's {check} report at flop/{pin} in {source} is not a path from port {port} "
+                           f"to a clock gating-check end-point: {heads}")
+    if len(values) != 1 or arrivals != ["^" if edge == "rise" else "v"]:
+        raise LibertyError(f"OpenSTA's {check} report for a {edge} {pin} in {source} has {len(values)} library "
+                           f"{check} times and arrivals {arrivals}")
+    # The delay column subtracts a setup time from the capturing edge and adds a hold time to it.
+    return -values[0] if check == "setup" else values[0]
+
+
+def case_levels(when):
+    """{port: level} under which a `when` of pins and inverted pins joined by '&' holds."""
+    levels = {}
+    for term in when.split("&") if when else ():
+        term = term.strip()
+        name = term.removeprefix("!")
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name) or name.lower() in levels:
+            raise LibertyError(f"cannot hold the pins of the condition '{when}' by case analysis")
+        levels[name.lower()] = 0 if term.startswith("!") else 1
+    return levels
+
+
+def clock_gate_checks(path, design, pin, pin_slew, clock_slew, levels=None):
+    """OpenSTA's library setup and hold time at the clock gate's flop/<pin>, reported at a clock
+    gating-check end-point, for a rising and a falling pin on a one-cell design (module one_cell) with the
+    clock on port clk: {("setup" or "hold", "rise" or "fall"): value in the library's time unit, or None where
+    OpenSTA finds no path}. `levels` ({port: 0 or 1}) are held by case analysis. A report without its four
+    sections, with a line it cannot read, or whose path does not end at a clock gating check fails."""
+    file = _paths(path)[0]
+    pin, port = _pin_and_port(pin)
+    levels = levels or {}
+    for other, level in levels.items():
+        if not re.fullmatch(r"[a-z_][a-z0-9_]*", other) or level not in (0, 1) or other == port:
+            raise LibertyError(f"cannot hold port {other!r} at {level!r}")
+    env = dict(os.environ, LIBERTY_FILE=str(file), DESIGN=str(design), PIN=pin, PIN_SLEW=f"{pin_slew:.6g}",
+               CLK_SLEW=f"{clock_slew:.6g}", LEVELS=" ".join(f"{other} {level}" for other, level in levels.items()))
+    output = _run(["sta", "-no_init", "-no_splash", "-exit", str(CLOCK_GATE_SCRIPT)], env, "OpenSTA")
+    lines = output.splitlines()
+    if lines.count("=== end") != 1:
+        raise LibertyError(f"OpenSTA's clock gate report of {file.name} lacks its end marker")
+    sections = re.split(r"^=== (max|min) (rise|fall)$", "\n".join(lines[:lines.index("=== end")]), flags=re.M)
+    if sections[0].strip():
+        raise LibertyError(f"OpenSTA's clock gate report of {file.name} has lines before its first section")
+    found = {}
+    for kind, edge, text in zip(sections[1::3], sections[2::3], sections[3::3]):
+        key = ("setup" if kind == "max" else "hold", edge)
+        if key in found:
+            raise LibertyError(f"OpenSTA's clock gate report of {file.name} has two {key[0]} {edge} sections")
+        found[key] = _gating_section(text, pin, kind, edge, file.name)
+    if len(found) != 4:
+        raise LibertyError(f"OpenSTA's clock gate report of {file.name} has {len(found)} of 4 sections")
+    return found
+
+
+# PULSE WIDTH
+PULSE_SCRIPT = ROOT / "tcl" / "pulse_width.tcl"
+# Several times any written width, so that the other pulse of the period is never the one with the least
+# slack, and short, because OpenSTA holds edge times in single precision (low pulses in a 10 ns period were
+# reported up to 0.2 fs off).
+PULSE_PERIOD = 2000.0
+# The check's transitions (one between the kit's grid points, one in its last interval) and how far under
+# and over the written width its pulses are.
+PULSE_SLEWS = (60.0, 200.0)
+PULSE_MARGIN = 0.5
+PULSE_LINE = re.compile(rf"^(\S+) \((high|low)\)\s+{NUMBER}\s+{NUMBER}\s+{NUMBER} \((MET|VIOLATED)\)$")
+PULSE_FRAME = re.compile(r"^(Required\s+Actual|Pin\s+Width\s+Width\s+Slack|-+)$")
+
+
+def _pulse_rows(lines, source):
+    found = {}
+    for line in lines:
+        line = line.strip()
+        if not line or PULSE_FRAME.match(line):
+            continue
+        match = PULSE_LINE.match(line)
+        if not match:
+            raise LibertyError(f"OpenSTA's pulse width report of {source} has a line not read: {line!r}")
+        pin, sense = match.group(1, 2)
+        required, actual, slack = map(float, match.group(3, 4, 5))
+        if (pin, sense) in found or abs(actual - required - slack) > 1e-3 \
+                or (slack < 0) != (match.group(6) == "VIOLATED"):
+            raise LibertyError(f"OpenSTA's pulse width report of {source} is not consistent at {pin}: {line!r}")
+        found[pin, sense] = (required, actual)
+    return found
+
+
+def pulse_width_violations(path, design, pin, slew, sense, width, passes_to=(), period=PULSE_PERIOD):
+    """OpenSTA's minimum pulse width check on a one-cell design (module one_cell) whose port for `pin` is a
+    propagated clock with transition `slew` and one `sense` ("high" or "low") pulse of `width` per period:
+    (the check with the least slack, the violators), each {(pin, sense): (required width, actual width)}.
+    The arcs from the pin to the outputs `passes_to` are disabled, for a cell through which the clock would
+    otherwise pass. A report without its markers, with a line it cannot read, or with no check at all fails."""
+    file = _paths(path)[0]
+    pin, _ = _pin_and_port(pin)
+    outputs = [_pin_and_port(output)[0] for output in passes_to]
+    if sense not in ("high", "low") or not slew > 0 or not 0 < width < period / 2:
+        raise LibertyError(f"cannot set a {sense} pulse of {width} with a transition of {slew} in a period of "
+                           f"{period}")
+    env = dict(os.environ, LIBERTY_FILE=str(file), DESIGN=str(design), PIN=pin, SLEW=f"{slew:.6g}", SENSE=sense,
+               WIDTH=f"{width:.6f}", PERIOD=f"{period:.6g}", PASSES_TO=" ".join(outputs))
+    output = _run(["sta", "-no_init", "-no_splash", "-exit", str(PULSE_SCRIPT)], env, "OpenSTA")
+    lines = output.splitlines()
+    markers = ("=== least slack", "=== violators", "=== end")
+    if any(lines.count(marker) != 1 for marker in markers) or \
+            not lines.index(markers[0]) < lines.index(markers[1]) < lines.index(markers[2]):
+        raise LibertyError(f"OpenSTA's pulse width report of {file.name} lacks its markers")
+    least = _pulse_rows(lines[lines.index(markers[0]) + 1:lines.index(markers[1])], file.name)
+    violators = _pulse_rows(lines[lines.index(markers[1]) + 1:lines.index(markers[2])], file.name)
+    if not least:
+        raise LibertyError(f"OpenSTA checks no pulse width on {pin} with {file.name}")
+    return least, violators
