@@ -528,3 +528,46 @@ its row in ``signoff/pending``.
        without a limit refused, OpenSTA's report at and 1 ps past each limit, a check told 1 ps more or
        less than the library holds fails, garbled reports fail); the ``liberty`` stage on every library
        written.
+   * - A29
+     - The clock gate's hold and no-edge setup asked that IQ stay within 10% of VDD of its state over the
+       whole high phase. The CLK edge couples into the storage node itself (every terminal of the net
+       moves with it): at a 5 ps CLK edge a held 0 rises by 81 mV and a held 1 overshoots VDD by 113 mV
+       (76 mV at 10 ps), past the 70 mV of the rule, so ENA hold fall failed at every offset at 10 ps
+       slews and the no-edge setups failed along the whole 5 ps CLK column, with the state never lost.
+     - medium
+     - GCLK is judged over the whole high phase as before (less than 10% of VDD from its rail, or the
+       full pulse). IQ is judged when CLK starts to fall, where it must be within 10% of VDD of the state
+       it should hold, so a state that flips is caught and the coupling of the edge is not taken for
+       one. In the probe runs made while the rule was chosen (BSIM-CMG, 10 ps slews, not kept), ENA setup
+       fall moved from 55.0 to 33.25 ps and hold rise from -11.75 to -32.25 ps, and hold fall found its
+       crossing (-22.5 ps), where it had found none.
+     - ``tests/test_clock_gate.py`` (IQ just inside and just past 10% of VDD when CLK starts to fall,
+       GCLK just inside and past 10% anywhere in the phase); ``signoff``'s arcs check, which finds the
+       cell working at each ENA and SE setup and hold and disturbed 30% short of it.
+   * - A30
+     - OpenSTA checks no pulse width at an integrated clock gate's CLK in a design: the combinational
+       CLK to GCLK arc carries the clock on to GCLK, and the width is checked only where a clock ends.
+       With a 20 ps high pulse ``report_check_types -min_pulse_width`` printed nothing, with our ICGx3 and
+       with the kit's.
+     - medium
+     - None in the library: the arc is written as the kit writes it, and the README states the limit.
+       The ``liberty`` stage's pulse width check disables the CLK to GCLK arc on its one-cell design of a
+       cell whose clock passes through, so that the written table is what OpenSTA checks there.
+     - ``tests/test_liberty.py`` (pulse width checks, a pulse just under and just over the width); the
+       ``liberty`` stage on every library written.
+   * - A31
+     - With an ideal clock and ``set_clock_transition``, OpenSTA looked the pulse width table up at a slew
+       of 0 rather than at the clock's transition, which reads the table's first interval extrapolated.
+     - low
+     - The pulse width check runs a propagated clock with ``set_input_transition`` on the clock port, at
+       60 ps (off the grid) and 200 ps (in the last interval), each with a pulse 0.5 ps under and over
+       the written width; OpenSTA's required width must equal the written table there within 1e-3 ps.
+     - ``tests/test_liberty.py``; the ``liberty`` stage.
+   * - A32
+     - ``signoff`` does not simulate ICGx3's CLK high pulse width: its arcs check notes "not simulated,
+       since no allowed input sequence shows them" for that table, on both models.
+     - low
+     - The item stands in ``signoff/pending`` (``zulu:tool:ICGx3-high-pulse-width``) and a second
+       simulation of our own stands in: the product's width at 10 ps on BSIM-CMG against a bisection of
+       a deck of its own measured with ngspice's ``.meas``.
+     - ``tests/test_pulse_width_spice.py``.

@@ -20,7 +20,7 @@ scipy, pandas, joblib and matplotlib from PyPI on first use.
 | `make test` | the tests: unit tests, the CI sample built afresh, and `signoff run` on both libraries and on the device bench |
 
 The release configurations `signoff/bsimcmg_release.toml` and `signoff/ann_release.toml` judge the whole
-library that `make all` writes under `build/lib/` (DFFHQNx1, SDFHx2, DHLx1 and DLLx2 at tt so far); CI does
+library that `make all` writes under `build/lib/` (DFFHQNx1, SDFHx2, DHLx1, DLLx2 and ICGx3 at tt so far); CI does
 not build that library and does not run them. On the build folder of the whole `make all` at ab6be80 both
 ended in SIGNOFF PASS (see Main job).
 
@@ -42,7 +42,8 @@ The package is arranged by stage. `zulu_finnet/device/` holds the device method 
 the network, training, the unseen-point check, the Verilog-A export, the Gummel test and the plots).
 `zulu_finnet/cells.py` is the one table of the characterised cells, against which the plan and the
 `signoff` cell lists are checked. `zulu_finnet/arcs/` holds one procedure per measurement kind (clock to
-output, a latch's D to Q, pin capacitance, and setup and hold with its bracket search in `arcs/search.py`),
+output, a latch's D to Q, the clock gate's CLK to GCLK, pin capacitance, setup and hold with its bracket
+search in `arcs/search.py`, the clock gate's ENA and SE setup and hold, and the minimum pulse width),
 each with its testbench job, its measure, its table names and its off-grid runs; `characterise`, `compare`
 and the fault check loop over that registry. `zulu_finnet/borrow.py` is the time-borrowing path check. `zulu_finnet/liberty/` is split
 into the model, the writer, the reader, interpolation, the tool checks and the cell builder.
@@ -58,9 +59,9 @@ into the model, the writer, the reader, interpolation, the tool checks and the c
 | `device-bench` | `weights/`, `$SIGNOFF_CORNER`, `$SIGNOFF_HEADER` | the bench of `signoff/devices.toml`: the classes of one corner at 500 fresh BSIM-CMG points of its own draw (seed 13, not the unseen points' 7 or the selection set's 11), printed as figures |
 | `refit` | sweeps, `weights/networks.toml` | the classes of `--corner` and `--flavour` retrained, with the Verilog-A and ANN netlists remade from that fresh fit (the build of the label fault) |
 | `netlist` | kit netlist, `weights/` thresholds | `build/netlists/{bsimcmg,ann}/CORNER/CELL.sp` |
-| `characterise` | netlists, models | `build/char/`: delay and transition tables, pin capacitances, setup and hold tables (BSIM-CMG searched from neighbouring points, the ANN from the BSIM-CMG entries) with the runs of each point |
+| `characterise` | netlists, models | `build/char/`: delay and transition tables, pin capacitances, setup and hold tables and minimum pulse widths (BSIM-CMG searched from neighbouring points, the ANN from the BSIM-CMG entries) with the runs of each point |
 | `compare` | `build/char/` | `build/offgrid/` (direct BSIM-CMG runs at 10 off-grid points per table, each in a grid cell of its own at 20% to 80% of its interval on both axes, drawn with seed 3, one in the last interval of both axes), `build/compare/`, `reports/cells.md`; with `--manifest FILE` the fault check, which stops after the first arc that misses unless `--every-arc` is given |
-| `liberty` | characterisation, comparison | `build/lib/MODEL/CORNER/CELL.lib`, read by OpenSTA and Yosys; for a cell with setup and hold on D, OpenSTA on a one-cell design (`tcl/one_flop.tcl`) must check D with the library's interpolated setup and hold; on every cell OpenSTA's max slew check (`tcl/slew_limit.tcl`) must report each input 1 ps past its `max_transition`, and none at it |
+| `liberty` | characterisation, comparison | `build/lib/MODEL/CORNER/CELL.lib`, read by OpenSTA and Yosys; for a cell with setup and hold on D, OpenSTA on a one-cell design (`tcl/one_flop.tcl`) must check D with the library's interpolated setup and hold; for the clock gate it must check ENA and SE with theirs (`tcl/clock_gate.tcl`); for every written pulse width it must report a pulse 0.5 ps under it and none 0.5 ps over (`tcl/pulse_width.tcl`); on every cell OpenSTA's max slew check (`tcl/slew_limit.tcl`) must report each input 1 ps past its `max_transition`, and none at it |
 | `borrow` | `build/lib/ann/`, BSIM-CMG netlists | `build/path/`: the flop to latch to flop path (`decks/borrow_path.v`) timed by OpenSTA (`tcl/borrow_path.tcl`) with the ANN libraries and simulated by ngspice (`decks/borrow_path.sp`) on BSIM-CMG, its SDF written and read back; fails when a path delay misses 10% |
 | `sample` | the pool cache, device check | the CI sample built again as CI builds it (its cut constraint index) into `build/sample/`; from it `lib/`, the committed Liberty sample, and `lib/manifest.json`; `signoff/devices.toml` with one row per released class and figure |
 | `pending` | build results | checks `signoff/pending` against them and prints it |
@@ -197,6 +198,73 @@ ngspice's time from the latch opening to the data reaching borrow/D. The stage a
 stage delay, the launch slew and the arrival that OpenSTA reports are the sum of the Liberty entries at the
 slews and loads it reports, and that the SDF OpenSTA writes reads back with no warning and the same
 arrivals. No cell on the path is from outside our libraries.
+
+## Clock gate
+
+ICGx3 is the integrated clock gate: an internal latch IQ, transparent while CLK is low, stores ENA | SE,
+and GCLK = CLK & IQ. Its Liberty has a `statetable ("CLK ENA SE", "IQ")` with the internal pin IQ, GCLK's
+`state_function : "CLK & IQ"`, `clock_gating_integrated_cell : latch_posedge_precontrol` and the
+`clock_gate_clock_pin`, `clock_gate_enable_pin`, `clock_gate_test_pin` and `clock_gate_out_pin` attributes.
+Its arcs are CLK to GCLK (`combinational`, `positive_unate`, measured with ENA high and SE low), ENA and SE
+`setup_rising` and `hold_rising` to CLK, and the pin capacitances of CLK, ENA and SE. ENA is constrained
+under `when : "!SE"` with SE low and SE under `when : "!ENA"` with ENA low, the only states in which each
+decides IQ.
+
+A rising ENA or SE enables the gate and a falling one disables it. The criteria:
+
+| Entry | Passes when |
+|---|---|
+| Setup, enabling edge (`rise_constraint`) | GCLK rises, its delay from the CLK rise is no more than 10% above the delay with the pin settled, and it reaches and holds its high rail until CLK falls |
+| Setup, disabling edge (`fall_constraint`) | GCLK moves by less than 10% of VDD over the whole high phase that follows, and IQ is within 10% of VDD of 0 when CLK starts to fall |
+| Hold, pin rising after the CLK rise | GCLK moves by less than 10% of VDD over the whole high phase, and IQ holds 0 when CLK starts to fall |
+| Hold, pin falling after the CLK rise | the GCLK pulse is whole (its delay no more than 10% above the settled one, at its high rail until CLK falls), and IQ holds 1 when CLK starts to fall |
+
+The high phase lasts the CLK ramp, the pin's move after the CLK threshold and its ramp, 200 ps and 12 ps
+per fF of load (221 ps at 5 ps slews). IQ is read at the cell's storage node (net 9 of the kit's
+extraction, `N_M3_d`) and judged at the end of the phase rather than over it, because the CLK edge couples
+into that node by up to 113 mV with the state kept (review A29). The search is the flip-flops'.
+
+Two checks of our own stand beside the comparison. One ENA setup entry (rising, 10 ps slews, BSIM-CMG) is
+checked against a bisection of a deck of its own measured with ngspice's `.meas`
+(`tests/test_clock_gate_spice.py`). The `liberty` stage times a one-cell design in OpenSTA, which reports
+the ICG's setup and hold as a clock gating check at ENA (`report_checks` to `flop/ENA`, with SE held low by
+case analysis as the `when` needs, and ENA held low for SE); the setup and hold it reads at 30 ps on the
+pin and 60 ps on CLK must equal the written tables interpolated there (`tcl/clock_gate.tcl`, results in
+`build/lib/MODEL/CORNER/ICGx3_ASAP7_75t_R.clock_gate.json`).
+
+ICGx3 is in the main job and the release configurations, not in the CI sample (see CI).
+
+## Minimum pulse widths
+
+Every clock pin carries its minimum pulse width as a `timing_type : min_pulse_width` arc on the pin, with
+`rise_constraint` for a high pulse and `fall_constraint` for a low one, over the slew index (`ramp_pulse`
+template). The width is taken between the pulse's two input-threshold crossings, and a pulse too short
+for its ramps to reach the rail is the triangle the two ramp lines make. Each entry is a bracket search on
+the width, at each slew and the smallest load (0.72 fF), for the least width at which the cell still takes
+its new state and its output delay is no more than 10% above its value with a wide pulse (both full ramps
+and 200 ps). The flops and latches are measured with the data pin moving each way before the pulse, and
+each entry is the worse of the two; the clock gate's high pulse with the gate enabled, and its low pulse
+with ENA risen while CLK was high, so that the pulse must let IQ take 1.
+
+| Cell | Pulses | Judged edge |
+|---|---|---|
+| DFFHQNx1, SDFHx2 | high and low | the rise that starts a high pulse or ends a low one |
+| DHLx1 | high | the opening rise; Q must keep the new level after the close |
+| DLLx2 | low | the opening fall |
+| ICGx3 | high and low | the CLK rise, to GCLK's rise |
+
+The widths of every cell on both models are in `reports/cells.md`. At large slews they are far below the
+kit's (DFFHQNx1's high pulse at 320 ps is about 100 ps, where the kit's table gives 321 ps): a pulse whose
+ramps never reach the rail still clocks the cell within the delay criterion.
+
+One entry (DFFHQNx1, high pulse, 10 ps, BSIM-CMG, both states) is checked against a bisection of a deck of
+its own measured with `.meas`, and one of ICGx3 (high pulse, 10 ps) likewise, since `signoff` does not
+simulate that table (`tests/test_pulse_width_spice.py`). The `liberty` stage runs OpenSTA on a one-cell
+design with a propagated clock at 60 ps (off the grid) and 200 ps (in the last interval), once with a
+pulse 0.5 ps under the written width and once 0.5 ps over, for each written table: only the first may
+violate, at the written width (`tcl/pulse_width.tcl`). OpenSTA checks a pulse width only where a clock
+ends, so at ICGx3's CLK, whose clock passes on to GCLK, it checks none in a design; the one-cell check
+disables the CLK to GCLK arc to read the table (review A30).
 
 ## Main job
 
