@@ -36,7 +36,7 @@ def case_of(spec, table, state):
 
 
 def plot_of(spec, case, width, slew, delay, peak=None, final=None, old=None, cut=None):
-    """A bench result drawn by hand: the clock as the schedule drives it, and the output moving `delay`
+    """A synthetic bench result: the clock as the schedule drives it, and the output moving `delay`
     after the judged clock edge's threshold (staying put when delay is None) to `peak` volts, then to
     `final` volts, by default the rails that levels() gives."""
     cm = cell_model(spec)

@@ -21,7 +21,7 @@ scipy, pandas, joblib and matplotlib from PyPI on first use.
 
 The release configurations `signoff/bsimcmg_release.toml` and `signoff/ann_release.toml` judge the whole
 library that `make all` writes under `build/lib/` (DFFHQNx1, SDFHx2, DHLx1, DLLx2 and ICGx3 at tt so far); CI does
-not build that library and does not run them. On the build folder of the whole `make all` at ab6be80 both
+not build that library and does not run them. On the build folder of the whole `make all` at 288b171 both
 ended in SIGNOFF PASS (see Main job).
 
 `.ci/run` installs what the machine lacks and calls `make test`.
@@ -74,15 +74,18 @@ into the model, the writer, the reader, interpolation, the tool checks and the c
 that made it. `signoff/pending` lists every part of the design not built yet and every class or arc that
 misses its bound, with its measured error. `doc/design_review.rst` holds the design review.
 
-The committed `reports/cells.md` was written by the whole `make all` at commit ab6be80 (see Main job),
-with all four cells at tt on the full 7 x 7 constraint index, SDFHx2 included. Every table of the four
-cells meets the bound on the grid and off it, so the ANN libraries hold every arc. On the grid the worst
-ANN delay error is 0.15 ps and the worst transition error 0.60 ps; the constraint entries differ by at
-most one step of the search's 0.25 ps resolution. Off the grid the worst delay error is -0.89 ps
-(DFFHQNx1 cell_rise at 213 ps and 1.22 fF) and the worst constraint error +1.82 ps (SDFHx2 SE hold rise at
-255 and 258 ps, 0.91 of the bound), where the BSIM-CMG table's own interpolation is off by as much, so the
-error is the index's, not the network's (`zulu:plan:index-refinement`). The borrowing path agrees within
-1.7%, and the borrowed time within 0.32 ps.
+The committed `reports/cells.md` was written by the whole `make all` at commit 288b171 (see Main job),
+with all five cells at tt (DFFHQNx1, SDFHx2, DHLx1, DLLx2 and ICGx3) on the full 7 x 7 constraint index
+and with every clock's pulse widths. Every table meets the bound on the grid and off it, so the ANN
+libraries hold every arc. On the grid the worst ANN delay error is 0.15 ps and the worst transition error
+0.60 ps; the constraint and pulse width entries differ by at most two steps of the search's 0.25 ps
+resolution (0.5 ps, in ICGx3's rising ENA and SE tables and DFFHQNx1's low pulse). Off the grid the worst
+delay error is -0.89 ps (DFFHQNx1 cell_rise at 213 ps and 1.22 fF), the worst pulse width error -1.50 ps
+(DFFHQNx1 high pulse at 263 ps) and the worst constraint error +1.82 ps (SDFHx2 SE hold rise at 255 and
+258 ps, 0.91 of the bound), where the BSIM-CMG table's own interpolation is off by as much, so the error
+is the index's, not the network's (`zulu:plan:index-refinement`). ICGx3's worst errors off the grid are
+-0.74 ps in delay and -1.50 ps in its constraints (SE setup rise at 255 and 258 ps). The borrowing path
+agrees within 1.7%, and the borrowed time within 0.32 ps.
 
 ## Device fit
 
@@ -254,8 +257,10 @@ with ENA risen while CLK was high, so that the pulse must let IQ take 1.
 | ICGx3 | high and low | the CLK rise, to GCLK's rise |
 
 The widths of every cell on both models are in `reports/cells.md`. At large slews they are far below the
-kit's (DFFHQNx1's high pulse at 320 ps is about 100 ps, where the kit's table gives 321 ps): a pulse whose
-ramps never reach the rail still clocks the cell within the delay criterion.
+kit's (DFFHQNx1's high pulse at 320 ps is 103.00 ps on BSIM-CMG in the main job at 288b171, where the
+kit's table gives 321 ps): a pulse whose ramps never reach the rail still clocks the cell within the
+delay criterion. `signoff` tries each pulse width at 5 ps, where the cell must work at the width and be
+disturbed 30% short of it; it does not simulate ICGx3's high pulse (review A32).
 
 One entry (DFFHQNx1, high pulse, 10 ps, BSIM-CMG, both states) is checked against a bisection of a deck of
 its own measured with `.meas`, and one of ICGx3 (high pulse, 10 ps) likewise, since `signoff` does not
@@ -268,57 +273,61 @@ disables the CLK to GCLK arc to read the table (review A30).
 
 ## Main job
 
-`make all` was run whole on a clean clone of commit ab6be80 on 2026-12-21, with an empty cache, an empty
-HOME and eight workers, one for each core of the machine: 6942 s (1 hour 55 minutes 42 s), 721 core-minutes
-of user time, and every stage passed. It was then run again in the same clone with nothing changed: 274 s,
-and its Liberty sample, manifest, device configuration and reports came out byte for byte as the first
-run's. The commits after ab6be80 change only tests, documents and the files that run wrote (the Liberty
-sample under `lib/`, `reports/cells.md` and the run line of `reports/devices.md`), and `signoff/pending`.
-On that build folder, after the second run, `signoff run signoff/bsimcmg_release.toml` and
-`signoff run signoff/ann_release.toml` both ended in SIGNOFF PASS, each with its 82 arc items, 16 Liberty
-items and 4 logic items passed.
+`make all` was run whole on a clean clone of commit 288b171 on 2026-12-21, with an empty cache, an empty
+HOME and eight workers, one for each core of the machine: 8908 s (2 hours 28 minutes 28 s), 855 core-minutes
+of user time, and every stage passed. It was then run again in the same clone with nothing changed: 482 s
+(characterise 289 s and compare 41 s, reading the cache), and its Liberty sample, manifest, device
+configuration and reports came out byte for byte as the first run's. For the first 66 minutes of its `characterise` stage (07:54 to 09:00)
+a CI run of commit bfc2477 shared the machine, held to cores 0 and 1, so that stage and the whole are
+longer than the work alone would take. The commits after 288b171 change only tests and documents, the files
+that run wrote (the Liberty sample under `lib/`, the manifest, `reports/cells.md` and the run line of
+`reports/devices.md`), and `signoff/pending`; the sample and manifest at bfc2477, written by the `sample`
+stage of a working build before the run, are byte for byte the ones the run wrote. On that build folder, between
+the two runs, `signoff run signoff/bsimcmg_release.toml` and `signoff run signoff/ann_release.toml` both ended in
+SIGNOFF PASS, each with its 108 arc items, 19 Liberty items and 5 logic items passed, ICGx3 among them.
 
-| Stage | First run | Second run, nothing changed |
-|---|---|---|
-| Virtual environment (pip from PyPI, empty HOME) | 51 s | 0 s |
-| `sweep` (144 decks) | 94 s | 29 s |
-| `select` (176 fits) | 1694 s | 2 s |
-| `train` (18 fits, from the cache of `select`) | 1 s | 1 s |
-| `freeze` | 0 s | 0 s |
-| `veriloga` (18 modules) | 8 s | 7 s |
-| `verify` | 70 s | 39 s |
-| `netlist` | 5 s | 2 s |
-| `characterise` (DFFHQNx1, SDFHx2, DHLx1 and DLLx2 at tt, both models, full 7 x 7 constraint index) | 4374 s | 142 s |
-| `compare` (with the off-grid BSIM-CMG runs of every table) | 609 s | 20 s |
-| `liberty` | 4 s | 4 s |
-| `borrow` | 5 s | 2 s |
-| `sample` | 27 s | 24 s |
-| `pending` | 0 s | 0 s |
-| Whole `make all` | 6942 s | 274 s |
+| Stage | Time |
+|---|---|
+| Virtual environment (pip from PyPI, empty HOME) | 49 s |
+| `sweep` (144 decks) | 83 s |
+| `select` (176 fits) | 1613 s |
+| `train` (18 fits, from the cache of `select`) | 1 s |
+| `freeze` | 0 s |
+| `veriloga` (18 modules) | 8 s |
+| `verify` | 67 s |
+| `netlist` | 6 s |
+| `characterise` (DFFHQNx1, SDFHx2, DHLx1, DLLx2 and ICGx3 at tt, both models, full 7 x 7 constraint index, pulse widths) | 6137 s |
+| `compare` (with the off-grid BSIM-CMG runs of every table) | 886 s |
+| `liberty` (with the clock gate and pulse width checks) | 11 s |
+| `borrow` | 7 s |
+| `sample` | 40 s |
+| `pending` | 0 s |
+| Whole `make all` | 8908 s |
 
-The virtual environment's line is the whole less the stages. In the second run every ngspice deck and fit
-came from the cache; the time left is the charges integrated again by `sweep`, the plots of `verify`, the
-OpenSTA and Yosys checks, and reading the cached results back.
+The virtual environment's line is the whole less the stages. The stage prints no time per cell, so the
+cells' shares come from its progress lines, read every 20 s during the run:
 
-SDFHx2's 7 x 7 setup and hold tables (D, SI and SE, setup and hold, rise and fall: 16 cases on each model)
-took about 30 minutes on BSIM-CMG and about 14.5 minutes on the ANN, on the eight workers, within the
-`characterise` stage. The stage prints no time per procedure, so these come from its progress lines, read
-every 20 s during the run: the BSIM-CMG settled runs had begun by 02:56:34 and its last wave ended by
-03:25:53; the ANN's settled runs began between 03:26:33 and 03:26:53, and the next cell began by 03:41:14.
-That is about 44.5 minutes a corner, 5.9 worker-hours (wall time times the eight workers; the run's user
-time, 12 core-hours for the whole job against 15 worker-hours, shows that the workers were not always
-busy). Its BSIM-CMG points took 8.7 to 10.1 runs on
-average (at most 15), and its ANN points 8.1 to 8.3 (at most 9), with the settled run. No run of any
-constraint entry took its second deck (`reports/cells.md`), so the 1 TOhm shunt that SDFHx2's second deck
-carries was never used; the resistor floor removed the stalls (review A18 and A19).
+| Cell (both models) | Began | Took | CI beside it |
+|---|---|---|---|
+| DFFHQNx1 | 07:50:37 | about 11 minutes | from 07:54 |
+| SDFHx2 | by 08:01:57 | about 54 minutes (BSIM-CMG 36.5, ANN 17.5) | yes |
+| DHLx1 | by 08:56:07 | about 7.5 minutes | to 09:00 |
+| DLLx2 | by 09:03:29 | about 8 minutes | no |
+| ICGx3 | by 09:11:30 | about 21.5 minutes (BSIM-CMG 15.5, ANN 6) | no |
 
-The budget, restated from these lines for the three-corner main job: the device stages, once, about 31
-minutes on eight workers (4 worker-hours, most of it the 176 fits of `select`); the cell stages at one corner
-83 minutes (`characterise` and `compare`, about 11 worker-hours, of which SDFHx2's constraints are 5.9 and
-DFFHQNx1, DHLx1 and DLLx2 with every other arc of SDFHx2 about 3.8, the rest the off-grid searches). At
-three corners that is about 4.7 hours on eight workers if ss and ff cost what tt does, before ICGx3,
-DFFASRHQNx1 (about 1.2 core-hours each a corner by the architecture's estimate) and the pulse widths; no ss
-cell has been measured, and an ss transient may take longer.
+In the run at ab6be80, with nothing beside it, SDFHx2's setup and hold alone took about 44.5 minutes, and
+the whole stage 4374 s. The pulse widths are small beside the constraints: on BSIM-CMG a cell's seven
+widths of each sense took about one to two minutes on the eight workers (ICGx3's from 09:25:13 to
+between 09:26:33 and 09:26:53), and the ANN's, which start from them, less. ICGx3's
+7 x 7 ENA and SE setup and hold took about 13 minutes on BSIM-CMG (their settled runs began by 09:12:10,
+their last wave ended by 09:25:13) and about 6.5 on the ANN.
+
+The budget, restated for the three-corner main job from these lines: the device stages, once, about 30
+minutes on eight workers; the cell stages at one corner, without a run beside them, about 105 minutes of
+`characterise` (the 73 minutes at ab6be80, ICGx3's 21.5 minutes and about 10 for the pulse widths of the
+other four cells) and 15 of `compare`. At three corners that is about 6.5 hours on eight workers if ss
+and ff cost what tt does, before DFFASRHQNx1; no ss cell has been measured, and an ss transient may take
+longer.
 
 ## CI
 
@@ -342,6 +351,21 @@ main job runs it on every table.
 
 DHLx1 joined the CI sample when the whole CI run, with DHLx1 and the borrowing path, took 22 minutes
 (1315 s at 98af988).
+
+The CI sample also builds the minimum pulse widths of DFFHQNx1 (high and low) and DHLx1 (high) on the
+cut index (5, 40 and 320 ps), with the OpenSTA pulse check in the `liberty` stage, and they are in the
+manifest that the faults are judged on.
+
+ICGx3 is in the main job only. A cell joins the CI sample when CI stays under 30 minutes idle on two
+cores, and on this machine CI was already past that before the clock gate: 2887 s idle at e9af35d (the
+last CI run of the previous stop), and 3860 s at bfc2477, the first commit with the clock gate and the
+pulse widths, on cores 0 and 1 while the whole main job ran on all eight cores beside it. In the whole
+main job at 288b171, with nothing else running, ICGx3 took about 16 minutes on BSIM-CMG and 7.5 on the
+ANN on eight workers (from the stage's progress lines, read every 20 s), of which its 7 x 7 ENA and SE
+constraints were about 13 and 6.5 minutes. Scaled to the 3 x 3 CI index, with the delay table and the
+capacitances whole, that is about 6 minutes on eight workers, or about 45 worker-minutes: 20 to 25
+minutes more on two cores. The gated-clock path of the next step needs the cell in CI, and the room for
+it has to come from the budget lines below.
 
 The figures below come from one run: `.ci/run` on a clean clone of commit b987460, held to two cores with
 `taskset -c 0,1`, with an empty HOME and an empty cache, on 2026-12-20, while the other six cores of the
