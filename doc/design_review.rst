@@ -4,8 +4,9 @@ Design review
 The design review is kept as a table of failing cases. Each row gives the case, its severity, the fix in
 the design (or the reason there is none), and the test, run or pending row that covers it. Rows DR1 to
 DR9 come from the first review of the architecture, DR10 to DR14 from its second round (the change
-of the device fit) and DR15 to DR19 from its third round (the fit objective, the clock gate, mapping
-and the netlist changes), R1 to R3 from the review of the plan, and A1 onwards from changes made while the
+of the device fit), DR15 to DR19 from its third round (the fit objective, the clock gate, mapping
+and the netlist changes) and DR20 to DR29 from its fourth (search starts, shared rounds, corners, the CI
+yardstick and the next release), R1 to R3 from the review of the plan, and A1 onwards from changes made while the
 samples were built. A row whose part is not built yet names
 its row in ``signoff/pending``.
 
@@ -31,11 +32,13 @@ its row in ``signoff/pending``.
    * - DR2
      - A setup bracket of 3 x slew misses constraints of 40 to 60 ps at 5 ps slews (ICGx3 ENA setup).
      - high
-     - The search starts from an estimate (the neighbouring point, or the BSIM-CMG entry for the ANN)
-       with a half-width of 4 ps, doubles up to eight times (to 1024 ps) and fails after that, as DR12
-       sets; a point whose bracket never holds the crossing is never clamped. ICGx3 is not built yet.
-     - ``tests/test_setup_hold.py`` (a crossing inside the first bracket, below and above it, just inside
-       and just past the eighth doubling); pending: ``zulu:cell:ICGx3_ASAP7_75t_R``.
+     - The search starts from an estimate with the half-width of its source (DR22: 0.5 ps from the
+       BSIM-CMG or committed entry, 2 ps from interpolated entries, 4 ps from a neighbour or the
+       first-point estimate), doubles until the half-width passes 1 ns and fails after that; a point
+       whose bracket never holds the crossing is never clamped. ICGx3's ENA setup at 5 ps slews is in
+       the main job's tables.
+     - ``tests/test_setup_hold.py`` (a crossing inside the first bracket, below and above it);
+       ``tests/test_starts.py`` (just inside and just past the reach of each half-width).
    * - DR3
      - CI as first planned needs about 110 minutes on 2 cores.
      - high
@@ -200,6 +203,100 @@ its row in ``signoff/pending``.
        about 4.7 hours at three corners before ICGx3, DFFASRHQNx1 and the pulse widths. No cell at ss has
        been measured yet, so the ss line is an assumption.
      - The Main job section of ``README.md``; pending: ``zulu:corner:ss``.
+   * - DR20
+     - ``signoff`` judges every cell of a configuration at every corner, so adding ss and ff to the CI
+       configurations, which list DHLx1, makes the check look for DHLx1 at ss and fail on every landing;
+       the ss and ff merged libraries have no ICGx3, so gcd's enabled flops keep their multiplexers.
+     - high
+     - Held for the plan: the corner sample gets its own pair of configurations (DFFHQNx1 at ss and ff),
+       with a test that every configuration's cells and corners are exactly what the build writes, and
+       gcd's clock gating is a part left out and named where the library has no ICGx3. Not built yet,
+       because no cell is characterised at ss or ff.
+     - Issue 29 (the ss corner, part one) builds it; pending: ``zulu:corner:ss``, ``zulu:corner:ff``.
+   * - DR21
+     - CI at 56c7370 took 1826 s on one host and 2904 s on another; with ICGx3, the gated path and
+       DFFHQNx1 at ss and ff it would come to about an hour on the slower host.
+     - high
+     - Commit 56c7370 is the yardstick: each change to the CI sample is measured side by side with it,
+       idle, on the same host and two pinned cores, and may take at most 0.9 of its time. Cuts come
+       first; items join one at a time.
+     - The CI section of ``README.md`` (the side-by-side runs); issue 27 (the tt device sample, parallel
+       tests and the deck settings) makes the cuts.
+   * - DR22
+     - From a 0.5 ps half-width, eight doublings reach only 128 ps, so a committed sample with no file
+       for a corner, an entry at another slew or a definition change of more than 128 ps makes a
+       BSIM-CMG search fail; a float stopping test can move an entry by 0.125 ps on a repeat search.
+     - high
+     - Doublings run until the half-width passes 1 ns (8 from 4 ps, 9 from 2 ps, 11 from 0.5 ps); the
+       committed entries are looked up by slew value; a missing source falls to the next row of the
+       start table and the stage prints the points started from each source; offsets, half-widths and
+       the stopping test are whole femtoseconds. The float test had stopped some searches at a 0.25 ps
+       bracket: started from the committed sample, 19 of DFFHQNx1's 42 BSIM-CMG constraint and pulse
+       width entries on the CI index came out one 0.125 ps step lower.
+     - ``tests/test_starts.py`` (the reach just inside and just past for each half-width, a search with
+       no sample, with a sample on another index and with entries 300 ps off); the start-source lines
+       of the main job's ``characterise``.
+   * - DR23
+     - A corner budget of about an hour disagrees with the measured lines: about two hours of cell
+       stages at tt, longer at ss, 1.6 times longer on the slower host.
+     - medium
+     - Held for the plan: the corner budget is restated from the first ss run of DFFHQNx1, per host,
+       and a corner whose projection passes four hours is split over two runs with the cache carrying
+       the work.
+     - Issue 29 (the first ss run) and issue 30; pending: ``zulu:corner:ss``.
+   * - DR24
+     - A second network of the two-step structure cached without the first network's weights in its key
+       is exported with a stale second network after the first is reselected; a second network that
+       learns a remainder of the prior is a residual method, not the S21 paper's structure.
+     - medium
+     - Held for the plan: the first network's weight-file bytes are part of the second fit's key, with a
+       test that a changed first network refits, and the second network takes the bias and the first
+       network's outputs and gives the whole value. Not built yet.
+     - The next release's two-step structure, not filed as an issue yet; issues 32 and 33 build the
+       first structure (16-8-1).
+   * - DR25
+     - A gate that holds CI's fresh fits to the committed networks within 1% of the device bounds cannot
+       hold across hosts: a last-bit change of the inputs moved stage B's worst current error from 0.47%
+       to 0.88% (nmos R tt).
+     - high
+     - No such gate. ``freeze`` records each weight file's SHA-256 beside its settings, and CI fails
+       when a digest disagrees; the weight fault is judged by that check. Not built yet.
+     - Issue 28 (faults that only the device checks can see); pending: ``zulu:fault:vbs_weight_sign``.
+   * - DR26
+     - The operating-point playback of the body charge reads values the module computes, so deleting
+       ``I(b) <+ ddt(qb)`` changes nothing it reads.
+     - high
+     - An AC playback at 1 MHz, one terminal driven at a time, compares each capacitance column with the
+       network's derivatives, and a unit test checks a ``ddt`` contribution on each terminal. Not built
+       yet.
+     - Issue 28; pending: ``zulu:fault:pmos_body_not_negated``, ``zulu:fault:blend_window_subtracted``.
+   * - DR27
+     - With the CI index searched in one wave and no committed entry, every point takes the first-point
+       estimate, 980 ps at a 320 ps slew, whose 1 ns reach stops short of entries near -50 ps, and one
+       failed BSIM-CMG point stops every cell of a shared round.
+     - high
+     - The CI index goes in anti-diagonal waves from neighbour starts where no committed entry starts
+       it, and only its (5, 5) point takes the first-point estimate; it goes in one wave only when every
+       point has a committed entry. A failed cell stops only its own tasks.
+     - ``tests/test_starts.py`` (entries near -50 ps at a 320 ps slew found from neighbours, and the same
+       point failing from the first-point estimate); ``tests/test_rounds.py`` (one cell failing while
+       another finishes).
+   * - DR28
+     - If every cell ran on BSIM-CMG before any ANN run, one failing cell would leave the corner's whole
+       ANN half unmade; a run read mostly from the cache reports a low utilisation with nothing wrong.
+     - medium
+     - A cell's ANN searches of a procedure join the rounds as soon as its BSIM-CMG entries of that
+       procedure are found, and the ANN delay tables and capacitances join at once; a failing cell is
+       named, its tasks are stopped and its files removed, and the stage fails at its end; utilisation
+       counts fresh runs only.
+     - ``tests/test_rounds.py`` (the order of the ANN tasks, one cell failing, the utilisation against a
+       hand calculation); the utilisation lines of the main job's ``characterise`` and ``compare``.
+   * - DR29
+     - The issues as drafted were far over a working session with their runs.
+     - medium
+     - The cost work, the ss corner and the 16-8-1 family are each split in two, and the fault repairs
+       measure CI side by side like every other change.
+     - The issues as filed (26 and 27, 29 and 30, 32 and 33, 28).
    * - R1
      - Where the correct output is no edge (ICGx3 ENA or SE falling setup, DFFASRHQNx1 removal), a 10%
        pushout rule finds the point where a nearly normal edge still escapes, so a runt GCLK pulse or a

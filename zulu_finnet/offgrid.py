@@ -3,6 +3,7 @@ import json
 
 import numpy as np
 
+from . import pool
 from .arcs import PROCEDURES
 from .compare import allowed
 from .liberty.interpolation import interpolate
@@ -90,24 +91,37 @@ def judge(ann, reference, index_1, index_2, at, direct):
     return out
 
 
-def run_cell(cm, spec, ann, reference, full_index):
-    """Off-grid results of every arc of a cell whose tables lie on the library's full index; an arc on a
-    cut index (the CI sample's constraint tables) is recorded as not run, with that reason."""
-    out = {}
+def cell_task(cm, spec, ann, reference, full_index):
+    """A task: off-grid results of every arc of a cell whose tables lie on the library's full index, the
+    arcs' runs advanced together; an arc on a cut index (the CI sample's constraint tables) is recorded as
+    not run, with that reason."""
+    out, tasks, drawn = {}, {}, {}
     for name, arc in reference["arcs"].items():
         index = (tuple(arc["index_1"]), tuple(arc["index_2"]))
         if index != full_index[arc["procedure"]]:
             out[name] = {"not_run": "the arc is on the CI sample's cut index; the main job judges the full table "
                                     "off the grid"}
             continue
-        at = points(arc["index_1"], arc["index_2"])
-        direct, failures = PROCEDURES[arc["procedure"]].direct(cm, spec, arc, at)
+        drawn[name] = points(arc["index_1"], arc["index_2"])
+        tasks[name] = PROCEDURES[arc["procedure"]].direct_task(cm, spec, arc, drawn[name])
+    found = yield from pool.gather(tasks)
+    for name, arc in reference["arcs"].items():
+        if name not in drawn:
+            out[name] = out.pop(name)
+            continue
+        direct, failures = found[name]
+        at = drawn[name]
         out[name] = {table: judge(ann["arcs"][name]["tables"][table], arc["tables"][table], arc["index_1"],
                                   arc["index_2"], at, direct[table])
                      for table in arc["tables"]}
         if failures:
             out[name]["failures"] = failures
     return out
+
+
+def run_cell(cm, spec, ann, reference, full_index):
+    """cell_task run alone."""
+    return pool.drive(cell_task(cm, spec, ann, reference, full_index))
 
 
 def path(corner, cell, folder=BUILD):

@@ -235,14 +235,15 @@ def _kept_failure(cached, key, job):
         return error
 
 
-def run_all(jobs, progress=None, group=1, keep_failures=False):
-    """Run every job through the cache in a pool; results keep the order of jobs.
+def run_all(jobs, progress=None, group=1, keep_failures=False, keys=None):
+    """Run every job through the cache in a pool; results keep the order of jobs. `keys` are the jobs'
+    job_key values where the caller has them already.
 
     A failed job raises, or with keep_failures its SimulationError takes its place in the results.
     Nothing is cached for a failed job either way.
     """
     cached = _cached()
-    keys = [job_key(job) for job in jobs]
+    keys = keys or [job_key(job) for job in jobs]
     stored = [cached.check_call_in_cache(key, job) for key, job in zip(keys, jobs)]
     call = delayed(partial(_kept_failure, cached)) if keep_failures else delayed(cached)
     results = []
@@ -255,6 +256,165 @@ def run_all(jobs, progress=None, group=1, keep_failures=False):
             if progress and (done % group == 0 or done == len(jobs)):
                 print(f"{progress} {done}/{len(jobs)}", flush=True)
     return results
+
+
+# TASKS AND SHARED ROUNDS
+@dataclass
+class Batch:
+    """The runs a task asks for at once; it is sent back their results in order."""
+    jobs: list
+    progress: str = None
+    group: int = 1
+    keep_failures: bool = False
+
+
+def runs(jobs, progress=None, group=1, keep_failures=False):
+    """Inside a task (a generator): yields the jobs and returns their results. Without keep_failures the
+    first failed run is raised here; with it, its SimulationError takes its place."""
+    results = yield Batch(list(jobs), progress, group, keep_failures)
+    if len(results) != len(jobs):
+        raise ValueError(f"{len(results)} results for {len(jobs)} runs")
+    if not keep_failures:
+        for result in results:
+            if isinstance(result, Exception):
+                raise result
+    return results
+
+
+def drive(task):
+    """Runs one task alone: each batch it yields goes to the pool as it comes, and its value is returned."""
+    try:
+        batch = next(task)
+        while True:
+            results = run_all(batch.jobs, progress=batch.progress, group=batch.group,
+                              keep_failures=batch.keep_failures) if batch.jobs else []
+            if batch.progress:
+                print(f"{batch.progress}: {describe(results)}", flush=True)
+            batch = task.send(results)
+    except StopIteration as stop:
+        return stop.value
+
+
+def gather(tasks):
+    """A task that advances several tasks together, each round yielding all their runs as one batch.
+    Returns {name: value}; a task that raises ends the gathering with its exception."""
+    waiting, values = {}, {}
+
+    def advance(name, task, results):
+        try:
+            batch = next(task) if results is None else task.send(results)
+            while not batch.jobs:
+                batch = task.send([])
+        except StopIteration as stop:
+            values[name] = stop.value
+            return
+        waiting[name] = (task, batch)
+
+    for name, task in tasks.items():
+        advance(name, task, None)
+    while waiting:
+        names = list(waiting)
+        results = yield Batch([one for name in names for one in waiting[name][1].jobs], keep_failures=True)
+        offset = 0
+        for name in names:
+            task, batch = waiting.pop(name)
+            advance(name, task, results[offset:offset + len(batch.jobs)])
+            offset += len(batch.jobs)
+    return values
+
+
+class Rounds:
+    """Many tasks advanced together: each round hands the pool every run that any task is waiting for, so
+    that a task that needs few runs never holds the workers idle. Tasks join with add(), also from the
+    `then` callback of a task that ends; a task that raises is recorded as failed with its exception."""
+
+    def __init__(self, label):
+        self.label = label
+        self.waiting = {}
+        self.values, self.errors = {}, {}
+        self.callbacks = {}
+        self.rounds = 0
+        self.fresh_seconds = 0.0
+        self.fresh_runs = self.cached_runs = 0
+        self.wall = 0.0
+
+    def add(self, name, task, then=None):
+        if name in self.waiting or name in self.values or name in self.errors:
+            raise ValueError(f"{self.label}: task {name} added twice")
+        self.callbacks[name] = then
+        self._advance(name, task, None)
+
+    def cancel(self, name, reason):
+        """Stops a waiting task; it counts as failed with `reason`."""
+        task, _ = self.waiting.pop(name)
+        task.close()
+        self.errors[name] = reason
+
+    def _advance(self, name, task, results):
+        try:
+            batch = next(task) if results is None else task.send(results)
+            while not batch.jobs:
+                batch = task.send([])
+        except StopIteration as stop:
+            self.values[name] = stop.value
+            self._ended(name)
+            return
+        except Exception as error:  # noqa: BLE001 -- a failed task is named, and the others go on
+            self.errors[name] = error
+            self._ended(name)
+            return
+        self.waiting[name] = (task, batch)
+
+    def _ended(self, name):
+        then = self.callbacks.pop(name, None)
+        if then is not None:
+            then(name)
+
+    def run(self):
+        """Rounds until no task waits; returns (values, errors) by task name."""
+        began = time.perf_counter()
+        while self.waiting:
+            self.rounds += 1
+            names = list(self.waiting)
+            unique, order = {}, []
+            for name in names:
+                keys = []
+                for one in self.waiting[name][1].jobs:
+                    key = job_key(one)
+                    unique.setdefault(key, one)
+                    keys.append(key)
+                order.append(keys)
+            started = time.perf_counter()
+            results = run_all(list(unique.values()), keep_failures=True, keys=list(unique))
+            by_key = dict(zip(unique, results))
+            done = [result for result in results if isinstance(result, Result)]
+            fresh = [result.seconds for result in done if not result.cached]
+            self.fresh_seconds += sum(fresh)
+            self.fresh_runs += len(fresh)
+            self.cached_runs += len(done) - len(fresh)
+            print(f"{self.label} round {self.rounds}: {len(names)} tasks, {describe(results)}, "
+                  f"{time.perf_counter() - started:.0f} s", flush=True)
+            for name, keys in zip(names, order):
+                # A task that ended earlier in this loop may have cancelled this one.
+                if name not in self.waiting:
+                    continue
+                task, batch = self.waiting.pop(name)
+                answer = [by_key[key] for key in keys]
+                if batch.progress:
+                    print(f"{batch.progress}: {describe(answer)}", flush=True)
+                self._advance(name, task, answer)
+        self.wall += time.perf_counter() - began
+        return self.values, self.errors
+
+    def utilisation(self, count=None):
+        """The fresh runs' ngspice seconds over the wall time of the rounds times the workers."""
+        count = count or workers()
+        return self.fresh_seconds / (self.wall * count) if self.wall > 0 else float("nan")
+
+    def summary(self):
+        return (f"{self.label}: {self.rounds} rounds, {self.fresh_runs} runs now and {self.cached_runs} from the "
+                f"cache, {self.fresh_seconds:.0f} s in ngspice over {self.wall:.0f} s on {workers()} workers, "
+                f"utilisation {100 * self.utilisation():.0f}%")
 
 
 def describe(results):

@@ -1,6 +1,7 @@
 import json
 
 from . import plan
+from .arcs.search import SOURCES
 from .device import train
 from .paths import BUILD, ROOT
 
@@ -281,6 +282,21 @@ def _raised_resistors():
             f"mOhm to {1e3 * RESISTOR_FLOOR:g} mOhm. The resistors raised in each cell: {', '.join(counts)}.", ""]
 
 
+def _source_lines(by_source):
+    """Runs per searched point by cell, model and the source its search started from."""
+    order = {source: k for k, source in enumerate(SOURCES)}
+    lines = ["", "## Search runs per point by start source", "",
+             "The setup, hold and pulse width points of each cell and model, by where their search started (the "
+             "start table of the architecture, section Characterisation): the BSIM-CMG entry for the ANN, the "
+             "committed sample, the CI entries interpolated, a neighbouring point, or the first-point estimate.",
+             "", "| Cell | Corner | Model | Source | Points | Mean runs | Most runs |", "|---|---|---|---|---|---|---|"]
+    for (short, corner, model, source), counts in sorted(
+            by_source.items(), key=lambda item: (item[0][:3], order.get(item[0][3], len(order)))):
+        lines.append(f"| {short} | {corner} | {model} | {source} | {len(counts)} | {sum(counts) / len(counts):.1f} | "
+                     f"{max(counts)} |")
+    return lines
+
+
 def _second_deck_lines(rows, recorded):
     """The constraint entries of which some run took its job's second deck (a smaller step, or SDFHx2's
     shunted deck), from the characterisations that record them."""
@@ -395,6 +411,7 @@ def cells():
     absent = []
     scopes = []
     second, recorded = [], set()
+    by_source = {}
     for corner in plan.CELL_CORNERS:
         for cell in plan.CELLS:
             try:
@@ -452,12 +469,19 @@ def cells():
                         if counts:
                             runs.append(f"| {short} | {corner} | {model} | {arc} | {table} | {len(counts)} | "
                                         f"{sum(counts) / len(counts):.1f} | {max(counts)} |")
+                        for state, grid in states.items():
+                            started = values.get("sources", {}).get(table, {}).get(state)
+                            for i, row in enumerate(grid):
+                                for j, count in enumerate(row):
+                                    if count:
+                                        source = started[i][j] if started else "not recorded"
+                                        by_source.setdefault((short, corner, model, source), []).append(count)
     if absent:
         lines += ["", f"Not compared in this build folder: {', '.join(absent)}."]
     if scopes:
         lines += ["", f"Characterised on the CI sample's cut constraint index (5, 40 and 320 ps on both axes), where "
                       f"the off-grid check is not run: {', '.join(scopes)}."]
-    lines += _borrow_lines() + details + runs + _second_deck_lines(second, recorded)
+    lines += _borrow_lines() + details + runs + _source_lines(by_source) + _second_deck_lines(second, recorded)
     excursions = []
     capacitances = []
     for corner in plan.CELL_CORNERS:

@@ -15,6 +15,7 @@ from . import compare as compare_module
 from . import liberty as liberty_module
 from . import netlist, offgrid as offgrid_module, pending as pending_module, plan, pool, report
 from .arcs import PROCEDURES
+from .arcs.grid import Committed
 from .cells import CELLS
 from .device import gummel, sweep as sweep_module, train as train_module
 from .device import verify as verify_module, veriloga as veriloga_module
@@ -427,11 +428,20 @@ def _cells(scope, args=None):
 
 
 def characterise(args=None, folder=BUILD):
+    """Every cell of the scope at each corner on the chosen models, in shared rounds; the searches of the
+    BSIM-CMG model start from the committed sample where it holds the entry. A cell that fails is named and
+    the stage fails at its end."""
     kit = Kit()
     scope = _scope(args)
-    for corner, cell in _cells(scope, args):
-        for model in _models(args):
-            characterise_module.characterise(cell, corner, model, kit, scope, folder)
+    chosen = _cells(scope, args)
+    failed = {}
+    for corner in dict.fromkeys(corner for corner, _ in chosen):
+        cells = [cell for one, cell in chosen if one == corner]
+        _, missed = characterise_module.characterise_corner(cells, corner, _models(args), kit, scope, folder,
+                                                            Committed(SAMPLE))
+        failed.update({f"{cell} at {corner}": reason for cell, reason in missed.items()})
+    if failed:
+        raise StageFailure("; ".join(f"{cell}: {reason}" for cell, reason in failed.items()))
 
 
 def compare(args=None, folder=BUILD):
@@ -441,19 +451,31 @@ def compare(args=None, folder=BUILD):
         return judge_manifest(args.manifest, getattr(args, "every_arc", False))
     kit = Kit()
     scope = _scope(args)
-    for corner, cell in _cells(scope, args):
+    chosen = _cells(scope, args)
+    for corner in dict.fromkeys(corner for corner, _ in chosen):
         header = kit.header(corner)
         delay_index = tuple(map(tuple, header.delay_index))
         constraint_index = tuple(map(tuple, header.constraint_index))
         full_index = {"clock_to_output": delay_index, "d_to_q": delay_index, "gated_clock": delay_index,
                       "setup_hold": constraint_index, "clock_gate_enable": constraint_index,
                       "min_pulse_width": (constraint_index[0], ())}
-        ann = characterise_module.load("ann", corner, cell, folder)
-        reference = characterise_module.load("bsimcmg", corner, cell, folder)
-        cm = bench.cell_model(kit, cell, corner, "bsimcmg")
-        found = offgrid_module.run_cell(cm, CELLS[cell], ann, reference, full_index)
-        offgrid_module.write(found, corner, cell, folder)
-        compare_module.run(corner, cell, folder, offgrid_module.tables_of(found))
+        # The off-grid runs of every cell of the corner share their rounds.
+        rounds = pool.Rounds(f"compare {corner}")
+        cells = [cell for one, cell in chosen if one == corner]
+        loaded = {}
+        for cell in cells:
+            ann = characterise_module.load("ann", corner, cell, folder)
+            reference = characterise_module.load("bsimcmg", corner, cell, folder)
+            loaded[cell] = ann, reference
+            cm = bench.cell_model(kit, cell, corner, "bsimcmg")
+            rounds.add(cell, offgrid_module.cell_task(cm, CELLS[cell], ann, reference, full_index))
+        found, errors = rounds.run()
+        print(rounds.summary(), flush=True)
+        if errors:
+            raise StageFailure("off-grid runs failed: " + "; ".join(f"{cell}: {error}" for cell, error in errors.items()))
+        for cell in cells:
+            offgrid_module.write(found[cell], corner, cell, folder)
+            compare_module.run(corner, cell, folder, offgrid_module.tables_of(found[cell]))
     entries = [entry for corner, cell in plan.SAMPLE
                for entry in compare_module.manifest_entries(compare_module.load(corner, cell, folder))]
     target = folder / "compare" / "manifest.json"

@@ -1,16 +1,19 @@
+import sys
+
 import numpy as np
 
 from .. import bench, measure, pool
 from ..bench import PS
 from ..liberty.model import CONSTRAINT_TABLES
-from ..plan import CI_CONSTRAINT_POSITIONS
-from .naming import arc_name
-from .search import bracket_search, run_searches
-from .setup_hold import (DISTURBANCE, PREP_PHASE, PREP_SLEW, SETTLE, SETTLE_PER_LOAD, arcs_from, case_arc,
-                         case_table, cases, evaluate, first_estimate, load_of, neighbour_estimate, passes, ramps,
-                         scoped_phases, settled_offset, starts, state_label, threshold_time, waves)
+from . import setup_hold
+# The procedure's cases are setup_hold's, which its search reads from this module.
+from .setup_hold import (DISTURBANCE, PREP_PHASE, PREP_SLEW, SETTLE, SETTLE_PER_LOAD, cases, evaluate, passes,  # noqa: F401
+                         ramps, settled_offset, state_label, threshold_time)
 
 KIND = "clock_gate_enable"
+# The ANN run starts from the BSIM-CMG entries of this procedure.
+SEARCH = True
+LABEL = "clock gate enable"
 TABLES = CONSTRAINT_TABLES
 EDGES = {"rise": ("rise_constraint",), "fall": ("fall_constraint",)}
 STATE = "IQ"
@@ -186,7 +189,7 @@ def judge(cm, spec, case, result, offset, data_slew, clock_slew, load, reference
 
 # SEARCH
 def references(cm, spec, case_list, rows, columns, points, load, label, second):
-    """The settled CLK to GCLK delay of every case with a GCLK pulse, by (case, point): its own bench with
+    """A task: the settled CLK to GCLK delay of every case with a GCLK pulse, by (case, point): its own bench with
     the pin moved long before (setup) or long after (hold) the judged CLK rise. Returns (references,
     failures); a case without a pulse has None, and a failed point has no entry."""
     reference, failures, keyed = {}, [], {}
@@ -199,9 +202,8 @@ def references(cm, spec, case_list, rows, columns, points, load, label, second):
             keyed[case, point] = settled_offset(cm, data_slew, clock_slew, load)
     jobs = [job(cm, spec, case, offset, rows[point[0]] * PS, columns[point[1]] * PS, load)
             for (case, point), offset in keyed.items()]
-    results = pool.run_all(jobs, progress=f"{label} settled delays", group=max(1, len(jobs) // 4),
-                           keep_failures=True)
-    print(f"{label} settled delays: {pool.describe(results)}", flush=True)
+    results = yield from pool.runs(jobs, progress=f"{label} settled delays", group=max(1, len(jobs) // 4),
+                                   keep_failures=True)
     for ((case, point), offset), result in zip(keyed.items(), results):
         data_slew, clock_slew = rows[point[0]] * PS, columns[point[1]] * PS
         try:
@@ -218,157 +220,47 @@ def references(cm, spec, case_list, rows, columns, points, load, label, second):
     return reference, failures
 
 
-def search_cases(cm, spec, case_list, slews, load, phases, start=None, label="", second=None):
-    """Every case at every grid point of `phases` (lists of (i, j): constrained slew slews[0][i] or
-    slews[i], CLK slew slews[1][j] or slews[j], in ps), phase by phase and wave by wave, each point
-    warm-started from a neighbour of its own phase or an earlier one, or from `start[case][i, j]` when
-    given. Returns per case {(i, j): seconds}, runs and failures; with `second` a dict, it also counts
-    there, per case and point, the runs that took the job's second deck."""
-    rows, columns = (slews, slews) if not isinstance(slews[0], (list, tuple)) else slews
-    values = {case: {} for case in case_list}
-    runs = {case: {} for case in case_list}
-    points = [point for phase in phases for point in phase]
-    if second is None:
-        second = {}
-    for case in case_list:
-        second.setdefault(case, {})
+def search_task(cm, spec, case_list, slews, load, phases, start=None, label="", second=None, sources=None,
+                stop_on_failure=False):
+    """A task: the setup and hold procedure's search (setup_hold.search_task) with this procedure's
+    references, benches and criteria."""
+    return (yield from setup_hold.search_task(cm, spec, case_list, slews, load, phases, start, label, second, sources,
+                                              stop_on_failure, sys.modules[__name__]))
 
-    reference, failures = references(cm, spec, case_list, rows, columns, points, load, label, second)
 
-    def evaluate_batch(batch):
-        batch_jobs = [job(cm, spec, case, offset, rows[point[0]] * PS, columns[point[1]] * PS, load)
-                      for (case, point), offset in batch]
-        outcomes = []
-        for ((case, point), offset), result in zip(batch, pool.run_all(batch_jobs, keep_failures=True)):
-            try:
-                if isinstance(result, Exception):
-                    raise result
-                if result.retried:
-                    second[case][point] = second[case].get(point, 0) + 1
-                outcomes.append(judge(cm, spec, case, result, offset, rows[point[0]] * PS,
-                                      columns[point[1]] * PS, load, reference[case, point]))
-            except (pool.SimulationError, measure.MeasureError) as error:
-                outcomes.append(error)
-        return outcomes
-
-    done = 0
-    for phase in phases:
-        # Searches with their own estimates need no neighbour, so a phase is then one wave.
-        for wave in (waves(phase) if start is None else [phase]):
-            searches = {}
-            for case in case_list:
-                for i, j in wave:
-                    if (case, (i, j)) not in reference:
-                        continue
-                    if start is not None:
-                        estimate = start[case][i, j]
-                    else:
-                        estimate = neighbour_estimate(values[case], i, j, rows, columns)
-                        if estimate is None:
-                            estimate = first_estimate(rows[i] * PS, columns[j] * PS)
-                    if not np.isfinite(estimate):
-                        failures.append({"case": case, "point": (i, j), "reason": "no estimate to start from"})
-                        continue
-                    searches[case, (i, j)] = bracket_search(estimate)
-            found, failed = run_searches(searches, evaluate_batch)
-            for (case, point), (offset, count) in found.items():
-                values[case][point] = offset
-                runs[case][point] = count + int(needs_reference(spec, case))
-            for (case, point), reason in failed.items():
-                failures.append({"case": case, "point": point, "reason": reason})
-            done += len(wave)
-            print(f"{label} {done}/{len(points)} points", flush=True)
-    return values, runs, failures
+def search_cases(*args, **kwargs):
+    """search_task run alone."""
+    return pool.drive(search_task(*args, **kwargs))
 
 
 # ARCS
-def arcs_of(spec, case_list, slews, positions, values, runs, failures, keep_failures, second=None):
+def arcs_of(spec, case_list, slews, positions, values, runs, failures, keep_failures, second=None, sources=None):
     """The constraint arcs in the layout of the setup and hold procedure, marked as this procedure's."""
-    arcs = arcs_from(spec, case_list, slews, positions, values, runs, failures, keep_failures, second)
-    for arc in arcs.values():
-        arc["procedure"] = KIND
-    return arcs
+    return setup_hold.arcs_from(spec, case_list, slews, positions, values, runs, failures, keep_failures, second,
+                                sources, KIND)
 
 
-def worst(tables):
-    """The entrywise largest of equal-length lists; NaN where any of them is NaN."""
-    out = None
-    for entries in tables:
-        out = list(entries) if out is None else [float(x) for x in np.maximum(out, entries)]
-    return out
+def characterise_task(cm, spec, header, scope="full", reference=None, committed=None):
+    """The setup and hold arcs of ENA and SE to the CLK rise, started and searched as setup_hold's are."""
+    return (yield from setup_hold.characterise_task(cm, spec, header, scope, reference, committed,
+                                                    sys.modules[__name__]))
 
 
-def characterise(cm, spec, header, scope="full", reference=None):
-    """The setup and hold arcs of ENA and SE to the CLK rise. On BSIM-CMG each point is warm-started from a
-    neighbour and a failed point stops the run; with the BSIM-CMG arcs as `reference` (the ANN run) each
-    point starts from the BSIM-CMG entry on the same index and a failed point is kept as NaN."""
-    case_list = cases(spec)
-    label = f"characterise {cm.model} {cm.corner} {cm.cell.split('_')[0]} clock gate enable"
-    if reference is None:
-        slews = tuple(header.constraint_index[0])
-        if tuple(header.constraint_index[1]) != slews:
-            raise ValueError("the constraint index has different constrained and related slews")
-        positions, phases = scoped_phases(len(slews), scope, CI_CONSTRAINT_POSITIONS)
-        second = {}
-        values, runs, failures = search_cases(cm, spec, case_list, slews, load_of(header), phases, label=label,
-                                              second=second)
-        return {"arcs": arcs_of(spec, case_list, slews, positions, values, runs, failures, False, second)}
-    return {"arcs": fresh_arcs(cm, spec, case_list, reference["arcs"], header, label)}
-
-
-def fresh_arcs(cm, spec, case_list, reference_arcs, header, label):
-    """The arcs of `case_list` searched on `cm` from the entries of `reference_arcs`, on their own index, in
-    one batch; failed points are kept as NaN."""
-    indexes = {tuple(reference_arcs[case_arc(spec, case)]["index_1"]) for case in case_list}
-    indexes |= {tuple(reference_arcs[case_arc(spec, case)]["index_2"]) for case in case_list}
-    if len(indexes) != 1:
-        raise ValueError(f"{spec.name}: the constraint arcs to search again are on different indexes")
-    slews = indexes.pop()
-    positions = tuple(range(len(slews)))
-    start = starts(spec, case_list, {"arcs": reference_arcs})
-    second = {}
-    values, runs, failures = search_cases(cm, spec, case_list, slews, load_of(header),
-                                          [[(i, j) for i in positions for j in positions]], start, label=label,
-                                          second=second)
-    return arcs_of(spec, case_list, slews, positions, values, runs, failures, True, second)
+def characterise(cm, spec, header, scope="full", reference=None, committed=None):
+    return pool.drive(characterise_task(cm, spec, header, scope, reference, committed))
 
 
 def remeasure(cm, spec, arc):
     """One characterised arc searched afresh on `cm` from its own entries on its own index. Returns
     (tables, failures); failed points are NaN."""
-    from ..kit import Kit
+    return setup_hold.remeasure(cm, spec, arc, sys.modules[__name__])
 
-    name = arc_name(arc["related_pin"], arc["pin"], arc["timing_type"], arc.get("when"))
-    case_list = [case for case in cases(spec) if case_arc(spec, case) == name]
-    fresh = fresh_arcs(cm, spec, case_list, {name: arc}, Kit().header(cm.corner),
-                       f"{cm.model} {cm.corner} {cm.cell.split('_')[0]} {name}")[name]
-    return fresh["tables"], fresh.get("failures", [])
+
+def direct_task(cm, spec, arc, points):
+    """A task: the arc's tables at off-grid (constrained slew, CLK slew) points in ps, each point searched
+    from the arc's own tables interpolated there; a failed point is NaN. Returns (tables, failures)."""
+    return (yield from setup_hold.direct_task(cm, spec, arc, points, sys.modules[__name__]))
 
 
 def direct(cm, spec, arc, points):
-    """The arc's tables at off-grid (constrained slew, CLK slew) points in ps, each point searched from the
-    arc's own tables interpolated there; a failed point is NaN. Returns (tables, failures)."""
-    from ..kit import Kit
-    from ..liberty.interpolation import interpolate
-    from ..liberty.model import Table
-
-    header = Kit().header(cm.corner)
-    name = arc_name(arc["related_pin"], arc["pin"], arc["timing_type"], arc.get("when"))
-    case_list = [case for case in cases(spec) if case_arc(spec, case) == name]
-    rows = [x for x, _ in points]
-    columns = [y for _, y in points]
-    start = {}
-    for case in case_list:
-        table = Table(arc["index_1"], arc["index_2"], arc["states"][case_table(case)][state_label(case[1])])
-        start[case] = {(k, k): interpolate(table, x, y) * PS for k, (x, y) in enumerate(points)}
-    values, _, failures = search_cases(cm, spec, case_list, (rows, columns), load_of(header),
-                                       [[(k, k) for k in range(len(points))]], start,
-                                       label=f"off-grid {cm.model} {cm.corner} {cm.cell.split('_')[0]} {name}")
-    by_table = {}
-    for case in case_list:
-        entries = [values[case].get((k, k), np.nan) / PS for k in range(len(points))]
-        by_table.setdefault(case_table(case), []).append(entries)
-    out = {table: worst(lists) for table, lists in by_table.items()}
-    reasons = [{"table": case_table(f["case"]), "point": list(points[f["point"][0]]), "reason": f["reason"]}
-               for f in failures]
-    return out, reasons
+    return pool.drive(direct_task(cm, spec, arc, points))

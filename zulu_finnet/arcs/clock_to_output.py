@@ -85,7 +85,7 @@ def _excursion(plot, vdd):
 
 # TABLES
 def tables(cm, spec, slews, loads, keep_failures=False):
-    """Clock-to-output tables in ps. With keep_failures, a point that fails to simulate or to measure
+    """A task: clock-to-output tables in ps. With keep_failures, a point that fails to simulate or to measure
     is left as NaN in every table and named in the failures instead of stopping the run."""
     grid = [(s, c) for s in slews for c in loads]
     jobs = [job(cm, s * PS, c * FF, spec.clock, spec.data, spec.output,
@@ -93,14 +93,12 @@ def tables(cm, spec, slews, loads, keep_failures=False):
                 latch=spec.group == "latch")
             for s, c in grid]
     arc = arc_name(spec.clock, spec.output, spec.clock_timing_type)
-    results = pool.run_all(jobs, progress=f"characterise {cm.model} {cm.corner} {cm.cell.split('_')[0]} {arc}",
-                           group=len(loads), keep_failures=keep_failures)
+    results = yield from pool.runs(jobs, progress=f"characterise {cm.model} {cm.corner} {cm.cell.split('_')[0]} {arc}",
+                                   group=len(loads), keep_failures=keep_failures)
     tables = {name: np.full((len(slews), len(loads)), np.nan) for name in TABLES}
     excursion = {"below_ground_v": 0.0, "below_node": "", "above_supply_v": 0.0, "above_node": ""}
     retried = []
     failures = []
-    print(f"characterise {cm.model} {cm.corner} {cm.cell.split('_')[0]} {arc}: {pool.describe(results)}",
-          flush=True)
     for (s, c), result in zip(grid, results):
         try:
             if isinstance(result, Exception):
@@ -124,12 +122,12 @@ def tables(cm, spec, slews, loads, keep_failures=False):
     return arc, tables, excursion, retried, failures
 
 
-def characterise(cm, spec, header, scope="full", reference=None):
+def characterise_task(cm, spec, header, scope="full", reference=None, committed=None):
     """The clock-to-output arc over the header's delay index: a flop's active edge, or a latch's opening
     edge with the data input changed while the latch was closed."""
     slews = tuple(header.delay_index[0])
     loads = tuple(header.delay_index[1])
-    arc, tables_ps, excursion, retried, _ = tables(cm, spec, slews, loads)
+    arc, tables_ps, excursion, retried, _ = yield from tables(cm, spec, slews, loads)
     return {"arcs": {arc: {"related_pin": spec.clock, "pin": spec.output, "timing_type": spec.clock_timing_type,
                            "index_1": list(slews), "index_2": list(loads),
                            "tables": {key: table.tolist() for key, table in tables_ps.items()},
@@ -137,14 +135,19 @@ def characterise(cm, spec, header, scope="full", reference=None):
             "excursion": excursion, "retried": retried}
 
 
+def characterise(cm, spec, header, scope="full", reference=None, committed=None):
+    return pool.drive(characterise_task(cm, spec, header, scope, reference, committed))
+
+
 def remeasure(cm, spec, arc):
     """The tables of one characterised arc, simulated afresh on the same index; failed points are kept."""
-    _, tables_ps, _, _, failures = tables(cm, spec, tuple(arc["index_1"]), tuple(arc["index_2"]), keep_failures=True)
+    _, tables_ps, _, _, failures = pool.drive(tables(cm, spec, tuple(arc["index_1"]), tuple(arc["index_2"]),
+                                                     keep_failures=True))
     return {key: value.tolist() for key, value in tables_ps.items()}, failures
 
 
-def direct(cm, spec, arc, points):
-    """The arc's tables at off-grid (slew, load) points in ps; a failed point is NaN. Returns
+def direct_task(cm, spec, arc, points):
+    """A task: the arc's tables at off-grid (slew, load) points in ps; a failed point is NaN. Returns
     (tables, failures)."""
     jobs = [job(cm, s * PS, c * FF, spec.clock, spec.data, spec.output,
                 fixed={pin: level * cm.vdd for pin, level in spec.fixed.items()}, clock_rising=spec.opening_rising,
@@ -155,4 +158,9 @@ def direct(cm, spec, arc, points):
         return measure_point(cm, result, point[0] * PS, point[1] * FF, spec.clock, spec.output, spec.inverting,
                              spec.opening_rising)
 
-    return figures_at(points, pool.run_all(jobs, keep_failures=True), measured, TABLES)
+    results = yield from pool.runs(jobs, keep_failures=True)
+    return figures_at(points, results, measured, TABLES)
+
+
+def direct(cm, spec, arc, points):
+    return pool.drive(direct_task(cm, spec, arc, points))

@@ -70,11 +70,10 @@ def measure_point(cm, spec, result, slew, load):
 
 # TABLES
 def run_points(cm, spec, points, progress=None):
-    """Tables' figures in ps at (slew, load) points, NaN where a point failed; returns (figures, failures)."""
+    """A task: tables' figures in ps at (slew, load) points, NaN where a point failed; returns (figures,
+    failures)."""
     jobs = [job(cm, spec, s * PS, c * FF) for s, c in points]
-    results = pool.run_all(jobs, progress=progress, group=max(1, len(jobs) // 7), keep_failures=True)
-    if progress:
-        print(f"{progress}: {pool.describe(results)}", flush=True)
+    results = yield from pool.runs(jobs, progress=progress, group=max(1, len(jobs) // 7), keep_failures=True)
 
     def measured(point, result):
         return measure_point(cm, spec, result, point[0] * PS, point[1] * FF)
@@ -83,19 +82,19 @@ def run_points(cm, spec, points, progress=None):
 
 
 def tables(cm, spec, slews, loads):
-    """The four tables on the index as lists of rows in ps, with the failed points."""
+    """A task: the four tables on the index as lists of rows in ps, with the failed points."""
     grid = [(s, c) for s in slews for c in loads]
     label = f"characterise {cm.model} {cm.corner} {cm.cell.split('_')[0]} {arc_name(spec.data, spec.output, TIMING_TYPE)}"
-    flat, failures = run_points(cm, spec, grid, progress=label)
+    flat, failures = yield from run_points(cm, spec, grid, progress=label)
     return {name: np.reshape(flat[name], (len(slews), len(loads))).tolist() for name in TABLES}, failures
 
 
-def characterise(cm, spec, header, scope="full", reference=None):
+def characterise_task(cm, spec, header, scope="full", reference=None, committed=None):
     """The D to Q arc over the header's delay index. A failed point stops the BSIM-CMG run and is kept as
     NaN in the ANN one, where the comparison counts it as a miss."""
     slews = tuple(header.delay_index[0])
     loads = tuple(header.delay_index[1])
-    found, failures = tables(cm, spec, slews, loads)
+    found, failures = yield from tables(cm, spec, slews, loads)
     if failures and reference is None:
         first = failures[0]
         raise pool.SimulationError(f"{spec.name} D to Q at {first['point']}: {first['reason']}")
@@ -106,11 +105,19 @@ def characterise(cm, spec, header, scope="full", reference=None):
     return {"arcs": {arc_name(spec.data, spec.output, TIMING_TYPE): arc}}
 
 
+def characterise(cm, spec, header, scope="full", reference=None, committed=None):
+    return pool.drive(characterise_task(cm, spec, header, scope, reference, committed))
+
+
 def remeasure(cm, spec, arc):
     """The tables of one characterised arc, simulated afresh on the same index; failed points are kept."""
-    return tables(cm, spec, tuple(arc["index_1"]), tuple(arc["index_2"]))
+    return pool.drive(tables(cm, spec, tuple(arc["index_1"]), tuple(arc["index_2"])))
+
+
+def direct_task(cm, spec, arc, points):
+    """A task: the arc's tables at off-grid (slew, load) points in ps; a failed point is NaN."""
+    return (yield from run_points(cm, spec, points))
 
 
 def direct(cm, spec, arc, points):
-    """The arc's tables at off-grid (slew, load) points in ps; a failed point is NaN."""
-    return run_points(cm, spec, points)
+    return pool.drive(direct_task(cm, spec, arc, points))

@@ -81,14 +81,13 @@ def excursion(plot, vdd):
 
 # TABLES
 def tables(cm, spec, slews, loads, keep_failures=False):
-    """CLK to GCLK tables in ps over (slew, load). With keep_failures a point that fails to simulate or to
+    """A task: CLK to GCLK tables in ps over (slew, load). With keep_failures a point that fails to simulate or to
     measure is NaN in every table and named in the failures; without, it stops the run."""
     grid = [(s, c) for s in slews for c in loads]
     jobs = [job(cm, spec, s * PS, c * FF) for s, c in grid]
     name = arc_name(spec.clock, spec.output, TIMING_TYPE)
     label = f"characterise {cm.model} {cm.corner} {cm.cell.split('_')[0]} {name}"
-    results = pool.run_all(jobs, progress=label, group=len(loads), keep_failures=keep_failures)
-    print(f"{label}: {pool.describe(results)}", flush=True)
+    results = yield from pool.runs(jobs, progress=label, group=len(loads), keep_failures=keep_failures)
     out = {table: np.full((len(slews), len(loads)), np.nan) for table in TABLES}
     worst = {"below_ground_v": 0.0, "below_node": "", "above_supply_v": 0.0, "above_node": ""}
     retried, failures = [], []
@@ -114,12 +113,13 @@ def tables(cm, spec, slews, loads, keep_failures=False):
     return name, out, worst, retried, failures
 
 
-def characterise(cm, spec, header, scope="full", reference=None):
+def characterise_task(cm, spec, header, scope="full", reference=None, committed=None):
     """The CLK to GCLK arc over the header's delay index with the gate enabled. On BSIM-CMG a failed point
     stops the run; on ANN (with `reference`) it is NaN and named under "failures"."""
     slews = tuple(header.delay_index[0])
     loads = tuple(header.delay_index[1])
-    name, tables_ps, worst, retried, failures = tables(cm, spec, slews, loads, keep_failures=reference is not None)
+    name, tables_ps, worst, retried, failures = yield from tables(cm, spec, slews, loads,
+                                                                  keep_failures=reference is not None)
     arc = {"related_pin": spec.clock, "pin": spec.output, "timing_type": TIMING_TYPE,
            "index_1": list(slews), "index_2": list(loads),
            "tables": {table: values.tolist() for table, values in tables_ps.items()}, "procedure": KIND}
@@ -128,19 +128,28 @@ def characterise(cm, spec, header, scope="full", reference=None):
     return {"arcs": {name: arc}, "excursion": worst, "retried": retried}
 
 
+def characterise(cm, spec, header, scope="full", reference=None, committed=None):
+    return pool.drive(characterise_task(cm, spec, header, scope, reference, committed))
+
+
 def remeasure(cm, spec, arc):
     """The tables of one characterised arc, simulated afresh on its own index; failed points are NaN."""
-    _, tables_ps, _, _, failures = tables(cm, spec, tuple(arc["index_1"]), tuple(arc["index_2"]),
-                                          keep_failures=True)
+    _, tables_ps, _, _, failures = pool.drive(tables(cm, spec, tuple(arc["index_1"]), tuple(arc["index_2"]),
+                                                     keep_failures=True))
     return {table: values.tolist() for table, values in tables_ps.items()}, failures
 
 
-def direct(cm, spec, arc, points):
-    """The arc's tables at off-grid (slew, load) points in ps; a failed point is NaN. Returns (tables,
-    failures)."""
+def direct_task(cm, spec, arc, points):
+    """A task: the arc's tables at off-grid (slew, load) points in ps; a failed point is NaN. Returns
+    (tables, failures)."""
     jobs = [job(cm, spec, s * PS, c * FF) for s, c in points]
 
     def measured(point, result):
         return measure_point(cm, spec, result, point[0] * PS, point[1] * FF)
 
-    return figures_at(points, pool.run_all(jobs, keep_failures=True), measured, TABLES)
+    results = yield from pool.runs(jobs, keep_failures=True)
+    return figures_at(points, results, measured, TABLES)
+
+
+def direct(cm, spec, arc, points):
+    return pool.drive(direct_task(cm, spec, arc, points))

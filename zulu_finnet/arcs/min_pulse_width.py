@@ -8,10 +8,13 @@ from ..liberty.interpolation import interpolate
 from ..liberty.model import CONSTRAINT_TABLES, Table
 from ..plan import CI_CONSTRAINT_POSITIONS
 from .naming import arc_name
-from .search import SearchError, bracket_search, run_searches
+from .grid import search_phases, slew_key
+from .search import FS, SearchError
 from .setup_hold import PREP_PHASE, PREP_SLEW, SETTLE, SETTLE_PER_LOAD, evaluate, first_estimate, passes
 
 KIND = "min_pulse_width"
+# The ANN run starts from the BSIM-CMG entries of this procedure.
+SEARCH = True
 TABLES = CONSTRAINT_TABLES
 EDGES = {"rise": ("rise_constraint",), "fall": ("fall_constraint",)}
 RAIL = 0.10  # share of VDD
@@ -282,11 +285,12 @@ def judge(cm, spec, case, result, width, slew, load, reference):
 
 # SEARCH
 def references(cm, spec, case_list, slews, positions, load):
-    """The delay of each (case, position) with a wide pulse, in one batch; returns (delays, failures)."""
+    """A task: the delay of each (case, position) with a wide pulse, in one batch; returns (delays,
+    failures)."""
     keys = [(case, position) for case in case_list for position in positions]
     jobs = [job(cm, spec, case, wide_width(cm, slews[position] * PS), slews[position] * PS, load)
             for case, position in keys]
-    results = pool.run_all(jobs, keep_failures=True)
+    results = yield from pool.runs(jobs, keep_failures=True)
     delays, failures = {}, []
     for (case, position), result in zip(keys, results):
         slew = slews[position] * PS
@@ -315,80 +319,66 @@ def failure_text(spec, failure, slews):
             f"{failure['reason']}")
 
 
-def search_cases(cm, spec, case_list, slews, waves, load, start=None, label="", keep_failures=False):
-    """Every case at the positions of `slews` (ps) in `waves`, wave by wave; every search of a wave steps
-    in one batch. Each point starts from `start[case][position]` (seconds) where given, else from the
-    case's result at the nearest position already found, else from first_estimate of its slew. Returns
-    per case {position: seconds}, per case {position: runs, the wide-pulse run included} and the failures;
-    without keep_failures a failure raises SearchError naming its cell, table, state and slew."""
-    positions = [position for wave in waves for position in wave]
-    values = {case: {} for case in case_list}
-    runs = {case: {} for case in case_list}
-    reference, failures = references(cm, spec, case_list, slews, positions, load)
+def search_task(cm, spec, case_list, slews, phases, load, start=None, label="", keep_failures=False, sources=None):
+    """A task: every case at the positions of `slews` (ps) in `phases`, phase by phase as
+    grid.search_phases runs them (a first phase without given starts goes one slew at a time, each from the
+    nearest slew already found, the first from first_estimate of its slew). `start[case][position]` is
+    (seconds, source) where given. Returns per case {position: seconds}, per case {position: runs, the
+    wide-pulse run included} and the failures; without keep_failures a failure raises SearchError naming
+    its cell, table, state and slew, and no later phase starts."""
+    positions = [position for phase in phases for position in phase]
+    reference, failures = yield from references(cm, spec, case_list, slews, positions, load)
     if failures and not keep_failures:
         raise SearchError(failure_text(spec, failures[0], slews))
 
-    def evaluate_batch(batch):
+    def evaluate(batch):
         outcomes = [False] * len(batch)
         slots, jobs = [], []
         for n, ((case, position), width) in enumerate(batch):
             slew = slews[position] * PS
-            if crosses(cm, width, slew, case.high):
+            if crosses(cm, width * FS, slew, case.high):
                 slots.append(n)
-                jobs.append(job(cm, spec, case, width, slew, load))
-        for n, result in zip(slots, pool.run_all(jobs, keep_failures=True) if jobs else []):
+                jobs.append(job(cm, spec, case, width * FS, slew, load))
+        results = yield from pool.runs(jobs, keep_failures=True)
+        for n, result in zip(slots, results):
             (case, position), width = batch[n]
             try:
                 if isinstance(result, Exception):
                     raise result
-                outcomes[n] = judge(cm, spec, case, result, width, slews[position] * PS, load,
+                outcomes[n] = judge(cm, spec, case, result, width * FS, slews[position] * PS, load,
                                     reference[case, position])
             except (pool.SimulationError, measure.MeasureError) as error:
                 outcomes[n] = error
         return outcomes
 
-    done = 0
-    for wave in waves:
-        searches = {}
-        for case in case_list:
-            for position in wave:
-                if (case, position) not in reference:
-                    continue
-                if start is not None:
-                    estimate = start[case][position]
-                else:
-                    estimate = neighbour_estimate(values[case], position)
-                    # The first slew starts from 3 x the slew plus 20 ps, as a first setup entry does.
-                    if estimate is None:
-                        estimate = first_estimate(slews[position] * PS, slews[position] * PS)
-                if not np.isfinite(estimate):
-                    failures.append({"case": case, "position": position, "reason": "no estimate to start from"})
-                    continue
-                searches[case, position] = bracket_search(estimate)
-        found, failed = run_searches(searches, evaluate_batch)
-        for (case, position), (width, count) in found.items():
-            values[case][position] = width
-            runs[case][position] = count + 1
-        for (case, position), reason in failed.items():
-            failures.append({"case": case, "position": position, "reason": reason})
-        if failures and not keep_failures:
-            raise SearchError(failure_text(spec, failures[0], slews))
-        done += len(wave)
-        slew_text = ", ".join(f"{slews[position]:g}" for position in wave)
-        print(f"{label} slew {slew_text} ps {done}/{len(positions)} points", flush=True)
+    # The first slew starts from 3 x the slew plus 20 ps, as a first setup entry does.
+    values, runs, failed = yield from search_phases(
+        case_list, phases, evaluate, lambda case, position: (case, position) in reference,
+        (lambda position: slews[position],), neighbour_estimate,
+        lambda position: first_estimate(slews[position] * PS, slews[position] * PS),
+        lambda phase: [[position] for position in phase], start, label, sources, not keep_failures,
+        lambda case: 1)
+    failures += [{"case": f["case"], "position": f["point"], "reason": f["reason"]} for f in failed]
+    if failures and not keep_failures:
+        raise SearchError(failure_text(spec, failures[0], slews))
     return values, runs, failures
 
 
+def search_cases(*args, **kwargs):
+    """search_task run alone."""
+    return pool.drive(search_task(*args, **kwargs))
+
+
 # ARCS
-def scoped_waves(size, scope, ci_positions=CI_CONSTRAINT_POSITIONS):
-    """The index positions written, and the waves of one slew each: the CI positions first, so that they
-    come from the same runs in both scopes, then the rest in order."""
+def scoped_phases(size, scope, ci_positions=CI_CONSTRAINT_POSITIONS):
+    """The index positions written, and the phases: the CI positions first, so that they come from the
+    same runs in both scopes, then the rest."""
     if scope == "ci":
-        return tuple(ci_positions), [[position] for position in ci_positions]
+        return tuple(ci_positions), [list(ci_positions)]
     if scope != "full":
         raise ValueError(f"unknown index scope {scope}")
     rest = [position for position in range(size) if position not in ci_positions]
-    return tuple(range(size)), [[position] for position in (*ci_positions, *rest)]
+    return tuple(range(size)), [list(ci_positions), rest]
 
 
 def failure_rows(failures, slews):
@@ -396,19 +386,21 @@ def failure_rows(failures, slews):
             for f in failures]
 
 
-def arcs_from(case_list, slews, positions, values, runs, failures, load_ff):
+def arcs_from(case_list, slews, positions, values, runs, failures, load_ff, sources=None):
     """One arc per pulsed pin on the index `positions` of `slews`, in ps as columns: each table the worst
     (largest) width over its states, NaN where a state's point failed, with the per-state tables, the runs
-    per point and the failed points."""
+    per point, the start source of each point and the failed points."""
     index = [slews[position] for position in positions]
     arcs = {}
     for case in case_list:
         arc = arcs.setdefault(case.arc, {
             "related_pin": case.pin, "pin": case.pin, "timing_type": KIND, "index_1": index, "index_2": [],
-            "load": load_ff, "tables": {}, "states": {}, "runs": {}, "procedure": KIND})
+            "load": load_ff, "tables": {}, "states": {}, "runs": {}, "sources": {}, "procedure": KIND})
         arc["states"].setdefault(case.table, {})[case.state] = [
             [values[case].get(position, np.nan) / PS] for position in positions]
         arc["runs"].setdefault(case.table, {})[case.state] = [[runs[case].get(position, 0)] for position in positions]
+        started = (sources or {}).get(case, {})
+        arc["sources"].setdefault(case.table, {})[case.state] = [[started.get(position)] for position in positions]
     for arc in arcs.values():
         for table, states in arc["states"].items():
             arc["tables"][table] = worst(states.values())
@@ -423,8 +415,8 @@ def worst(grids):
 
 
 def starts(case_list, arcs, slews, positions):
-    """Search estimates in seconds of every case at `positions` of `slews`, from its own state's entries in
-    characterised arcs; a slew the arc does not hold fails."""
+    """Search estimates of every case at `positions` of `slews`, from its own state's entries in
+    characterised arcs, each as (seconds, "bsimcmg"); a slew the arc does not hold fails."""
     out = {}
     for case in case_list:
         arc = arcs[case.arc]
@@ -433,7 +425,18 @@ def starts(case_list, arcs, slews, positions):
         missing = [slews[position] for position in positions if slews[position] not in by_slew]
         if missing:
             raise ValueError(f"{case.arc} holds no {case.table} entry at {missing} ps")
-        out[case] = {position: by_slew[slews[position]] * PS for position in positions}
+        out[case] = {position: (by_slew[slews[position]] * PS, "bsimcmg") for position in positions}
+    return out
+
+
+def committed_starts(committed, corner, spec, case_list, slews, positions):
+    """Estimates of the positions that the committed sample holds a width for, looked up by slew value, each
+    as (seconds, "committed"); every state starts from the written table, its worst."""
+    out = {}
+    for case in case_list:
+        entries = committed.entries(corner, spec.name, case.pin, case.pin, KIND, None, case.table)
+        out[case] = {position: (entries[slew_key(slews[position])], "committed") for position in positions
+                     if slew_key(slews[position]) in entries}
     return out
 
 
@@ -441,23 +444,31 @@ def label_of(cm, text):
     return f"{text} {cm.model} {cm.corner} {cm.cell.split('_')[0]} min pulse width"
 
 
-def characterise(cm, spec, header, scope="full", reference=None):
-    """The pulse width arcs of the cell's pulsed pins. On BSIM-CMG the slews run in order, each from the
-    result at its nearest slew already found, and a failed point stops the run; with the BSIM-CMG arcs as
-    `reference` (the ANN run) every point starts from its own BSIM-CMG entry, all in one wave, and a failed
-    point is kept as NaN."""
+def characterise_task(cm, spec, header, scope="full", reference=None, committed=None):
+    """The pulse width arcs of the cell's pulsed pins. On BSIM-CMG the CI slews start from the committed
+    sample, or where it holds none run in order, each from the result at its nearest slew already found;
+    the other slews start from the CI entries interpolated, and a failed point stops the run. With the
+    BSIM-CMG arcs as `reference` (the ANN run) every point starts from its own BSIM-CMG entry, all in one
+    wave, and a failed point is kept as NaN."""
     slews = tuple(header.constraint_index[0])
-    positions, waves = scoped_waves(len(slews), scope)
+    positions, phases = scoped_phases(len(slews), scope)
     case_list = cases(spec)
     load_ff = header.delay_index[1][0]
     label = label_of(cm, "characterise")
+    sources = {}
     if reference is None:
-        values, runs, failures = search_cases(cm, spec, case_list, slews, waves, load_ff * FF, label=label)
-        return {"arcs": arcs_from(case_list, slews, positions, values, runs, failures, load_ff)}
+        start = committed_starts(committed, cm.corner, spec, case_list, slews, phases[0]) if committed else None
+        values, runs, failures = yield from search_task(cm, spec, case_list, slews, phases, load_ff * FF, start,
+                                                        label, False, sources)
+        return {"arcs": arcs_from(case_list, slews, positions, values, runs, failures, load_ff, sources)}
     start = starts(case_list, reference["arcs"], slews, positions)
-    values, runs, failures = search_cases(cm, spec, case_list, slews, [list(positions)], load_ff * FF, start,
-                                          label=label, keep_failures=True)
-    return {"arcs": arcs_from(case_list, slews, positions, values, runs, failures, load_ff)}
+    values, runs, failures = yield from search_task(cm, spec, case_list, slews, [list(positions)], load_ff * FF,
+                                                    start, label, True, sources)
+    return {"arcs": arcs_from(case_list, slews, positions, values, runs, failures, load_ff, sources)}
+
+
+def characterise(cm, spec, header, scope="full", reference=None, committed=None):
+    return pool.drive(characterise_task(cm, spec, header, scope, reference, committed))
 
 
 def arc_cases(spec, arc):
@@ -481,9 +492,9 @@ def remeasure(cm, spec, arc):
     return fresh["tables"], fresh.get("failures", [])
 
 
-def direct(cm, spec, arc, points):
-    """The arc's tables at off-grid slews, as (slew_ps, y) with y ignored, each point searched from the
-    arc's per-state entries interpolated linearly in slew. Returns ({table: [ps per point]}, failures);
+def direct_task(cm, spec, arc, points):
+    """A task: the arc's tables at off-grid slews, as (slew_ps, y) with y ignored, each point searched from
+    the arc's per-state entries interpolated linearly in slew. Returns ({table: [ps per point]}, failures);
     a failed point is NaN."""
     case_list = arc_cases(spec, arc)
     slews = tuple(float(slew) for slew, _ in points)
@@ -491,11 +502,15 @@ def direct(cm, spec, arc, points):
     start = {}
     for case in case_list:
         table = Table(arc["index_1"], (), arc["states"][case.table][case.state])
-        start[case] = {position: interpolate(table, slew) * PS for position, slew in enumerate(slews)}
-    values, _, failures = search_cases(cm, spec, case_list, slews, [positions], arc["load"] * FF, start,
-                                       label=label_of(cm, "off-grid"), keep_failures=True)
+        start[case] = {position: (interpolate(table, slew) * PS, "interpolated") for position, slew in enumerate(slews)}
+    values, _, failures = yield from search_task(cm, spec, case_list, slews, [positions], arc["load"] * FF, start,
+                                                 label_of(cm, "off-grid"), True)
     out = {}
     for case in case_list:
         entries = [values[case].get(position, np.nan) / PS for position in positions]
         out[case.table] = entries if case.table not in out else worst([out[case.table], entries])
     return out, failure_rows(failures, slews)
+
+
+def direct(cm, spec, arc, points):
+    return pool.drive(direct_task(cm, spec, arc, points))

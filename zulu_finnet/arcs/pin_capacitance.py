@@ -50,7 +50,7 @@ def largest_capacitance(measured):
     return out
 
 
-def characterise(cm, spec, header, scope="full", reference=None):
+def characterise_task(cm, spec, header, scope="full", reference=None, committed=None):
     """Rise and fall capacitance of every input, the largest over the static states of the other inputs."""
     jobs = []
     plan = []
@@ -61,7 +61,11 @@ def characterise(cm, spec, header, scope="full", reference=None):
             for rising in (True, False):
                 jobs.append(job(cm, pin, rising, fixed))
                 plan.append((pin, rising))
-    results = pool.run_all(jobs, progress=f"characterise {cm.model} {cm.corner} {cm.cell.split('_')[0]} capacitance")
+    results = yield from pool.runs(jobs, progress=f"characterise {cm.model} {cm.corner} {cm.cell.split('_')[0]} capacitance")
     measured = [(pin, rising, measure_point(cm, result, pin, rising) / FF)
                 for (pin, rising), result in zip(plan, results)]
     return {"capacitance": largest_capacitance(measured)}
+
+
+def characterise(cm, spec, header, scope="full", reference=None, committed=None):
+    return pool.drive(characterise_task(cm, spec, header, scope, reference, committed))

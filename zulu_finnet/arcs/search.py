@@ -1,23 +1,51 @@
 """The bracket search of the constraint procedures: a passing and a failing offset around an estimate,
-then bisection. Offsets grow in the passing sense: a larger setup or hold passes."""
-from ..bench import PS
+then bisection. Offsets grow in the passing sense: a larger setup or hold passes. Offsets, half-widths and
+the stopping test are whole femtoseconds, so that a search repeats exactly."""
+FS = 1e-15
+RESOLUTION = 250  # fs; the bracket is bisected until it is narrower
+REACH = 1_000_000  # fs; the half-width is doubled until it passes this
 
-HALF_WIDTH = 4 * PS
-DOUBLINGS = 8
-RESOLUTION = 0.25 * PS
+# START SOURCES
+# The rows of the start table in order, each with the half-width that fits how good its estimate is. A
+# search whose source is missing takes the next row.
+HALF_WIDTHS = {
+    "bsimcmg": 500,  # the ANN search from the BSIM-CMG entry of the same point
+    "committed": 500,  # the committed Liberty sample's entry at the same slews
+    "interpolated": 2000,  # the CI index's entries of the same table, interpolated in the slews
+    "neighbour": 4000,  # the neighbouring point of the table
+    "first": 4000,  # the first point of a table: 3 x the larger slew plus 20 ps
+}
+SOURCES = tuple(HALF_WIDTHS)
 
 
 class SearchError(Exception):
     pass
 
 
-def bracket_search(estimate, half_width=HALF_WIDTH, doublings=DOUBLINGS, resolution=RESOLUTION):
-    """A generator: it yields each offset to try and is sent whether that offset passes.
+def doublings(half_width, reach=REACH):
+    """How many doublings take the half-width past `reach`: 8 from 4 ps, 9 from 2 ps, 11 from 0.5 ps."""
+    if half_width <= 0:
+        raise ValueError(f"half-width {half_width} fs")
+    count = 0
+    while half_width << count <= reach:
+        count += 1
+    return count
+
+
+def femtoseconds(seconds):
+    return int(round(seconds / FS))
+
+
+def bracket_search(estimate, half_width, resolution=RESOLUTION, reach=REACH):
+    """A generator over whole femtoseconds: it yields each offset to try and is sent whether it passes.
 
     It starts with estimate -/+ half_width. While both ends pass or both fail it doubles the half-width
-    about the estimate, at most `doublings` times, trying only the new end. It then bisects until the
-    bracket is under `resolution`, and returns (least passing offset found, runs). A bracket that never
-    holds the crossing raises SearchError; it is never clamped to an end."""
+    about the estimate, trying only the new end, until the half-width has passed `reach`. It then bisects
+    until the bracket is under `resolution`, and returns (least passing offset found, runs). A bracket that
+    never holds the crossing raises SearchError; it is never clamped to an end."""
+    if not all(isinstance(value, int) for value in (estimate, half_width, resolution)):
+        raise TypeError("a search takes whole femtoseconds")
+    limit = doublings(half_width, reach)
     low, high = estimate - half_width, estimate + half_width
     low_passes = yield low
     high_passes = yield high
@@ -25,10 +53,10 @@ def bracket_search(estimate, half_width=HALF_WIDTH, doublings=DOUBLINGS, resolut
     width = half_width
     doubled = 0
     while low_passes == high_passes:
-        if doubled == doublings:
+        if doubled == limit:
             sense = "passes" if low_passes else "fails"
-            raise SearchError(f"every offset from {low / PS:+.2f} to {high / PS:+.2f} ps {sense} after "
-                              f"{doublings} doublings of the {half_width / PS:g} ps half-width")
+            raise SearchError(f"every offset from {low / 1000:+.3f} to {high / 1000:+.3f} ps {sense} after "
+                              f"{limit} doublings of the {half_width / 1000:g} ps half-width")
         doubled += 1
         width *= 2
         if low_passes:
@@ -41,10 +69,10 @@ def bracket_search(estimate, half_width=HALF_WIDTH, doublings=DOUBLINGS, resolut
             high_passes = yield high
         runs += 1
     if not high_passes:
-        raise SearchError(f"the offset {high / PS:+.2f} ps fails and {low / PS:+.2f} ps passes: "
+        raise SearchError(f"the offset {high / 1000:+.3f} ps fails and {low / 1000:+.3f} ps passes: "
                           "the pass criterion is not monotonic here")
     while high - low >= resolution:
-        middle = 0.5 * (low + high)
+        middle = (low + high) // 2
         if (yield middle):
             high = middle
         else:
@@ -53,20 +81,25 @@ def bracket_search(estimate, half_width=HALF_WIDTH, doublings=DOUBLINGS, resolut
     return high, runs
 
 
-def run_searches(searches, evaluate):
-    """Drive many searches in lockstep: each round, `evaluate` receives the offset of every search still
-    running, as a list of (key, offset), and returns a list of pass flags, or of exceptions for offsets
-    that could not be judged. A search that meets an exception fails with it.
+def search_from(estimate, source):
+    """A bracket search from an estimate in seconds with the half-width of its source."""
+    return bracket_search(femtoseconds(estimate), HALF_WIDTHS[source])
 
-    Returns {key: (offset, runs)} for the searches that found their crossing and {key: reason} for the
-    ones that failed."""
+
+def run_searches(searches, evaluate):
+    """A task that drives many searches in lockstep: each round, the task `evaluate` receives the offset of
+    every search still running, as a list of (key, offset in fs), and returns a list of pass flags, or of
+    exceptions for offsets that could not be judged. A search that meets an exception fails with it.
+
+    Returns {key: (offset in fs, runs)} for the searches that found their crossing and {key: reason} for
+    the ones that failed."""
     found, failed = {}, {}
     running = {}
     for key, search in searches.items():
         running[key] = (search, next(search))
     while running:
         keys = list(running)
-        outcomes = evaluate([(key, running[key][1]) for key in keys])
+        outcomes = yield from evaluate([(key, running[key][1]) for key in keys])
         if len(outcomes) != len(keys):
             raise ValueError(f"{len(outcomes)} outcomes for {len(keys)} offsets")
         for key, outcome in zip(keys, outcomes):

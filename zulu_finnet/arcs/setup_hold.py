@@ -9,6 +9,8 @@ A larger setup or hold always passes, so each entry is the least passing offset 
 - Latch setup: the D to Q delay, measured from D, is no more than 10% above its value with D in the middle
   of the transparent phase, and Q keeps the new level after the latch closes.
 - Latch hold: a change of D after the closing edge moves Q by less than 10% of VDD."""
+import sys
+
 import numpy as np
 
 from .. import bench, measure, pool
@@ -16,9 +18,13 @@ from ..bench import FF, PS
 from ..liberty.model import CONSTRAINT_TABLES
 from ..plan import CI_CONSTRAINT_POSITIONS
 from .naming import arc_name
-from .search import SearchError, bracket_search, run_searches
+from .grid import search_phases, slew_key
+from .search import FS, SearchError
 
 KIND = "setup_hold"
+# The ANN run starts from the BSIM-CMG entries of this procedure.
+SEARCH = True
+LABEL = "setup and hold"
 TABLES = CONSTRAINT_TABLES
 EDGES = {"rise": ("rise_constraint",), "fall": ("fall_constraint",)}
 PUSHOUT = 0.10
@@ -313,31 +319,37 @@ def neighbour_estimate(known, i, j, rows, columns):
     return None
 
 
-def search_cases(cm, spec, case_list, slews, load, phases, start=None, label="", second=None):
-    """Every case at every grid point of `phases` (lists of (i, j): constrained slew slews[0][i] or
-    slews[i], related slew slews[1][j] or slews[j], in ps), phase by phase and
-    wave by wave, each point warm-started from a neighbour of its own phase or an earlier one, or from
-    `start[case][i, j]` when given. Returns per case {(i, j): seconds}, runs and failures; with `second`
-    a dict, it also counts there, per case and point, the runs that took the job's second deck (a smaller
-    step, or the shunted deck of a cell with constraint_retry_shunt)."""
-    rows, columns = (slews, slews) if not isinstance(slews[0], (list, tuple)) else slews
-    values = {case: {} for case in case_list}
-    runs = {case: {} for case in case_list}
-    failures = []
+def axes(slews):
+    """Constrained and related slews of a grid given as one list for both axes or as two."""
+    return (slews, slews) if not isinstance(slews[0], (list, tuple)) else slews
+
+
+def search_task(cm, spec, case_list, slews, load, phases, start=None, label="", second=None, sources=None,
+                stop_on_failure=False, procedure=None):
+    """A task: every case at every grid point of `phases` (lists of (i, j): constrained slew slews[0][i] or
+    slews[i], related slew slews[1][j] or slews[j], in ps), phase by phase as grid.search_phases runs them,
+    each point from `start[case][i, j]` (seconds and source) where given. Returns per case
+    {(i, j): seconds}, runs and failures; with `second` a dict, it also counts there, per case and point,
+    the runs that took the job's second deck (a smaller step, or the shunted deck of a cell with
+    constraint_retry_shunt), and `sources` gets each point's start source. `procedure` is the module whose
+    references, job, judge and needs_reference are used (this one by default)."""
+    procedure = procedure or sys.modules[__name__]
+    rows, columns = axes(slews)
     points = [point for phase in phases for point in phase]
     if second is None:
         second = {}
     for case in case_list:
         second.setdefault(case, {})
 
-    reference, failed = references(cm, spec, case_list, rows, columns, points, load, label, second)
-    failures += failed
+    reference, failures = yield from procedure.references(cm, spec, case_list, rows, columns, points, load, label,
+                                                          second)
 
     def evaluate(batch):
         batch_jobs = []
         for (case, point), offset in batch:
-            batch_jobs.append(job(cm, spec, case, offset, rows[point[0]] * PS, columns[point[1]] * PS, load))
-        batch_results = pool.run_all(batch_jobs, keep_failures=True)
+            batch_jobs.append(procedure.job(cm, spec, case, offset * FS, rows[point[0]] * PS, columns[point[1]] * PS,
+                                            load))
+        batch_results = yield from pool.runs(batch_jobs, keep_failures=True)
         outcomes = []
         for ((case, point), offset), result in zip(batch, batch_results):
             data_slew, clock_slew = rows[point[0]] * PS, columns[point[1]] * PS
@@ -346,45 +358,28 @@ def search_cases(cm, spec, case_list, slews, load, phases, start=None, label="",
                     raise result
                 if result.retried:
                     second[case][point] = second[case].get(point, 0) + 1
-                outcomes.append(judge(cm, spec, case, result, offset, data_slew, clock_slew, load,
-                                      reference[case, point]))
+                outcomes.append(procedure.judge(cm, spec, case, result, offset * FS, data_slew, clock_slew, load,
+                                                reference[case, point]))
             except (pool.SimulationError, measure.MeasureError) as error:
                 outcomes.append(error)
         return outcomes
 
-    done = 0
-    for phase in phases:
-        # Searches with their own estimates need no neighbour, so a phase is then one wave.
-        for wave in (waves(phase) if start is None else [phase]):
-            searches = {}
-            for case in case_list:
-                known = values[case]
-                for i, j in wave:
-                    if (case, (i, j)) not in reference:
-                        continue
-                    if start is not None:
-                        estimate = start[case][i, j]
-                    else:
-                        estimate = neighbour_estimate(known, i, j, rows, columns)
-                        if estimate is None:
-                            estimate = first_estimate(rows[i] * PS, columns[j] * PS)
-                    if not np.isfinite(estimate):
-                        failures.append({"case": case, "point": (i, j), "reason": "no estimate to start from"})
-                        continue
-                    searches[case, (i, j)] = bracket_search(estimate)
-            found, failed = run_searches(searches, evaluate)
-            for (case, point), (offset, count) in found.items():
-                values[case][point] = offset
-                runs[case][point] = count + int(needs_reference(spec, case))
-            for (case, point), reason in failed.items():
-                failures.append({"case": case, "point": point, "reason": reason})
-            done += len(wave)
-            print(f"{label} {done}/{len(points)} points", flush=True)
-    return values, runs, failures
+    values, runs, failed = yield from search_phases(
+        case_list, phases, evaluate, lambda case, point: (case, point) in reference,
+        (lambda i: rows[i], lambda j: columns[j]),
+        lambda known, point: neighbour_estimate(known, point[0], point[1], rows, columns),
+        lambda point: first_estimate(rows[point[0]] * PS, columns[point[1]] * PS), waves, start, label, sources,
+        stop_on_failure, lambda case: int(procedure.needs_reference(spec, case)))
+    return values, runs, failures + failed
+
+
+def search_cases(*args, **kwargs):
+    """search_task run alone."""
+    return pool.drive(search_task(*args, **kwargs))
 
 
 def references(cm, spec, case_list, rows, columns, points, load, label, second=None):
-    """The settled delay that each case's criterion compares with, by (case, point), in one batch: a flop's
+    """A task: the settled delay that each case's criterion compares with, by (case, point), in one batch: a flop's
     clock-to-output delay with the input settled, a latch's D to Q delay with D in the middle of the
     transparent phase (the d_to_q bench at the constrained slew and the constraint load), and None for a
     latch's hold, which needs none. Returns (references, failures); a failed point has no reference. A
@@ -408,9 +403,8 @@ def references(cm, spec, case_list, rows, columns, points, load, label, second=N
     for key, one in keyed.items():
         decks.setdefault(one.deck, one)
     unique = list(decks.values())
-    results = pool.run_all(unique, progress=f"{label} settled delays", group=max(1, len(unique) // 4),
-                           keep_failures=True)
-    print(f"{label} settled delays: {pool.describe(results)}", flush=True)
+    results = yield from pool.runs(unique, progress=f"{label} settled delays", group=max(1, len(unique) // 4),
+                                   keep_failures=True)
     by_deck = {one.deck: result for one, result in zip(unique, results)}
     for (case, point), one in keyed.items():
         data_slew, clock_slew = rows[point[0]] * PS, columns[point[1]] * PS
@@ -449,12 +443,13 @@ def scoped_phases(size, scope, ci_positions):
     return tuple(range(size)), [subset, rest]
 
 
-def arcs_from(spec, case_list, slews, positions, values, runs, failures, keep_failures, second=None):
+def arcs_from(spec, case_list, slews, positions, values, runs, failures, keep_failures, second=None, sources=None,
+              kind=KIND):
     """Constraint arcs in ps on the index `positions` of `slews`: each table the worst (largest) entry over
     the side states of its pin, NaN where a state's point failed, with the per-state tables, the runs per
-    point, the failed points and, under "second_deck", every entry of which some run took the job's second
-    deck (counts from `second`, as search_cases gives them). Without keep_failures a failed point raises
-    SearchError."""
+    point, the start source of each point, the failed points and, under "second_deck", every entry of which
+    some run took the job's second deck (counts from `second`, as search_cases gives them). Without
+    keep_failures a failed point raises SearchError."""
     if failures and not keep_failures:
         first = failures[0]
         i, j = first["point"]
@@ -467,14 +462,17 @@ def arcs_from(spec, case_list, slews, positions, values, runs, failures, keep_fa
         constraint, state, timing_type, _ = case
         arc = arcs.setdefault(case_arc(spec, case), {
             "related_pin": spec.clock, "pin": constraint.pin, "timing_type": timing_type,
-            "index_1": index, "index_2": index, "tables": {}, "states": {}, "runs": {}, "failures": [],
-            "second_deck": [], "procedure": KIND})
+            "index_1": index, "index_2": index, "tables": {}, "states": {}, "runs": {}, "sources": {},
+            "failures": [], "second_deck": [], "procedure": kind})
         if constraint.when:
             arc["when"] = constraint.when
         grid = [[values[case].get((i, j), np.nan) / PS for j in positions] for i in positions]
         count = [[runs[case].get((i, j), 0) for j in positions] for i in positions]
         arc["states"].setdefault(case_table(case), {})[state_label(state)] = grid
         arc["runs"].setdefault(case_table(case), {})[state_label(state)] = count
+        started = (sources or {}).get(case, {})
+        arc["sources"].setdefault(case_table(case), {})[state_label(state)] = [
+            [started.get((i, j)) for j in positions] for i in positions]
         for (i, j), taken in sorted((second or {}).get(case, {}).items()):
             if taken and i in positions and j in positions:
                 arc["second_deck"].append({"table": case_table(case), "state": state_label(state),
@@ -493,12 +491,27 @@ def arcs_from(spec, case_list, slews, positions, values, runs, failures, keep_fa
 
 
 def starts(spec, case_list, reference):
-    """Search estimates of every case from a characterised arc set (the BSIM-CMG result), by position."""
+    """Search estimates of every case from a characterised arc set (the BSIM-CMG result), by position, each
+    as (seconds, "bsimcmg")."""
     out = {}
     for case in case_list:
         arc = reference["arcs"][case_arc(spec, case)]
         table = np.asarray(arc["states"][case_table(case)][state_label(case[1])], float) * PS
-        out[case] = {(i, j): table[i, j] for i in range(table.shape[0]) for j in range(table.shape[1])}
+        out[case] = {(i, j): (table[i, j], "bsimcmg") for i in range(table.shape[0]) for j in range(table.shape[1])}
+    return out
+
+
+def committed_starts(committed, corner, spec, case_list, slews, points):
+    """Estimates of the points that the committed sample holds an entry for, looked up by slew value, each
+    as (seconds, "committed"); every state of a pin starts from the written table, its worst."""
+    rows, columns = axes(slews)
+    out = {}
+    for case in case_list:
+        constraint, _, timing_type, _ = case
+        entries = committed.entries(corner, spec.name, constraint.pin, spec.clock, timing_type, constraint.when,
+                                    case_table(case))
+        out[case] = {(i, j): (entries[slew_key(rows[i], columns[j])], "committed") for i, j in points
+                     if slew_key(rows[i], columns[j]) in entries}
     return out
 
 
@@ -507,72 +520,87 @@ def load_of(header):
     return header.delay_index[1][0] * FF
 
 
-def characterise(cm, spec, header, scope="full", reference=None):
-    """The setup and hold arcs of the cell's constrained pins. On BSIM-CMG each point is warm-started from a
-    neighbour and a failed point stops the run; with the BSIM-CMG arcs as `reference` (the ANN run) each
-    point starts from the BSIM-CMG entry on the same index and a failed point is kept as NaN."""
-    case_list = cases(spec)
-    label = f"characterise {cm.model} {cm.corner} {cm.cell.split('_')[0]} setup and hold"
+def characterise_task(cm, spec, header, scope="full", reference=None, committed=None, procedure=None):
+    """The setup and hold arcs of the cell's constrained pins. On BSIM-CMG the CI index starts from the
+    committed sample where it holds the entry and from neighbours where it does not, the rest of the full
+    index from the CI entries interpolated, and a failed point stops the run; with the BSIM-CMG arcs as
+    `reference` (the ANN run) each point starts from the BSIM-CMG entry on the same index and a failed
+    point is kept as NaN."""
+    procedure = procedure or sys.modules[__name__]
+    case_list = procedure.cases(spec)
+    label = f"characterise {cm.model} {cm.corner} {cm.cell.split('_')[0]} {procedure.LABEL}"
     if reference is None:
         slews = tuple(header.constraint_index[0])
         if tuple(header.constraint_index[1]) != slews:
             raise ValueError("the constraint index has different constrained and related slews")
         positions, phases = scoped_phases(len(slews), scope, CI_CONSTRAINT_POSITIONS)
-        second = {}
-        values, runs, failures = search_cases(cm, spec, case_list, slews, load_of(header), phases, label=label,
-                                              second=second)
-        return {"arcs": arcs_from(spec, case_list, slews, positions, values, runs, failures, False, second)}
-    return {"arcs": fresh_arcs(cm, spec, case_list, reference["arcs"], header, label)}
+        start = committed_starts(committed, cm.corner, spec, case_list, slews, phases[0]) if committed else None
+        second, sources = {}, {}
+        values, runs, failures = yield from procedure.search_task(cm, spec, case_list, slews, load_of(header), phases,
+                                                                  start, label, second, sources, True)
+        return {"arcs": arcs_from(spec, case_list, slews, positions, values, runs, failures, False, second, sources,
+                                  procedure.KIND)}
+    arcs = yield from fresh_arcs(cm, spec, case_list, reference["arcs"], header, label, procedure)
+    return {"arcs": arcs}
 
 
-def fresh_arcs(cm, spec, case_list, reference_arcs, header, label):
-    """The arcs of `case_list` searched on `cm` from the entries of `reference_arcs`, on their own index, in
-    one batch; failed points are kept as NaN."""
+def characterise(cm, spec, header, scope="full", reference=None, committed=None):
+    return pool.drive(characterise_task(cm, spec, header, scope, reference, committed))
+
+
+def fresh_arcs(cm, spec, case_list, reference_arcs, header, label, procedure=None):
+    """A task: the arcs of `case_list` searched on `cm` from the entries of `reference_arcs`, on their own
+    index, in one batch; failed points are kept as NaN."""
     indexes = {tuple(reference_arcs[case_arc(spec, case)]["index_1"]) for case in case_list}
     indexes |= {tuple(reference_arcs[case_arc(spec, case)]["index_2"]) for case in case_list}
     if len(indexes) != 1:
         raise ValueError(f"{spec.name}: the constraint arcs to search again are on different indexes")
     slews = indexes.pop()
     positions = tuple(range(len(slews)))
+    procedure = procedure or sys.modules[__name__]
     start = starts(spec, case_list, {"arcs": reference_arcs})
-    second = {}
-    values, runs, failures = search_cases(cm, spec, case_list, slews, load_of(header),
-                                          [[(i, j) for i in positions for j in positions]], start, label=label,
-                                          second=second)
-    return arcs_from(spec, case_list, slews, positions, values, runs, failures, True, second)
+    second, sources = {}, {}
+    values, runs, failures = yield from procedure.search_task(cm, spec, case_list, slews, load_of(header),
+                                                              [[(i, j) for i in positions for j in positions]],
+                                                              start, label, second, sources, False)
+    return arcs_from(spec, case_list, slews, positions, values, runs, failures, True, second, sources,
+                     procedure.KIND)
 
 
-def remeasure(cm, spec, arc):
+def remeasure(cm, spec, arc, procedure=None):
     """One characterised constraint arc searched afresh on `cm` from its own entries on its own index.
     Returns (tables, failures); failed points are NaN."""
     from ..kit import Kit
 
+    procedure = procedure or sys.modules[__name__]
     name = arc_name(arc["related_pin"], arc["pin"], arc["timing_type"], arc.get("when"))
-    case_list = [case for case in cases(spec) if case_arc(spec, case) == name]
-    fresh = fresh_arcs(cm, spec, case_list, {name: arc}, Kit().header(cm.corner),
-                       f"{cm.model} {cm.corner} {cm.cell.split('_')[0]} {name}")[name]
+    case_list = [case for case in procedure.cases(spec) if case_arc(spec, case) == name]
+    fresh = pool.drive(fresh_arcs(cm, spec, case_list, {name: arc}, Kit().header(cm.corner),
+                                  f"{cm.model} {cm.corner} {cm.cell.split('_')[0]} {name}", procedure))[name]
     return fresh["tables"], fresh.get("failures", [])
 
 
-def direct(cm, spec, arc, points):
-    """The arc's tables at off-grid (constrained slew, related slew) points in ps, each point searched
-    from the arc's own tables interpolated there; a failed point is NaN. Returns (tables, failures)."""
+def direct_task(cm, spec, arc, points, procedure=None):
+    """A task: the arc's tables at off-grid (constrained slew, related slew) points in ps, each point
+    searched from the arc's own tables interpolated there; a failed point is NaN. Returns (tables,
+    failures)."""
     from ..kit import Kit
     from ..liberty.interpolation import interpolate
     from ..liberty.model import Table
 
+    procedure = procedure or sys.modules[__name__]
     header = Kit().header(cm.corner)
     name = arc_name(arc["related_pin"], arc["pin"], arc["timing_type"], arc.get("when"))
-    case_list = [case for case in cases(spec) if case_arc(spec, case) == name]
+    case_list = [case for case in procedure.cases(spec) if case_arc(spec, case) == name]
     rows = [x for x, _ in points]
     columns = [y for _, y in points]
     start = {}
     for case in case_list:
         table = Table(arc["index_1"], arc["index_2"], arc["states"][case_table(case)][state_label(case[1])])
-        start[case] = {(k, k): interpolate(table, x, y) * PS for k, (x, y) in enumerate(points)}
-    values, _, failures = search_cases(cm, spec, case_list, (rows, columns), load_of(header),
-                                       [[(k, k) for k in range(len(points))]], start,
-                                       label=f"off-grid {cm.model} {cm.corner} {cm.cell.split('_')[0]} {name}")
+        start[case] = {(k, k): (interpolate(table, x, y) * PS, "interpolated") for k, (x, y) in enumerate(points)}
+    values, _, failures = yield from procedure.search_task(cm, spec, case_list, (rows, columns), load_of(header),
+                                                           [[(k, k) for k in range(len(points))]], start,
+                                                           f"off-grid {cm.model} {cm.corner} {cm.cell.split('_')[0]} {name}")
     out = {}
     for case in case_list:
         entries = [values[case].get((k, k), np.nan) / PS for k in range(len(points))]
@@ -581,3 +609,7 @@ def direct(cm, spec, arc, points):
     reasons = [{"table": case_table(f["case"]), "point": list(points[f["point"][0]]), "reason": f["reason"]}
                for f in failures]
     return out, reasons
+
+
+def direct(cm, spec, arc, points):
+    return pool.drive(direct_task(cm, spec, arc, points))

@@ -138,15 +138,37 @@ the output still reaches and holds its new rail. The bench loads the state with 
 150 ps before the judged one; only the judged clock edge and the pin's judged edge carry the table's slews.
 The output load is the smallest of the delay index, 0.72 fF.
 
-Each entry is a bracket search (`zulu_finnet/arcs/search.py`): 4 ps either side of an estimate, the
-half-width doubled up to eight times (to 1024 ps) until one end passes and the other fails, then bisection
-until the bracket is under 0.25 ps; the passing end is the entry. A point whose bracket never holds the
-crossing fails and is never clamped. On BSIM-CMG the estimate is the neighbouring point (the first point
-of a table starts from 3 x the larger slew + 20 ps), and points are searched in waves so that a point's
-neighbours are done before it; the ANN searches start from the BSIM-CMG entry at the same point. The
-runs per point of every table are in the characterisation and in `reports/cells.md`. With the bracket
-under 0.25 ps a point costs 8 runs when the first bracket holds (two ends and six bisections), one more
-than the architecture's estimate of five bisection steps.
+Each entry is a bracket search (`zulu_finnet/arcs/search.py`): a half-width either side of an estimate,
+the half-width doubled until one end passes and the other fails, then bisection until the bracket is under
+0.25 ps; the passing end is the entry. Offsets, half-widths and the stopping test are whole femtoseconds,
+so a search repeats exactly. The doubling goes on until the half-width passes 1 ns, so a poor estimate
+costs runs but never reach; a point whose bracket still does not hold the crossing fails and is never
+clamped. The estimate and its half-width come from the first source that a point has (`zulu_finnet/arcs/grid.py`):
+
+| Search | Estimate | Half-width |
+|---|---|---|
+| ANN, every constraint and pulse width | the BSIM-CMG entry of the same point | 0.5 ps |
+| BSIM-CMG, CI index (in CI and in the main job alike) | the entry of the committed sample `lib/bsimcmg/`, looked up by slew value | 0.5 ps |
+| BSIM-CMG, full index outside the CI index | the CI index's entries of the same table, interpolated in the slews | 2 ps |
+| BSIM-CMG, CI index with no committed entry | the neighbouring point of the table, in anti-diagonal waves | 4 ps |
+| First point of a table (5 ps, 5 ps) | 3 x the larger slew + 20 ps | 4 ps |
+| Off-grid point of `compare` | the table interpolated there | 2 ps |
+
+A search that starts from an entry it found itself lands on the same 0.25 ps step and returns it in five
+runs. The CI index goes in one wave where the committed sample starts every point of it, and otherwise
+in waves along its anti-diagonals, so that every point but the first starts from a neighbour: the
+first-point estimate is 980 ps at 320 ps slews, out of reach of entries near -50 ps. The ss and ff
+corners will add a row that scales the tt entry by the ratio of the settled delays; no cell runs there yet.
+The runs per point of every table, and the source each point started from, are in the characterisation
+and in `reports/cells.md`, and the stage prints how many points started from each source.
+
+The `characterise` stage runs the searches of every cell, procedure and case of one corner together,
+round by round, so that each round hands the pool every run that is ready. A procedure's ANN searches
+join as soon as the same cell's BSIM-CMG entries of that procedure are found; the ANN delay tables and
+pin capacitances need no entry and join in the first round. A cell whose task fails is named, its other
+tasks are stopped and its files removed, and the stage goes on with the other cells and fails at its end.
+`compare` batches its off-grid runs the same way. Both stages print their worker utilisation: the fresh
+runs' summed ngspice time over the wall time and the workers (runs read from the cache count nothing).
 
 SDFHx2's D is constrained under `when : "!SE"` (measured with SE = 0, SI = 0) and SI under
 `when : "SE"` (SE = 1, D = 0); SE has no `when` and each of its entries is the larger of the two states in
