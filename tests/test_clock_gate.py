@@ -27,6 +27,12 @@ IQ = "v(xdut.n_m3_d)"
 REFERENCE = 20 * PS
 
 
+def finished(value):
+    """A task that asks for no runs."""
+    yield from ()
+    return value
+
+
 def case_of(pin, timing_type, rising):
     return [case for case in enable.cases(ICG) if case[0].pin == pin and case[2] == timing_type
             and case[3] == rising][0]
@@ -312,7 +318,7 @@ class Unjudgeable(unittest.TestCase):
 
         with mock.patch.object(enable, "job", lambda *args: None), \
                 mock.patch.object(pool, "run_all", fake_run_all), \
-                mock.patch.object(enable, "references", lambda *args: ({(case, (0, 0)): REFERENCE}, [])):
+                mock.patch.object(enable, "references", lambda *args: finished(({(case, (0, 0)): REFERENCE}, []))):
             values, _, failures = enable.search_cases(CM, ICG, [case], (10.0,), LOAD, [[(0, 0)]])
         self.assertEqual(values[case], {})
         self.assertIn("missing waveform", failures[0]["reason"])
@@ -329,16 +335,17 @@ class Search(unittest.TestCase):
             return offset >= crossing[case]
 
         def fake_references(cm, spec, case_list, rows, columns, points, load, label, second):
-            return {(case, point): (REFERENCE if case is ENABLING else None)
-                    for case in case_list for point in points}, []
+            return (yield from finished(({(case, point): (REFERENCE if case is ENABLING else None)
+                                          for case in case_list for point in points}, [])))
 
         with mock.patch.object(enable, "job", lambda cm, spec, case, offset, *rest: (case, offset)), \
                 mock.patch.object(pool, "run_all", lambda jobs, **_: [pool.Result(key="k") for _ in jobs]), \
                 mock.patch.object(enable, "references", fake_references), \
                 mock.patch.object(enable, "judge", fake_judge):
             values, runs, failures = enable.search_cases(CM, ICG, [ENABLING, DISABLING], (10.0,), LOAD,
-                                                         [[(0, 0)]], start={ENABLING: {(0, 0): 40 * PS},
-                                                                            DISABLING: {(0, 0): 35 * PS}})
+                                                         [[(0, 0)]],
+                                                         start={ENABLING: {(0, 0): (40 * PS, "neighbour")},
+                                                                DISABLING: {(0, 0): (35 * PS, "neighbour")}})
         self.assertEqual(failures, [])
         for case in crossing:
             self.assertGreaterEqual(values[case][0, 0], crossing[case])
@@ -357,8 +364,8 @@ class Search(unittest.TestCase):
         with mock.patch.object(enable, "job", lambda *args: None), \
                 mock.patch.object(pool, "run_all", fake_run_all), \
                 mock.patch.object(pool, "describe", lambda results: ""):
-            reference, failures = enable.references(CM, ICG, [ENABLING, DISABLING], (10.0,), (10.0,), [(0, 0)],
-                                                    LOAD, "", {})
+            reference, failures = pool.drive(enable.references(CM, ICG, [ENABLING, DISABLING], (10.0,), (10.0,),
+                                                               [(0, 0)], LOAD, "", {}))
         self.assertNotIn((ENABLING, (0, 0)), reference)
         self.assertIsNone(reference[DISABLING, (0, 0)])
         self.assertIn("does not pulse", failures[0]["reason"])
@@ -379,7 +386,7 @@ class Arcs(unittest.TestCase):
                                         "CLK/SE/hold_rising(!ENA)", "CLK/SE/setup_rising(!ENA)"])
         arc = arcs["CLK/ENA/setup_rising(!SE)"]
         self.assertEqual(sorted(arc), ["index_1", "index_2", "pin", "procedure", "related_pin", "runs",
-                                       "second_deck", "states", "tables", "timing_type", "when"])
+                                       "second_deck", "sources", "states", "tables", "timing_type", "when"])
         self.assertEqual((arc["related_pin"], arc["pin"], arc["timing_type"], arc["when"], arc["procedure"]),
                          ("CLK", "ENA", "setup_rising", "!SE", "clock_gate_enable"))
         self.assertEqual(sorted(arc["tables"]), ["fall_constraint", "rise_constraint"])
@@ -410,12 +417,6 @@ class Arcs(unittest.TestCase):
             with self.subTest(first=first):
                 self.assertEqual(arcs["CLK/TE/setup_rising"]["tables"]["rise_constraint"], [[expected]])
 
-    def test_worst_of_off_grid_entries_in_both_orders(self):
-        self.assertEqual(enable.worst([[10.0, -3.0], [12.0, -5.0]]), [12.0, -3.0])
-        self.assertEqual(enable.worst([[12.0, -5.0], [10.0, -3.0]]), [12.0, -3.0])
-        self.assertTrue(np.isnan(enable.worst([[12.0], [math.nan]])[0]))
-        self.assertTrue(np.isnan(enable.worst([[math.nan], [12.0]])[0]))
-
 
 class Scope(unittest.TestCase):
     def header(self):
@@ -426,12 +427,13 @@ class Scope(unittest.TestCase):
         self.assertEqual(CI_CONSTRAINT_POSITIONS, (0, 3, 6))
         seen = {}
 
-        def fake_search(cm, spec, case_list, slews, load, phases, start=None, label="", second=None):
+        def fake_search(cm, spec, case_list, slews, load, phases, start=None, label="", second=None, sources=None,
+                        stop_on_failure=False):
             seen["phases"], seen["load"] = phases, load
             points = [point for phase in phases for point in phase]
-            return all_values(case_list, points), {case: {} for case in case_list}, []
+            return (yield from finished((all_values(case_list, points), {case: {} for case in case_list}, [])))
 
-        with mock.patch.object(enable, "search_cases", fake_search):
+        with mock.patch.object(enable, "search_task", fake_search):
             arcs = enable.characterise(CM, ICG, self.header(), scope="ci")["arcs"]
         self.assertEqual(seen["phases"], [[(i, j) for i in (0, 3, 6) for j in (0, 3, 6)]])
         self.assertAlmostEqual(seen["load"], 0.72 * FF)
@@ -442,12 +444,13 @@ class Scope(unittest.TestCase):
     def test_full_scope_runs_the_ci_index_first(self):
         seen = {}
 
-        def fake_search(cm, spec, case_list, slews, load, phases, start=None, label="", second=None):
+        def fake_search(cm, spec, case_list, slews, load, phases, start=None, label="", second=None, sources=None,
+                        stop_on_failure=False):
             seen["phases"] = phases
             points = [point for phase in phases for point in phase]
-            return all_values(case_list, points), {case: {} for case in case_list}, []
+            return (yield from finished((all_values(case_list, points), {case: {} for case in case_list}, [])))
 
-        with mock.patch.object(enable, "search_cases", fake_search):
+        with mock.patch.object(enable, "search_task", fake_search):
             arcs = enable.characterise(CM, ICG, self.header())["arcs"]
         self.assertEqual(len(seen["phases"][0]) + len(seen["phases"][1]), 49)
         self.assertEqual(len(arcs["CLK/SE/hold_rising(!ENA)"]["tables"]["fall_constraint"]), 7)

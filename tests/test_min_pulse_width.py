@@ -31,6 +31,12 @@ def cell_model(spec):
     return CellModel(spec.name, "tt", "bsimcmg", None, (), (), (), VDD, 25.0, THRESHOLDS)
 
 
+def finished(value):
+    """A task that asks for no runs."""
+    yield from ()
+    return value
+
+
 def case_of(spec, table, state):
     return [case for case in min_pulse_width.cases(spec) if case.table == table and case.state == state][0]
 
@@ -328,10 +334,10 @@ class FakeBench:
                 mock.patch.object(pool, "run_all", self.run_all))
 
 
-def run_search(fake, spec, cases, slews, waves, start=None, keep_failures=False):
+def run_search(fake, spec, cases, slews, phases, start=None, keep_failures=False):
     first, second = fake.patches()
     with first, second, mock.patch("builtins.print"):
-        return min_pulse_width.search_cases(cell_model(spec), spec, cases, slews, waves, LOAD, start,
+        return min_pulse_width.search_cases(cell_model(spec), spec, cases, slews, phases, LOAD, start,
                                             keep_failures=keep_failures)
 
 
@@ -339,8 +345,9 @@ class Search(unittest.TestCase):
     def test_width_of_zero_or_less_fails_without_a_run(self):
         fake = FakeBench(least=3 * PS)
         case = case_of(DFF, "rise_constraint", "D 0 to 1")
-        # from 2 ps the search's first low end is -2 ps
-        values, runs, failures = run_search(fake, DFF, [case], (10.0,), [[0]], start={case: {0: 2 * PS}})
+        # from 2 ps with a neighbour's 4 ps half-width the search's first low end is -2 ps
+        values, runs, failures = run_search(fake, DFF, [case], (10.0,), [[0]],
+                                            start={case: {0: (2 * PS, "neighbour")}})
         self.assertEqual(failures, [])
         self.assertGreaterEqual(values[case][0], 3 * PS)
         self.assertLess(values[case][0] - 3 * PS, RESOLUTION)
@@ -387,8 +394,9 @@ class Search(unittest.TestCase):
     def test_slews_run_in_order_from_the_neighbour(self):
         fake = FakeBench(least=30 * PS)
         case = case_of(DFF, "rise_constraint", "D 0 to 1")
-        values, runs, _ = run_search(fake, DFF, [case], (5.0, 40.0), [[0], [1]])
-        # both wide pulses run first; the first slew starts from 3 x 5 ps + 20 ps, so its ends are 31 and 39 ps
+        values, runs, _ = run_search(fake, DFF, [case], (5.0, 40.0), [[0, 1]])
+        # One phase without given starts goes a slew at a time. Both wide pulses run first; the first slew starts
+        # from 3 x 5 ps + 20 ps, so its ends are 31 and 39 ps.
         self.assertEqual(fake.widths[:2], [min_pulse_width.wide_width(cell_model(DFF), slew * PS)
                                            for slew in (5.0, 40.0)])
         self.assertAlmostEqual(fake.widths[2], 31 * PS, delta=1e-18)
@@ -429,13 +437,14 @@ class Characterise(unittest.TestCase):
     def characterise(self, spec, scope, reference=None):
         calls = []
 
-        def fake_search(cm, spec, case_list, slews, waves, load, start=None, label="", keep_failures=False):
-            calls.append({"waves": waves, "start": start, "keep_failures": keep_failures, "load": load})
-            values = {case: {p: (10 + p + case.high) * PS for wave in waves for p in wave} for case in case_list}
-            runs = {case: {p: 8 for wave in waves for p in wave} for case in case_list}
-            return values, runs, []
+        def fake_search(cm, spec, case_list, slews, phases, load, start=None, label="", keep_failures=False,
+                        sources=None):
+            calls.append({"phases": phases, "start": start, "keep_failures": keep_failures, "load": load})
+            values = {case: {p: (10 + p + case.high) * PS for phase in phases for p in phase} for case in case_list}
+            runs = {case: {p: 8 for phase in phases for p in phase} for case in case_list}
+            return (yield from finished((values, runs, [])))
 
-        with mock.patch.object(min_pulse_width, "search_cases", fake_search):
+        with mock.patch.object(min_pulse_width, "search_task", fake_search):
             out = min_pulse_width.characterise(cell_model(spec), spec, HEADER, scope, reference)
         return out, calls
 
@@ -451,7 +460,7 @@ class Characterise(unittest.TestCase):
             self.assertEqual(np.shape(arc["tables"][table]), (3, 1))
             self.assertEqual(sorted(arc["states"][table]), ["D 0 to 1", "D 1 to 0"])
         self.assertEqual(arc["tables"]["fall_constraint"], [[10.0], [13.0], [16.0]])
-        self.assertEqual(calls[0]["waves"], [[0], [3], [6]])
+        self.assertEqual(calls[0]["phases"], [[0, 3, 6]])
         self.assertAlmostEqual(calls[0]["load"], LOAD, delta=1e-24)
         self.assertFalse(calls[0]["keep_failures"])
 
@@ -460,7 +469,7 @@ class Characterise(unittest.TestCase):
         arc = out["arcs"]["CLK/CLK/min_pulse_width"]
         self.assertEqual(arc["index_1"], list(SLEWS))
         self.assertEqual(np.shape(arc["tables"]["rise_constraint"]), (7, 1))
-        self.assertEqual(calls[0]["waves"], [[0], [3], [6], [1], [2], [4], [5]])
+        self.assertEqual(calls[0]["phases"], [[0, 3, 6], [1, 2, 4, 5]])
 
     def test_latch_tables_hold_its_own_sense_only(self):
         for spec, table in ((DHL, "rise_constraint"), (DLL, "fall_constraint")):
@@ -479,29 +488,33 @@ class Characterise(unittest.TestCase):
         arc["states"]["rise_constraint"]["ENA=1"] = [[21.0], [42.0], [84.0]]
         _, calls = self.characterise(ICG, "ci", reference)
         start = calls[0]["start"]
-        self.assertEqual(calls[0]["waves"], [[0, 3, 6]])
+        self.assertEqual(calls[0]["phases"], [[0, 3, 6]])
         self.assertTrue(calls[0]["keep_failures"])
         case = case_of(ICG, "rise_constraint", "ENA=1")
-        self.assertEqual({p: round(v / PS, 9) for p, v in start[case].items()}, {0: 21.0, 3: 42.0, 6: 84.0})
+        self.assertEqual({p: (round(v / PS, 9), source) for p, (v, source) in start[case].items()},
+                         {0: (21.0, "bsimcmg"), 3: (42.0, "bsimcmg"), 6: (84.0, "bsimcmg")})
         case = case_of(ICG, "fall_constraint", "ENA 0 to 1")
-        self.assertEqual({p: round(v / PS, 9) for p, v in start[case].items()}, {0: 10.0, 3: 13.0, 6: 16.0})
+        self.assertEqual({p: (round(v / PS, 9), source) for p, (v, source) in start[case].items()},
+                         {0: (10.0, "bsimcmg"), 3: (13.0, "bsimcmg"), 6: (16.0, "bsimcmg")})
 
     def test_remeasure_keeps_a_failed_point_as_nan(self):
         reference, _ = self.characterise(DFF, "ci")
         arc = reference["arcs"]["CLK/CLK/min_pulse_width"]
         calls = []
 
-        def fake_search(cm, spec, case_list, slews, waves, load, start=None, label="", keep_failures=False):
-            calls.append((slews, waves, start, keep_failures))
-            values = {case: {p: start[case][p] for p in waves[0]} for case in case_list}
+        def fake_search(cm, spec, case_list, slews, phases, load, start=None, label="", keep_failures=False,
+                        sources=None):
+            calls.append((slews, phases, start, keep_failures))
+            values = {case: {p: start[case][p][0] for p in phases[0]} for case in case_list}
             failed = case_list[1]
             del values[failed][2]
-            return values, {case: {} for case in case_list}, [{"case": failed, "position": 2, "reason": "bracket"}]
+            return (yield from finished((values, {case: {} for case in case_list},
+                                         [{"case": failed, "position": 2, "reason": "bracket"}])))
 
-        with mock.patch.object(min_pulse_width, "search_cases", fake_search):
+        with mock.patch.object(min_pulse_width, "search_task", fake_search):
             tables, failures = min_pulse_width.remeasure(cell_model(DFF), DFF, arc)
-        slews, waves, _, keep_failures = calls[0]
-        self.assertEqual((slews, waves, keep_failures), ((5.0, 40.0, 320.0), [[0, 1, 2]], True))
+        slews, phases, _, keep_failures = calls[0]
+        self.assertEqual((slews, phases, keep_failures), ((5.0, 40.0, 320.0), [[0, 1, 2]], True))
         self.assertEqual(tables["rise_constraint"][0], [11.0])
         self.assertTrue(np.isnan(tables["rise_constraint"][2][0]))
         self.assertEqual(np.shape(tables["fall_constraint"]), (3, 1))
@@ -514,16 +527,19 @@ class Characterise(unittest.TestCase):
         arc["states"]["rise_constraint"]["D 0 to 1"] = [[20.0], [30.0], [100.0]]
         calls = []
 
-        def fake_search(cm, spec, case_list, slews, waves, load, start=None, label="", keep_failures=False):
+        def fake_search(cm, spec, case_list, slews, phases, load, start=None, label="", keep_failures=False,
+                        sources=None):
             calls.append(start)
-            values = {case: {p: start[case][p] + PS * (case.state == "D 1 to 0") for p in waves[0]}
+            values = {case: {p: start[case][p][0] + PS * (case.state == "D 1 to 0") for p in phases[0]}
                       for case in case_list}
-            return values, {}, []
+            return (yield from finished((values, {}, [])))
 
-        with mock.patch.object(min_pulse_width, "search_cases", fake_search):
+        with mock.patch.object(min_pulse_width, "search_task", fake_search):
             tables, failures = min_pulse_width.direct(cell_model(DHL), DHL, arc, [(22.5, None), (180.0, None)])
         case = case_of(DHL, "rise_constraint", "D 0 to 1")
-        np.testing.assert_allclose(np.array([calls[0][case][0], calls[0][case][1]]) / PS, [25.0, 65.0])
+        (first, first_source), (second, second_source) = calls[0][case][0], calls[0][case][1]
+        np.testing.assert_allclose(np.array([first, second]) / PS, [25.0, 65.0])
+        self.assertEqual((first_source, second_source), ("interpolated", "interpolated"))
         # the other state comes out at 13.5 and 16.5 ps, so the first state is the worse at both points
         np.testing.assert_allclose(tables["rise_constraint"], [25.0, 65.0])
         self.assertEqual(failures, [])

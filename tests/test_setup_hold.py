@@ -3,8 +3,9 @@ import unittest
 
 import numpy as np
 
+from zulu_finnet import pool
 from zulu_finnet.arcs import search, setup_hold
-from zulu_finnet.arcs.search import DOUBLINGS, HALF_WIDTH, RESOLUTION, SearchError, bracket_search, run_searches
+from zulu_finnet.arcs.search import RESOLUTION, SearchError, bracket_search, doublings, run_searches
 from zulu_finnet.bench import FF, PS, CellModel
 from zulu_finnet.cells import CELLS, Constraint
 
@@ -16,10 +17,11 @@ THRESHOLDS = {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0
               "slew_upper_threshold_pct_rise": 90.0, "slew_upper_threshold_pct_fall": 90.0,
               "slew_derate_from_library": 1.0}
 CM = CellModel("DFFHQNx1_ASAP7_75t_R", "tt", "bsimcmg", None, (), (), (), 0.7, 25.0, THRESHOLDS)
+HALF_WIDTH = 4000  # fs
 
 
 def drive(search_generator, crossing):
-    """Runs one search against the synthetic criterion 'passes from `crossing` up'."""
+    """Runs one search against the synthetic criterion 'passes from `crossing` up', in fs."""
     tried = []
     try:
         offset = next(search_generator)
@@ -30,48 +32,54 @@ def drive(search_generator, crossing):
         return stop.value, tried
 
 
+def finished(value):
+    """A task that asks for no runs."""
+    yield from ()
+    return value
+
+
 # SEARCH
 class BracketSearch(unittest.TestCase):
     def test_crossing_inside_the_first_bracket(self):
-        (found, runs), tried = drive(bracket_search(10 * PS), 11.3 * PS)
-        self.assertGreaterEqual(found, 11.3 * PS)
-        self.assertLess(found - 11.3 * PS, RESOLUTION)
+        (found, runs), tried = drive(bracket_search(10000, HALF_WIDTH), 11300)
+        self.assertGreaterEqual(found, 11300)
+        self.assertLess(found - 11300, RESOLUTION)
         # two ends, then 8 ps halved until under 0.25 ps: six bisections
         self.assertEqual(runs, 8)
         self.assertEqual(len(tried), runs)
-        np.testing.assert_allclose(np.array(tried[:2]) / PS, [6, 14], atol=1e-9)
+        self.assertEqual(tried[:2], [6000, 14000])
 
     def test_crossing_below_the_first_bracket(self):
-        (found, runs), tried = drive(bracket_search(10 * PS), -40 * PS)
-        self.assertGreaterEqual(found, -40 * PS)
-        self.assertLess(found + 40 * PS, RESOLUTION)
+        (found, runs), tried = drive(bracket_search(10000, HALF_WIDTH), -40000)
+        self.assertGreaterEqual(found, -40000)
+        self.assertLess(found + 40000, RESOLUTION)
         # 4 -> 8 -> 16 -> 32 -> 64 ps: four doublings, each trying only the new low end
-        np.testing.assert_allclose(np.array(tried[2:6]) / PS, [2, -6, -22, -54], atol=1e-9)
+        self.assertEqual(tried[2:6], [2000, -6000, -22000, -54000])
         # then 32 ps (from -54 to -22) halved until under 0.25 ps: eight bisections
         self.assertEqual(runs, 2 + 4 + 8)
 
     def test_crossing_above_the_first_bracket(self):
-        (found, _), tried = drive(bracket_search(0.0), 100 * PS)
-        self.assertGreaterEqual(found, 100 * PS)
-        self.assertLess(found - 100 * PS, RESOLUTION)
-        np.testing.assert_allclose(np.array(tried[2:6]) / PS, [8, 16, 32, 64], atol=1e-9)
+        (found, _), tried = drive(bracket_search(0, HALF_WIDTH), 100000)
+        self.assertGreaterEqual(found, 100000)
+        self.assertLess(found - 100000, RESOLUTION)
+        self.assertEqual(tried[2:6], [8000, 16000, 32000, 64000])
 
     def test_just_inside_the_eighth_doubling(self):
-        reach = HALF_WIDTH * 2 ** DOUBLINGS
-        self.assertAlmostEqual(reach, 1024 * PS, delta=1e-20)
-        (found, runs), _ = drive(bracket_search(0.0), -reach + 0.01 * PS)
-        self.assertLess(abs(found + reach), RESOLUTION + 0.01 * PS)
-        (found, runs), _ = drive(bracket_search(0.0), reach - 0.01 * PS)
+        reach = HALF_WIDTH * 2 ** doublings(HALF_WIDTH)
+        self.assertEqual(reach, 1024000)
+        (found, runs), _ = drive(bracket_search(0, HALF_WIDTH), -reach + 10)
+        self.assertLess(abs(found + reach), RESOLUTION + 10)
+        (found, runs), _ = drive(bracket_search(0, HALF_WIDTH), reach - 10)
         self.assertLess(abs(found - reach), RESOLUTION)
 
     def test_just_past_the_eighth_doubling_fails(self):
-        reach = HALF_WIDTH * 2 ** DOUBLINGS
-        for crossing in (-reach - 0.01 * PS, reach + 0.01 * PS):
-            with self.subTest(crossing=crossing / PS), self.assertRaises(SearchError):
-                drive(bracket_search(0.0), crossing)
+        reach = HALF_WIDTH * 2 ** doublings(HALF_WIDTH)
+        for crossing in (-reach - 10, reach + 10):
+            with self.subTest(crossing=crossing), self.assertRaises(SearchError):
+                drive(bracket_search(0, HALF_WIDTH), crossing)
 
     def test_inverted_criterion_fails(self):
-        generator = bracket_search(0.0)
+        generator = bracket_search(0, HALF_WIDTH)
         next(generator)
         generator.send(True)
         with self.assertRaises(SearchError):
@@ -80,24 +88,25 @@ class BracketSearch(unittest.TestCase):
 
 class RunSearches(unittest.TestCase):
     def test_lockstep_with_a_failed_run(self):
-        crossings = {"a": 3 * PS, "b": -7 * PS, "c": 0.0}
+        crossings = {"a": 3000, "b": -7000, "c": 0}
         batches = []
 
         def evaluate(batch):
             batches.append(len(batch))
-            return [RuntimeError("ngspice stopped") if key == "c" else offset >= crossings[key]
-                    for key, offset in batch]
+            return (yield from finished([RuntimeError("ngspice stopped") if key == "c" else offset >= crossings[key]
+                                         for key, offset in batch]))
 
-        found, failed = run_searches({key: bracket_search(0.0) for key in crossings}, evaluate)
+        found, failed = pool.drive(run_searches({key: bracket_search(0, HALF_WIDTH) for key in crossings},
+                                                evaluate))
         self.assertEqual(sorted(found), ["a", "b"])
-        self.assertLess(found["a"][0] - 3 * PS, RESOLUTION)
-        self.assertLess(found["b"][0] + 7 * PS, RESOLUTION)
+        self.assertLess(found["a"][0] - 3000, RESOLUTION)
+        self.assertLess(found["b"][0] + 7000, RESOLUTION)
         self.assertEqual(failed, {"c": "ngspice stopped"})
         self.assertEqual(batches[0], 3)
 
     def test_wrong_number_of_outcomes_fails(self):
         with self.assertRaises(ValueError):
-            run_searches({"a": bracket_search(0.0)}, lambda batch: [])
+            pool.drive(run_searches({"a": bracket_search(0, HALF_WIDTH)}, lambda batch: finished([])))
 
 
 # CRITERION
@@ -245,8 +254,6 @@ class SecondDeck(unittest.TestCase):
     def test_counted_in_the_search_and_the_reference(self):
         from unittest import mock
 
-        from zulu_finnet import pool
-
         case = [c for c in setup_hold.cases(DFF) if c[2] == "setup_rising" and c[3]][0]
         crossing = 30 * PS
         # Runs at offsets above 40 ps take the second deck; so does the reference run at point (0, 1).
@@ -261,7 +268,7 @@ class SecondDeck(unittest.TestCase):
 
         def fake_references(cm, spec, case_list, rows, columns, points, load, label, second=None):
             second.setdefault(case, {})[(0, 1)] = 1
-            return {(case, point): 50 * PS for point in points}, []
+            return (yield from finished(({(case, point): 50 * PS for point in points}, [])))
 
         second = {}
         with mock.patch.object(setup_hold, "job", fake_job), mock.patch.object(pool, "run_all", fake_run_all), \
@@ -270,9 +277,10 @@ class SecondDeck(unittest.TestCase):
                                   lambda cm, spec, c, result, offset, *rest: offset >= crossing):
             values, runs, failures = setup_hold.search_cases(
                 CM, DFF, [case], (5.0, 40.0), 0.72 * FF, [[(0, 0), (0, 1)]],
-                start={case: {(0, 0): 30 * PS, (0, 1): 50 * PS}}, second=second)
+                start={case: {(0, 0): (30 * PS, "neighbour"), (0, 1): (50 * PS, "neighbour")}}, second=second)
         self.assertFalse(failures)
-        # (0, 0) starts at 30 ps: its ends are 26 and 34 ps, and bisection stays under 40 ps.
+        # Both starts take a neighbour's 4 ps half-width. (0, 0) starts at 30 ps: its ends are 26 and 34 ps,
+        # and bisection stays under 40 ps.
         self.assertNotIn((0, 0), second[case])
         # (0, 1) starts at 50 ps: its ends 46 and 54 ps pass, and so does 42 ps, its first doubling; every
         # later offset is under 40 ps.
