@@ -1,7 +1,7 @@
 * zulu-finnet ${title}
 ${includes}
 .temp ${temperature}
-.options klu
+.options ${options}
 
 * CELL
 Xdut ${ports} ${cell}
@@ -17,7 +17,7 @@ ${sources}
 ${loads}
 
 .control
-save all
+save ${saved}
 tran ${step} ${stop} 0 ${max_step}
 write tran.raw
 .endc

@@ -42,11 +42,12 @@ class Bench(unittest.TestCase):
 
     def test_capacitance_job_retries_with_a_shunt(self):
         job = pin_capacitance.job(capacitor_cell(), "D", True, {"CLK": 0.0})
-        self.assertIn("\n.options klu\n", job.deck)
-        self.assertIn("\n.control\noptran 1 1 1 10p 1n 0\n", job.deck)
-        self.assertEqual(job.retry, job.deck.replace("\n.options klu\n", "\n.options klu rshunt=1e+12\n"))
+        self.assertIn("\n.options klu noopiter\n", job.deck)
+        self.assertIn("\n.control\noptran 0 1 1 10p 1n 0\n", job.deck)
+        self.assertEqual(job.retry, job.deck.replace("\n.options klu noopiter\n",
+                                                     "\n.options klu noopiter rshunt=1e+12\n"))
         other = bench.transient_job(capacitor_cell(), "t", {"D": 0.0}, {}, 1e-10, ("time",))
-        self.assertIn("\n.options klu\n", other.retry)
+        self.assertIn("\n.options klu noopiter\n", other.retry)
         self.assertNotEqual(other.retry, other.deck)
 
     def test_input_ramp_has_the_table_slew(self):

@@ -121,6 +121,10 @@ class JobKey(PoolCase):
                 flip_byte(path)
                 self.assertEqual(pool.job_key(job), before)
 
+    def test_keys_of_a_list_are_each_job_key(self):
+        jobs = [divider_job(), divider_job("print v(middle)"), nmos_job()]
+        self.assertEqual(pool.job_keys(jobs), [pool.job_key(job) for job in jobs])
+
     def test_deck_text_changes_key(self):
         path = self.copy("divider.inc")
         before = pool.job_key(pool.Job(DIVIDER_DECK, (path,)))
@@ -313,6 +317,29 @@ class Cache(PoolCase):
         with self.assertRaises(pool.SimulationError):
             pool.run_all([job])
         self.assertEqual(self.run_count(), 1)
+
+    def test_changed_byte_of_a_loaded_file_misses_the_cache(self):
+        included = self.folder / "divider.inc"
+        shutil.copyfile(DIVIDER, included)
+        job = pool.Job(DIVIDER_DECK.format(extra=""), (included,), ("out.raw",), "divider")
+        pool.run_all([job])
+        pool.run_all([job])
+        self.assertEqual(self.run_count(), 1)
+
+        text = included.read_text()
+        included.write_text(text.replace("1k", "2k", 1))
+        self.assertEqual(len(included.read_text()), len(text))
+        (changed,) = pool.run_all([job])
+        self.assertEqual(self.run_count(), 2)
+        self.assertFalse(changed.cached)
+
+    def test_cached_results_are_read_without_the_pool(self):
+        first = pool.run_all([divider_job()])[0]
+        with mock.patch.object(pool, "Parallel", side_effect=AssertionError("the pool was started")):
+            (again,) = pool.run_all([divider_job()])
+        self.assertTrue(again.cached)
+        self.assertEqual(again.key, first.key)
+        self.assertAlmostEqual(again["out.raw"]["v(middle)"][0], 0.75)
 
     def test_results_keep_job_order(self):
         jobs = [divider_job(), nmos_job(), divider_job("print v(middle)")]

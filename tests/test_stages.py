@@ -47,3 +47,19 @@ class DeviceBench(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class DeviceSample(unittest.TestCase):
+    def test_ci_sweeps_and_fits_the_tt_classes_only(self):
+        import argparse
+
+        ci = stages._ci_args(argparse.Namespace())
+        self.assertEqual(stages._device_corners(ci), ("tt",))
+        self.assertEqual([c.name for c in plan.classes(stages._device_corners(ci))],
+                         [c.name for c in plan.classes() if c.corner == "tt"])
+        self.assertEqual(stages._device_corners(argparse.Namespace(scope="full")), plan.CORNERS)
+        self.assertEqual(stages._device_corners(None), plan.CORNERS)
+
+    def test_ci_fits_the_corner_of_its_cells_and_of_the_label_fault(self):
+        self.assertTrue(set(plan.CELL_CORNERS) <= set(plan.CI_DEVICE_CORNERS))
+        self.assertIn("tt", plan.CI_DEVICE_CORNERS)

@@ -11,6 +11,9 @@ START = 50 * PS
 STEP = 1 * PS
 MAX_STEP = 1 * PS
 RETRY_STEP = 0.9 * PS
+# The operating point's direct attempt (skipped by ngspice's noopiter) always fails on the BSIM-CMG cells,
+# and skipping it leaves their waveforms bit for bit the same. On the ANN it moved a delay by 0.011 ps.
+NOOPITER_MODELS = ("bsimcmg",)
 
 
 @dataclass(frozen=True)
@@ -86,11 +89,27 @@ def edges(events, cm, slew, initial):
     return points
 
 
-def transient_job(cm, title, sources, loads, stop, keep, optran=None, retry_shunt=None):
+def transient_job(cm, title, sources, loads, stop, keep, optran=None, retry_shunt=None, save_kept=False):
     """A transient of the cell. Its second deck, run once if the first stalls or meets a singular matrix,
     takes a smaller step, or with retry_shunt the same step with every node tied to ground through that
     many ohms (ngspice's rshunt). `optran` replaces ngspice's settings of the transient run that finds the
-    operating point where iteration, gmin and source stepping fail (its `optran` command)."""
+    operating point where iteration, gmin and source stepping fail (its `optran` command). With save_kept
+    the decks save the kept vectors alone, in place of every node."""
+    options = ["klu"]
+    if cm.model in NOOPITER_MODELS:
+        options.append("noopiter")
+        # The optran command's first flag sets noopiter afresh after the options line is read, so it is
+        # written 0 here too.
+        if optran is not None:
+            optran = " ".join(["0", *optran.split()[1:]])
+
+    # ngspice writes the time scale whatever the save line names, so it is left off the line.
+    saved = "all"
+    if save_kept:
+        saved = " ".join(name for name in keep if name.lower() != "time")
+        if not saved:
+            raise ValueError("a bench that saves its kept vectors keeps none but time")
+
     lines = []
     for pin, value in sources.items():
         if isinstance(value, (int, float)):
@@ -100,29 +119,26 @@ def transient_job(cm, title, sources, loads, stop, keep, optran=None, retry_shun
     load_lines = [f"CLOAD{pin} {pin} 0 {farads:.6g}" for pin, farads in loads.items()]
     template = Template((DECKS / "cell_transient.sp").read_text())
 
-    def deck(max_step):
+    def deck(max_step, shunt=None):
+        words = options + ([f"rshunt={shunt:g}"] if shunt is not None else [])
         return template.substitute(
             title=f"{cm.cell} {title}, {cm.model} at {cm.corner}",
             includes="\n".join(f".include {Path(path).name}" for path in cm.includes),
-            temperature=f"{cm.temperature:g}", ports=" ".join(cm.ports), cell=cm.cell,
-            vdd=f"{cm.vdd:g}", sources="\n".join(lines), loads="\n".join(load_lines),
+            temperature=f"{cm.temperature:g}", options=" ".join(words), ports=" ".join(cm.ports), cell=cm.cell,
+            vdd=f"{cm.vdd:g}", sources="\n".join(lines), loads="\n".join(load_lines), saved=saved,
             step=f"{STEP:g}", stop=f"{stop:.15g}", max_step=f"{max_step:g}")
 
     if optran is not None:
         plain = deck
 
-        def deck(max_step):
-            text = plain(max_step)
+        def deck(max_step, shunt=None):
+            text = plain(max_step, shunt)
             changed = text.replace("\n.control\n", f"\n.control\noptran {optran}\n", 1)
             if changed == text:
                 raise ValueError("the cell deck template has no control section for optran")
             return changed
 
-    retry = deck(RETRY_STEP)
-    if retry_shunt is not None:
-        retry = deck(MAX_STEP).replace("\n.options klu\n", f"\n.options klu rshunt={retry_shunt:g}\n", 1)
-        if retry == deck(MAX_STEP):
-            raise ValueError("the cell deck template has no options line for the shunt")
+    retry = deck(RETRY_STEP) if retry_shunt is None else deck(MAX_STEP, retry_shunt)
     return pool.Job(deck=deck(MAX_STEP), files=tuple(cm.includes), osdi=tuple(cm.osdi),
                     outputs=("tran.raw",), name=f"{cm.model} {cm.corner} {cm.cell} {title}",
                     keep=tuple(keep), retry=retry)

@@ -8,6 +8,8 @@ FLAVOURS = tuple(KIT_FLAVOURS)
 TRAIN_NFINS = (1, 2, 3)
 SWEEP_NFINS = (1, 2, 3, 4)
 CELL_CORNERS = ("tt",)
+# CI sweeps and fits these corners' classes; its cells use the tt classes alone.
+CI_DEVICE_CORNERS = ("tt",)
 # The CI sample's constraint tables: these positions of the kit's 7-point slew index on both axes.
 CI_CONSTRAINT_POSITIONS = (0, 3, 6)
 CELLS = tuple(CELL_TABLE)

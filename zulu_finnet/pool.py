@@ -90,22 +90,33 @@ class Result:
         return self.plots[name]
 
 
-def job_key(job):
-    """SHA-256 of the deck text and of the name and bytes of every file it loads."""
+def job_key(job, digests=None):
+    """SHA-256 of the deck text and of the name, length and SHA-256 of every file it loads, so that a changed
+    byte of any of them gives another key. `digests` holds the files already read by the caller."""
+    digests = {} if digests is None else digests
     digest = hashlib.sha256()
     digest.update(b"deck\0" + job.deck.encode() + b"\0")
     for kind, paths in (("file", job.files), ("osdi", job.osdi)):
         for path in paths:
             path = Path(path)
-            data = path.read_bytes()
-            digest.update(f"{kind}\0{path.name}\0{len(data)}\0".encode())
-            digest.update(data)
+            if path not in digests:
+                data = path.read_bytes()
+                digests[path] = (len(data), hashlib.sha256(data).digest())
+            length, content = digests[path]
+            digest.update(f"{kind}\0{path.name}\0{length}\0".encode())
+            digest.update(content)
     for name in job.outputs:
         digest.update(f"output\0{name}\0".encode())
     for name in job.keep:
         digest.update(f"keep\0{name}\0".encode())
     digest.update(b"retry\0" + job.retry.encode())
     return digest.hexdigest()
+
+
+def job_keys(jobs):
+    """job_key of every job, each loaded file read and hashed once for the whole list."""
+    digests = {}
+    return [job_key(job, digests) for job in jobs]
 
 
 def workers():
@@ -237,24 +248,33 @@ def _kept_failure(cached, key, job):
 
 def run_all(jobs, progress=None, group=1, keep_failures=False, keys=None):
     """Run every job through the cache in a pool; results keep the order of jobs. `keys` are the jobs'
-    job_key values where the caller has them already.
+    job_key values where the caller has them already. Results already in the cache are read here, and only
+    the others go to the pool.
 
     A failed job raises, or with keep_failures its SimulationError takes its place in the results.
     Nothing is cached for a failed job either way.
     """
     cached = _cached()
-    keys = keys or [job_key(job) for job in jobs]
-    stored = [cached.check_call_in_cache(key, job) for key, job in zip(keys, jobs)]
+    keys = keys or job_keys(jobs)
+    results = [None] * len(jobs)
+    fresh = []
+    for index, (key, job) in enumerate(zip(keys, jobs)):
+        if cached.check_call_in_cache(key, job):
+            results[index] = cached(key, job)
+            results[index].cached = True
+        else:
+            fresh.append(index)
+    done = len(jobs) - len(fresh)
+    if progress and done and (done % group == 0 or done == len(jobs)):
+        print(f"{progress} {done}/{len(jobs)}", flush=True)
     call = delayed(partial(_kept_failure, cached)) if keep_failures else delayed(cached)
-    results = []
-    with Parallel(n_jobs=min(workers(), max(1, len(jobs))), return_as="generator") as parallel:
-        for index, result in enumerate(parallel(call(key, job) for key, job in zip(keys, jobs))):
-            if isinstance(result, Result):
-                result.cached = stored[index]
-            results.append(result)
-            done = index + 1
-            if progress and (done % group == 0 or done == len(jobs)):
-                print(f"{progress} {done}/{len(jobs)}", flush=True)
+    if fresh:
+        with Parallel(n_jobs=min(workers(), len(fresh)), return_as="generator") as parallel:
+            for index, result in zip(fresh, parallel(call(keys[index], jobs[index]) for index in fresh)):
+                results[index] = result
+                done += 1
+                if progress and (done % group == 0 or done == len(jobs)):
+                    print(f"{progress} {done}/{len(jobs)}", flush=True)
     return results
 
 
@@ -376,11 +396,11 @@ class Rounds:
         while self.waiting:
             self.rounds += 1
             names = list(self.waiting)
-            unique, order = {}, []
+            unique, order, digests = {}, [], {}
             for name in names:
                 keys = []
                 for one in self.waiting[name][1].jobs:
-                    key = job_key(one)
+                    key = job_key(one, digests)
                     unique.setdefault(key, one)
                     keys.append(key)
                 order.append(keys)

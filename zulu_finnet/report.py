@@ -1,4 +1,5 @@
 import json
+import tomllib
 
 from . import plan
 from .arcs.search import SOURCES
@@ -46,6 +47,14 @@ def devices(run):
            f"released{': ' + ', '.join(released) if released else ''}. The others stand in `signoff/pending` "
            "with their measured errors and are still used for the cell study."),
         "",
+    ]
+    unswept = [name for name, entry in classes.items() if "not_swept" in entry]
+    if unswept:
+        lines += [f"This build has no sweep or fresh fit of {', '.join(unswept)}: "
+                  f"{classes[unswept[0]]['not_swept']}. Their committed weights are judged at the unseen points, "
+                  "played back and put through the Gummel test like the others; the tables below say where a "
+                  "figure needs the sweep or the fit.", ""]
+    lines += [
         "## Unseen points",
         "",
         "Each class is checked at 500 fresh BSIM-CMG operating points drawn with a fixed seed (7), none "
@@ -65,6 +74,9 @@ def devices(run):
     ]
     for name, entry in classes.items():
         for label in ("committed", "fresh_stage_b"):
+            if label not in entry:
+                lines.append(f"| {name} | {label.replace('_', ' ')} | not fitted: {entry['not_swept']} | | | | | | | |")
+                continue
             s = entry[label]
             verdict = ("yes" if s["released"] else "no") if label == "committed" else ""
             lines.append(f"| {name} | {label.replace('_', ' ')} | {s['current_worst_pct']:.1f}% | "
@@ -100,6 +112,9 @@ def devices(run):
               "Worst current share | Worst charge share |",
               "|---|---|---|---|---|---|---|---|---|---|"]
     for name, entry in classes.items():
+        if "not_swept" in entry:
+            lines.append(f"| {name} | | | not fitted: {entry['not_swept']} | | | | | | |")
+            continue
         losses = _read(BUILD / "fit" / f"{name}.losses.json")
         settings = _read(BUILD / "fit" / f"{name}.json")["settings"]
         for stage, label in (("stage_a", "A (Adam)"), ("stage_b", "B (Levenberg-Marquardt)")):
@@ -123,10 +138,11 @@ def devices(run):
               "(`weights/selection.json`).", "",
               "| Class | Lambda | Seed | Selection worst | Selection 99th pct | Validation MSE (stage B) | Kept |",
               "|---|---|---|---|---|---|---|"]
+    chosen = tomllib.loads((ROOT / "weights" / "networks.toml").read_text())
     for name, entries in selection["candidates"].items():
         if name not in classes:
             continue
-        settings = _read(BUILD / "fit" / f"{name}.json")["settings"]
+        settings = chosen[name]
         for c in entries:
             kept = "yes" if (c["lambda"], c["seed"]) == (settings["lambda"], settings["seed"]) else ""
             lines.append(f"| {name} | {c['lambda']:g} | {c['seed']} | {c['selection_worst_pct']:.2f}% | "
@@ -180,6 +196,9 @@ def devices(run):
               "Worst charge point |", "|---|---|---|---|---|---|---|"]
     for name, entry in classes.items():
         for key, fins in (("grid", "1 to 3"), ("grid_nfin4", "4")):
+            if "not_swept" in entry:
+                lines.append(f"| {name} | {fins} | not swept: {entry['not_swept']} | | | | |")
+                continue
             s = entry["committed"][key]
             lines.append(f"| {name} | {fins} | {s['points']} | {s['current_worst_pct']:.1f}% | "
                          f"{_point(s['current_worst_point'])} | {s['charge_worst_aC_per_fin']:.3f} | "

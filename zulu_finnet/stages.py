@@ -59,10 +59,15 @@ def _models(args):
 
 
 # DEVICES
+def _device_corners(args):
+    """The corners whose classes are swept and fitted: every corner in the main job, CI's in the CI scope."""
+    return plan.CI_DEVICE_CORNERS if _scope(args) == "ci" else plan.CORNERS
+
+
 def sweep(args=None):
     kit = Kit()
     agreement = {}
-    for corner in plan.CORNERS:
+    for corner in _device_corners(args):
         devices = [device for polarity in plan.POLARITIES for device in plan.devices(polarity)]
         agreement[corner] = sweep_module.run(corner, devices, plan.SWEEP_NFINS, kit)
     target = BUILD / "reports" / "charges.json"
@@ -163,7 +168,7 @@ def fit_classes(device_classes, label, folder):
 
 
 def train(args=None):
-    fit_classes(plan.classes(), "train", BUILD / "fit")
+    fit_classes(plan.classes(_device_corners(args)), "train", BUILD / "fit")
 
 
 def freeze(args=None):
@@ -186,13 +191,15 @@ def verify(args=None):
     classes = {}
     panels = {}
     points = verify_module.unseen_points()
+    fitted = _device_corners(args)
     for device_class in plan.classes():
         name = device_class.name
         device = device_class.device
         corner = device_class.corner
-        networks = {"committed": committed_network(device_class),
-                    "fresh_stage_a": Network.load(BUILD / "fit" / f"{name}.stage_a.json"),
-                    "fresh_stage_b": Network.load(BUILD / "fit" / f"{name}.json")}
+        networks = {"committed": committed_network(device_class)}
+        if corner in fitted:
+            networks["fresh_stage_a"] = Network.load(BUILD / "fit" / f"{name}.stage_a.json")
+            networks["fresh_stage_b"] = Network.load(BUILD / "fit" / f"{name}.json")
         first = FIRST_RECIPE / f"{device_class.polarity}_{corner}.json"
         if device_class.chooses_lambda and first.is_file():
             networks["first_recipe"] = Network.load(first)
@@ -202,6 +209,8 @@ def verify(args=None):
         current, charges = verify_module.bsimcmg(corner, device, points)
         mirrored = verify_module.bsimcmg(corner, device, points[:, [0, 2, 1, 3]])
         entry = {"kit_asymmetry": verify_module.asymmetry(points, (current, charges), mirrored)}
+        if corner not in fitted:
+            entry["not_swept"] = f"this build sweeps and fits the classes of {', '.join(fitted)} only"
         reverse = points[:, 1] < points[:, 2]
         for label, network in networks.items():
             vth = network.thresholds[device.flavour]
@@ -216,12 +225,14 @@ def verify(args=None):
                 entry[label]["bands"] = verify_module.bands(points, current_error)
                 entry[label]["input_weights"] = verify_module.input_weights(network)
                 for key, nfins in (("grid", plan.TRAIN_NFINS), ("grid_nfin4", (4,))):
+                    if corner not in fitted:
+                        continue
                     grid = [full_grid(corner, device_class.polarity, device.flavour, nfin) for nfin in nfins]
                     entry[label][key] = verify_module.grid_worst(
                         network, vth, np.concatenate([g[0] for g in grid]), np.concatenate([g[1] for g in grid]),
                         np.concatenate([g[2] for g in grid], axis=1))
                 entry["plots"] = device_plots(device_class, network, vth, points, current, current_error,
-                                              charge_error)
+                                              charge_error, overlay=corner in fitted)
                 panels.setdefault(device.flavour, {})[device_class.polarity, corner] = (
                     current_error, 1e18 * np.max(charge_error, axis=0) / points[:, 3])
                 entry.update(exported_model_checks(device_class, network, vth))
@@ -263,8 +274,9 @@ def exported_model_checks(device_class, network, vth):
     return {"playback": playback, "gummel": symmetry, "exported_failures": failures}
 
 
-def device_plots(device_class, network, vth, points, current, current_error, charge_error):
-    """Error histograms and the Id-Vg and Id-Vd overlays of one class, as PNG files under build/reports."""
+def device_plots(device_class, network, vth, points, current, current_error, charge_error, overlay=True):
+    """Error histograms and, where the class is swept, the Id-Vg and Id-Vd overlays of one class, as PNG files
+    under build/reports."""
     from .device import plots
 
     folder = BUILD / "reports" / "devices"
@@ -273,11 +285,13 @@ def device_plots(device_class, network, vth, points, current, current_error, cha
     per_fin = 1e18 * np.max(charge_error, axis=0) / points[:, 3]
     histogram = folder / f"{device_class.name}_errors.png"
     plots.error_histograms(device_class.name, current_error[above], per_fin, histogram)
-    data = sweep_module.load(device_class.corner, device_class.device, 1)
-    gate_curves, drain_curves = plots.curves_from_sweep(network, vth, data, 1)
-    overlay = folder / f"{device_class.name}_overlay.png"
-    plots.overlays(device_class.name, gate_curves, drain_curves, overlay)
-    return [str(path.relative_to(BUILD)) for path in (histogram, overlay)]
+    written = [histogram]
+    if overlay:
+        data = sweep_module.load(device_class.corner, device_class.device, 1)
+        gate_curves, drain_curves = plots.curves_from_sweep(network, vth, data, 1)
+        written.append(folder / f"{device_class.name}_overlay.png")
+        plots.overlays(device_class.name, gate_curves, drain_curves, written[-1])
+    return [str(path.relative_to(BUILD)) for path in written]
 
 
 def device_status():

@@ -207,7 +207,7 @@ def job(cm, spec, case, width, slew, load):
     title = (f"{case.pin} {'high' if case.high else 'low'} pulse {case.state} width {width / PS:+.4f} ps "
              f"slew {slew / PS:g} ps")
     return bench.transient_job(cm, title, sources, {spec.output: load}, plan.stop, keep=keep,
-                               retry_shunt=spec.constraint_retry_shunt)
+                               retry_shunt=spec.constraint_retry_shunt, save_kept=True)
 
 
 # MEASUREMENT

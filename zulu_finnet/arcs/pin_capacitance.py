@@ -4,7 +4,8 @@ from ..bench import FF, PS
 KIND = "pin_capacitance"
 SLEW = 20 * PS
 SETTLE = 300 * PS
-# ngspice's optran: iteration, gmin and source stepping on, then 10 ps steps over 1 ns, no supply ramp.
+# ngspice's optran: iteration (off on BSIM-CMG, whose decks take noopiter), gmin and source stepping on, then
+# 10 ps steps over 1 ns, no supply ramp.
 OPERATING_POINT_SEARCH = "1 1 1 10p 1n 0"
 RETRY_SHUNT = 1e12
 

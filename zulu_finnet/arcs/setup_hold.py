@@ -193,7 +193,7 @@ def job(cm, spec, case, offset, data_slew, clock_slew, load):
     title = (f"{constraint.pin} {timing_type} {'rise' if rising else 'fall'} {state_label(state)} offset "
              f"{offset / PS:+.4f} ps slews {data_slew / PS:g} {clock_slew / PS:g} ps")
     return bench.transient_job(cm, title, sources, {spec.output: load}, stop, keep=keep,
-                               retry_shunt=spec.constraint_retry_shunt)
+                               retry_shunt=spec.constraint_retry_shunt, save_kept=True)
 
 
 # MEASUREMENT
