@@ -59,8 +59,8 @@ into the model, the writer, the reader, interpolation, the tool checks and the c
 | `device-bench` | `weights/`, `$SIGNOFF_CORNER`, `$SIGNOFF_HEADER` | the bench of `signoff/devices.toml`: the classes of one corner at 500 fresh BSIM-CMG points of its own draw (seed 13, not the unseen points' 7 or the selection set's 11), printed as figures |
 | `refit` | sweeps, `weights/networks.toml` | the classes of `--corner` and `--flavour` retrained, with the Verilog-A and ANN netlists remade from that fresh fit (the build of the label fault) |
 | `netlist` | kit netlist, `weights/` thresholds | `build/netlists/{bsimcmg,ann}/CORNER/CELL.sp` |
-| `characterise` | netlists, models | `build/char/`: delay and transition tables, pin capacitances, setup and hold tables and minimum pulse widths (BSIM-CMG searched from neighbouring points, the ANN from the BSIM-CMG entries) with the runs of each point |
-| `compare` | `build/char/` | `build/offgrid/` (direct BSIM-CMG runs at 10 off-grid points per table, each in a grid cell of its own at 20% to 80% of its interval on both axes, drawn with seed 3, one in the last interval of both axes), `build/compare/`, `reports/cells.md`; with `--manifest FILE` the fault check, which stops after the first arc that misses unless `--every-arc` is given |
+| `characterise` | netlists, models, the committed sample `lib/bsimcmg/` | `build/char/`: delay and transition tables, pin capacitances, setup and hold tables and minimum pulse widths, with the runs and start source of each point; every cell, procedure and case of a corner in shared rounds, with the utilisation and the points started from each source printed |
+| `compare` | `build/char/` | `build/offgrid/` (direct BSIM-CMG runs at 10 off-grid points per table, each in a grid cell of its own at 20% to 80% of its interval on both axes, drawn with seed 3, one in the last interval of both axes, every cell's runs in shared rounds), `build/compare/`, `reports/cells.md`; with `--manifest FILE` the fault check, which stops after the first arc that misses unless `--every-arc` is given |
 | `liberty` | characterisation, comparison | `build/lib/MODEL/CORNER/CELL.lib`, read by OpenSTA and Yosys; for a cell with setup and hold on D, OpenSTA on a one-cell design (`tcl/one_flop.tcl`) must check D with the library's interpolated setup and hold; for the clock gate it must check ENA and SE with theirs (`tcl/clock_gate.tcl`); for every written pulse width it must report a pulse 0.5 ps under it and none 0.5 ps over (`tcl/pulse_width.tcl`); on every cell OpenSTA's max slew check (`tcl/slew_limit.tcl`) must report each input 1 ps past its `max_transition`, and none at it |
 | `borrow` | `build/lib/ann/`, BSIM-CMG netlists | `build/path/`: the flop to latch to flop path (`decks/borrow_path.v`) timed by OpenSTA (`tcl/borrow_path.tcl`) with the ANN libraries and simulated by ngspice (`decks/borrow_path.sp`) on BSIM-CMG, its SDF written and read back; fails when a path delay misses 10% |
 | `sample` | the pool cache, device check | the CI sample built again as CI builds it (its cut constraint index) into `build/sample/`; from it `lib/`, the committed Liberty sample, and `lib/manifest.json`; `signoff/devices.toml` with one row per released class and figure |
@@ -169,6 +169,16 @@ pin capacitances need no entry and join in the first round. A cell whose task fa
 tasks are stopped and its files removed, and the stage goes on with the other cells and fails at its end.
 `compare` batches its off-grid runs the same way. Both stages print their worker utilisation: the fresh
 runs' summed ngspice time over the wall time and the workers (runs read from the cache count nothing).
+
+Two deck settings cut the cost of a run without moving any figure. The constraint and pulse-width
+benches save only the vectors their measure reads (ICGx3's stored node among them), where every other
+bench saves every node, because the delay benches report the largest excursion of any node. Every
+BSIM-CMG deck takes `.options noopiter`, which skips the operating point's direct attempt, and the
+pin-capacitance decks' `optran` command says the same, because it would otherwise set the attempt again.
+The ANN decks keep the default: on the ANN, `noopiter` moved DFFHQNx1's CLK to QN cell_fall by +0.008 ps at tt (one deck run both ways with the deck settings of commit 8f3db7e, 2026-12-21). `tests/test_deck_settings.py`
+runs a CLK to QN deck with and without `noopiter` on BSIM-CMG, and a setup and a pulse-width bench with
+and without the saved list, at tt, ss and ff (the ANN at tt), and expects every figure to the last digit
+and the kept vectors bit for bit. The time step stays at 1 ps.
 
 SDFHx2's D is constrained under `when : "!SE"` (measured with SE = 0, SI = 0) and SI under
 `when : "SE"` (SE = 1, D = 0); SE has no `when` and each of its entries is the larger of the two states in
@@ -353,14 +363,23 @@ longer.
 
 ## CI
 
-The CI sample is the whole device kit and DFFHQNx1 and DHLx1 at tt: sweeps of the 18 classes at NFIN 1 to
-4, one fit per class with the committed lambda and seed, the Verilog-A modules with their playback and
-Gummel tests, the unseen-point check, and on both models DFFHQNx1 CLK to QN, DHLx1 CLK to Q and D to Q,
+The CI sample is the device kit and DFFHQNx1 and DHLx1 at tt: sweeps of the six tt classes at NFIN 1 to 4,
+one fit per tt class with the committed lambda and seed, the Verilog-A modules of all 18 classes with their
+playback and Gummel tests, the unseen-point check of all 18, and on both models DFFHQNx1 CLK to QN, DHLx1 CLK to Q and D to Q,
 the pin capacitances and D setup and hold of both cells, with the off-grid check of the delay tables and
 the one-cell OpenSTA check. Then the `borrow` stage times the borrowing path (an accuracy gate), and
 `signoff run` runs on `signoff/bsimcmg.toml`, on `signoff/ann.toml` with its five faults, and on the
 device bench `signoff/devices.toml` at tt, ss and ff. DLLx2 is in the main job only: the CI sample takes
 one latch, the one on the borrowing path, and DLLx2 is its mirror.
+
+CI no longer sweeps or fits the twelve ss and ff classes. Its cells use the tt classes alone, and the label
+fault refits the R and SL classes at tt, so a fresh ss or ff fit fed nothing that CI judges: the cells
+and faults use the committed weights of every class. What CI still judges of the ss and ff classes needs
+no sweep: their committed networks at the unseen points (fresh BSIM-CMG runs), their compiled modules'
+playback and Gummel test, and the device bench at ss and ff. What CI no longer sees is a change of the
+training code that breaks only the ss or ff fits, and the grid figures and overlays of those classes; the
+main job sweeps and fits all 18, and its device report gives them. The CI build's own device report says
+which classes it did not sweep.
 
 CI builds the setup and hold tables on a cut index, slews of 5, 40 and 320 ps on both axes (3 x 3), and
 the main job on the kit's full 7 x 7. The reason is the budget: in the run at fac36c8 the characterise stage
