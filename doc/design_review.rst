@@ -231,8 +231,9 @@ its row in ``signoff/pending``.
        committed entries are looked up by slew value; a missing source falls to the next row of the
        start table and the stage prints the points started from each source; offsets, half-widths and
        the stopping test are whole femtoseconds. The float test had stopped some searches at a 0.25 ps
-       bracket: started from the committed sample, 19 of DFFHQNx1's 42 BSIM-CMG constraint and pulse
-       width entries on the CI index came out one 0.125 ps step lower.
+       bracket: in the main job at 8f3db7e, started from the committed sample, 19 of DFFHQNx1's 42
+       BSIM-CMG constraint and pulse width entries on the CI index came out exactly one 0.125 ps step
+       lower, and the committed sample was rewritten from that run.
      - ``tests/test_starts.py`` (the reach just inside and just past for each half-width, a search with
        no sample, with a sample on another index and with entries 300 ps off); the start-source lines
        of the main job's ``characterise``.

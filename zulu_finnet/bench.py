@@ -11,8 +11,8 @@ START = 50 * PS
 STEP = 1 * PS
 MAX_STEP = 1 * PS
 RETRY_STEP = 0.9 * PS
-# The operating point's direct attempt (skipped by ngspice's noopiter) always fails on the BSIM-CMG cells,
-# and skipping it leaves their waveforms bit for bit the same. On the ANN it moved a delay by 0.011 ps.
+# ngspice's noopiter skips the operating point's direct attempt, which fails on the BSIM-CMG cells, and leaves
+# their waveforms bit for bit the same. On the ANN it moves delays by about 0.01 ps, so the ANN decks go without it.
 NOOPITER_MODELS = ("bsimcmg",)
 
 

@@ -21,8 +21,8 @@ scipy, pandas, joblib and matplotlib from PyPI on first use.
 
 The release configurations `signoff/bsimcmg_release.toml` and `signoff/ann_release.toml` judge the whole
 library that `make all` writes under `build/lib/` (DFFHQNx1, SDFHx2, DHLx1, DLLx2 and ICGx3 at tt so far); CI does
-not build that library and does not run them. On the build folder of the whole `make all` at 288b171 both
-ended in SIGNOFF PASS (see Main job).
+not build that library and does not run them. On the build folder of the whole `make all` at 8f3db7e both
+ended in SIGNOFF PASS, each with its 108 arc items, 19 Liberty items and 5 logic items passed (see Main job).
 
 `.ci/run` installs what the machine lacks and calls `make test`.
 
@@ -36,7 +36,10 @@ one for each core the process may use) with a cache keyed by the deck text and t
 The fits of `select`, `train` and `rounding` are spread over the same number of workers and cached under
 `build/cache/fits/`, keyed by the dataset bytes, the fit settings, the source of every module of
 `zulu_finnet/device/` and the numpy and scipy versions. A stage prints how many of its runs and fits came
-from the cache.
+from the cache; results already in the cache are read in the stage's own process, and only the others go
+to the workers. The unit tests (`tests/run.py`) spread their modules over the same number of worker
+processes, each module whole and the slowest first, and a listed miss (`tests/misses.txt`) is reported
+but does not fail the run.
 
 The package is arranged by stage. `zulu_finnet/device/` holds the device method (sweeps, charges, datasets,
 the network, training, the unseen-point check, the Verilog-A export, the Gummel test and the plots).
@@ -74,18 +77,19 @@ into the model, the writer, the reader, interpolation, the tool checks and the c
 that made it. `signoff/pending` lists every part of the design not built yet and every class or arc that
 misses its bound, with its measured error. `doc/design_review.rst` holds the design review.
 
-The committed `reports/cells.md` was written by the whole `make all` at commit 288b171 (see Main job),
+The committed `reports/cells.md` was written by the whole `make all` at commit 8f3db7e (see Main job),
 with all five cells at tt (DFFHQNx1, SDFHx2, DHLx1, DLLx2 and ICGx3) on the full 7 x 7 constraint index
-and with every clock's pulse widths. Every table meets the bound on the grid and off it, so the ANN
-libraries hold every arc. On the grid the worst ANN delay error is 0.15 ps and the worst transition error
-0.60 ps; the constraint and pulse width entries differ by at most two steps of the search's 0.25 ps
-resolution (0.5 ps, in ICGx3's rising ENA and SE tables and DFFHQNx1's low pulse). Off the grid the worst
-delay error is -0.89 ps (DFFHQNx1 cell_rise at 213 ps and 1.22 fF), the worst pulse width error -1.50 ps
-(DFFHQNx1 high pulse at 263 ps) and the worst constraint error +1.82 ps (SDFHx2 SE hold rise at 255 and
-258 ps, 0.91 of the bound), where the BSIM-CMG table's own interpolation is off by as much, so the error
-is the index's, not the network's (`zulu:plan:index-refinement`). ICGx3's worst errors off the grid are
--0.74 ps in delay and -1.50 ps in its constraints (SE setup rise at 255 and 258 ps). The borrowing path
-agrees within 1.7%, and the borrowed time within 0.32 ps.
+and with every clock's pulse widths. Every one of the 68 tables meets the bound on the grid and off it, so
+the ANN libraries hold every arc. On the grid the worst ANN delay error is 0.15 ps and the worst transition
+error 0.60 ps; the constraint and pulse width entries differ by at most four steps of the search's
+0.125 ps final bracket (0.50 ps, in ICGx3's rising ENA and SE hold tables), since each ANN search starts
+from the BSIM-CMG entry on the same femtosecond grid. Off the grid the worst delay error is -0.89 ps
+(DFFHQNx1 cell_rise at 213 ps and 1.22 fF), the worst pulse width error -1.38 ps (SDFHx2 low pulse at
+104 ps) and the worst constraint error +1.72 ps (SDFHx2 SE hold rise at 255 and 258 ps, 0.86 of the
+bound), where the BSIM-CMG table's own interpolation is off by +1.75 ps, so the error is the index's, not
+the network's (`zulu:plan:index-refinement`). ICGx3's worst errors off the grid are -0.74 ps in delay and
+-1.09 ps in its constraints (ENA and SE setup rise at 32.5 and 228 ps). The borrowing path agrees within
+1.7%, and the borrowed time within 0.32 ps.
 
 ## Device fit
 
@@ -289,7 +293,7 @@ with ENA risen while CLK was high, so that the pulse must let IQ take 1.
 | ICGx3 | high and low | the CLK rise, to GCLK's rise |
 
 The widths of every cell on both models are in `reports/cells.md`. At large slews they are far below the
-kit's (DFFHQNx1's high pulse at 320 ps is 103.00 ps on BSIM-CMG in the main job at 288b171, where the
+kit's (DFFHQNx1's high pulse at 320 ps is 102.88 ps on BSIM-CMG in the main job at 8f3db7e, where the
 kit's table gives 321 ps): a pulse whose ramps never reach the rail still clocks the cell within the
 delay criterion. `signoff` tries each pulse width at 5 ps, where the cell must work at the width and be
 disturbed 30% short of it; it does not simulate ICGx3's high pulse (review A32).
@@ -305,61 +309,67 @@ disables the CLK to GCLK arc to read the table (review A30).
 
 ## Main job
 
-`make all` was run whole on a clean clone of commit 288b171 on 2026-12-21, with an empty cache, an empty
-HOME and eight workers, one for each core of the machine: 8908 s (2 hours 28 minutes 28 s), 855 core-minutes
-of user time, and every stage passed. It was then run again in the same clone with nothing changed: 482 s
-(characterise 289 s and compare 41 s, reading the cache), and its Liberty sample, manifest, device
-configuration and reports came out byte for byte as the first run's. For the first 66 minutes of its `characterise` stage (07:54 to 09:00)
-a CI run of commit bfc2477 shared the machine, held to cores 0 and 1, so that stage and the whole are
-longer than the work alone would take. The commits after 288b171 change only tests and documents, the files
-that run wrote (the Liberty sample under `lib/`, the manifest, `reports/cells.md` and the run line of
-`reports/devices.md`), and `signoff/pending`; the sample and manifest at bfc2477, written by the `sample`
-stage of a working build before the run, are byte for byte the ones the run wrote. On that build folder, between
-the two runs, `signoff run signoff/bsimcmg_release.toml` and `signoff run signoff/ann_release.toml` both ended in
-SIGNOFF PASS, each with its 108 arc items, 19 Liberty items and 5 logic items passed, ICGx3 among them.
+`make all` was run whole on a clean clone of commit 8f3db7e on 2026-12-21, with an empty cache, an empty
+HOME and eight workers, one for each core of the machine: 5809 s (1 hour 36 minutes 49 s), 683 core-minutes
+of user time, and every stage passed. A run of the unit tests on two workers shared the machine for about
+four minutes of `select`; nothing else ran beside it. It was then run again in the same clone with nothing
+changed: 241 s, 4.1% of the cold run, and its Liberty sample, manifest, device configuration and reports
+came out byte for byte as the first run's. The committed Liberty sample and reports are that run's.
 
-| Stage | Time |
-|---|---|
-| Virtual environment (pip from PyPI, empty HOME) | 49 s |
-| `sweep` (144 decks) | 83 s |
-| `select` (176 fits) | 1613 s |
-| `train` (18 fits, from the cache of `select`) | 1 s |
-| `freeze` | 0 s |
-| `veriloga` (18 modules) | 8 s |
-| `verify` | 67 s |
-| `netlist` | 6 s |
-| `characterise` (DFFHQNx1, SDFHx2, DHLx1, DLLx2 and ICGx3 at tt, both models, full 7 x 7 constraint index, pulse widths) | 6137 s |
-| `compare` (with the off-grid BSIM-CMG runs of every table) | 886 s |
-| `liberty` (with the clock gate and pulse width checks) | 11 s |
-| `borrow` | 7 s |
-| `sample` | 40 s |
-| `pending` | 0 s |
-| Whole `make all` | 8908 s |
+| Stage | Cold run | Unchanged rerun |
+|---|---|---|
+| Virtual environment (pip from PyPI, empty HOME) | 57 s | |
+| `sweep` (144 decks) | 92 s | 50 s |
+| `select` (176 fits) | 1693 s | 3 s |
+| `train` (18 fits, from the cache of `select`) | 1 s | 1 s |
+| `freeze` | 0 s | 0 s |
+| `veriloga` (18 modules) | 8 s | 9 s |
+| `verify` | 63 s | 50 s |
+| `netlist` | 6 s | 6 s |
+| `characterise` (DFFHQNx1, SDFHx2, DHLx1, DLLx2 and ICGx3 at tt, both models, full 7 x 7 constraint index, pulse widths) | 3380 s | 93 s |
+| `compare` (with the off-grid BSIM-CMG runs of every table) | 487 s | 10 s |
+| `liberty` (with the clock gate and pulse width checks) | 11 s | 11 s |
+| `borrow` | 5 s | 1 s |
+| `sample` | 6 s | 7 s |
+| `pending` | 0 s | 0 s |
+| Whole `make all` | 5809 s | 241 s |
 
-The virtual environment's line is the whole less the stages. The stage prints no time per cell, so the
-cells' shares come from its progress lines, read every 20 s during the run:
+The virtual environment's line is the whole less the stages. Against the run at 288b171 (8908 s, 6137 s
+of it in `characterise` and 886 s in `compare`), `characterise` took 55% and `compare` 55% of the time.
+Both stages kept the eight workers busy: `characterise` ran 27182 transients in 86 rounds, 25849 s of
+ngspice over 3379 s of wall time on eight workers, a utilisation of 96%, and `compare` ran 3522 in 8
+rounds, 3733 s over 485 s, also 96%. The first round alone held 2184 runs (every delay table, pin
+capacitance and settled reference of every cell on both models, and the ANN's delay tables), 482 s. The
+searches then ended in this order, by the summed round times: DFFHQNx1's and DHLx1's BSIM-CMG setup and
+hold at 815 s and their ANN at 977 s, the pulse widths of every cell on both models by 1338 s, the
+BSIM-CMG setup and hold of SDFHx2 and DLLx2 at 2645 s and ICGx3's ENA and SE at 3034 s, and the ANN's at
+3245 s and 3354 s. The rounds that only SDFHx2's full index fed held 1120 runs each and took about 170 s.
 
-| Cell (both models) | Began | Took | CI beside it |
-|---|---|---|---|
-| DFFHQNx1 | 07:50:37 | about 11 minutes | from 07:54 |
-| SDFHx2 | by 08:01:57 | about 54 minutes (BSIM-CMG 36.5, ANN 17.5) | yes |
-| DHLx1 | by 08:56:07 | about 7.5 minutes | to 09:00 |
-| DLLx2 | by 09:03:29 | about 8 minutes | no |
-| ICGx3 | by 09:11:30 | about 21.5 minutes (BSIM-CMG 15.5, ANN 6) | no |
+Runs per searched point, with the settled run, by where the search started (`reports/cells.md`): 5.5 to
+6.0 for the ANN from its BSIM-CMG entry, 6.0 to 6.7 for BSIM-CMG from the committed sample, 7.8 to 8.3
+from the CI entries interpolated, 10.8 to 11.9 from a neighbour and 11.8 to 12.4 from the first-point
+estimate.
 
-In the run at ab6be80, with nothing beside it, SDFHx2's setup and hold alone took about 44.5 minutes, and
-the whole stage 4374 s. The pulse widths are small beside the constraints: on BSIM-CMG a cell's seven
-widths of each sense took about one to two minutes on the eight workers (ICGx3's from 09:25:13 to
-between 09:26:33 and 09:26:53), and the ANN's, which start from them, less. ICGx3's
-7 x 7 ENA and SE setup and hold took about 13 minutes on BSIM-CMG (their settled runs began by 09:12:10,
-their last wave ended by 09:25:13) and about 6.5 on the ANN.
+DFFHQNx1's full tables from this run were compared entry by entry with those of the search they replace:
+`characterise --cell DFFHQNx1_ASAP7_75t_R` on a clean clone of 56c7370, run on the same machine on
+2026-12-21. No delay or transition entry differs on either model (196 each), so the two deck settings
+moved nothing. Of the 210 constraint and pulse width entries of each model, 174 differ, the largest by
+-0.227 ps on BSIM-CMG (setup fall at 160 and 20 ps) and -0.232 ps on the ANN (hold rise at 80 and 320 ps),
+all within the search's 0.25 ps resolution: the full index now starts from the CI entries interpolated,
+so its searches stop on another femtosecond grid. The old search took 9.35 runs a point on BSIM-CMG and
+8.11 on the ANN, the new one 7.90 and 6.00. The committed sample moved the same way: 19 of DFFHQNx1's 42
+and 19 of DHLx1's 39 BSIM-CMG constraint and pulse width entries (15 and 22 on the ANN) are exactly one
+0.125 ps step lower than at 56c7370, because the float stopping test had ended those searches at a 0.25 ps
+bracket (review row DR22).
 
-The budget, restated for the three-corner main job from these lines: the device stages, once, about 30
-minutes on eight workers; the cell stages at one corner, without a run beside them, about 105 minutes of
-`characterise` (the 73 minutes at ab6be80, ICGx3's 21.5 minutes and about 10 for the pulse widths of the
-other four cells) and 15 of `compare`. At three corners that is about 6.5 hours on eight workers if ss
-and ff cost what tt does, before DFFASRHQNx1; no ss cell has been measured, and an ss transient may take
-longer.
+The unchanged rerun is over the 2% of a cold run that it should take. Its time goes to reading the cached
+results: 144 sweep results (50 s), the 27182 transients of `characterise` replayed round by round (93 s,
+about a third of it in joblib's unpickling), and `verify`'s plots and grid figures (50 s).
+
+The budget, restated for the three-corner main job from these lines: the device stages, once, about 31
+minutes on eight workers; the cell stages at one corner about 56 minutes of `characterise` and 8 of
+`compare`. With the device stages, three corners take about 3.7 hours on eight workers if ss and ff cost
+what tt does, before DFFASRHQNx1; no ss cell has been measured, and an ss transient may take longer.
 
 ## CI
 
@@ -397,60 +407,43 @@ The CI sample also builds the minimum pulse widths of DFFHQNx1 (high and low) an
 cut index (5, 40 and 320 ps), with the OpenSTA pulse check in the `liberty` stage, and they are in the
 manifest that the faults are judged on.
 
-ICGx3 is in the main job only. A cell joins the CI sample when CI stays under 30 minutes idle on two
-cores, and on this machine CI was already past that before the clock gate: 2887 s idle at e9af35d (the
-last CI run of the previous stop), and 3860 s at bfc2477, the first commit with the clock gate and the
-pulse widths, on cores 0 and 1 while the whole main job ran on all eight cores beside it. In the whole
-main job at 288b171, with nothing else running, ICGx3 took about 16 minutes on BSIM-CMG and 7.5 on the
-ANN on eight workers (from the stage's progress lines, read every 20 s), of which its 7 x 7 ENA and SE
-constraints were about 13 and 6.5 minutes. Scaled to the 3 x 3 CI index, with the delay table and the
-capacitances whole, that is about 6 minutes on eight workers, or about 45 worker-minutes: 20 to 25
-minutes more on two cores. The gated-clock path of the next step needs the cell in CI, and the room for
-it has to come from the budget lines below.
+ICGx3 is in the main job only. Hosts differ by up to 1.6 times, so CI's time is measured as a ratio:
+`.ci/run` on a clean clone with an empty HOME, held to two cores, run side by side with commit 56c7370 on
+two other cores of the same host while nothing else runs. A change to the CI sample may take at most 0.9
+of 56c7370's time, and the 60-minute limit must hold on the slower host seen, where 56c7370 took 2904 s.
+The gated-clock path of the next step needs ICGx3 in CI, and joins by the same measure.
 
-The figures below come from one run: `.ci/run` on a clean clone of commit b987460, held to two cores with
-`taskset -c 0,1`, with an empty HOME and an empty cache, on 2026-12-20, while the other six cores of the
-machine were idle. The run under load was of commit ff3412c, whose code is the same but whose
-`signoff/ann.toml` had four faults: on cores 0 and 1, while the other six cores ran the fault judgements
-and sweep decks of other build folders, it took 2360 s (39 minutes 20 s), of which its four faults took
-403 s, the fits 520 s and the characterise stage 852 s.
+The last such pair ran on 2026-12-21: a clean clone of 56c7370 on cores 0 and 1 and one of f8021f5 (the
+shared rounds, the search starts by source, CI's tt device sample, the parallel unit tests and the two
+deck settings) on cores 2 and 3, both started in the same second, with the other four cores idle but for
+the time stamps of the two logs. Both ended green, every `signoff run` line in SIGNOFF PASS and all five
+faults caught. f8021f5 took 0.66 of 56c7370's time.
 
-| Budget line | Measured |
-|---|---|
-| 493 unit tests | 145 s |
-| All 144 sweep and near-zero decks (6 devices, 3 corners, NFIN 1 to 4) | 305 s |
-| Fits, 18 classes with the committed lambda and seed, two at a time, 54 to 62 s each | 526 s |
-| Verilog-A export and OpenVAF, 18 modules | 10 s |
-| Verify: unseen points, playback and Gummel test of 18 modules, bounds from the cells, 36 plots and 3 histograms | 59 s |
-| Delay table, DFFHQNx1 CLK to QN, 49 transients, BSIM-CMG / ANN | 116 s / 86 s in ngspice |
-| Delay table, DHLx1 CLK to Q, 49 transients, BSIM-CMG / ANN | 71 s / 43 s in ngspice |
-| Characterise stage in all (both cells, every procedure, both models) | 649 s |
-| Compare stage (with 10 off-grid BSIM-CMG runs of each delay arc) | 28 s |
-| `borrow` stage (one ngspice run of the path, three OpenSTA runs) | 4 s |
-| `signoff run signoff/ann.toml`, its five faults | 555 s |
-| Whole CI (`.ci/run`, with the virtual environment and the three `signoff run` lines) | 2356 s (39 minutes 16 s) |
+| Line | 56c7370 (s) | f8021f5 (s) |
+|---|---|---|
+| Virtual environment | 46 | 46 |
+| Unit tests (641 serial; 721 on two workers) | 260 | 177 |
+| `sweep` (144 decks; 48 at tt) | 262 | 88 |
+| `train` (18 fits; the 6 at tt) | 570 | 187 |
+| `veriloga`, `verify`, `netlist` | 73 | 62 |
+| `characterise`, DFFHQNx1 and DHLx1 on both models | 846 | 635 |
+| `compare`, `liberty`, `borrow`, `pending` | 40 | 52 |
+| `signoff run signoff/bsimcmg.toml` | 13 | 14 |
+| `signoff run signoff/ann.toml`, of which its five faults | 555, 547 | 491, 484 |
+| `signoff run signoff/devices.toml` and `zulu-finnet pending` | 13 | 8 |
+| Whole `.ci/run` | 2680 | 1764 |
 
-The idle run is over the 30 minutes that admit a cell or corner to the CI sample, and the loaded run, with
-one fault fewer, took as long as the idle one. The machine itself ran slower than at the run at 98af988:
-the same decks took about twice as long, the sweep stage 305 s against 137 s and the characterise stage,
-whose work changed only by the resistor floor, 649 s against 344 s. Run side by side on the same machine
-afterwards, each held to two cores of its own (2 and 3, 4 and 5) with an empty HOME and an empty cache
-while the other four cores were idle, CI took 2565 s at cd5c7b9, the last commit before stage B on bound
-shares, and 2394 s at b987460. Of these, the fits took 664 s and 540 s (400 evaluations of the
-standardised stage B against 300 of the reduced problem), the characterise stage 785 s and 745 s, and the
-faults of `signoff/ann.toml` 544 s for four and 551 s for five. No cell or corner joins the CI sample on
-these figures.
-
-Runs per constraint point of DFFHQNx1 on the CI index, with the settled run: 8 to 15 on BSIM-CMG (the
-neighbours on a 3 x 3 grid are far apart), 8 or 9 on the ANN, which starts from the BSIM-CMG entry. On the
-full 7 x 7 index of the main job they average 8.6 to 10.0 on BSIM-CMG and 8.1 to 8.4 on the ANN for
-DFFHQNx1, and 7.6 to 9.9 and 7.1 to 8.2 for the latches, whose hold needs no settled run.
+Runs per constraint point on the CI index, with the settled run: at 56c7370, 10.7 to 11.2 on BSIM-CMG
+(8 to 15) and 7.6 to 8.2 on the ANN; at f8021f5, 5.5 to 6.0 on both models, every point started from the
+committed sample or from its BSIM-CMG entry. The pulse widths took 10.9 to 11.8 runs a point on BSIM-CMG
+and 8.0 to 8.2 on the ANN before, and 8.8 to 9.3 and 6.0 after: a state whose width is well below the
+committed worst of the two states starts 0.5 ps from that worst and doubles towards its own.
 
 The CI fault `delay_from_ramp_start` takes the latch's D to Q delay from the start of the D ramp rather
 than its threshold crossing, on both device models alike. The ANN and BSIM-CMG tables then still agree,
 so the comparison cannot see it; its command is the `borrow` stage, where OpenSTA's path delay came out
 23.5% and 26.5% above ngspice's (140.34 against 113.61 ps falling, 139.58 against 110.36 ps rising) in the
-`signoff run signoff/ann.toml` of the loaded CI run at ff3412c below.
+`signoff run signoff/ann.toml` of a CI run at ff3412c on 2026-12-20 (cores 0 and 1, while other builds ran on the other six).
 
 The fault command judges the manifest's arcs clock to output first and stops after the first arc that
 misses. The device faults were judged on every arc (`compare --manifest lib/manifest.json --every-arc`)
