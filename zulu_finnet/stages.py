@@ -476,11 +476,9 @@ def compare(args=None, folder=BUILD):
         # The off-grid runs of every cell of the corner share their rounds.
         rounds = pool.Rounds(f"compare {corner}")
         cells = [cell for one, cell in chosen if one == corner]
-        loaded = {}
         for cell in cells:
             ann = characterise_module.load("ann", corner, cell, folder)
             reference = characterise_module.load("bsimcmg", corner, cell, folder)
-            loaded[cell] = ann, reference
             cm = bench.cell_model(kit, cell, corner, "bsimcmg")
             rounds.add(cell, offgrid_module.cell_task(cm, CELLS[cell], ann, reference, full_index))
         found, errors = rounds.run()

@@ -1,7 +1,3 @@
-"""Where each search of a constraint or pulse-width table starts, and the task that runs a table's searches
-phase by phase. A point starts from the first source of the start table that it has: a given estimate (the
-BSIM-CMG entry, the committed sample's entry), the entries of the first phase interpolated in the slews, a
-neighbouring point already found, or the table's first-point estimate."""
 import numpy as np
 
 from ..liberty import LibertyError, read_library
