@@ -10,6 +10,8 @@ from zulu_finnet.arcs.search import (FS, HALF_WIDTHS, RESOLUTION, SearchError, b
 from zulu_finnet.bench import PS
 from zulu_finnet.cells import CELLS
 
+from tests.test_setup_hold import drive
+
 CASES = Path(__file__).resolve().parent / "cases" / "starts"
 CELL = "SDFHx2_ASAP7_75t_R"
 SPEC = CELLS[CELL]
@@ -21,19 +23,6 @@ GRID = [(i, j) for i in range(3) for j in range(3)]
 # Crossings in fs of two setup tables on SLEWS, off the 125 fs steps of the searches
 RISE = [[10_791, 4_013, -11_737], [18_042, 10_611, -5_389], [42_777, 32_519, 10_733]]
 FALL = [[2_771, -8_263, -47_019], [10_357, -517, -40_493], [42_611, 31_109, -14_381]]
-
-
-def drive(search, crossing):
-    """Runs one bracket search against the criterion 'passes from `crossing` up', in fs; returns its value and
-    the offsets tried."""
-    tried = []
-    try:
-        offset = next(search)
-        while True:
-            tried.append(offset)
-            offset = search.send(offset >= crossing)
-    except StopIteration as stop:
-        return stop.value, tried
 
 
 def setup_case(rising):

@@ -315,6 +315,15 @@ def drive(task):
         return stop.value
 
 
+def next_batch(task, results):
+    """The task's next batch that holds a run, after sending it `results` (None to start it); an empty batch
+    is answered at once. StopIteration carries the task's value when it ends."""
+    batch = next(task) if results is None else task.send(results)
+    while not batch.jobs:
+        batch = task.send([])
+    return batch
+
+
 def gather(tasks):
     """A task that advances several tasks together, each round yielding all their runs as one batch.
     Returns {name: value}; a task that raises ends the gathering with its exception."""
@@ -322,13 +331,9 @@ def gather(tasks):
 
     def advance(name, task, results):
         try:
-            batch = next(task) if results is None else task.send(results)
-            while not batch.jobs:
-                batch = task.send([])
+            waiting[name] = (task, next_batch(task, results))
         except StopIteration as stop:
             values[name] = stop.value
-            return
-        waiting[name] = (task, batch)
 
     for name, task in tasks.items():
         advance(name, task, None)
@@ -372,9 +377,7 @@ class Rounds:
 
     def _advance(self, name, task, results):
         try:
-            batch = next(task) if results is None else task.send(results)
-            while not batch.jobs:
-                batch = task.send([])
+            batch = next_batch(task, results)
         except StopIteration as stop:
             self.values[name] = stop.value
             self._ended(name)
