@@ -669,3 +669,22 @@ its row in ``signoff/pending``.
        simulation of our own stands in: the product's width at 10 ps on BSIM-CMG against a bisection of
        a deck of its own measured with ngspice's ``.meas``.
      - ``tests/test_pulse_width_spice.py``.
+   * - A33
+     - An unchanged ``make all`` took 158 s of the 5809 s cold run (2.7%) on the build folder of the main
+       job at 8f3db7e, its third run: joblib's ``Memory`` read each of the 27196 cached transients and 144
+       sweeps through its pure-Python unpickler, ``sweep`` looked up 3.6 million vectors one by one,
+       ``verify`` drew 39 plots in one process, and the deck writer re-read its template and re-parsed
+       a Liberty function for every transient. The second run after that cold run was no measure of an
+       unchanged rerun: the cold run's ``sample`` stage had rewritten the committed sample that the
+       searches start from, so 145 transients ran afresh.
+     - medium
+     - Results are kept one pickle file a job key (``pool.stored_path``), written to a partial file and
+       renamed, and read with the C unpickler; a file that does not unpickle, or holds another key's
+       result, fails the stage. The key is unchanged. ``sweep`` takes its vectors by column arrays, the
+       plots are drawn in workers, the openvaf compiles and the Liberty checks run side by side, and
+       templates and Liberty functions are read once a process. The rerun is measured on a build whose
+       committed sample is its own.
+     - ``tests/test_pool.py`` (a changed byte of a loaded file misses the cache, a garbled and a
+       misplaced stored result fail, no partial file is left, results of two workers are stored where the
+       caller keeps them); ``tests/test_sweep.py`` (entries of ``parse`` against positions worked by
+       hand, a missing vector); the rerun line of the README's Main job section.

@@ -15,7 +15,7 @@ class ScratchBuild(unittest.TestCase):
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory()
         build = Path(cls.folder.name) / "build"
-        cls.patches = [mock.patch.object(pool, "BUILD", build), mock.patch.object(pool, "_memory", None),
+        cls.patches = [mock.patch.object(pool, "BUILD", build),
                        mock.patch.object(netlist, "BUILD", build),
                        mock.patch.dict(os.environ, {"ZULU_JOBS": "2"})]
         for patch in cls.patches:

@@ -26,7 +26,7 @@ def capacitor_cell():
 class Bench(unittest.TestCase):
     def setUp(self):
         folder = Path(tempfile.mkdtemp(prefix="zulu-bench-"))
-        for patch in (mock.patch.object(pool, "BUILD", folder), mock.patch.object(pool, "_memory", None)):
+        for patch in (mock.patch.object(pool, "BUILD", folder),):
             patch.start()
             self.addCleanup(patch.stop)
 

@@ -90,7 +90,7 @@ class DevicePoints(unittest.TestCase):
     def setUp(self):
         folder = Path(tempfile.mkdtemp(prefix="zulu-bounds-"))
         self.addCleanup(shutil.rmtree, folder, True)
-        for patch in (mock.patch.object(pool, "BUILD", folder), mock.patch.object(pool, "_memory", None)):
+        for patch in (mock.patch.object(pool, "BUILD", folder),):
             patch.start()
             self.addCleanup(patch.stop)
 

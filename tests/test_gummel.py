@@ -59,7 +59,6 @@ class Sweep(unittest.TestCase):
     def setUpClass(cls):
         cls.folder = Path(cls.enterClassContext(tempfile.TemporaryDirectory()))
         cls.enterClassContext(mock.patch.object(pool, "BUILD", cls.folder / "build"))
-        cls.enterClassContext(mock.patch.object(pool, "_memory", None))
         cls.enterClassContext(mock.patch.dict(os.environ, {"ZULU_JOBS": "1"}))
         cls.networks = {"nmos": network("nmos", 11), "pmos": network("pmos", 12)}
         cls.libraries = {polarity: compiled(cls.folder, net) for polarity, net in cls.networks.items()}

@@ -26,8 +26,7 @@ _patches = []
 def setUpModule():
     folder = Path(tempfile.mkdtemp(prefix="zulu-netlist-"))
     _patches.extend([mock.patch.object(netlist, "BUILD", folder),
-                     mock.patch.object(pool, "BUILD", folder),
-                     mock.patch.object(pool, "_memory", None)])
+                     mock.patch.object(pool, "BUILD", folder)])
     for patch in _patches:
         patch.start()
 

@@ -91,7 +91,6 @@ class PoolCase(unittest.TestCase):
     def setUp(self):
         self.folder = Path(self.enterContext(tempfile.TemporaryDirectory()))
         self.enterContext(mock.patch.object(pool, "BUILD", self.folder / "build"))
-        self.enterContext(mock.patch.object(pool, "_memory", None))
         self.enterContext(mock.patch.dict(os.environ, {"ZULU_JOBS": "1"}))
 
 
@@ -243,7 +242,7 @@ class Cache(PoolCase):
         return len(self.runs.read_text().splitlines()) if self.runs.exists() else 0
 
     def stored_results(self):
-        return list((self.folder / "build" / "cache").rglob("output.pkl"))
+        return list((self.folder / "build" / "cache").rglob("*.pickle"))
 
     def test_failed_run_is_not_cached(self):
         job = pool.Job(SILENT_DECK, (DIVIDER,), ("out.raw",), "silent")
@@ -340,6 +339,37 @@ class Cache(PoolCase):
         self.assertTrue(again.cached)
         self.assertEqual(again.key, first.key)
         self.assertAlmostEqual(again["out.raw"]["v(middle)"][0], 0.75)
+
+    def test_a_garbled_stored_result_fails(self):
+        (first,) = pool.run_all([divider_job()])
+        (path,) = self.stored_results()
+        self.assertEqual(path, pool.stored_path(first.key))
+        data = path.read_bytes()
+        path.write_bytes(data[:len(data) // 2])
+        with self.assertRaisesRegex(pool.SimulationError, "garbled cached result"):
+            pool.run_all([divider_job()])
+        self.assertEqual(self.run_count(), 1)
+
+    def test_a_stored_result_of_another_run_fails(self):
+        (first,) = pool.run_all([divider_job()])
+        (second,) = pool.run_all([divider_job("print v(middle)")])
+        shutil.copyfile(pool.stored_path(first.key), pool.stored_path(second.key))
+        with self.assertRaisesRegex(pool.SimulationError, "not the cached result of run"):
+            pool.run_all([divider_job("print v(middle)")])
+
+    def test_stored_results_leave_no_partial_file(self):
+        pool.run_all([divider_job(), divider_job("print v(middle)")])
+        files = sorted(path.name for path in (self.folder / "build" / "cache").rglob("*") if path.is_file())
+        self.assertEqual(len(files), 2)
+        self.assertTrue(all(name.endswith(".pickle") for name in files), files)
+
+    def test_runs_in_two_workers_are_stored_where_the_caller_keeps_them(self):
+        with mock.patch.dict(os.environ, {"ZULU_JOBS": "2"}):
+            first = pool.run_all([divider_job(), divider_job("print v(middle)")])
+        self.assertEqual(sorted(self.stored_results()), sorted(pool.stored_path(one.key) for one in first))
+        with mock.patch.object(pool, "Parallel", side_effect=AssertionError("the pool was started")):
+            again = pool.run_all([divider_job(), divider_job("print v(middle)")])
+        self.assertTrue(all(one.cached for one in again))
 
     def test_results_keep_job_order(self):
         jobs = [divider_job(), nmos_job(), divider_job("print v(middle)")]

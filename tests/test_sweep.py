@@ -24,7 +24,6 @@ class DrainConductance(unittest.TestCase):
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory()
         cls.patches = [mock.patch.object(pool, "BUILD", Path(cls.folder.name) / "build"),
-                       mock.patch.object(pool, "_memory", None),
                        mock.patch.dict(os.environ, {"ZULU_JOBS": "2"})]
         for patch in cls.patches:
             patch.start()
@@ -79,3 +78,57 @@ class DrainConductance(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Parse(unittest.TestCase):
+    """parse() on raw vectors whose values name their own position, against entries worked by hand."""
+
+    def setUp(self):
+        n = len(GRID)
+        names, codes = ["v-sweep"], [np.arange(n, dtype=float)]
+        for i in range(n):
+            for j in range(n):
+                names.append(f"i(vd{i}_{j}_g)")
+                codes.append(1000 * np.arange(n) + 10 * i + j + 0.5)
+                for t, terminal in enumerate(sweep.TERMINALS):
+                    names.append(f"@n{i}_{j}_g[q{terminal}]")
+                    codes.append(-(1000 * np.arange(n) + 100 * t + 10 * i + j))
+        dc = pool.Plot(names, np.stack(codes, axis=1))
+        omega = 2 * np.pi * sweep.FREQUENCY
+        plots = {"dc.raw": dc}
+        for k in range(n):
+            ac_names, ac_values = ["frequency"], [sweep.FREQUENCY]
+            for i in range(n):
+                for j in range(n):
+                    for c, excited in enumerate(sweep.TERMINALS):
+                        for r, terminal in enumerate(sweep.TERMINALS):
+                            ac_names.append(f"i(v{terminal}{i}_{j}_{excited})")
+                            ac_values.append(7.0 - 1j * omega * (10000 * k + 1000 * r + 100 * c + 10 * i + j))
+            plots[f"ac_{k}.raw"] = pool.Plot(ac_names, np.array([ac_values], dtype=complex))
+        self.result = pool.Result(key="hand", plots=plots)
+
+    def test_entries_by_hand(self):
+        n = len(GRID)
+        for device in (Device("nmos", "R"), Device("pmos", "L")):
+            with self.subTest(device.polarity):
+                sign = device.sign
+                current, capacitance, conductance, reported = sweep.parse(self.result, device)
+                self.assertEqual(current.shape, (n, n, n))
+                self.assertEqual(capacitance.shape, (3, 3, n, n, n))
+                self.assertEqual(reported.shape, (3, n, n, n))
+                # Id at gate step 4, Vd step 7, Vs step 2
+                self.assertEqual(current[4, 7, 2], -sign * (4000 + 72 + 0.5))
+                # Q of the source (terminal 2) at gate step 3, Vd step 1, Vs step 5
+                self.assertEqual(reported[2, 3, 1, 5], sign * -(3000 + 200 + 15))
+                # C[d, s] (row d, excited s) at gate step 6, Vd step 8, Vs step 0
+                self.assertAlmostEqual(capacitance[1, 2, 6, 8, 0], 60000 + 1000 + 200 + 80, places=6)
+                # the drain conductance takes the drain branch with the drain excited, not its charge part
+                self.assertEqual(conductance[6, 8, 0], -7.0)
+
+    def test_a_missing_vector_fails(self):
+        plots = dict(self.result.plots)
+        dc = plots["dc.raw"]
+        keep = [k for k, name in enumerate(dc.names) if name != "i(vd3_4_g)"]
+        plots["dc.raw"] = pool.Plot([dc.names[k] for k in keep], dc.values[:, keep])
+        with self.assertRaisesRegex(pool.SimulationError, r"no vector i\(vd3_4_g\)"):
+            sweep.parse(pool.Result(key="hand", plots=plots), Device("nmos", "R"))

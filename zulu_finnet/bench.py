@@ -1,3 +1,5 @@
+import functools
+import os
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
@@ -64,6 +66,12 @@ def subckt_ports(text, cell):
     raise ValueError(f"no .subckt {cell} in the netlist")
 
 
+@functools.lru_cache(maxsize=None)
+def _template(name):
+    """A deck template of decks/, read once a process."""
+    return Template((DECKS / name).read_text())
+
+
 # SOURCES
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
@@ -117,13 +125,14 @@ def transient_job(cm, title, sources, loads, stop, keep, optran=None, retry_shun
         else:
             lines.append(f"V{pin} {pin} 0 {pwl(value)}")
     load_lines = [f"CLOAD{pin} {pin} 0 {farads:.6g}" for pin, farads in loads.items()]
-    template = Template((DECKS / "cell_transient.sp").read_text())
+    template = _template("cell_transient.sp")
+    includes = "\n".join(f".include {os.path.basename(path)}" for path in cm.includes)
 
     def deck(max_step, shunt=None):
         words = options + ([f"rshunt={shunt:g}"] if shunt is not None else [])
         return template.substitute(
             title=f"{cm.cell} {title}, {cm.model} at {cm.corner}",
-            includes="\n".join(f".include {Path(path).name}" for path in cm.includes),
+            includes=includes,
             temperature=f"{cm.temperature:g}", options=" ".join(words), ports=" ".join(cm.ports), cell=cm.cell,
             vdd=f"{cm.vdd:g}", sources="\n".join(lines), loads="\n".join(load_lines), saved=saved,
             step=f"{STEP:g}", stop=f"{stop:.15g}", max_step=f"{max_step:g}")

@@ -175,11 +175,18 @@ def _read_header(path, corner):
     )
 
 
-def cut_subckt(text, cell):
-    """The cell's .subckt and every PM_ subcircuit that it instantiates."""
+@lru_cache(maxsize=8)
+def _subckt_blocks(text):
+    """Each .subckt block of a netlist by name."""
     blocks = {}
     for match in re.finditer(r"^\.subckt\s+(\S+)[^\n]*\n.*?^\.ends[^\n]*\n?", text, re.M | re.S | re.I):
         blocks[match.group(1)] = match.group(0)
+    return MappingProxyType(blocks)
+
+
+def cut_subckt(text, cell):
+    """The cell's .subckt and every PM_ subcircuit that it instantiates."""
+    blocks = _subckt_blocks(text)
     if cell not in blocks:
         raise KitError(f"cell {cell} is not in the kit's netlist")
     top = blocks[cell]

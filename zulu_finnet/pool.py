@@ -1,15 +1,15 @@
 import hashlib
 import os
+import pickle
 import re
 import shutil
 import subprocess
 import time
 from dataclasses import dataclass, field
-from functools import partial
 from pathlib import Path
 
 import numpy as np
-from joblib import Memory, Parallel, delayed
+from joblib import Parallel, delayed
 
 from .paths import BUILD
 
@@ -48,6 +48,15 @@ class Plot:
             return self.values[:, self._index[name.lower()]]
         except KeyError:
             raise SimulationError(f"no vector {name} in the plot") from None
+
+    def columns(self, names):
+        """The column of each vector in an array of names, in the array's shape."""
+        names = np.asarray(names)
+        try:
+            found = [self._index[name.lower()] for name in names.ravel().tolist()]
+        except KeyError as error:
+            raise SimulationError(f"no vector {error.args[0]} in the plot") from None
+        return np.array(found, dtype=np.intp).reshape(names.shape)
 
     def reduced(self, keep):
         """A plot of the kept vectors only, with the lowest and highest node voltage of the others."""
@@ -98,12 +107,13 @@ def job_key(job, digests=None):
     digest.update(b"deck\0" + job.deck.encode() + b"\0")
     for kind, paths in (("file", job.files), ("osdi", job.osdi)):
         for path in paths:
-            path = Path(path)
+            path = os.fspath(path)
             if path not in digests:
-                data = path.read_bytes()
+                with open(path, "rb") as handle:
+                    data = handle.read()
                 digests[path] = (len(data), hashlib.sha256(data).digest())
             length, content = digests[path]
-            digest.update(f"{kind}\0{path.name}\0{length}\0".encode())
+            digest.update(f"{kind}\0{os.path.basename(path)}\0{length}\0".encode())
             digest.update(content)
     for name in job.outputs:
         digest.update(f"output\0{name}\0".encode())
@@ -221,27 +231,47 @@ def _ngspice(job, deck, folder):
 
 
 # POOL AND CACHE
-_memory = None
+def stored_path(key):
+    """Where the result of the run with job_key `key` is kept."""
+    return BUILD / "cache" / "runs" / key[:2] / f"{key}.pickle"
 
 
-def _cached():
-    global _memory
-    if _memory is None:
-        _memory = Memory(location=str(BUILD / "cache"), verbose=0)
-    return _memory.cache(_simulate_keyed, ignore=["job"])
+def load_stored(key):
+    """The kept result of the run with job_key `key`, or None when there is none. A file that does not
+    unpickle into that run's result raises."""
+    path = stored_path(key)
+    try:
+        data = path.read_bytes()
+    except FileNotFoundError:
+        return None
+    try:
+        result = pickle.loads(data)
+    except Exception as error:  # noqa: BLE001 -- any unpickling failure is a garbled file
+        raise SimulationError(f"{path}: garbled cached result ({type(error).__name__}: {error})") from error
+    if not isinstance(result, Result) or result.key != key:
+        raise SimulationError(f"{path}: not the cached result of run {key}")
+    result.cached = True
+    return result
 
 
-def _simulate_keyed(key, job):
-    return simulate(job, key)
+def _simulate_and_store(key, job, path):
+    """One run, kept at `path` (its stored_path, named by the caller's process) when it passes; the file
+    appears whole or not at all."""
+    result = simulate(job, key)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    part = path.with_name(f"{path.name}.{os.getpid()}.partial")
+    part.write_bytes(pickle.dumps(result, protocol=pickle.HIGHEST_PROTOCOL))
+    part.replace(path)
+    return result
 
 
 def run(deck, files=(), outputs=(), name="", osdi=()):
     return run_all([Job(deck, tuple(files), tuple(outputs), name, tuple(osdi))])[0]
 
 
-def _kept_failure(cached, key, job):
+def _kept_failure(key, job, path):
     try:
-        return cached(key, job)
+        return _simulate_and_store(key, job, path)
     except SimulationError as error:
         return error
 
@@ -254,23 +284,17 @@ def run_all(jobs, progress=None, group=1, keep_failures=False, keys=None):
     A failed job raises, or with keep_failures its SimulationError takes its place in the results.
     Nothing is cached for a failed job either way.
     """
-    cached = _cached()
     keys = keys or job_keys(jobs)
-    results = [None] * len(jobs)
-    fresh = []
-    for index, (key, job) in enumerate(zip(keys, jobs)):
-        if cached.check_call_in_cache(key, job):
-            results[index] = cached(key, job)
-            results[index].cached = True
-        else:
-            fresh.append(index)
+    results = [load_stored(key) for key in keys]
+    fresh = [index for index, result in enumerate(results) if result is None]
     done = len(jobs) - len(fresh)
     if progress and done and (done % group == 0 or done == len(jobs)):
         print(f"{progress} {done}/{len(jobs)}", flush=True)
-    call = delayed(partial(_kept_failure, cached)) if keep_failures else delayed(cached)
+    call = delayed(_kept_failure if keep_failures else _simulate_and_store)
     if fresh:
         with Parallel(n_jobs=min(workers(), len(fresh)), return_as="generator") as parallel:
-            for index, result in zip(fresh, parallel(call(keys[index], jobs[index]) for index in fresh)):
+            calls = (call(keys[index], jobs[index], stored_path(keys[index])) for index in fresh)
+            for index, result in zip(fresh, parallel(calls)):
                 results[index] = result
                 done += 1
                 if progress and (done % group == 0 or done == len(jobs)):

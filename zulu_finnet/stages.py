@@ -4,10 +4,12 @@ import shutil
 import subprocess
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from datetime import date
 from pathlib import Path
 
 import numpy as np
+from joblib import Parallel, delayed
 
 from . import bench, borrow as borrow_module, bounds
 from . import characterise as characterise_module
@@ -190,6 +192,7 @@ def verify(args=None):
 
     classes = {}
     panels = {}
+    drawings = []
     points = verify_module.unseen_points()
     fitted = _device_corners(args)
     for device_class in plan.classes():
@@ -232,7 +235,7 @@ def verify(args=None):
                         network, vth, np.concatenate([g[0] for g in grid]), np.concatenate([g[1] for g in grid]),
                         np.concatenate([g[2] for g in grid], axis=1))
                 entry["plots"] = device_plots(device_class, network, vth, points, current, current_error,
-                                              charge_error, overlay=corner in fitted)
+                                              charge_error, drawings, overlay=corner in fitted)
                 panels.setdefault(device.flavour, {})[device_class.polarity, corner] = (
                     current_error, 1e18 * np.max(charge_error, axis=0) / points[:, 3])
                 entry.update(exported_model_checks(device_class, network, vth))
@@ -243,7 +246,8 @@ def verify(args=None):
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(json.dumps(classes, indent=1) + "\n")
     (BUILD / "reports" / "bounds.json").write_text(json.dumps(bounds.derivation(), indent=1) + "\n")
-    flavour_histograms(panels)
+    flavour_histograms(panels, drawings)
+    draw(drawings)
     release(classes)
     report.devices(run_name("verify"))
     failed = [f"{name} ({', '.join(entry['exported_failures'])})" for name, entry in classes.items()
@@ -252,13 +256,19 @@ def verify(args=None):
         raise StageFailure(f"exported models fail their checks: {'; '.join(failed)}")
 
 
-def flavour_histograms(panels):
-    """The committed error histograms, one small PNG per flavour under reports/devices."""
+def flavour_histograms(panels, drawings):
+    """The committed error histograms, one small PNG per flavour under reports/devices, added to `drawings`."""
     from .device import plots
 
     for flavour, by_class in panels.items():
-        plots.flavour_histograms(flavour, by_class, HISTOGRAMS / f"errors_{flavour}.png",
-                                 "zulu-finnet verify (zulu_finnet/device/plots.py)")
+        drawings.append(delayed(plots.flavour_histograms)(flavour, by_class, HISTOGRAMS / f"errors_{flavour}.png",
+                                                          "zulu-finnet verify (zulu_finnet/device/plots.py)"))
+
+
+def draw(drawings):
+    """Draws the plots, each in a worker of its own."""
+    if drawings:
+        Parallel(n_jobs=min(pool.workers(), len(drawings)))(drawings)
 
 
 def exported_model_checks(device_class, network, vth):
@@ -274,9 +284,10 @@ def exported_model_checks(device_class, network, vth):
     return {"playback": playback, "gummel": symmetry, "exported_failures": failures}
 
 
-def device_plots(device_class, network, vth, points, current, current_error, charge_error, overlay=True):
+def device_plots(device_class, network, vth, points, current, current_error, charge_error, drawings,
+                 overlay=True):
     """Error histograms and, where the class is swept, the Id-Vg and Id-Vd overlays of one class, as PNG files
-    under build/reports."""
+    under build/reports: their drawings are added to `drawings`, and their paths returned."""
     from .device import plots
 
     folder = BUILD / "reports" / "devices"
@@ -284,13 +295,13 @@ def device_plots(device_class, network, vth, points, current, current_error, cha
     above = np.abs(current) > verify_module.CURRENT_FLOOR * points[:, 3]
     per_fin = 1e18 * np.max(charge_error, axis=0) / points[:, 3]
     histogram = folder / f"{device_class.name}_errors.png"
-    plots.error_histograms(device_class.name, current_error[above], per_fin, histogram)
+    drawings.append(delayed(plots.error_histograms)(device_class.name, current_error[above], per_fin, histogram))
     written = [histogram]
     if overlay:
         data = sweep_module.load(device_class.corner, device_class.device, 1)
         gate_curves, drain_curves = plots.curves_from_sweep(network, vth, data, 1)
         written.append(folder / f"{device_class.name}_overlay.png")
-        plots.overlays(device_class.name, gate_curves, drain_curves, written[-1])
+        drawings.append(delayed(plots.overlays)(device_class.name, gate_curves, drain_curves, written[-1]))
     return [str(path.relative_to(BUILD)) for path in written]
 
 
@@ -302,13 +313,15 @@ def device_status():
 
 
 def export_classes(networks, folder=BUILD / "va"):
-    """Verilog-A and OSDI of each network; returns the source paths by class name."""
-    sources = {}
+    """Verilog-A and OSDI of each network; returns the source paths by class name. Each openvaf run is a
+    process of its own, and the threads that start them only wait."""
+    sources, targets = {}, []
     for name, network in networks.items():
         module = veriloga_module.module_name(network)
-        source = veriloga_module.export(network, folder / f"{module}.va")
-        veriloga_module.compile(source, folder / f"{module}.osdi")
-        sources[name] = source
+        sources[name] = veriloga_module.export(network, folder / f"{module}.va")
+        targets.append((sources[name], folder / f"{module}.osdi"))
+    with ThreadPoolExecutor(max_workers=pool.workers()) as threads:
+        list(threads.map(lambda pair: veriloga_module.compile(*pair), targets))
     return sources
 
 
@@ -564,31 +577,37 @@ def judge_manifest(path, every_arc=False):
 
 
 def liberty(args=None, folder=BUILD):
+    """One Liberty file a cell, model and corner, each read and checked by the tools. The libraries are
+    written and checked side by side in threads, which only wait for the tools' processes; the first
+    failure in the order of the cells is raised once all have ended."""
     kit = Kit()
-    for corner, cell in _cells(_scope(args), args):
-        header = kit.header(corner)
-        for model in _models(args):
-            data = characterise_module.load(model, corner, cell, folder)
-            keep = None
-            if model == "ann":
-                keep = compare_module.load(corner, cell, folder)
-            built = liberty_cell(kit, cell, data, keep)
-            target = folder / "lib" / model / corner / f"{cell}.lib"
-            target.parent.mkdir(parents=True, exist_ok=True)
-            library_name = f"zulu_finnet_{model}_{corner}_{cell.removesuffix(CELL_SUFFIX)}"
-            liberty_module.write_library(target, header, library_name, [built], f"{GENERATOR} liberty")
-            liberty_module.check_with_opensta([target])
-            liberty_module.check_with_yosys([target])
-            if any(constraint.pin == "D" for constraint in CELLS[cell].constraints):
-                one_flop(built, target)
-            if CELLS[cell].group == "clock_gate":
-                clock_gate_check(built, target)
-            # An ANN library holds only the pulse widths that meet the bound; the others are on the pending list.
-            if any(timing.timing_type == "min_pulse_width" for pin in built.pins for timing in pin.timings):
-                pulse_width_check(built, target)
-            elif CELLS[cell].pulses and model == "bsimcmg":
-                raise StageFailure(f"{target.name}: the cell's pulse widths are not in its library")
-            slew_limits(built, target)
+    libraries = [(corner, cell, model) for corner, cell in _cells(_scope(args), args) for model in _models(args)]
+    with ThreadPoolExecutor(max_workers=pool.workers()) as threads:
+        list(threads.map(lambda one: cell_library(kit, *one, folder), libraries))
+
+
+def cell_library(kit, corner, cell, model, folder):
+    data = characterise_module.load(model, corner, cell, folder)
+    keep = None
+    if model == "ann":
+        keep = compare_module.load(corner, cell, folder)
+    built = liberty_cell(kit, cell, data, keep)
+    target = folder / "lib" / model / corner / f"{cell}.lib"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    library_name = f"zulu_finnet_{model}_{corner}_{cell.removesuffix(CELL_SUFFIX)}"
+    liberty_module.write_library(target, kit.header(corner), library_name, [built], f"{GENERATOR} liberty")
+    liberty_module.check_with_opensta([target])
+    liberty_module.check_with_yosys([target])
+    if any(constraint.pin == "D" for constraint in CELLS[cell].constraints):
+        one_flop(built, target)
+    if CELLS[cell].group == "clock_gate":
+        clock_gate_check(built, target)
+    # An ANN library holds only the pulse widths that meet the bound; the others are on the pending list.
+    if any(timing.timing_type == "min_pulse_width" for pin in built.pins for timing in pin.timings):
+        pulse_width_check(built, target)
+    elif CELLS[cell].pulses and model == "bsimcmg":
+        raise StageFailure(f"{target.name}: the cell's pulse widths are not in its library")
+    slew_limits(built, target)
 
 
 # Both off the constraint grid, so OpenSTA interpolates on both axes.

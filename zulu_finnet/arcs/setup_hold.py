@@ -9,6 +9,7 @@ A larger setup or hold always passes, so each entry is the least passing offset 
 - Latch setup: the D to Q delay, measured from D, is no more than 10% above its value with D in the middle
   of the transparent phase, and Q keeps the new level after the latch closes.
 - Latch hold: a change of D after the closing edge moves Q by less than 10% of VDD."""
+import functools
 import sys
 
 import numpy as np
@@ -42,6 +43,12 @@ SETTLE_PER_LOAD = 12 * PS / FF
 # LOGIC
 def evaluate(expression, values):
     """A Liberty function of the cell's pins ('!', '&', '|', brackets) at 0/1 pin values."""
+    return _evaluate(expression, tuple(sorted((pin, bool(level)) for pin, level in values.items())))
+
+
+@functools.lru_cache(maxsize=4096)
+def _evaluate(expression, items):
+    values = dict(items)
     text = expression.replace("(", " ( ").replace(")", " ) ").replace("!", " ! ")
     text = text.replace("&", " & ").replace("|", " | ")
     words = []

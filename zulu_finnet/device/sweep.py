@@ -103,26 +103,23 @@ def parse(result, device):
     dc = result["dc.raw"]
     if len(dc) != n:
         raise pool.SimulationError("DC sweep has the wrong number of gate steps")
-    current = np.empty((n, n, n))
-    reported = np.empty((3, n, n, n))
+    # Vector names by [d, s] and [terminal, d, s] (charges) or [row, col, d, s] (capacitances).
+    drains = [[f"i(vd{i}_{j}_g)" for j in range(n)] for i in range(n)]
+    charges = [[[f"@n{i}_{j}_g[q{terminal}]" for j in range(n)] for i in range(n)] for terminal in TERMINALS]
+    branches = [[[[f"i(v{terminal}{i}_{j}_{excited})" for j in range(n)] for i in range(n)]
+                 for excited in TERMINALS] for terminal in TERMINALS]
+    excited_drains = [[f"i(vd{i}_{j}_d)" for j in range(n)] for i in range(n)]
+    current = -sign * np.real(dc.values[:, dc.columns(drains)])
+    reported = sign * np.moveaxis(np.real(dc.values[:, dc.columns(charges)]), 0, 1)
     capacitance = np.empty((3, 3, n, n, n))
     conductance = np.empty((n, n, n))
-    for i in range(n):
-        for j in range(n):
-            current[:, i, j] = -sign * np.real(dc[f"i(vd{i}_{j}_g)"])
-            for t, terminal in enumerate(TERMINALS):
-                reported[t, :, i, j] = sign * np.real(dc[f"@n{i}_{j}_g[q{terminal}]"])
     omega = 2 * np.pi * FREQUENCY
     for k in range(n):
         ac = result[f"ac_{k}.raw"]
-        for i in range(n):
-            for j in range(n):
-                for col, excited in enumerate(TERMINALS):
-                    for row, terminal in enumerate(TERMINALS):
-                        branch = ac[f"i(v{terminal}{i}_{j}_{excited})"][0]
-                        capacitance[row, col, k, i, j] = -np.imag(branch) / omega
-                # The 1 V excitation is the same in both frames, so the conductance keeps its sign.
-                conductance[k, i, j] = -np.real(ac[f"i(vd{i}_{j}_d)"][0])
+        first = ac.values[0]
+        capacitance[:, :, k] = -np.imag(first[ac.columns(branches)]) / omega
+        # The 1 V excitation is the same in both frames, so the conductance keeps its sign.
+        conductance[k] = -np.real(first[ac.columns(excited_drains)])
     return current, capacitance, conductance, reported
 
 
