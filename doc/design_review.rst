@@ -260,17 +260,22 @@ its row in ``signoff/pending``.
        hold across hosts: a last-bit change of the inputs moved stage B's worst current error from 0.47%
        to 0.88% (nmos R tt).
      - high
-     - No such gate. ``freeze`` records each weight file's SHA-256 beside its settings, and CI fails
-       when a digest disagrees; the weight fault is judged by that check. Not built yet.
-     - Issue 28 (faults that only the device checks can see); pending: ``zulu:fault:vbs_weight_sign``.
+     - No such gate. ``freeze`` records each weight file's SHA-256 beside its lambda and seed in
+       ``weights/networks.toml``, and every stage that loads a committed network checks it first, so
+       CI stops at its first device stage when a digest disagrees, is missing or is garbled.
+     - ``tests/test_weight_digest.py`` (one changed byte, a missing and a garbled record, a missing and a
+       garbled weight file, ``freeze`` recording what it writes); the CI fault ``vbs_weight_sign``.
    * - DR26
      - The operating-point playback of the body charge reads values the module computes, so deleting
        ``I(b) <+ ddt(qb)`` changes nothing it reads.
      - high
      - An AC playback at 1 MHz, one terminal driven at a time, compares each capacitance column with the
-       network's derivatives, and a unit test checks a ``ddt`` contribution on each terminal. Not built
-       yet.
-     - Issue 28; pending: ``zulu:fault:pmos_body_not_negated``, ``zulu:fault:blend_window_subtracted``.
+       network's charge derivatives (central differences at 1 uV, within 1e-5) and checks that each column
+       sums to zero (within 1e-12 of its largest entry); a unit test checks a ``ddt`` contribution on each
+       terminal. Both run in ``verify`` and in ``export-check``, the command of the export faults.
+     - ``tests/test_veriloga.py`` (``ACPlayback``, ``ACGaps``, ``Contributions``); the CI faults
+       ``pmos_body_not_negated``, ``blend_window_subtracted``, ``swapped_frame_body_plus_drain`` and
+       ``body_charge_dropped``.
    * - DR27
      - With the CI index searched in one wave and no committed entry, every point takes the first-point
        estimate, 980 ps at a 320 ps slew, whose 1 ns reach stops short of entries near -50 ps, and one
@@ -688,3 +693,42 @@ its row in ``signoff/pending``.
        misplaced stored result fail, no partial file is left, results of two workers are stored where the
        caller keeps them); ``tests/test_sweep.py`` (entries of ``parse`` against positions worked by
        hand, a missing vector); the rerun line of the README's Main job section.
+   * - A34
+     - Faults of the Verilog-A export move both models' cells too little for the arcs to see: with the
+       pmos body voltage not negated, the blend window subtracted or the swapped frame taking Vbs + Vds,
+       ``compare --manifest --every-arc`` found every manifest table within its bound, and the signoff
+       entries that ran only the build and the manifest compare never reached ``verify``. Dropping the
+       body's ``ddt(qb)`` changes no cell bench's figures.
+     - high
+     - The export check (``zulu-finnet export-check``: the operating-point playback, the AC playback and
+       the Gummel test of each compiled module) is the command of these faults, run on the tt classes
+       after the build remakes the modules. Measured on the nmos and pmos R classes at tt before the
+       entries were written: the pmos body fault gave an operating-point current gap of 3.5e-3 and an AC
+       capacitance gap of 0.27 (pmos only); the blend fault an AC gap of 0.63 and 0.41; the swapped frame
+       a current gap of 4.6e-3 and 5.7e-3. The dropped body charge is the issue's unit-test fault
+       (``tests.test_veriloga.Contributions``), as planned; the AC playback also sees it on the six tt
+       classes, its column sum at 4.8e-7 to 9.3e-7 of the column's largest entry against 1e-12 and its
+       capacitance gap at 2.8e-5 to 6.4e-5 against 1e-5, because the body row, under 1e-22 F, is then
+       missing.
+     - The CI faults of ``signoff/ann.toml``; ``tests/test_faults.py`` (each patch configured once, each
+       saying it is a deliberate test bug and applying cleanly).
+   * - A35
+     - The netlist writer's resistor floor raised from 1 mOhm to 10 Ohm moves both models' netlists
+       alike, so the ANN against BSIM-CMG comparison cannot see it.
+     - low
+     - None in the comparison, by its nature; the unit tests catch it, so no fault entry is needed. With
+       the floor at 10 Ohm on a copy, two tests of ``tests/test_netlist.py`` (``ResistorFloor``) and
+       eight subtests of ``tests/test_resistor_floor_spice.py`` (DFFHQNx1 and SDFHx2 delays and
+       transitions against the kit's own resistor values) failed.
+     - ``tests/test_netlist.py``; ``tests/test_resistor_floor_spice.py``.
+   * - A36
+     - ``compare --manifest lib/manifest.json --every-arc`` stopped with a ``TypeError`` at the first
+       pulse width table, whose ``index_2`` is None; ``compare --cell ICGx3_ASAP7_75t_R`` in a build
+       folder holding only ICGx3 wrote its results and then stopped with a ``FileNotFoundError`` while
+       building the CI manifest.
+     - medium
+     - A worst entry is printed on one axis where the table has one (``compare.worst_text``); the
+       manifest is written only when the build folder holds every sample cell's comparison, and
+       otherwise any earlier manifest is removed and the missing cells are named.
+     - ``tests/test_compare.py`` (``WorstText``, a pulse width table printed on one axis);
+       ``tests/test_stages.py`` (``Manifest``: a one-cell folder, the sample cells, a garbled comparison).

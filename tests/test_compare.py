@@ -128,6 +128,20 @@ class PulseTableError(unittest.TestCase):
         with self.assertRaises(ValueError):
             compare.table_error([[30.0, 30.0]] * 3, [[30.0, 30.0]] * 3, self.INDEX, [])
 
+    def test_printed_on_one_axis(self):
+        error = compare.table_error([[32.5], [40.0], [310.0]], self.REFERENCE, self.INDEX, [])
+        self.assertEqual(compare.worst_text(error), "+2.50 ps (+8.3%) at 5 ps")
+
+
+class WorstText(unittest.TestCase):
+    def test_two_axes(self):
+        error = {"worst_ps": -1.234, "worst_pct": -3.21, "index_1": 40.0, "index_2": 2.88}
+        self.assertEqual(compare.worst_text(error), "-1.23 ps (-3.2%) at 40 ps, 2.88")
+
+    def test_a_missing_figure_fails(self):
+        with self.assertRaises(KeyError):
+            compare.worst_text({"worst_ps": 1.0, "worst_pct": 1.0, "index_1": 5.0})
+
 
 class CompareCell(unittest.TestCase):
     def test_case_cell(self):

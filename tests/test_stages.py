@@ -63,3 +63,53 @@ class DeviceSample(unittest.TestCase):
     def test_ci_fits_the_corner_of_its_cells_and_of_the_label_fault(self):
         self.assertTrue(set(plan.CELL_CORNERS) <= set(plan.CI_DEVICE_CORNERS))
         self.assertIn("tt", plan.CI_DEVICE_CORNERS)
+
+
+class Manifest(unittest.TestCase):
+    """The CI sample's manifest from a build folder with and without the sample cells' comparisons."""
+
+    def setUp(self):
+        import tempfile
+        from pathlib import Path
+
+        self.folder = Path(self.enterContext(tempfile.TemporaryDirectory()))
+        (self.folder / "compare" / "tt").mkdir(parents=True)
+        self.target = self.folder / "compare" / "manifest.json"
+
+    def result(self, cell):
+        import json
+
+        arc = {"procedure": "clock_to_output", "edges": {"rise": True, "fall": False},
+               "tables": {"cell_rise": {}, "rise_transition": {}, "cell_fall": {}, "fall_transition": {}}}
+        path = self.folder / "compare" / "tt" / f"{cell}.json"
+        path.write_text(json.dumps({"cell": cell, "corner": "tt", "arcs": {"CLK/QN/rising_edge": arc}}))
+
+    def test_a_one_cell_folder_gets_no_manifest_and_names_the_missing_cells(self):
+        import io
+        from contextlib import redirect_stdout
+
+        self.result("ICGx3_ASAP7_75t_R")
+        self.target.write_text("[]\n")
+        printed = io.StringIO()
+        with redirect_stdout(printed):
+            self.assertIsNone(stages.write_manifest(self.folder))
+        self.assertFalse(self.target.exists())
+        for corner, cell in plan.SAMPLE:
+            self.assertIn(f"{cell} at {corner}", printed.getvalue())
+
+    def test_the_sample_cells_give_their_kept_tables(self):
+        import json
+
+        for _, cell in plan.SAMPLE:
+            self.result(cell)
+        entries = stages.write_manifest(self.folder)
+        self.assertEqual(json.loads(self.target.read_text()), entries)
+        self.assertEqual(len(entries), 2 * len(plan.SAMPLE))
+        self.assertTrue(all(entry.endswith(("/cell_rise", "/rise_transition")) for entry in entries))
+
+    def test_a_garbled_comparison_fails(self):
+        for _, cell in plan.SAMPLE:
+            self.result(cell)
+        (self.folder / "compare" / "tt" / f"{plan.SAMPLE[0][1]}.json").write_text('{"cell": ')
+        with self.assertRaises(ValueError):
+            stages.write_manifest(self.folder)

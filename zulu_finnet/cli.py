@@ -17,6 +17,7 @@ STAGES = {
     "verify": stages.verify,
     "veriloga": stages.veriloga,
     "device-bench": stages.device_bench,
+    "export-check": stages.export_check,
     "refit": stages.refit,
     "netlist": stages.netlists,
     "characterise": stages.characterise,
@@ -42,7 +43,7 @@ def main(argv=None):
     parser.add_argument("--scope", choices=("full", "ci"),
                         help="cell stages: the full constraint index, or the CI sample's cut one (default: full)")
     parser.add_argument("--cell", action="append", help="cell stages: only this cell of the scope")
-    parser.add_argument("--corner", choices=plan.CORNERS, help="refit: the corner of the classes")
+    parser.add_argument("--corner", choices=plan.CORNERS, help="refit, export-check: the corner of the classes")
     parser.add_argument("--flavour", choices=plan.FLAVOURS, action="append", help="refit: a flavour to retrain")
     args = parser.parse_args(argv)
     try:

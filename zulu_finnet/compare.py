@@ -109,6 +109,13 @@ def load(corner, cell, folder=BUILD):
     return json.loads(target.read_text())
 
 
+def worst_text(error):
+    """A table's worst entry as printed: its error in ps and per cent and its index point, the slew in ps
+    and, for a two-axis table, the second index (a load in fF, or the clock slew in ps)."""
+    at = f"{error['index_1']:g} ps" if error["index_2"] is None else f"{error['index_1']:g} ps, {error['index_2']:g}"
+    return f"{error['worst_ps']:+.2f} ps ({error['worst_pct']:+.1f}%) at {at}"
+
+
 # MANIFEST
 def manifest_entries(result):
     """Tables that the ANN library holds: every table of an edge that meets the bound."""

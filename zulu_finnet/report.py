@@ -248,22 +248,30 @@ def devices(run):
                          f"{worst['s']:.4f} | {share:.3f} |")
 
     from .device.gummel import CURRENT_TOLERANCE, GATE, SLOPE_TOLERANCE
-    from .device.veriloga import PLAYBACK_POINTS, PLAYBACK_TOLERANCE
+    from .device.veriloga import (AC_FREQUENCY, CAPACITANCE_TOLERANCE, COLUMN_SUM_TOLERANCE, PLAYBACK_POINTS,
+                                  PLAYBACK_TOLERANCE)
 
     lines += ["", "## Exported models", "",
               f"Each class's Verilog-A module, compiled with OpenVAF, is run in ngspice at {PLAYBACK_POINTS} "
               "operating points (half with Vd < Vs, four inside the 10 mV window where the two frames' charges "
               "are blended) and compared with the numpy network; the figure is the largest difference relative "
               f"to the value, with currents under 1 nA and charges under 1 aC taken at those levels, and must be "
-              f"{PLAYBACK_TOLERANCE:g} or less. The Gummel symmetry test sweeps Vx through zero with Vd = Vmid + "
+              f"{PLAYBACK_TOLERANCE:g} or less. At the same points an AC analysis at {AC_FREQUENCY / 1e6:g} MHz drives "
+              "one terminal at a time and reads the capacitance column of each driven terminal from the four "
+              "terminal currents: each entry is compared with the numpy network's charge derivative (central "
+              "differences, capacitances under 1 aF taken at that level) and must be within "
+              f"{CAPACITANCE_TOLERANCE:g}, and each column must sum to zero within {COLUMN_SUM_TOLERANCE:g} of its "
+              "largest entry. The Gummel symmetry test sweeps Vx through zero with Vd = Vmid + "
               f"Vx and Vs = Vmid - Vx at Vgs of {', '.join(f'{v:g}' for v in GATE)} V: the current at Vx = 0 "
               "and the odd-symmetry error are relative to the largest current, the slope jump compares the "
               f"one-sided slopes at Vx = 0. The bounds are {CURRENT_TOLERANCE:g} and {SLOPE_TOLERANCE:g}.", "",
-              "| Class | Playback, current | Playback, charge | Current at Vx = 0 | Odd error | Slope jump | Passes |",
-              "|---|---|---|---|---|---|---|"]
+              "| Class | Playback, current | Playback, charge | AC, capacitance | AC, column sum | Current at Vx = 0 "
+              "| Odd error | Slope jump | Passes |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for name, entry in classes.items():
-        play, sym = entry["playback"], entry["gummel"]
-        lines.append(f"| {name} | {play['current']:.2g} | {play['charge']:.2g} | {sym['current_at_zero']:.2g} | "
+        play, ac, sym = entry["playback"], entry["ac_playback"], entry["gummel"]
+        lines.append(f"| {name} | {play['current']:.2g} | {play['charge']:.2g} | {ac['capacitance']:.2g} | "
+                     f"{ac['column_sum']:.2g} | {sym['current_at_zero']:.2g} | "
                      f"{sym['odd_error']:.2g} | {sym['slope_jump']:.2g} | "
                      f"{'no' if entry['exported_failures'] else 'yes'} |")
 

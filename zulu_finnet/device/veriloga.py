@@ -299,3 +299,103 @@ def playback_check(network, osdi_path, rows):
     current_gap = np.abs(current - expected_current) / np.maximum(np.abs(expected_current), 1e-9)
     charge_gap = np.abs(charges - expected_charges) / np.maximum(np.abs(expected_charges), 1e-18)
     return {"current": float(np.max(current_gap)), "charge": float(np.max(charge_gap))}
+
+
+# AC PLAYBACK
+AC_FREQUENCY = 1e6
+TERMINALS = "gdsb"
+# Central-difference step of the network's charges, in volts: the differences' error falls as its square
+# down to this step and is lost in rounding below it.
+DERIVATIVE_STEP = 1e-6
+# Capacitances under 1 aF are compared with that level instead.
+CAPACITANCE_FLOOR = 1e-18
+# The central differences' own error reached 2.7e-8 on the committed networks (pmos_rvt_ff, at the 20
+# playback points) and 2.8e-7 on the more curved random networks of the unit tests; the bound leaves a
+# factor of 35 above the larger.
+CAPACITANCE_TOLERANCE = 1e-5
+# With a ddt contribution on each of the four terminals a column sums to zero but for rounding (at most
+# 3.5e-16 of its largest entry on the committed networks).
+COLUMN_SUM_TOLERANCE = 1e-12
+
+
+def ac_playback_deck(network, points):
+    """One device a point and driven terminal, each with its own four sources; the driven terminal's
+    source carries the AC excitation of 1 V."""
+    points = np.asarray(points, float)
+    if points.ndim != 2 or points.shape[1] != 6 or not len(points):
+        raise ValueError("points must be rows of (vg, vd, vs, vb, nfin, vth)")
+    name = module_name(network)
+    thresholds = sorted(set(points[:, 5].tolist()))
+    models = [f".model ann_dev{j} {name} vth={_real(vth)}" for j, vth in enumerate(thresholds)]
+    devices, saves = [], []
+    for k, (vg, vd, vs, vb, nfin, vth) in enumerate(points):
+        for driven in TERMINALS:
+            tag = f"{k}_{driven}"
+            for terminal, value in zip(TERMINALS, (vg, vd, vs, vb)):
+                ac = " ac 1" if terminal == driven else ""
+                devices.append(f"V{terminal.upper()}{tag} {terminal}{tag} 0 dc {_real(value)}{ac}")
+            devices.append(f"N{tag} d{tag} g{tag} s{tag} b{tag} ann_dev{thresholds.index(vth)} nfin={_real(nfin)}")
+            saves.append("save " + " ".join(f"i(v{terminal}{tag})" for terminal in TERMINALS))
+    template = Template((DECKS / "ac_playback.sp").read_text())
+    return template.substitute(module=name, count=len(points), models="\n".join(models),
+                               devices="\n".join(devices), saves="\n".join(saves),
+                               frequency=f"{AC_FREQUENCY:g}")
+
+
+def ac_playback(network, osdi_path, points):
+    """C[k, i, j] = dQi/dVj of the compiled module at each point, terminals in the order g, d, s, b, read
+    from the AC current into terminal i with terminal j driven, in real polarity (farads)."""
+    osdi_path = Path(osdi_path)
+    if not osdi_path.is_file():
+        raise FileNotFoundError(f"OSDI library missing: {osdi_path}")
+    points = np.asarray(points, float)
+    deck = ac_playback_deck(network, points)
+    result = pool.run(deck, outputs=("ac_playback.raw",), name=f"AC playback {module_name(network)}",
+                      osdi=(osdi_path,))
+    plot = result["ac_playback.raw"]
+    if len(plot) != 1:
+        raise pool.SimulationError(f"AC playback wrote {len(plot)} points where 1 was expected")
+    names = [[[f"i(v{terminal}{k}_{driven})" for driven in TERMINALS] for terminal in TERMINALS]
+             for k in range(len(points))]
+    branch = plot.values[0, plot.columns(names)]
+    # The source's current flows out of the device terminal it drives.
+    return -np.imag(branch) / (2 * np.pi * AC_FREQUENCY)
+
+
+def network_capacitances(network, points, step=DERIVATIVE_STEP):
+    """C[k, i, j] = dQi/dVj of the numpy network by central differences, terminals g, d, s, b, real
+    polarity (farads)."""
+    sign = SIGNS[network.polarity]
+    points = np.asarray(points, float)
+    voltages = points[:, :4].T
+    nfin, vth = points[:, 4], points[:, 5]
+
+    def charges(v):
+        _, q = network.evaluate(sign * (v[0] - v[2]), sign * (v[1] - v[2]), sign * (v[3] - v[2]), nfin, vth)
+        return sign * q
+
+    out = np.empty((len(points), 4, 4))
+    for j in range(4):
+        up, down = voltages.copy(), voltages.copy()
+        up[j] += step
+        down[j] -= step
+        out[:, :, j] = ((charges(up) - charges(down)) / (2 * step)).T
+    return out
+
+
+def ac_gaps(measured, expected):
+    """The largest difference of the module's capacitances from the network's, relative to each (under
+    CAPACITANCE_FLOOR, to that level), and the largest sum of a driven terminal's column relative to the
+    largest entry of that column."""
+    measured, expected = np.asarray(measured, float), np.asarray(expected, float)
+    if measured.shape != expected.shape or measured.ndim != 3 or measured.shape[1:] != (4, 4):
+        raise ValueError(f"capacitance arrays of shapes {measured.shape} and {expected.shape}")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(expected))):
+        raise ValueError("non-finite capacitances")
+    gap = np.abs(measured - expected) / np.maximum(np.abs(expected), CAPACITANCE_FLOOR)
+    column = np.abs(measured.sum(axis=1)) / np.maximum(np.abs(measured).max(axis=1), CAPACITANCE_FLOOR)
+    return {"capacitance": float(gap.max()), "column_sum": float(column.max())}
+
+
+def ac_playback_check(network, osdi_path, rows):
+    return ac_gaps(ac_playback(network, osdi_path, rows), network_capacitances(network, rows))
