@@ -33,6 +33,9 @@ the ASAP7 platform under `$FLOW_HOME`. The sign-off tool `signoff` is required a
 Each stage can be run alone with `.venv/bin/zulu-finnet STAGE` (or `.venv/bin/python -m zulu_finnet
 STAGE`) and writes under `build/`. Every ngspice run goes through one pool of workers (`ZULU_JOBS`, by default
 one for each core the process may use) with a cache keyed by the deck text and the bytes of every file it loads.
+Each passing run is kept under `build/cache/runs/` as one pickle file named by its key, written to a partial
+file and renamed, so that it appears whole or not at all; a kept file that does not read back as that run's
+result fails the stage rather than running again.
 The fits of `select`, `train` and `rounding` are spread over the same number of workers and cached under
 `build/cache/fits/`, keyed by the dataset bytes, the fit settings, the source of every module of
 `zulu_finnet/device/` and the numpy and scipy versions. A stage prints how many of its runs and fits came
@@ -56,9 +59,10 @@ into the model, the writer, the reader, interpolation, the tool checks and the c
 | `sweep` | kit model cards | `build/sweep/`: for 6 devices at 3 corners and NFIN 1 to 4, Id, the 1 MHz capacitance matrix and the drain conductance on the 17 x 17 x 17 grid, charges integrated from it, and Id at Vd = Vs + 5, 10, 20 and 35 mV |
 | `select` | sweeps | `weights/networks.toml` and `weights/selection.json`: lambda (1e-7, 1e-6, 1e-5) and 8 seeds on the R class at tt of each polarity, then 8 seeds with that lambda on every other class; each candidate fitted and run at the 300-point selection set, the least worst current error kept (main job only) |
 | `train` | sweeps, `weights/networks.toml` | `build/fit/`: stage A and stage B networks of the 18 classes and their losses |
-| `freeze` | `build/fit/` | `weights/*.json`: the committed stage B weights (main job only) |
+| `freeze` | `build/fit/` | `weights/*.json`: the committed stage B weights, and the SHA-256 of each file beside its lambda and seed in `weights/networks.toml` (main job only); every stage that loads a committed network first checks its file against that record, and fails when the record is missing, garbled or different |
 | `veriloga` | `weights/` | `build/va/*.va` and `*.osdi`, one module per class |
-| `verify` | `weights/`, `build/fit/`, `build/va/` | unseen-point BSIM-CMG runs, playback and Gummel symmetry of each compiled module, the bounds derived from the cells, plots of each class under `build/reports/devices/`, `reports/devices.md` and its error histograms `reports/devices/errors_*.png`; released classes in `build/va/released/` |
+| `verify` | `weights/`, `build/fit/`, `build/va/` | unseen-point BSIM-CMG runs, the export check of each compiled module (below), the bounds derived from the cells, plots of each class under `build/reports/devices/`, `reports/devices.md` and its error histograms `reports/devices/errors_*.png`; released classes in `build/va/released/` |
+| `export-check` | `weights/`, `build/va/` | for the classes of `--corner` (default: all), each compiled module against its committed network: an operating-point playback at 20 points (current and charges within 1e-6), an AC playback at 1 MHz at the same points with one terminal driven at a time (each capacitance within 1e-5 of the network's charge derivative, and each column summing to zero within 1e-12 of its largest entry), and the Gummel symmetry test; the command of the export faults |
 | `device-bench` | `weights/`, `$SIGNOFF_CORNER`, `$SIGNOFF_HEADER` | the bench of `signoff/devices.toml`: the classes of one corner at 500 fresh BSIM-CMG points of its own draw (seed 13, not the unseen points' 7 or the selection set's 11), printed as figures |
 | `refit` | sweeps, `weights/networks.toml` | the classes of `--corner` and `--flavour` retrained, with the Verilog-A and ANN netlists remade from that fresh fit (the build of the label fault) |
 | `netlist` | kit netlist, `weights/` thresholds | `build/netlists/{bsimcmg,ann}/CORNER/CELL.sp` |
@@ -309,34 +313,47 @@ disables the CLK to GCLK arc to read the table (review A30).
 
 ## Main job
 
-`make all` was run whole on a clean clone of commit 8f3db7e on 2026-12-21, with an empty cache, an empty
-HOME and eight workers, one for each core of the machine: 5809 s (1 hour 36 minutes 49 s), 683 core-minutes
-of user time, and every stage passed. A run of the unit tests on two workers shared the machine for about
-four minutes of `select`; nothing else ran beside it. It was then run again in the same clone with nothing
-changed: 241 s, 4.1% of the cold run, and its Liberty sample, manifest, device configuration and reports
-came out byte for byte as the first run's. The committed Liberty sample and reports are that run's.
+`make all` was run whole on a clean clone of commit 3aa5f46 on 2026-12-21, with an empty cache, an empty
+HOME and eight workers, one for each core of the machine: 5637 s (1 hour 33 minutes 57 s), 687 core-minutes
+of user time, and every stage passed, with nothing else running. It was then run again in the same clone
+with nothing changed: 46 s, 0.82% of the cold run, every run and fit from the cache. Both runs' Liberty
+sample, manifest, device configuration and weights came out byte for byte as committed, and the cold run's
+`build/char/`, `build/compare/` (but for the run name) and `build/lib/` byte for byte as those of the
+earlier run at 8f3db7e. The committed reports are that run's.
 
 | Stage | Cold run | Unchanged rerun |
 |---|---|---|
 | Virtual environment (pip from PyPI, empty HOME) | 57 s | |
-| `sweep` (144 decks) | 92 s | 50 s |
-| `select` (176 fits) | 1693 s | 3 s |
+| `sweep` (144 decks) | 73 s | 9 s |
+| `select` (176 fits) | 1591 s | 2 s |
 | `train` (18 fits, from the cache of `select`) | 1 s | 1 s |
 | `freeze` | 0 s | 0 s |
-| `veriloga` (18 modules) | 8 s | 9 s |
-| `verify` | 63 s | 50 s |
-| `netlist` | 6 s | 6 s |
-| `characterise` (DFFHQNx1, SDFHx2, DHLx1, DLLx2 and ICGx3 at tt, both models, full 7 x 7 constraint index, pulse widths) | 3380 s | 93 s |
-| `compare` (with the off-grid BSIM-CMG runs of every table) | 487 s | 10 s |
-| `liberty` (with the clock gate and pulse width checks) | 11 s | 11 s |
-| `borrow` | 5 s | 1 s |
-| `sample` | 6 s | 7 s |
+| `veriloga` (18 modules) | 3 s | 3 s |
+| `verify` | 25 s | 9 s |
+| `netlist` | 1 s | 0 s |
+| `characterise` (DFFHQNx1, SDFHx2, DHLx1, DLLx2 and ICGx3 at tt, both models, full 7 x 7 constraint index, pulse widths) | 3432 s | 15 s |
+| `compare` (with the off-grid BSIM-CMG runs of every table) | 447 s | 2 s |
+| `liberty` (with the clock gate and pulse width checks) | 2 s | 2 s |
+| `borrow` | 3 s | 0 s |
+| `sample` | 2 s | 2 s |
 | `pending` | 0 s | 0 s |
-| Whole `make all` | 5809 s | 241 s |
+| Whole `make all` | 5637 s | 46 s |
 
-The virtual environment's line is the whole less the stages. Against the run at 288b171 (8908 s, 6137 s
-of it in `characterise` and 886 s in `compare`), `characterise` took 55% and `compare` 55% of the time.
-Both stages kept the eight workers busy: `characterise` ran 27182 transients in 86 rounds, 25849 s of
+The virtual environment's line is the whole less the stages. The rerun took 241 s at 8f3db7e (4.1% of its
+cold run). A third run in that clone, with the code of 6274cc9 (which builds the same) and once its committed
+sample was its own, still took 158 s: joblib's
+`Memory` read the 27196 cached transients and 144 sweeps through its pure-Python unpickler, `sweep` looked
+up its 3.6 million vectors one by one, and `verify` drew its 39 plots in one process (review row A33). The
+runs are now kept one pickle file a key and read with the C unpickler, the sweep vectors are taken as
+column arrays, the plots are drawn in workers, and the openvaf compiles and the Liberty checks run side by
+side; the key is unchanged. The earlier run's second pass was no measure of an unchanged rerun: its cold
+run had rewritten the committed sample that the searches start from, so 145 transients ran afresh.
+
+In the cold run `characterise` ran 27182 transients in 86 rounds, 25843 s of ngspice over 3431 s of wall
+time on eight workers, a utilisation of 94%, and `compare` ran 3522 in 8 rounds, 3401 s over 447 s, 95%.
+
+The figures below are from the run at 8f3db7e (5809 s), whose characterisation this run repeated byte for
+byte. Both stages kept the eight workers busy: `characterise` ran 27182 transients in 86 rounds, 25849 s of
 ngspice over 3379 s of wall time on eight workers, a utilisation of 96%, and `compare` ran 3522 in 8
 rounds, 3733 s over 485 s, also 96%. The first round alone held 2184 runs (every delay table, pin
 capacitance and settled reference of every cell on both models, and the ANN's delay tables), 482 s. The
@@ -350,7 +367,7 @@ Runs per searched point, with the settled run, by where the search started (`rep
 from the CI entries interpolated, 10.8 to 11.9 from a neighbour and 11.8 to 12.4 from the first-point
 estimate.
 
-DFFHQNx1's full tables from this run were compared entry by entry with those of the search they replace:
+DFFHQNx1's full tables from that run were compared entry by entry with those of the search they replace:
 `characterise --cell DFFHQNx1_ASAP7_75t_R` on a clean clone of 56c7370, run on the same machine on
 2026-12-21. No delay or transition entry differs on either model (196 each), so the two deck settings
 moved nothing. Of the 210 constraint and pulse width entries of each model, 174 differ, the largest by
@@ -362,10 +379,6 @@ and 19 of DHLx1's 39 BSIM-CMG constraint and pulse width entries (15 and 22 on t
 0.125 ps step lower than at 56c7370, because the float stopping test had ended those searches at a 0.25 ps
 bracket (review row DR22).
 
-The unchanged rerun is over the 2% of a cold run that it should take. Its time goes to reading the cached
-results: 144 sweep results (50 s), the 27182 transients of `characterise` replayed round by round (93 s,
-about a third of it in joblib's unpickling), and `verify`'s plots and grid figures (50 s).
-
 The budget, restated for the three-corner main job from these lines: the device stages, once, about 31
 minutes on eight workers; the cell stages at one corner about 56 minutes of `characterise` and 8 of
 `compare`. With the device stages, three corners take about 3.7 hours on eight workers if ss and ff cost
@@ -375,10 +388,11 @@ what tt does, before DFFASRHQNx1; no ss cell has been measured, and an ss transi
 
 The CI sample is the device kit and DFFHQNx1 and DHLx1 at tt: sweeps of the six tt classes at NFIN 1 to 4,
 one fit per tt class with the committed lambda and seed, the Verilog-A modules of all 18 classes with their
-playback and Gummel tests, the unseen-point check of all 18, and on both models DFFHQNx1 CLK to QN, DHLx1 CLK to Q and D to Q,
+export check (operating-point and AC playback, Gummel test), each committed weight file checked against
+its recorded SHA-256, the unseen-point check of all 18, and on both models DFFHQNx1 CLK to QN, DHLx1 CLK to Q and D to Q,
 the pin capacitances and D setup and hold of both cells, with the off-grid check of the delay tables and
 the one-cell OpenSTA check. Then the `borrow` stage times the borrowing path (an accuracy gate), and
-`signoff run` runs on `signoff/bsimcmg.toml`, on `signoff/ann.toml` with its five faults, and on the
+`signoff run` runs on `signoff/bsimcmg.toml`, on `signoff/ann.toml` with its ten faults, and on the
 device bench `signoff/devices.toml` at tt, ss and ff. DLLx2 is in the main job only: the CI sample takes
 one latch, the one on the borrowing path, and DLLx2 is its mirror.
 
@@ -386,7 +400,7 @@ CI no longer sweeps or fits the twelve ss and ff classes. Its cells use the tt c
 fault refits the R and SL classes at tt, so a fresh ss or ff fit fed nothing that CI judges: the cells
 and faults use the committed weights of every class. What CI still judges of the ss and ff classes needs
 no sweep: their committed networks at the unseen points (fresh BSIM-CMG runs), their compiled modules'
-playback and Gummel test, and the device bench at ss and ff. What CI no longer sees is a change of the
+export check, and the device bench at ss and ff. What CI no longer sees is a change of the
 training code that breaks only the ss or ff fits, and the grid figures and overlays of those classes; the
 main job sweeps and fits all 18, and its device report gives them. The CI build's own device report says
 which classes it did not sweep.
