@@ -427,25 +427,31 @@ two other cores of the same host while nothing else runs. A change to the CI sam
 of 56c7370's time, and the 60-minute limit must hold on the slower host seen, where 56c7370 took 2904 s.
 The gated-clock path of the next step needs ICGx3 in CI, and joins by the same measure.
 
-The last such pair ran on 2026-12-21: a clean clone of 56c7370 on cores 0 and 1 and one of f8021f5 (the
-shared rounds, the search starts by source, CI's tt device sample, the parallel unit tests and the two
-deck settings) on cores 2 and 3, both started in the same second, with the other four cores idle but for
-the time stamps of the two logs. Both ended green, every `signoff run` line in SIGNOFF PASS and all five
-faults caught. f8021f5 took 0.66 of 56c7370's time.
+Three such pairs ran on 2026-12-21, each a clean clone of 56c7370 on cores 0 and 1 beside a clean clone
+of the commit measured on cores 2 and 3, both started in the same second, every one green with every
+`signoff run` line in SIGNOFF PASS and every fault caught. f8021f5 (the shared rounds, the search starts
+by source, CI's tt device sample, the parallel unit tests and the two deck settings; five faults) took 0.66
+of 56c7370's time with the other four cores idle but for the time stamps of the logs. 9e5eeac (the result
+store, the sweep's column look-ups, the plots, compiles and Liberty checks side by side) took 0.636; short
+unit-test and export-check runs on cores 4 to 6 shared the machine for several minutes of it. eb7b60f (9e5eeac with the export
+check, the weight digest and ten faults) took 0.629, with the other four cores idle but for the time
+stamps. The same commit 56c7370 took 2658 to 2978 s in these pairs, so the host itself varied by about
+12% between them; each pair's ratio is taken within the pair.
 
-| Line | 56c7370 (s) | f8021f5 (s) |
-|---|---|---|
-| Virtual environment | 46 | 46 |
-| Unit tests (641 serial; 721 on two workers) | 260 | 177 |
-| `sweep` (144 decks; 48 at tt) | 262 | 88 |
-| `train` (18 fits; the 6 at tt) | 570 | 187 |
-| `veriloga`, `verify`, `netlist` | 73 | 62 |
-| `characterise`, DFFHQNx1 and DHLx1 on both models | 846 | 635 |
-| `compare`, `liberty`, `borrow`, `pending` | 40 | 52 |
-| `signoff run signoff/bsimcmg.toml` | 13 | 14 |
-| `signoff run signoff/ann.toml`, of which its five faults | 555, 547 | 491, 484 |
-| `signoff run signoff/devices.toml` and `zulu-finnet pending` | 13 | 8 |
-| Whole `.ci/run` | 2680 | 1764 |
+| Line | 56c7370 (s) | f8021f5 (s) | 56c7370 (s) | 9e5eeac (s) | 56c7370 (s) | eb7b60f (s) |
+|---|---|---|---|---|---|---|
+| Virtual environment | 46 | 46 | 65 | 65 | 40 | 40 |
+| Unit tests (641 serial at 56c7370; 721, 727 and 751 on two workers) | 260 | 177 | 305 | 185 | 189 | 120 |
+| `sweep` (144 decks; 48 at tt) | 262 | 88 | 265 | 83 | 232 | 62 |
+| `train` (18 fits; the 6 at tt) | 570 | 187 | 661 | 197 | 550 | 171 |
+| `veriloga`, `verify`, `netlist` | 73 | 62 | 100 | 41 | 76 | 43 |
+| `characterise`, DFFHQNx1 and DHLx1 on both models | 846 | 635 | 935 | 624 | 954 | 577 |
+| `compare`, `liberty`, `borrow`, `pending` | 40 | 52 | 47 | 65 | 41 | 41 |
+| `signoff run signoff/bsimcmg.toml` | 14 | 15 | 15 | 20 | 12 | 17 |
+| `signoff run signoff/ann.toml`, of which its faults (5, 5, 10) | 555, 547 | 491, 484 | 571, 564 | 603, 592 | 551, 543 | 586, 577 |
+| `signoff run signoff/devices.toml` and `zulu-finnet pending` | 13 | 8 | 13 | 10 | 12 | 13 |
+| Whole `.ci/run` | 2680 | 1764 | 2978 | 1895 | 2658 | 1672 |
+| Share of 56c7370 | | 0.658 | | 0.636 | | 0.629 |
 
 Runs per constraint point on the CI index, with the settled run: at 56c7370, 10.7 to 11.2 on BSIM-CMG
 (8 to 15) and 7.6 to 8.2 on the ANN; at f8021f5, 5.5 to 6.0 on both models, every point started from the
@@ -460,22 +466,46 @@ so the comparison cannot see it; its command is the `borrow` stage, where OpenST
 `signoff run signoff/ann.toml` of a CI run at ff3412c on 2026-12-20 (cores 0 and 1, while other builds ran on the other six).
 
 The fault command judges the manifest's arcs clock to output first and stops after the first arc that
-misses. The device faults were judged on every arc (`compare --manifest lib/manifest.json --every-arc`)
-on a CI build of commit ff3412c, with the networks of stage B on bound shares:
+misses. The four device faults of the arcs were judged on every arc (`compare --manifest lib/manifest.json
+--every-arc`) on a CI build of commit ff3412c, with the networks of stage B on bound shares:
 
-| Fault | Where | Worst figure | Caught |
-|---|---|---|---|
-| `nfin_scaled` | CI | DFFHQNx1 CLK to QN cell_fall +156.52 ps (+324.8%) at 5 ps, 0.72 fF; all 20 tables miss | yes |
-| `charges_exchanged` | CI | 29 of 49 DFFHQNx1 CLK to QN transients stop; DHLx1 D setup fall -3.50 ps (1.75 of the bound) at 5, 320 ps; 17 of 20 tables miss | yes |
-| `flavour_labels_exchanged` | CI | DFFHQNx1 CLK to QN cell_fall -51.54 ps (-52.6%) at 320 ps, 0.72 fF; all 20 tables miss | yes |
-| `pmos_card_nmos_threshold` | CI | DHLx1 D setup rise -4.50 ps (2.13 of the bound) at 40, 320 ps; CLK to QN within the bound (0.94 of it); 7 of 20 tables miss | yes |
-| `vbs_weight_sign` | review | every table within its bound, the worst at 0.12 of it as in the clean build | no |
-| `pmos_body_not_negated` | review | the same | no |
-| `blend_window_subtracted` | review | the same | no |
+| Fault | Worst figure | Caught |
+|---|---|---|
+| `nfin_scaled` | DFFHQNx1 CLK to QN cell_fall +156.52 ps (+324.8%) at 5 ps, 0.72 fF; all 20 tables miss | yes |
+| `charges_exchanged` | 29 of 49 DFFHQNx1 CLK to QN transients stop; DHLx1 D setup fall -3.50 ps (1.75 of the bound) at 5, 320 ps; 17 of 20 tables miss | yes |
+| `flavour_labels_exchanged` | DFFHQNx1 CLK to QN cell_fall -51.54 ps (-52.6%) at 320 ps, 0.72 fF; all 20 tables miss | yes |
+| `pmos_card_nmos_threshold` | DHLx1 D setup rise -4.50 ps (2.13 of the bound) at 40, 320 ps; CLK to QN within the bound (0.94 of it); 7 of 20 tables miss | yes |
 
 The pmos card fault gives every pmos model card the nmos threshold of its flavour. It survived the review
 of the standardised stage B, whose one-class networks weighted the threshold input by about 1e-4; the
 networks of stage B on bound shares weight it by about 1.3 (the norm of its first-layer column for
 pmos_rvt_tt), so the fault now moves the pmos current and is a CI fault. Its command simulates the clock
-to output and D to Q arcs, which meet, before the constraint arcs that miss. The three faults that are not
-caught stand in `signoff/pending` with their figures.
+to output and D to Q arcs, which meet, before the constraint arcs that miss.
+
+Five faults move both models' cells too little for any arc to see. On that CI build at ff3412c every
+table stayed within its bound with `pmos_body_not_negated`, `blend_window_subtracted` and
+`vbs_weight_sign`, the worst at 0.12 of it as in the clean build; the swapped frame's body voltage and the
+dropped body charge passed every arc in a draw of seven device faults run on copies of a clean CI build
+at 56c7370 (issue 28), where `verify`'s playback caught the first and nothing the second. Their commands are our own device checks. The export faults are judged by `export-check --corner tt` after
+the build remakes the modules; the weight fault by the SHA-256 check that every stage loading a committed
+network makes; the dropped body charge by the unit test of the export's contributions. The figures below
+are those of the fault runs in `signoff run signoff/ann.toml` of the CI run at eb7b60f (the side-by-side
+pair below), for the nmos and pmos R classes at tt; the other tt classes failed alike.
+
+| Fault | What it plants | Figure of our check (bound) | Caught |
+|---|---|---|---|
+| `pmos_body_not_negated` | the pmos body voltage taken without the polarity sign in the export | pmos_rvt_tt: playback current 3.5e-3 (1e-6), charge 0.035, AC capacitance 0.27 (1e-5), Gummel symmetry; every nmos class passes | yes |
+| `blend_window_subtracted` | the blend share's swap window subtracted, so the frames blend over Vds of 10 to 30 mV | playback charge 1.5e-3 and 5.1e-4, AC capacitance 0.63 and 0.41 | yes |
+| `swapped_frame_body_plus_drain` | the swapped frame's body voltage taken as Vbs + Vds instead of Vbs - Vds | playback current 4.6e-3 and 5.7e-3, charge 0.058 and 0.066, AC capacitance 0.11 and 0.14, Gummel symmetry | yes |
+| `body_charge_dropped` | the body's `ddt(qb)` contribution left out | `tests.test_veriloga.Contributions`: no ddt contribution on b | yes |
+| `vbs_weight_sign` | the weight from Vbs to hidden neuron 6 of nmos_rvt_tt with its sign flipped | `weights/nmos_rvt_tt.json` SHA-256 disagrees with its record | yes |
+
+The body charge is the one fault that no cell bench can see: the body row of the networks' capacitances
+is under 1e-22 F at the playback points, because the kit's own body charge is that small. The export
+check's AC playback sees it as well: on the six tt classes, each capacitance column then summed to 4.8e-7
+to 9.3e-7 of its largest entry (bound 1e-12) and the body entries differed from the network's by 2.8e-5
+to 6.4e-5 (bound 1e-5, entries under 1 aF taken at that level), measured by `export-check --corner tt` on
+the build folder of the main job at 8f3db7e, with the patch applied to the package as committed at 3aa5f46
+(but for `device/sweep.py`, which the check does not run). The resistor
+floor raised from 1 mOhm to 10 Ohm moves both models' netlists alike, so no comparison can see it; the unit
+tests catch it (review row A35), so it has no fault entry.
