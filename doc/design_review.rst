@@ -691,8 +691,8 @@ its row in ``signoff/pending``.
        committed sample is its own.
      - ``tests/test_pool.py`` (a changed byte of a loaded file misses the cache, a garbled and a
        misplaced stored result fail, no partial file is left, results of two workers are stored where the
-       caller keeps them); ``tests/test_sweep.py`` (entries of ``parse`` against positions worked by
-       hand, a missing vector); the rerun line of the README's Main job section.
+       caller keeps them); ``tests/test_sweep.py`` (entries of ``parse`` at chosen positions against the values
+       those positions encode, a missing vector); the rerun line of the README's Main job section.
    * - A34
      - Faults of the Verilog-A export move both models' cells too little for the arcs to see: with the
        pmos body voltage not negated, the blend window subtracted or the swapped frame taking Vbs + Vds,

@@ -81,7 +81,8 @@ if __name__ == "__main__":
 
 
 class Parse(unittest.TestCase):
-    """parse() on raw vectors whose values name their own position, against entries worked by hand."""
+    """parse() on raw vectors whose values encode their own position, against the entries that the encoding
+    gives at chosen positions."""
 
     def setUp(self):
         n = len(GRID)
@@ -107,7 +108,7 @@ class Parse(unittest.TestCase):
             plots[f"ac_{k}.raw"] = pool.Plot(ac_names, np.array([ac_values], dtype=complex))
         self.result = pool.Result(key="hand", plots=plots)
 
-    def test_entries_by_hand(self):
+    def test_entries_at_chosen_positions(self):
         n = len(GRID)
         for device in (Device("nmos", "R"), Device("pmos", "L")):
             with self.subTest(device.polarity):

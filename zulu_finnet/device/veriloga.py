@@ -215,15 +215,20 @@ def compile(va_path, osdi_path):
 
 
 # PLAYBACK
-def playback_deck(network, points):
+def _playback_models(network, points):
+    """The checked rows of (vg, vd, vs, vb, nfin, vth), the module's name, the thresholds in use and one
+    .model line for each, which a playback deck's devices name by the threshold's place."""
     points = np.asarray(points, float)
     if points.ndim != 2 or points.shape[1] != 6 or not len(points):
         raise ValueError("points must be rows of (vg, vd, vs, vb, nfin, vth)")
     name = module_name(network)
-
     thresholds = sorted(set(points[:, 5].tolist()))
     models = [f".model ann_dev{j} {name} vth={_real(vth)}" for j, vth in enumerate(thresholds)]
+    return points, name, thresholds, models
 
+
+def playback_deck(network, points):
+    points, name, thresholds, models = _playback_models(network, points)
     devices = []
     saves = []
     for k, (vg, vd, vs, vb, nfin, vth) in enumerate(points):
@@ -321,12 +326,7 @@ COLUMN_SUM_TOLERANCE = 1e-12
 def ac_playback_deck(network, points):
     """One device a point and driven terminal, each with its own four sources; the driven terminal's
     source carries the AC excitation of 1 V."""
-    points = np.asarray(points, float)
-    if points.ndim != 2 or points.shape[1] != 6 or not len(points):
-        raise ValueError("points must be rows of (vg, vd, vs, vb, nfin, vth)")
-    name = module_name(network)
-    thresholds = sorted(set(points[:, 5].tolist()))
-    models = [f".model ann_dev{j} {name} vth={_real(vth)}" for j, vth in enumerate(thresholds)]
+    points, name, thresholds, models = _playback_models(network, points)
     devices, saves = [], []
     for k, (vg, vd, vs, vb, nfin, vth) in enumerate(points):
         for driven in TERMINALS:
