@@ -160,9 +160,11 @@ its row in ``signoff/pending``.
        ``[[rebuilt]]`` globs of every ``signoff`` configuration, so ``signoff`` finds each cell twice and
        refuses to run.
      - high
-     - Held for the plan: merged libraries go to ``build/merged/<model>/<corner>/``, with a test that no
-       cell appears twice under any configuration's globs. Not built yet.
-     - Pending: ``zulu:plan:merged-libraries``.
+     - Merged libraries are written by the ``merged`` stage to ``build/merged/<model>/<corner>/``. The
+       stage fails when a merged file lies under any configuration's globs or when any configuration's
+       globs find a cell twice, and a test shows that a merged file copied into ``build/lib`` is found.
+     - ``tests/test_merge.py`` (``SignoffGlobs``, ``MergedStage``); the ``merged`` stage of CI and the
+       main job.
    * - DR16
      - OpenSTA reads a ``min_pulse_width`` group with ``constraint_high`` and ``constraint_low`` without a
        warning and checks it nowhere, and one value at the smallest slew understates the width at 320 ps
@@ -177,10 +179,14 @@ its row in ``signoff/pending``.
      - A merged library without ICGx3 or DLLx2 makes Yosys fall back without a message (enable
        multiplexers, a latch transparent low mapped to DHLx1 behind an inverter), and it still exits 0.
      - medium
-     - Held for the plan: the mapping check reads Yosys's ``stat`` counts, fails unless every expected
-       cell appears with its count and nothing is left unmapped, and names each part left out for a
-       missing cell. Not built yet.
-     - Pending: ``zulu:plan:yosys-mapping``.
+     - The ``mapping`` stage reads Yosys's ``stat -json`` counts after ``synth``, after ``clockgate`` and
+       after mapping, fails unless every cell of ours appears with exactly its expected count, no enable
+       flop is left once clock gating ran and no generic cell is left, and names each part left out for a
+       missing cell; in the full scope a part left out fails. A Yosys run of the transparent-low latch on
+       a library without DLLx2 maps it to DHLx1 behind an inverter with exit status 0, and the count
+       check names both cells.
+     - ``tests/test_mapping.py`` (``JudgeCounts``, ``YosysRuns.test_silent_fallback_is_caught``); the
+       ``mapping`` stage of CI and the main job.
    * - DR18
      - The loaded CI run took 1.76 times the idle one, so an admission limit of 35 idle minutes is about
        61 loaded, past the 60-minute limit; stage B on bound shares runs every fit to its 300 evaluations.

@@ -1,12 +1,16 @@
 """The time-borrowing path: OpenSTA's report read back, the Liberty sum of its stages checked against it on the
-committed run of tests/cases/borrow and on copies with tables or slews changed, the 10% judgement, the ngspice
-figures on hand-placed straight-line waveforms, the stimuli and the instance lines."""
+committed run of tests/cases/borrow and on copies with tables or slews changed, the same for a path that starts
+at the latch's opening edge (the held-out opening at 85 ps, timed by OpenSTA on the sample libraries), the 10%
+judgement, the ngspice figures on hand-placed straight-line waveforms, the stimuli and the instance lines."""
+import functools
+import json
 import math
 import re
 import tempfile
 import unittest
 from pathlib import Path
 from types import SimpleNamespace
+from unittest import mock
 
 import numpy as np
 
@@ -14,6 +18,7 @@ from zulu_finnet import borrow, measure
 from zulu_finnet.bench import PS
 from zulu_finnet.borrow import PathError
 from zulu_finnet.liberty import interpolate, read_library
+from zulu_finnet.paths import ROOT
 
 CASES = Path(__file__).resolve().parent / "cases" / "borrow"
 REPORT = (CASES / "report.txt").read_text()
@@ -21,6 +26,8 @@ FLOP_LIBRARY = CASES / f"{borrow.FLOP}.lib"
 LATCH_LIBRARY = CASES / f"{borrow.LATCH}.lib"
 LIBRARIES = (FLOP_LIBRARY, LATCH_LIBRARY)
 SECTIONS = ("path rise", "borrow rise", "path fall", "borrow fall")
+SAMPLE_LIBRARIES = tuple(ROOT / "lib" / "ann" / "tt" / f"{cell}.lib" for cell in (borrow.FLOP, borrow.LATCH))
+HELD_OUT_OPENING = 85.0
 
 VDD = 0.7
 THRESHOLDS = {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
@@ -32,12 +39,21 @@ CELL = SimpleNamespace(vdd=VDD, thresholds=THRESHOLDS)
 
 
 # REPORT EDITS
-def edit_section(text, header, change):
-    """`text` with `change` applied to the body of the section headed '=== `header`'."""
+def section_span(text, header):
     head = f"=== {header}\n"
     start = text.index(head) + len(head)
     end = text.find("\n=== ", start)
-    end = len(text) if end < 0 else end + 1
+    return start, len(text) if end < 0 else end + 1
+
+
+def section(text, header):
+    start, end = section_span(text, header)
+    return text[start:end]
+
+
+def edit_section(text, header, change):
+    """`text` with `change` applied to the body of the section headed '=== `header`'."""
+    start, end = section_span(text, header)
     return text[:start] + change(text[start:end]) + text[end:]
 
 
@@ -90,6 +106,12 @@ def scale_table(text, timing_type, name, factor):
     return "".join(lines)
 
 
+def drop_timing_group(text, timing_type):
+    lines = text.splitlines(True)
+    group = timing_group(lines, timing_type)
+    return "".join(lines[:group.start] + lines[group.stop:])
+
+
 def swap_tables(text, timing_type, first, second):
     lines = text.splitlines(True)
     names = {f"{first} (": f"{second} (", f"{second} (": f"{first} ("}
@@ -97,6 +119,15 @@ def swap_tables(text, timing_type, first, second):
     for i in timing_group(lines, timing_type):
         lines[i] = pattern.sub(lambda match: names[match.group(0)], lines[i])
     return "".join(lines)
+
+
+@functools.cache
+def sta_text(libraries, latch_open):
+    return borrow.run_sta(libraries, latch_open=latch_open)
+
+
+def held_out_text():
+    return sta_text(SAMPLE_LIBRARIES, HELD_OUT_OPENING)
 
 
 # REPORT PARSING
@@ -187,6 +218,143 @@ class ParseReport(unittest.TestCase):
         for header in ("path rise", "path fall"):
             with self.subTest(header=header), self.assertRaisesRegex(PathError, "time given"):
                 borrow.parse_report(edit_section(REPORT, header, without("time given to startpoint")))
+
+    def test_paths_pass_through_the_latch(self):
+        for edge in ("rise", "fall"):
+            with self.subTest(edge=edge):
+                self.assertEqual(self.report["path", edge]["form"], borrow.THROUGH)
+                self.assertEqual(self.report["path", edge]["start"], "borrow")
+                self.assertEqual(self.report["borrow", edge]["start"], "launch")
+                self.assertNotIn("form", self.report["borrow", edge])
+
+    def test_missing_startpoint_line_fails(self):
+        for header in SECTIONS:
+            with self.subTest(header=header), self.assertRaisesRegex(PathError, "no Startpoint line"):
+                borrow.parse_report(edit_section(REPORT, header, without("Startpoint")))
+
+    def test_garbled_startpoint_line_fails(self):
+        line = "Startpoint: borrow (positive level-sensitive latch clocked by lclk)\n"
+        for new in ("Startpoint: borrow\n", "Startpoint borrow (positive level-sensitive latch clocked by lclk)\n",
+                    line + line):
+            with self.subTest(new=new), self.assertRaisesRegex(PathError, "cannot read"):
+                borrow.parse_report(edit_section(REPORT, "path rise", replaced(line, new)))
+
+    def test_other_startpoint_fails(self):
+        latch = "Startpoint: borrow (positive level-sensitive latch clocked by lclk)"
+        flop = "Startpoint: launch (rising edge-triggered flip-flop clocked by clk)"
+        for header, old, new, message in (("path rise", latch, flop, "starts at launch, not at borrow"),
+                                          ("path fall", latch, flop, "starts at launch, not at borrow"),
+                                          ("borrow rise", flop, latch, "starts at borrow, not at launch"),
+                                          ("borrow fall", flop, latch, "starts at borrow, not at launch")):
+            with self.subTest(header=header), self.assertRaisesRegex(PathError, message):
+                borrow.parse_report(edit_section(REPORT, header, replaced(old, new)))
+
+    def test_latch_clock_with_time_given_fails(self):
+        # the first pin makes it a path from the opening edge, which takes no time given to its startpoint
+        old = "            44.0592    0.0000   72.7232 ^ borrow/D (DHLx1_ASAP7_75t_R)"
+        new = "            30.0000    0.0000   20.0000 ^ borrow/CLK (DHLx1_ASAP7_75t_R)"
+        with self.assertRaisesRegex(PathError, "opening edge but gives time"):
+            borrow.parse_report(edit_section(REPORT, "path rise", replaced(old, new)))
+
+    def test_path_from_another_pin_fails(self):
+        for pin in ("borrow/EN", "launch/D", "capture/CLK"):
+            with self.subTest(pin=pin), self.assertRaisesRegex(PathError, f"starts at pin {pin}"):
+                borrow.parse_report(edit_section(REPORT, "path fall", replaced("v borrow/D (", f"v {pin} (")))
+
+    def test_time_given_in_a_borrow_section_fails(self):
+        anchor = "            30.0000    0.0000    0.0000 ^ launch/CLK"
+        given = "                      12.0000   12.0000   time given to startpoint\n"
+        for header in ("borrow rise", "borrow fall"):
+            with self.subTest(header=header), self.assertRaisesRegex(PathError, "gives time to its startpoint"):
+                borrow.parse_report(edit_section(REPORT, header, replaced(anchor, given + anchor)))
+
+    def test_borrow_section_without_time_borrowed_fails(self):
+        for header in ("borrow rise", "borrow fall"):
+            with self.subTest(header=header), self.assertRaisesRegex(PathError, "time borrowed from endpoint"):
+                borrow.parse_report(edit_section(REPORT, header, without("time borrowed from endpoint")))
+
+
+class ParseOpeningForm(unittest.TestCase):
+    """The held-out report: the latch opens at 85 ps, after the launched data reached it."""
+    CLOCK_LINE = "            30.0000    0.0000   85.0000 ^ borrow/CLK (DHLx1_ASAP7_75t_R)"
+
+    def setUp(self):
+        self.text = held_out_text()
+        self.report = borrow.parse_report(self.text)
+
+    def test_the_latch_starts_both_forms(self):
+        # the startpoint names the latch in either form; only the through form gives time to it
+        for edge in ("rise", "fall"):
+            body = section(self.text, f"path {edge}")
+            with self.subTest(edge=edge):
+                self.assertIn("Startpoint: borrow (positive level-sensitive latch clocked by lclk)\n", body)
+                self.assertIn(self.CLOCK_LINE, body)
+                self.assertNotIn("time given to startpoint", body)
+        self.assertIn("Startpoint: borrow (positive level-sensitive latch clocked by lclk)\n",
+                      section(REPORT, "path rise"))
+
+    def test_paths_start_at_the_opening_edge(self):
+        for edge in ("rise", "fall"):
+            path = self.report["path", edge]
+            with self.subTest(edge=edge):
+                self.assertEqual(path["form"], borrow.OPENING)
+                self.assertEqual(path["start"], "borrow")
+                self.assertEqual(list(path["pins"]), ["borrow/CLK", "borrow/Q", "capture/D"])
+                self.assertEqual(path["pins"]["borrow/CLK"], {"cap": None, "slew": borrow.CLOCK_SLEW, "delay": 0.0,
+                                                              "time": HELD_OUT_OPENING, "sense": "rise"})
+                self.assertEqual(path["pins"]["borrow/Q"]["sense"], edge)
+                self.assertEqual(path["arrival"], path["pins"]["borrow/Q"]["time"])
+                self.assertEqual(path["arrival"], path["pins"]["capture/D"]["time"])
+
+    def test_nothing_is_borrowed(self):
+        for edge in ("rise", "fall"):
+            with self.subTest(edge=edge):
+                self.assertEqual(self.report["path", edge]["borrowed"], 0.0)
+                self.assertEqual(self.report["borrow", edge]["borrowed"], 0.0)
+                self.assertEqual(self.report["borrow", edge]["start"], "launch")
+                self.assertLess(self.report["borrow", edge]["arrival"], HELD_OUT_OPENING)
+
+    def test_time_given_to_the_opening_edge_fails(self):
+        given = "                      12.0000   97.0000   time given to startpoint\n"
+        for header in ("path rise", "path fall"):
+            with self.subTest(header=header), self.assertRaisesRegex(PathError, "opening edge but gives time"):
+                borrow.parse_report(edit_section(self.text, header, replaced(self.CLOCK_LINE,
+                                                                             given + self.CLOCK_LINE)))
+
+    def test_latch_data_without_time_given_fails(self):
+        # read from its first pin, the path passes through the latch and must give time to it
+        for header in ("path rise", "path fall"):
+            with self.subTest(header=header), self.assertRaisesRegex(PathError, "no 'time given to startpoint'"):
+                borrow.parse_report(edit_section(self.text, header, replaced("^ borrow/CLK (", "^ borrow/D (")))
+
+    def test_missing_startpoint_line_fails(self):
+        for header in SECTIONS:
+            with self.subTest(header=header), self.assertRaisesRegex(PathError, "no Startpoint line"):
+                borrow.parse_report(edit_section(self.text, header, without("Startpoint")))
+
+    def test_missing_arrival_fails(self):
+        def cut(body):
+            end = body.index("capture/D (DFFHQNx1_ASAP7_75t_R)\n") + len("capture/D (DFFHQNx1_ASAP7_75t_R)\n")
+            return body[:end]
+
+        for header in ("path rise", "path fall"):
+            with self.subTest(header=header), self.assertRaises(PathError):
+                borrow.parse_report(edit_section(self.text, header, without("data arrival time")))
+            with self.subTest(header=header), self.assertRaisesRegex(PathError, "no data arrival time"):
+                borrow.parse_report(edit_section(self.text, header, cut))
+
+    def test_unreadable_line_fails(self):
+        for line in ("            30.0000    0.0000   85.0000 ? borrow/CLK (DHLx1_ASAP7_75t_R)\n",
+                     "                      85.0000 ^ borrow/CLK (DHLx1_ASAP7_75t_R)\n",
+                     "                       0.0000   85.0000   clock lclk (open edge)\n"):
+            with self.subTest(line=line), self.assertRaisesRegex(PathError, "cannot read"):
+                borrow.parse_report(edit_section(self.text, "path rise", replaced(self.CLOCK_LINE,
+                                                                                  line + self.CLOCK_LINE)))
+
+    def test_missing_section_fails(self):
+        for header in ("path rise", "path fall"):
+            with self.subTest(header=header), self.assertRaisesRegex(PathError, "3 of 4 sections"):
+                borrow.parse_report(edit_section(self.text, header, lambda body: "").replace(f"=== {header}\n", ""))
 
 
 # LIBERTY SUM
@@ -311,18 +479,182 @@ class LibertySum(unittest.TestCase):
                 borrow.check_sum(libraries, self.report)
 
 
+    def test_through_rows_keep_their_keys(self):
+        rows = borrow.check_sum(LIBRARIES, self.report)
+        for edge in ("rise", "fall"):
+            with self.subTest(edge=edge):
+                self.assertEqual(list(rows[edge]["sta"]), ["launch", "launch_slew", "latch", "arrival"])
+                self.assertEqual(list(rows[edge]["liberty"]), ["launch", "launch_slew", "latch", "arrival"])
+
+    def test_missing_clock_to_q_arc_fails(self):
+        # the through form needs it too, to see that the opening edge is not the later path
+        latch = self.copy(LATCH_LIBRARY, drop_timing_group(LATCH_LIBRARY.read_text(), "rising_edge"))
+        with self.assertRaisesRegex(PathError, "no single CLK to Q rising_edge arc"):
+            borrow.check_sum([FLOP_LIBRARY, latch], self.report)
+
+    def test_data_before_the_opening_fails(self):
+        # the committed run's data reaches borrow/D at 72.84 ps (fall) and 72.72 ps (rise)
+        with self.assertRaisesRegex(PathError, "fall path passes through the latch, but its data reaches borrow/D"):
+            borrow.check_sum(LIBRARIES, self.report, latch_open=72.85)
+
+
+class HeldOutOpening(unittest.TestCase):
+    """The latch opens at 85 ps, after the launched data reached it, so OpenSTA starts the latest path to
+    capture/D at the latch's opening edge; OpenSTA runs on the committed sample libraries."""
+    def setUp(self):
+        self.folder = Path(self.enterContext(tempfile.TemporaryDirectory()))
+        self.text = held_out_text()
+        self.report = borrow.parse_report(self.text)
+
+    def copy_latch(self, text):
+        path = self.folder / SAMPLE_LIBRARIES[1].name
+        path.write_text(text)
+        return [SAMPLE_LIBRARIES[0], path]
+
+    def test_arrival_is_the_liberty_sum(self):
+        for edge in ("rise", "fall"):
+            summed = borrow.liberty_sum(SAMPLE_LIBRARIES, self.report, edge, HELD_OUT_OPENING)
+            path = self.report["path", edge]
+            with self.subTest(edge=edge):
+                self.assertEqual(path["form"], borrow.OPENING)
+                self.assertEqual(list(summed), ["launch", "launch_slew", "opening", "latch", "arrival"])
+                self.assertEqual(summed["opening"], HELD_OUT_OPENING)
+                self.assertEqual(summed["arrival"], HELD_OUT_OPENING + summed["latch"])
+                self.assertLessEqual(abs(summed["latch"] - path["pins"]["borrow/Q"]["delay"]), borrow.SUM_TOLERANCE)
+                self.assertLessEqual(abs(summed["arrival"] - path["arrival"]), borrow.SUM_TOLERANCE)
+
+    def test_check_sum_passes(self):
+        rows = borrow.check_sum(SAMPLE_LIBRARIES, self.report, HELD_OUT_OPENING)
+        for edge in ("rise", "fall"):
+            with self.subTest(edge=edge):
+                self.assertEqual(list(rows[edge]["sta"]), ["launch", "launch_slew", "opening", "latch", "arrival"])
+                self.assertEqual(rows[edge]["sta"]["opening"], HELD_OUT_OPENING)
+                self.assertEqual(rows[edge]["sta"]["arrival"], self.report["path", edge]["arrival"])
+
+    def test_arrival_just_inside_and_just_past_the_tolerance(self):
+        for edge in ("rise", "fall"):
+            summed = borrow.liberty_sum(SAMPLE_LIBRARIES, self.report, edge, HELD_OUT_OPENING)["arrival"]
+            line = f"{self.report['path', edge]['arrival']:.4f}   data arrival time"
+            for shift, passes in ((0.009, True), (-0.009, True), (0.011, False), (-0.011, False)):
+                text = edit_section(self.text, f"path {edge}",
+                                    replaced(line, f"{summed + shift:.4f}   data arrival time"))
+                with self.subTest(edge=edge, shift=shift):
+                    if passes:
+                        borrow.check_sum(SAMPLE_LIBRARIES, borrow.parse_report(text), HELD_OUT_OPENING)
+                    else:
+                        with self.assertRaisesRegex(PathError, f"{edge} arrival"):
+                            borrow.check_sum(SAMPLE_LIBRARIES, borrow.parse_report(text), HELD_OUT_OPENING)
+
+    def test_opening_just_inside_and_just_past_the_tolerance(self):
+        for shift, passes in ((0.009, True), (-0.009, True), (0.011, False), (-0.011, False)):
+            with self.subTest(shift=shift):
+                if passes:
+                    borrow.check_sum(SAMPLE_LIBRARIES, self.report, HELD_OUT_OPENING + shift)
+                else:
+                    with self.assertRaisesRegex(PathError, "fall opening"):
+                        borrow.check_sum(SAMPLE_LIBRARIES, self.report, HELD_OUT_OPENING + shift)
+
+    def test_default_opening_fails(self):
+        with self.assertRaisesRegex(PathError, "fall opening is 85.0000 ps, the Liberty sum gives 20.0000 ps"):
+            borrow.check_sum(SAMPLE_LIBRARIES, self.report)
+
+    def test_latch_clock_to_q_doubled_fails(self):
+        libraries = self.copy_latch(scale_table(SAMPLE_LIBRARIES[1].read_text(), "rising_edge", "cell_fall", 2))
+        with self.assertRaisesRegex(PathError, "fall latch"):
+            borrow.check_sum(libraries, self.report, HELD_OUT_OPENING)
+
+    def test_latch_clock_slew_changed_fails(self):
+        text = edit_section(self.text, "path rise", replaced(ParseOpeningForm.CLOCK_LINE,
+                                                             ParseOpeningForm.CLOCK_LINE.replace("30.0000", "31.0000")))
+        with self.assertRaisesRegex(PathError, "rise slew at borrow/CLK is 31.0000 ps"):
+            borrow.check_sum(SAMPLE_LIBRARIES, borrow.parse_report(text), HELD_OUT_OPENING)
+
+    def test_missing_clock_to_q_arc_fails(self):
+        libraries = self.copy_latch(drop_timing_group(SAMPLE_LIBRARIES[1].read_text(), "rising_edge"))
+        with self.assertRaisesRegex(PathError, "DHLx1_ASAP7_75t_R has no single CLK to Q rising_edge arc"):
+            borrow.liberty_sum(libraries, self.report, "rise", HELD_OUT_OPENING)
+        with self.assertRaisesRegex(PathError, "no single CLK to Q rising_edge arc"):
+            borrow.check_sum(libraries, self.report, HELD_OUT_OPENING)
+
+    def test_slow_latch_data_is_no_rival_while_the_data_waits(self):
+        # the data waits at borrow/D, so OpenSTA times no path through the latch however slow its D to Q
+        text = SAMPLE_LIBRARIES[1].read_text()
+        for name in ("cell_rise", "cell_fall"):
+            text = scale_table(text, "combinational", name, 5)
+        libraries = self.copy_latch(text)
+        borrow.check_sum(libraries, self.report, HELD_OUT_OPENING)
+        again = borrow.parse_report(borrow.run_sta(libraries, latch_open=HELD_OUT_OPENING))
+        self.assertEqual({again["path", edge]["form"] for edge in ("rise", "fall")}, {borrow.OPENING})
+        self.assertEqual(again, self.report)
+
+
+class LatestPath(unittest.TestCase):
+    """OpenSTA reports the later of the path through the transparent latch and the path from its opening edge;
+    each order is made by a latch table scaled in a copy of the committed run's library."""
+    def setUp(self):
+        self.folder = Path(self.enterContext(tempfile.TemporaryDirectory()))
+
+    def copy_latch(self, timing_type, name, factor):
+        path = self.folder / LATCH_LIBRARY.name
+        path.write_text(scale_table(LATCH_LIBRARY.read_text(), timing_type, name, factor))
+        return [FLOP_LIBRARY, path]
+
+    def test_forms_differ_by_edge(self):
+        # opening at 60 ps: rise 60 + 53.30 beats 72.72 + 39.82 ps, fall 72.84 + 42.08 beats 60 + 50.14 ps
+        report = borrow.parse_report(sta_text(LIBRARIES, 60.0))
+        self.assertEqual(report["path", "rise"]["form"], borrow.OPENING)
+        self.assertEqual(report["path", "fall"]["form"], borrow.THROUGH)
+        self.assertGreater(report["borrow", "rise"]["borrowed"], 0)
+        rows = borrow.check_sum(LIBRARIES, report, 60.0)
+        self.assertEqual(rows["rise"]["sta"]["opening"], 60.0)
+        self.assertNotIn("opening", rows["fall"]["sta"])
+
+    def test_later_opening_edge_fails_the_through_path(self):
+        libraries = self.copy_latch("rising_edge", "cell_rise", 2)
+        with self.assertRaisesRegex(PathError, "rise path passes through the latch to 112.5464 ps, but the latch's "
+                                               "opening edge gives"):
+            borrow.check_sum(libraries, borrow.parse_report(REPORT))
+        again = borrow.parse_report(borrow.run_sta(libraries))
+        self.assertEqual(again["path", "rise"]["form"], borrow.OPENING)
+        self.assertEqual(again["path", "fall"]["form"], borrow.THROUGH)
+        borrow.check_sum(libraries, again)
+
+    def test_later_data_fails_the_opening_edge_path(self):
+        libraries = self.copy_latch("combinational", "cell_rise", 1.1)
+        report = borrow.parse_report(sta_text(LIBRARIES, 60.0))
+        with self.assertRaisesRegex(PathError, "rise path starts at the latch's opening edge and arrives at "
+                                               "113.3002 ps, but the data through the transparent latch gives"):
+            borrow.check_sum(libraries, report, 60.0)
+        again = borrow.parse_report(borrow.run_sta(libraries, latch_open=60.0))
+        self.assertEqual(again["path", "rise"]["form"], borrow.THROUGH)
+        borrow.check_sum(libraries, again, 60.0)
+
+
 # JUDGEMENT
-def sta_report(rise, fall):
+THROUGH_BOTH = (borrow.THROUGH, borrow.THROUGH)
+OPENING_BOTH = (borrow.OPENING, borrow.OPENING)
+THROUGH_KEYS = ["sta_ps", "spice_ps", "error_pct", "sta_borrowed_ps", "spice_borrowed_ps", "spice_launch_ps",
+                "spice_latch_ps", "meets"]
+
+
+def sta_report(rise, fall, forms=THROUGH_BOTH):
+    """Forms of the rise and fall paths; a path from the opening edge borrows nothing."""
     report = {}
-    for edge, arrival in (("rise", rise), ("fall", fall)):
-        report["path", edge] = {"pins": {}, "arrival": arrival, "borrowed": 50.0}
-        report["borrow", edge] = {"pins": {}, "arrival": 70.0, "borrowed": 50.0}
+    for (edge, arrival), form in zip((("rise", rise), ("fall", fall)), forms):
+        borrowed = 50.0 if form == borrow.THROUGH else 0.0
+        report["path", edge] = {"start": "borrow", "form": form, "pins": {}, "arrival": arrival, "borrowed": borrowed}
+        report["borrow", edge] = {"start": "launch", "pins": {}, "arrival": 70.0, "borrowed": borrowed}
     return report
 
 
-def spice(rise, fall):
-    return {edge: {"path_ps": path, "launch_ps": 60.0, "latch_ps": path - 60.0, "borrowed_ps": 40.0}
-            for edge, path in (("rise", rise), ("fall", fall))}
+def spice(rise, fall, forms=THROUGH_BOTH):
+    figures = {}
+    for (edge, path), form in zip((("rise", rise), ("fall", fall)), forms):
+        through = form == borrow.THROUGH
+        figures[edge] = {"form": form, "path_ps": path, "launch_ps": 60.0,
+                         "latch_ps": path - (60.0 if through else 75.0),
+                         "borrowed_ps": 40.0 if through else 0.0, "wait_ps": 0.0 if through else 15.0}
+    return figures
 
 
 class Judge(unittest.TestCase):
@@ -372,6 +704,38 @@ class Judge(unittest.TestCase):
         with self.assertRaises(PathError):
             borrow.judge(sta_report(math.nan, 80.0), spice(100.0, 80.0))
 
+    def test_through_rows_keep_their_keys(self):
+        out = borrow.judge(sta_report(105.0, 84.0), spice(100.0, 80.0))
+        self.assertEqual(list(out["rise"]), THROUGH_KEYS)
+        self.assertEqual(list(out["fall"]), THROUGH_KEYS)
+
+    def test_opening_rows_carry_the_forms(self):
+        out = borrow.judge(sta_report(105.0, 84.0, OPENING_BOTH), spice(100.0, 80.0, OPENING_BOTH))
+        self.assertEqual(out["rise"], {"sta_ps": 105.0, "spice_ps": 100.0, "error_pct": 5.0, "sta_borrowed_ps": 0.0,
+                                       "spice_borrowed_ps": 0.0, "spice_launch_ps": 60.0, "spice_latch_ps": 25.0,
+                                       "meets": True, "sta_form": "opening", "spice_form": "opening",
+                                       "spice_wait_ps": 15.0})
+        self.assertEqual(list(out["fall"]), THROUGH_KEYS + ["sta_form", "spice_form", "spice_wait_ps"])
+
+    def test_opening_form_ten_percent_limits(self):
+        for sta_rise, sta_fall, meets in ((110.0, 88.0, True), (90.0, 72.0, True), (110.001, 88.0008, False),
+                                          (89.999, 71.9992, False)):
+            out = borrow.judge(sta_report(sta_rise, sta_fall, OPENING_BOTH), spice(100.0, 80.0, OPENING_BOTH))
+            with self.subTest(sta=(sta_rise, sta_fall)):
+                self.assertEqual((out["rise"]["meets"], out["fall"]["meets"]), (meets, meets))
+
+    def test_forms_are_judged_per_edge_and_tool(self):
+        # rise from the opening edge in OpenSTA only, then fall waiting in ngspice only
+        out = borrow.judge(sta_report(105.0, 84.0, (borrow.OPENING, borrow.THROUGH)), spice(100.0, 80.0))
+        self.assertEqual((out["rise"]["sta_form"], out["rise"]["spice_form"], out["rise"]["spice_wait_ps"]),
+                         ("opening", "through", 0.0))
+        self.assertEqual(list(out["fall"]), THROUGH_KEYS)
+        out = borrow.judge(sta_report(105.0, 84.0), spice(100.0, 80.0, (borrow.THROUGH, borrow.OPENING)))
+        self.assertEqual(list(out["rise"]), THROUGH_KEYS)
+        self.assertEqual((out["fall"]["sta_form"], out["fall"]["spice_form"], out["fall"]["spice_wait_ps"]),
+                         ("through", "opening", 15.0))
+        self.assertTrue(out["fall"]["meets"])
+
 
 # NGSPICE FIGURES
 # Clock edges of the two judged cycles at 600 and 1100 ps; the latch opens at 620 and 1120 ps and closes
@@ -392,8 +756,8 @@ def corners(edges, initial):
     return points + [(STOP_PS, level * VDD)]
 
 
-def fake_result(q1n=Q1N_EDGES, lq=LQ_EDGES):
-    pins = {"clk": corners(CLK_EDGES, 0), "lclk": corners(LCLK_EDGES, 1), "din": corners([(330, 40), (830, 40)], 0),
+def fake_result(q1n=Q1N_EDGES, lq=LQ_EDGES, lclk=LCLK_EDGES):
+    pins = {"clk": corners(CLK_EDGES, 0), "lclk": corners(lclk, 1), "din": corners([(330, 40), (830, 40)], 0),
             "q1n": corners(q1n, 1), "lq": corners(lq, 1)}
     time_ps = np.unique([t for points in pins.values() for t, _ in points])
     plot = {"time": time_ps * PS}
@@ -433,24 +797,63 @@ class SpiceFigures(unittest.TestCase):
     def test_figures_in_numbers(self):
         out = borrow.spice_figures(CELL, fake_result())
         # fall: 664.625 - 600, 637.5 - 600, 664.625 - 637.5, 637.5 - 620
-        expected = {"fall": (64.625, 37.5, 27.125, 17.5), "rise": (71.75, 41.25, 30.5, 21.25)}
+        expected = {"fall": (64.625, 37.5, 27.125, 17.5, 0.0), "rise": (71.75, 41.25, 30.5, 21.25, 0.0)}
         for edge, figures in expected.items():
-            got = tuple(out[edge][name] for name in ("path_ps", "launch_ps", "latch_ps", "borrowed_ps"))
+            got = tuple(out[edge][name] for name in ("path_ps", "launch_ps", "latch_ps", "borrowed_ps", "wait_ps"))
             np.testing.assert_allclose(got, figures, rtol=0, atol=1e-6)
+            self.assertEqual(out[edge]["form"], borrow.THROUGH)
 
-    def test_data_before_the_latch_opens_fails(self):
-        # q1n falls through 608 ps, lq follows when the latch opens
-        with self.assertRaisesRegex(PathError, "outside"):
-            borrow.spice_figures(CELL, fake_result(q1n=[(600, 16), Q1N_EDGES[1]], lq=[(630, 12), LQ_EDGES[1]]))
-        with self.assertRaisesRegex(PathError, "outside"):
-            borrow.spice_figures(CELL, fake_result(q1n=[Q1N_EDGES[0], (1100, 16)], lq=[LQ_EDGES[0], (1130, 12)]))
+    def test_data_before_the_latch_opens_waits(self):
+        # q1n moves through 608 ps (1108 ps) and lq follows at 636 ps (1136 ps), after the latch opens at
+        # 620 ps (1120 ps): path, launch, latch from the opening, nothing borrowed, the wait
+        for edge, q1n, lq in (("fall", [(600, 16), Q1N_EDGES[1]], [(630, 12), LQ_EDGES[1]]),
+                              ("rise", [Q1N_EDGES[0], (1100, 16)], [LQ_EDGES[0], (1130, 12)])):
+            out = borrow.spice_figures(CELL, fake_result(q1n=q1n, lq=lq))
+            other = "rise" if edge == "fall" else "fall"
+            with self.subTest(edge=edge):
+                self.assertEqual(out[edge]["form"], borrow.OPENING)
+                self.assertEqual(out[other]["form"], borrow.THROUGH)
+                got = tuple(out[edge][name] for name in ("path_ps", "launch_ps", "latch_ps", "borrowed_ps", "wait_ps"))
+                np.testing.assert_allclose(got, (36.0, 8.0, 16.0, 0.0, 12.0), rtol=0, atol=1e-6)
+
+    def test_data_just_before_and_just_after_the_opening(self):
+        # q1n crosses at 619.99 ps and 620.01 ps against the opening at 620 ps; lq crosses at 636 ps
+        for start, form, borrowed, wait in ((611.99, borrow.OPENING, 0.0, 0.01), (612.01, borrow.THROUGH, 0.01, 0.0)):
+            out = borrow.spice_figures(CELL, fake_result(q1n=[(start, 16), Q1N_EDGES[1]], lq=[(630, 12), LQ_EDGES[1]]))
+            with self.subTest(start=start):
+                self.assertEqual(out["fall"]["form"], form)
+                self.assertAlmostEqual(out["fall"]["borrowed_ps"], borrowed, delta=1e-6)
+                self.assertAlmostEqual(out["fall"]["wait_ps"], wait, delta=1e-6)
+                self.assertAlmostEqual(out["fall"]["path_ps"], 36.0, delta=1e-6)
+                self.assertAlmostEqual(out["fall"]["latch_ps"], 636 - max(start + 8, 620), delta=1e-6)
 
     def test_data_after_the_latch_closes_fails(self):
         # q1n falls through 830 ps, after the latch closed at 820 ps
-        with self.assertRaisesRegex(PathError, "outside"):
+        with self.assertRaisesRegex(PathError, "after the latch closes at 820.0 ps"):
             borrow.spice_figures(CELL, fake_result(q1n=[(822, 16), Q1N_EDGES[1]], lq=[(839, 12), LQ_EDGES[1]]))
-        with self.assertRaisesRegex(PathError, "outside"):
+        with self.assertRaisesRegex(PathError, "after the latch closes at 1320.0 ps"):
             borrow.spice_figures(CELL, fake_result(q1n=[Q1N_EDGES[0], (1322, 16)], lq=[LQ_EDGES[0], (1338, 12)]))
+
+    def test_data_just_after_the_latch_closes_fails(self):
+        # q1n crosses at 820.01 ps; at 819.99 ps lq has not settled when the latch closes
+        with self.assertRaisesRegex(PathError, "after the latch closes"):
+            borrow.spice_figures(CELL, fake_result(q1n=[(812.01, 16), Q1N_EDGES[1]], lq=[(830, 12), LQ_EDGES[1]]))
+        with self.assertRaisesRegex(PathError, "settle"):
+            borrow.spice_figures(CELL, fake_result(q1n=[(811.99, 16), Q1N_EDGES[1]], lq=[(830, 12), LQ_EDGES[1]]))
+        with self.assertRaisesRegex(PathError, "after the latch closes"):
+            borrow.spice_figures(CELL, fake_result(q1n=[Q1N_EDGES[0], (1312.01, 16)], lq=[LQ_EDGES[0], (1330, 12)]))
+
+    def test_lq_moving_before_the_latch_opens_fails(self):
+        # q1n moves through 608 ps and lq through 611 ps, while the latch is still closed until 620 ps
+        with self.assertRaisesRegex(PathError, "lq moves at 611.0 ps, before the latch opens at 620.0 ps"):
+            borrow.spice_figures(CELL, fake_result(q1n=[(600, 16), Q1N_EDGES[1]], lq=[(605, 12), LQ_EDGES[1]]))
+        with self.assertRaisesRegex(PathError, "before the latch opens at 1120.0 ps"):
+            borrow.spice_figures(CELL, fake_result(q1n=[Q1N_EDGES[0], (1100, 16)], lq=[LQ_EDGES[0], (1105, 12)]))
+
+    def test_lq_not_settled_after_waiting_fails(self):
+        # the data waits for the opening, then lq crosses 50% at 790 ps and is still at 0.28 V at 820 ps
+        with self.assertRaisesRegex(PathError, "settle"):
+            borrow.spice_figures(CELL, fake_result(q1n=[(600, 16), Q1N_EDGES[1]], lq=[(640, 300), LQ_EDGES[1]]))
 
     def test_lq_not_settled_when_the_latch_closes_fails(self):
         # lq crosses 50% at 790 ps but is still at 0.28 V when the latch closes at 820 ps
@@ -555,6 +958,45 @@ class Waveforms(unittest.TestCase):
         self.assertAlmostEqual(borrow.stop_time() / PS, borrow.edge_time(2) / PS + borrow.PERIOD / 2, delta=1e-6)
         self.assertGreater(borrow.stop_time(), borrow.edge_time(2) + borrow.LATCH_CLOSE * PS)
 
+    def test_latch_opening_is_a_parameter(self):
+        moved = borrow.waveforms(CELL, HELD_OUT_OPENING)
+        self.assertEqual(moved["clk"], self.pins["clk"])
+        self.assertEqual(moved["din"], self.pins["din"])
+        self.assertTimes(times(moved["lclk"], VDD / 2, True),
+                         [borrow.edge_time(k) / PS + HELD_OUT_OPENING for k in (1, 2)])
+        self.assertTimes(times(moved["lclk"], VDD / 2, False),
+                         [borrow.edge_time(k) / PS + borrow.LATCH_CLOSE for k in (0, 1, 2)])
+        self.assertEqual(borrow.waveforms(CELL, borrow.LATCH_OPEN), self.pins)
+
+    def test_opening_outside_the_cycle_fails(self):
+        for opening in (-0.001, borrow.LATCH_CLOSE, 300.0, math.nan, math.inf):
+            with self.subTest(opening=opening), self.assertRaisesRegex(PathError, "not between"):
+                borrow.waveforms(CELL, opening)
+            with self.subTest(opening=opening), self.assertRaisesRegex(PathError, "not between"):
+                borrow.settings(opening)
+            with self.subTest(opening=opening), self.assertRaisesRegex(PathError, "not between"):
+                borrow.run_sta(LIBRARIES, latch_open=opening)
+
+    def test_opening_ramp_over_the_closing_fails(self):
+        # 37.5 ps ramps: an opening at 182.5 ps ends its ramp as the closing ramp starts at 201.25 ps
+        borrow.waveforms(CELL, 0.0)
+        borrow.waveforms(CELL, 182.49)
+        with self.assertRaisesRegex(PathError, "lclk edges overlap"):
+            borrow.waveforms(CELL, 182.5)
+
+
+class Settings(unittest.TestCase):
+    def test_default_record_is_unchanged(self):
+        self.assertEqual(json.dumps(borrow.settings()),
+                         '{"period_ps": 500.0, "latch_open_ps": 20.0, "latch_close_ps": 220.0, "clock_slew_ps": 30.0, '
+                         '"din_slew_ps": 30.0, "wire_q1n_ff": 3.0, "wire_lq_ff": 2.0, "load_dout_ff": 1.0}')
+
+    def test_opening_is_recorded(self):
+        moved = borrow.settings(85)
+        self.assertEqual(moved["latch_open_ps"], 85.0)
+        self.assertIsInstance(moved["latch_open_ps"], float)
+        self.assertEqual({**moved, "latch_open_ps": borrow.LATCH_OPEN}, borrow.settings())
+
 
 # INSTANCES
 FLOP_PORTS = ("VSS", "VDD", "CLK", "D", "QN")
@@ -596,6 +1038,84 @@ class RunSta(unittest.TestCase):
 
     def test_opensta_reproduces_the_report(self):
         self.assertEqual(borrow.parse_report(borrow.run_sta(LIBRARIES)), borrow.parse_report(REPORT))
+
+    def test_default_opening_reproduces_the_text(self):
+        self.assertEqual(sta_text(LIBRARIES, borrow.LATCH_OPEN), REPORT)
+
+
+# WHOLE CHECK
+# The latch opens at 685 and 1185 ps; lq follows at 735 and 1238 ps, 135 and 138 ps after the clock edges.
+LCLK_HELD_OUT = [(308, 24), (673, 24), (808, 24), (1173, 24), (1308, 24)]
+LQ_HELD_OUT = [(729, 12), (1232, 12)]
+
+
+class Run(unittest.TestCase):
+    """run() with the committed run's libraries and OpenSTA, and the ngspice job replaced by straight-line
+    waveforms."""
+    def check(self, result, **options):
+        folder = Path(self.enterContext(tempfile.TemporaryDirectory()))
+        target = folder / "lib" / "ann" / "tt"
+        target.mkdir(parents=True)
+        for library in LIBRARIES:
+            (target / library.name).write_text(library.read_text())
+        netlist_file = folder / "cell.sp"
+        netlist_file.write_text("")
+        openings = []
+
+        def job(cells, latch_open):
+            openings.append(latch_open)
+            return "job"
+
+        with (mock.patch.object(borrow.netlist, "path", return_value=netlist_file),
+              mock.patch.object(borrow.bench, "cell_model", return_value=CELL),
+              mock.patch.object(borrow, "job", side_effect=job),
+              mock.patch.object(borrow.pool, "run_all", return_value=[result])):
+            out = borrow.run(None, folder=folder, run="test", libraries=sorted(target.glob("*.lib")), **options)
+        self.assertEqual((folder / "path" / "borrow.json").read_text(), json.dumps(out, indent=1) + "\n")
+        return folder, out, openings
+
+    def test_default_run_keeps_its_record(self):
+        folder, out, openings = self.check(fake_result())
+        self.assertEqual(openings, [borrow.LATCH_OPEN])
+        self.assertEqual((folder / "path" / "borrow_path.sta.txt").read_text(), REPORT)
+        self.assertEqual(out["settings"], borrow.settings())
+        self.assertEqual(list(out), ["run", "corner", "sta_model", "spice_model", "settings", "edges", "liberty_sum",
+                                     "sdf"])
+        for edge in ("rise", "fall"):
+            with self.subTest(edge=edge):
+                self.assertEqual(list(out["edges"][edge]), THROUGH_KEYS)
+                self.assertEqual(list(out["liberty_sum"][edge]["sta"]), ["launch", "launch_slew", "latch", "arrival"])
+
+    def test_held_out_opening(self):
+        folder, out, openings = self.check(fake_result(lq=LQ_HELD_OUT, lclk=LCLK_HELD_OUT), latch_open=HELD_OUT_OPENING)
+        self.assertEqual(openings, [HELD_OUT_OPENING])
+        self.assertEqual(out["settings"]["latch_open_ps"], HELD_OUT_OPENING)
+        self.assertIn("85.0000 ^ borrow/CLK", (folder / "path" / "borrow_path.sta.txt").read_text())
+        for edge, spice_path in (("fall", 135.0), ("rise", 138.0)):
+            row = out["edges"][edge]
+            with self.subTest(edge=edge):
+                self.assertEqual((row["sta_form"], row["spice_form"]), (borrow.OPENING, borrow.OPENING))
+                self.assertAlmostEqual(row["spice_ps"], spice_path, delta=1e-6)
+                self.assertAlmostEqual(row["spice_wait_ps"], 685 - 637.5 if edge == "fall" else 1185 - 1141.25,
+                                       delta=1e-6)
+                self.assertEqual(row["sta_borrowed_ps"], 0.0)
+                self.assertTrue(row["meets"])
+                self.assertEqual(out["liberty_sum"][edge]["sta"]["opening"], HELD_OUT_OPENING)
+
+    def test_opening_outside_the_cycle_stops_the_run(self):
+        with self.assertRaisesRegex(PathError, "not between"):
+            self.check(fake_result(), latch_open=borrow.LATCH_CLOSE)
+
+    def test_the_merged_library_is_read_by_default(self):
+        folder = Path(self.enterContext(tempfile.TemporaryDirectory()))
+        netlist_file = folder / "cell.sp"
+        netlist_file.write_text("")
+        with (mock.patch.object(borrow.netlist, "path", return_value=netlist_file),
+              mock.patch.object(borrow.bench, "cell_model", return_value=CELL),
+              mock.patch.object(borrow, "job", return_value="job"),
+              mock.patch.object(borrow.pool, "run_all", return_value=[fake_result()])):
+            with self.assertRaisesRegex(PathError, r"no Liberty file .*merged/ann/tt/zulu_finnet_ann_tt\.lib"):
+                borrow.run(None, folder=folder, run="test")
 
 
 if __name__ == "__main__":

@@ -34,7 +34,8 @@ class CellTable(unittest.TestCase):
     def test_plan_lists_come_from_the_table(self):
         self.assertEqual(set(plan.CELLS), set(cells.CELLS))
         self.assertTrue(set(cells.CELLS) <= set(cells.KIT_CELLS))
-        self.assertEqual(plan.SAMPLE, (("tt", "DFFHQNx1_ASAP7_75t_R"), ("tt", "DHLx1_ASAP7_75t_R")))
+        self.assertEqual(plan.SAMPLE, (("tt", "DFFHQNx1_ASAP7_75t_R"), ("tt", "DHLx1_ASAP7_75t_R"),
+                                       ("tt", "ICGx3_ASAP7_75t_R")))
 
     def test_signoff_cell_lists_match_the_table(self):
         for config in sorted((ROOT / "signoff").glob("*.toml")):

@@ -88,7 +88,7 @@ class Manifest(unittest.TestCase):
         import io
         from contextlib import redirect_stdout
 
-        self.result("ICGx3_ASAP7_75t_R")
+        self.result("DLLx2_ASAP7_75t_R")
         self.target.write_text("[]\n")
         printed = io.StringIO()
         with redirect_stdout(printed):

@@ -1,8 +1,9 @@
 """The time-borrowing path: OpenSTA with the ANN libraries against ngspice on the BSIM-CMG netlists.
 
-A DFFHQNx1 (launch) drives the D of a DHLx1 (borrow), whose Q drives a second DFFHQNx1 (capture). The
-latch's clock opens 20 ps after the flops' clock edge, before the launched data reaches it, so the latch
-passes the data while transparent and borrows the difference. Both tools time the same cells, wire loads,
+A DFFHQNx1 (launch) drives the D of a DHLx1 (borrow), whose Q drives a second DFFHQNx1 (capture). By
+default the latch's clock opens 20 ps after the flops' clock edge, before the launched data reaches it, so the
+latch passes the data while transparent and borrows the difference. When the latch opens later, the latest
+path to capture/D can start at the latch's opening edge instead. Both tools time the same cells, wire loads,
 clock waveforms and slews; the path delay is the arrival at capture/D after the launching clock edge."""
 import json
 import os
@@ -16,6 +17,7 @@ import numpy as np
 from . import bench, measure, netlist, pool
 from .kit import CELL_SUFFIX
 from .liberty import interpolate, read_library
+from .liberty.merge import merged_path
 from .paths import BUILD, DECKS, ROOT
 
 DESIGN = DECKS / "borrow_path.v"
@@ -42,6 +44,10 @@ LATCH = f"DHLx1{CELL_SUFFIX}"
 INSTANCES = {"launch": (FLOP, {"CLK": "clk", "D": "din", "QN": "q1n"}),
              "borrow": (LATCH, {"CLK": "lclk", "D": "q1n", "Q": "lq"}),
              "capture": (FLOP, {"CLK": "clk", "D": "lq", "QN": "dout"})}
+# Forms of the path to capture/D: the data passes the transparent latch, or it starts at the latch's
+# opening edge.
+THROUGH = "through"
+OPENING = "opening"
 # The first judged clock edge launches a rising D into the flop, so its QN and the latch's Q fall; the
 # second launches a falling D.
 JUDGED = {"fall": 1, "rise": 2}
@@ -52,8 +58,16 @@ class PathError(Exception):
 
 
 # NGSPICE
-def settings():
-    return {"period_ps": PERIOD, "latch_open_ps": LATCH_OPEN, "latch_close_ps": LATCH_CLOSE,
+def _opening(latch_open):
+    value = float(latch_open)
+    if not 0 <= value < LATCH_CLOSE:
+        raise PathError(f"the latch opening at {latch_open} ps is not between the flops' clock edge and the "
+                        f"latch closing at {LATCH_CLOSE:g} ps")
+    return value
+
+
+def settings(latch_open=LATCH_OPEN):
+    return {"period_ps": PERIOD, "latch_open_ps": _opening(latch_open), "latch_close_ps": LATCH_CLOSE,
             "clock_slew_ps": CLOCK_SLEW, "din_slew_ps": DIN_SLEW, "wire_q1n_ff": WIRE_Q1N, "wire_lq_ff": WIRE_LQ,
             "load_dout_ff": LOAD_DOUT}
 
@@ -63,9 +77,11 @@ def edge_time(cycle):
     return (FIRST_EDGE + cycle * PERIOD) * bench.PS
 
 
-def waveforms(cm):
+def waveforms(cm, latch_open=LATCH_OPEN):
     """PWL corners of clk, lclk and din. The latch starts transparent and each edge is placed by its
     threshold crossing; din moves half a period before the edge that captures it."""
+    latch_open = _opening(latch_open)
+
     def ramp(slew, rising):
         return bench.ramp_time(cm, slew * bench.PS, rising)
 
@@ -87,9 +103,15 @@ def waveforms(cm):
     clk = pin([(edge_time(k) + offset * bench.PS, CLOCK_SLEW) for k in cycles for offset in (0, PERIOD / 2)], 0)
     lclk = pin([(edge_time(0) + LATCH_CLOSE * bench.PS, CLOCK_SLEW)]
                + [(edge_time(k) + offset * bench.PS, CLOCK_SLEW) for k in cycles[1:]
-                  for offset in (LATCH_OPEN, LATCH_CLOSE)], 1)
+                  for offset in (latch_open, LATCH_CLOSE)], 1)
     din = pin([(edge_time(k) - PERIOD / 2 * bench.PS, DIN_SLEW) for k in sorted(JUDGED.values())], 0)
-    return {"clk": clk, "lclk": lclk, "din": din}
+    pins = {"clk": clk, "lclk": lclk, "din": din}
+
+    # An opening close to the closing makes the two lclk ramps overlap.
+    for name, points in pins.items():
+        if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+            raise PathError(f"the {name} edges overlap with the latch opening at {latch_open:g} ps")
+    return pins
 
 
 def stop_time():
@@ -111,13 +133,13 @@ def instance_lines(cells):
     return lines
 
 
-def job(cells):
+def job(cells, latch_open=LATCH_OPEN):
     """The path's transient on the cells' netlists, as a pool job."""
     cm = cells[FLOP]
     includes = list(dict.fromkeys(path for cell in (FLOP, LATCH) for path in cells[cell].includes))
     osdi = tuple(dict.fromkeys(path for cell in (FLOP, LATCH) for path in cells[cell].osdi))
     template = Template((DECKS / "borrow_path.sp").read_text())
-    pins = waveforms(cm)
+    pins = waveforms(cm, latch_open)
 
     def deck(max_step):
         return template.substitute(
@@ -135,8 +157,10 @@ def job(cells):
 
 
 def spice_figures(cm, result):
-    """Per edge at capture/D, in ps: the path delay from the launching clock edge, the launch and latch
-    stage delays, and the time the data reached borrow/D after the latch opened (the borrowed time)."""
+    """Per edge at capture/D, in ps: the path delay from the launching clock edge, the launch stage delay, the
+    latch's delay from the later of the data reaching borrow/D and the latch opening, the time the data came
+    after the opening (borrowed) or before it (the wait), and the form: THROUGH when the data passed the
+    transparent latch, OPENING when it waited for the latch's opening edge."""
     plot = result["tran.raw"]
     time = plot["time"]
     th = cm.thresholds
@@ -157,25 +181,35 @@ def spice_figures(cm, result):
         data = measure.crossing(time, plot["v(q1n)"], level(rising), rising, clock)
         arrival = measure.crossing(time, plot["v(lq)"], level(rising), rising, data)
         closes = measure.crossing(time, plot["v(lclk)"], level(False), False, opens)
-        if not opens < data < closes:
-            raise PathError(f"the {edge} data reaches borrow/D at {data / bench.PS:.1f} ps, outside the latch's "
-                            f"transparent phase ({opens / bench.PS:.1f} to {closes / bench.PS:.1f} ps)")
+        if data >= closes:
+            raise PathError(f"the {edge} data reaches borrow/D at {data / bench.PS:.1f} ps, after the latch closes "
+                            f"at {closes / bench.PS:.1f} ps")
+        if data > opens:
+            form, start = THROUGH, data
+        else:
+            form, start = OPENING, opens
+            if arrival < opens:
+                raise PathError(f"lq moves at {arrival / bench.PS:.1f} ps, before the latch opens at "
+                                f"{opens / bench.PS:.1f} ps ({edge})")
         if not measure.settled(time, plot["v(lq)"], cm.vdd, rising, closes):
             raise PathError(f"lq does not settle at its new rail before the latch closes ({edge})")
-        out[edge] = {"path_ps": (arrival - clock) / bench.PS, "launch_ps": (data - clock) / bench.PS,
-                     "latch_ps": (arrival - data) / bench.PS, "borrowed_ps": (data - opens) / bench.PS}
+        out[edge] = {"form": form, "path_ps": (arrival - clock) / bench.PS, "launch_ps": (data - clock) / bench.PS,
+                     "latch_ps": (arrival - start) / bench.PS,
+                     "borrowed_ps": (data - opens) / bench.PS if form == THROUGH else 0.0,
+                     "wait_ps": (opens - data) / bench.PS if form == OPENING else 0.0}
     return out
 
 
 # OPENSTA
-def run_sta(libraries, sdf_out=None, sdf_in=None):
+def run_sta(libraries, sdf_out=None, sdf_in=None, latch_open=LATCH_OPEN):
     """OpenSTA's report of the path; a warning, an error or a non-zero exit fails."""
+    latch_open = _opening(latch_open)
     paths = [Path(path).resolve() for path in libraries]
     for path in paths:
         if not path.is_file():
             raise PathError(f"no Liberty file {path}")
     env = dict(os.environ, LIBERTY_FILES="\n".join(str(path) for path in paths), DESIGN=str(DESIGN),
-               PERIOD=f"{PERIOD:g}", LATCH_OPEN=f"{LATCH_OPEN:g}", LATCH_CLOSE=f"{LATCH_CLOSE:g}",
+               PERIOD=f"{PERIOD:g}", LATCH_OPEN=f"{latch_open:.15g}", LATCH_CLOSE=f"{LATCH_CLOSE:g}",
                CLOCK_SLEW=f"{CLOCK_SLEW:g}", DIN_SLEW=f"{DIN_SLEW:g}", WIRE_Q1N=f"{WIRE_Q1N:g}",
                WIRE_LQ=f"{WIRE_LQ:g}", LOAD_DOUT=f"{LOAD_DOUT:g}")
     for name, value in (("SDF_OUT", sdf_out), ("SDF_IN", sdf_in)):
@@ -202,25 +236,51 @@ PIN_LINE = re.compile(rf"^\s*(?:({NUMBER})\s+)?({NUMBER})\s+({NUMBER})\s+({NUMBE
 VALUE_LINE = re.compile(rf"^\s*(?:{NUMBER}\s+)*?({NUMBER})\s+({NUMBER})\s+(time given to startpoint|"
                         r"time borrowed from endpoint)\s*$")
 ARRIVAL_LINE = re.compile(rf"^\s*({NUMBER})\s+data arrival time\s*$")
+START_LINE = re.compile(r"^Startpoint: (\S+) \((.+)\)\s*$")
+STARTS = {"path": "borrow", "borrow": "launch"}
+
+
+def _path_form(edge, pins, given):
+    """The form of a path section and its borrowed time, from the first pin after the latch's Startpoint line:
+    its D when the data passes the transparent latch, its CLK when the path starts at the opening edge."""
+    first = next(iter(pins), None)
+    if first == f"{STARTS['path']}/D":
+        if given is None:
+            raise PathError(f"OpenSTA's path {edge} report has no 'time given to startpoint' line")
+        return THROUGH, given
+    if first == f"{STARTS['path']}/CLK":
+        if given is not None:
+            raise PathError(f"OpenSTA's path {edge} report starts at the latch's opening edge but gives time to "
+                            "its startpoint")
+        return OPENING, 0.0
+    raise PathError(f"OpenSTA's path {edge} report starts at pin {first}, neither the latch's D nor its CLK")
 
 
 def parse_report(text):
-    """{(section, edge): {"pins": {pin: {cap, slew, delay, time, sense}}, "arrival", "borrowed"}} from the
-    script's report; a missing section, a section without its arrival, or one that holds a line of the
-    path that can't be read fails."""
+    """{(section, edge): {"start", "pins": {pin: {cap, slew, delay, time, sense}}, "arrival", "borrowed"}} from
+    the script's report, with "form" (THROUGH or OPENING) in the path sections. A path section's borrowed time
+    is the time given to its startpoint, none when it starts at the latch's opening edge. A missing section,
+    a section without its Startpoint line or arrival, a path section whose startpoint is not the latch, a
+    borrow section whose startpoint is not the launch flop, or a line of the path that can't be read fails."""
     sections = re.split(r"^=== (path|borrow) (rise|fall)\s*$", text, flags=re.M)
     found = {}
     for kind, edge, body in zip(sections[1::3], sections[2::3], sections[3::3]):
         if "No paths found" in body:
             raise PathError(f"OpenSTA finds no {kind} path for a {edge} edge")
-        pins, arrival, borrowed = {}, None, None
+        start, pins, arrival, given, borrowed = None, {}, None, None, None
         lines = iter(body.splitlines())
         for line in lines:
             match = ARRIVAL_LINE.match(line)
             if match:
                 arrival = float(match.group(1))
                 break
-            if not line.strip() or line.startswith(("Startpoint", "Endpoint", "Path ", "-")) or "Description" in line:
+            if line.startswith("Startpoint"):
+                match = START_LINE.match(line)
+                if not match or start is not None:
+                    raise PathError(f"cannot read this line of OpenSTA's {kind} {edge} report: {line!r}")
+                start = match.group(1)
+                continue
+            if not line.strip() or line.startswith(("Endpoint", "Path ", "-")) or "Description" in line:
                 continue
             match = PIN_LINE.match(line)
             if match:
@@ -230,7 +290,7 @@ def parse_report(text):
                 continue
             value = VALUE_LINE.match(line)
             if value and value.group(3) == "time given to startpoint":
-                borrowed = float(value.group(1))
+                given = float(value.group(1))
                 continue
             if re.match(rf"^\s*(?:{NUMBER}\s+)*{NUMBER}\s+{NUMBER}\s+(clock \S+ \((rise|fall) edge\)|"
                         r"clock network delay \(ideal\))\s*$", line):
@@ -242,10 +302,20 @@ def parse_report(text):
                 borrowed = float(value.group(1))
         if arrival is None:
             raise PathError(f"OpenSTA's {kind} {edge} report has no data arrival time")
-        if borrowed is None:
-            expected = "time given to startpoint" if kind == "path" else "time borrowed from endpoint"
-            raise PathError(f"OpenSTA's {kind} {edge} report has no '{expected}' line")
-        found[kind, edge] = {"pins": pins, "arrival": arrival, "borrowed": borrowed}
+        if start is None:
+            raise PathError(f"OpenSTA's {kind} {edge} report has no Startpoint line")
+        if start != STARTS[kind]:
+            raise PathError(f"OpenSTA's {kind} {edge} report starts at {start}, not at {STARTS[kind]}")
+        section = {"start": start, "pins": pins, "arrival": arrival}
+        if kind == "path":
+            section["form"], section["borrowed"] = _path_form(edge, pins, given)
+        elif given is not None:
+            raise PathError(f"OpenSTA's borrow {edge} report gives time to its startpoint, the launch flop")
+        elif borrowed is None:
+            raise PathError(f"OpenSTA's borrow {edge} report has no 'time borrowed from endpoint' line")
+        else:
+            section["borrowed"] = borrowed
+        found[kind, edge] = section
     if len(found) != 4:
         raise PathError(f"OpenSTA's report holds {len(found)} of 4 sections")
     return found
@@ -266,15 +336,16 @@ def _table(cells, cell, pin, related, timing_type, name):
     timings = [timing for timing in cells[cell].pin(pin).timings
                if timing.related_pin == related and timing.timing_type == timing_type]
     if len(timings) != 1 or name not in timings[0].tables:
-        raise PathError(f"{cell} has no single {related} to {pin} {timing_type} {name} table")
+        raise PathError(f"{cell} has no single {related} to {pin} {timing_type} arc with a {name} table")
     return timings[0].tables[name]
 
 
 def _pins(report, edge):
     launch = report["borrow", edge]["pins"]
     latch = report["path", edge]["pins"]
+    first = "borrow/D" if report["path", edge]["form"] == THROUGH else "borrow/CLK"
     try:
-        pins = {"q1n": launch["launch/QN"], "launch borrow/D": launch["borrow/D"], "borrow/D": latch["borrow/D"],
+        pins = {"q1n": launch["launch/QN"], "launch borrow/D": launch["borrow/D"], first: latch[first],
                 "lq": latch["borrow/Q"]}
     except KeyError as missing:
         raise PathError(f"OpenSTA's {edge} report lacks pin {missing}") from None
@@ -283,43 +354,94 @@ def _pins(report, edge):
     return pins
 
 
-def liberty_sum(libraries, report, edge):
+def _data_to_q(cells, slew, lq):
+    return interpolate(_table(cells, LATCH, "Q", "D", "combinational", f"cell_{lq['sense']}"), slew, lq["cap"])
+
+
+def _clock_to_q(cells, lq):
+    return interpolate(_table(cells, LATCH, "Q", "CLK", "rising_edge", f"cell_{lq['sense']}"), CLOCK_SLEW, lq["cap"])
+
+
+def liberty_sum(libraries, report, edge, latch_open=LATCH_OPEN):
     """The arrival at capture/D of one edge, summed from the Liberty tables at the slews and loads that
-    OpenSTA reports: the launch flop's CLK to QN at the clock slew and q1n's load, then the latch's D to Q
-    at borrow/D's slew and lq's load. Returns {launch, latch, arrival, launch_slew} in ps."""
+    OpenSTA reports. The launch flop's CLK to QN is taken at the clock slew and q1n's load. Through the
+    transparent latch, the latch's D to Q at borrow/D's slew and lq's load follows it; from the latch's
+    opening edge, the arrival is the opening plus the latch's CLK to Q at the clock slew and lq's load.
+    Returns {launch, launch_slew, latch, arrival} in ps, with the opening ahead of the latch in the second
+    form."""
     cells = _cells(libraries)
     pins = _pins(report, edge)
-    q1n, borrow_d, lq = pins["q1n"], pins["borrow/D"], pins["lq"]
+    q1n, lq = pins["q1n"], pins["lq"]
     sense = q1n["sense"]
     launch_delay = interpolate(_table(cells, FLOP, "QN", "CLK", "rising_edge", f"cell_{sense}"),
                                CLOCK_SLEW, q1n["cap"])
     launch_slew = interpolate(_table(cells, FLOP, "QN", "CLK", "rising_edge", f"{sense}_transition"),
                               CLOCK_SLEW, q1n["cap"])
-    latch_delay = interpolate(_table(cells, LATCH, "Q", "D", "combinational", f"cell_{lq['sense']}"),
-                              borrow_d["slew"], lq["cap"])
+    if report["path", edge]["form"] == OPENING:
+        opening = _opening(latch_open)
+        latch_delay = _clock_to_q(cells, lq)
+        return {"launch": launch_delay, "launch_slew": launch_slew, "opening": opening, "latch": latch_delay,
+                "arrival": opening + latch_delay}
+    latch_delay = _data_to_q(cells, pins["borrow/D"]["slew"], lq)
     return {"launch": launch_delay, "launch_slew": launch_slew, "latch": latch_delay,
             "arrival": launch_delay + latch_delay}
 
 
-def check_sum(libraries, report):
-    """OpenSTA's stage delays, launch slew and arrival against the Liberty sum of each edge; then the slew
-    at borrow/D in both reports against the launch slew, and each net's load against its wire and the
-    pin capacitance of its edge at the pin it drives."""
+def _check_latest(cells, report, edge, pins, opening):
+    """OpenSTA reports the later of the two paths to capture/D, and passes data through the latch only when
+    it reaches borrow/D after the opening."""
+    arrival = report["path", edge]["arrival"]
+    lq = pins["lq"]
+    if report["path", edge]["form"] == THROUGH:
+        data = pins["borrow/D"]["time"]
+        if data <= opening:
+            raise PathError(f"OpenSTA's {edge} path passes through the latch, but its data reaches borrow/D at "
+                            f"{data:.4f} ps, before the latch opens at {opening:g} ps")
+        other = opening + _clock_to_q(cells, lq)
+        if other > arrival + SUM_TOLERANCE:
+            raise PathError(f"OpenSTA's {edge} path passes through the latch to {arrival:.4f} ps, but the latch's "
+                            f"opening edge gives {other:.4f} ps by the Liberty tables")
+        return
+    data = pins["launch borrow/D"]["time"]
+    if data > opening:
+        other = data + _data_to_q(cells, pins["launch borrow/D"]["slew"], lq)
+        if other > arrival + SUM_TOLERANCE:
+            raise PathError(f"OpenSTA's {edge} path starts at the latch's opening edge and arrives at "
+                            f"{arrival:.4f} ps, but the data through the transparent latch gives {other:.4f} ps "
+                            "by the Liberty tables")
+
+
+def check_sum(libraries, report, latch_open=LATCH_OPEN):
+    """OpenSTA's stage delays, launch slew, latch opening and arrival against the Liberty sum of each edge, and
+    its form against the later of the two paths by the Liberty tables; then the slews at the latch's pins
+    against the launch slew or the clock slew, and each net's load against its wire and the pin capacitance
+    of its edge at the pin it drives."""
     cells = _cells(libraries)
+    opening = _opening(latch_open)
     rows = {}
     for edge in JUDGED:
-        summed = liberty_sum(libraries, report, edge)
+        through = report["path", edge]["form"] == THROUGH
+        summed = liberty_sum(libraries, report, edge, opening)
         pins = _pins(report, edge)
-        reported = {"launch": pins["q1n"]["delay"], "launch_slew": pins["q1n"]["slew"],
-                    "latch": pins["lq"]["delay"], "arrival": report["path", edge]["arrival"]}
+        reported = {"launch": pins["q1n"]["delay"], "launch_slew": pins["q1n"]["slew"]}
+        if not through:
+            reported["opening"] = pins["borrow/CLK"]["time"]
+        reported.update(latch=pins["lq"]["delay"], arrival=report["path", edge]["arrival"])
         for name, value in reported.items():
             if abs(value - summed[name]) > SUM_TOLERANCE:
-                raise PathError(f"OpenSTA's {edge} {name} is {value:.4f} ps, the Liberty tables give "
+                raise PathError(f"OpenSTA's {edge} {name} is {value:.4f} ps, the Liberty sum gives "
                                 f"{summed[name]:.4f} ps")
-        for name in ("launch borrow/D", "borrow/D"):
-            if abs(pins[name]["slew"] - summed["launch_slew"]) > SUM_TOLERANCE:
-                raise PathError(f"OpenSTA's {edge} slew at {name} is {pins[name]['slew']:.4f} ps, the launch "
-                                f"flop's table gives {summed['launch_slew']:.4f} ps")
+        _check_latest(cells, report, edge, pins, opening)
+
+        slews = {"launch borrow/D": (summed["launch_slew"], "the launch flop's table gives")}
+        if through:
+            slews["borrow/D"] = slews["launch borrow/D"]
+        else:
+            slews["borrow/CLK"] = (CLOCK_SLEW, "the clock slew is")
+        for name, (expected, source) in slews.items():
+            if abs(pins[name]["slew"] - expected) > SUM_TOLERANCE:
+                raise PathError(f"OpenSTA's {edge} slew at {name} is {pins[name]['slew']:.4f} ps, {source} "
+                                f"{expected:.4f} ps")
         for net, wire, cell in (("q1n", WIRE_Q1N, LATCH), ("lq", WIRE_LQ, FLOP)):
             capacitance = getattr(cells[cell].pin("D"), f"{pins[net]['sense']}_capacitance")
             if capacitance is None or abs(pins[net]["cap"] - (wire + capacitance)) > SUM_TOLERANCE:
@@ -332,7 +454,7 @@ def check_sum(libraries, report):
 # PATH CHECK
 def judge(sta, spice, bound=BOUND):
     """Per edge: OpenSTA's and ngspice's path delay and borrowed time, and whether the path delays agree
-    within `bound` of ngspice's."""
+    within `bound` of ngspice's. Either form of the path is judged by its arrival at capture/D."""
     out = {}
     for edge in JUDGED:
         sta_path = sta["path", edge]["arrival"]
@@ -340,39 +462,50 @@ def judge(sta, spice, bound=BOUND):
         if not (np.isfinite(sta_path) and np.isfinite(spice_path) and spice_path > 0):
             raise PathError(f"no path delay to judge for the {edge} edge")
         error = (sta_path - spice_path) / spice_path
-        out[edge] = {"sta_ps": sta_path, "spice_ps": spice_path, "error_pct": 100 * error,
-                     "sta_borrowed_ps": sta["borrow", edge]["borrowed"], "spice_borrowed_ps": spice[edge]["borrowed_ps"],
-                     "spice_launch_ps": spice[edge]["launch_ps"], "spice_latch_ps": spice[edge]["latch_ps"],
-                     "meets": bool(abs(error) <= bound)}
+        row = {"sta_ps": sta_path, "spice_ps": spice_path, "error_pct": 100 * error,
+               "sta_borrowed_ps": sta["borrow", edge]["borrowed"], "spice_borrowed_ps": spice[edge]["borrowed_ps"],
+               "spice_launch_ps": spice[edge]["launch_ps"], "spice_latch_ps": spice[edge]["latch_ps"],
+               "meets": bool(abs(error) <= bound)}
+        # Rows of a path through the transparent latch in both tools keep their keys, so the default run's
+        # borrow.json is unchanged.
+        forms = (sta["path", edge]["form"], spice[edge]["form"])
+        if forms != (THROUGH, THROUGH):
+            row.update(sta_form=forms[0], spice_form=forms[1], spice_wait_ps=spice[edge]["wait_ps"])
+        out[edge] = row
     return out
 
 
-def run(kit, corner="tt", folder=BUILD, sta_model="ann", spice_model="bsimcmg", run=""):
-    """The whole check: ngspice on the path, OpenSTA with the libraries of `sta_model`, the SDF written and
-    read back with the same arrivals, and the Liberty sum. Writes folder/path/borrow.json; returns it."""
-    libraries = [folder / "lib" / sta_model / corner / f"{cell}.lib" for cell in (FLOP, LATCH)]
+def run(kit, corner="tt", folder=BUILD, sta_model="ann", spice_model="bsimcmg", run="", latch_open=LATCH_OPEN,
+        libraries=None):
+    """The whole check: ngspice on the path, OpenSTA with the merged library of `sta_model` (or the
+    `libraries` given), the SDF written and read back with the same arrivals, and the Liberty sum, with the
+    latch opening `latch_open` ps after the flops' clock edge. Writes folder/path/borrow.json; returns it."""
+    latch_open = _opening(latch_open)
+    if libraries is None:
+        libraries = [merged_path(folder, sta_model, corner)]
     cells = {}
     for cell in (FLOP, LATCH):
         netlist_path = netlist.path(cell, corner, spice_model)
         if not netlist_path.is_file():
             raise PathError(f"netlist missing: {netlist_path}")
         cells[cell] = bench.cell_model(kit, cell, corner, spice_model)
-    result = pool.run_all([job(cells)])[0]
+    result = pool.run_all([job(cells, latch_open)])[0]
     spice = spice_figures(cells[FLOP], result)
 
     target = folder / "path"
     target.mkdir(parents=True, exist_ok=True)
     sdf = target / "borrow_path.sdf"
-    text = run_sta(libraries, sdf_out=sdf)
+    text = run_sta(libraries, sdf_out=sdf, latch_open=latch_open)
     (target / "borrow_path.sta.txt").write_text(text)
     sta = parse_report(text)
-    again = parse_report(run_sta(libraries, sdf_in=sdf))
+    again = parse_report(run_sta(libraries, sdf_in=sdf, latch_open=latch_open))
     for key, section in sta.items():
         if abs(again[key]["arrival"] - section["arrival"]) > SUM_TOLERANCE:
             raise PathError(f"with the SDF read back, the {key[0]} {key[1]} arrival is {again[key]['arrival']} ps, "
                             f"not {section['arrival']} ps")
-    summed = check_sum(libraries, sta)
-    out = {"run": run, "corner": corner, "sta_model": sta_model, "spice_model": spice_model, "settings": settings(),
-           "edges": judge(sta, spice), "liberty_sum": summed, "sdf": "written and read back with no warning"}
+    summed = check_sum(libraries, sta, latch_open)
+    out = {"run": run, "corner": corner, "sta_model": sta_model, "spice_model": spice_model,
+           "settings": settings(latch_open), "edges": judge(sta, spice), "liberty_sum": summed,
+           "sdf": "written and read back with no warning"}
     (target / "borrow.json").write_text(json.dumps(out, indent=1) + "\n")
     return out

@@ -22,6 +22,8 @@ STAGES = {
     "netlist": stages.netlists,
     "characterise": stages.characterise,
     "liberty": stages.liberty,
+    "merged": stages.merged,
+    "mapping": stages.mapping,
     "borrow": stages.borrow,
     "compare": stages.compare,
     "sample": stages.sample,

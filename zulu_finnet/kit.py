@@ -73,7 +73,9 @@ class Kit:
 
     def combinational_liberty(self, corner, flavour="R"):
         _check_corner(corner)
-        names = ("INVBUF", "SIMPLE", "AO", "OA")
+        # ABC needs all four groups: given SIMPLE alone, or SIMPLE and INVBUF in either order, yosys-abc
+        # stops on gcd with "ABC failed with status B".
+        names = ("SIMPLE", "INVBUF", "AO", "OA")
         files = []
         for group in names:
             pattern = f"asap7sc7p5t_{group}_{LIBERTY_FLAVOURS[flavour]}_{corner.upper()}_nldm_*.lib*"

@@ -508,7 +508,7 @@ def cells():
     if scopes:
         lines += ["", f"Characterised on the CI sample's cut constraint index (5, 40 and 320 ps on both axes), where "
                       f"the off-grid check is not run: {', '.join(scopes)}."]
-    lines += _borrow_lines() + details + runs + _source_lines(by_source) + _second_deck_lines(second, recorded)
+    lines += _borrow_lines() + _mapping_lines() + details + runs + _source_lines(by_source) + _second_deck_lines(second, recorded)
     excursions = []
     capacitances = []
     for corner in plan.CELL_CORNERS:
@@ -569,4 +569,53 @@ def _borrow_lines():
                      f"{'yes' if row['meets'] else 'no'} |")
     lines += ["", "OpenSTA's stage delays are the sum of the Liberty entries at the slews and loads it reports, "
               "to its printed digits; the SDF it writes reads back with no warning and the same arrivals."]
+    return lines
+
+
+def _mapping_lines():
+    """Yosys's mapping of each merged library, and gcd's worst setup arrivals on both models side by side,
+    from build/mapping/mapping.json."""
+    source = BUILD / "mapping" / "mapping.json"
+    lines = ["", "## Yosys mapping", ""]
+    if not source.is_file():
+        return lines + ["Not run in this build folder."]
+    data = json.loads(source.read_text())
+    settings = data["settings"]
+    names = {"ann": "ANN", "bsimcmg": "BSIM-CMG"}
+    lines += [f"Made by {data['run']}. Yosys maps our own design (an 8-bit register with a load enable, one latch "
+              "transparent high and one transparent low) and the OpenROAD flow's gcd with each merged library: "
+              "`clockgate -liberty` and `dfflibmap` on our library, ABC on the kit's combinational cells. A run "
+              "passes when every expected cell of ours appears with its count and no generic flop, latch or "
+              "enable flop is left. OpenSTA then times each mapped netlist with propagated clocks, "
+              f"{settings['slew_ps']:g} ps input slews, {settings['load_ff']:g} fF on every output and a "
+              f"{settings['period_ps']:g} ps clock.", "",
+              "| Library | Design | Parts mapped | Our cells | Parts left out |", "|---|---|---|---|---|"]
+    for model, corners in sorted(data["libraries"].items()):
+        for corner, designs in sorted(corners.items()):
+            for design, row in sorted(designs.items()):
+                ours = {}
+                for counts in row["counts"].values():
+                    for cell, count in counts.items():
+                        if cell in plan.CELLS:
+                            ours[cell.split("_")[0]] = ours.get(cell.split("_")[0], 0) + count
+                left = "; ".join(f"{part} ({reason})" for part, reason in row["left"].items()) or "none"
+                lines.append(f"| {names[model]} {corner} | {design} | {', '.join(row['kept']) or 'none'} | "
+                             f"{', '.join(f'{count} {cell}' for cell, count in sorted(ours.items())) or 'none'} | "
+                             f"{left} |")
+    for corner in sorted({corner for corners in data["libraries"].values() for corner in corners}):
+        runs = {model: data["libraries"][model][corner].get("gcd") for model in names
+                if corner in data["libraries"].get(model, {})}
+        if len(runs) != 2 or not all(run and run["worst"].get("gcd") for run in runs.values()):
+            lines += ["", f"gcd at {corner} was not timed on both models in this build folder."]
+            continue
+        same = runs["ann"]["netlist"] == runs["bsimcmg"]["netlist"]
+        lines += ["", f"gcd's five worst setup endpoints at {corner}, each model's library timing its own mapped "
+                      f"netlist ({'the two netlists are identical' if same else 'the two netlists differ'}):", "",
+                  "| Rank | Endpoint, ANN | Arrival, ANN (ps) | Slack, ANN (ps) | Endpoint, BSIM-CMG | "
+                  "Arrival, BSIM-CMG (ps) | Slack, BSIM-CMG (ps) | Arrival difference (ps) |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for rank, (ann, reference) in enumerate(zip(runs["ann"]["worst"]["gcd"], runs["bsimcmg"]["worst"]["gcd"]), 1):
+            lines.append(f"| {rank} | {ann['endpoint']} | {ann['arrival_ps']:.2f} | {ann['slack_ps']:.2f} | "
+                         f"{reference['endpoint']} | {reference['arrival_ps']:.2f} | {reference['slack_ps']:.2f} | "
+                         f"{ann['arrival_ps'] - reference['arrival_ps']:+.2f} |")
     return lines

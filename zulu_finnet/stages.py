@@ -17,15 +17,17 @@ from . import bench, borrow as borrow_module, bounds
 from . import characterise as characterise_module
 from . import compare as compare_module
 from . import liberty as liberty_module
-from . import netlist, offgrid as offgrid_module, pending as pending_module, plan, pool, report
+from . import mapping as mapping_module, netlist, offgrid as offgrid_module, pending as pending_module, plan, pool
+from . import report
 from .arcs import PROCEDURES
 from .arcs.grid import Committed
 from .cells import CELLS
 from .device import gummel, sweep as sweep_module, train as train_module
 from .device import verify as verify_module, veriloga as veriloga_module
 from .device.mlp import Network
-from .kit import CELL_SUFFIX, Kit
+from .kit import CELL_SUFFIX, Kit, KitError
 from .liberty.builder import liberty_cell
+from .liberty.merge import cells_found_twice, configuration_globs, matched_by, merge_libraries, merged_path
 from .paths import BUILD, ROOT
 
 WEIGHTS = ROOT / "weights"
@@ -679,6 +681,91 @@ def cell_library(kit, corner, cell, model, folder):
     slew_limits(built, target)
 
 
+# MERGED LIBRARIES
+SIGNOFF_CONFIGS = ROOT / "signoff"
+
+
+def written_libraries(folder):
+    """{(model, corner): [files]} of the cell libraries written under folder/lib."""
+    written = {}
+    for path in sorted((folder / "lib").glob("*/*/*.lib")):
+        written.setdefault((path.parent.parent.name, path.parent.name), []).append(path)
+    return written
+
+
+def merged(args=None, folder=BUILD):
+    """One library a model and corner with every cell written there, read by OpenSTA and Yosys. It is kept
+    out of build/lib, whose globs the signoff configurations read: no configuration may find a cell twice."""
+    written = written_libraries(folder)
+    if not written:
+        raise StageFailure(f"no cell library under {folder / 'lib'} to merge")
+    shutil.rmtree(folder / "merged", ignore_errors=True)
+    configs = {path.name: configuration_globs(path) for path in sorted(SIGNOFF_CONFIGS.glob("*.toml"))}
+    for (model, corner), paths in written.items():
+        target = merged_path(folder, model, corner)
+        try:
+            merge_libraries(paths, corner, target.stem, f"{GENERATOR} merged", target)
+            liberty_module.check_with_opensta([target])
+            liberty_module.check_with_yosys([target])
+        except liberty_module.LibertyError as error:
+            raise StageFailure(f"{target.name}: {error}") from error
+        readers = [name for name, patterns in configs.items() if matched_by(target, patterns, ROOT)]
+        if readers:
+            raise StageFailure(f"{target.name} lies under the globs of {', '.join(readers)}")
+        print(f"merged {model} {corner}: {len(paths)} cells into {target.relative_to(folder)}", flush=True)
+    for name, patterns in configs.items():
+        twice = cells_found_twice(patterns, ROOT)
+        if twice:
+            raise StageFailure(f"{name} finds " + "; ".join(f"{cell} in {', '.join(files)}"
+                                                             for cell, files in sorted(twice.items())))
+
+
+# YOSYS MAPPING
+def mapping(args=None, folder=BUILD):
+    """Yosys maps our own design and gcd with each merged library and the kit's combinational cells, and
+    OpenSTA times each mapped netlist. A part whose cell a library does not hold is named and left out of
+    that library's run; in the full scope every part must map."""
+    kit = Kit()
+    libraries = sorted((folder / "merged").glob("*/*/*.lib"))
+    if not libraries:
+        raise StageFailure(f"no merged library under {folder / 'merged'}")
+    scope = _scope(args)
+    results, failures = {}, []
+    for library in libraries:
+        model, corner = library.parent.parent.name, library.parent.name
+        kit_liberty = kit.combinational_liberty(corner)
+        for design in mapping_module.DESIGNS:
+            target = folder / "mapping" / model / corner / design.name
+            try:
+                mapped = mapping_module.map_design(design, library, kit_liberty, target)
+                modules = dict.fromkeys(part.module for part in design.parts if part.name in mapped["kept"])
+                worst = {module: mapping_module.time_netlist(mapped["netlist"], module, library, kit_liberty)
+                         for module in modules}
+            except (mapping_module.MappingError, KitError) as error:
+                failures.append(f"{design.name} on {library.name}: {error}")
+                continue
+            results.setdefault(model, {}).setdefault(corner, {})[design.name] = {
+                "kept": mapped["kept"], "left": mapped["left"], "counts": mapped["counts"],
+                "worst": {module: [{"endpoint": endpoint, "required_ps": required, "arrival_ps": arrival,
+                                    "slack_ps": slack} for endpoint, required, arrival, slack in rows]
+                          for module, rows in worst.items()},
+                "netlist": hashlib.sha256(mapped["netlist"].read_bytes()).hexdigest()}
+            for part, reason in mapped["left"].items():
+                print(f"mapping {design.name} on {library.name}: {part} left out, {reason}", flush=True)
+                if scope == "full":
+                    failures.append(f"{design.name} on {library.name}: {part} left out, {reason}")
+            for module, rows in worst.items():
+                endpoint, _, arrival, slack = rows[0]
+                print(f"mapping {design.name} on {library.name}: {', '.join(mapped['kept'])} mapped; {module} worst "
+                      f"setup endpoint {endpoint} at {arrival:.2f} ps, slack {slack:.2f} ps", flush=True)
+    (folder / "mapping").mkdir(parents=True, exist_ok=True)
+    (folder / "mapping" / "mapping.json").write_text(
+        json.dumps({"run": run_name("mapping"), "settings": mapping_module.settings(), "libraries": results},
+                   indent=1) + "\n")
+    if failures:
+        raise StageFailure("; ".join(failures))
+
+
 # Both off the constraint grid, so OpenSTA interpolates on both axes.
 ONE_FLOP_SLEWS = (30.0, 60.0)
 
@@ -839,9 +926,10 @@ def borrow(args=None):
             liberty_module.LibertyError) as error:
         raise StageFailure(f"borrowing path: {error}") from error
     for edge, row in result["edges"].items():
+        forms = f" (OpenSTA {row['sta_form']}, ngspice {row['spice_form']})" if "sta_form" in row else ""
         print(f"borrowing path, {edge} at capture/D: OpenSTA {row['sta_ps']:.2f} ps, ngspice {row['spice_ps']:.2f} ps "
               f"({row['error_pct']:+.1f}%, bound {100 * borrow_module.BOUND:g}%); borrowed {row['sta_borrowed_ps']:.2f} "
-              f"and {row['spice_borrowed_ps']:.2f} ps", flush=True)
+              f"and {row['spice_borrowed_ps']:.2f} ps{forms}", flush=True)
     report.cells()
     missed = [edge for edge, row in result["edges"].items() if not row["meets"]]
     if missed:
@@ -899,12 +987,13 @@ def _timed(stages, args):
 
 
 def ci(args=None):
-    _timed((sweep, train, veriloga, verify, netlists, characterise, compare, liberty, borrow, pending), _ci_args(args))
+    _timed((sweep, train, veriloga, verify, netlists, characterise, compare, liberty, merged, mapping, borrow, pending),
+           _ci_args(args))
 
 
 def main_job(args=None):
-    _timed((sweep, select, train, freeze, veriloga, verify, netlists, characterise, compare, liberty, borrow,
-            sample, pending), args)
+    _timed((sweep, select, train, freeze, veriloga, verify, netlists, characterise, compare, liberty, merged, mapping,
+            borrow, sample, pending), args)
 
 
 def rounding(args=None):
