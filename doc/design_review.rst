@@ -738,3 +738,26 @@ its row in ``signoff/pending``.
        otherwise any earlier manifest is removed and the missing cells are named.
      - ``tests/test_compare.py`` (``WorstText``, a pulse width table printed on one axis);
        ``tests/test_stages.py`` (``Manifest``: a one-cell folder, the sample cells, a garbled comparison).
+   * - A37
+     - With the latch opening at 85 ps the launched data reaches DHLx1 before it opens, so OpenSTA
+       starts the latest path to capture/D at the latch's opening edge and prints no "time given to
+       startpoint" line; the ``borrow`` stage stopped on the missing line, and ngspice's figures
+       stopped on data outside the transparent phase, although the two tools agreed.
+     - medium
+     - The check takes OpenSTA's latest arrival at capture/D in either form, read from the first pin
+       after the startpoint (borrow/D through the latch, borrow/CLK from the opening edge). The Liberty
+       sum of the opening form is the opening time plus DHLx1's CLK to Q, and the form OpenSTA chose must
+       be the later of the two arrivals by the tables. ngspice's figures measure the path delay from the
+       flops' edge in both forms and report the wait before the opening.
+     - ``tests/test_borrow.py`` (``ParseOpeningForm``, ``HeldOutOpening`` with OpenSTA at 85 ps:
+       138.21 ps rising and 135.13 ps falling, each the Liberty sum; ``LatestPath``, both orders).
+   * - A38
+     - The mapping's ABC step reads the kit's combinational Liberty. With SIMPLE alone, or SIMPLE and
+       INVBUF in either order, yosys-abc 0.69 stops on gcd with "ABC failed with status B"; with all four
+       groups (SIMPLE, INVBUF, AO, OA) it maps gcd in either order. The order alone did not decide it in
+       these runs.
+     - low
+     - ``Kit.combinational_liberty`` gives all four groups, SIMPLE first, and the ``mapping`` stage passes
+       them all to ABC.
+     - ``tests/test_mapping.py`` (``YosysRuns``: gcd mapped with the four groups).
+

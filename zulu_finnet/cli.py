@@ -25,6 +25,7 @@ STAGES = {
     "merged": stages.merged,
     "mapping": stages.mapping,
     "borrow": stages.borrow,
+    "gated": stages.gated,
     "compare": stages.compare,
     "sample": stages.sample,
     "pending": stages.pending,

@@ -508,7 +508,7 @@ def cells():
     if scopes:
         lines += ["", f"Characterised on the CI sample's cut constraint index (5, 40 and 320 ps on both axes), where "
                       f"the off-grid check is not run: {', '.join(scopes)}."]
-    lines += _borrow_lines() + _mapping_lines() + details + runs + _source_lines(by_source) + _second_deck_lines(second, recorded)
+    lines += _borrow_lines() + _gated_lines() + _mapping_lines() + details + runs + _source_lines(by_source) + _second_deck_lines(second, recorded)
     excursions = []
     capacitances = []
     for corner in plan.CELL_CORNERS:
@@ -618,4 +618,37 @@ def _mapping_lines():
             lines.append(f"| {rank} | {ann['endpoint']} | {ann['arrival_ps']:.2f} | {ann['slack_ps']:.2f} | "
                          f"{reference['endpoint']} | {reference['arrival_ps']:.2f} | {reference['slack_ps']:.2f} | "
                          f"{ann['arrival_ps'] - reference['arrival_ps']:+.2f} |")
+    return lines
+
+
+def _gated_lines():
+    """The clock gate path's section: OpenSTA and ngspice side by side, from build/path/gated.json."""
+    source = BUILD / "path" / "gated.json"
+    lines = ["", "## Clock gate path", ""]
+    if not source.is_file():
+        return lines + ["Not run in this build folder."]
+    data = json.loads(source.read_text())
+    settings = data["settings"]
+    lines += [f"Made by {data['run']}. A DFFHQNx1 (launch) drives ENA of an ICGx3 whose GCLK clocks a second "
+              "DFFHQNx1 (capture); SE is held low. OpenSTA times the path with the merged ANN library and "
+              f"propagated clocks, and ngspice simulates it on the {data['spice_model'].replace('bsimcmg', 'BSIM-CMG')} "
+              f"netlists at {data['corner']}, with a {settings['period_ps']:g} ps clock of "
+              f"{settings['clock_slew_ps']:g} ps slews, {settings['wire_en_ff']:g} fF of wire on en, "
+              f"{settings['wire_gclk_ff']:g} fF on gclk and {settings['load_dout_ff']:g} fF on dout. The "
+              "arrival at dout runs from the clock edge through CLK to GCLK and the capture flop's CLK to QN; "
+              "the arrival at gate/ENA is the launch flop's CLK to QN, which OpenSTA checks against the clock "
+              f"gate's setup. The bound is {data['bound_pct']:g}% of ngspice's on each.", "",
+              "| Edge at dout | OpenSTA (ps) | ngspice (ps) | Error (%) | CLK to GCLK, OpenSTA / ngspice (ps) | "
+              "Capture CLK to QN, OpenSTA / ngspice (ps) | gate/ENA, OpenSTA / ngspice (ps) | Error at ENA (%) | "
+              "Meets |", "|---|---|---|---|---|---|---|---|---|"]
+    for edge, row in sorted(data["edges"].items()):
+        lines.append(f"| {edge} | {row['sta_ps']:.2f} | {row['spice_ps']:.2f} | {row['error_pct']:+.1f} | "
+                     f"{row['sta_gate_ps']:.2f} / {row['spice_gate_ps']:.2f} | "
+                     f"{row['sta_capture_ps']:.2f} / {row['spice_capture_ps']:.2f} | "
+                     f"{row['sta_ena_ps']:.2f} / {row['spice_ena_ps']:.2f} | {row['ena_error_pct']:+.1f} | "
+                     f"{'yes' if row['meets'] and row['ena_meets'] else 'no'} |")
+    lines += ["", "OpenSTA's stage delays, the gclk slew and load, and the clock gating setup at ENA are the "
+              "Liberty entries at the slews and loads it reports, to its printed digits; the SDF it writes "
+              "reads back with no warning and the same arrivals. The gate is off at the third edge, where "
+              "gclk and dout must stay quiet in ngspice."]
     return lines

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 from joblib import Parallel, delayed
 
-from . import bench, borrow as borrow_module, bounds
+from . import bench, borrow as borrow_module, bounds, gated as gated_module
 from . import characterise as characterise_module
 from . import compare as compare_module
 from . import liberty as liberty_module
@@ -937,6 +937,25 @@ def borrow(args=None):
                            f"{' and '.join(missed)} edge at capture/D")
 
 
+def gated(args=None):
+    """The clock gate path, timed by OpenSTA with the merged ANN library and simulated by ngspice on the
+    BSIM-CMG netlists; an accuracy gate, so an arrival outside the bound fails."""
+    try:
+        result = gated_module.run(Kit(), [merged_path(BUILD, "ann", "tt")], run=run_name("gated"))
+    except (gated_module.GatedPathError, KitError) as error:
+        raise StageFailure(f"clock gate path: {error}") from error
+    bound = 100 * gated_module.BOUND
+    for edge, row in result["edges"].items():
+        print(f"clock gate path, {edge} at dout: OpenSTA {row['sta_ps']:.2f} ps, ngspice {row['spice_ps']:.2f} ps "
+              f"({row['error_pct']:+.1f}%, bound {bound:g}%); gate/ENA {row['sta_ena_ps']:.2f} and "
+              f"{row['spice_ena_ps']:.2f} ps ({row['ena_error_pct']:+.1f}%)", flush=True)
+    report.cells()
+    missed = [f"{edge} at dout" for edge, row in result["edges"].items() if not row["meets"]]
+    missed += [f"{edge} at gate/ENA" for edge, row in result["edges"].items() if not row["ena_meets"]]
+    if missed:
+        raise StageFailure(f"the clock gate path misses the {bound:g}% bound for the {' and '.join(missed)}")
+
+
 def sample(args=None):
     """The CI sample, built as CI builds it (its cut constraint index) from the main job's cache, into
     build/sample; its Liberty files and manifest are the committed ones."""
@@ -987,13 +1006,13 @@ def _timed(stages, args):
 
 
 def ci(args=None):
-    _timed((sweep, train, veriloga, verify, netlists, characterise, compare, liberty, merged, mapping, borrow, pending),
-           _ci_args(args))
+    _timed((sweep, train, veriloga, verify, netlists, characterise, compare, liberty, merged, mapping, borrow, gated,
+            pending), _ci_args(args))
 
 
 def main_job(args=None):
     _timed((sweep, select, train, freeze, veriloga, verify, netlists, characterise, compare, liberty, merged, mapping,
-            borrow, sample, pending), args)
+            borrow, gated, sample, pending), args)
 
 
 def rounding(args=None):

@@ -51,8 +51,9 @@ the network, training, the unseen-point check, the Verilog-A export, the Gummel 
 output, a latch's D to Q, the clock gate's CLK to GCLK, pin capacitance, setup and hold with its bracket
 search in `arcs/search.py`, the clock gate's ENA and SE setup and hold, and the minimum pulse width),
 each with its testbench job, its measure, its table names and its off-grid runs; `characterise`, `compare`
-and the fault check loop over that registry. `zulu_finnet/borrow.py` is the time-borrowing path check. `zulu_finnet/liberty/` is split
-into the model, the writer, the reader, interpolation, the tool checks and the cell builder.
+and the fault check loop over that registry. `zulu_finnet/borrow.py` is the time-borrowing path check and
+`zulu_finnet/mapping.py` the Yosys mapping. `zulu_finnet/liberty/` is split into the model, the writer, the
+reader, interpolation, the tool checks, the cell builder and the merged library.
 
 | Stage | Reads | Writes |
 |---|---|---|
@@ -69,7 +70,9 @@ into the model, the writer, the reader, interpolation, the tool checks and the c
 | `characterise` | netlists, models, the committed sample `lib/bsimcmg/` | `build/char/`: delay and transition tables, pin capacitances, setup and hold tables and minimum pulse widths, with the runs and start source of each point; every cell, procedure and case of a corner in shared rounds, with the utilisation and the points started from each source printed |
 | `compare` | `build/char/` | `build/offgrid/` (direct BSIM-CMG runs at 10 off-grid points per table, each in a grid cell of its own at 20% to 80% of its interval on both axes, drawn with seed 3, one in the last interval of both axes, every cell's runs in shared rounds), `build/compare/`, `reports/cells.md`; with `--manifest FILE` the fault check, which stops after the first arc that misses unless `--every-arc` is given |
 | `liberty` | characterisation, comparison | `build/lib/MODEL/CORNER/CELL.lib`, read by OpenSTA and Yosys; for a cell with setup and hold on D, OpenSTA on a one-cell design (`tcl/one_flop.tcl`) must check D with the library's interpolated setup and hold; for the clock gate it must check ENA and SE with theirs (`tcl/clock_gate.tcl`); for every written pulse width it must report a pulse 0.5 ps under it and none 0.5 ps over (`tcl/pulse_width.tcl`); on every cell OpenSTA's max slew check (`tcl/slew_limit.tcl`) must report each input 1 ps past its `max_transition`, and none at it |
-| `borrow` | `build/lib/ann/`, BSIM-CMG netlists | `build/path/`: the flop to latch to flop path (`decks/borrow_path.v`) timed by OpenSTA (`tcl/borrow_path.tcl`) with the ANN libraries and simulated by ngspice (`decks/borrow_path.sp`) on BSIM-CMG, its SDF written and read back; fails when a path delay misses 10% |
+| `merged` | `build/lib/` | `build/merged/MODEL/CORNER/zulu_finnet_MODEL_CORNER.lib`: every cell written for that model and corner under one header, read by OpenSTA and Yosys; fails when a merged file lies under the globs of a `signoff` configuration or when any configuration's globs find a cell twice |
+| `mapping` | `build/merged/`, the kit's combinational Liberty | `build/mapping/`: Yosys (`tcl/map_design.tcl`) maps our own design (`decks/mapped_parts.v`) and the flow's gcd, read in place, with each merged library, and OpenSTA (`tcl/mapped_timing.tcl`) times each mapped netlist; fails unless every expected cell of ours appears with its count and nothing generic is left, or on any warning but the designs' own latch notes and ABC's notes on the kit's cells |
+| `borrow` | `build/merged/ann/`, BSIM-CMG netlists | `build/path/`: the flop to latch to flop path (`decks/borrow_path.v`) timed by OpenSTA (`tcl/borrow_path.tcl`) with the merged ANN library and simulated by ngspice (`decks/borrow_path.sp`) on BSIM-CMG, its SDF written and read back; fails when a path delay misses 10% |
 | `sample` | the pool cache, device check | the CI sample built again as CI builds it (its cut constraint index) into `build/sample/`; from it `lib/`, the committed Liberty sample, and `lib/manifest.json`; `signoff/devices.toml` with one row per released class and figure |
 | `pending` | build results | checks `signoff/pending` against them and prints it |
 | `rounding` | sweeps | `reports/rounding.md`: the fits retrained with inputs perturbed in the last bit |
@@ -240,7 +243,18 @@ run in CI). The borrowed time is reported beside it: OpenSTA's time borrowed fro
 ngspice's time from the latch opening to the data reaching borrow/D. The stage also checks that each
 stage delay, the launch slew and the arrival that OpenSTA reports are the sum of the Liberty entries at the
 slews and loads it reports, and that the SDF OpenSTA writes reads back with no warning and the same
-arrivals. No cell on the path is from outside our libraries.
+arrivals. No cell on the path is from outside our libraries. OpenSTA reads the merged ANN library.
+
+OpenSTA reports the latest path to capture/D in one of two forms, and the check takes either. With the
+latch open when the data arrives, the path runs from the launch flop through the latch's D, with the time
+given to the startpoint. With the data waiting for the latch to open, it starts at the latch's opening
+edge (borrow/CLK) and nothing is borrowed. The form is read from the first pin after the startpoint, and
+the Liberty sum must agree with it: the form OpenSTA chose must be the later of the two arrivals by the
+tables. With the latch opening at 85 ps, OpenSTA with the committed ANN sample gave 138.21 ps rising and
+135.13 ps falling at capture/D, each the opening time plus DHLx1's CLK to Q at the clock slew
+(`tests/test_borrow.py`, `HeldOutOpening`). The ngspice figures take the same two forms: when the data
+reaches borrow/D before the latch opens, the path delay is still measured from the flops' edge and the
+wait is reported in place of a borrowed time.
 
 ## Clock gate
 
