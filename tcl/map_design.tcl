@@ -14,8 +14,9 @@ yosys read_verilog $::env(DESIGN)
 foreach module $::env(DROP) {
   yosys delete $module
 }
+# Without a top, synth keeps every module; -flatten would pick one as the top and drop the others.
 if {$::env(TOP) eq ""} {
-  yosys synth -flatten
+  yosys synth
 } else {
   yosys synth -flatten -top $::env(TOP)
 }

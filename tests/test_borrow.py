@@ -1,6 +1,6 @@
 """The time-borrowing path: OpenSTA's report read back, the Liberty sum of its stages checked against it on the
 committed run of tests/cases/borrow and on copies with tables or slews changed, the same for a path that starts
-at the latch's opening edge (the held-out opening at 85 ps, timed by OpenSTA on the sample libraries), the 10%
+at the latch's opening edge (the late opening at 85 ps, timed by OpenSTA on the sample libraries), the 10%
 judgement, the ngspice figures on hand-placed straight-line waveforms, the stimuli and the instance lines."""
 import functools
 import json
@@ -27,7 +27,7 @@ LATCH_LIBRARY = CASES / f"{borrow.LATCH}.lib"
 LIBRARIES = (FLOP_LIBRARY, LATCH_LIBRARY)
 SECTIONS = ("path rise", "borrow rise", "path fall", "borrow fall")
 SAMPLE_LIBRARIES = tuple(ROOT / "lib" / "ann" / "tt" / f"{cell}.lib" for cell in (borrow.FLOP, borrow.LATCH))
-HELD_OUT_OPENING = 85.0
+LATE_OPENING = 85.0
 
 VDD = 0.7
 THRESHOLDS = {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
@@ -126,8 +126,8 @@ def sta_text(libraries, latch_open):
     return borrow.run_sta(libraries, latch_open=latch_open)
 
 
-def held_out_text():
-    return sta_text(SAMPLE_LIBRARIES, HELD_OUT_OPENING)
+def late_opening_text():
+    return sta_text(SAMPLE_LIBRARIES, LATE_OPENING)
 
 
 # REPORT PARSING
@@ -275,11 +275,11 @@ class ParseReport(unittest.TestCase):
 
 
 class ParseOpeningForm(unittest.TestCase):
-    """The held-out report: the latch opens at 85 ps, after the launched data reached it."""
+    """The late-opening report: the latch opens at 85 ps, after the launched data reached it."""
     CLOCK_LINE = "            30.0000    0.0000   85.0000 ^ borrow/CLK (DHLx1_ASAP7_75t_R)"
 
     def setUp(self):
-        self.text = held_out_text()
+        self.text = late_opening_text()
         self.report = borrow.parse_report(self.text)
 
     def test_the_latch_starts_both_forms(self):
@@ -301,7 +301,7 @@ class ParseOpeningForm(unittest.TestCase):
                 self.assertEqual(path["start"], "borrow")
                 self.assertEqual(list(path["pins"]), ["borrow/CLK", "borrow/Q", "capture/D"])
                 self.assertEqual(path["pins"]["borrow/CLK"], {"cap": None, "slew": borrow.CLOCK_SLEW, "delay": 0.0,
-                                                              "time": HELD_OUT_OPENING, "sense": "rise"})
+                                                              "time": LATE_OPENING, "sense": "rise"})
                 self.assertEqual(path["pins"]["borrow/Q"]["sense"], edge)
                 self.assertEqual(path["arrival"], path["pins"]["borrow/Q"]["time"])
                 self.assertEqual(path["arrival"], path["pins"]["capture/D"]["time"])
@@ -312,7 +312,7 @@ class ParseOpeningForm(unittest.TestCase):
                 self.assertEqual(self.report["path", edge]["borrowed"], 0.0)
                 self.assertEqual(self.report["borrow", edge]["borrowed"], 0.0)
                 self.assertEqual(self.report["borrow", edge]["start"], "launch")
-                self.assertLess(self.report["borrow", edge]["arrival"], HELD_OUT_OPENING)
+                self.assertLess(self.report["borrow", edge]["arrival"], LATE_OPENING)
 
     def test_time_given_to_the_opening_edge_fails(self):
         given = "                      12.0000   97.0000   time given to startpoint\n"
@@ -498,12 +498,12 @@ class LibertySum(unittest.TestCase):
             borrow.check_sum(LIBRARIES, self.report, latch_open=72.85)
 
 
-class HeldOutOpening(unittest.TestCase):
+class LateOpening(unittest.TestCase):
     """The latch opens at 85 ps, after the launched data reached it, so OpenSTA starts the latest path to
     capture/D at the latch's opening edge; OpenSTA runs on the committed sample libraries."""
     def setUp(self):
         self.folder = Path(self.enterContext(tempfile.TemporaryDirectory()))
-        self.text = held_out_text()
+        self.text = late_opening_text()
         self.report = borrow.parse_report(self.text)
 
     def copy_latch(self, text):
@@ -513,46 +513,46 @@ class HeldOutOpening(unittest.TestCase):
 
     def test_arrival_is_the_liberty_sum(self):
         for edge in ("rise", "fall"):
-            summed = borrow.liberty_sum(SAMPLE_LIBRARIES, self.report, edge, HELD_OUT_OPENING)
+            summed = borrow.liberty_sum(SAMPLE_LIBRARIES, self.report, edge, LATE_OPENING)
             path = self.report["path", edge]
             with self.subTest(edge=edge):
                 self.assertEqual(path["form"], borrow.OPENING)
                 self.assertEqual(list(summed), ["launch", "launch_slew", "opening", "latch", "arrival"])
-                self.assertEqual(summed["opening"], HELD_OUT_OPENING)
-                self.assertEqual(summed["arrival"], HELD_OUT_OPENING + summed["latch"])
+                self.assertEqual(summed["opening"], LATE_OPENING)
+                self.assertEqual(summed["arrival"], LATE_OPENING + summed["latch"])
                 self.assertLessEqual(abs(summed["latch"] - path["pins"]["borrow/Q"]["delay"]), borrow.SUM_TOLERANCE)
                 self.assertLessEqual(abs(summed["arrival"] - path["arrival"]), borrow.SUM_TOLERANCE)
 
     def test_check_sum_passes(self):
-        rows = borrow.check_sum(SAMPLE_LIBRARIES, self.report, HELD_OUT_OPENING)
+        rows = borrow.check_sum(SAMPLE_LIBRARIES, self.report, LATE_OPENING)
         for edge in ("rise", "fall"):
             with self.subTest(edge=edge):
                 self.assertEqual(list(rows[edge]["sta"]), ["launch", "launch_slew", "opening", "latch", "arrival"])
-                self.assertEqual(rows[edge]["sta"]["opening"], HELD_OUT_OPENING)
+                self.assertEqual(rows[edge]["sta"]["opening"], LATE_OPENING)
                 self.assertEqual(rows[edge]["sta"]["arrival"], self.report["path", edge]["arrival"])
 
     def test_arrival_just_inside_and_just_past_the_tolerance(self):
         for edge in ("rise", "fall"):
-            summed = borrow.liberty_sum(SAMPLE_LIBRARIES, self.report, edge, HELD_OUT_OPENING)["arrival"]
+            summed = borrow.liberty_sum(SAMPLE_LIBRARIES, self.report, edge, LATE_OPENING)["arrival"]
             line = f"{self.report['path', edge]['arrival']:.4f}   data arrival time"
             for shift, passes in ((0.009, True), (-0.009, True), (0.011, False), (-0.011, False)):
                 text = edit_section(self.text, f"path {edge}",
                                     replaced(line, f"{summed + shift:.4f}   data arrival time"))
                 with self.subTest(edge=edge, shift=shift):
                     if passes:
-                        borrow.check_sum(SAMPLE_LIBRARIES, borrow.parse_report(text), HELD_OUT_OPENING)
+                        borrow.check_sum(SAMPLE_LIBRARIES, borrow.parse_report(text), LATE_OPENING)
                     else:
                         with self.assertRaisesRegex(PathError, f"{edge} arrival"):
-                            borrow.check_sum(SAMPLE_LIBRARIES, borrow.parse_report(text), HELD_OUT_OPENING)
+                            borrow.check_sum(SAMPLE_LIBRARIES, borrow.parse_report(text), LATE_OPENING)
 
     def test_opening_just_inside_and_just_past_the_tolerance(self):
         for shift, passes in ((0.009, True), (-0.009, True), (0.011, False), (-0.011, False)):
             with self.subTest(shift=shift):
                 if passes:
-                    borrow.check_sum(SAMPLE_LIBRARIES, self.report, HELD_OUT_OPENING + shift)
+                    borrow.check_sum(SAMPLE_LIBRARIES, self.report, LATE_OPENING + shift)
                 else:
                     with self.assertRaisesRegex(PathError, "fall opening"):
-                        borrow.check_sum(SAMPLE_LIBRARIES, self.report, HELD_OUT_OPENING + shift)
+                        borrow.check_sum(SAMPLE_LIBRARIES, self.report, LATE_OPENING + shift)
 
     def test_default_opening_fails(self):
         with self.assertRaisesRegex(PathError, "fall opening is 85.0000 ps, the Liberty sum gives 20.0000 ps"):
@@ -561,20 +561,20 @@ class HeldOutOpening(unittest.TestCase):
     def test_latch_clock_to_q_doubled_fails(self):
         libraries = self.copy_latch(scale_table(SAMPLE_LIBRARIES[1].read_text(), "rising_edge", "cell_fall", 2))
         with self.assertRaisesRegex(PathError, "fall latch"):
-            borrow.check_sum(libraries, self.report, HELD_OUT_OPENING)
+            borrow.check_sum(libraries, self.report, LATE_OPENING)
 
     def test_latch_clock_slew_changed_fails(self):
         text = edit_section(self.text, "path rise", replaced(ParseOpeningForm.CLOCK_LINE,
                                                              ParseOpeningForm.CLOCK_LINE.replace("30.0000", "31.0000")))
         with self.assertRaisesRegex(PathError, "rise slew at borrow/CLK is 31.0000 ps"):
-            borrow.check_sum(SAMPLE_LIBRARIES, borrow.parse_report(text), HELD_OUT_OPENING)
+            borrow.check_sum(SAMPLE_LIBRARIES, borrow.parse_report(text), LATE_OPENING)
 
     def test_missing_clock_to_q_arc_fails(self):
         libraries = self.copy_latch(drop_timing_group(SAMPLE_LIBRARIES[1].read_text(), "rising_edge"))
         with self.assertRaisesRegex(PathError, "DHLx1_ASAP7_75t_R has no single CLK to Q rising_edge arc"):
-            borrow.liberty_sum(libraries, self.report, "rise", HELD_OUT_OPENING)
+            borrow.liberty_sum(libraries, self.report, "rise", LATE_OPENING)
         with self.assertRaisesRegex(PathError, "no single CLK to Q rising_edge arc"):
-            borrow.check_sum(libraries, self.report, HELD_OUT_OPENING)
+            borrow.check_sum(libraries, self.report, LATE_OPENING)
 
     def test_slow_latch_data_is_no_rival_while_the_data_waits(self):
         # the data waits at borrow/D, so OpenSTA times no path through the latch however slow its D to Q
@@ -582,8 +582,8 @@ class HeldOutOpening(unittest.TestCase):
         for name in ("cell_rise", "cell_fall"):
             text = scale_table(text, "combinational", name, 5)
         libraries = self.copy_latch(text)
-        borrow.check_sum(libraries, self.report, HELD_OUT_OPENING)
-        again = borrow.parse_report(borrow.run_sta(libraries, latch_open=HELD_OUT_OPENING))
+        borrow.check_sum(libraries, self.report, LATE_OPENING)
+        again = borrow.parse_report(borrow.run_sta(libraries, latch_open=LATE_OPENING))
         self.assertEqual({again["path", edge]["form"] for edge in ("rise", "fall")}, {borrow.OPENING})
         self.assertEqual(again, self.report)
 
@@ -959,11 +959,11 @@ class Waveforms(unittest.TestCase):
         self.assertGreater(borrow.stop_time(), borrow.edge_time(2) + borrow.LATCH_CLOSE * PS)
 
     def test_latch_opening_is_a_parameter(self):
-        moved = borrow.waveforms(CELL, HELD_OUT_OPENING)
+        moved = borrow.waveforms(CELL, LATE_OPENING)
         self.assertEqual(moved["clk"], self.pins["clk"])
         self.assertEqual(moved["din"], self.pins["din"])
         self.assertTimes(times(moved["lclk"], VDD / 2, True),
-                         [borrow.edge_time(k) / PS + HELD_OUT_OPENING for k in (1, 2)])
+                         [borrow.edge_time(k) / PS + LATE_OPENING for k in (1, 2)])
         self.assertTimes(times(moved["lclk"], VDD / 2, False),
                          [borrow.edge_time(k) / PS + borrow.LATCH_CLOSE for k in (0, 1, 2)])
         self.assertEqual(borrow.waveforms(CELL, borrow.LATCH_OPEN), self.pins)
@@ -1045,8 +1045,8 @@ class RunSta(unittest.TestCase):
 
 # WHOLE CHECK
 # The latch opens at 685 and 1185 ps; lq follows at 735 and 1238 ps, 135 and 138 ps after the clock edges.
-LCLK_HELD_OUT = [(308, 24), (673, 24), (808, 24), (1173, 24), (1308, 24)]
-LQ_HELD_OUT = [(729, 12), (1232, 12)]
+LCLK_LATE = [(308, 24), (673, 24), (808, 24), (1173, 24), (1308, 24)]
+LQ_LATE = [(729, 12), (1232, 12)]
 
 
 class Run(unittest.TestCase):
@@ -1086,10 +1086,10 @@ class Run(unittest.TestCase):
                 self.assertEqual(list(out["edges"][edge]), THROUGH_KEYS)
                 self.assertEqual(list(out["liberty_sum"][edge]["sta"]), ["launch", "launch_slew", "latch", "arrival"])
 
-    def test_held_out_opening(self):
-        folder, out, openings = self.check(fake_result(lq=LQ_HELD_OUT, lclk=LCLK_HELD_OUT), latch_open=HELD_OUT_OPENING)
-        self.assertEqual(openings, [HELD_OUT_OPENING])
-        self.assertEqual(out["settings"]["latch_open_ps"], HELD_OUT_OPENING)
+    def test_late_opening(self):
+        folder, out, openings = self.check(fake_result(lq=LQ_LATE, lclk=LCLK_LATE), latch_open=LATE_OPENING)
+        self.assertEqual(openings, [LATE_OPENING])
+        self.assertEqual(out["settings"]["latch_open_ps"], LATE_OPENING)
         self.assertIn("85.0000 ^ borrow/CLK", (folder / "path" / "borrow_path.sta.txt").read_text())
         for edge, spice_path in (("fall", 135.0), ("rise", 138.0)):
             row = out["edges"][edge]
@@ -1100,7 +1100,7 @@ class Run(unittest.TestCase):
                                        delta=1e-6)
                 self.assertEqual(row["sta_borrowed_ps"], 0.0)
                 self.assertTrue(row["meets"])
-                self.assertEqual(out["liberty_sum"][edge]["sta"]["opening"], HELD_OUT_OPENING)
+                self.assertEqual(out["liberty_sum"][edge]["sta"]["opening"], LATE_OPENING)
 
     def test_opening_outside_the_cycle_stops_the_run(self):
         with self.assertRaisesRegex(PathError, "not between"):

@@ -130,6 +130,18 @@ class ParseReport(unittest.TestCase):
                 section = self.report[key]
                 self.assertEqual((section["arrival"], section["required"], section["slack"], section["setup"]), times)
 
+    def test_launching_clock_edge_is_recorded(self):
+        for key, section in self.report.items():
+            with self.subTest(key=key):
+                self.assertEqual(section["launch"], {"edge": "clock clk (rise edge)", "time": 0.0})
+
+    def test_capture_flop_on_the_inverted_clock_fails(self):
+        # A CLK to GCLK arc written negative_unate clocks the capture flop by clk' from the clock's fall.
+        text = REPORT.replace("Startpoint: capture (rising edge-triggered flip-flop clocked by clk)",
+                              "Startpoint: capture (rising edge-triggered flip-flop clocked by clk')")
+        with self.assertRaisesRegex(GatedPathError, "flip-flop clocked by clk'"):
+            gated.parse_report(text)
+
     def test_pins_of_the_clock_path_through_the_gate(self):
         for edge in ("rise", "fall"):
             with self.subTest(edge=edge):

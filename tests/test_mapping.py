@@ -172,6 +172,23 @@ class YosysRuns(unittest.TestCase):
         self.assertEqual(sorted(result["left"]), ["latch transparent low", "register with a load enable"])
         self.assertEqual(result["counts"], {"latch_high": {LATCH: 1}})
 
+    def test_two_parts_keep_their_own_modules(self):
+        merged = merge_libraries([SAMPLE / "ann" / "tt" / f"{cell}.lib" for cell in (FLOP, LATCH, GATE)], "tt",
+                                 "zulu_finnet_ann_tt", "zulu-finnet merged", self.folder / "with_gate.lib")
+        result = mapping.map_design(OWN, merged, self.kit_liberty, self.folder / "with_gate")
+        self.assertEqual(result["kept"], ["register with a load enable", "latch transparent high"])
+        self.assertEqual(result["left"], {"latch transparent low": "the library holds no DLLx2"})
+        self.assertEqual(result["counts"]["enable_register"][FLOP], 8)
+        self.assertEqual(result["counts"]["enable_register"][GATE], 1)
+        self.assertEqual(result["counts"]["latch_high"], {LATCH: 1})
+
+    def test_gcd_with_the_clock_gate(self):
+        merged = merge_libraries([SAMPLE / "bsimcmg" / "tt" / f"{cell}.lib" for cell in (FLOP, GATE)], "tt",
+                                 "zulu_finnet_bsimcmg_tt", "zulu-finnet merged", self.folder / "gcd_gate.lib")
+        result = mapping.map_design(GCD, merged, self.kit_liberty, self.folder / "gcd_gate")
+        self.assertEqual(result["kept"], ["flops", "clock gating"])
+        self.assertEqual((result["counts"]["gcd"][FLOP], result["counts"]["gcd"][GATE]), (35, 2))
+
     def test_gcd_flops_without_a_clock_gate(self):
         result = mapping.map_design(GCD, self.merged, self.kit_liberty, self.folder / "gcd")
         self.assertEqual(result["kept"], ["flops"])
@@ -222,7 +239,7 @@ class YosysRuns(unittest.TestCase):
         original = mapping.Design.source
         mapping.Design.source = lambda self: Path("/nonexistent/design.v")
         try:
-            with self.assertRaisesRegex(MappingError, "Yosys complained"):
+            with self.assertRaisesRegex(MappingError, "cannot read the design missing"):
                 mapping.map_design(missing, self.merged, self.kit_liberty, self.folder / "missing")
         finally:
             mapping.Design.source = original

@@ -245,7 +245,7 @@ SECTION = re.compile(r"^=== (path|gating) (rise|fall)\s*$", re.M)
 HEADER_LINE = re.compile(r"^(Startpoint|Endpoint|Path Group|Path Type): (.+)$")
 COLUMNS_LINE = re.compile(r"^\s*Cap\s+Slew\s+Delay\s+Time\s+Description\s*$")
 RULE_LINE = re.compile(r"^-+$")
-STEP_LINE = re.compile(rf"^\s*({NUMBER})\s+({NUMBER})\s+(clock clk \(rise edge\)|clock source latency|"
+STEP_LINE = re.compile(rf"^\s*({NUMBER})\s+({NUMBER})\s+(clock \S+ \((?:rise|fall) edge\)|clock source latency|"
                        r"clock network delay \(propagated\)|clock reconvergence pessimism|output external delay|"
                        r"library setup time)\s*$")
 REQUIRED_LINE = re.compile(rf"^\s*({NUMBER})\s+data required time\s*$")
@@ -274,8 +274,8 @@ def _section(kind, edge, body):
     where = f"OpenSTA's {kind} {edge} report"
     if "No paths found" in body:
         raise GatedPathError(f"OpenSTA finds no {kind} path for a {edge} edge")
-    found = {"start": None, "endpoint": None, "pins": {}, "clock_pins": {}, "arrival": None, "required": None,
-             "steps": {}, "slack": None}
+    found = {"start": None, "endpoint": None, "launch": None, "pins": {}, "clock_pins": {}, "arrival": None,
+             "required": None, "steps": {}, "slack": None}
     part = "data"
     for line in body.splitlines():
         if not line.strip() or RULE_LINE.match(line) or COLUMNS_LINE.match(line):
@@ -291,6 +291,10 @@ def _section(kind, edge, body):
             found["pins" if part == "data" else "clock_pins"][name] = figures
             continue
         step = STEP_LINE.match(line)
+        if step and part == "data" and step.group(3).startswith("clock ") and step.group(3).endswith(" edge)") \
+                and found["launch"] is None:
+            found["launch"] = {"edge": step.group(3), "time": float(step.group(2))}
+            continue
         if step and part == "data" and step.group(3) in LAUNCH_STEPS:
             continue
         if step and part == "required":

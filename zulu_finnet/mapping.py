@@ -193,7 +193,13 @@ def map_design(design, merged, kit_liberty, folder):
         (folder / name).unlink(missing_ok=True)
     if not kept:
         return {"kept": [], "left": left, "netlist": None, "counts": {}}
-    drop = sorted({part.module for part in design.parts} - {part.module for part in kept}) if not design.top else []
+    drop = []
+    if not design.top:
+        try:
+            modules = re.findall(r"^\s*module\s+(\w+)", design.source().read_text(), re.M)
+        except OSError as error:
+            raise MappingError(f"cannot read the design {design.name}: {error}") from None
+        drop = sorted(set(modules) - {part.module for part in kept})
     env = dict(os.environ, DESIGN=str(design.source()), TOP=design.top, DROP=" ".join(drop),
                GATE="1" if any(part.gates for part in kept) else "0", MERGED=str(Path(merged).resolve()),
                KIT_LIBERTY="\n".join(str(path) for path in kit_liberty), OUTPUT=str(folder.resolve()))
