@@ -749,7 +749,7 @@ its row in ``signoff/pending``.
        sum of the opening form is the opening time plus DHLx1's CLK to Q, and the form OpenSTA chose must
        be the later of the two arrivals by the tables. ngspice's figures measure the path delay from the
        flops' edge in both forms and report the wait before the opening.
-     - ``tests/test_borrow.py`` (``ParseOpeningForm``, ``HeldOutOpening`` with OpenSTA at 85 ps:
+     - ``tests/test_borrow.py`` (``ParseOpeningForm``, ``LateOpening`` with OpenSTA at 85 ps:
        138.21 ps rising and 135.13 ps falling, each the Liberty sum; ``LatestPath``, both orders).
    * - A38
      - The mapping's ABC step reads the kit's combinational Liberty. With SIMPLE alone, or SIMPLE and
@@ -760,4 +760,36 @@ its row in ``signoff/pending``.
      - ``Kit.combinational_liberty`` gives all four groups, SIMPLE first, and the ``mapping`` stage passes
        them all to ABC.
      - ``tests/test_mapping.py`` (``YosysRuns``: gcd mapped with the four groups).
+   * - A39
+     - ICGx3's CLK to GCLK arc written ``negative_unate`` leaves every table as measured, so the ANN
+       against BSIM-CMG comparison, the one-cell checks and the mapping cannot see it; OpenSTA then
+       clocks a flop behind the gate by the inverted clock.
+     - medium
+     - The clock gate path times a flop clocked through GCLK with propagated clocks and reads the
+       startpoint of its report, which must be the capture flop clocked by clk. With the fault the
+       report's startpoint is the capture flop clocked by clk', launched at 250 ps, and the stage fails.
+       Run on a build of the main job before the entry was written.
+     - The CI fault ``gate_arc_negative_unate`` of ``signoff/ann.toml``; ``tests/test_gated.py``
+       (``test_capture_flop_on_the_inverted_clock_fails``).
+   * - A40
+     - Yosys's ``synth -flatten`` without a top picks one module of our design as the top and removes the
+       others, so the register and the high latch vanished from the statistics once the library held
+       every cell; the stage failed on the missing modules rather than passing.
+     - medium
+     - Our design is synthesised without ``-flatten`` and with every module kept, and the modules of
+       the parts left out are deleted by name from those the design file declares.
+     - ``tests/test_mapping.py`` (``test_two_parts_keep_their_own_modules``,
+       ``test_silent_fallback_is_caught``); the main job's ``mapping`` stage, which maps every part.
+   * - A41
+     - On a second host (AMD EPYC), ``make all`` at 8f7cb5e chose another lambda or seed for every one of
+       the 18 classes and froze other weights; the fresh stage B fit of nmos_rvt_tt with the committed
+       lambda and seed reached 0.8% worst current error at the unseen points against the committed
+       network's 0.5%. The committed weights, ANN sample and reports of the earlier host then differ from
+       what the main job writes there.
+     - medium
+     - As R2: the committed weights stand, and the cell stages of the main job were run on this host
+       with them (every stage of ``make all`` but ``select`` and ``freeze``), which rebuilt the committed
+       DFFHQNx1 and DHLx1 ANN samples byte for byte and gave ICGx3's. The whole ``make all`` there is
+       measured for its time only, and its weights are not committed.
+     - The Main job section of ``README.md``; ``signoff run`` on the committed sample in CI.
 

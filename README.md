@@ -252,7 +252,7 @@ edge (borrow/CLK) and nothing is borrowed. The form is read from the first pin a
 the Liberty sum must agree with it: the form OpenSTA chose must be the later of the two arrivals by the
 tables. With the latch opening at 85 ps, OpenSTA with the committed ANN sample gave 138.21 ps rising and
 135.13 ps falling at capture/D, each the opening time plus DHLx1's CLK to Q at the clock slew
-(`tests/test_borrow.py`, `HeldOutOpening`). The ngspice figures take the same two forms: when the data
+(`tests/test_borrow.py`, `LateOpening`). The ngspice figures take the same two forms: when the data
 reaches borrow/D before the latch opens, the path delay is still measured from the flops' edge and the
 wait is reported in place of a borrowed time.
 
@@ -324,6 +324,58 @@ pulse 0.5 ps under the written width and once 0.5 ps over, for each written tabl
 violate, at the written width (`tcl/pulse_width.tcl`). OpenSTA checks a pulse width only where a clock
 ends, so at ICGx3's CLK, whose clock passes on to GCLK, it checks none in a design; the one-cell check
 disables the CLK to GCLK arc to read the table (review A30).
+
+## Clock gate path
+
+The second timed path runs through the clock gate. A DFFHQNx1 (`launch`) drives ENA of an ICGx3 (`gate`,
+SE held low) whose GCLK clocks a second DFFHQNx1 (`capture`). The clock has a 500 ps period and 30 ps
+slews, and wires of 3 fF on en and 4 fF on gclk and a 1 fF load on dout keep every load inside the index.
+OpenSTA times the path with the merged ANN library and propagated clocks (`tcl/gated_path.tcl`), and
+ngspice simulates the same netlist on BSIM-CMG (`decks/gated_path.sp`). Two figures are judged on each
+edge, each within 10% of ngspice's (an accuracy gate, run in CI):
+
+| Figure | From | To |
+|---|---|---|
+| Arrival at dout | the clock edge at the clk port | dout, through CLK to GCLK and the capture flop's CLK to QN |
+| Arrival at gate/ENA | the clock edge | ENA, the launch flop's CLK to QN, which OpenSTA checks against the clock gating setup |
+
+The ngspice run clocks five edges: the first two set en and dout, the third captures a rising D (dout
+falls) while the launch flop disables the gate, the fourth is gated off (gclk and dout must stay within
+10% of VDD of their rails, with the capture flop's D already moved so that a leaking pulse would show),
+and the fifth captures a falling D (dout rises). OpenSTA's stage delays, the gclk slew and load, and the
+clock gating setup at ENA must each be the Liberty entry at the slews and loads it reports, and its SDF
+must read back with no warning and the same arrivals. A capture flop that OpenSTA clocks by anything but
+clk fails the report's parse, which is what catches the CI fault `gate_arc_negative_unate`.
+
+## Merged libraries and Yosys mapping
+
+The `merged` stage writes one library a model and corner (`build/merged/MODEL/CORNER/`) holding every
+cell written there, under one header whose `default_max_transition` is the largest of the cells'. It
+lives outside `build/lib/`, whose globs the `signoff` configurations read, and the stage fails when a
+configuration's globs would read it or find any cell twice. The timed paths and the mapping read it.
+
+The `mapping` stage runs Yosys with each merged library on two designs: our own (`decks/mapped_parts.v`,
+an 8-bit register with a load enable, one latch transparent high and one transparent low, each a module
+of its own) and the OpenROAD flow's gcd, read in place from `$FLOW_HOME/designs/src/gcd`. `clockgate
+-liberty` and `dfflibmap` take our library and ABC the kit's combinational Liberty (SIMPLE, INVBUF, AO and
+OA; review A38). The stage reads Yosys's `stat -json` after `synth`, after `clockgate` and after mapping:
+
+| Part | After synth | Mapped |
+|---|---|---|
+| Register with a load enable | 8 `$_DFFE_PP_` | 8 DFFHQNx1, 1 ICGx3 |
+| Latch transparent high | 1 `$_DLATCH_P_` | 1 DHLx1 |
+| Latch transparent low | 1 `$_DLATCH_N_` | 1 DLLx2 |
+| gcd, flops | 32 `$_DFFE_PP_`, 3 `$_DFF_P_` | 35 DFFHQNx1 |
+| gcd, clock gating | | 2 ICGx3 |
+
+Any other count of one of our cells, an enable flop left after `clockgate` or a generic cell left after
+mapping fails, as does any Yosys warning but the designs' own latch notes (the two latches of our design,
+two in gcd's controller, which no latch survives) and ABC's two notes on the kit's cells. A part whose cell
+the library does not hold is left out of that library's run and named with the reason: the CI sample has
+no DLLx2, so its libraries map the register and the high latch, and gcd whole. In the main job every part
+must map. OpenSTA then times each mapped netlist with propagated clocks, 30 ps input slews, 1 fF on each
+output and a 1000 ps clock, and must give no warning but the kit's own on its combinational files.
+`reports/cells.md` gives gcd's five worst setup endpoints on both models side by side.
 
 ## Main job
 
@@ -400,15 +452,18 @@ what tt does, before DFFASRHQNx1; no ss cell has been measured, and an ss transi
 
 ## CI
 
-The CI sample is the device kit and DFFHQNx1 and DHLx1 at tt: sweeps of the six tt classes at NFIN 1 to 4,
-one fit per tt class with the committed lambda and seed, the Verilog-A modules of all 18 classes with their
-export check (operating-point and AC playback, Gummel test), each committed weight file checked against
-its recorded SHA-256, the unseen-point check of all 18, and on both models DFFHQNx1 CLK to QN, DHLx1 CLK to Q and D to Q,
-the pin capacitances and D setup and hold of both cells, with the off-grid check of the delay tables and
-the one-cell OpenSTA check. Then the `borrow` stage times the borrowing path (an accuracy gate), and
-`signoff run` runs on `signoff/bsimcmg.toml`, on `signoff/ann.toml` with its ten faults, and on the
-device bench `signoff/devices.toml` at tt, ss and ff. DLLx2 is in the main job only: the CI sample takes
-one latch, the one on the borrowing path, and DLLx2 is its mirror.
+The CI sample is the device kit and DFFHQNx1, DHLx1 and ICGx3 at tt: sweeps of the six tt classes at NFIN 1
+to 4, one fit per tt class with the committed lambda and seed, the Verilog-A modules of all 18 classes with
+their export check (operating-point and AC playback, Gummel test), each committed weight file checked
+against its recorded SHA-256, the unseen-point check of all 18, and on both models DFFHQNx1 CLK to QN,
+DHLx1 CLK to Q and D to Q, ICGx3 CLK to GCLK, the pin capacitances of the three cells, D setup and hold of
+the flop and the latch, ICGx3's ENA and SE setup and hold, and the pulse widths, with the off-grid check
+of the delay tables and the one-cell OpenSTA checks. Then the merged libraries are written, Yosys maps our
+design and gcd with them (the transparent-low latch left out, as the sample has no DLLx2), the `borrow`
+and `gated` stages time the two paths (accuracy gates), and `signoff run` runs on `signoff/bsimcmg.toml`,
+on `signoff/ann.toml` with its eleven faults, and on the device bench `signoff/devices.toml` at tt, ss
+and ff. DLLx2 is in the main job only: the CI sample takes one latch, the one on the borrowing path, and
+DLLx2 is its mirror.
 
 CI no longer sweeps or fits the twelve ss and ff classes. Its cells use the tt classes alone, and the label
 fault refits the R and SL classes at tt, so a fresh ss or ff fit fed nothing that CI judges: the cells
@@ -435,13 +490,37 @@ The CI sample also builds the minimum pulse widths of DFFHQNx1 (high and low) an
 cut index (5, 40 and 320 ps), with the OpenSTA pulse check in the `liberty` stage, and they are in the
 manifest that the faults are judged on.
 
-ICGx3 is in the main job only. Hosts differ by up to 1.6 times, so CI's time is measured as a ratio:
-`.ci/run` on a clean clone with an empty HOME, held to two cores, run side by side with commit 56c7370 on
-two other cores of the same host while nothing else runs. A change to the CI sample may take at most 0.9
-of 56c7370's time, and the 60-minute limit must hold on the slower host seen, where 56c7370 took 2904 s.
-The gated-clock path of the next step needs ICGx3 in CI, and joins by the same measure.
+ICGx3 joined the CI sample with the clock gate path, whose accuracy gate must run in CI. Hosts differ by
+up to 1.6 times, so CI's time is measured as a ratio: `.ci/run` on a clean clone with an empty HOME, held
+to two cores, run side by side with commit 56c7370 on two other cores of the same host while nothing else
+runs. A change to the CI sample may take at most 0.9 of 56c7370's time, and the 60-minute limit must hold
+on the slower host seen, where 56c7370 took 2904 s.
 
-Three such pairs ran on 2026-12-21, each a clean clone of 56c7370 on cores 0 and 1 beside a clean clone
+The pair that admitted ICGx3 ran on 2026-12-21 on a second, faster host (AMD EPYC), where 56c7370 took
+1200 s: 4299c36 (ICGx3 on both models on the cut index, the merged libraries, the two mappings of each,
+the clock gate path and eleven faults) took 992 s, 0.827 of 56c7370's time, green with every `signoff
+run` line in SIGNOFF PASS and all eleven faults caught. On the slower host that is about 2400 s, under
+the 60-minute limit. ICGx3 costs most of it in `characterise`, 446 s against 389 s for 56c7370's two
+cells on the old search.
+
+| Line | 56c7370 (s) | 4299c36 (s) |
+|---|---|---|
+| Virtual environment | 23 | 23 |
+| Unit tests (641 serial at 56c7370; 942 on two workers) | 139 | 99 |
+| `sweep` (144 decks; 48 at tt) | 116 | 38 |
+| `train` (18 fits; the 6 at tt) | 231 | 75 |
+| `veriloga`, `verify`, `netlist` | 31 | 19 |
+| `characterise` (DFFHQNx1 and DHLx1; with ICGx3 at 4299c36) | 389 | 446 |
+| `compare`, `liberty`, `merged`, `mapping`, `borrow`, `gated`, `pending` | 22 | 40 |
+| `signoff run signoff/bsimcmg.toml` | 7 | 13 |
+| `signoff run signoff/ann.toml`, of which its faults (5 and 11) | 235, 233 | 234, 228 |
+| `signoff run signoff/devices.toml` and `zulu-finnet pending` | 5 | 4 |
+| Whole `.ci/run` | 1200 | 992 |
+| Share of 56c7370 | | 0.827 |
+
+The earlier pairs below ran on the first host.
+
+Three earlier pairs ran on 2026-12-21, each a clean clone of 56c7370 on cores 0 and 1 beside a clean clone
 of the commit measured on cores 2 and 3, both started in the same second, every one green with every
 `signoff run` line in SIGNOFF PASS and every fault caught. f8021f5 (the shared rounds, the search starts
 by source, CI's tt device sample, the parallel unit tests and the two deck settings; five faults) took 0.66
@@ -513,6 +592,14 @@ pair below), for the nmos and pmos R classes at tt; the other tt classes failed 
 | `swapped_frame_body_plus_drain` | the swapped frame's body voltage taken as Vbs + Vds instead of Vbs - Vds | playback current 4.6e-3 and 5.7e-3, charge 0.058 and 0.066, AC capacitance 0.11 and 0.14, Gummel symmetry | yes |
 | `body_charge_dropped` | the body's `ddt(qb)` contribution left out | `tests.test_veriloga.Contributions`: no ddt contribution on b | yes |
 | `vbs_weight_sign` | the weight from Vbs to hidden neuron 6 of nmos_rvt_tt with its sign flipped | `weights/nmos_rvt_tt.json` SHA-256 disagrees with its record | yes |
+
+The CI fault `gate_arc_negative_unate` writes ICGx3's CLK to GCLK arc `negative_unate` and leaves every
+table as measured, so the comparison, the one-cell checks and the mapping pass. Only the clock gate path
+sees it: OpenSTA then clocks the capture flop by the inverted clock from the clock's fall at 250 ps, and
+the `gated` stage fails on the report's startpoint ("capture (rising edge-triggered flip-flop clocked by
+clk')") in the `signoff run signoff/ann.toml` of the CI run at 4299c36 in the pair above. The borrowing
+fault `delay_from_ramp_start`, whose build now also writes the merged libraries, was caught in the same run
+with 140.34 against 113.61 ps falling and 139.58 against 110.36 ps rising, as before.
 
 The body charge is the one fault that no cell bench can see: the body row of the networks' capacitances
 is under 1e-22 F at the playback points, because the kit's own body charge is that small. The export
