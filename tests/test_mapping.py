@@ -289,3 +289,30 @@ class MappingStage(unittest.TestCase):
     def test_no_merged_library_fails(self):
         with self.assertRaisesRegex(self.stages.StageFailure, "no merged library"):
             self.stages.mapping(None, folder=self.folder / "empty")
+
+
+class RunTool(unittest.TestCase):
+    def run_shell(self, script, complaints=None):
+        from zulu_finnet.liberty.tools import run_tool
+
+        return run_tool(["sh", "-c", script], {"PATH": "/usr/bin:/bin"}, "sh", MappingError, complaints, 30)
+
+    def test_clean_output_is_returned(self):
+        self.assertEqual(self.run_shell("echo done"), "done\n")
+
+    def test_warning_line_or_exit_status_fails(self):
+        with self.assertRaisesRegex(MappingError, "sh complained \\(exit status 0\\):\nWarning: x"):
+            self.run_shell("echo 'Warning: x'")
+        with self.assertRaisesRegex(MappingError, "exit status 3"):
+            self.run_shell("exit 3")
+
+    def test_complaints_picked_by_the_caller(self):
+        self.assertEqual(self.run_shell("echo 'Warning: kit'", lambda text: []), "Warning: kit\n")
+        with self.assertRaisesRegex(MappingError, "odd"):
+            self.run_shell("echo odd", lambda text: [line for line in text.splitlines() if "odd" in line])
+
+    def test_missing_tool_fails(self):
+        from zulu_finnet.liberty.tools import run_tool
+
+        with self.assertRaisesRegex(MappingError, "no-such-tool is not on PATH"):
+            run_tool(["no-such-tool"], {"PATH": "/nonexistent"}, "no-such-tool", MappingError)

@@ -8,7 +8,6 @@ clock waveforms and slews; the path delay is the arrival at capture/D after the 
 import json
 import os
 import re
-import subprocess
 from pathlib import Path
 from string import Template
 
@@ -18,6 +17,7 @@ from . import bench, measure, netlist, pool
 from .kit import CELL_SUFFIX
 from .liberty import interpolate, read_library
 from .liberty.merge import merged_path
+from .liberty.tools import run_tool
 from .paths import BUILD, DECKS, ROOT
 
 DESIGN = DECKS / "borrow_path.v"
@@ -216,19 +216,8 @@ def run_sta(libraries, sdf_out=None, sdf_in=None, latch_open=LATCH_OPEN):
         env.pop(name, None)
         if value is not None:
             env[name] = str(Path(value).resolve())
-    try:
-        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], env=env,
-                                stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=TOOL_TIMEOUT)
-    except FileNotFoundError:
-        raise PathError("OpenSTA (sta) is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise PathError(f"OpenSTA did not finish in {TOOL_TIMEOUT} s") from None
-    output = result.stdout + result.stderr
-    complaints = [line for line in output.splitlines() if re.match(r"\W*(warning|error)s?\b", line, re.I)]
-    if result.returncode != 0 or complaints:
-        shown = "\n".join(complaints or output.splitlines()[-20:])
-        raise PathError(f"OpenSTA complained (exit status {result.returncode}):\n{shown}")
-    return output
+    return run_tool(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], env, "OpenSTA", PathError,
+                    timeout=TOOL_TIMEOUT)
 
 
 NUMBER = r"-?\d+(?:\.\d+)?"

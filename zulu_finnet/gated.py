@@ -1,7 +1,6 @@
 import json
 import os
 import re
-import subprocess
 from pathlib import Path
 from string import Template
 
@@ -11,6 +10,7 @@ from . import bench, measure, netlist, pool
 from .borrow import ARRIVAL_LINE, NUMBER, PIN_LINE
 from .kit import CELL_SUFFIX, KitError
 from .liberty import LibertyError, interpolate, read_library
+from .liberty.tools import run_tool
 from .paths import BUILD, DECKS, ROOT
 
 DESIGN = DECKS / "gated_path.v"
@@ -226,19 +226,8 @@ def run_sta(libraries, sdf_out=None, sdf_in=None):
         env.pop(name, None)
         if value is not None:
             env[name] = str(Path(value).resolve())
-    try:
-        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], env=env,
-                                stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=TOOL_TIMEOUT)
-    except FileNotFoundError:
-        raise GatedPathError("OpenSTA (sta) is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise GatedPathError(f"OpenSTA did not finish in {TOOL_TIMEOUT} s") from None
-    output = result.stdout + result.stderr
-    complaints = [line for line in output.splitlines() if re.match(r"\W*(warning|error)s?\b", line, re.I)]
-    if result.returncode != 0 or complaints:
-        shown = "\n".join(complaints or output.splitlines()[-20:])
-        raise GatedPathError(f"OpenSTA complained (exit status {result.returncode}):\n{shown}")
-    return output
+    return run_tool(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], env, "OpenSTA", GatedPathError,
+                    timeout=TOOL_TIMEOUT)
 
 
 SECTION = re.compile(r"^=== (path|gating) (rise|fall)\s*$", re.M)

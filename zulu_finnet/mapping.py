@@ -1,12 +1,12 @@
 import json
 import os
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .kit import CELL_SUFFIX, _env_dir
 from .liberty import read_library
+from .liberty.tools import run_tool
 from .paths import DECKS, ROOT
 
 MAP_SCRIPT = ROOT / "tcl" / "map_design.tcl"
@@ -114,22 +114,6 @@ def _complaints(output, allowed):
     return lines
 
 
-def _run(command, env, tool, allowed=()):
-    try:
-        result = subprocess.run(command, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                                timeout=TOOL_TIMEOUT)
-    except FileNotFoundError:
-        raise MappingError(f"{tool} is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise MappingError(f"{tool} did not finish in {TOOL_TIMEOUT} s") from None
-    output = result.stdout + result.stderr
-    complaints = _complaints(output, allowed)
-    if result.returncode != 0 or complaints:
-        shown = "\n".join(complaints or output.splitlines()[-20:])
-        raise MappingError(f"{tool} complained (exit status {result.returncode}):\n{shown}")
-    return output
-
-
 def _statistics(path):
     """{module: {cell type: count}} from a `stat -json` file."""
     try:
@@ -203,7 +187,8 @@ def map_design(design, merged, kit_liberty, folder):
     env = dict(os.environ, DESIGN=str(design.source()), TOP=design.top, DROP=" ".join(drop),
                GATE="1" if any(part.gates for part in kept) else "0", MERGED=str(Path(merged).resolve()),
                KIT_LIBERTY="\n".join(str(path) for path in kit_liberty), OUTPUT=str(folder.resolve()))
-    output = _run(["yosys", "-c", str(MAP_SCRIPT)], env, "Yosys", design.warnings)
+    output = run_tool(["yosys", "-c", str(MAP_SCRIPT)], env, "Yosys", MappingError,
+                      lambda text: _complaints(text, design.warnings), TOOL_TIMEOUT)
     (folder / "yosys.txt").write_text(output)
     synthesised, gated, mapped = (_statistics(folder / name) for name in ("synth.json", "gated.json", "mapped.json"))
     problems = judge_counts(design, kept, cells, synthesised, gated, mapped)
@@ -247,17 +232,10 @@ def time_netlist(netlist, top, merged, kit_liberty, count=WORST_COUNT):
     libraries = [str(Path(merged).resolve())] + kit_files
     env = dict(os.environ, LIBERTY_FILES="\n".join(libraries), NETLIST=str(Path(netlist).resolve()), TOP=top,
                PERIOD=f"{PERIOD:g}", SLEW=f"{SLEW:g}", IO_DELAY=f"{IO_DELAY:g}", LOAD=f"{LOAD:g}", COUNT=str(count))
-    try:
-        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(TIMING_SCRIPT)], env=env,
-                                stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=TOOL_TIMEOUT)
-    except FileNotFoundError:
-        raise MappingError("OpenSTA (sta) is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise MappingError(f"OpenSTA did not finish in {TOOL_TIMEOUT} s") from None
-    output = result.stdout + result.stderr
-    complaints = [line for line in output.splitlines() if re.match(r"\W*(warning|error)s?\b", line, re.I)
-                  and not any(name in line for name in kit_files)]
-    if result.returncode != 0 or complaints:
-        shown = "\n".join(complaints or output.splitlines()[-20:])
-        raise MappingError(f"OpenSTA complained (exit status {result.returncode}):\n{shown}")
+    def complaints(text):
+        return [line for line in text.splitlines() if re.match(r"\W*(warning|error)s?\b", line, re.I)
+                and not any(name in line for name in kit_files)]
+
+    output = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(TIMING_SCRIPT)], env, "OpenSTA", MappingError,
+                      complaints, TOOL_TIMEOUT)
     return parse_endpoints(output)

@@ -11,21 +11,30 @@ TOOL_TIMEOUT = 300
 
 
 # TOOL CHECKS
-def _run(command, env, tool):
+def run_tool(command, env, tool, error=LibertyError, complaints=None, timeout=TOOL_TIMEOUT):
+    """The tool's output; a missing tool, a time-out, a non-zero exit or a complaint raises `error`. By
+    default every line that starts with a warning or an error is a complaint; `complaints` can pick them
+    from the output instead."""
     try:
         result = subprocess.run(command, env=env, stdin=subprocess.DEVNULL, capture_output=True,
-                                text=True, timeout=TOOL_TIMEOUT)
+                                text=True, timeout=timeout)
     except FileNotFoundError:
-        raise LibertyError(f"{tool} is not on PATH") from None
+        raise error(f"{tool} is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise LibertyError(f"{tool} did not finish in {TOOL_TIMEOUT} s") from None
+        raise error(f"{tool} did not finish in {timeout} s") from None
     output = result.stdout + result.stderr
-    complaints = [line for line in output.splitlines()
-                  if re.match(r"\W*(warning|error)s?\b", line, re.I)]
-    if result.returncode != 0 or complaints:
-        shown = "\n".join(complaints or output.splitlines()[-20:])
-        raise LibertyError(f"{tool} complained (exit status {result.returncode}):\n{shown}")
+    if complaints is None:
+        found = [line for line in output.splitlines() if re.match(r"\W*(warning|error)s?\b", line, re.I)]
+    else:
+        found = complaints(output)
+    if result.returncode != 0 or found:
+        shown = "\n".join(found or output.splitlines()[-20:])
+        raise error(f"{tool} complained (exit status {result.returncode}):\n{shown}")
     return output
+
+
+def _run(command, env, tool):
+    return run_tool(command, env, tool)
 
 
 def _paths(paths):
