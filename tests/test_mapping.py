@@ -74,6 +74,14 @@ class JudgeCounts(unittest.TestCase):
         self.assertIn("own: enable_register keeps flops with an enable after clockgate {'$_DFFE_PP_': 8}",
                       self.judge())
 
+    def test_enable_flop_types(self):
+        for kind in ("$_DFFE_PP_", "$_DFFE_NN_", "$_SDFFE_PP0P_", "$_SDFFCE_PN1N_", "$_DFFSRE_PPPP_", "$_ALDFFE_PPP_"):
+            with self.subTest(kind=kind):
+                self.assertTrue(mapping.ENABLE_FLOP.match(kind))
+        for kind in ("$_DFF_P_", "$_SDFF_PP0_", "$_DFFSR_PPP_", "$_DLATCH_P_", "$_MUX_", FLOP):
+            with self.subTest(kind=kind):
+                self.assertFalse(mapping.ENABLE_FLOP.match(kind))
+
     def test_generic_cell_left_fails(self):
         self.mapped["latch_high"] = {"$_DLATCH_P_": 1}
         self.assertIn("own: latch_high keeps the generic cells $_DLATCH_P_", self.judge())

@@ -21,7 +21,7 @@ LOAD = 1.0
 WORST_COUNT = 5
 
 # Flops with an enable that clock gating takes; one left after it becomes a multiplexer in dfflibmap.
-ENABLE_FLOP = re.compile(r"^\$_(S?DFFC?E|DFFSRE|ALDFFE|DLATCHE?SR?E)_")
+ENABLE_FLOP = re.compile(r"^\$_(DFFE|SDFFE|SDFFCE|DFFSRE|ALDFFE)_")
 
 
 class MappingError(Exception):
