@@ -79,8 +79,9 @@ its row in ``signoff/pending``.
    * - DR7
      - Yosys maps nothing with a one-cell sequential library.
      - high
-     - Not built yet: mapping uses the merged library with the kit's combinational Liberty read for ABC.
-     - Pending: ``zulu:plan:yosys-mapping``, ``zulu:plan:merged-libraries``.
+     - The ``mapping`` stage maps with the merged library of each model and corner and reads the kit's
+       combinational Liberty (all four groups, review A38) for ABC, never copied.
+     - ``tests/test_mapping.py`` (``YosysRuns``); the ``mapping`` stage of CI and the main job.
    * - DR8
      - A random 80/20 split puts NFIN twins of validation rows in training, so overfitting never shows.
      - high
