@@ -782,11 +782,12 @@ its row in ``signoff/pending``.
      - ``tests/test_mapping.py`` (``test_two_parts_keep_their_own_modules``,
        ``test_silent_fallback_is_caught``); the main job's ``mapping`` stage, which maps every part.
    * - A41
-     - On a second host (AMD EPYC), ``make all`` at 8f7cb5e chose another lambda or seed for every one of
-       the 18 classes and froze other weights; the fresh stage B fit of nmos_rvt_tt with the committed
-       lambda and seed reached 0.8% worst current error at the unseen points against the committed
-       network's 0.5%. The committed weights, ANN sample and reports of the earlier host then differ from
-       what the main job writes there.
+     - On a second host (AMD EPYC), ``make all`` at c2a7c38 chose another lambda or seed for every one of
+       the 18 classes and froze other weights for all 18, as a run at 8f7cb5e there had done for the
+       weights. The fresh stage B fit of nmos_rvt_tt with the committed lambda and seed reached 0.8%
+       worst current error at the unseen points against the committed network's 0.5%. The committed
+       weights, ANN sample and reports of the earlier host then differ from what the main job writes
+       there.
      - medium
      - As R2: the committed weights stand, and the cell stages of the main job were run on this host
        with them (every stage of ``make all`` but ``select`` and ``freeze``), which rebuilt the committed

@@ -379,13 +379,43 @@ output and a 1000 ps clock, and must give no warning but the kit's own on its co
 
 ## Main job
 
+`make all` was run whole on a clean clone of commit c2a7c38 on 2026-12-21, with an empty cache, an empty
+HOME and eight workers, on a second host (AMD EPYC) with nothing else running: 2373 s (39 minutes 33 s),
+and every stage passed, the merged libraries, the mapping of every part on both libraries and the two
+timed paths among them. The commits after it changed only documentation, one shared helper that runs
+OpenSTA and Yosys for the path checks and the mapping, and the names of Yosys's enable flop types.
+
+| Stage | c2a7c38, second host |
+|---|---|
+| Virtual environment (pip from PyPI, empty HOME), the whole less the stages | 28 s |
+| `sweep` (144 decks) | 39 s |
+| `select` (176 fits) | 630 s |
+| `train`, `freeze`, `veriloga`, `verify`, `netlist` | 15 s |
+| `characterise` (DFFHQNx1, SDFHx2, DHLx1, DLLx2 and ICGx3 at tt, both models, full 7 x 7 constraint index, pulse widths; 26764 transients, 94% utilisation) | 1416 s |
+| `compare` (3522 off-grid transients, 95%) | 221 s |
+| `liberty`, `merged` | 1 s |
+| `mapping` (two designs, two libraries) | 15 s |
+| `borrow`, `gated` | 6 s |
+| `sample`, `pending` | 2 s |
+| Whole `make all` | 2373 s |
+
+That host does not reproduce the committed weights. Its `select` chose another lambda or seed for each of
+the 18 classes, so `freeze` wrote other weight files and the ANN libraries, the ANN sample and the reports
+it wrote differ from the committed ones (review A41, and R2 for the cause). The run's figures above are
+its times; its weights and what was built from them are not committed. The committed weights stand, and
+the committed ICGx3 sample and `reports/cells.md` come from the main job's cell stages run on the same
+host with them (every stage of `make all` but `select` and `freeze`, at 8e8df75 and then a9d2922 from
+the same cache), which also rebuilt the committed DFFHQNx1 and DHLx1 samples on both models byte for
+byte. The committed device report is the first host's, from the run at 3aa5f46 below.
+
+The run below was on the first host, where `select` and `freeze` reproduced the committed weights.
 `make all` was run whole on a clean clone of commit 3aa5f46 on 2026-12-21, with an empty cache, an empty
 HOME and eight workers, one for each core of the machine: 5637 s (1 hour 33 minutes 57 s), 687 core-minutes
 of user time, and every stage passed, with nothing else running. It was then run again in the same clone
 with nothing changed: 46 s, 0.82% of the cold run, every run and fit from the cache. Both runs' Liberty
 sample, manifest, device configuration and weights came out byte for byte as committed, and the cold run's
 `build/char/`, `build/compare/` (but for the run name) and `build/lib/` byte for byte as those of the
-earlier run at 8f3db7e. The committed reports are that run's.
+earlier run at 8f3db7e.
 
 | Stage | Cold run | Unchanged rerun |
 |---|---|---|
