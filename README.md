@@ -22,7 +22,9 @@ scipy, pandas, joblib and matplotlib from PyPI on first use.
 The release configurations `signoff/bsimcmg_release.toml` and `signoff/ann_release.toml` judge the whole
 library that `make all` writes under `build/lib/` (DFFHQNx1, SDFHx2, DHLx1, DLLx2 and ICGx3 at tt so far); CI does
 not build that library and does not run them. On the build folder of the whole `make all` at 8f3db7e both
-ended in SIGNOFF PASS, each with its 108 arc items, 19 Liberty items and 5 logic items passed (see Main job).
+ended in SIGNOFF PASS, each with its 108 arc items, 19 Liberty items and 5 logic items passed (see Main job),
+and again on the second host's build with the committed weights at a9d2922 (the one the cell report
+comes from), with the same counts.
 
 `.ci/run` installs what the machine lacks and calls `make test`.
 
