@@ -7,7 +7,7 @@ from types import SimpleNamespace
 
 import numpy as np
 
-from tests.test_borrow import edit_section, replaced, without
+from tests.test_borrow import crossings, edit_section, replaced, times, without
 from zulu_finnet import gated
 from zulu_finnet.bench import PS
 from zulu_finnet.gated import GatedPathError
@@ -753,19 +753,6 @@ class SpiceFigures(unittest.TestCase):
 
 
 # STIMULI
-def crossings(points, level):
-    """(time, rising) of every crossing of `level` by the PWL corners, each by linear interpolation."""
-    found = []
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if min(v0, v1) < level <= max(v0, v1) and v0 != v1:
-            found.append((float(np.interp(level, sorted((v0, v1)), (t0, t1) if v0 < v1 else (t1, t0))), v1 > v0))
-    return found
-
-
-def times(points, level, rising):
-    return [t for t, sense in crossings(points, level) if sense == rising]
-
-
 class Waveforms(unittest.TestCase):
     def setUp(self):
         self.pins = gated.waveforms(CELL)

@@ -324,3 +324,18 @@ class RunTool(unittest.TestCase):
 
         with self.assertRaisesRegex(MappingError, "no-such-tool is not on PATH"):
             run_tool(["no-such-tool"], {"PATH": "/nonexistent"}, "no-such-tool", MappingError)
+
+
+class GarbledMergedLibrary(unittest.TestCase):
+    def test_the_stage_names_the_library(self):
+        from types import SimpleNamespace
+
+        from zulu_finnet import stages
+
+        folder = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, folder)
+        target = stages.merged_path(folder, "ann", "tt")
+        target.parent.mkdir(parents=True)
+        target.write_text((SAMPLE / "ann" / "tt" / f"{FLOP}.lib").read_text()[:-200])
+        with self.assertRaisesRegex(stages.StageFailure, "own on zulu_finnet_ann_tt.lib"):
+            stages.mapping(SimpleNamespace(scope="ci"), folder=folder)

@@ -170,3 +170,29 @@ class Charge(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Excursion(unittest.TestCase):
+    def setUp(self):
+        self.time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+        self.voltage = np.array([0.0, 0.05, -0.08, 0.02, 0.0])
+
+    def test_largest_on_either_side_of_the_rail(self):
+        self.assertAlmostEqual(measure.excursion(self.time, self.voltage, 0.0, 0.5, 3.5), 0.08)
+        self.assertAlmostEqual(measure.excursion(self.time, -self.voltage, 0.0, 0.5, 3.5), 0.08)
+        self.assertAlmostEqual(measure.excursion(self.time, self.voltage, 0.0, 0.5, 1.5), 0.05)
+
+    def test_ends_are_interpolated(self):
+        self.assertAlmostEqual(measure.excursion(self.time, self.voltage, 0.0, 1.25, 1.75), 0.0475)
+
+    def test_window_outside_the_waveform_fails(self):
+        for start, stop in ((-0.1, 2.0), (1.0, 4.1), (2.0, 2.0), (3.0, 1.0)):
+            with self.subTest(start=start, stop=stop), self.assertRaisesRegex(measure.MeasureError, "cover"):
+                measure.excursion(self.time, self.voltage, 0.0, start, stop)
+
+    def test_value_not_finite_fails(self):
+        for bad in (np.nan, np.inf):
+            voltage = self.voltage.copy()
+            voltage[2] = bad
+            with self.subTest(bad=bad), self.assertRaisesRegex(measure.MeasureError, "not finite"):
+                measure.excursion(self.time, voltage, 0.0, 0.5, 3.5)

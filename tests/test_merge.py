@@ -49,10 +49,20 @@ class Merge(unittest.TestCase):
         for path in self.paths:
             self.assertEqual(header_lines(text), header_lines(path.read_text()))
 
+    def limited(self, path, limit):
+        """A copy of the library with every pin's max_transition at `limit` ps."""
+        copy = self.folder / f"{limit:g}_{path.name}"
+        copy.write_text(re.sub(r"max_transition : \S+;", f"max_transition : {limit:g};", path.read_text()))
+        return copy
+
     def test_default_max_transition_is_the_largest(self):
-        text = self.merge().read_text()
-        found = [float(re.search(r"default_max_transition : (\S+);", path.read_text()).group(1)) for path in self.paths]
-        self.assertEqual(float(re.search(r"default_max_transition : (\S+);", text).group(1)), max(found))
+        for limits in ((320, 250), (250, 320), (200, 250)):
+            copies = [self.limited(path, limit) for path, limit in zip(self.paths, limits)]
+            for order in (copies, copies[::-1]):
+                with self.subTest(limits=limits, order=[path.name for path in order]):
+                    text = self.merge(order).read_text()
+                    found = re.search(r"default_max_transition : (\S+);", text).group(1)
+                    self.assertEqual(float(found), max(limits))
 
     def test_read_by_opensta_and_yosys(self):
         check_with_opensta([self.merge()])

@@ -85,6 +85,37 @@ def ramp_time(cm, slew, rising):
                              th[f"slew_upper_threshold_pct_{sense}"] / 100, th["slew_derate_from_library"])
 
 
+def placed(cm, events, initial):
+    """PWL corners of a pin that starts at `initial` (0 or 1) and toggles at each (threshold crossing in s,
+    slew in ps) event, each ramp placed by its crossing of the library's input threshold."""
+    level = initial
+    points = [(0.0, level * cm.vdd)]
+    for at, slew in events:
+        rising = level == 0
+        sense = "rise" if rising else "fall"
+        ramp = ramp_time(cm, slew * PS, rising)
+        start = at - ramp * cm.thresholds[f"input_threshold_pct_{sense}"] / 100
+        points += [(start, level * cm.vdd), (start + ramp, (1 - level) * cm.vdd)]
+        level = 1 - level
+    return points
+
+
+def instance_lines(instances, cells, error, supplies=("VDD", "VSS")):
+    """X lines of a path's instances, {name: (cell, {port: net})}, in each cell's port order from `cells`
+    (its CellModel); a net on a pin the cell lacks, or a pin left without a net, raises `error`."""
+    lines = []
+    for name, (cell, nets) in instances.items():
+        ports = cells[cell].ports
+        unknown = set(nets) - set(ports)
+        if unknown:
+            raise error(f"{cell} has no pin {', '.join(sorted(unknown))}")
+        unmapped = set(ports) - set(nets) - set(supplies)
+        if unmapped:
+            raise error(f"{cell} pin {', '.join(sorted(unmapped))} has no net on the path")
+        lines.append(f"X{name} " + " ".join(nets.get(port, port) for port in ports) + f" {cell}")
+    return lines
+
+
 def edges(events, cm, slew, initial):
     """PWL corners for a pin that starts at `initial` (0 or 1) and ramps at each event time."""
     level = initial

@@ -5,6 +5,7 @@ default the latch's clock opens 20 ps after the flops' clock edge, before the la
 latch passes the data while transparent and borrows the difference. When the latch opens later, the latest
 path to capture/D can start at the latch's opening edge instead. Both tools time the same cells, wire loads,
 clock waveforms and slews; the path delay is the arrival at capture/D after the launching clock edge."""
+import functools
 import json
 import os
 import re
@@ -81,24 +82,7 @@ def waveforms(cm, latch_open=LATCH_OPEN):
     """PWL corners of clk, lclk and din. The latch starts transparent and each edge is placed by its
     threshold crossing; din moves half a period before the edge that captures it."""
     latch_open = _opening(latch_open)
-
-    def ramp(slew, rising):
-        return bench.ramp_time(cm, slew * bench.PS, rising)
-
-    def threshold(slew, rising):
-        sense = "rise" if rising else "fall"
-        return ramp(slew, rising) * cm.thresholds[f"input_threshold_pct_{sense}"] / 100
-
-    def pin(events, initial):
-        level = initial
-        points = [(0.0, level * cm.vdd)]
-        for at, slew in events:
-            rising = level == 0
-            start = at - threshold(slew, rising)
-            points += [(start, level * cm.vdd), (start + ramp(slew, rising), (1 - level) * cm.vdd)]
-            level = 1 - level
-        return points
-
+    pin = functools.partial(bench.placed, cm)
     cycles = range(max(JUDGED.values()) + 1)
     clk = pin([(edge_time(k) + offset * bench.PS, CLOCK_SLEW) for k in cycles for offset in (0, PERIOD / 2)], 0)
     lclk = pin([(edge_time(0) + LATCH_CLOSE * bench.PS, CLOCK_SLEW)]
@@ -120,17 +104,7 @@ def stop_time():
 
 def instance_lines(cells):
     """X lines of the three instances; `cells` gives each cell's CellModel for its port order."""
-    lines = []
-    for name, (cell, nets) in INSTANCES.items():
-        ports = cells[cell].ports
-        unknown = set(nets) - set(ports)
-        if unknown:
-            raise PathError(f"{cell} has no pin {', '.join(sorted(unknown))}")
-        unmapped = set(ports) - set(nets) - set(SUPPLIES)
-        if unmapped:
-            raise PathError(f"{cell} pin {', '.join(sorted(unmapped))} has no net on the path")
-        lines.append(f"X{name} " + " ".join(nets.get(port, port) for port in ports) + f" {cell}")
-    return lines
+    return bench.instance_lines(INSTANCES, cells, PathError, SUPPLIES)
 
 
 def job(cells, latch_open=LATCH_OPEN):
@@ -351,14 +325,14 @@ def _clock_to_q(cells, lq):
     return interpolate(_table(cells, LATCH, "Q", "CLK", "rising_edge", f"cell_{lq['sense']}"), CLOCK_SLEW, lq["cap"])
 
 
-def liberty_sum(libraries, report, edge, latch_open=LATCH_OPEN):
+def liberty_sum(libraries, report, edge, latch_open=LATCH_OPEN, cells=None):
     """The arrival at capture/D of one edge, summed from the Liberty tables at the slews and loads that
     OpenSTA reports. The launch flop's CLK to QN is taken at the clock slew and q1n's load. Through the
     transparent latch, the latch's D to Q at borrow/D's slew and lq's load follows it; from the latch's
     opening edge, the arrival is the opening plus the latch's CLK to Q at the clock slew and lq's load.
     Returns {launch, launch_slew, latch, arrival} in ps, with the opening ahead of the latch in the second
-    form."""
-    cells = _cells(libraries)
+    form. `cells`, the libraries' cells when already read, spares reading them again."""
+    cells = cells or _cells(libraries)
     pins = _pins(report, edge)
     q1n, lq = pins["q1n"], pins["lq"]
     sense = q1n["sense"]
@@ -410,7 +384,7 @@ def check_sum(libraries, report, latch_open=LATCH_OPEN):
     rows = {}
     for edge in JUDGED:
         through = report["path", edge]["form"] == THROUGH
-        summed = liberty_sum(libraries, report, edge, opening)
+        summed = liberty_sum(libraries, report, edge, opening, cells)
         pins = _pins(report, edge)
         reported = {"launch": pins["q1n"]["delay"], "launch_slew": pins["q1n"]["slew"]}
         if not through:

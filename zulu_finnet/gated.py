@@ -67,26 +67,13 @@ def edge_time(cycle):
     return (FIRST_EDGE + cycle * PERIOD) * bench.PS
 
 
-def placed(cm, events, initial):
-    """PWL corners of a pin that starts at `initial` (0 or 1) and toggles at each (threshold crossing, slew)."""
-    level = initial
-    points = [(0.0, level * cm.vdd)]
-    for at, slew in events:
-        rising = level == 0
-        sense = "rise" if rising else "fall"
-        ramp = bench.ramp_time(cm, slew * bench.PS, rising)
-        start = at - ramp * cm.thresholds[f"input_threshold_pct_{sense}"] / 100
-        points += [(start, level * cm.vdd), (start + ramp, (1 - level) * cm.vdd)]
-        level = 1 - level
-    return points
-
-
 def waveforms(cm):
     """PWL corners of clk, din and dcap. The data move half a period before the edge that takes them."""
     half = PERIOD / 2 * bench.PS
-    clk = placed(cm, [(edge_time(k) + offset, CLOCK_SLEW) for k in range(LAST_EDGE + 1) for offset in (0, half)], 0)
-    din = placed(cm, [(edge_time(k) - half, DATA_SLEW) for k in DIN_EDGES], 0)
-    dcap = placed(cm, [(edge_time(k) - half, DATA_SLEW) for k in DCAP_EDGES], 0)
+    clock_events = [(edge_time(k) + offset, CLOCK_SLEW) for k in range(LAST_EDGE + 1) for offset in (0, half)]
+    clk = bench.placed(cm, clock_events, 0)
+    din = bench.placed(cm, [(edge_time(k) - half, DATA_SLEW) for k in DIN_EDGES], 0)
+    dcap = bench.placed(cm, [(edge_time(k) - half, DATA_SLEW) for k in DCAP_EDGES], 0)
     return {"clk": clk, "din": din, "dcap": dcap}
 
 
@@ -96,17 +83,7 @@ def stop_time():
 
 def instance_lines(cells):
     """X lines of the three instances; `cells` gives each cell's CellModel for its port order."""
-    lines = []
-    for name, (cell, nets) in INSTANCES.items():
-        ports = cells[cell].ports
-        unknown = set(nets) - set(ports)
-        if unknown:
-            raise GatedPathError(f"{cell} has no pin {', '.join(sorted(unknown))}")
-        unmapped = set(ports) - set(nets) - set(SUPPLIES)
-        if unmapped:
-            raise GatedPathError(f"{cell} pin {', '.join(sorted(unmapped))} has no net on the path")
-        lines.append(f"X{name} " + " ".join(nets.get(port, port) for port in ports) + f" {cell}")
-    return lines
+    return bench.instance_lines(INSTANCES, cells, GatedPathError, SUPPLIES)
 
 
 def job(cells):
@@ -131,16 +108,6 @@ def job(cells):
                     name=f"{cm.model} {cm.corner} clock gate path",
                     keep=("time", "v(clk)", "v(din)", "v(dcap)", "v(en)", "v(gclk)", "v(dout)"),
                     retry=deck(bench.RETRY_STEP))
-
-
-def _window(time, voltage, start, stop):
-    """Lowest and highest level from start to stop, the ends interpolated."""
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
-        raise measure.MeasureError("waveform holds non-finite values")
-    inside = voltage[(time > start) & (time < stop)]
-    ends = [measure.level_at(time, voltage, start), measure.level_at(time, voltage, stop)]
-    levels = np.concatenate([inside, ends])
-    return float(levels.min()), float(levels.max())
 
 
 def spice_figures(cm, result):
@@ -191,10 +158,10 @@ def _spice_figures(cm, result):
     gated_edge = clock_edge(GATED)
     start, stop = edge_time(GATED) - half / 2, edge_time(GATED) + 3 * half / 2
     for name in ("gclk", "dout"):
-        low, high = _window(time, plot[f"v({name})"], start, stop)
-        if high > QUIET_SHARE * cm.vdd or low < -QUIET_SHARE * cm.vdd:
+        moved = measure.excursion(time, np.asarray(plot[f"v({name})"], float), 0.0, start, stop)
+        if moved > QUIET_SHARE * cm.vdd:
             raise GatedPathError(f"{name} leaves its low rail around the gated clock edge at "
-                                 f"{gated_edge / bench.PS:.1f} ps ({low:.3f} V to {high:.3f} V)")
+                                 f"{gated_edge / bench.PS:.1f} ps (by {moved:.3f} V)")
 
     out = {}
     for sense, cycle in JUDGED.items():
@@ -390,12 +357,13 @@ def _pins(report, edge):
     return pins
 
 
-def liberty_sum(libraries, report, edge):
+def liberty_sum(libraries, report, edge, cells=None):
     """The figures of one dout edge from the Liberty tables at the slews and loads that OpenSTA reports:
     the gate's CLK to GCLK delay and slew at the clock slew and gclk's load, capture's CLK to QN at gclk's
     slew and dout's load and the arrival at dout as their sum; launch's CLK to QN delay and slew at the
-    clock slew and en's load, and the gate's ENA setup at en's slew and the clock slew. In ps."""
-    cells = _cells(libraries)
+    clock slew and en's load, and the gate's ENA setup at en's slew and the clock slew. In ps. `cells`, the
+    libraries' cells when already read, spares reading them again."""
+    cells = cells or _cells(libraries)
     pins = _pins(report, edge)
     gclk, dout, en = pins["gclk"], pins["dout"], pins["en"]
 
@@ -422,7 +390,7 @@ def check_sum(libraries, report):
     rows = {}
     misses = []
     for edge in JUDGED:
-        summed = liberty_sum(libraries, report, edge)
+        summed = liberty_sum(libraries, report, edge, cells)
         pins = _pins(report, edge)
         gating = report["gating", edge]
         reported = {"gate": pins["gclk"]["delay"], "gate_slew": pins["gclk"]["slew"],

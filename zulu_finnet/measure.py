@@ -52,6 +52,18 @@ def level_at(time, voltage, at):
     return float(np.interp(at, time, voltage))
 
 
+def excursion(time, voltage, rail, start, stop):
+    """Largest |voltage - rail| from `start` to `stop`, with the waveform's values at both ends. A window the
+    waveform does not cover, or a value in it that is not finite, fails."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError("the waveform does not cover the window to judge")
+    inside = voltage[(time > start) & (time < stop)]
+    window = np.concatenate([np.interp([start, stop], time, voltage), inside])
+    if not np.all(np.isfinite(window)):
+        raise MeasureError("the waveform holds a value that is not finite in the window to judge")
+    return float(np.max(np.abs(window - rail)))
+
+
 def settled(time, voltage, vdd, high, at, share=0.1):
     """Whether the waveform is within `share` of VDD of the given rail at time `at`."""
     value = level_at(time, voltage, at)

@@ -741,7 +741,7 @@ def mapping(args=None, folder=BUILD):
                 modules = dict.fromkeys(part.module for part in design.parts if part.name in mapped["kept"])
                 worst = {module: mapping_module.time_netlist(mapped["netlist"], module, library, kit_liberty)
                          for module in modules}
-            except (mapping_module.MappingError, KitError) as error:
+            except (mapping_module.MappingError, KitError, liberty_module.LibertyError) as error:
                 failures.append(f"{design.name} on {library.name}: {error}")
                 continue
             results.setdefault(model, {}).setdefault(corner, {})[design.name] = {

@@ -111,15 +111,6 @@ def waveforms(result, names):
     return vectors
 
 
-def excursion(time, voltage, rail, start, stop):
-    """Largest |voltage - rail| from `start` to `stop`, with the waveform's values at both ends."""
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise measure.MeasureError("the waveform does not cover the window to judge")
-    inside = voltage[(time > start) & (time < stop)]
-    window = np.concatenate([np.interp([start, stop], time, voltage), inside])
-    return float(np.max(np.abs(window - rail)))
-
-
 def pulse_delay(cm, time, clock, out, judged, fall):
     """Delay from the judged CLK rise to GCLK's rise, or None when GCLK does not rise, or does not reach
     its high rail (within DISTURBANCE x VDD) and stay there until CLK starts to fall."""
@@ -165,7 +156,7 @@ def figures(cm, spec, case, result, offset, data_slew, clock_slew, load):
     # IQ is judged where CLK starts to fall, not over the whole phase: a 5 ps CLK rise couples about 80 mV
     # into the storage node while the state is kept, more than 10% of VDD.
     return {"delay": pulse_delay(cm, time, clock, out, judged, fall) if pulse else None,
-            "output_moved": excursion(time, out, 0.0, judged, fall),
+            "output_moved": measure.excursion(time, out, 0.0, judged, fall),
             "state_error": abs(float(np.interp(fall, time, state)) - captured * vdd)}
 
 
