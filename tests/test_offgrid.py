@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 import unittest
 
 import numpy as np
@@ -188,3 +189,96 @@ class PointsAlongSlew(unittest.TestCase):
         self.assertAlmostEqual(found["ann_ps"][0], 293.75)
         self.assertAlmostEqual(found["worst_ps"], 14.75)
         self.assertFalse(found["meets"])
+
+
+CASES = Path(__file__).parent / "cases" / "offgrid"
+CUT = [5.0, 40.0, 320.0]
+
+
+class FixedPoints(unittest.TestCase):
+    def test_read(self):
+        found = offgrid.fixed_points(CASES / "points.csv")
+        # A point given for both tables of an arc is run once.
+        self.assertEqual(found, {("CELLA", "CLK/D/hold_rising"): [(28.0, 113.0)],
+                                 ("CELLA", "CLK/CLK/min_pulse_width"): [(113.0, None)]})
+
+    def test_the_product_file_reads(self):
+        found = offgrid.fixed_points()
+        self.assertIn((28.0, 113.0), found["DFFHQNx1_ASAP7_75t_R", "CLK/D/hold_rising"])
+        self.assertIn((113.0, None), found["ICGx3_ASAP7_75t_R", "CLK/CLK/min_pulse_width"])
+
+    def test_bad_files_fail(self):
+        for name in ("missing.csv", "repeated.csv", "wrong_header.csv", "short_row.csv", "garbled_slew.csv",
+                     "negative_slew.csv", "no_why.csv"):
+            with self.subTest(name=name), self.assertRaises(ValueError):
+                offgrid.fixed_points(CASES / name)
+
+    def test_index_limits(self):
+        for point, fails in (((5.0, 113.0), False), ((320.0, 113.0), False), ((5.0 - 1e-6, 113.0), True),
+                             ((320.0 + 1e-6, 113.0), True), ((28.0, 5.0 - 1e-6), True),
+                             ((28.0, 320.0 + 1e-6), True), ((28.0, 320.0), False)):
+            with self.subTest(point=point):
+                if fails:
+                    with self.assertRaises(ValueError):
+                        offgrid.check_fixed(point, CUT, CUT, "case")
+                else:
+                    offgrid.check_fixed(point, CUT, CUT, "case")
+
+    def test_axes_must_match_the_table(self):
+        with self.assertRaises(ValueError):
+            offgrid.check_fixed((113.0, 20.0), CUT, [], "case")
+        with self.assertRaises(ValueError):
+            offgrid.check_fixed((113.0, None), CUT, CUT, "case")
+        offgrid.check_fixed((113.0, None), CUT, [], "case")
+
+
+class FakeProcedure:
+    """Direct values 1 ps under the plane 10 + x / 10 + y / 100 (x the constrained slew, y the clock's);
+    the points asked for are kept."""
+    asked = []
+
+    @staticmethod
+    def direct_task(cm, spec, arc, points):
+        FakeProcedure.asked.append(list(points))
+        return {"rise_constraint": [10 + x / 10 + y / 100 - 1.0 for x, y in points]}, []
+        yield
+
+
+def plane_arc():
+    values = [[10 + x / 10 + y / 100 for y in CUT] for x in CUT]
+    return {"procedure": "fake", "index_1": CUT, "index_2": CUT, "tables": {"rise_constraint": values}}
+
+
+class CellTask(unittest.TestCase):
+    def run_task(self, fixed):
+        from types import SimpleNamespace
+        from unittest import mock
+
+        from zulu_finnet import pool
+
+        FakeProcedure.asked = []
+        reference = {"arcs": {"CLK/D/hold_rising": plane_arc()}}
+        with mock.patch.dict(offgrid.PROCEDURES, {"fake": FakeProcedure}):
+            return pool.drive(offgrid.cell_task(None, SimpleNamespace(name="CELLA"), reference, reference, fixed))
+
+    def test_fixed_point_runs_on_the_cut_index(self):
+        result = self.run_task({("CELLA", "CLK/D/hold_rising"): [(28.0, 113.0)]})
+        drawn = offgrid.points(CUT, CUT)
+        self.assertEqual(FakeProcedure.asked, [drawn + [(28.0, 113.0)]])
+        judged = result["CLK/D/hold_rising"]["rise_constraint"]
+        self.assertEqual(judged["points"][-1], [28.0, 113.0])
+        # The plane interpolates exactly, so every point is 1 ps off, within the 2 ps bound.
+        self.assertAlmostEqual(judged["worst_ps"], 1.0, places=9)
+        self.assertTrue(judged["meets"])
+
+    def test_other_cells_points_are_not_run(self):
+        self.run_task({("CELLB", "CLK/D/hold_rising"): [(28.0, 113.0)]})
+        self.assertEqual(FakeProcedure.asked, [offgrid.points(CUT, CUT)])
+
+    def test_unknown_arc_fails(self):
+        with self.assertRaises(ValueError):
+            self.run_task({("CELLA", "CLK/D/setup_rising"): [(28.0, 113.0)]})
+
+    def test_point_outside_the_index_fails(self):
+        with self.assertRaises(ValueError):
+            self.run_task({("CELLA", "CLK/D/hold_rising"): [(400.0, 113.0)]})

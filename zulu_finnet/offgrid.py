@@ -1,4 +1,5 @@
 """ANN tables interpolated as OpenSTA does (bilinear) against direct BSIM-CMG runs at points off the grid."""
+import csv
 import json
 
 import numpy as np
@@ -8,10 +9,14 @@ from .arcs import PROCEDURES
 from .compare import allowed
 from .liberty.interpolation import interpolate
 from .liberty.model import Table
-from .paths import BUILD
+from .paths import BUILD, ROOT
 
 COUNT = 10
 SEED = 3
+# Points run in every build that characterises their cell, on whatever index its tables lie, besides
+# the drawn ones.
+FIXED_POINTS = ROOT / "zulu_finnet" / "offgrid_points.csv"
+FIXED_COLUMNS = ("cell", "arc", "table", "index_1_ps", "index_2_ps", "why")
 
 
 # Each coordinate lies between these shares of its interval, so that no point is within a fifth of an
@@ -91,24 +96,68 @@ def judge(ann, reference, index_1, index_2, at, direct):
     return out
 
 
-def cell_task(cm, spec, ann, reference, full_index):
-    """A task: off-grid results of every arc of a cell whose tables lie on the library's full index, the
-    arcs' runs advanced together; an arc on a cut index (the CI sample's constraint tables) is recorded as
-    not run, with that reason."""
+def fixed_points(path=FIXED_POINTS):
+    """{(cell, arc): [(index_1, index_2 or None)]} of the fixed off-grid points, in file order. A missing
+    file, a header other than FIXED_COLUMNS, a row with a missing or unreadable value, or a point given
+    twice fails."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"fixed off-grid points: {error}") from error
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    rows = list(csv.reader(lines))
+    if not rows or tuple(rows[0]) != FIXED_COLUMNS:
+        raise ValueError(f"{path.name}: the header must be {','.join(FIXED_COLUMNS)}")
+    out = {}
+    for number, row in enumerate(rows[1:], 2):
+        if len(row) != len(FIXED_COLUMNS) or not all(row[k].strip() for k in (0, 1, 2, 3, 5)):
+            raise ValueError(f"{path.name}: row {number} {row} is not {','.join(FIXED_COLUMNS)}")
+        cell, arc, table, first, second, _ = (value.strip() for value in row)
+        try:
+            point = (float(first), float(second) if second else None)
+        except ValueError as error:
+            raise ValueError(f"{path.name}: row {number}: {error}") from error
+        if not all(np.isfinite(value) and value > 0 for value in point if value is not None):
+            raise ValueError(f"{path.name}: row {number}: a slew must be finite and positive")
+        found = out.setdefault((cell, arc), {})
+        if (point, table) in found:
+            raise ValueError(f"{path.name}: row {number} repeats {cell} {arc} {table} at {point}")
+        found[point, table] = number
+    return {key: list(dict.fromkeys(point for point, _ in found)) for key, found in out.items()}
+
+
+def check_fixed(point, index_1, index_2, where):
+    """A fixed point must lie inside the index on each axis (a point on an index line of one axis is
+    interpolated along the other; one on lines of both is a grid point run again)."""
+    for value, index in ((point[0], index_1), (point[1], index_2)):
+        if not index:
+            if value is not None:
+                raise ValueError(f"{where}: {point} gives a second slew to a table over one index")
+            continue
+        if value is None:
+            raise ValueError(f"{where}: {point} lacks the second slew of a table over two indexes")
+        if not index[0] <= value <= index[-1]:
+            raise ValueError(f"{where}: {value} ps lies outside the index {list(index)}")
+
+
+def cell_task(cm, spec, ann, reference, fixed=None):
+    """A task: off-grid results of every arc of a cell on the arc's own index (the full one, or the CI
+    sample's cut one), the drawn points and the cell's fixed points (`fixed_points()` by default) run
+    together, the arcs' runs advanced together."""
+    fixed = fixed_points() if fixed is None else fixed
+    unknown = [arc for cell, arc in fixed if cell == spec.name and arc not in reference["arcs"]]
+    if unknown:
+        raise ValueError(f"fixed off-grid points of {spec.name} name arcs it does not have: {', '.join(unknown)}")
     out, tasks, drawn = {}, {}, {}
     for name, arc in reference["arcs"].items():
-        index = (tuple(arc["index_1"]), tuple(arc["index_2"]))
-        if index != full_index[arc["procedure"]]:
-            out[name] = {"not_run": "the arc is on the CI sample's cut index; the main job judges the full table "
-                                    "off the grid"}
-            continue
-        drawn[name] = points(arc["index_1"], arc["index_2"])
+        extra = fixed.get((spec.name, name), [])
+        for point in extra:
+            check_fixed(point, arc["index_1"], arc["index_2"], f"{spec.name} {name}")
+        at = points(arc["index_1"], arc["index_2"])
+        drawn[name] = at + [point for point in extra if point not in at]
         tasks[name] = PROCEDURES[arc["procedure"]].direct_task(cm, spec, arc, drawn[name])
     found = yield from pool.gather(tasks)
     for name, arc in reference["arcs"].items():
-        if name not in drawn:
-            out[name] = out.pop(name)
-            continue
         direct, failures = found[name]
         at = drawn[name]
         out[name] = {table: judge(ann["arcs"][name]["tables"][table], arc["tables"][table], arc["index_1"],
@@ -119,9 +168,9 @@ def cell_task(cm, spec, ann, reference, full_index):
     return out
 
 
-def run_cell(cm, spec, ann, reference, full_index):
+def run_cell(cm, spec, ann, reference, fixed=None):
     """cell_task run alone."""
-    return pool.drive(cell_task(cm, spec, ann, reference, full_index))
+    return pool.drive(cell_task(cm, spec, ann, reference, fixed))
 
 
 def path(corner, cell, folder=BUILD):
@@ -135,6 +184,6 @@ def write(result, corner, cell, folder=BUILD):
 
 
 def tables_of(result):
-    """The per-table results, without arcs that were not run."""
+    """The per-table results."""
     return {name: {table: value for table, value in arc.items() if table != "failures"}
-            for name, arc in result.items() if "not_run" not in arc}
+            for name, arc in result.items()}

@@ -298,6 +298,15 @@ def worse(current, candidate):
     return current
 
 
+def _cut_slews():
+    """The slews of the CI sample's cut constraint index at tt, as words."""
+    from .kit import Kit
+
+    slews = Kit().header("tt").constraint_index[0]
+    values = [f"{slews[position]:g}" for position in plan.CI_CONSTRAINT_POSITIONS]
+    return ", ".join(values[:-1]) + " and " + values[-1]
+
+
 def _raised_resistors():
     """A paragraph with the number of resistors the netlist writer raised in each cell of the plan."""
     from .kit import Kit
@@ -406,8 +415,9 @@ def cells():
         "Each ANN table entry is compared with the BSIM-CMG entry at the same index point. The bound is "
         "max(5%, 2 ps) per entry. The worst entry is the one that uses most of its bound; its error is "
         "ANN less BSIM-CMG. Off the grid, the ANN table is interpolated bilinearly, as OpenSTA does, at 10 "
-        "points per table (each in its own grid cell, off the grid on both axes, one in the last cell) and "
-        "compared with direct BSIM-CMG runs there; the index's own error is the BSIM-CMG table interpolated "
+        "points per table (each in its own grid cell, off the grid on both axes, one in the last cell; "
+        "one a cell where the index has fewer than 10 cells), and at the fixed points of "
+        "`zulu_finnet/offgrid_points.csv`, and compared with direct BSIM-CMG runs there; the index's own error is the BSIM-CMG table interpolated "
         "against the same runs. An edge of the ANN library (delay and transition, or one constraint table) "
         "is written only when its tables meet the bound on the grid and off it.",
         "",
@@ -506,8 +516,8 @@ def cells():
     if absent:
         lines += ["", f"Not compared in this build folder: {', '.join(absent)}."]
     if scopes:
-        lines += ["", f"Characterised on the CI sample's cut constraint index (5, 40 and 320 ps on both axes), where "
-                      f"the off-grid check is not run: {', '.join(scopes)}."]
+        lines += ["", f"Characterised on the CI sample's cut constraint index ({_cut_slews()} ps on both axes), "
+                      f"where the off-grid points are drawn on that index: {', '.join(scopes)}."]
     lines += _borrow_lines() + _gated_lines() + _mapping_lines() + details + runs + _source_lines(by_source) + _second_deck_lines(second, recorded)
     excursions = []
     capacitances = []

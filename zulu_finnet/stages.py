@@ -535,13 +535,11 @@ def compare(args=None, folder=BUILD):
     kit = Kit()
     scope = _scope(args)
     chosen = _cells(scope, args)
+    try:
+        fixed = offgrid_module.fixed_points()
+    except ValueError as error:
+        raise StageFailure(str(error)) from error
     for corner in dict.fromkeys(corner for corner, _ in chosen):
-        header = kit.header(corner)
-        delay_index = tuple(map(tuple, header.delay_index))
-        constraint_index = tuple(map(tuple, header.constraint_index))
-        full_index = {"clock_to_output": delay_index, "d_to_q": delay_index, "gated_clock": delay_index,
-                      "setup_hold": constraint_index, "clock_gate_enable": constraint_index,
-                      "min_pulse_width": (constraint_index[0], ())}
         # The off-grid runs of every cell of the corner share their rounds.
         rounds = pool.Rounds(f"compare {corner}")
         cells = [cell for one, cell in chosen if one == corner]
@@ -549,7 +547,7 @@ def compare(args=None, folder=BUILD):
             ann = characterise_module.load("ann", corner, cell, folder)
             reference = characterise_module.load("bsimcmg", corner, cell, folder)
             cm = bench.cell_model(kit, cell, corner, "bsimcmg")
-            rounds.add(cell, offgrid_module.cell_task(cm, CELLS[cell], ann, reference, full_index))
+            rounds.add(cell, offgrid_module.cell_task(cm, CELLS[cell], ann, reference, fixed))
         found, errors = rounds.run()
         print(rounds.summary(), flush=True)
         if errors:
