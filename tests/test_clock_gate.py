@@ -424,7 +424,7 @@ class Scope(unittest.TestCase):
         return mock.Mock(constraint_index=(slews, slews), delay_index=(slews, (0.72, 1.44)))
 
     def test_ci_positions(self):
-        self.assertEqual(CI_CONSTRAINT_POSITIONS, (0, 3, 6))
+        self.assertEqual(CI_CONSTRAINT_POSITIONS, (0, 2, 4, 5, 6))
         seen = {}
 
         def fake_search(cm, spec, case_list, slews, load, phases, start=None, label="", second=None, sources=None,
@@ -435,11 +435,35 @@ class Scope(unittest.TestCase):
 
         with mock.patch.object(enable, "search_task", fake_search):
             arcs = enable.characterise(CM, ICG, self.header(), scope="ci")["arcs"]
-        self.assertEqual(seen["phases"], [[(i, j) for i in (0, 3, 6) for j in (0, 3, 6)]])
+        self.assertEqual(seen["phases"], [[(i, j) for i in (0, 2, 4, 5, 6) for j in (0, 2, 4, 5, 6)]])
         self.assertAlmostEqual(seen["load"], 0.72 * FF)
         arc = arcs["CLK/ENA/setup_rising(!SE)"]
-        self.assertEqual((arc["index_1"], arc["index_2"]), ([5.0, 40.0, 320.0], [5.0, 40.0, 320.0]))
-        self.assertEqual(arc["tables"]["rise_constraint"][1][2], 10.0 + 3 + 6)
+        cut = [5.0, 20.0, 80.0, 160.0, 320.0]
+        self.assertEqual((arc["index_1"], arc["index_2"]), (cut, cut))
+        self.assertEqual(arc["tables"]["rise_constraint"][1][2], 10.0 + 2 + 4)
+
+    def test_ann_starts_from_its_committed_sample_where_it_holds_the_entry(self):
+        starts = []
+
+        def fake_search(cm, spec, case_list, slews, load, phases, start=None, label="", second=None, sources=None,
+                        stop_on_failure=False):
+            starts.append(start)
+            points = [point for phase in phases for point in phase]
+            return (yield from finished((all_values(case_list, points), {case: {} for case in case_list}, [])))
+
+        class Sample:
+            def entries(self, corner, cell, pin, related_pin, timing_type, when, table):
+                return {(5.0, 5.0): 7.0 * PS, (320.0, 160.0): 9.0 * PS}
+
+        with mock.patch.object(enable, "search_task", fake_search):
+            reference = enable.characterise(CM, ICG, self.header(), scope="ci")
+            enable.characterise(CM, ICG, self.header(), scope="ci", reference=reference, committed=Sample())
+        for case, by_point in starts[1].items():
+            with self.subTest(case=case):
+                sources = {point: source for point, (_, source) in by_point.items()}
+                self.assertEqual((sources.pop((0, 0)), sources.pop((4, 3))), ("committed", "committed"))
+                self.assertEqual(set(sources.values()), {"bsimcmg"})
+                self.assertAlmostEqual(by_point[4, 3][0] / PS, 9.0, places=9)
 
     def test_full_scope_runs_the_ci_index_first(self):
         seen = {}

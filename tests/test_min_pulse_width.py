@@ -451,16 +451,16 @@ class Characterise(unittest.TestCase):
     def test_ci_scope_positions_and_shape(self):
         out, calls = self.characterise(DFF, "ci")
         arc = out["arcs"]["CLK/CLK/min_pulse_width"]
-        self.assertEqual(arc["index_1"], [5.0, 40.0, 320.0])
+        self.assertEqual(arc["index_1"], [5.0, 20.0, 80.0, 160.0, 320.0])
         self.assertEqual(arc["index_2"], [])
         self.assertEqual(arc["load"], 0.72)
         self.assertEqual((arc["related_pin"], arc["pin"], arc["timing_type"], arc["procedure"]),
                          ("CLK", "CLK", "min_pulse_width", "min_pulse_width"))
         for table in ("rise_constraint", "fall_constraint"):
-            self.assertEqual(np.shape(arc["tables"][table]), (3, 1))
+            self.assertEqual(np.shape(arc["tables"][table]), (5, 1))
             self.assertEqual(sorted(arc["states"][table]), ["D 0 to 1", "D 1 to 0"])
-        self.assertEqual(arc["tables"]["fall_constraint"], [[10.0], [13.0], [16.0]])
-        self.assertEqual(calls[0]["phases"], [[0, 3, 6]])
+        self.assertEqual(arc["tables"]["fall_constraint"], [[10.0], [12.0], [14.0], [15.0], [16.0]])
+        self.assertEqual(calls[0]["phases"], [[0, 2, 4, 5, 6]])
         self.assertAlmostEqual(calls[0]["load"], LOAD, delta=1e-24)
         self.assertFalse(calls[0]["keep_failures"])
 
@@ -469,7 +469,7 @@ class Characterise(unittest.TestCase):
         arc = out["arcs"]["CLK/CLK/min_pulse_width"]
         self.assertEqual(arc["index_1"], list(SLEWS))
         self.assertEqual(np.shape(arc["tables"]["rise_constraint"]), (7, 1))
-        self.assertEqual(calls[0]["phases"], [[0, 3, 6], [1, 2, 4, 5]])
+        self.assertEqual(calls[0]["phases"], [[0, 2, 4, 5, 6], [1, 3]])
 
     def test_latch_tables_hold_its_own_sense_only(self):
         for spec, table in ((DHL, "rise_constraint"), (DLL, "fall_constraint")):
@@ -485,17 +485,19 @@ class Characterise(unittest.TestCase):
     def test_reference_starts_every_point_from_its_own_state(self):
         reference, _ = self.characterise(ICG, "ci")
         arc = reference["arcs"]["CLK/CLK/min_pulse_width"]
-        arc["states"]["rise_constraint"]["ENA=1"] = [[21.0], [42.0], [84.0]]
+        arc["states"]["rise_constraint"]["ENA=1"] = [[21.0], [30.0], [42.0], [60.0], [84.0]]
         _, calls = self.characterise(ICG, "ci", reference)
         start = calls[0]["start"]
-        self.assertEqual(calls[0]["phases"], [[0, 3, 6]])
+        self.assertEqual(calls[0]["phases"], [[0, 2, 4, 5, 6]])
         self.assertTrue(calls[0]["keep_failures"])
         case = case_of(ICG, "rise_constraint", "ENA=1")
         self.assertEqual({p: (round(v / PS, 9), source) for p, (v, source) in start[case].items()},
-                         {0: (21.0, "bsimcmg"), 3: (42.0, "bsimcmg"), 6: (84.0, "bsimcmg")})
+                         {0: (21.0, "bsimcmg"), 2: (30.0, "bsimcmg"), 4: (42.0, "bsimcmg"), 5: (60.0, "bsimcmg"),
+                          6: (84.0, "bsimcmg")})
         case = case_of(ICG, "fall_constraint", "ENA 0 to 1")
         self.assertEqual({p: (round(v / PS, 9), source) for p, (v, source) in start[case].items()},
-                         {0: (10.0, "bsimcmg"), 3: (13.0, "bsimcmg"), 6: (16.0, "bsimcmg")})
+                         {0: (10.0, "bsimcmg"), 2: (12.0, "bsimcmg"), 4: (14.0, "bsimcmg"), 5: (15.0, "bsimcmg"),
+                          6: (16.0, "bsimcmg")})
 
     def test_remeasure_keeps_a_failed_point_as_nan(self):
         reference, _ = self.characterise(DFF, "ci")
@@ -514,17 +516,17 @@ class Characterise(unittest.TestCase):
         with mock.patch.object(min_pulse_width, "search_task", fake_search):
             tables, failures = min_pulse_width.remeasure(cell_model(DFF), DFF, arc)
         slews, phases, _, keep_failures = calls[0]
-        self.assertEqual((slews, phases, keep_failures), ((5.0, 40.0, 320.0), [[0, 1, 2]], True))
+        self.assertEqual((slews, phases, keep_failures), ((5.0, 20.0, 80.0, 160.0, 320.0), [[0, 1, 2, 3, 4]], True))
         self.assertEqual(tables["rise_constraint"][0], [11.0])
         self.assertTrue(np.isnan(tables["rise_constraint"][2][0]))
-        self.assertEqual(np.shape(tables["fall_constraint"]), (3, 1))
-        self.assertEqual(failures, [{"table": "rise_constraint", "state": "D 1 to 0", "slew": 320.0,
+        self.assertEqual(np.shape(tables["fall_constraint"]), (5, 1))
+        self.assertEqual(failures, [{"table": "rise_constraint", "state": "D 1 to 0", "slew": 80.0,
                                      "reason": "bracket"}])
 
     def test_direct_starts_from_the_state_interpolated_in_slew(self):
         reference, _ = self.characterise(DHL, "ci")
         arc = reference["arcs"]["CLK/CLK/min_pulse_width"]
-        arc["states"]["rise_constraint"]["D 0 to 1"] = [[20.0], [30.0], [100.0]]
+        arc["states"]["rise_constraint"]["D 0 to 1"] = [[20.0], [25.0], [30.0], [65.0], [100.0]]
         calls = []
 
         def fake_search(cm, spec, case_list, slews, phases, load, start=None, label="", keep_failures=False,
@@ -535,15 +537,61 @@ class Characterise(unittest.TestCase):
             return (yield from finished((values, {}, [])))
 
         with mock.patch.object(min_pulse_width, "search_task", fake_search):
-            tables, failures = min_pulse_width.direct(cell_model(DHL), DHL, arc, [(22.5, None), (180.0, None)])
+            tables, failures = min_pulse_width.direct(cell_model(DHL), DHL, arc, [(50.0, None), (240.0, None)])
         case = case_of(DHL, "rise_constraint", "D 0 to 1")
         (first, first_source), (second, second_source) = calls[0][case][0], calls[0][case][1]
-        np.testing.assert_allclose(np.array([first, second]) / PS, [25.0, 65.0])
+        # 50 ps halfway from 20 to 80 ps (25 to 30), 240 ps halfway from 160 to 320 ps (65 to 100)
+        np.testing.assert_allclose(np.array([first, second]) / PS, [27.5, 82.5])
         self.assertEqual((first_source, second_source), ("interpolated", "interpolated"))
-        # the other state comes out at 13.5 and 16.5 ps, so the first state is the worse at both points
-        np.testing.assert_allclose(tables["rise_constraint"], [25.0, 65.0])
+        # the other state comes out at 15.0 and 17.5 ps, so the first state is the worse at both points
+        np.testing.assert_allclose(tables["rise_constraint"], [27.5, 82.5])
         self.assertEqual(failures, [])
 
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class CommittedStarts(unittest.TestCase):
+    """The ANN's and the off-grid searches start from committed values where they are given."""
+
+    class Sample:
+        """A committed sample holding widths at 5 and 160 ps only, in seconds."""
+        def entries(self, corner, cell, pin, related_pin, timing_type, when, table):
+            return {(5.0,): 11.5 * PS, (160.0,): 31.25 * PS}
+
+    def test_ann_starts_from_its_committed_sample_where_it_holds_the_width(self):
+        reference, _ = Characterise().characterise(DFF, "ci")
+        calls = []
+
+        def fake_search(cm, spec, case_list, slews, phases, load, start=None, label="", keep_failures=False,
+                        sources=None):
+            calls.append(start)
+            values = {case: {p: start[case][p][0] for p in phases[0]} for case in case_list}
+            return (yield from finished((values, {case: {} for case in case_list}, [])))
+
+        with mock.patch.object(min_pulse_width, "search_task", fake_search):
+            min_pulse_width.characterise(cell_model(DFF), DFF, HEADER, "ci", reference, self.Sample())
+        for case, start in calls[0].items():
+            with self.subTest(case=case):
+                self.assertEqual({p: source for p, (_, source) in start.items()},
+                                 {0: "committed", 2: "bsimcmg", 4: "bsimcmg", 5: "committed", 6: "bsimcmg"})
+                self.assertAlmostEqual(start[5][0] / PS, 31.25, places=9)
+
+    def test_direct_starts_from_finite_committed_values(self):
+        reference, _ = Characterise().characterise(DHL, "ci")
+        arc = reference["arcs"]["CLK/CLK/min_pulse_width"]
+        calls = []
+
+        def fake_search(cm, spec, case_list, slews, phases, load, start=None, label="", keep_failures=False,
+                        sources=None):
+            calls.append(start)
+            return (yield from finished(({case: {p: start[case][p][0] for p in phases[0]} for case in case_list},
+                                         {}, [])))
+
+        with mock.patch.object(min_pulse_width, "search_task", fake_search):
+            tables, _ = min_pulse_width.direct(cell_model(DHL), DHL, arc, [(50.0, None), (240.0, None)],
+                                               {"rise_constraint": [33.0, float("nan")]})
+        case = case_of(DHL, "rise_constraint", "D 0 to 1")
+        self.assertEqual([calls[0][case][k][1] for k in (0, 1)], ["committed", "interpolated"])
+        self.assertAlmostEqual(calls[0][case][0][0] / PS, 33.0, places=9)

@@ -282,3 +282,77 @@ class CellTask(unittest.TestCase):
     def test_point_outside_the_index_fails(self):
         with self.assertRaises(ValueError):
             self.run_task({("CELLA", "CLK/D/hold_rising"): [(400.0, 113.0)]})
+
+
+class CommittedSample(unittest.TestCase):
+    def test_read(self):
+        found = offgrid.committed_arcs("tt", "CELLA", CASES / "committed.json")
+        self.assertEqual(list(found), ["CLK/D/hold_rising"])
+        entry = found["CLK/D/hold_rising"]
+        self.assertEqual(entry["points"], [[28.0, 113.0], [13.0, 7.0]])
+        self.assertEqual(entry["tables"]["fall_constraint"], [30.5, 2.25])
+        self.assertEqual(entry["tables"]["rise_constraint"][0], 4.5)
+        self.assertTrue(math.isnan(entry["tables"]["rise_constraint"][1]))
+
+    def test_other_corner_or_cell_gives_none(self):
+        self.assertEqual(offgrid.committed_arcs("ss", "CELLA", CASES / "committed.json"), {})
+        self.assertEqual(offgrid.committed_arcs("tt", "CELLC", CASES / "committed.json"), {})
+
+    def test_missing_file_gives_none(self):
+        self.assertEqual(offgrid.committed_arcs("tt", "CELLA", CASES / "missing.json"), {})
+
+    def test_bad_files_fail(self):
+        for name in ("committed_short_table.json", "committed_garbled_value.json", "committed_no_points.json",
+                     "committed_cut_short.json", "wrong_header.csv"):
+            with self.subTest(name=name), self.assertRaises(ValueError):
+                offgrid.committed_arcs("tt", "CELLA", CASES / name)
+
+    def test_sample_entries_keep_searched_arcs_with_failures_as_null(self):
+        result = {"CLK/D/hold_rising": {"rise_constraint": {"points": [[28.0, 113.0]], "bsimcmg_ps": [math.nan]},
+                                        "failures": [{"reason": "bracket"}]},
+                  "CLK/QN/rising_edge": {"cell_rise": {"points": [[28.0, 1.0]], "bsimcmg_ps": [20.0]}}}
+        entries = offgrid.sample_entries({("tt", "CELLA"): result}, lambda name, cell: "hold" in name)
+        self.assertEqual(entries, {"CELLA/tt/CLK/D/hold_rising": {"points": [[28.0, 113.0]],
+                                                                  "tables": {"rise_constraint": [None]}}})
+
+
+class SearchedFake(FakeProcedure):
+    SEARCH = True
+    given = []
+
+    @staticmethod
+    def direct_task(cm, spec, arc, points, committed=None):
+        SearchedFake.given.append(committed)
+        return {"rise_constraint": [10 + x / 10 + y / 100 - 1.0 for x, y in points]}, []
+        yield
+
+
+class CommittedStarts(unittest.TestCase):
+    def run_task(self, committed, procedure):
+        from types import SimpleNamespace
+        from unittest import mock
+
+        from zulu_finnet import pool
+
+        SearchedFake.given = []
+        reference = {"arcs": {"CLK/D/hold_rising": dict(plane_arc(), procedure="fake")}}
+        with mock.patch.dict(offgrid.PROCEDURES, {"fake": procedure}):
+            pool.drive(offgrid.cell_task(None, SimpleNamespace(name="CELLA"), reference, reference, {}, committed))
+
+    def test_matching_points_pass_the_committed_values(self):
+        at = [list(point) for point in offgrid.points(CUT, CUT)]
+        tables = {"rise_constraint": [float(k) for k in range(len(at))]}
+        self.run_task({"CLK/D/hold_rising": {"points": at, "tables": tables}}, SearchedFake)
+        self.assertEqual(SearchedFake.given, [tables])
+
+    def test_other_points_pass_none(self):
+        at = [list(point) for point in offgrid.points(CUT, CUT)][:-1]
+        self.run_task({"CLK/D/hold_rising": {"points": at, "tables": {"rise_constraint": [0.0] * len(at)}}},
+                      SearchedFake)
+        self.assertEqual(SearchedFake.given, [None])
+
+    def test_unsearched_procedure_is_not_given_values(self):
+        at = [list(point) for point in offgrid.points(CUT, CUT)]
+        # FakeProcedure's direct_task takes no committed values; a call with them would fail.
+        self.run_task({"CLK/D/hold_rising": {"points": at, "tables": {"rise_constraint": [0.0] * len(at)}}},
+                      FakeProcedure)

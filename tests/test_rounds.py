@@ -275,7 +275,8 @@ class Corner(unittest.TestCase):
                         mock.patch.dict(os.environ, {"ZULU_JOBS": "2"})):
             self.enterContext(patcher)
         self.kit = SimpleNamespace(header=lambda corner: SimpleNamespace(corner=corner))
-        self.committed = SimpleNamespace(folder="sample")
+        self.committed = {"bsimcmg": SimpleNamespace(folder="sample", model="bsimcmg"),
+                          "ann": SimpleNamespace(folder="sample", model="ann")}
 
         # a stale result of the failing cell
         for model in characterise.MODELS:
@@ -336,12 +337,12 @@ class Corner(unittest.TestCase):
         self.assertEqual(reference, {"arcs": {}})
         self.assertIn("ann GOOD plain 1", self.pool.calls[0])
 
-    def test_committed_sample_goes_to_bsimcmg_only(self):
+    def test_each_model_gets_its_own_committed_sample(self):
         self.run_corner()
         for entry in self.log:
             if entry[0] == "start":
                 with self.subTest(task=entry[1]):
-                    self.assertIs(entry[3], self.committed if entry[1][0] == "bsimcmg" else None)
+                    self.assertIs(entry[3], self.committed[entry[1][0]])
 
 
 class Stage(unittest.TestCase):

@@ -5,8 +5,8 @@ from pathlib import Path
 
 from zulu_finnet import pool
 from zulu_finnet.arcs import grid, min_pulse_width, setup_hold
-from zulu_finnet.arcs.search import (FS, HALF_WIDTHS, RESOLUTION, SearchError, bracket_search, doublings,
-                                     search_from)
+from zulu_finnet.arcs.search import (FS, HALF_WIDTHS, RESOLUTION, SearchError, bracket_search, confirm_search,
+                                     doublings, search_from)
 from zulu_finnet.bench import PS
 from zulu_finnet.cells import CELLS
 
@@ -100,6 +100,46 @@ class Repeat(unittest.TestCase):
                 again, tried = drive(search_from(found * FS, "bsimcmg"), crossing)
                 self.assertEqual(again, (found, 5))
                 self.assertEqual(tried[:2], [found - 500, found + 500])
+
+
+class Confirm(unittest.TestCase):
+    def test_committed_entry_is_checked_in_two_runs(self):
+        for crossing in (12_345, 12_470, -71_400):
+            with self.subTest(crossing=crossing):
+                (found, _), _ = drive(bracket_search(20_000, HALF_WIDTHS["neighbour"]), crossing)
+                again, tried = drive(search_from(found * FS, "committed"), crossing)
+                self.assertEqual(again, (found, 2))
+                self.assertEqual(tried, [found - (RESOLUTION - 1), found])
+
+    def test_limits_of_the_check(self):
+        # The entry must pass and the offset RESOLUTION - 1 under it must fail: crossings at each end.
+        entry = 10_000
+        for crossing, kept in ((entry, True), (entry - RESOLUTION + 2, True), (entry - RESOLUTION + 1, False),
+                               (entry + 1, False)):
+            with self.subTest(crossing=crossing):
+                (found, runs), tried = drive(confirm_search(entry, 500), crossing)
+                self.assertEqual(tried[:2], [entry - RESOLUTION + 1, entry])
+                self.assertEqual(runs == 2, kept)
+                self.assertEqual(runs, len(tried))
+                self.assertGreaterEqual(found, crossing)
+                self.assertLess(found - crossing, RESOLUTION)
+
+    def test_stale_entry_is_searched_from_again_in_both_senses(self):
+        for crossing in (10_000 + 300_000, 10_000 - 300_000):
+            with self.subTest(crossing=crossing):
+                (found, runs), tried = drive(confirm_search(10_000, 500), crossing)
+                self.assertGreaterEqual(found, crossing)
+                self.assertLess(found - crossing, RESOLUTION)
+                self.assertGreater(runs, 2)
+                self.assertEqual(runs, len(tried))
+
+    def test_float_entry_fails(self):
+        with self.assertRaises(TypeError):
+            next(confirm_search(7000.0, 500))
+
+    def test_other_sources_start_a_bracket(self):
+        _, tried = drive(search_from(10_000 * FS, "bsimcmg"), 10_100)
+        self.assertEqual(tried[:2], [9_500, 10_500])
 
 
 # CHOICE OF SOURCE

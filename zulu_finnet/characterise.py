@@ -29,7 +29,8 @@ def characterise_corner(cells, corner, models=MODELS, kit=None, scope="full", fo
 
     `scope` is the constraint index: "full", or "ci" for the CI sample's smaller one. An ANN run without
     the BSIM-CMG model in `models` reads the BSIM-CMG characterisation of the same scope from `folder`.
-    `committed` (grid.Committed) gives the BSIM-CMG searches the committed sample's entries to start from.
+    `committed`, {model: grid.Committed}, gives each model's searches its committed sample's entries to start
+    from.
     Returns (the Rounds that ran, {cell: reason} of the cells that failed)."""
     kit = kit or Kit()
     header = kit.header(corner)
@@ -46,7 +47,7 @@ def characterise_corner(cells, corner, models=MODELS, kit=None, scope="full", fo
     def add(model, cell, kind, reference=None):
         cm = bench.cell_model(kit, cell, corner, model)
         task = PROCEDURES[kind].characterise_task(cm, CELLS[cell], header, scope, reference,
-                                                  committed if model == "bsimcmg" else None)
+                                                  (committed or {}).get(model))
         rounds.add((model, cell, kind), task, then=ended)
 
     def fail(cell, reason):

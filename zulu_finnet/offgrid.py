@@ -140,11 +140,13 @@ def check_fixed(point, index_1, index_2, where):
             raise ValueError(f"{where}: {value} ps lies outside the index {list(index)}")
 
 
-def cell_task(cm, spec, ann, reference, fixed=None):
+def cell_task(cm, spec, ann, reference, fixed=None, committed=None):
     """A task: off-grid results of every arc of a cell on the arc's own index (the full one, or the CI
     sample's cut one), the drawn points and the cell's fixed points (`fixed_points()` by default) run
-    together, the arcs' runs advanced together."""
+    together, the arcs' runs advanced together. A searched arc whose points are those of its entry in
+    `committed` (committed_arcs() of the cell and corner) starts each point from the committed value."""
     fixed = fixed_points() if fixed is None else fixed
+    committed = committed or {}
     unknown = [arc for cell, arc in fixed if cell == spec.name and arc not in reference["arcs"]]
     if unknown:
         raise ValueError(f"fixed off-grid points of {spec.name} name arcs it does not have: {', '.join(unknown)}")
@@ -155,7 +157,12 @@ def cell_task(cm, spec, ann, reference, fixed=None):
             check_fixed(point, arc["index_1"], arc["index_2"], f"{spec.name} {name}")
         at = points(arc["index_1"], arc["index_2"])
         drawn[name] = at + [point for point in extra if point not in at]
-        tasks[name] = PROCEDURES[arc["procedure"]].direct_task(cm, spec, arc, drawn[name])
+        procedure = PROCEDURES[arc["procedure"]]
+        given = committed.get(name)
+        if getattr(procedure, "SEARCH", False) and given and given["points"] == [list(p) for p in drawn[name]]:
+            tasks[name] = procedure.direct_task(cm, spec, arc, drawn[name], committed=given["tables"])
+        else:
+            tasks[name] = procedure.direct_task(cm, spec, arc, drawn[name])
     found = yield from pool.gather(tasks)
     for name, arc in reference["arcs"].items():
         direct, failures = found[name]
@@ -171,6 +178,61 @@ def cell_task(cm, spec, ann, reference, fixed=None):
 def run_cell(cm, spec, ann, reference, fixed=None):
     """cell_task run alone."""
     return pool.drive(cell_task(cm, spec, ann, reference, fixed))
+
+
+# COMMITTED OFF-GRID SAMPLE
+# The direct BSIM-CMG values of the CI sample's searched arcs at their off-grid points, written by the
+# main job's sample stage; CI's searches start from them as the cell searches start from lib/.
+COMMITTED = ROOT / "lib" / "offgrid.json"
+
+
+def sample_entries(results, searched):
+    """{"CELL/CORNER/ARC": {"points", "tables"}} of the searched arcs in {(corner, cell): cell_task result},
+    each table the direct BSIM-CMG values at the arc's points (NaN where a point failed, as null)."""
+    out = {}
+    for (corner, cell), result in sorted(results.items()):
+        for name, arc in sorted(result.items()):
+            tables = {table: value for table, value in arc.items() if table != "failures"}
+            if not searched(name, cell) or not tables:
+                continue
+            first = next(iter(tables.values()))
+            out[f"{cell}/{corner}/{name}"] = {
+                "points": first["points"],
+                "tables": {table: [None if value is None or not np.isfinite(value) else value
+                                   for value in found["bsimcmg_ps"]] for table, found in tables.items()}}
+    return out
+
+
+def committed_arcs(corner, cell, path=COMMITTED):
+    """{arc: {"points", "tables"}} of one cell and corner in the committed off-grid sample; none where the
+    file is missing or holds no entry for them. A file that cannot be read, or an entry without its points
+    or with a table of another length, fails."""
+    if not path.is_file():
+        return {}
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise ValueError(f"committed off-grid sample {path}: {error}") from error
+    if not isinstance(data, dict):
+        raise ValueError(f"committed off-grid sample {path}: not an object")
+    prefix = f"{cell}/{corner}/"
+    out = {}
+    for key, entry in data.items():
+        if not key.startswith(prefix):
+            continue
+        if not isinstance(entry, dict) or not isinstance(entry.get("points"), list) \
+                or not isinstance(entry.get("tables"), dict):
+            raise ValueError(f"committed off-grid sample {path}: {key} is garbled")
+        for table, values in entry["tables"].items():
+            if not isinstance(values, list) or len(values) != len(entry["points"]):
+                raise ValueError(f"committed off-grid sample {path}: {key} {table} does not match its points")
+        try:
+            tables = {table: [np.nan if value is None else float(value) for value in values]
+                      for table, values in entry["tables"].items()}
+        except (TypeError, ValueError) as error:
+            raise ValueError(f"committed off-grid sample {path}: {key}: {error}") from error
+        out[key[len(prefix):]] = {"points": entry["points"], "tables": tables}
+    return out
 
 
 def path(corner, cell, folder=BUILD):

@@ -11,7 +11,7 @@ CELL_CORNERS = ("tt",)
 # CI sweeps and fits these corners' classes; its cells use the tt classes alone.
 CI_DEVICE_CORNERS = ("tt",)
 # The CI sample's constraint tables: these positions of the kit's 7-point slew index on both axes.
-CI_CONSTRAINT_POSITIONS = (0, 3, 6)
+CI_CONSTRAINT_POSITIONS = (0, 2, 4, 5, 6)
 CELLS = tuple(CELL_TABLE)
 SAMPLE = tuple((corner, name) for name, spec in CELL_TABLE.items() for corner in spec.sample_corners)
 

@@ -511,8 +511,8 @@ def _cells(scope, args=None):
 
 
 def characterise(args=None, folder=BUILD):
-    """Every cell of the scope at each corner on the chosen models, in shared rounds; the searches of the
-    BSIM-CMG model start from the committed sample where it holds the entry. A cell that fails is named and
+    """Every cell of the scope at each corner on the chosen models, in shared rounds; the searches of each
+    model start from its committed sample where it holds the entry. A cell that fails is named and
     the stage fails at its end."""
     kit = Kit()
     scope = _scope(args)
@@ -521,7 +521,8 @@ def characterise(args=None, folder=BUILD):
     for corner in dict.fromkeys(corner for corner, _ in chosen):
         cells = [cell for one, cell in chosen if one == corner]
         _, missed = characterise_module.characterise_corner(cells, corner, _models(args), kit, scope, folder,
-                                                            Committed(SAMPLE))
+                                                            {model: Committed(SAMPLE, model)
+                                                             for model in plan.MODELS})
         failed.update({f"{cell} at {corner}": reason for cell, reason in missed.items()})
     if failed:
         raise StageFailure("; ".join(f"{cell}: {reason}" for cell, reason in failed.items()))
@@ -547,7 +548,11 @@ def compare(args=None, folder=BUILD):
             ann = characterise_module.load("ann", corner, cell, folder)
             reference = characterise_module.load("bsimcmg", corner, cell, folder)
             cm = bench.cell_model(kit, cell, corner, "bsimcmg")
-            rounds.add(cell, offgrid_module.cell_task(cm, CELLS[cell], ann, reference, fixed))
+            try:
+                committed = offgrid_module.committed_arcs(corner, cell)
+            except ValueError as error:
+                raise StageFailure(str(error)) from error
+            rounds.add(cell, offgrid_module.cell_task(cm, CELLS[cell], ann, reference, fixed, committed))
         found, errors = rounds.run()
         print(rounds.summary(), flush=True)
         if errors:
@@ -956,7 +961,7 @@ def gated(args=None):
 
 def sample(args=None):
     """The CI sample, built as CI builds it (its cut constraint index) from the main job's cache, into
-    build/sample; its Liberty files and manifest are the committed ones."""
+    build/sample; its Liberty files, manifest and off-grid BSIM-CMG values are the committed ones."""
     ci_args = _ci_args(args)
     folder = BUILD / "sample"
     characterise(ci_args, folder)
@@ -969,6 +974,14 @@ def sample(args=None):
             target.parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(source, target)
     shutil.copy(folder / "compare" / "manifest.json", MANIFEST)
+    results, procedures = {}, {}
+    for corner, cell in plan.SAMPLE:
+        results[corner, cell] = json.loads(offgrid_module.path(corner, cell, folder).read_text())
+        procedures[cell] = {name: arc["procedure"]
+                            for name, arc in characterise_module.load("bsimcmg", corner, cell, folder)["arcs"].items()}
+    entries = offgrid_module.sample_entries(
+        results, lambda name, cell: characterise_module.searched(procedures[cell][name]))
+    offgrid_module.COMMITTED.write_text(json.dumps(entries, indent=1) + "\n")
     DEVICE_CONFIG.write_text(device_config(device_status()))
 
 

@@ -247,11 +247,12 @@ def remeasure(cm, spec, arc):
     return setup_hold.remeasure(cm, spec, arc, sys.modules[__name__])
 
 
-def direct_task(cm, spec, arc, points):
+def direct_task(cm, spec, arc, points, committed=None):
     """A task: the arc's tables at off-grid (constrained slew, CLK slew) points in ps, each point searched
-    from the arc's own tables interpolated there; a failed point is NaN. Returns (tables, failures)."""
-    return (yield from setup_hold.direct_task(cm, spec, arc, points, sys.modules[__name__]))
+    from its committed value or the arc's own tables interpolated there, as setup_hold.direct_task; a
+    failed point is NaN. Returns (tables, failures)."""
+    return (yield from setup_hold.direct_task(cm, spec, arc, points, sys.modules[__name__], committed))
 
 
-def direct(cm, spec, arc, points):
-    return pool.drive(direct_task(cm, spec, arc, points))
+def direct(cm, spec, arc, points, committed=None):
+    return pool.drive(direct_task(cm, spec, arc, points, committed))

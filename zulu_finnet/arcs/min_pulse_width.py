@@ -448,8 +448,9 @@ def characterise_task(cm, spec, header, scope="full", reference=None, committed=
     """The pulse width arcs of the cell's pulsed pins. On BSIM-CMG the CI slews start from the committed
     sample, or where it holds none run in order, each from the result at its nearest slew already found;
     the other slews start from the CI entries interpolated, and a failed point stops the run. With the
-    BSIM-CMG arcs as `reference` (the ANN run) every point starts from its own BSIM-CMG entry, all in one
-    wave, and a failed point is kept as NaN."""
+    BSIM-CMG arcs as `reference` (the ANN run) every point starts from the ANN's committed sample where it
+    holds the width and from its own BSIM-CMG entry where it does not, all in one wave, and a failed point is
+    kept as NaN."""
     slews = tuple(header.constraint_index[0])
     positions, phases = scoped_phases(len(slews), scope)
     case_list = cases(spec)
@@ -462,6 +463,9 @@ def characterise_task(cm, spec, header, scope="full", reference=None, committed=
                                                         label, False, sources)
         return {"arcs": arcs_from(case_list, slews, positions, values, runs, failures, load_ff, sources)}
     start = starts(case_list, reference["arcs"], slews, positions)
+    if committed:
+        for case, found in committed_starts(committed, cm.corner, spec, case_list, slews, positions).items():
+            start[case].update(found)
     values, runs, failures = yield from search_task(cm, spec, case_list, slews, [list(positions)], load_ff * FF,
                                                     start, label, True, sources)
     return {"arcs": arcs_from(case_list, slews, positions, values, runs, failures, load_ff, sources)}
@@ -492,10 +496,11 @@ def remeasure(cm, spec, arc):
     return fresh["tables"], fresh.get("failures", [])
 
 
-def direct_task(cm, spec, arc, points):
+def direct_task(cm, spec, arc, points, committed=None):
     """A task: the arc's tables at off-grid slews, as (slew_ps, y) with y ignored, each point searched from
-    the arc's per-state entries interpolated linearly in slew. Returns ({table: [ps per point]}, failures);
-    a failed point is NaN."""
+    the committed value of its table there where `committed` ({table: [ps per point]}) holds a finite one,
+    else from the arc's per-state entries interpolated linearly in slew. Returns ({table: [ps per point]},
+    failures); a failed point is NaN."""
     case_list = arc_cases(spec, arc)
     slews = tuple(float(slew) for slew, _ in points)
     positions = list(range(len(slews)))
@@ -503,6 +508,9 @@ def direct_task(cm, spec, arc, points):
     for case in case_list:
         table = Table(arc["index_1"], (), arc["states"][case.table][case.state])
         start[case] = {position: (interpolate(table, slew) * PS, "interpolated") for position, slew in enumerate(slews)}
+        given = (committed or {}).get(case.table, [])
+        start[case].update({position: (value * PS, "committed") for position, value in enumerate(given)
+                            if np.isfinite(value)})
     values, _, failures = yield from search_task(cm, spec, case_list, slews, [positions], arc["load"] * FF, start,
                                                  label_of(cm, "off-grid"), True)
     out = {}
@@ -512,5 +520,5 @@ def direct_task(cm, spec, arc, points):
     return out, failure_rows(failures, slews)
 
 
-def direct(cm, spec, arc, points):
-    return pool.drive(direct_task(cm, spec, arc, points))
+def direct(cm, spec, arc, points, committed=None):
+    return pool.drive(direct_task(cm, spec, arc, points, committed))

@@ -10,7 +10,7 @@ REACH = 1_000_000  # fs; the half-width is doubled until it passes this
 # search whose source is missing takes the next row.
 HALF_WIDTHS = {
     "bsimcmg": 500,  # the ANN search from the BSIM-CMG entry of the same point
-    "committed": 500,  # the committed Liberty sample's entry at the same slews
+    "committed": 500,  # the committed sample's entry of the same model at the same slews, after its check
     "interpolated": 2000,  # the CI index's entries of the same table, interpolated in the slews
     "neighbour": 4000,  # the neighbouring point of the table
     "first": 4000,  # the first point of a table: 3 x the larger slew plus 20 ps
@@ -81,8 +81,26 @@ def bracket_search(estimate, half_width, resolution=RESOLUTION, reach=REACH):
     return high, runs
 
 
+def confirm_search(entry, half_width, resolution=RESOLUTION, reach=REACH):
+    """A search from an entry that an earlier search of the same bench found: it tries the offset one
+    femtosecond less than `resolution` under the entry, then the entry. When the first fails and the entry
+    passes, the bracket between them is under `resolution` and the entry is returned after those 2 runs;
+    otherwise bracket_search goes on from the entry with `half_width`, and the 2 runs count with its own."""
+    if not all(isinstance(value, int) for value in (entry, half_width, resolution)):
+        raise TypeError("a search takes whole femtoseconds")
+    under_passes = yield entry - (resolution - 1)
+    entry_passes = yield entry
+    if entry_passes and not under_passes:
+        return entry, 2
+    found, runs = yield from bracket_search(entry, half_width, resolution, reach)
+    return found, runs + 2
+
+
 def search_from(estimate, source):
-    """A bracket search from an estimate in seconds with the half-width of its source."""
+    """The search from an estimate in seconds: a committed entry is checked first (confirm_search), any
+    other estimate starts a bracket search with the half-width of its source."""
+    if source == "committed":
+        return confirm_search(femtoseconds(estimate), HALF_WIDTHS[source])
     return bracket_search(femtoseconds(estimate), HALF_WIDTHS[source])
 
 

@@ -531,8 +531,8 @@ def characterise_task(cm, spec, header, scope="full", reference=None, committed=
     """The setup and hold arcs of the cell's constrained pins. On BSIM-CMG the CI index starts from the
     committed sample where it holds the entry and from neighbours where it does not, the rest of the full
     index from the CI entries interpolated, and a failed point stops the run; with the BSIM-CMG arcs as
-    `reference` (the ANN run) each point starts from the BSIM-CMG entry on the same index and a failed
-    point is kept as NaN."""
+    `reference` (the ANN run) each point starts from the ANN's committed sample where it holds the entry and
+    from the BSIM-CMG entry on the same index where it does not, and a failed point is kept as NaN."""
     procedure = procedure or sys.modules[__name__]
     case_list = procedure.cases(spec)
     label = f"characterise {cm.model} {cm.corner} {cm.cell.split('_')[0]} {procedure.LABEL}"
@@ -547,7 +547,7 @@ def characterise_task(cm, spec, header, scope="full", reference=None, committed=
                                                                   start, label, second, sources, True)
         return {"arcs": arcs_from(spec, case_list, slews, positions, values, runs, failures, False, second, sources,
                                   procedure.KIND)}
-    arcs = yield from fresh_arcs(cm, spec, case_list, reference["arcs"], header, label, procedure)
+    arcs = yield from fresh_arcs(cm, spec, case_list, reference["arcs"], header, label, procedure, committed)
     return {"arcs": arcs}
 
 
@@ -555,9 +555,10 @@ def characterise(cm, spec, header, scope="full", reference=None, committed=None)
     return pool.drive(characterise_task(cm, spec, header, scope, reference, committed))
 
 
-def fresh_arcs(cm, spec, case_list, reference_arcs, header, label, procedure=None):
+def fresh_arcs(cm, spec, case_list, reference_arcs, header, label, procedure=None, committed=None):
     """A task: the arcs of `case_list` searched on `cm` from the entries of `reference_arcs`, on their own
-    index, in one batch; failed points are kept as NaN."""
+    index, in one batch, or from the entries of `committed` (grid.Committed of cm's model) where it holds
+    them; failed points are kept as NaN."""
     indexes = {tuple(reference_arcs[case_arc(spec, case)]["index_1"]) for case in case_list}
     indexes |= {tuple(reference_arcs[case_arc(spec, case)]["index_2"]) for case in case_list}
     if len(indexes) != 1:
@@ -566,6 +567,10 @@ def fresh_arcs(cm, spec, case_list, reference_arcs, header, label, procedure=Non
     positions = tuple(range(len(slews)))
     procedure = procedure or sys.modules[__name__]
     start = starts(spec, case_list, {"arcs": reference_arcs})
+    if committed:
+        every = [(i, j) for i in positions for j in positions]
+        for case, found in committed_starts(committed, cm.corner, spec, case_list, slews, every).items():
+            start[case].update(found)
     second, sources = {}, {}
     values, runs, failures = yield from procedure.search_task(cm, spec, case_list, slews, load_of(header),
                                                               [[(i, j) for i in positions for j in positions]],
@@ -587,10 +592,11 @@ def remeasure(cm, spec, arc, procedure=None):
     return fresh["tables"], fresh.get("failures", [])
 
 
-def direct_task(cm, spec, arc, points, procedure=None):
+def direct_task(cm, spec, arc, points, procedure=None, committed=None):
     """A task: the arc's tables at off-grid (constrained slew, related slew) points in ps, each point
-    searched from the arc's own tables interpolated there; a failed point is NaN. Returns (tables,
-    failures)."""
+    searched from the committed value of its table at that point where `committed` ({table: [ps per
+    point]}, the committed off-grid sample) holds a finite one, else from the arc's own tables interpolated
+    there; a failed point is NaN. Returns (tables, failures)."""
     from ..kit import Kit
     from ..liberty.interpolation import interpolate
     from ..liberty.model import Table
@@ -605,6 +611,8 @@ def direct_task(cm, spec, arc, points, procedure=None):
     for case in case_list:
         table = Table(arc["index_1"], arc["index_2"], arc["states"][case_table(case)][state_label(case[1])])
         start[case] = {(k, k): (interpolate(table, x, y) * PS, "interpolated") for k, (x, y) in enumerate(points)}
+        given = (committed or {}).get(case_table(case), [])
+        start[case].update({(k, k): (value * PS, "committed") for k, value in enumerate(given) if np.isfinite(value)})
     values, _, failures = yield from procedure.search_task(cm, spec, case_list, (rows, columns), load_of(header),
                                                            [[(k, k) for k in range(len(points))]], start,
                                                            f"off-grid {cm.model} {cm.corner} {cm.cell.split('_')[0]} {name}")
@@ -618,5 +626,5 @@ def direct_task(cm, spec, arc, points, procedure=None):
     return out, reasons
 
 
-def direct(cm, spec, arc, points):
-    return pool.drive(direct_task(cm, spec, arc, points))
+def direct(cm, spec, arc, points, committed=None):
+    return pool.drive(direct_task(cm, spec, arc, points, committed=committed))
