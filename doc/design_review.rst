@@ -467,8 +467,8 @@ its row in ``signoff/pending``.
        edges); ``tests/test_setup_spice.py`` (a bisection of a deck of its own with the state loaded
        long before, within 0.5 ps).
    * - A14
-     - The CI sample's constraint index is cut to 3 x 3 (5, 40 and 320 ps), while the committed sample
-       is compared byte for byte with what CI builds; a sample written from the full 7 x 7 tables would
+     - The CI sample's constraint index is cut to 5 x 5 (5, 20, 80, 160 and 320 ps), while the committed
+       sample is compared byte for byte with what CI builds; a sample written from the full 7 x 7 tables would
        fail that comparison, and one rebuilt from a separate CI run would not be the main job's.
      - high
      - The full search runs the CI index first, wave by wave exactly as CI does, and the rest after;
@@ -491,9 +491,11 @@ its row in ``signoff/pending``.
        itself: a coarse index fails an exact model.
      - medium
      - The BSIM-CMG table is interpolated at the same points and its own error is reported beside the
-       ANN's, so an index that needs points shows as such. The off-grid check is not run on the CI
-       sample's cut constraint index, which is not the library's; the main job runs it on every table.
-     - ``tests/test_offgrid.py``; the cell report (index's own off-grid error).
+       ANN's, so an index that needs points shows as such. The check runs on every table on its own
+       index, the CI sample's cut constraint index included, at the drawn points and at the fixed points
+       of ``zulu_finnet/offgrid_points.csv``; a table that misses leaves the ANN library.
+     - ``tests/test_offgrid.py``; the cell report (index's own off-grid error); CI's ``compare`` on the
+       committed sample's index.
    * - A17
      - SDFHx2's SE changes the stored value only where D and SI differ; measured in one such state, the
        other could be the tighter.
@@ -794,4 +796,32 @@ its row in ``signoff/pending``.
        DFFHQNx1 and DHLx1 ANN samples byte for byte and gave ICGx3's. The whole ``make all`` there is
        measured for its time only, and its weights are not committed.
      - The Main job section of ``README.md``; ``signoff run`` on the committed sample in CI.
+   * - A42
+     - The 3 x 3 committed sample's constraint and pulse-width tables missed the bound between index
+       points, optimistic in places; no off-grid check ran there.
+     - high
+     - CI index 5, 20, 80, 160, 320 ps, checked off the grid.
+     - ``zulu_finnet/offgrid_points.csv``; CI's ``compare``.
+   * - A43
+     - On the 5 x 5 index CI would search 2.8 times the constraint points it did on the 3 x 3 one, and run
+       a bracket search at each off-grid point, past its time limit.
+     - high
+     - A committed entry (an earlier search's result on the same bench) is checked in two runs, the offset
+       249 fs under it and the entry, and returned when they bracket it; otherwise the bracket search
+       goes on from it. The ANN's CI index starts from the ANN's committed sample rather than its BSIM-CMG
+       entry, and CI's off-grid points from ``lib/offgrid.json``, written by the sample stage. An entry is
+       still the crossing our own runs bracket within 0.25 ps; a stale or faulty one costs runs only.
+     - ``tests/test_starts.py`` (``Confirm``: the two runs, each limit of the check, a stale entry in both
+       senses); ``tests/test_offgrid.py`` (``CommittedSample``, ``CommittedStarts``); the CI section of
+       ``README.md`` (the side-by-side run).
+   * - A44
+     - A committed entry of a table with two states (a pulse width with 0 or 1 stored) is the worse
+       state's, so the other state's check fails and searches on; a committed off-grid value whose arc's
+       points changed (an edited fixed point) does not match them.
+     - low
+     - The other state's search goes on from the entry with the committed half-width; an arc whose points
+       differ from the committed ones starts every point from the table interpolated. Both cost runs,
+       not accuracy, and the stage prints the points started from each source.
+     - ``tests/test_offgrid.py`` (``test_other_points_pass_none``); the start sources of
+       ``reports/cells.md``.
 

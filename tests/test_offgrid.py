@@ -303,9 +303,20 @@ class CommittedSample(unittest.TestCase):
 
     def test_bad_files_fail(self):
         for name in ("committed_short_table.json", "committed_garbled_value.json", "committed_no_points.json",
-                     "committed_cut_short.json", "wrong_header.csv"):
+                     "committed_cut_short.json", "wrong_header.csv", "committed_no_generator.json"):
             with self.subTest(name=name), self.assertRaises(ValueError):
                 offgrid.committed_arcs("tt", "CELLA", CASES / name)
+
+    def test_written_file_reads_back(self):
+        import tempfile
+
+        entries = {"CELLA/tt/CLK/D/hold_rising": {"points": [[28.0, 113.0]], "tables": {"rise_constraint": [4.25]}}}
+        with tempfile.TemporaryDirectory() as folder:
+            target = Path(folder) / "offgrid.json"
+            offgrid.write_committed(entries, target)
+            found = offgrid.committed_arcs("tt", "CELLA", target)
+        self.assertEqual(found, {"CLK/D/hold_rising": {"points": [[28.0, 113.0]],
+                                                       "tables": {"rise_constraint": [4.25]}}})
 
     def test_sample_entries_keep_searched_arcs_with_failures_as_null(self):
         result = {"CLK/D/hold_rising": {"rise_constraint": {"points": [[28.0, 113.0]], "bsimcmg_ps": [math.nan]},

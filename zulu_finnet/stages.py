@@ -981,7 +981,7 @@ def sample(args=None):
                             for name, arc in characterise_module.load("bsimcmg", corner, cell, folder)["arcs"].items()}
     entries = offgrid_module.sample_entries(
         results, lambda name, cell: characterise_module.searched(procedures[cell][name]))
-    offgrid_module.COMMITTED.write_text(json.dumps(entries, indent=1) + "\n")
+    offgrid_module.write_committed(entries)
     DEVICE_CONFIG.write_text(device_config(device_status()))
 
 

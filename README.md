@@ -70,12 +70,12 @@ reader, interpolation, the tool checks, the cell builder and the merged library.
 | `refit` | sweeps, `weights/networks.toml` | the classes of `--corner` and `--flavour` retrained, with the Verilog-A and ANN netlists remade from that fresh fit (the build of the label fault) |
 | `netlist` | kit netlist, `weights/` thresholds | `build/netlists/{bsimcmg,ann}/CORNER/CELL.sp` |
 | `characterise` | netlists, models, the committed sample `lib/bsimcmg/` | `build/char/`: delay and transition tables, pin capacitances, setup and hold tables and minimum pulse widths, with the runs and start source of each point; every cell, procedure and case of a corner in shared rounds, with the utilisation and the points started from each source printed |
-| `compare` | `build/char/` | `build/offgrid/` (direct BSIM-CMG runs at 10 off-grid points per table, each in a grid cell of its own at 20% to 80% of its interval on both axes, drawn with seed 3, one in the last interval of both axes, every cell's runs in shared rounds), `build/compare/`, `reports/cells.md`; with `--manifest FILE` the fault check, which stops after the first arc that misses unless `--every-arc` is given |
+| `compare` | `build/char/`, `zulu_finnet/offgrid_points.csv`, `lib/offgrid.json` | `build/offgrid/` (direct BSIM-CMG runs on each table's own index, the CI sample's cut one included, at 10 off-grid points per table, each in a grid cell of its own at 20% to 80% of its interval on both axes, drawn with seed 3, one in the last interval of both axes, one a cell on an index of fewer cells, and at the fixed points of `zulu_finnet/offgrid_points.csv`, every cell's runs in shared rounds), `build/compare/`, `reports/cells.md`; with `--manifest FILE` the fault check, which stops after the first arc that misses unless `--every-arc` is given |
 | `liberty` | characterisation, comparison | `build/lib/MODEL/CORNER/CELL.lib`, read by OpenSTA and Yosys; for a cell with setup and hold on D, OpenSTA on a one-cell design (`tcl/one_flop.tcl`) must check D with the library's interpolated setup and hold; for the clock gate it must check ENA and SE with theirs (`tcl/clock_gate.tcl`); for every written pulse width it must report a pulse 0.5 ps under it and none 0.5 ps over (`tcl/pulse_width.tcl`); on every cell OpenSTA's max slew check (`tcl/slew_limit.tcl`) must report each input 1 ps past its `max_transition`, and none at it |
 | `merged` | `build/lib/` | `build/merged/MODEL/CORNER/zulu_finnet_MODEL_CORNER.lib`: every cell written for that model and corner under one header, read by OpenSTA and Yosys; fails when a merged file lies under the globs of a `signoff` configuration or when any configuration's globs find a cell twice |
 | `mapping` | `build/merged/`, the kit's combinational Liberty | `build/mapping/`: Yosys (`tcl/map_design.tcl`) maps our own design (`decks/mapped_parts.v`) and the flow's gcd, read in place, with each merged library, and OpenSTA (`tcl/mapped_timing.tcl`) times each mapped netlist; fails unless every expected cell of ours appears with its count and nothing generic is left, or on any warning but the designs' own latch notes and ABC's notes on the kit's cells |
 | `borrow` | `build/merged/ann/`, BSIM-CMG netlists | `build/path/`: the flop to latch to flop path (`decks/borrow_path.v`) timed by OpenSTA (`tcl/borrow_path.tcl`) with the merged ANN library and simulated by ngspice (`decks/borrow_path.sp`) on BSIM-CMG, its SDF written and read back; fails when a path delay misses 10% |
-| `sample` | the pool cache, device check | the CI sample built again as CI builds it (its cut constraint index) into `build/sample/`; from it `lib/`, the committed Liberty sample, and `lib/manifest.json`; `signoff/devices.toml` with one row per released class and figure |
+| `sample` | the pool cache, device check | the CI sample built again as CI builds it (its cut constraint index) into `build/sample/`; from it `lib/`, the committed Liberty sample, `lib/manifest.json` and `lib/offgrid.json` (the direct BSIM-CMG values at the off-grid points of its searched arcs); `signoff/devices.toml` with one row per released class and figure |
 | `pending` | build results | checks `signoff/pending` against them and prints it |
 | `rounding` | sweeps | `reports/rounding.md`: the fits retrained with inputs perturbed in the last bit |
 | `ci`, `all` | | the CI sample and the main job |
@@ -86,13 +86,14 @@ reader, interpolation, the tool checks, the cell builder and the merged library.
 that made it. `signoff/pending` lists every part of the design not built yet and every class or arc that
 misses its bound, with its measured error. `doc/design_review.rst` holds the design review.
 
-The committed `reports/cells.md` was written by the whole `make all` at commit 8f3db7e (see Main job),
-with all five cells at tt (DFFHQNx1, SDFHx2, DHLx1, DLLx2 and ICGx3) on the full 7 x 7 constraint index
-and with every clock's pulse widths. Every one of the 68 tables meets the bound on the grid and off it, so
-the ANN libraries hold every arc. On the grid the worst ANN delay error is 0.15 ps and the worst transition
+The committed `reports/cells.md` was written by the main job's cell stages at commit a9d2922 (see Main
+job), with all five cells at tt (DFFHQNx1, SDFHx2, DHLx1, DLLx2 and ICGx3) on the full 7 x 7 constraint
+index and with every clock's pulse widths. It reports the main job's library, not the committed sample
+(CI's 5 x 5 index, below under CI). Every one of that library's 68 tables meets the bound on the grid and
+off it, so the main job's ANN libraries hold every arc. On the grid the worst ANN delay error is 0.15 ps and the worst transition
 error 0.60 ps; the constraint and pulse width entries differ by at most four steps of the search's
-0.125 ps final bracket (0.50 ps, in ICGx3's rising ENA and SE hold tables), since each ANN search starts
-from the BSIM-CMG entry on the same femtosecond grid. Off the grid the worst delay error is -0.89 ps
+0.125 ps final bracket (0.50 ps, in ICGx3's rising ENA and SE hold tables), since each ANN search of that
+run started from the BSIM-CMG entry on the same femtosecond grid. Off the grid the worst delay error is -0.89 ps
 (DFFHQNx1 cell_rise at 213 ps and 1.22 fF), the worst pulse width error -1.38 ps (SDFHx2 low pulse at
 104 ps) and the worst constraint error +1.72 ps (SDFHx2 SE hold rise at 255 and 258 ps, 0.86 of the
 bound), where the BSIM-CMG table's own interpolation is off by +1.75 ps, so the error is the index's, not
@@ -160,14 +161,21 @@ clamped. The estimate and its half-width come from the first source that a point
 
 | Search | Estimate | Half-width |
 |---|---|---|
-| ANN, every constraint and pulse width | the BSIM-CMG entry of the same point | 0.5 ps |
-| BSIM-CMG, CI index (in CI and in the main job alike) | the entry of the committed sample `lib/bsimcmg/`, looked up by slew value | 0.5 ps |
+| Either model, CI index (in CI and in the main job alike) | the entry of that model's committed sample (`lib/bsimcmg/`, `lib/ann/`), looked up by slew value, checked first | 0.5 ps |
+| ANN, every other constraint and pulse width point | the BSIM-CMG entry of the same point | 0.5 ps |
 | BSIM-CMG, full index outside the CI index | the CI index's entries of the same table, interpolated in the slews | 2 ps |
 | BSIM-CMG, CI index with no committed entry | the neighbouring point of the table, in anti-diagonal waves | 4 ps |
 | First point of a table (5 ps, 5 ps) | 3 x the larger slew + 20 ps | 4 ps |
-| Off-grid point of `compare` | the table interpolated there | 2 ps |
+| Off-grid point of `compare` whose arc has the same points in `lib/offgrid.json` | the committed direct BSIM-CMG value there, checked first | 0.5 ps |
+| Any other off-grid point of `compare` | the table interpolated there | 2 ps |
 
-A search that starts from an entry it found itself lands on the same 0.25 ps step and returns it in five
+A committed entry is one that an earlier search of the same bench found, so it is checked before any
+bracket: the search tries the offset 249 fs under it and then the entry, and when the first fails and the
+entry passes, the bracket between them is under the 0.25 ps resolution and the entry is returned after
+those two runs. Otherwise the bracket search goes on from the entry with its half-width, so a stale entry
+costs runs, never a different rule. Every state of a table starts from the written entry, the worst of
+its states, so the other state of a pulse width is searched on from there. A search from any other
+estimate that starts from an entry it found itself lands on the same 0.25 ps step and returns it in five
 runs. The CI index goes in one wave where the committed sample starts every point of it, and otherwise
 in waves along its anti-diagonals, so that every point but the first starts from a neighbour: the
 first-point estimate is 980 ps at 320 ps slews, out of reach of entries near -50 ps. The ss and ff
@@ -197,8 +205,9 @@ SDFHx2's D is constrained under `when : "!SE"` (measured with SE = 0, SI = 0) an
 `when : "SE"` (SE = 1, D = 0); SE has no `when` and each of its entries is the larger of the two states in
 which it changes the stored value (D = 1, SI = 0 and D = 0, SI = 1).
 
-The constraint tables are checked four ways: ANN against BSIM-CMG at every entry and at 10 off-grid
-points per table; one entry (rising setup at 10 ps slews on BSIM-CMG) against a bisection of a deck of
+The constraint tables are checked four ways: ANN against BSIM-CMG at every entry and, on each table's own
+index (the CI sample's cut one too), at 10 off-grid points per table and at the fixed points of
+`zulu_finnet/offgrid_points.csv`; one entry (rising setup at 10 ps slews on BSIM-CMG) against a bisection of a deck of
 its own measured with ngspice's `.meas` (`tests/test_setup_spice.py`); OpenSTA's library setup and hold
 time on a one-flop design against the written table interpolated at 30 ps on D and 60 ps on CLK (the
 `liberty` stage, for both models); and `signoff`, which tries each setup and hold at one grid point.
