@@ -457,11 +457,17 @@ class Scope(unittest.TestCase):
 
         with mock.patch.object(enable, "search_task", fake_search):
             reference = enable.characterise(CM, ICG, self.header(), scope="ci")
+            # One state put 1 ps under its table at (0, 0): there it is not the worst, and starts from itself.
+            arc = reference["arcs"]["CLK/ENA/setup_rising(!SE)"]
+            (lowered, grid), = arc["states"]["rise_constraint"].items()
+            grid[0][0] -= 1.0
             enable.characterise(CM, ICG, self.header(), scope="ci", reference=reference, committed=Sample())
         for case, by_point in starts[1].items():
             with self.subTest(case=case):
                 sources = {point: source for point, (_, source) in by_point.items()}
-                self.assertEqual((sources.pop((0, 0)), sources.pop((4, 3))), ("committed", "committed"))
+                moved = (case[0].pin, case[2], case[3]) == ("ENA", "setup_rising", True)
+                self.assertEqual((sources.pop((0, 0)), sources.pop((4, 3))),
+                                 ("bsimcmg" if moved else "committed", "committed"))
                 self.assertEqual(set(sources.values()), {"bsimcmg"})
                 self.assertAlmostEqual(by_point[4, 3][0] / PS, 9.0, places=9)
 

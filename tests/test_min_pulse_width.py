@@ -578,6 +578,26 @@ class CommittedStarts(unittest.TestCase):
                                  {0: "committed", 2: "bsimcmg", 4: "bsimcmg", 5: "committed", 6: "bsimcmg"})
                 self.assertAlmostEqual(start[5][0] / PS, 31.25, places=9)
 
+    def test_ann_state_under_the_worst_starts_from_its_own_entry(self):
+        reference, _ = Characterise().characterise(DFF, "ci")
+        arc = reference["arcs"]["CLK/CLK/min_pulse_width"]
+        # "D 0 to 1" lies 3 ps under the table at every slew; "D 1 to 0" is the table.
+        arc["states"]["rise_constraint"]["D 0 to 1"] = [[row[0] - 3.0] for row in arc["tables"]["rise_constraint"]]
+        calls = []
+
+        def fake_search(cm, spec, case_list, slews, phases, load, start=None, label="", keep_failures=False,
+                        sources=None):
+            calls.append(start)
+            values = {case: {p: start[case][p][0] for p in phases[0]} for case in case_list}
+            return (yield from finished((values, {case: {} for case in case_list}, [])))
+
+        with mock.patch.object(min_pulse_width, "search_task", fake_search):
+            min_pulse_width.characterise(cell_model(DFF), DFF, HEADER, "ci", reference, self.Sample())
+        under = case_of(DFF, "rise_constraint", "D 0 to 1")
+        self.assertEqual({source for _, source in calls[0][under].values()}, {"bsimcmg"})
+        worst = case_of(DFF, "rise_constraint", "D 1 to 0")
+        self.assertEqual(calls[0][worst][0][1], "committed")
+
     def test_direct_starts_from_finite_committed_values(self):
         reference, _ = Characterise().characterise(DHL, "ci")
         arc = reference["arcs"]["CLK/CLK/min_pulse_width"]
@@ -595,3 +615,27 @@ class CommittedStarts(unittest.TestCase):
         case = case_of(DHL, "rise_constraint", "D 0 to 1")
         self.assertEqual([calls[0][case][k][1] for k in (0, 1)], ["committed", "interpolated"])
         self.assertAlmostEqual(calls[0][case][0][0] / PS, 33.0, places=9)
+        # The other state lies under it at both points, so the table's committed value does not start it.
+        other = case_of(DHL, "rise_constraint", "D 1 to 0")
+        self.assertEqual([calls[0][other][k][1] for k in (0, 1)], ["interpolated", "interpolated"])
+
+    def test_direct_committed_value_goes_to_the_worse_state_in_either_order(self):
+        reference, _ = Characterise().characterise(DHL, "ci")
+        arc = reference["arcs"]["CLK/CLK/min_pulse_width"]
+        for worse in ("D 0 to 1", "D 1 to 0"):
+            with self.subTest(worse=worse):
+                for state in arc["states"]["rise_constraint"]:
+                    arc["states"]["rise_constraint"][state] = [[40.0 if state == worse else 20.0]] * 5
+                calls = []
+
+                def fake_search(cm, spec, case_list, slews, phases, load, start=None, label="", keep_failures=False,
+                                sources=None):
+                    calls.append(start)
+                    return (yield from finished(({case: {p: start[case][p][0] for p in phases[0]}
+                                                  for case in case_list}, {}, [])))
+
+                with mock.patch.object(min_pulse_width, "search_task", fake_search):
+                    min_pulse_width.direct(cell_model(DHL), DHL, arc, [(50.0, None)], {"rise_constraint": [41.0]})
+                sources = {case.state: start[0][1] for case, start in calls[0].items() if case.table == "rise_constraint"}
+                self.assertEqual(sources[worse], "committed")
+                self.assertEqual(set(sources.values()), {"committed", "interpolated"})

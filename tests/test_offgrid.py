@@ -60,7 +60,22 @@ class Points(unittest.TestCase):
         self.assertEqual(offgrid.points(INDEX_1, INDEX_2), offgrid.points(INDEX_1, INDEX_2))
 
     def test_small_grid_gives_one_point_per_cell(self):
-        self.assertEqual(len(offgrid.points(INDEX_1, INDEX_2)), 6)
+        self.assertEqual(len(offgrid.points(INDEX_1, INDEX_2, count=10)), 6)
+
+    def test_share_of_cells(self):
+        # 10 of 36 rounded up: 36 cells give 10, 16 give 5 (4.44), 35 give 10 (9.72), 37 give 11 (10.28)
+        for cells, count in ((36, 10), (16, 5), (35, 10), (37, 11), (1, 1), (6, 2)):
+            with self.subTest(cells=cells):
+                self.assertEqual(offgrid.share_of_cells(cells), count)
+        self.assertEqual(len(offgrid.points(INDEX_1, INDEX_2)), 2)
+        cut = [5.0, 20.0, 80.0, 160.0, 320.0]
+        at = offgrid.points(cut, cut)
+        self.assertEqual(len(at), 5)
+        self.assertIn((3, 3), {(shares(cut, x)[0], shares(cut, y)[0]) for x, y in at})
+
+    def test_pulse_width_takes_every_interval_up_to_the_count(self):
+        self.assertEqual(len(offgrid.points([5.0, 20.0, 80.0, 160.0, 320.0], [])), 4)
+        self.assertEqual(len(offgrid.points(SLEWS, [])), 6)
 
     def test_share_limits(self):
         self.assertEqual(offgrid.inside([-10.0, 30.0], 0, 0.5), 10.0)

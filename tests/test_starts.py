@@ -133,6 +133,29 @@ class Confirm(unittest.TestCase):
                 self.assertGreater(runs, 2)
                 self.assertEqual(runs, len(tried))
 
+    def test_a_small_shift_reuses_the_two_runs(self):
+        # 400 fs under the entry: the step from the passing offset under it fails, and two halvings end it.
+        (found, runs), tried = drive(confirm_search(10_000, 500), 9_600)
+        self.assertEqual(tried, [9_751, 10_000, 9_251, 9_501, 9_626])
+        self.assertEqual((found, runs), (9_626, 5))
+        # 400 fs over it: the entry fails, and the step from it passes.
+        (found, runs), tried = drive(confirm_search(10_000, 500), 10_400)
+        self.assertEqual(tried[:3], [9_751, 10_000, 10_500])
+        self.assertGreaterEqual(found, 10_400)
+        self.assertLess(found - 10_400, RESOLUTION)
+
+    def test_crossing_past_the_reach_fails(self):
+        for crossing in (10_000 + 4 * 1_000_000, 10_000 - 4 * 1_000_000):
+            with self.subTest(crossing=crossing), self.assertRaises(SearchError):
+                drive(confirm_search(10_000, 500), crossing)
+
+    def test_entry_failing_above_a_passing_offset_fails(self):
+        search = confirm_search(10_000, 500)
+        next(search)
+        search.send(True)  # the offset under the entry passes
+        with self.assertRaises(SearchError):
+            search.send(False)  # and the entry fails
+
     def test_float_entry_fails(self):
         with self.assertRaises(TypeError):
             next(confirm_search(7000.0, 500))

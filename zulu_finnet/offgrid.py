@@ -12,6 +12,10 @@ from .liberty.model import Table
 from .paths import BUILD, ROOT
 
 COUNT = 10
+# A table over two indexes gets points in this share of its grid cells, rounded up: 10 of the 36 cells of
+# the kit's 7 x 7 index, 5 of the 16 of the CI sample's 5 x 5 cut one. A table over one index gets one
+# point in each of up to COUNT intervals.
+FULL_CELLS = 36
 SEED = 3
 # Points run in every build that characterises their cell, on whatever index its tables lie, besides
 # the drawn ones.
@@ -33,13 +37,18 @@ def inside(index, k, share):
     return float(low + share * (high - low))
 
 
-def points(index_1, index_2, count=COUNT, seed=SEED):
-    """`count` points, each in a different grid cell and off the grid on both axes, one of them in the
-    last cell (the last interval of both axes); the other cells, and each point's place in its cell (a
-    share of 20% to 80% of the interval on each axis), are drawn with the seed. A grid with fewer cells
-    gives one point each."""
+def share_of_cells(cells):
+    """Points of a table with `cells` grid cells: COUNT of every FULL_CELLS, rounded up, at least one."""
+    return max(1, -(-COUNT * cells // FULL_CELLS))
+
+
+def points(index_1, index_2, count=None, seed=SEED):
+    """`count` points (share_of_cells() by default), each in a different grid cell and off the grid on
+    both axes, one of them in the last cell (the last interval of both axes); the other cells, and each
+    point's place in its cell (a share of 20% to 80% of the interval on each axis), are drawn with the
+    seed. A grid with fewer cells gives one point each."""
     if len(index_2) == 0:
-        return points_along(index_1, count, seed)
+        return points_along(index_1, COUNT if count is None else count, seed)
     if len(index_1) < 2 or len(index_2) < 2:
         raise ValueError("an off-grid point needs two index points on each axis")
     for index in (index_1, index_2):
@@ -47,6 +56,7 @@ def points(index_1, index_2, count=COUNT, seed=SEED):
             raise ValueError(f"index {list(index)} does not rise")
     rng = np.random.default_rng(seed)
     cells = [(i, j) for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)]
+    count = share_of_cells(len(cells)) if count is None else count
     last = cells[-1]
     others = [cells[k] for k in rng.permutation(len(cells)) if cells[k] != last]
     chosen = sorted([last] + others[:count - 1])

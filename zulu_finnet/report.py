@@ -414,9 +414,10 @@ def cells():
         "",
         "Each ANN table entry is compared with the BSIM-CMG entry at the same index point. The bound is "
         "max(5%, 2 ps) per entry. The worst entry is the one that uses most of its bound; its error is "
-        "ANN less BSIM-CMG. Off the grid, the ANN table is interpolated bilinearly, as OpenSTA does, at 10 "
-        "points per table (each in its own grid cell, off the grid on both axes, one in the last cell; "
-        "one a cell where the index has fewer than 10 cells), and at the fixed points of "
+        "ANN less BSIM-CMG. Off the grid, the ANN table is interpolated bilinearly, as OpenSTA does, at drawn "
+        "points (in 10 of the 36 cells of a 7 x 7 table and the same share of a smaller one's, rounded up, "
+        "each in its own grid cell, off the grid on both axes, one in the last cell; one in each interval "
+        "of a pulse width, up to 10), and at the fixed points of "
         "`zulu_finnet/offgrid_points.csv`, and compared with direct BSIM-CMG runs there; the index's own error is the BSIM-CMG table interpolated "
         "against the same runs. An edge of the ANN library (delay and transition, or one constraint table) "
         "is written only when its tables meet the bound on the grid and off it.",

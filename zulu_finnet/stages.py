@@ -586,7 +586,8 @@ def write_manifest(folder=BUILD):
 
 
 class _FreshArcs(dict):
-    """The ANN arcs of one cell, each simulated afresh from the BSIM-CMG arc when first asked for."""
+    """The ANN arcs of one cell, each simulated afresh from the BSIM-CMG arc when first asked for; a searched
+    arc starts from the ANN's committed sample as the ANN's characterisation does."""
 
     def __init__(self, cm, spec, reference):
         super().__init__()
@@ -597,7 +598,11 @@ class _FreshArcs(dict):
 
     def __missing__(self, name):
         arc = self.reference["arcs"][name]
-        tables, failures = PROCEDURES[arc["procedure"]].remeasure(self.cm, self.spec, arc)
+        procedure = PROCEDURES[arc["procedure"]]
+        if getattr(procedure, "SEARCH", False):
+            tables, failures = procedure.remeasure(self.cm, self.spec, arc, committed=Committed(SAMPLE, "ann"))
+        else:
+            tables, failures = procedure.remeasure(self.cm, self.spec, arc)
         self[name] = {"procedure": arc["procedure"], "tables": tables, "failures": failures}
         return self[name]
 

@@ -241,10 +241,10 @@ def characterise(cm, spec, header, scope="full", reference=None, committed=None)
     return pool.drive(characterise_task(cm, spec, header, scope, reference, committed))
 
 
-def remeasure(cm, spec, arc):
-    """One characterised arc searched afresh on `cm` from its own entries on its own index. Returns
-    (tables, failures); failed points are NaN."""
-    return setup_hold.remeasure(cm, spec, arc, sys.modules[__name__])
+def remeasure(cm, spec, arc, committed=None):
+    """One characterised arc searched afresh on `cm` from its own entries on its own index, or from
+    `committed` as setup_hold.remeasure takes it. Returns (tables, failures); failed points are NaN."""
+    return setup_hold.remeasure(cm, spec, arc, sys.modules[__name__], committed)
 
 
 def direct_task(cm, spec, arc, points, committed=None):

@@ -440,6 +440,17 @@ def committed_starts(committed, corner, spec, case_list, slews, positions):
     return out
 
 
+def worst_starts(start, committed, corner, spec, case_list, slews, positions, arcs):
+    """Puts the committed entries into `start` where the case's state is the worst of its table in `arcs`.
+    The committed sample holds each table's worst state, so another state keeps its own start."""
+    for case, found in committed_starts(committed, corner, spec, case_list, slews, positions).items():
+        arc = arcs[case.arc]
+        own = dict(zip(arc["index_1"], (row[0] for row in arc["states"][case.table][case.state])))
+        worst = dict(zip(arc["index_1"], (row[0] for row in arc["tables"][case.table])))
+        start[case].update({position: value for position, value in found.items()
+                            if own[slews[position]] == worst[slews[position]]})
+
+
 def label_of(cm, text):
     return f"{text} {cm.model} {cm.corner} {cm.cell.split('_')[0]} min pulse width"
 
@@ -464,8 +475,7 @@ def characterise_task(cm, spec, header, scope="full", reference=None, committed=
         return {"arcs": arcs_from(case_list, slews, positions, values, runs, failures, load_ff, sources)}
     start = starts(case_list, reference["arcs"], slews, positions)
     if committed:
-        for case, found in committed_starts(committed, cm.corner, spec, case_list, slews, positions).items():
-            start[case].update(found)
+        worst_starts(start, committed, cm.corner, spec, case_list, slews, positions, reference["arcs"])
     values, runs, failures = yield from search_task(cm, spec, case_list, slews, [list(positions)], load_ff * FF,
                                                     start, label, True, sources)
     return {"arcs": arcs_from(case_list, slews, positions, values, runs, failures, load_ff, sources)}
@@ -483,13 +493,17 @@ def arc_cases(spec, arc):
     return found
 
 
-def remeasure(cm, spec, arc):
-    """One characterised arc searched afresh on `cm` from its own per-state entries on its own index.
-    Returns (tables, failures); failed points are NaN."""
+def remeasure(cm, spec, arc, committed=None):
+    """One characterised arc searched afresh on `cm` from its own per-state entries on its own index, or
+    from the entries of `committed` (grid.Committed of cm's model) where it holds them and the state is the
+    arc's worst there, as the ANN's characterisation starts. Returns (tables, failures); failed points are
+    NaN."""
     case_list = arc_cases(spec, arc)
     slews = tuple(arc["index_1"])
     positions = tuple(range(len(slews)))
     start = starts(case_list, {case_list[0].arc: arc}, slews, positions)
+    if committed:
+        worst_starts(start, committed, cm.corner, spec, case_list, slews, positions, {case_list[0].arc: arc})
     values, runs, failures = search_cases(cm, spec, case_list, slews, [list(positions)], arc["load"] * FF, start,
                                           label=label_of(cm, "remeasure"), keep_failures=True)
     fresh = arcs_from(case_list, slews, positions, values, runs, failures, arc["load"])[case_list[0].arc]
@@ -498,9 +512,9 @@ def remeasure(cm, spec, arc):
 
 def direct_task(cm, spec, arc, points, committed=None):
     """A task: the arc's tables at off-grid slews, as (slew_ps, y) with y ignored, each point searched from
-    the committed value of its table there where `committed` ({table: [ps per point]}) holds a finite one,
-    else from the arc's per-state entries interpolated linearly in slew. Returns ({table: [ps per point]},
-    failures); a failed point is NaN."""
+    the committed value of its table there where `committed` ({table: [ps per point]}) holds a finite one
+    and the state is the table's worst by its own entries interpolated there, else from those entries,
+    interpolated linearly in slew. Returns ({table: [ps per point]}, failures); a failed point is NaN."""
     case_list = arc_cases(spec, arc)
     slews = tuple(float(slew) for slew, _ in points)
     positions = list(range(len(slews)))
@@ -508,9 +522,13 @@ def direct_task(cm, spec, arc, points, committed=None):
     for case in case_list:
         table = Table(arc["index_1"], (), arc["states"][case.table][case.state])
         start[case] = {position: (interpolate(table, slew) * PS, "interpolated") for position, slew in enumerate(slews)}
-        given = (committed or {}).get(case.table, [])
-        start[case].update({position: (value * PS, "committed") for position, value in enumerate(given)
-                            if np.isfinite(value)})
+    # A committed value is its table's, the worst of its states: it starts the state whose own entries,
+    # interpolated, are the largest there, and every other state keeps its interpolated start.
+    for case in case_list:
+        rivals = [other for other in case_list if other.table == case.table]
+        for position, value in enumerate((committed or {}).get(case.table, [])):
+            if np.isfinite(value) and start[case][position][0] >= max(start[other][position][0] for other in rivals):
+                start[case][position] = (value * PS, "committed")
     values, _, failures = yield from search_task(cm, spec, case_list, slews, [positions], arc["load"] * FF, start,
                                                  label_of(cm, "off-grid"), True)
     out = {}

@@ -84,16 +84,48 @@ def bracket_search(estimate, half_width, resolution=RESOLUTION, reach=REACH):
 def confirm_search(entry, half_width, resolution=RESOLUTION, reach=REACH):
     """A search from an entry that an earlier search of the same bench found: it tries the offset one
     femtosecond less than `resolution` under the entry, then the entry. When the first fails and the entry
-    passes, the bracket between them is under `resolution` and the entry is returned after those 2 runs;
-    otherwise bracket_search goes on from the entry with `half_width`, and the 2 runs count with its own."""
+    passes, the bracket between them is under `resolution` and the entry is returned after those 2 runs.
+    Otherwise the end that was tried on the crossing's side is kept and the search steps away from it by
+    `half_width`, doubling, until an offset of the other sense is found (an error once the step has passed
+    `reach`), then bisects as bracket_search does; every run counts."""
     if not all(isinstance(value, int) for value in (entry, half_width, resolution)):
         raise TypeError("a search takes whole femtoseconds")
-    under_passes = yield entry - (resolution - 1)
+    under = entry - (resolution - 1)
+    under_passes = yield under
     entry_passes = yield entry
+    runs = 2
     if entry_passes and not under_passes:
-        return entry, 2
-    found, runs = yield from bracket_search(entry, half_width, resolution, reach)
-    return found, runs + 2
+        return entry, runs
+    if under_passes and not entry_passes:
+        raise SearchError(f"the offset {entry / 1000:+.3f} ps fails and {under / 1000:+.3f} ps passes: "
+                          "the pass criterion is not monotonic here")
+    # Both pass: the crossing lies under `under`; both fail: above the entry.
+    low, high = (None, under) if under_passes else (entry, None)
+    step = half_width
+    limit = doublings(half_width, reach)
+    for _ in range(limit + 1):
+        tried = high - step if under_passes else low + step
+        passes = yield tried
+        runs += 1
+        if passes:
+            high = tried
+        else:
+            low = tried
+        if low is not None and high is not None:
+            break
+        step *= 2
+    else:
+        sense = "passes" if under_passes else "fails"
+        raise SearchError(f"every offset tried from the entry {entry / 1000:+.3f} ps to {tried / 1000:+.3f} ps "
+                          f"{sense} after {limit} doublings of the {half_width / 1000:g} ps step")
+    while high - low >= resolution:
+        middle = (low + high) // 2
+        if (yield middle):
+            high = middle
+        else:
+            low = middle
+        runs += 1
+    return high, runs
 
 
 def search_from(estimate, source):

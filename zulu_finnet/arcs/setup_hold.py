@@ -568,9 +568,14 @@ def fresh_arcs(cm, spec, case_list, reference_arcs, header, label, procedure=Non
     procedure = procedure or sys.modules[__name__]
     start = starts(spec, case_list, {"arcs": reference_arcs})
     if committed:
+        # The committed sample holds each table's worst state, so it starts a state only where that state
+        # is the reference's worst; another state starts from its own reference entry.
         every = [(i, j) for i in positions for j in positions]
         for case, found in committed_starts(committed, cm.corner, spec, case_list, slews, every).items():
-            start[case].update(found)
+            arc = reference_arcs[case_arc(spec, case)]
+            own = np.asarray(arc["states"][case_table(case)][state_label(case[1])], float)
+            worst = np.asarray(arc["tables"][case_table(case)], float)
+            start[case].update({point: value for point, value in found.items() if own[point] == worst[point]})
     second, sources = {}, {}
     values, runs, failures = yield from procedure.search_task(cm, spec, case_list, slews, load_of(header),
                                                               [[(i, j) for i in positions for j in positions]],
@@ -579,24 +584,27 @@ def fresh_arcs(cm, spec, case_list, reference_arcs, header, label, procedure=Non
                      procedure.KIND)
 
 
-def remeasure(cm, spec, arc, procedure=None):
-    """One characterised constraint arc searched afresh on `cm` from its own entries on its own index.
-    Returns (tables, failures); failed points are NaN."""
+def remeasure(cm, spec, arc, procedure=None, committed=None):
+    """One characterised constraint arc searched afresh on `cm` from its own entries on its own index, or
+    from those of `committed` (grid.Committed of cm's model) as fresh_arcs takes them. Returns (tables,
+    failures); failed points are NaN."""
     from ..kit import Kit
 
     procedure = procedure or sys.modules[__name__]
     name = arc_name(arc["related_pin"], arc["pin"], arc["timing_type"], arc.get("when"))
     case_list = [case for case in procedure.cases(spec) if case_arc(spec, case) == name]
     fresh = pool.drive(fresh_arcs(cm, spec, case_list, {name: arc}, Kit().header(cm.corner),
-                                  f"{cm.model} {cm.corner} {cm.cell.split('_')[0]} {name}", procedure))[name]
+                                  f"{cm.model} {cm.corner} {cm.cell.split('_')[0]} {name}", procedure,
+                                  committed))[name]
     return fresh["tables"], fresh.get("failures", [])
 
 
 def direct_task(cm, spec, arc, points, procedure=None, committed=None):
     """A task: the arc's tables at off-grid (constrained slew, related slew) points in ps, each point
     searched from the committed value of its table at that point where `committed` ({table: [ps per
-    point]}, the committed off-grid sample) holds a finite one, else from the arc's own tables interpolated
-    there; a failed point is NaN. Returns (tables, failures)."""
+    point]}, the committed off-grid sample) holds a finite one and the state is the table's worst by its
+    own entries interpolated there, else from those entries; a failed point is NaN. Returns (tables,
+    failures)."""
     from ..kit import Kit
     from ..liberty.interpolation import interpolate
     from ..liberty.model import Table
@@ -611,8 +619,14 @@ def direct_task(cm, spec, arc, points, procedure=None, committed=None):
     for case in case_list:
         table = Table(arc["index_1"], arc["index_2"], arc["states"][case_table(case)][state_label(case[1])])
         start[case] = {(k, k): (interpolate(table, x, y) * PS, "interpolated") for k, (x, y) in enumerate(points)}
+    # A committed value is its table's, the worst of its states: it starts the state whose own entries,
+    # interpolated, are the largest there, and every other state keeps its interpolated start.
+    for case in case_list:
         given = (committed or {}).get(case_table(case), [])
-        start[case].update({(k, k): (value * PS, "committed") for k, value in enumerate(given) if np.isfinite(value)})
+        rivals = [other for other in case_list if case_table(other) == case_table(case)]
+        for k, value in enumerate(given):
+            if np.isfinite(value) and start[case][k, k][0] >= max(start[other][k, k][0] for other in rivals):
+                start[case][k, k] = (value * PS, "committed")
     values, _, failures = yield from procedure.search_task(cm, spec, case_list, (rows, columns), load_of(header),
                                                            [[(k, k) for k in range(len(points))]], start,
                                                            f"off-grid {cm.model} {cm.corner} {cm.cell.split('_')[0]} {name}")

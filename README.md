@@ -70,7 +70,7 @@ reader, interpolation, the tool checks, the cell builder and the merged library.
 | `refit` | sweeps, `weights/networks.toml` | the classes of `--corner` and `--flavour` retrained, with the Verilog-A and ANN netlists remade from that fresh fit (the build of the label fault) |
 | `netlist` | kit netlist, `weights/` thresholds | `build/netlists/{bsimcmg,ann}/CORNER/CELL.sp` |
 | `characterise` | netlists, models, the committed sample `lib/bsimcmg/` | `build/char/`: delay and transition tables, pin capacitances, setup and hold tables and minimum pulse widths, with the runs and start source of each point; every cell, procedure and case of a corner in shared rounds, with the utilisation and the points started from each source printed |
-| `compare` | `build/char/`, `zulu_finnet/offgrid_points.csv`, `lib/offgrid.json` | `build/offgrid/` (direct BSIM-CMG runs on each table's own index, the CI sample's cut one included, at 10 off-grid points per table, each in a grid cell of its own at 20% to 80% of its interval on both axes, drawn with seed 3, one in the last interval of both axes, one a cell on an index of fewer cells, and at the fixed points of `zulu_finnet/offgrid_points.csv`, every cell's runs in shared rounds), `build/compare/`, `reports/cells.md`; with `--manifest FILE` the fault check, which stops after the first arc that misses unless `--every-arc` is given |
+| `compare` | `build/char/`, `zulu_finnet/offgrid_points.csv`, `lib/offgrid.json` | `build/offgrid/` (direct BSIM-CMG runs on each table's own index, the CI sample's cut one included, at off-grid points in 10 of the 36 cells of a 7 x 7 table and the same share of a smaller one's cells, rounded up (5 of the 16 of the CI sample's 5 x 5), each in a grid cell of its own at 20% to 80% of its interval on both axes, drawn with seed 3, one in the last interval of both axes, one in each interval of a pulse width (up to 10), and at the fixed points of `zulu_finnet/offgrid_points.csv`, every cell's runs in shared rounds), `build/compare/`, `reports/cells.md`; with `--manifest FILE` the fault check, which stops after the first arc that misses unless `--every-arc` is given |
 | `liberty` | characterisation, comparison | `build/lib/MODEL/CORNER/CELL.lib`, read by OpenSTA and Yosys; for a cell with setup and hold on D, OpenSTA on a one-cell design (`tcl/one_flop.tcl`) must check D with the library's interpolated setup and hold; for the clock gate it must check ENA and SE with theirs (`tcl/clock_gate.tcl`); for every written pulse width it must report a pulse 0.5 ps under it and none 0.5 ps over (`tcl/pulse_width.tcl`); on every cell OpenSTA's max slew check (`tcl/slew_limit.tcl`) must report each input 1 ps past its `max_transition`, and none at it |
 | `merged` | `build/lib/` | `build/merged/MODEL/CORNER/zulu_finnet_MODEL_CORNER.lib`: every cell written for that model and corner under one header, read by OpenSTA and Yosys; fails when a merged file lies under the globs of a `signoff` configuration or when any configuration's globs find a cell twice |
 | `mapping` | `build/merged/`, the kit's combinational Liberty | `build/mapping/`: Yosys (`tcl/map_design.tcl`) maps our own design (`decks/mapped_parts.v`) and the flow's gcd, read in place, with each merged library, and OpenSTA (`tcl/mapped_timing.tcl`) times each mapped netlist; fails unless every expected cell of ours appears with its count and nothing generic is left, or on any warning but the designs' own latch notes and ABC's notes on the kit's cells |
@@ -206,8 +206,8 @@ SDFHx2's D is constrained under `when : "!SE"` (measured with SE = 0, SI = 0) an
 which it changes the stored value (D = 1, SI = 0 and D = 0, SI = 1).
 
 The constraint tables are checked four ways: ANN against BSIM-CMG at every entry and, on each table's own
-index (the CI sample's cut one too), at 10 off-grid points per table and at the fixed points of
-`zulu_finnet/offgrid_points.csv`; one entry (rising setup at 10 ps slews on BSIM-CMG) against a bisection of a deck of
+index (the CI sample's cut one too), at drawn off-grid points (10 a 7 x 7 table, 5 a 5 x 5 one) and at
+the fixed points of `zulu_finnet/offgrid_points.csv`; one entry (rising setup at 10 ps slews on BSIM-CMG) against a bisection of a deck of
 its own measured with ngspice's `.meas` (`tests/test_setup_spice.py`); OpenSTA's library setup and hold
 time on a one-flop design against the written table interpolated at 30 ps on D and 60 ps on CLK (the
 `liberty` stage, for both models); and `signoff`, which tries each setup and hold at one grid point.
