@@ -804,24 +804,41 @@ its row in ``signoff/pending``.
      - ``zulu_finnet/offgrid_points.csv``; CI's ``compare``.
    * - A43
      - On the 5 x 5 index CI would search 2.8 times the constraint points it did on the 3 x 3 one, and run
-       a bracket search at each off-grid point, past its time limit.
+       a bracket search at each off-grid point; with the fault check's clean run searching every manifest
+       table afresh, the side-by-side run took 1.19 of 56c7370's time.
      - high
      - A committed entry (an earlier search's result on the same bench) is checked in two runs, the offset
-       249 fs under it and the entry, and returned when they bracket it; otherwise the bracket search
-       goes on from it. The ANN's CI index starts from the ANN's committed sample rather than its BSIM-CMG
-       entry, and CI's off-grid points from ``lib/offgrid.json``, written by the sample stage. An entry is
-       still the crossing our own runs bracket within 0.25 ps; a stale or faulty one costs runs only.
-     - ``tests/test_starts.py`` (``Confirm``: the two runs, each limit of the check, a stale entry in both
-       senses); ``tests/test_offgrid.py`` (``CommittedSample``, ``CommittedStarts``); the CI section of
-       ``README.md`` (the side-by-side run).
+       249 fs under it and the entry, and returned when they bracket it; otherwise the search keeps the
+       end it tried on the crossing's side and steps away from it, doubling. The ANN's CI index starts
+       from the ANN's committed sample, CI's off-grid points from ``lib/offgrid.json``, written by the
+       sample stage, and the fault check's ANN searches as the characterisation's, so that its clean run
+       reads them from the cache. An entry is still the crossing our own runs bracket within 0.25 ps; a
+       stale or faulty one costs runs only.
+     - ``tests/test_starts.py`` (``Confirm``: the two runs, each limit of the check, a small shift either
+       way, a stale entry in both senses, a crossing past the reach); ``tests/test_offgrid.py``
+       (``CommittedSample``, ``CommittedStarts``); the CI section of ``README.md`` (the side-by-side run).
    * - A44
      - A committed entry of a table with two states (a pulse width with 0 or 1 stored) is the worse
-       state's, so the other state's check fails and searches on; a committed off-grid value whose arc's
-       points changed (an edited fixed point) does not match them.
+       state's, so the other state's check fails and steps down from it; a committed off-grid value whose
+       arc's points changed (an edited fixed point) does not match them.
      - low
-     - The other state's search goes on from the entry with the committed half-width; an arc whose points
-       differ from the committed ones starts every point from the table interpolated. Both cost runs,
-       not accuracy, and the stage prints the points started from each source.
-     - ``tests/test_offgrid.py`` (``test_other_points_pass_none``); the start sources of
-       ``reports/cells.md``.
+     - The committed value starts only the state that is the table's worst: on the grid of the ANN by its
+       BSIM-CMG entries, off the grid by the states' own entries interpolated; every other state starts
+       from its own entry. The BSIM-CMG CI index has no entry per state, so its other state still steps
+       down from the table's. An arc whose points differ from the committed ones starts every point from
+       the table interpolated. These cost runs, not accuracy, and the stage prints the points started
+       from each source.
+     - ``tests/test_min_pulse_width.py`` (``CommittedStarts``: the worse state in either order);
+       ``tests/test_clock_gate.py`` (a state under its table); ``tests/test_offgrid.py``
+       (``test_other_points_pass_none``).
+   * - A45
+     - With ten drawn off-grid points on each of the CI sample's 5 x 5 tables, ``compare`` took 216 s on
+       two cores in the side-by-side run at 8353699 (the whole run 1.19 of 56c7370's time), where
+       56c7370's ``compare`` and the stages after it took 28 s.
+     - medium
+     - A two-axis table gets drawn points in 10 of every 36 of its cells, rounded up: 10 on the full 7 x 7
+       index as before, 5 on the 5 x 5 one, always one in the last cell, besides the fixed points. The
+       sample stage at 673408d drew 10 points a table on the 5 x 5 index and every table met the bound
+       (worst 0.81).
+     - ``tests/test_offgrid.py`` (``test_share_of_cells``); the CI section of ``README.md``.
 

@@ -442,8 +442,8 @@ def cells():
                "Largest abs (ps) | Off grid (ps) | Off grid (%) | Index's own off-grid error (ps) | Meets |",
                "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     runs = ["", "## Search runs per constraint point", "",
-            "Each entry costs the runs of its bracket search (two ends, any doublings, bisection below 0.25 ps) "
-            "and one run with the input settled, which a latch's hold does not need and a latch's setup shares "
+            "Each entry costs the runs of its bracket search (two ends, any doublings, bisection below 0.25 ps; "
+            "two runs where a committed entry is confirmed) and one run with the input settled, which a latch's hold does not need and a latch's setup shares "
             "with the other points of its constrained slew (its D to Q run).", "",
             "| Cell | Corner | Model | Arc | Table | Points | Mean runs | Most runs |", "|---|---|---|---|---|---|---|---|"]
     absent = []

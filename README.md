@@ -515,21 +515,38 @@ training code that breaks only the ss or ff fits, and the grid figures and overl
 main job sweeps and fits all 18, and its device report gives them. The CI build's own device report says
 which classes it did not sweep.
 
-CI builds the setup and hold tables on a cut index, slews of 5, 40 and 320 ps on both axes (3 x 3), and
-the main job on the kit's full 7 x 7. The reason is the budget: in the run at fac36c8 the characterise stage
-took 382 s more than before setup and hold came in (545 s against 163 s at 8af56d0), for the 9 points of
-the CI index on both models. Scaled to the 49 points of the full index that is about 35 minutes, which
-would take CI past the 60-minute limit as well as the 40-minute target. The full search runs the CI index
-first exactly as CI does, and the sample stage builds the CI index again from the cache, so the committed
-sample is what CI builds. The off-grid check is not run on the cut index, which is not the library's; the
-main job runs it on every table.
+CI builds the setup and hold tables and the pulse widths on a cut index, slews of 5, 20, 80, 160 and 320
+ps on both axes (5 x 5), and the main job on the kit's full 7 x 7. The cut index is the smallest set of
+the kit's slews whose tables meet the bound between their points. On the 7 x 7 BSIM-CMG tables of
+DFFHQNx1, DHLx1 and ICGx3 (`characterise --model bsimcmg` of the three cells at f117e1e, 2026-12-22),
+every subset of the seven slews was interpolated at the slews it leaves out: this one uses at most 0.66
+of max(5%, 2 ps) on the 16 two-axis tables and 0.79 on the five pulse widths, while the best subset of
+four slews on both axes reaches 1.08 and the best of four by five 0.90. The full search runs the CI
+index first exactly as CI does, and the sample stage builds the CI index again from the cache, so the
+committed sample is what CI builds.
+
+The off-grid check runs on the cut index as on the full one, and a table that misses leaves the ANN
+library, so that CI fails on the manifest. Each two-axis table of the sample gets drawn points in 5 of
+its 16 cells (the main job's share, 10 of 36), each pulse width one in each of its four intervals, and
+the fixed points of `zulu_finnet/offgrid_points.csv`: DFFHQNx1's D setup and hold at 28 ps on D and
+113 ps on CLK, and every pulse width at 113 ps. In the sample stage at 29210ac (a clone with the
+committed weights, eight workers) every one of the 37 tables of the manifest met the bound on the grid
+and off it. The worst off the grid used 0.81 of the bound (ICGx3's CLK high pulse width at 53 ps,
+-1.62 ps, all of it the index's own interpolation) and the worst constraint 0.56 (DFFHQNx1's D hold
+with D falling at 121 and 48 ps, -1.12 ps). At the fixed points DFFHQNx1's D hold with D falling at 28
+and 113 ps is 30.39 ps in the ANN library against 30.59 ps run directly, and ICGx3's CLK low pulse width
+at 113 ps 66.32 ps against 67.52 ps. The sample stage at 673408d drew 10 points a table on the same index
+and met the bound at every one (worst 0.81, the same pulse width).
+
+The searches of CI start from committed values (see Setup and hold): both models' CI index from their
+committed samples, the off-grid points from `lib/offgrid.json`, and the fault check's ANN searches from
+the ANN's sample, so that `signoff`'s clean run of the fault command repeats the characterisation's
+decks and reads them from the cache.
 
 DHLx1 joined the CI sample when the whole CI run, with DHLx1 and the borrowing path, took 22 minutes
-(1315 s at 98af988).
-
-The CI sample also builds the minimum pulse widths of DFFHQNx1 (high and low) and DHLx1 (high) on the
-cut index (5, 40 and 320 ps), with the OpenSTA pulse check in the `liberty` stage, and they are in the
-manifest that the faults are judged on.
+(1315 s at 98af988). The pulse widths of DFFHQNx1 (high and low), DHLx1 (high) and ICGx3 (high and low)
+are checked by OpenSTA in the `liberty` stage, and they are in the manifest that the faults are judged
+on.
 
 ICGx3 joined the CI sample with the clock gate path, whose accuracy gate must run in CI. Hosts differ by
 up to 1.6 times, so CI's time is measured as a ratio: `.ci/run` on a clean clone with an empty HOME, held
