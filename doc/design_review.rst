@@ -119,8 +119,8 @@ its row in ``signoff/pending``.
      - high
      - Each stage A and stage B fit is cached under the SHA-256 of its dataset bytes, its settings, the
        source of every module of ``zulu_finnet/device/`` and the numpy and scipy versions. The label
-       fault's build (``zulu-finnet refit``) retrains the R and SL classes at tt with their committed
-       lambda and seed and exports the Verilog-A and the ANN netlists from that fresh fit.
+       fault's build (``zulu-finnet refit``) retrains the R classes at tt, which the R cells use, with
+       their committed lambda and seed and exports the Verilog-A and the ANN netlists from that fresh fit.
      - ``tests/test_train.py`` (a changed training module retrains, a changed dataset or lambda changes the
        key); ``signoff run signoff/ann.toml`` (fault ``flavour_labels_exchanged``).
    * - DR12
@@ -824,11 +824,12 @@ its row in ``signoff/pending``.
      - low
      - The committed value starts only the state that is the table's worst: on the grid of the ANN by its
        BSIM-CMG entries, off the grid by the states' own entries interpolated; every other state starts
-       from its own entry. The BSIM-CMG CI index has no entry per state, so its other state still steps
-       down from the table's. An arc whose points differ from the committed ones starts every point from
+       from its own entry. For the BSIM-CMG CI index the sample stage writes each state's entries of such
+       tables into ``lib/offgrid.json``, and each state starts from its own. An arc whose points differ from the committed ones starts every point from
        the table interpolated. These cost runs, not accuracy, and the stage prints the points started
        from each source.
-     - ``tests/test_min_pulse_width.py`` (``CommittedStarts``: the worse state in either order);
+     - ``tests/test_min_pulse_width.py`` (``CommittedStarts``: the worse state in either order;
+       ``StateStarts``); ``tests/test_offgrid.py`` (``StateEntries``);
        ``tests/test_clock_gate.py`` (a state under its table); ``tests/test_offgrid.py``
        (``test_other_points_pass_none``).
    * - A45

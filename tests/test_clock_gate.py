@@ -455,6 +455,9 @@ class Scope(unittest.TestCase):
             def entries(self, corner, cell, pin, related_pin, timing_type, when, table):
                 return {(5.0, 5.0): 7.0 * PS, (320.0, 160.0): 9.0 * PS}
 
+            def state_entries(self, corner, cell, arc, table, state):
+                return {}
+
         with mock.patch.object(enable, "search_task", fake_search):
             reference = enable.characterise(CM, ICG, self.header(), scope="ci")
             # One state put 1 ps under its table at (0, 0): there it is not the worst, and starts from itself.

@@ -560,6 +560,9 @@ class CommittedStarts(unittest.TestCase):
         def entries(self, corner, cell, pin, related_pin, timing_type, when, table):
             return {(5.0,): 11.5 * PS, (160.0,): 31.25 * PS}
 
+        def state_entries(self, corner, cell, arc, table, state):
+            return {}
+
     def test_ann_starts_from_its_committed_sample_where_it_holds_the_width(self):
         reference, _ = Characterise().characterise(DFF, "ci")
         calls = []
@@ -639,3 +642,19 @@ class CommittedStarts(unittest.TestCase):
                 sources = {case.state: start[0][1] for case, start in calls[0].items() if case.table == "rise_constraint"}
                 self.assertEqual(sources[worse], "committed")
                 self.assertEqual(set(sources.values()), {"committed", "interpolated"})
+
+
+class StateStarts(unittest.TestCase):
+    def test_a_state_of_its_own_beats_the_table(self):
+        class Sample:
+            def entries(self, corner, cell, pin, related_pin, timing_type, when, table):
+                return {(5.0,): 30.0 * PS, (20.0,): 40.0 * PS}
+
+            def state_entries(self, corner, cell, arc, table, state):
+                return {(5.0,): 21.0 * PS} if state == "D 0 to 1" else {}
+
+        cases = [case for case in min_pulse_width.cases(DFF) if case.table == "rise_constraint"]
+        found = min_pulse_width.committed_starts(Sample(), "tt", DFF, cases, (5.0, 20.0), (0, 1))
+        by_state = {case.state: {p: round(v / PS, 9) for p, (v, _) in start.items()} for case, start in found.items()}
+        self.assertEqual(by_state["D 0 to 1"], {0: 21.0})
+        self.assertEqual(by_state["D 1 to 0"], {0: 30.0, 1: 40.0})

@@ -382,3 +382,44 @@ class CommittedStarts(unittest.TestCase):
         # FakeProcedure's direct_task takes no committed values; a call with them would fail.
         self.run_task({"CLK/D/hold_rising": {"points": at, "tables": {"rise_constraint": [0.0] * len(at)}}},
                       FakeProcedure)
+
+
+class StateEntries(unittest.TestCase):
+    def test_read_by_slew(self):
+        from zulu_finnet.arcs.grid import Committed
+
+        committed = Committed(CASES / "states")
+        found = committed.state_entries("tt", "CELLA", "CLK/CLK/min_pulse_width", "rise_constraint", "D 0 to 1")
+        self.assertEqual(sorted(found), [(5.0,), (20.0,)])
+        self.assertAlmostEqual(found[20.0,] / 1e-12, 31.0, places=9)
+        # a failed entry (null) gives no start
+        other = committed.state_entries("tt", "CELLA", "CLK/CLK/min_pulse_width", "rise_constraint", "D 1 to 0")
+        self.assertEqual(list(other), [(5.0,)])
+
+    def test_none_for_the_ann_another_arc_or_no_file(self):
+        from zulu_finnet.arcs.grid import Committed
+
+        args = ("tt", "CELLA", "CLK/CLK/min_pulse_width", "rise_constraint", "D 0 to 1")
+        self.assertEqual(Committed(CASES / "states", "ann").state_entries(*args), {})
+        self.assertEqual(Committed(CASES / "states").state_entries("ss", *args[1:]), {})
+        self.assertEqual(Committed(CASES / "missing").state_entries(*args), {})
+
+    def test_short_grid_fails(self):
+        from zulu_finnet.arcs.grid import Committed
+
+        with self.assertRaises(ValueError):
+            Committed(CASES / "states_garbled").state_entries("tt", "CELLA", "CLK/CLK/min_pulse_width",
+                                                              "rise_constraint", "D 0 to 1")
+
+    def test_sample_entries_keep_the_states_of_tables_of_several(self):
+        result = {"CLK/CLK/min_pulse_width": {"rise_constraint": {"points": [[12.5, None]], "bsimcmg_ps": [30.0]},
+                                              "fall_constraint": {"points": [[12.5, None]], "bsimcmg_ps": [25.0]}}}
+        grid = {"arcs": {"CLK/CLK/min_pulse_width": {
+            "index_1": [5.0, 20.0], "index_2": [],
+            "states": {"rise_constraint": {"D 0 to 1": [[20.5], [31.0]], "D 1 to 0": [[18.25], [math.nan]]},
+                       "fall_constraint": {"D 0 to 1": [[15.0], [26.0]]}}}}}
+        entries = offgrid.sample_entries({("tt", "CELLA"): result}, lambda name, cell: True, {("tt", "CELLA"): grid})
+        states = entries["CELLA/tt/CLK/CLK/min_pulse_width"]["states"]
+        self.assertEqual(states["values"], {"rise_constraint": {"D 0 to 1": [[20.5], [31.0]],
+                                                                "D 1 to 0": [[18.25], [None]]}})
+        self.assertEqual((states["index_1"], states["index_2"]), ([5.0, 20.0], []))

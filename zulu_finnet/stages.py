@@ -979,13 +979,14 @@ def sample(args=None):
             target.parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(source, target)
     shutil.copy(folder / "compare" / "manifest.json", MANIFEST)
-    results, procedures = {}, {}
+    results, characterised = {}, {}
     for corner, cell in plan.SAMPLE:
         results[corner, cell] = json.loads(offgrid_module.path(corner, cell, folder).read_text())
-        procedures[cell] = {name: arc["procedure"]
-                            for name, arc in characterise_module.load("bsimcmg", corner, cell, folder)["arcs"].items()}
+        characterised[corner, cell] = characterise_module.load("bsimcmg", corner, cell, folder)
+    procedures = {cell: {name: arc["procedure"] for name, arc in data["arcs"].items()}
+                  for (_, cell), data in characterised.items()}
     entries = offgrid_module.sample_entries(
-        results, lambda name, cell: characterise_module.searched(procedures[cell][name]))
+        results, lambda name, cell: characterise_module.searched(procedures[cell][name]), characterised)
     offgrid_module.write_committed(entries)
     DEVICE_CONFIG.write_text(device_config(device_status()))
 

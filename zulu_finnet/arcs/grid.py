@@ -19,6 +19,37 @@ class Committed:
     def __init__(self, folder, model="bsimcmg"):
         self.folder, self.model = folder, model
         self.libraries = {}
+        self.several = None
+
+    def state_entries(self, corner, cell, arc, table, state):
+        """{slew key: seconds} of one state of a BSIM-CMG table of more than one state, from the per-state
+        entries beside the committed off-grid values (offgrid.json in the folder); none for another model,
+        or where the file holds none. A file that cannot be read fails."""
+        if self.model != "bsimcmg":
+            return {}
+        if self.several is None:
+            import json
+
+            path = self.folder / "offgrid.json"
+            try:
+                data = json.loads(path.read_text()) if path.is_file() else {}
+            except (OSError, ValueError) as error:
+                raise ValueError(f"committed per-state entries {path}: {error}") from error
+            self.several = {key: entry["states"] for key, entry in data.items()
+                            if isinstance(entry, dict) and "states" in entry}
+        found = self.several.get(f"{cell}/{corner}/{arc}")
+        if not found:
+            return {}
+        try:
+            grid = found["values"].get(table, {}).get(state)
+            if grid is None:
+                return {}
+            if found["index_2"]:
+                return {slew_key(x, y): grid[i][j] * 1e-12 for i, x in enumerate(found["index_1"])
+                        for j, y in enumerate(found["index_2"]) if grid[i][j] is not None}
+            return {slew_key(x): grid[i][0] * 1e-12 for i, x in enumerate(found["index_1"]) if grid[i][0] is not None}
+        except (KeyError, IndexError, TypeError) as error:
+            raise ValueError(f"committed per-state entries of {cell} {corner} {arc}: {error}") from error
 
     def library(self, corner, cell):
         if (corner, cell) not in self.libraries:

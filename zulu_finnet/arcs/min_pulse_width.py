@@ -431,10 +431,12 @@ def starts(case_list, arcs, slews, positions):
 
 def committed_starts(committed, corner, spec, case_list, slews, positions):
     """Estimates of the positions that the committed sample holds a width for, looked up by slew value, each
-    as (seconds, "committed"); every state starts from the written table, its worst."""
+    as (seconds, "committed"): a state's own committed entry where the sample keeps the states of its table
+    apart, else the written table, the worst of its states."""
     out = {}
     for case in case_list:
-        entries = committed.entries(corner, spec.name, case.pin, case.pin, KIND, None, case.table)
+        entries = (committed.state_entries(corner, spec.name, case.arc, case.table, case.state)
+                   or committed.entries(corner, spec.name, case.pin, case.pin, KIND, None, case.table))
         out[case] = {position: (entries[slew_key(slews[position])], "committed") for position in positions
                      if slew_key(slews[position]) in entries}
     return out

@@ -510,13 +510,16 @@ def starts(spec, case_list, reference):
 
 def committed_starts(committed, corner, spec, case_list, slews, points):
     """Estimates of the points that the committed sample holds an entry for, looked up by slew value, each
-    as (seconds, "committed"); every state of a pin starts from the written table, its worst."""
+    as (seconds, "committed"): a state's own committed entry where the sample keeps the states of its table
+    apart, else the written table, the worst of its states."""
     rows, columns = axes(slews)
     out = {}
     for case in case_list:
         constraint, _, timing_type, _ = case
-        entries = committed.entries(corner, spec.name, constraint.pin, spec.clock, timing_type, constraint.when,
-                                    case_table(case))
+        entries = (committed.state_entries(corner, spec.name, case_arc(spec, case), case_table(case),
+                                           state_label(case[1]))
+                   or committed.entries(corner, spec.name, constraint.pin, spec.clock, timing_type, constraint.when,
+                                        case_table(case)))
         out[case] = {(i, j): (entries[slew_key(rows[i], columns[j])], "committed") for i, j in points
                      if slew_key(rows[i], columns[j]) in entries}
     return out

@@ -173,8 +173,9 @@ A committed entry is one that an earlier search of the same bench found, so it i
 bracket: the search tries the offset 249 fs under it and then the entry, and when the first fails and the
 entry passes, the bracket between them is under the 0.25 ps resolution and the entry is returned after
 those two runs. Otherwise the bracket search goes on from the entry with its half-width, so a stale entry
-costs runs, never a different rule. Every state of a table starts from the written entry, the worst of
-its states, so the other state of a pulse width is searched on from there. A search from any other
+costs runs, never a different rule. The written entry is the worst of its table's states, so for a table of
+more than one state each BSIM-CMG state starts from its own entry in `lib/offgrid.json` (written by the
+sample stage), and each ANN state that is not the BSIM-CMG table's worst from its BSIM-CMG entry. A search from any other
 estimate that starts from an entry it found itself lands on the same 0.25 ps step and returns it in five
 runs. The CI index goes in one wave where the committed sample starts every point of it, and otherwise
 in waves along its anti-diagonals, so that every point but the first starts from a neighbour: the
@@ -507,7 +508,7 @@ and ff. DLLx2 is in the main job only: the CI sample takes one latch, the one on
 DLLx2 is its mirror.
 
 CI no longer sweeps or fits the twelve ss and ff classes. Its cells use the tt classes alone, and the label
-fault refits the R and SL classes at tt, so a fresh ss or ff fit fed nothing that CI judges: the cells
+fault refits the R classes at tt (the cells are the R flavour's, so a fresh SL fit would feed no arc), so a fresh ss or ff fit fed nothing that CI judges: the cells
 and faults use the committed weights of every class. What CI still judges of the ss and ff classes needs
 no sweep: their committed networks at the unseen points (fresh BSIM-CMG runs), their compiled modules'
 export check, and the device bench at ss and ff. What CI no longer sees is a change of the
