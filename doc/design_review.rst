@@ -813,10 +813,12 @@ its row in ``signoff/pending``.
        from the ANN's committed sample, CI's off-grid points from ``lib/offgrid.json``, written by the
        sample stage, and the fault check's ANN searches as the characterisation's, so that its clean run
        reads them from the cache. An entry is still the crossing our own runs bracket within 0.25 ps; a
-       stale or faulty one costs runs only.
+       stale or faulty one costs runs only. The side-by-side run at bc7c79a still took 0.971 of 56c7370's
+       time, over the 0.9 bound, and stands in ``signoff/pending`` (``zulu:plan:ci-time``).
      - ``tests/test_starts.py`` (``Confirm``: the two runs, each limit of the check, a small shift either
        way, a stale entry in both senses, a crossing past the reach); ``tests/test_offgrid.py``
-       (``CommittedSample``, ``CommittedStarts``); the CI section of ``README.md`` (the side-by-side run).
+       (``CommittedSample``, ``CommittedStarts``); the CI section of ``README.md`` (the side-by-side runs
+       at 8353699, 5642e15 and bc7c79a).
    * - A44
      - A committed entry of a table with two states (a pulse width with 0 or 1 stored) is the worse
        state's, so the other state's check fails and steps down from it; a committed off-grid value whose

@@ -391,34 +391,43 @@ output and a 1000 ps clock, and must give no warning but the kit's own on its co
 
 ## Main job
 
-`make all` was run whole on a clean clone of commit c2a7c38 on 2026-12-21, with an empty cache, an empty
-HOME and eight workers, on a second host (AMD EPYC) with nothing else running: 2373 s (39 minutes 33 s),
-and every stage passed, the merged libraries, the mapping of every part on both libraries and the two
-timed paths among them. The commits after it changed only documentation, one shared helper that runs
-OpenSTA and Yosys for the path checks and the mapping, and the names of Yosys's enable flop types.
+`make all` was run whole on a clean clone of commit fb48850 on 2026-12-22, with an empty cache, an empty
+HOME and eight workers, on the second host (AMD EPYC) with nothing else running: 2405 s (40 minutes 5 s),
+and every stage passed, with all 68 tables of the five cells meeting the bound on the grid and off it
+on that host's weights
+(the worst off the grid SDFHx2's SE hold rise at 255 and 258 ps, 0.89 of the bound), the mapping of every
+part on both libraries, the two timed paths, and the sample stage rebuilding the committed BSIM-CMG
+sample byte for byte. The commits after it give each state of a BSIM-CMG table of more than one state
+its own committed start (`lib/offgrid.json`), narrow the label fault's build to the R classes, and
+change documentation; none changes a table the main job writes.
 
-| Stage | c2a7c38, second host |
+| Stage | fb48850, second host |
 |---|---|
-| Virtual environment (pip from PyPI, empty HOME), the whole less the stages | 28 s |
-| `sweep` (144 decks) | 39 s |
-| `select` (176 fits) | 630 s |
-| `train`, `freeze`, `veriloga`, `verify`, `netlist` | 15 s |
-| `characterise` (DFFHQNx1, SDFHx2, DHLx1, DLLx2 and ICGx3 at tt, both models, full 7 x 7 constraint index, pulse widths; 26764 transients, 94% utilisation) | 1416 s |
-| `compare` (3522 off-grid transients, 95%) | 221 s |
-| `liberty`, `merged` | 1 s |
-| `mapping` (two designs, two libraries) | 15 s |
+| Virtual environment (pip from PyPI, empty HOME), the whole less the stages | 25 s |
+| `sweep` (144 decks) | 29 s |
+| `select` (176 fits) | 725 s |
+| `train`, `freeze`, `veriloga`, `verify`, `netlist` | 18 s |
+| `characterise` (DFFHQNx1, SDFHx2, DHLx1, DLLx2 and ICGx3 at tt, both models, full 7 x 7 constraint index, pulse widths; 23929 transients, 94% utilisation) | 1298 s |
+| `compare` (3618 off-grid transients, 95%) | 258 s |
+| `liberty`, `merged` | 2 s |
+| `mapping` (two designs, two libraries) | 17 s |
 | `borrow`, `gated` | 6 s |
-| `sample`, `pending` | 2 s |
-| Whole `make all` | 2373 s |
+| `sample` (the CI index from the cache, and 374 off-grid transients on it), `pending` | 27 s |
+| Whole `make all` | 2405 s |
 
-That host does not reproduce the committed weights. Its `select` chose another lambda or seed for each of
-the 18 classes, so `freeze` wrote other weight files and the ANN libraries, the ANN sample and the reports
-it wrote differ from the committed ones (review A41, and R2 for the cause). The run's figures above are
-its times; its weights and what was built from them are not committed. The committed weights stand, and
-the committed ICGx3 sample and `reports/cells.md` come from the main job's cell stages run on the same
-host with them (every stage of `make all` but `select` and `freeze`, at 8e8df75 and then a9d2922 from
-the same cache), which also rebuilt the committed DFFHQNx1 and DHLx1 samples on both models byte for
-byte. The committed device report is the first host's, from the run at 3aa5f46 below.
+The run at c2a7c38 on the same host (2373 s) took 1416 s in `characterise` for 26764 transients and
+221 s in `compare` for 3522; the full index now starts from the CI index's 25 points rather than 9, and
+`compare` runs the fixed off-grid points too.
+
+That host does not reproduce the committed weights. Its `select` chose another lambda or seed for the
+classes, so `freeze` wrote other weight files and the ANN libraries, the ANN sample and the reports it
+wrote differ from the committed ones (review A41, and R2 for the cause); so it did at c2a7c38 and at
+fb48850. The runs' figures above are their times; their weights and what was built from them are not
+committed. The committed weights stand. `reports/cells.md` comes from the main job's cell stages run on
+the same host with them (every stage of `make all` but `select` and `freeze`, at a9d2922), and the
+committed sample on the 5 x 5 index from the sample stage run there with them (at 673408d, 29210ac and
+bff7304, see CI), whose BSIM-CMG files the whole `make all` at fb48850 rebuilt byte for byte. The
+committed device report is the first host's, from the run at 3aa5f46 below.
 
 The run below was on the first host, where `select` and `freeze` reproduced the committed weights.
 `make all` was run whole on a clean clone of commit 3aa5f46 on 2026-12-21, with an empty cache, an empty
@@ -555,7 +564,33 @@ to two cores, run side by side with commit 56c7370 on two other cores of the sam
 runs. A change to the CI sample may take at most 0.9 of 56c7370's time, and the 60-minute limit must hold
 on the slower host seen, where 56c7370 took 2904 s.
 
-The pair that admitted ICGx3 ran on 2026-12-21 on a second, faster host (AMD EPYC), where 56c7370 took
+The pair of the 5 x 5 index and its off-grid check ran on 2026-12-22 on the second host: bc7c79a took
+1180 s against 56c7370's 1215 s, 0.971 of its time, green, with every `signoff run` line in SIGNOFF PASS,
+the committed sample rebuilt byte for byte and all eleven faults caught. That is over the 0.9 bound, so
+it stands in `signoff/pending` (`zulu:plan:ci-time`). The cut index and its check cost 125 s more in
+`characterise` than 56c7370's 3 x 3 tables of two cells (517 s against 392 s) and 107 s more in
+`compare` and the stages after it (131 s against 24 s), after the committed starts above: on the same
+host the first try of this index (8353699, starting the ANN from its BSIM-CMG entries, the off-grid
+points from the table and the fault check's clean run from the BSIM-CMG entries) took 1782 s against
+1501 s, 1.19. On the slower host, where 56c7370 took 2904 s, 0.971 is about 2820 s, under the 60-minute
+limit.
+
+| Line | 56c7370 (s) | bc7c79a (s) |
+|---|---|---|
+| Virtual environment | 26 | 27 |
+| Unit tests (641 serial at 56c7370; 985 on two workers) | 127 | 90 |
+| `sweep` (144 decks; 48 at tt) | 127 | 39 |
+| `train` (18 fits; the 6 at tt) | 241 | 81 |
+| `veriloga`, `verify`, `netlist` | 33 | 22 |
+| `characterise` (DFFHQNx1 and DHLx1 on 3 x 3; with ICGx3 on 5 x 5 at bc7c79a, 2757 transients) | 392 | 517 |
+| `compare` (452 off-grid transients at bc7c79a), `liberty`, `merged`, `mapping`, `borrow`, `gated`, `pending` | 24 | 131 |
+| `signoff run signoff/bsimcmg.toml` | 7 | 15 |
+| `signoff run signoff/ann.toml`, of which its faults (5 and 11) | 232, 229 | 249, 244 |
+| `signoff run signoff/devices.toml` and `zulu-finnet pending` | 10 | 10 |
+| Whole `.ci/run` | 1215 | 1180 |
+| Share of 56c7370 | | 0.971 |
+
+The pair that admitted ICGx3 ran on 2026-12-21 on the second host, where 56c7370 took
 1200 s: 4299c36 (ICGx3 on both models on the cut index, the merged libraries, the two mappings of each,
 the clock gate path and eleven faults) took 992 s, 0.827 of 56c7370's time, green with every `signoff
 run` line in SIGNOFF PASS and all eleven faults caught. On the slower host that is about 2400 s, under
