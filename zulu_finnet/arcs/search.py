@@ -71,6 +71,12 @@ def bracket_search(estimate, half_width, resolution=RESOLUTION, reach=REACH):
     if not high_passes:
         raise SearchError(f"the offset {high / 1000:+.3f} ps fails and {low / 1000:+.3f} ps passes: "
                           "the pass criterion is not monotonic here")
+    return (yield from bisect(low, high, runs, resolution))
+
+
+def bisect(low, high, runs, resolution=RESOLUTION):
+    """Bisects a bracket whose `low` end fails and `high` end passes until it is under `resolution`;
+    returns (the passing end, runs), counting on from `runs`."""
     while high - low >= resolution:
         middle = (low + high) // 2
         if (yield middle):
@@ -118,14 +124,7 @@ def confirm_search(entry, half_width, resolution=RESOLUTION, reach=REACH):
         sense = "passes" if under_passes else "fails"
         raise SearchError(f"every offset tried from the entry {entry / 1000:+.3f} ps to {tried / 1000:+.3f} ps "
                           f"{sense} after {limit} doublings of the {half_width / 1000:g} ps step")
-    while high - low >= resolution:
-        middle = (low + high) // 2
-        if (yield middle):
-            high = middle
-        else:
-            low = middle
-        runs += 1
-    return high, runs
+    return (yield from bisect(low, high, runs, resolution))
 
 
 def search_from(estimate, source):
